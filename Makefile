@@ -1,0 +1,47 @@
+# ==============================================================================
+# Makefile        ducq4 benches, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/ducq4.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: test pytest signoff osc loop sweeps blocks clean
+
+# tests and sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# benches at one corner
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# longer sweeps, recorded in doc/sweeps.md
+sweeps:
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) osc --corner $$corner; \
+	  signoff sim $(CONFIG) loop --corner $$corner; \
+	done
+
+clean:
+	rm -rf build
+
+# block benches and the loop ladder
+BLOCKS := refbuf div16 div2 cp bias hold drift ladder
+
+blocks:
+	for bench in $(BLOCKS); do \
+	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; \
+	done

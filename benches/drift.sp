@@ -1,0 +1,129 @@
+ducq4 oscillator drift of a frozen band over temperature and supply
+
+.include ../cells/ducq4_coil.spice
+.include ../cells/ducq4_vco.spice
+.include ../cells/ducq4_div2.spice
+.include ../cells/ducq4_phbuf.spice
+.include ../cells/ducq4_fbbuf.spice
+
+* supply and stand-in bias
+vdd     vdd    0      {vdd}
+vddl    vddl   0      {vdd}
+vbias   vbias  0      {vdd}
+ibp     vbp    0      50u
+xmdiode vbp    vbp    vbias  vbias  sky130_fd_pr__pfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+ibn1    vbias  vbndiv 50u
+xmdiv   vbndiv vbndiv 0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+ibn2    vbias  vbnbuf 50u
+xmbuf   vbnbuf vbnbuf 0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+vvar    vvar   0      {0.65*vdd}
+
+* control and band word
+* The control stays at 0.9 V at every supply, as in a frozen band.
+vctrl   vctrl  0      0.9
+vb0     band0  0      0
+vb1     band1  0      0
+vb2     band2  0      0
+vb3     band3  0      0
+
+* oscillator and coil
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xcoil   lp     ln     0      ducq4_coil
+
+* divider and its buffers as the load
+xdiv    vddl   0      lp     ln     ip     in     qp     qn     vbndiv  ducq4_div2
+xbufi   vddl   0      ip     in     outi   vbnbuf ducq4_phbuf
+xbufib  vddl   0      in     ip     outib  vbnbuf ducq4_phbuf
+xbufq   vddl   0      qp     qn     outq   vbnbuf ducq4_phbuf
+xbufqb  vddl   0      qn     qp     outqb  vbnbuf ducq4_phbuf
+xfeed   vddl   0      ip     in     outfb  vbnbuf ducq4_fbbuf
+xdummy  vddl   0      qp     qn     outdm  vbnbuf ducq4_fbbuf
+cloadi  outi   0      100f
+cloadib outib  0      100f
+cloadq  outq   0      100f
+cloadqb outqb  0      100f
+* The div16 clock input is taken as 10 fF, an estimate.
+cloadfb outfb  0      10f
+cloaddm outdm  0      10f
+
+* differential probe
+ediff   vd     0      lp     ln     1
+
+.ic v(lp)=0.05 v(ln)=-0.05
+.options method=trap
+
+.control
+set num_threads=1
+shell rm -f drift_table.txt
+
+* conditions and bands
+* The deck sets temperature and supply itself, so it is run at the tt corner
+* alone. The first condition is the reference.
+compose temps    values 27   (-40) (-40) (-40) 27   27   125  125  125
+compose supplies values 1.80 1.71 1.80 1.89 1.71 1.89 1.71 1.80 1.89
+compose codes    values 0    8    15
+let reference = vector(3)*0
+let shifts    = vector(3)*0
+let missed    = 0
+let freq      = 0
+
+* sweep
+let point = 0
+while point < 9
+  let temp   = temps[point]
+  let supply = supplies[point]
+  option temp=$&temp
+  alter vdd   dc = supply
+  alter vddl  dc = supply
+  alter vbias dc = supply
+  alter vvar  dc = 0.65*supply
+  let index = 0
+  while index < 3
+    let code = codes[index]
+    let bit3 = floor(code/8)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit0 = code - 2*floor(code/2)
+    alter vb0 dc = bit0*supply
+    alter vb1 dc = bit1*supply
+    alter vb2 dc = bit2*supply
+    alter vb3 dc = bit3*supply
+    tran 4.5p 10n 0 4.5p
+    let t_start = 0
+    let t_stop  = 0
+    meas tran t_start when v(vd)=0 rise=1  td=6n
+    meas tran t_stop  when v(vd)=0 rise=13 td=6n
+    if t_stop > t_start
+      let const.freq = 12/(t_stop - t_start)
+    else
+      let const.freq   = 0
+      let const.missed = const.missed + 1
+    end
+    destroy all
+    if point eq 0
+      let reference[index] = freq
+    end
+    let shift = abs(freq - reference[index])/1e6
+    if shift > shifts[index]
+      let shifts[index] = shift
+    end
+    echo "$&code $&temp $&supply $&freq" >> drift_table.txt
+    let index = index + 1
+  end
+  let point = point + 1
+end
+
+* figures
+let band0_shift_mhz  = shifts[0]
+let band8_shift_mhz  = shifts[1]
+let band15_shift_mhz = shifts[2]
+let band_shift_mhz   = vecmax(shifts)
+let band8_f_ghz      = reference[1]/1e9
+echo "band0_shift_mhz = $&band0_shift_mhz"
+echo "band8_shift_mhz = $&band8_shift_mhz"
+echo "band15_shift_mhz = $&band15_shift_mhz"
+echo "band_shift_mhz = $&band_shift_mhz"
+echo "band8_f_ghz = $&band8_f_ghz"
+echo "drift_missed = $&missed"
+.endc
+.end

@@ -1,0 +1,70 @@
+* ==============================================================================
+* ducq4_bias.spice        constant-gm bias and reference voltages
+* ==============================================================================
+
+.subckt ducq4_bias vdd vss vbp_vco vbn_div vbn_buf vvar vmid icp
+
+* vvar as a share of vdd
+* Set vvar_share alone. The two lengths keep 250 um of body in all and allow
+* for the 409 Ohm head of each resistor, so the tap stays at the share given.
+.param vvar_share = 0.65
+.param vvar_lower = {252.23*vvar_share - 1.114}
+
+* beta multiplier
+* 25 uA a branch. The nfet pair runs at the current density of the 50 uA
+* diodes, so the output mirrors see the same gate-source voltage.
+xmn1    nbias       nbias       vss         vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmn2    pbias       nbias       rsource     vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+xmp1    nbias       pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmp2    pbias       pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xrs     rsource     vss         vss              sky130_fd_pr__res_high_po   w=1.41  l=17
+
+* start-up
+* The pull-up is long so that it draws 2 uA at most once the core runs.
+xmsu1   start       vss         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=8     nf=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xmsu2   start       nbias       vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmsu3   pbias       start       nbias       vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* divider reference
+xmpd    vbn_div     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+xmnd    vbn_div     vbn_div     vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* buffer reference
+xmpb    vbn_buf     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+xmnb    vbn_buf     vbn_buf     vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* oscillator reference
+xmnv    vbp_vco     nbias       vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmpv    vbp_vco     vbp_vco     vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+
+* mid-rail divider
+* Kept at 1.5 kOhm from the tap, at 0.54 mW, because the hold switch charges
+* the 15 pF filter from this node and must settle within 1 us at slow.
+xrm1    vdd         vmid        vss              sky130_fd_pr__res_high_po   w=2.85  l=25
+xrm2    vmid        vss         vss              sky130_fd_pr__res_high_po   w=2.85  l=25
+xcm     vmid        vss                          sky130_fd_pr__cap_mim_m3_1  w=30    l=30
+
+* varactor bias divider
+xrv1    vdd         vvar        vss              sky130_fd_pr__res_high_po   w=0.69  l={250 - vvar_lower}
+xrv2    vvar        vss         vss              sky130_fd_pr__res_high_po   w=0.69  l={vvar_lower}
+xcv     vvar        vss                          sky130_fd_pr__cap_mim_m3_1  w=20    l=20
+
+* reference amplifier
+* Long input pair for low offset, since 1 mV of offset moves Icp by 0.1%.
+xmat    amp_tail    nbias       vss         vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5   nf=1  ad=0.15  as=0.15  pd=1.58   ps=1.58
+xma1    amp_mirror  ref_top     amp_tail    vss  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xma2    amp_out     vmid        amp_tail    vss  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xma3    amp_mirror  amp_mirror  vdd         vdd  sky130_fd_pr__pfet_01v8     w=2     l=1     nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xma4    amp_out     amp_mirror  vdd         vdd  sky130_fd_pr__pfet_01v8     w=2     l=1     nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* dominant pole
+xcc     amp_out     vdd                          sky130_fd_pr__cap_mim_m3_1  w=20    l=20
+
+* pump reference
+* Rref is two R1 units in series, so Icp times R1 follows vmid alone.
+xmref   ref_top     amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+xrr1    ref_top     ref_half    vss              sky130_fd_pr__res_high_po   w=1.41  l=85.5
+xrr2    ref_half    vss         vss              sky130_fd_pr__res_high_po   w=1.41  l=85.5
+xmicp   icp         amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+
+.ends

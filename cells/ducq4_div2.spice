@@ -1,0 +1,54 @@
+* ==============================================================================
+* ducq4_div2.spice        CML divide-by-2 with quadrature outputs
+* ==============================================================================
+
+.subckt ducq4_div2 vdd vss lp ln ip in qp qn vbn_div
+
+* clock common mode
+* The divider sets the clock gates at 0.65*vdd, which leaves the clock pair
+* about 0.25 V across it. The tail then sits at the edge of saturation, about
+* 0.14 V at the slow corner, and loses some current there.
+xrcmt  vdd     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=30
+xrcmb  vcm     vss     vss             sky130_fd_pr__res_high_po   w=0.35    l=56
+xccm   vcm     vss                     sky130_fd_pr__cap_mim_m3_1  w=10      l=10
+
+* clock coupling from the tank
+* The tank swings about ground, so the clock reaches the gates through 72 fF
+* and is biased at vcm through 20 kOhm, a corner far below 3.5 GHz.
+xccp   lp      ckp                     sky130_fd_pr__cap_mim_m3_1  w=6       l=6
+xccn   ln      ckn                     sky130_fd_pr__cap_mim_m3_1  w=6       l=6
+xrbp   ckp     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=21
+xrbn   ckn     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=21
+
+* master latch, tracks while ckp is high
+* Tails carry 24 x 50 uA. Data and hold pairs are wide for headroom and to
+* bring the free-running rate near 2 GHz, where the input swing needed is least.
+* Loads are triode pfets sized for about 1.2 V of swing at tt.
+xmt1   tm      vbn_div vss     vss     sky130_fd_pr__nfet_01v8     w=96      l=0.5     nf=12     ad=27.84  as=27.84  pd=198.96 ps=198.96
+xmc1   sm      ckp     tm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xmc2   hm      ckn     tm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xmd1   in      qn      sm      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=4.64   as=4.64   pd=36.64  ps=36.64
+xmd2   ip      qp      sm      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=4.64   as=4.64   pd=36.64  ps=36.64
+xmh1   in      ip      hm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xmh2   ip      in      hm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xml1   in      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=5       l=0.15    nf=2      ad=1.45   as=1.45   pd=11.16  ps=11.16
+xml2   ip      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=5       l=0.15    nf=2      ad=1.45   as=1.45   pd=11.16  ps=11.16
+
+* slave latch, tracks while ckn is high
+xst1   ts      vbn_div vss     vss     sky130_fd_pr__nfet_01v8     w=96      l=0.5     nf=12     ad=27.84  as=27.84  pd=198.96 ps=198.96
+xsc1   ss      ckn     ts      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xsc2   hs      ckp     ts      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xsd1   qn      ip      ss      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=4.64   as=4.64   pd=36.64  ps=36.64
+xsd2   qp      in      ss      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=4.64   as=4.64   pd=36.64  ps=36.64
+xsh1   qn      qp      hs      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xsh2   qp      qn      hs      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=3.48   as=3.48   pd=27.48  ps=27.48
+xsl1   qn      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=5       l=0.15    nf=2      ad=1.45   as=1.45   pd=11.16  ps=11.16
+xsl2   qp      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=5       l=0.15    nf=2      ad=1.45   as=1.45   pd=11.16  ps=11.16
+
+* output wire loads, estimates
+xwip   ip      vss                     sky130_fd_pr__cap_mim_m3_1  w=2       l=2
+xwin   in      vss                     sky130_fd_pr__cap_mim_m3_1  w=2       l=2
+xwqp   qp      vss                     sky130_fd_pr__cap_mim_m3_1  w=2       l=2
+xwqn   qn      vss                     sky130_fd_pr__cap_mim_m3_1  w=2       l=2
+
+.ends

@@ -1,0 +1,111 @@
+* ==============================================================================
+* ducq4_vco.spice        PMOS cross-coupled LC oscillator core
+* ==============================================================================
+
+.subckt ducq4_vco vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco
+
+* tail
+* 90 times the 50 uA bias diode, about 4.4 mA and 8 mW at tt.
+xmtail  tail    vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=720    l=0.5   nf=72  ad=208.8   as=208.8   pd=1481.76  ps=1481.76
+
+* cross-coupled pair
+* Wide for a low overdrive, which gives a start-up loop gain above 2 at slow.
+* A 60 um pair at 4 mA did not start at tt.
+xmpp    lp      ln      tail    vdd     sky130_fd_pr__pfet_01v8     w=240    l=0.15  nf=48  ad=69.6    as=69.6    pd=507.84   ps=507.84
+xmpn    ln      lp      tail    vdd     sky130_fd_pr__pfet_01v8     w=240    l=0.15  nf=48  ad=69.6    as=69.6    pd=507.84   ps=507.84
+
+* varactor bias taps
+* The low and high groups take their gates from this divider at 0.5 and 0.85
+* of vdd. Loading vvar instead would pull it, as the bias block's divider has
+* a source resistance near 27 kOhm. Lengths allow for the head of each
+* resistor. About 140 kOhm in all, 13 uA.
+xrtop   vdd     vvar_hi vss             sky130_fd_pr__res_high_po   w=0.69   l=44.387
+xrmid   vvar_hi vvar_lo vss             sky130_fd_pr__res_high_po   w=0.69   l=105.06
+xrbot   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=150.56
+xcdhi   vvar_hi vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=10
+xcdlo   vvar_lo vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=10
+
+* varactors
+* Three groups a side, with gates at 0.5*vdd, vvar and 0.85*vdd, put their
+* C-V steps about 0.3 V apart in vctrl, which spreads the tuning over the
+* whole window at every corner. The high group is the largest because the
+* slow corner's steps sit low and its reach above vmid is the shortest.
+* Each coupling cap is about three times its varactor. The gate resistors are
+* about 6 kOhm, so the three groups load the tank no more than one group with
+* 2 kOhm would, and the gate bias recovers within the start-up time.
+
+* lp side
+xccpl   lp      gp_lo                   sky130_fd_pr__cap_mim_m3_1  w=20.58  l=20.58
+xccpm   lp      gp_mid                  sky130_fd_pr__cap_mim_m3_1  w=22     l=22
+xccph   lp      gp_hi                   sky130_fd_pr__cap_mim_m3_1  w=23.33  l=23.33
+xrvpl   gp_lo   vvar_lo vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvpm   gp_mid  vvar    vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvph   gp_hi   vvar_hi vss             sky130_fd_pr__res_high_po   w=1      l=18
+xmvpl   vctrl   gp_lo   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=70     l=0.5   nf=14  ad=20.3    as=20.3    pd=148.12   ps=148.12
+xmvpm   vctrl   gp_mid  vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=80     l=0.5   nf=16  ad=23.2    as=23.2    pd=169.28   ps=169.28
+xmvph   vctrl   gp_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0.5   nf=18  ad=26.1    as=26.1    pd=190.44   ps=190.44
+
+* ln side
+xccnl   ln      gn_lo                   sky130_fd_pr__cap_mim_m3_1  w=20.58  l=20.58
+xccnm   ln      gn_mid                  sky130_fd_pr__cap_mim_m3_1  w=22     l=22
+xccnh   ln      gn_hi                   sky130_fd_pr__cap_mim_m3_1  w=23.33  l=23.33
+xrvnl   gn_lo   vvar_lo vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvnm   gn_mid  vvar    vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvnh   gn_hi   vvar_hi vss             sky130_fd_pr__res_high_po   w=1      l=18
+xmvnl   vctrl   gn_lo   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=70     l=0.5   nf=14  ad=20.3    as=20.3    pd=148.12   ps=148.12
+xmvnm   vctrl   gn_mid  vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=80     l=0.5   nf=16  ad=23.2    as=23.2    pd=169.28   ps=169.28
+xmvnh   vctrl   gn_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0.5   nf=18  ad=26.1    as=26.1    pd=190.44   ps=190.44
+
+* fixed tank capacitance
+* Centres code 1000 at 4.0 GHz at vmid with the divider as load.
+xcfix   lp      ln                      sky130_fd_pr__cap_mim_m3_1  w=11.9   l=11.9
+
+* tank wiring
+* Estimated wire loads of 15 fF a side.
+xcwp    lp      vss                     sky130_fd_pr__cap_mim_m3_1  w=2.59   l=2.59
+xcwn    ln      vss                     sky130_fd_pr__cap_mim_m3_1  w=2.59   l=2.59
+
+* band bank
+* The unit is 63 fF a side for a step of about 60 MHz at 4 GHz. An open switch
+* holds its nodes at vdd through 10 kOhm and a closed one at vss, so no drain
+* junction is forward biased on the negative swing. The open switch sees up
+* to vdd plus the coupled swing on its drains.
+
+* band bit 0
+xmi0n   bandb0  band0   vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmi0p   bandb0  band0   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xcb0p   lp      sbp0                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=5.46
+xcb0n   ln      sbn0                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=5.46
+xrb0p   sbp0    bandb0  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xrb0n   sbn0    bandb0  vss             sky130_fd_pr__res_high_po   w=1      l=30
+* About 30 Ohm on, a switched-cap Q near 40 at 4 GHz. Scaled with the cap.
+xmsw0   sbp0    band0   sbn0    vss     sky130_fd_pr__nfet_01v8     w=16     l=0.15  nf=4   ad=4.64    as=4.64    pd=34.32    ps=34.32
+
+* band bit 1
+xmi1n   bandb1  band1   vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmi1p   bandb1  band1   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xcb1p   lp      sbp1                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=11.07
+xcb1n   ln      sbn1                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=11.07
+xrb1p   sbp1    bandb1  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xrb1n   sbn1    bandb1  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xmsw1   sbp1    band1   sbn1    vss     sky130_fd_pr__nfet_01v8     w=32     l=0.15  nf=8   ad=9.28    as=9.28    pd=68.64    ps=68.64
+
+* band bit 2
+xmi2n   bandb2  band2   vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmi2p   bandb2  band2   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xcb2p   lp      sbp2                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=22.29
+xcb2n   ln      sbn2                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=22.29
+xrb2p   sbp2    bandb2  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xrb2n   sbn2    bandb2  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xmsw2   sbp2    band2   sbn2    vss     sky130_fd_pr__nfet_01v8     w=64     l=0.15  nf=16  ad=18.56   as=18.56   pd=137.28   ps=137.28
+
+* band bit 3
+xmi3n   bandb3  band3   vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmi3p   bandb3  band3   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xcb3p   lp      sbp3                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=44.73
+xcb3n   ln      sbn3                    sky130_fd_pr__cap_mim_m3_1  w=5.46   l=44.73
+xrb3p   sbp3    bandb3  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xrb3n   sbn3    bandb3  vss             sky130_fd_pr__res_high_po   w=1      l=30
+xmsw3   sbp3    band3   sbn3    vss     sky130_fd_pr__nfet_01v8     w=128    l=0.15  nf=32  ad=37.12   as=37.12   pd=274.56   ps=274.56
+
+.ends

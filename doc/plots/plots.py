@@ -1,0 +1,77 @@
+# ==============================================================================
+# plots.py        datasheet plots from bench run folders
+# ==============================================================================
+# Writes tuning.png from the osc bench's tables and lock_tt.png from the loop
+# bench's closed run. The PNG files in this folder are made by this script.
+#
+#   python3 doc/plots/plots.py --osc DIR [DIR ...] --loop DIR
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent / "benches"))
+import measure
+
+
+def read_table(folder):
+    rows = np.loadtxt(Path(folder) / "osc_table.txt")
+    if rows.ndim != 2 or rows.shape != (80, 3):
+        raise SystemExit(f"plots: {folder}/osc_table.txt is not 80 rows of band, vctrl, frequency")
+    return rows
+
+
+def tuning(folders):
+    figure, axes = plt.subplots(1, len(folders), figsize=(3.2 * len(folders), 3.4), sharey=True)
+    axes = np.atleast_1d(axes)
+    for axis, folder in zip(axes, folders):
+        rows = read_table(folder)
+        for band in range(16):
+            points = rows[rows[:, 0] == band]
+            axis.plot(points[:, 1], points[:, 2] / 1e9, marker=".", linewidth=0.8)
+        axis.axhspan(3.9, 4.1, color="0.9", zorder=0)
+        axis.set_title(Path(folder).name)
+        axis.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("frequency (GHz)")
+    figure.tight_layout()
+    figure.savefig(HERE / "tuning.png", dpi=90)
+
+
+def lock(folder):
+    data = measure.read_columns(Path(folder) / "closed" / "loop.txt", ["ref", "fb", "vctrl", "supply"])
+    ref = measure.crossings(data["time"], data["ref"], 0.9, "rise")
+    fb = measure.crossings(data["time"], data["fb"], 0.9, "rise")
+    ref = ref[ref > 44e-9]
+    offsets = measure.phase_offsets(ref, fb)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(ref * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
+    top.set_ylabel("divided minus\nreference (ps)")
+    # The tank's second harmonic rides on vctrl, so each point is the mean
+    # over one reference cycle.
+    edges = np.searchsorted(data["time"], ref)
+    means = [data["vctrl"][a:b].mean() for a, b in zip(edges[:-1], edges[1:])]
+    bottom.plot(ref[:-1] * 1e6, means, marker=".", linewidth=0.8)
+    bottom.set_ylabel("vctrl, cycle\nmean (V)")
+    bottom.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_tt.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--osc", nargs="+", required=True)
+    parser.add_argument("--loop", required=True)
+    arguments = parser.parse_args()
+    tuning(arguments.osc)
+    lock(arguments.loop)
+
+
+if __name__ == "__main__":
+    main()
