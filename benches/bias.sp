@@ -1,5 +1,9 @@
 ducq4 bias start-up and reference levels
 
+* ==============================================================================
+* bias.sp        bias start-up and reference levels
+* ==============================================================================
+
 .include ../cells/ducq4_bias.spice
 
 .options method=trap

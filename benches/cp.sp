@@ -1,5 +1,9 @@
 ducq4_cp steering currents and pfd drive
 
+* ==============================================================================
+* cp.sp        charge pump currents and detector drive
+* ==============================================================================
+
 .include ../cells/ducq4_pfd.spice
 .include ../cells/ducq4_cp.spice
 

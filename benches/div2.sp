@@ -1,5 +1,9 @@
 div2 quadrature divider with phase and feed buffers
 
+* ==============================================================================
+* div2.sp        quadrature divider and its buffers
+* ==============================================================================
+
 .include ../cells/ducq4_div2.spice
 .include ../cells/ducq4_phbuf.spice
 .include ../cells/ducq4_fbbuf.spice

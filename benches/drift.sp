@@ -1,5 +1,9 @@
 ducq4 oscillator drift of a frozen band over temperature and supply
 
+* ==============================================================================
+* drift.sp        frozen band drift over temperature and supply
+* ==============================================================================
+
 .include ../cells/ducq4_coil.spice
 .include ../cells/ducq4_vco.spice
 .include ../cells/ducq4_div2.spice

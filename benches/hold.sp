@@ -1,5 +1,9 @@
 ducq4 hold switch settling, leakage and filter impedance
 
+* ==============================================================================
+* hold.sp        hold switch settling and filter impedance
+* ==============================================================================
+
 .include ../cells/ducq4_bias.spice
 .include ../cells/ducq4_hold.spice
 .include ../cells/ducq4_lf.spice

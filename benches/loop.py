@@ -23,7 +23,8 @@ STEP_ERROR = 300e-12
 WINDOW     = (0.4, 1.3)
 LOAD       = "100f"
 
-# Loop closes at CLOSE and runs SETTLE reference cycles
+# Preset released at RELEASE; loop closes at CLOSE and runs SETTLE reference cycles
+RELEASE    = 2e-9
 CLOSE      = 48e-9
 SETTLE     = 110
 
@@ -78,6 +79,18 @@ def ngspice(corner, name, body):
     return folder
 
 
+def transient(corner, name, parts, step, stop, probes):
+    """One transient run of the deck parts; returns each probe by name, with time."""
+    body = "\n".join(parts + [
+        ".control",
+        "set num_threads=1",
+        f"tran {step} {stop}",
+        "wrdata out.txt " + " ".join(probes.values()),
+        ".endc"])
+    folder = ngspice(corner, name, body)
+    return measure.read_columns(folder / "out.txt", list(probes))
+
+
 # ------------------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------------------
@@ -112,11 +125,29 @@ def core():
             f"cload_qb clk_qb 0 {LOAD}")
 
 
-def preset(vctrl):
-    # The operating point starts from these node voltages, so the filter's
-    # capacitors begin charged to vctrl and the tank gets a small kick.
-    return (f".ic v(xcore.cpout)={vctrl} v(xcore.vctrl)={vctrl} "
-            "v(xcore.lp)=0.05 v(xcore.ln)=-0.05 v(xcore.ip)=1.7 v(xcore.in)=1.3")
+def preset(vctrl, kick=True):
+    """Filter charged to vctrl, released at RELEASE, long before the loop closes.
+
+    An ideal switch in the bench holds cpout at vctrl through the operating
+    point. With .ic alone the operating point failed at some presets, and
+    ngspice's fallback ramp dropped the preset. The tank and the divider get a
+    small kick where they are transistors.
+    """
+    lines = [f"vpreset preset 0 {vctrl}",
+             f"vrelease release 0 pwl(0 1 {RELEASE} 1 {RELEASE + 50e-12} 0)",
+             "spreset preset xcore.cpout release 0 preset_switch",
+             ".model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)"]
+    if kick:
+        lines.append(".ic v(xcore.lp)=0.05 v(xcore.ln)=-0.05 v(xcore.ip)=1.7 v(xcore.in)=1.3")
+    return "\n".join(lines)
+
+
+def check_preset(data, vctrl, start, stop):
+    """The preset held: vctrl's mean over [start, stop] within 20 mV of vctrl."""
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    mean = float(np.mean(data["vctrl"][window]))
+    if abs(mean - vctrl) > 0.02:
+        sys.exit(f"loop: vctrl averaged {mean:.4f} V against the preset {vctrl:.4f} V")
 
 
 # ------------------------------------------------------------------------------
@@ -126,18 +157,10 @@ def preset(vctrl):
 def band_frequency(corner, band, vctrl, name):
     """Free-running frequency of one band with the filter preset to vctrl."""
     stop = 30e-9
-    body = "\n".join([
-        supplies(corner, band),
-        reference(corner, 1e-9),
-        core(),
-        preset(vctrl),
-        ".control",
-        "set num_threads=1",
-        f"tran 5p {stop}",
-        "wrdata tank.txt v(xcore.lp)-v(xcore.ln) v(xcore.vctrl)",
-        ".endc"])
-    folder = ngspice(corner, name, body)
-    data = measure.read_columns(folder / "tank.txt", ["tank", "vctrl"])
+    parts = [supplies(corner, band), reference(corner, 1e-9), core(), preset(vctrl)]
+    data = transient(corner, name, parts, "5p", stop,
+                     {"tank": "v(xcore.lp)-v(xcore.ln)", "vctrl": "v(xcore.vctrl)"})
+    check_preset(data, vctrl, stop / 2, stop)
     late = data["time"] > stop / 2
     return measure.frequency(data["time"][late], data["tank"][late], 0.0, 40)
 
@@ -274,23 +297,14 @@ class Circuit:
         if self.settle is None:
             return core() + "\n" + preset(self.vctrl)
         return (self.settle + "\n" + core().replace("ducq4_core", "ducq4_settle")
-                + f"\n.ic v(xcore.cpout)={self.vctrl} v(xcore.vctrl)={self.vctrl}")
+                + "\n" + preset(self.vctrl, kick=False))
 
 
 def divided_phase(corner, circuit, name):
     """Free run with the loop open: the divided clock's edges and the reference's delay."""
-    stop = CLOSE + 2 * PERIOD
-    body = "\n".join([
-        supplies(corner, circuit.band),
-        reference(corner, 1e-9),
-        circuit.netlist(),
-        ".control",
-        "set num_threads=1",
-        f"tran {circuit.step} {stop}",
-        "wrdata edges.txt v(xcore.fb) v(xcore.ref)",
-        ".endc"])
-    folder = ngspice(corner, name, body)
-    data = measure.read_columns(folder / "edges.txt", ["fb", "ref"])
+    parts = [supplies(corner, circuit.band), reference(corner, 1e-9), circuit.netlist()]
+    data = transient(corner, name, parts, circuit.step, CLOSE + 2 * PERIOD,
+                     {"fb": "v(xcore.fb)", "ref": "v(xcore.ref)"})
     level = corner.vdd / 2
     divided = measure.crossings(data["time"], data["fb"], level, "rise")
     buffered = measure.crossings(data["time"], data["ref"], level, "rise")
@@ -306,18 +320,13 @@ def closed_loop(corner, circuit, error, cycles, name):
     delay = first - error - latency
     delay -= PERIOD * np.floor((delay - 2e-9) / PERIOD)
 
-    stop = CLOSE + cycles * PERIOD
-    body = "\n".join([
-        supplies(corner, circuit.band, enable_at=CLOSE - PERIOD / 2),
-        reference(corner, delay),
-        circuit.netlist(),
-        ".control",
-        "set num_threads=1",
-        f"tran {circuit.step} {stop}",
-        "wrdata loop.txt v(xcore.ref) v(xcore.fb) v(xcore.vctrl) i(vdd)",
-        ".endc"])
-    folder = ngspice(corner, name, body)
-    return measure.read_columns(folder / "loop.txt", ["ref", "fb", "vctrl", "supply"])
+    parts = [supplies(corner, circuit.band, enable_at=CLOSE - PERIOD / 2),
+             reference(corner, delay), circuit.netlist()]
+    data = transient(corner, name, parts, circuit.step, CLOSE + cycles * PERIOD,
+                     {"ref": "v(xcore.ref)", "fb": "v(xcore.fb)",
+                      "vctrl": "v(xcore.vctrl)", "supply": "i(vdd)"})
+    check_preset(data, circuit.vctrl, RELEASE + PERIOD, CLOSE - PERIOD)
+    return data
 
 
 def lock_record(corner, data):

@@ -1,5 +1,9 @@
 ducq4 oscillator tuning curves over every band
 
+* ==============================================================================
+* osc.sp        oscillator tuning curves over every band
+* ==============================================================================
+
 .include ../cells/ducq4_coil.spice
 .include ../cells/ducq4_vco.spice
 .include ../cells/ducq4_div2.spice

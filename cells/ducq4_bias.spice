@@ -67,4 +67,14 @@ xrr1    ref_top     ref_half    vss              sky130_fd_pr__res_high_po   w=1
 xrr2    ref_half    vss         vss              sky130_fd_pr__res_high_po   w=1.41  l=85.5
 xmicp   icp         amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
 
+* wire loads, estimates
+xwnb    nbias       vss                          sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwpb    pbias       vss                          sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwvco   vbp_vco     vss                          sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+xwdiv   vbn_div     vss                          sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+xwbuf   vbn_buf     vss                          sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+xwvvar  vvar        vss                          sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+xwvmid  vmid        vss                          sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+xwicp   icp         vss                          sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+
 .ends

@@ -60,10 +60,26 @@ xmn4d q4   q3   m4   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as
 xmn4e m4   b4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * output buffer
-* Makes the dynamic q4 static and drives the PFD fb input with edges near 40 ps.
+* Makes the dynamic q4 static and drives the PFD fb input with edges near 60 ps.
 xmp5a o5   q4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xmn5a o5   q4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmp5b out  o5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xmn5b out  o5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+
+* wire loads, estimates
+xwa1   a1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwb1   b1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwq1   q1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwa2   a2   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwb2   b2   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwq2   q2   vss           sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwa3   a3   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwb3   b3   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwq3   q3   vss           sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwa4   a4   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwb4   b4   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwq4   q4   vss           sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwo5   o5   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwout  out  vss           sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
 
 .ends

@@ -98,4 +98,29 @@ xmpdtg    dn_mid    vss       dnn    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15
 xmndo     dn        dn_mid    vss    vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
 xmpdo     dn        dn_mid    vdd    vdd  sky130_fd_pr__pfet_01v8  w=6    l=0.15  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
+* wire loads, estimates
+xwrefn      refn      vss                 sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwfbn       fbn       vss                 sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwup_set    up_set    vss                 sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwup_latch  up_latch  vss                 sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwup_hold   up_hold   vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwupn       upn       vss                 sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwdn_set    dn_set    vss                 sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwdn_latch  dn_latch  vss                 sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwdn_hold   dn_hold   vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwdnn       dnn       vss                 sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwreset     reset     vss                 sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwdelay1    delay1    vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwdelay2    delay2    vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwreset_en  reset_en  vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwresetd    resetd    vss                 sky130_fd_pr__cap_mim_m3_1  w=1.07  l=1.07
+xwupb_mid   upb_mid   vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwup_mid    up_mid    vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwdnb_mid   dnb_mid   vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwdn_mid    dn_mid    vss                 sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwup        up        vss                 sky130_fd_pr__cap_mim_m3_1  w=1.07  l=1.07
+xwupb       upb       vss                 sky130_fd_pr__cap_mim_m3_1  w=1.07  l=1.07
+xwdn        dn        vss                 sky130_fd_pr__cap_mim_m3_1  w=1.07  l=1.07
+xwdnb       dnb       vss                 sky130_fd_pr__cap_mim_m3_1  w=1.07  l=1.07
+
 .ends

@@ -23,4 +23,10 @@ xmn3  r3   r2   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as
 xmp4  out  r3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
 xmn4  out  r3   vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 
+* wire loads, estimates
+xwr1   r1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwr2   r2   vss           sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwr3   r3   vss           sky130_fd_pr__cap_mim_m3_1  w=0.85  l=0.85
+xwout  out  vss           sky130_fd_pr__cap_mim_m3_1  w=1.43  l=1.43
+
 .ends

@@ -28,4 +28,11 @@ xmn2a o2   q1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as
 xmp2b out  o2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xmn2b out  o2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
+* wire loads, estimates
+xwa1   a1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwb1   b1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwq1   q1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.72  l=0.72
+xwo2   o2   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56
+xwout  out  vss           sky130_fd_pr__cap_mim_m3_1  w=1.26  l=1.26
+
 .ends

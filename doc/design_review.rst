@@ -32,13 +32,15 @@ Findings of the first review
        between slow and fast and both loop rows fail.
      - serious
      - Icp = vmid / Rref, with Rref the same res_high_po as R1, so Icp R1 follows vdd alone.
-     - model bench at three reference frequencies (not built yet)
+     - pump current and R1 of the same res_high_po (bench bias, bench cp); model bench at three
+       reference frequencies (not built yet)
    * - 3
      - The oscillator hangs a capacitance on vctrl as large as C2, so a third pole sized against C3
        alone falls to about 10 MHz and the phase margin to about 46 degrees.
      - serious
      - The oscillator's load on vctrl is measured and counted in the third pole and in C1/C2.
-     - filter sized from the measured load; model bench measures the filter from cpout (not built yet)
+     - filter sized from the measured gain and load; bench loop locks at tt and fast; model bench
+       measures the filter from cpout (not built yet)
    * - 4
      - With one count of 31.25 MHz against a 60 MHz band step, rounding picks a band 45 to 63 MHz
        off in up to 28% of power-ups, and cal_fail fires on good searches.
@@ -102,7 +104,8 @@ Cases of the second reading
      - serious
      - When all four bits are rejected, 0000 is counted in a fifth window before the choice and
        cal_fail. The lock flag then rises at about 18.2 us.
-     - logic bench case ending at 0000 (not built yet)
+     - logic bench case ending at 0000 (not built yet); the loop bench's own choice of band follows
+       the rule, tested in tests/test_loop.py
    * - 12
      - After a reference pause or slipped cycles, the running total kept since closing stays far from
        zero, so lock never returns and lol never clears once the loop has relocked.
@@ -117,4 +120,5 @@ Cases of the second reading
      - serious
      - The oscillator bench measures each band's shift over -40 to 125 C and 1.71 to 1.89 V at fixed
        process, and reach must exceed 46 MHz plus that shift.
-     - drift bench (not built yet)
+     - bench drift measures up to 84.8 MHz at tt (schematic) against about 64 to 84 MHz of margin
+       over 46 MHz; still open, listed as band_drift in signoff/pending

@@ -44,7 +44,7 @@ def tuning(folders):
 
 
 def lock(folder):
-    data = measure.read_columns(Path(folder) / "closed" / "loop.txt", ["ref", "fb", "vctrl", "supply"])
+    data = measure.read_columns(Path(folder) / "closed" / "out.txt", ["ref", "fb", "vctrl", "supply"])
     ref = measure.crossings(data["time"], data["ref"], 0.9, "rise")
     fb = measure.crossings(data["time"], data["fb"], 0.9, "rise")
     ref = ref[ref > 44e-9]

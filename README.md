@@ -2,7 +2,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 in a PMOS cross-coupled LC oscillator, and a CML divide-by-2 turns the oscillator into four quadrature phases at 2.0 GHz for the samplers of 8 Gb/s serial-link lanes. The oscillator has 16 bands, chosen at power-up with the loop open and the control voltage held at mid-rail, so that the loop always closes near the middle of its tuning window.
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in cells/. The loop locks on transistors at the typical, slow and fast corners. The band-search logic, the behavioural model, the noise budget and the layout of the divider are not built yet; signoff/pending lists them with every row that they carry.
+Every analog block is a hand-written SPICE subcircuit of kit devices in cells/. The loop locks on transistors at the typical and fast corners. At the slow corner it settles to 3.2 ps about its mean, but the mean still drifts 2.06 ps over the last 40 cycles against the 2 ps of the lock criterion, so that row stands in signoff/pending. The band-search logic, the behavioural model, the noise budget and the layout of the divider are not built yet; signoff/pending lists them with every row that they carry.
 
 ## 1 Block diagram
 
@@ -27,10 +27,11 @@ The table below gives the figures of the last runs of the benches, all on the sc
 | Band overlap (%) | at least 30 | 84.9 | 81.6 | 83.5 | osc, schematic |
 | Reach from vmid (MHz) | at least 70, own row | 130.1 | 109.5 | 115.7 | osc, schematic |
 | Every band monotonic | 1, own row | 1 | 1 | 1 | osc, schematic |
-| Loop locked | 1 | 1 | 1 | 1 | loop, schematic |
-| Phase error about the mean (ps) | at most 10 | 2.54 | 2.49 | 1.75 | loop, schematic |
-| Static offset, divided minus reference (ps) | stretch 15, pump bench | -12.1 | -18.4 | -10.3 | loop, schematic |
-| Power, whole loop, four loaded phases (mW) | at most 36 at tt | 22.4 | 20.2 | 24.7 | loop, schematic |
+| Loop locked | 1 (own rows: tt alone, every corner) | 1 | 0 | 1 | loop, schematic |
+| Drift of the mean offset (ps) | under 2, part of locked | 0.40 | 2.06 | 0.18 | loop, schematic |
+| Phase error about the mean (ps) | at most 10 | 2.43 | 3.18 | 1.96 | loop, schematic |
+| Static offset, divided minus reference (ps) | stretch 15, pump bench | -19.1 | -29.0 | -14.0 | loop, schematic |
+| Power, whole loop, four loaded phases (mW) | at most 36 at tt | 22.5 | 20.3 | 24.7 | loop, schematic |
 
 The loop bench picks the band that the power-up search would choose at vmid (7 at tt, 6 at slow, 10 at fast), presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing. The datasheet in doc/datasheet.md gives the band tables, the block figures and the loop's design.
 
@@ -49,7 +50,7 @@ Pass the tests, which run the measurement tests and then `signoff run` on each c
 make test
 ```
 
-`make osc`, `make loop` and `make sweeps` run the benches at one corner (CORNER=tt, slow or fast) or at all three, and `make blocks` runs each block's own bench and the loop ladder at tt.
+`make osc` and `make loop` run a bench at one corner (CORNER=tt, slow or fast), `make sweeps` runs both at all three, and `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner.
 
 ## 4 Sign-off
 
@@ -57,16 +58,15 @@ The project needs the `signoff` tool on the PATH, with ngspice and the SKY130 ki
 
 ## 5 Run time
 
-One microsecond of the transistor loop takes about 1,230 CPU seconds at tt with ngspice on one thread (1,142 s for the 0.928 us closed run of bench loop, measured first as 1,021 s per microsecond with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
+One microsecond of the transistor loop takes about 1,200 CPU seconds at tt with ngspice on one thread (1,099 to 1,134 s for the 0.928 us closed run of bench loop; measured first as 1,021 s per microsecond with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles. A longer run at slow would pass 20 minutes.
 
 | Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
 |---|---|---|---|
-| loop, whole bench | 1,421 | 1,370 | 1,517 |
-| loop, closed run | 1,142 | 1,099 | 1,178 |
+| loop, whole bench | 1,378 | 1,404 | 1,521 |
+| loop, closed run | 1,099 | 1,114 | 1,182 |
 | osc | 283 | 277 | 313 |
 
-CI's wall time is recorded in section 6.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores a whole run on a clean clone took about 26 minutes of wall time, nearly all of it the three loop benches, which signoff runs side by side.

@@ -82,14 +82,14 @@ Bench loop closes the whole transistor loop at each corner. It picks the band th
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Band chosen | 0111 | 0110 | 1010 |
-| Preset vctrl (V) | 0.851 | 0.868 | 0.968 |
-| Locked | 1 | 1 | 1 |
-| Phase error about the mean (ps) | 2.54 | 2.49 | 1.75 |
-| Drift of the mean (ps) | 1.06 | 1.69 | 0.12 |
-| Static offset, divided minus reference (ps) | -12.1 | -18.4 | -10.3 |
-| Power, whole loop (mW) | 22.4 | 20.2 | 24.7 |
+| Preset vctrl (V) | 0.852 | 0.870 | 0.969 |
+| Locked | 1 | 0 | 1 |
+| Phase error about the mean (ps) | 2.43 | 3.18 | 1.96 |
+| Drift of the mean (ps) | 0.40 | 2.06 | 0.18 |
+| Static offset, divided minus reference (ps) | -19.1 | -29.0 | -14.0 |
+| Power, whole loop (mW) | 22.5 | 20.3 | 24.7 |
 
-The lock transient at tt is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers about 2.3 fC of net up charge a cycle at zero phase error (bench cp at tt), from the switching of its steering pairs. That charge over Icp is about 11 ps, close to the offset seen. The offset also alternates by about 1 ps from one reference cycle to the next, whose source has not been traced. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+At slow the offset is still creeping by about 0.1 ps a cycle at the end of the run, so the drift misses the 2 ps of the criterion by 0.06 ps. The lock transient at tt is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers about 3.0 fC of net up charge a cycle at zero phase error (bench cp at tt), from the switching of its steering pairs. That charge over Icp is about 13 ps, of the order of the 19 ps seen. The offset also alternates by about 1 ps from one reference cycle to the next, whose source has not been traced. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
 ## 5 Blocks
 
@@ -97,22 +97,22 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 
 | Block | Figure at tt | Bench |
 |---|---|---|
-| refbuf | 26 ps rise, 175 ps delay, 50.3% duty | refbuf |
-| pfd | reset delay 193 ps | cp |
+| refbuf | 35 ps rise, 213 ps delay, 50.3% duty | refbuf |
+| pfd | reset delay 215 ps (259 ps at slow) | cp |
 | cp | 220.8 uA up, 220.8 uA down at 0.85 V, 0.04% worst mismatch over 0.4 to 1.3 V | cp |
 | bias | 49.4 uA and 50.1 uA references, icp 22.6 uA, vmid 0.900 V, vvar 1.170 V, settled 329 ns after a 100 ns ramp | bias |
 | hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd | hold |
 | div2 | divides 3.5 to 4.5 GHz, 38 mV peak differential least input at 4.0 GHz | div2 |
 | phbuf | 56.5 ps edges into 100 fF, 0.09 degrees from quadrature, duty 50.74 to 50.76% | div2 |
 | fbbuf | 48.9 ps edges into div16 | div2 |
-| div16 | divides by 16 from 1.7 to 2.3 GHz, 5.7 fF clock input | div16 |
+| div16 | divides by 16 from 1.7 to 2.3 GHz, 5.7 fF clock input, 58 ps output rise | div16 |
 | tspc2 | 62.5 MHz, 49.8% duty | refbuf |
 
 Quadrature and duty cycle under mismatch, on the extracted divider, are not measured yet.
 
 ## 6 Power
 
-The power of each block at tt comes from its bench. The whole loop draws 22.4 mW at tt in bench loop against the specification's 36 mW.
+The power of each block at tt comes from its bench. The whole loop draws 22.5 mW at tt in bench loop against the specification's 36 mW.
 
 | Block | Power at tt (mW) | Bench |
 |---|---|---|
@@ -120,11 +120,11 @@ The power of each block at tt comes from its bench. The whole loop draws 22.4 mW
 | div2 | 3.99 | div2 |
 | phbuf, four | 7.99 | div2 |
 | fbbuf and dummy | 0.79 | div2 |
-| div16 and dummy | 0.23 | div16 |
+| div16 and dummy | 0.28 | div16 |
 | bias | 1.02 | bias |
 | cp | 0.60 | cp |
 | pfd | 0.16 | cp |
-| refbuf and two tspc2 | 0.03 | refbuf |
+| refbuf and two tspc2 | 0.04 | refbuf |
 
 ## 7 Not built yet
 
