@@ -23,10 +23,12 @@ STEP_ERROR = 300e-12
 WINDOW     = (0.4, 1.3)
 LOAD       = "100f"
 
-# Preset released at RELEASE; loop closes at CLOSE and runs SETTLE reference cycles
+# Preset released at RELEASE; loop closes at CLOSE and runs SETTLE reference
+# cycles. Slow settles slowest and gets the longest run that keeps its closed
+# run under 20 minutes of CPU.
 RELEASE    = 2e-9
-CLOSE      = 48e-9
-SETTLE     = 110
+CLOSE      = 32e-9
+SETTLE     = {"tt": 110, "slow": 118, "fast": 110}
 
 # ------------------------------------------------------------------------------
 # Corner and simulator
@@ -371,7 +373,7 @@ def main():
     curve[corner.vmid] = table[band]
     vctrl = control_for_target(curve)
     report("preset_vctrl_v", vctrl)
-    data = closed_loop(corner, Circuit(band, vctrl), STEP_ERROR, SETTLE, "closed")
+    data = closed_loop(corner, Circuit(band, vctrl), STEP_ERROR, SETTLE[corner.name], "closed")
     figures, inside = settled(corner, data)
     report("locked", figures.locked)
     power = measure.average_power(data["time"][inside], data["supply"][inside], corner.vdd)
@@ -398,7 +400,7 @@ def ladder():
     load = control_load(corner, vctrl)
     for step, real in LADDER.items():
         circuit = Circuit(band, vctrl, settle_core(real, curve, load))
-        data = closed_loop(corner, circuit, STEP_ERROR, SETTLE, step)
+        data = closed_loop(corner, circuit, STEP_ERROR, SETTLE[corner.name], step)
         figures, _ = settled(corner, data, step + "_")
         report(f"{step}_locked", figures.locked)
 

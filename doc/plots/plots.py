@@ -17,6 +17,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent / "benches"))
+import loop
 import measure
 
 
@@ -47,7 +48,7 @@ def lock(folder):
     data = measure.read_columns(Path(folder) / "closed" / "out.txt", ["ref", "fb", "vctrl", "supply"])
     ref = measure.crossings(data["time"], data["ref"], 0.9, "rise")
     fb = measure.crossings(data["time"], data["fb"], 0.9, "rise")
-    ref = ref[ref > 44e-9]
+    ref = ref[ref > loop.CLOSE - loop.PERIOD / 2]
     offsets = measure.phase_offsets(ref, fb)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)

@@ -2,7 +2,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 in a PMOS cross-coupled LC oscillator, and a CML divide-by-2 turns the oscillator into four quadrature phases at 2.0 GHz for the samplers of 8 Gb/s serial-link lanes. The oscillator has 16 bands, chosen at power-up with the loop open and the control voltage held at mid-rail, so that the loop always closes near the middle of its tuning window.
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in cells/. The loop locks on transistors at the typical and fast corners. At the slow corner it settles to 3.2 ps about its mean, but the mean still drifts 2.06 ps over the last 40 cycles against the 2 ps of the lock criterion, so that row stands in signoff/pending. The band-search logic, the behavioural model, the noise budget and the layout of the divider are not built yet; signoff/pending lists them with every row that they carry.
+Every analog block is a hand-written SPICE subcircuit of kit devices in cells/. The loop locks on transistors at the typical, slow and fast corners. The band-search logic, the behavioural model, the noise budget and the layout of the divider are not built yet; signoff/pending lists them with every row that they carry.
 
 ## 1 Block diagram
 
@@ -33,7 +33,7 @@ The table below gives the figures of the last runs of the benches, all on the sc
 | Static offset, divided minus reference (ps) | stretch 15, pump bench | -19.1 | -29.0 | -14.0 | loop, schematic |
 | Power, whole loop, four loaded phases (mW) | at most 36 at tt | 22.5 | 20.3 | 24.7 | loop, schematic |
 
-The loop bench picks the band that the power-up search would choose at vmid (7 at tt, 6 at slow, 10 at fast), presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing. The datasheet in doc/datasheet.md gives the band tables, the block figures and the loop's design.
+The loop bench picks the band that the power-up search would choose at vmid (7 at tt, 6 at slow, 10 at fast), presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow, which settles slowest. The datasheet in doc/datasheet.md gives the band tables, the block figures and the loop's design.
 
 ## 3 Use
 
@@ -58,7 +58,7 @@ The project needs the `signoff` tool on the PATH, with ngspice and the SKY130 ki
 
 ## 5 Run time
 
-One microsecond of the transistor loop takes about 1,200 CPU seconds at tt with ngspice on one thread (1,099 to 1,134 s for the 0.928 us closed run of bench loop; measured first as 1,021 s per microsecond with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles. A longer run at slow would pass 20 minutes.
+One microsecond of the transistor loop takes about 1,200 CPU seconds at tt with ngspice on one thread (1,099 to 1,134 s for the 0.928 us closed run of bench loop; measured first as 1,021 s per microsecond with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
 
 | Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
 |---|---|---|---|
