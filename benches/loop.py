@@ -23,8 +23,8 @@ STEP_ERROR = 300e-12
 WINDOW     = (0.4, 1.3)
 LOAD       = "100f"
 
-# Preset released at RELEASE; loop closes at CLOSE and runs SETTLE reference
-# cycles. Slow settles slowest and gets the longest run that keeps its closed
+# Preset released at RELEASE; loop closes at the first divided edge after
+# CLOSE and runs SETTLE reference cycles. Slow settles slowest and gets the longest run that keeps its closed
 # run under 20 minutes of CPU.
 RELEASE    = 2e-9
 CLOSE      = 32e-9
@@ -316,33 +316,37 @@ def divided_phase(corner, circuit, name):
 
 
 def closed_loop(corner, circuit, error, cycles, name):
-    """Close the loop with the reference error ahead of the divided clock."""
+    """Close the loop with the reference error ahead of the divided clock.
+
+    en rises half a period before the first divided edge after CLOSE, so the
+    detector's first edge is the reference's and the step is exactly error.
+    """
     divided, latency = divided_phase(corner, circuit, name + "_open")
     first = divided[divided > CLOSE][0]
     delay = first - error - latency
     delay -= PERIOD * np.floor((delay - 2e-9) / PERIOD)
 
-    parts = [supplies(corner, circuit.band, enable_at=CLOSE - PERIOD / 2),
+    parts = [supplies(corner, circuit.band, enable_at=first - PERIOD / 2),
              reference(corner, delay), circuit.netlist()]
     data = transient(corner, name, parts, circuit.step, CLOSE + cycles * PERIOD,
                      {"ref": "v(xcore.ref)", "fb": "v(xcore.fb)",
                       "vctrl": "v(xcore.vctrl)", "supply": "i(vdd)"})
     check_preset(data, circuit.vctrl, RELEASE + PERIOD, CLOSE - PERIOD)
-    return data
+    return data, first - PERIOD / 2
 
 
-def lock_record(corner, data):
-    """Reference edges after closing and the divided clock's offset at each."""
+def lock_record(corner, data, enable):
+    """Reference edges after en rose and the divided clock's offset at each."""
     level = corner.vdd / 2
     ref = measure.crossings(data["time"], data["ref"], level, "rise")
     fb = measure.crossings(data["time"], data["fb"], level, "rise")
-    ref = ref[ref > CLOSE - PERIOD / 2]
-    return ref, measure.phase_offsets(ref, fb), fb
+    ref = ref[ref > enable]
+    return ref, measure.phase_offsets(ref, fb)
 
 
-def settled(corner, data, prefix=""):
+def settled(corner, data, enable, prefix=""):
     """Lock figures over the last 40 reference cycles, printed under prefix."""
-    ref, offsets, _ = lock_record(corner, data)
+    ref, offsets = lock_record(corner, data, enable)
     last = ref[-40:]
     inside = (data["time"] >= last[0]) & (data["time"] <= last[-1])
     figures = measure.lock_figures(offsets, data["vctrl"][inside], *WINDOW)
@@ -373,8 +377,9 @@ def main():
     curve[corner.vmid] = table[band]
     vctrl = control_for_target(curve)
     report("preset_vctrl_v", vctrl)
-    data = closed_loop(corner, Circuit(band, vctrl), STEP_ERROR, SETTLE[corner.name], "closed")
-    figures, inside = settled(corner, data)
+    data, enable = closed_loop(corner, Circuit(band, vctrl), STEP_ERROR,
+                               SETTLE[corner.name], "closed")
+    figures, inside = settled(corner, data, enable)
     report("locked", figures.locked)
     power = measure.average_power(data["time"][inside], data["supply"][inside], corner.vdd)
     report("power_mw", power * 1e3)
@@ -400,8 +405,8 @@ def ladder():
     load = control_load(corner, vctrl)
     for step, real in LADDER.items():
         circuit = Circuit(band, vctrl, settle_core(real, curve, load))
-        data = closed_loop(corner, circuit, STEP_ERROR, SETTLE[corner.name], step)
-        figures, _ = settled(corner, data, step + "_")
+        data, enable = closed_loop(corner, circuit, STEP_ERROR, SETTLE[corner.name], step)
+        figures, _ = settled(corner, data, enable, step + "_")
         report(f"{step}_locked", figures.locked)
 
 

@@ -17,7 +17,6 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent / "benches"))
-import loop
 import measure
 
 
@@ -45,11 +44,11 @@ def tuning(folders):
 
 
 def lock(folder):
+    record = np.loadtxt(Path(folder) / "offsets.txt")
+    if record.ndim != 2 or record.shape[1] != 2 or len(record) < 40:
+        raise SystemExit(f"plots: {folder}/offsets.txt is not a record of reference edges and offsets")
+    ref, offsets = record[:, 0], record[:, 1]
     data = measure.read_columns(Path(folder) / "closed" / "out.txt", ["ref", "fb", "vctrl", "supply"])
-    ref = measure.crossings(data["time"], data["ref"], 0.9, "rise")
-    fb = measure.crossings(data["time"], data["fb"], 0.9, "rise")
-    ref = ref[ref > loop.CLOSE - loop.PERIOD / 2]
-    offsets = measure.phase_offsets(ref, fb)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     top.plot(ref * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
