@@ -18,7 +18,7 @@ bias: constant-gm tails, vmid and vvar dividers, icp = vmid / Rref
 
 ## 2 Results
 
-The table below gives the figures of the last runs of the benches, all on the schematic (no layout is drawn yet) and none from a model. Runs were `signoff sim signoff/ducq4.toml BENCH --corner C` on this machine.
+The table below gives the figures of the last whole `signoff run signoff/ducq4.toml` on a clean clone of this repository, all on the schematic (no layout is drawn yet) and none from a model.
 
 | Figure | Row | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -27,10 +27,10 @@ The table below gives the figures of the last runs of the benches, all on the sc
 | Band overlap (%) | at least 30 | 84.9 | 81.6 | 83.5 | osc, schematic |
 | Reach from vmid (MHz) | at least 70, own row | 130.1 | 109.5 | 115.7 | osc, schematic |
 | Every band monotonic | 1, own row | 1 | 1 | 1 | osc, schematic |
-| Loop locked | 1 (own rows: tt alone, every corner) | 1 | 0 | 1 | loop, schematic |
-| Drift of the mean offset (ps) | under 2, part of locked | 0.40 | 2.06 | 0.18 | loop, schematic |
-| Phase error about the mean (ps) | at most 10 | 2.43 | 3.18 | 1.96 | loop, schematic |
-| Static offset, divided minus reference (ps) | stretch 15, pump bench | -19.1 | -29.0 | -14.0 | loop, schematic |
+| Loop locked | 1 (own rows: tt alone, every corner) | 1 | 1 | 1 | loop, schematic |
+| Drift of the mean offset (ps) | under 2, part of locked | 0.35 | 1.54 | 0.19 | loop, schematic |
+| Phase error about the mean (ps) | at most 10 | 2.39 | 2.56 | 2.01 | loop, schematic |
+| Static offset, divided minus reference (ps) | stretch 15, pump bench | -19.1 | -28.2 | -14.0 | loop, schematic |
 | Power, whole loop, four loaded phases (mW) | at most 36 at tt | 22.5 | 20.3 | 24.7 | loop, schematic |
 
 The loop bench picks the band that the power-up search would choose at vmid (7 at tt, 6 at slow, 10 at fast), presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow, which settles slowest. The datasheet in doc/datasheet.md gives the band tables, the block figures and the loop's design.
@@ -58,15 +58,16 @@ The project needs the `signoff` tool on the PATH, with ngspice and the SKY130 ki
 
 ## 5 Run time
 
-One microsecond of the transistor loop takes about 1,200 CPU seconds at tt with ngspice on one thread (1,099 to 1,134 s for the 0.928 us closed run of bench loop; measured first as 1,021 s per microsecond with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
+One microsecond of the transistor loop takes 1,000 to 1,230 CPU seconds at tt with ngspice on one thread, depending on how busy the machine is (879 s for the 0.9 us closed run in the last sign-off run, 1,099 to 1,142 s for runs of about 0.93 us while other simulations shared the cores, and 1,021 s per microsecond measured first with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
+
+The CPU times below are from the last sign-off run for bench loop, and from `signoff sim` runs of the same deck and cells for bench osc.
 
 | Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
 |---|---|---|---|
-| loop, whole bench | 1,378 | 1,404 | 1,521 |
-| loop, closed run | 1,099 | 1,114 | 1,182 |
+| loop, whole bench | 1,158 | 1,194 | 1,247 |
+| loop, closed run | 879 | 922 | 930 |
 | osc | 283 | 277 | 313 |
-
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores a whole run on a clean clone took about 26 minutes of wall time, nearly all of it the three loop benches, which signoff runs side by side.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores a whole run on a clean clone with an empty HOME took 1,252 s (21 minutes) of wall time for `make test`, nearly all of it the three loop benches, which signoff runs side by side. Its last line was SIGNOFF OPEN, with every failing row on the pending list.
