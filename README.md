@@ -18,7 +18,7 @@ bias: constant-gm tails, vmid and vvar dividers, icp = vmid / Rref
 
 ## 2 Results
 
-The table below gives the figures of the last whole `signoff run signoff/ducq4.toml` on a clean clone of this repository, all on the schematic (no layout is drawn yet) and none from a model.
+The table below gives the figures of a whole `signoff run signoff/ducq4.toml` on a clean clone of this repository (two such runs gave the same figures), all on the schematic (no layout is drawn yet) and none from a model.
 
 | Figure | Row | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -58,9 +58,9 @@ The project needs the `signoff` tool on the PATH, with ngspice and the SKY130 ki
 
 ## 5 Run time
 
-One microsecond of the transistor loop takes 1,000 to 1,230 CPU seconds at tt with ngspice on one thread, depending on how busy the machine is (879 s for the 0.9 us closed run in the last sign-off run, 1,099 to 1,142 s for runs of about 0.93 us while other simulations shared the cores, and 1,021 s per microsecond measured first with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
+One microsecond of the transistor loop takes 1,000 to 1,230 CPU seconds at tt with ngspice on one thread, depending on how busy the machine is (813 to 879 s for the 0.9 us closed run in two whole sign-off runs, 1,099 to 1,142 s for runs of about 0.93 us while other simulations shared the cores, and 1,021 s per microsecond measured first with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
 
-The CPU times below are from the last sign-off run for bench loop, and from `signoff sim` runs of the same deck and cells for bench osc.
+The CPU times below are from one whole sign-off run for bench loop (the other gave 7 to 13% less), and from `signoff sim` runs of the same deck and cells for bench osc.
 
 | Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
 |---|---|---|---|
@@ -70,4 +70,4 @@ The CPU times below are from the last sign-off run for bench loop, and from `sig
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores a whole run on a clean clone with an empty HOME took 1,252 s (21 minutes) of wall time for `make test`, nearly all of it the three loop benches, which signoff runs side by side. Its last line was SIGNOFF OPEN, with every failing row on the pending list.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores a whole run on a clean clone with an empty HOME took 1,152 to 1,252 s (about 20 minutes) of wall time for `make test`, nearly all of it the three loop benches, which signoff runs side by side. Its last line is SIGNOFF OPEN, with every failing row on the pending list.

@@ -90,7 +90,7 @@ Bench loop closes the whole transistor loop at each corner. It picks the band th
 | Static offset, divided minus reference (ps) | -19.1 | -28.2 | -14.0 |
 | Power, whole loop (mW) | 22.5 | 20.3 | 24.7 |
 
-The figures above are from the last whole sign-off run. At slow the offset settles slowest and is still creeping by about 0.1 ps a cycle near cycle 110, so that corner runs 118 cycles. The lock transient at tt is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers about 3.0 fC of net up charge a cycle at zero phase error (bench cp at tt), from the switching of its steering pairs. That charge over Icp is about 13 ps, of the order of the 19 ps seen. The offset also alternates by about 1 ps from one reference cycle to the next, whose source has not been traced. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+The figures above are from a whole sign-off run on a clean clone. At slow the offset settles slowest and is still creeping by about 0.1 ps a cycle near cycle 110, so that corner runs 118 cycles. The lock transient at tt is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers about 3.0 fC of net up charge a cycle at zero phase error (bench cp at tt), from the switching of its steering pairs. That charge over Icp is about 13 ps, of the order of the 19 ps seen. The offset also alternates by about 1 ps from one reference cycle to the next, whose source has not been traced. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
 ## 5 Blocks
 
