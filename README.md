@@ -58,7 +58,7 @@ The project needs the `signoff` tool on the PATH, with ngspice and the SKY130 ki
 
 ## 5 Run time
 
-One microsecond of the transistor loop takes 1,000 to 1,230 CPU seconds at tt with ngspice on one thread, depending on how busy the machine is (813 to 879 s for the 0.9 us closed run in two whole sign-off runs, 1,099 to 1,142 s for runs of about 0.93 us while other simulations shared the cores, and 1,021 s per microsecond measured first with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
+One microsecond of the transistor loop takes about 900 to 1,230 CPU seconds at tt with ngspice on one thread, depending on how busy the machine is (813 to 879 s for the 0.9 us closed run in two whole sign-off runs, 1,099 to 1,142 s for runs of about 0.93 us while other simulations shared the cores, and 1,021 s per microsecond measured first with the first oscillator cut). The settling run is under 20 minutes of CPU at every corner, so no corner uses the split into a behavioural settling run and ten transistor cycles.
 
 The CPU times below are from one whole sign-off run for bench loop (the other gave 2 to 13% less), and from `signoff sim` runs of the same deck and cells for bench osc.
 
