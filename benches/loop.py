@@ -24,8 +24,8 @@ WINDOW     = (0.4, 1.3)
 LOAD       = "100f"
 
 # Preset released at RELEASE; loop closes at the first divided edge after
-# CLOSE and runs SETTLE reference cycles. Slow settles slowest and gets the longest run that keeps its closed
-# run under 20 minutes of CPU.
+# CLOSE and runs SETTLE reference cycles. Slow settles slowest and gets the
+# longest run that keeps its closed run under 20 minutes of CPU.
 RELEASE    = 2e-9
 CLOSE      = 32e-9
 SETTLE     = {"tt": 110, "slow": 118, "fast": 110}
