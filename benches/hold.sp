@@ -64,6 +64,8 @@ let last          = length(time) - 1
 let mid_end       = v(vmid)[last]
 let late          = vecmax(time * (abs(v(cpout) - mid_end) gt 0.01))
 let settle_lo_ns  = (late - 20n) * 1e9
+let late4         = vecmax(time * (abs(v(cpout) - mid_end) gt 0.004))
+let settle4_lo_ns = (late4 - 20n) * 1e9
 meas tran vc_lo  find v(cpout)    at=1.02u
 meas tran vz_lo  find v(xlf.zero) at=1.02u
 meas tran vm_min min  v(vmid)     from=20n to=3u
@@ -71,6 +73,7 @@ let err_1u_lo_mv  = (vc_lo - mid_end) * 1e3
 let zerr_1u_lo_mv = (vz_lo - mid_end) * 1e3
 let mid_sag_mv    = (mid_end - vm_min) * 1e3
 set settle_lo_ns  = "$&settle_lo_ns"
+set settle4_lo_ns = "$&settle4_lo_ns"
 set err_1u_lo_mv  = "$&err_1u_lo_mv"
 set zerr_1u_lo_mv = "$&zerr_1u_lo_mv"
 set mid_sag_mv    = "$&mid_sag_mv"
@@ -82,11 +85,14 @@ let last          = length(time) - 1
 let mid_end       = v(vmid)[last]
 let late          = vecmax(time * (abs(v(cpout) - mid_end) gt 0.01))
 let settle_hi_ns  = (late - 20n) * 1e9
+let late4         = vecmax(time * (abs(v(cpout) - mid_end) gt 0.004))
+let settle4_hi_ns = (late4 - 20n) * 1e9
 meas tran vc_hi  find v(cpout)    at=1.02u
 meas tran vz_hi  find v(xlf.zero) at=1.02u
 let err_1u_hi_mv  = (vc_hi - mid_end) * 1e3
 let zerr_1u_hi_mv = (vz_hi - mid_end) * 1e3
 set settle_hi_ns  = "$&settle_hi_ns"
+set settle4_hi_ns = "$&settle4_hi_ns"
 set err_1u_hi_mv  = "$&err_1u_hi_mv"
 set zerr_1u_hi_mv = "$&zerr_1u_hi_mv"
 
@@ -116,6 +122,8 @@ let c_hold_ff     = chraw * 1e15
 * figures
 echo "settle_lo_ns = $settle_lo_ns"
 echo "settle_hi_ns = $settle_hi_ns"
+echo "settle_4mv_lo_ns = $settle4_lo_ns"
+echo "settle_4mv_hi_ns = $settle4_hi_ns"
 echo "err_1u_lo_mv = $err_1u_lo_mv"
 echo "err_1u_hi_mv = $err_1u_hi_mv"
 echo "zero_err_1u_lo_mv = $zerr_1u_lo_mv"
