@@ -7,7 +7,7 @@ CONFIG  := signoff/ducq4.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: test pytest signoff osc loop sweeps blocks clean
+.PHONY: test pytest signoff osc loop model logic sweeps blocks crossings clean
 
 # tests and sign-off
 test: pytest signoff
@@ -28,6 +28,12 @@ osc:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic
+
 # longer sweeps, recorded in doc/sweeps.md
 sweeps:
 	for corner in tt slow fast; do \
@@ -45,3 +51,7 @@ blocks:
 	for bench in $(BLOCKS); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# block benches at the range crossings, recorded in doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py

@@ -1,0 +1,725 @@
+// ==============================================================================
+// ducq4_ctrl_tb.sv        control logic closed around a behavioural loop
+// ==============================================================================
+
+`timescale 1ns/1fs
+
+module ducq4_ctrl_tb;
+
+  // ------------------------------------------------------------------------------
+  // Constants
+  // ------------------------------------------------------------------------------
+
+  localparam int  TT      = 0;
+  localparam int  SLOW    = 1;
+  localparam int  FAST    = 2;
+
+  localparam real RATIO   = 32.0;
+  localparam real TAU     = 300.0;     // ns, closed-loop frequency settling
+  localparam real LOCK_BY = 20000.0;   // ns from reset
+
+  localparam logic [1:0] CTRL     = 2'd0;
+  localparam logic [1:0] BAND_OVR = 2'd1;
+  localparam logic [1:0] STATUS   = 2'd2;
+  localparam logic [1:0] BAND     = 2'd3;
+
+  localparam logic [2:0] SETTLE = 3'd0;
+  localparam logic [2:0] COUNT  = 3'd2;
+  localparam logic [2:0] CLOSED = 3'd3;
+
+  // ------------------------------------------------------------------------------
+  // Band table
+  // ------------------------------------------------------------------------------
+
+  real   table_low  [0:47];
+  real   table_mid  [0:47];
+  real   table_high [0:47];
+  string corner_names [0:2] = '{"tt", "slow", "fast"};
+
+  task automatic load_table(input string path);
+    int    file, code, fields, loaded, index;
+    string line, name;
+    real   low, mid, high;
+
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("error: band table %s cannot be read", path);
+      $finish;
+    end
+
+    loaded = 0;
+    while ($fgets(line, file) > 0) begin
+      fields = $sscanf(line, "%s %b %f %f %f", name, code, low, mid, high);
+      if (fields == 5) begin
+        index = -1;
+        for (int c = 0; c < 3; c++)
+          if (name == corner_names[c]) index = 16 * c + code;
+        if (index < 0 || code > 15) begin
+          $display("error: band table line not understood: %s", line);
+          $finish;
+        end
+        table_low[index]  = low;
+        table_mid[index]  = mid;
+        table_high[index] = high;
+        loaded++;
+      end else if (fields > 0 && name.substr(0, 0) != "#") begin
+        $display("error: band table line not understood: %s", line);
+        $finish;
+      end
+    end
+    $fclose(file);
+
+    if (loaded != 48) begin
+      $display("error: band table holds %0d rows, 48 expected", loaded);
+      $finish;
+    end
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // Clocks and loop model
+  // ------------------------------------------------------------------------------
+
+  int  corner      = TT;
+  real ref_mhz     = 125.0;
+  bit  ref_running = 1'b1;
+  real drift_rate  = 0.0;     // GHz/ns, downward
+  real drift       = 0.0;     // GHz
+  real f_loop      = 4.0;     // GHz, loop state
+  real f_osc       = 4.0;     // GHz, oscillator
+  real t_model     = 0.0;
+  bit  railed      = 1'b0;
+
+  logic ref_clk   = 1'b0;
+  logic fb        = 1'b0;
+  logic clk_logic = 1'b0;
+  logic clk_fbh   = 1'b0;
+  logic reg_clk   = 1'b0;
+
+  logic       rst_n     = 1'b1;
+  logic       reg_we    = 1'b0;
+  logic [1:0] reg_addr  = 2'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  wire  [7:0] reg_rdata;
+  wire        hold, en, lock, lol;
+  wire  [3:0] band;
+
+  // reference, stopped on request
+  initial forever begin
+    #(500.0 / ref_mhz);
+    if (ref_running) ref_clk = !ref_clk;
+  end
+
+  always @(posedge ref_clk) clk_logic <= !clk_logic;
+  always @(posedge fb)      clk_fbh   <= !clk_fbh;
+
+  initial forever #5.0 reg_clk = !reg_clk;
+
+  function automatic int band_index(input logic [3:0] code);
+    return 16 * corner + ($isunknown(code) ? 8 : int'(code));
+  endfunction
+
+  // The loop pulls its frequency towards 32 times the reference and is
+  // clamped at the band's ends, so a band that can't reach the target rails
+  // and slips. With the reference stopped, the detector sees only divided
+  // edges and pumps the control down to the low end.
+  task automatic advance_model();
+    real step, low, mid, high, goal;
+    int  index;
+
+    step    = $realtime - t_model;
+    t_model = $realtime;
+    drift   = drift + drift_rate * step;
+
+    index = band_index(band);
+    low   = table_low[index]  - drift;
+    mid   = table_mid[index]  - drift;
+    high  = table_high[index] - drift;
+
+    if (hold !== 1'b0) begin
+      f_loop = mid;
+    end else begin
+      goal   = ref_running ? RATIO * ref_mhz / 1000.0 : low;
+      f_loop = goal + (f_loop - goal) * $exp(-step / TAU);
+    end
+
+    railed = (f_loop > high) || (f_loop < low);
+    f_osc  = (f_loop > high) ? high : (f_loop < low) ? low : f_loop;
+  endtask
+
+  // fb toggles every 16 oscillator cycles
+  initial forever begin
+    advance_model();
+    #(16.0 / f_osc) fb = !fb;
+  end
+
+  // ------------------------------------------------------------------------------
+  // Device under test
+  // ------------------------------------------------------------------------------
+
+  ducq4_ctrl dut (
+    .clk_logic (clk_logic),
+    .clk_fbh   (clk_fbh),
+    .rst_n     (rst_n),
+    .reg_clk   (reg_clk),
+    .reg_we    (reg_we),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_rdata (reg_rdata),
+    .hold      (hold),
+    .en        (en),
+    .band      (band),
+    .lock      (lock),
+    .lol       (lol)
+  );
+
+  // ------------------------------------------------------------------------------
+  // Monitors
+  // ------------------------------------------------------------------------------
+
+  real        t_release, t_close, t_lock, t_lol, t_hold, t_rail;
+  int         hold_rises;
+  logic [3:0] band_log [0:63];
+  real        band_time [0:63];
+  int         band_changes;
+
+  always @(negedge hold) t_close = $realtime;
+  always @(posedge lock) if (t_lock < 0) t_lock = $realtime;
+  always @(posedge lol)  if (t_lol  < 0) t_lol  = $realtime;
+  always @(posedge railed) if (t_rail < 0) t_rail = $realtime;
+
+  always @(lock or lol)
+    if (lock === 1'b1 && lol === 1'b1) check(1'b0, "lock and lol never high together");
+
+  always @(posedge hold) begin
+    t_hold = $realtime;
+    hold_rises++;
+  end
+
+  always @(band)
+    if (band_changes < 64) begin
+      band_log[band_changes]  = band;
+      band_time[band_changes] = $realtime;
+      band_changes++;
+    end
+
+  task automatic clear_monitors();
+    t_close      = -1.0;
+    t_lock       = -1.0;
+    t_lol        = -1.0;
+    t_hold       = -1.0;
+    t_rail       = -1.0;
+    hold_rises   = 0;
+    band_changes = 0;
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // Checks and register access
+  // ------------------------------------------------------------------------------
+
+  int    failures = 0;
+  string case_name;
+  int    settle_cycles, window;   // read from the device
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic reg_write(input logic [1:0] addr, input logic [7:0] data);
+    @(posedge reg_clk);
+    #1.0;
+    reg_we    = 1'b1;
+    reg_addr  = addr;
+    reg_wdata = data;
+    @(posedge reg_clk);
+    #1.0;
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [1:0] addr, output logic [7:0] data);
+    @(posedge reg_clk);
+    #1.0;
+    reg_addr = addr;
+    #1.0;
+    data = reg_rdata;
+  endtask
+
+  function automatic real cycle_ns();
+    return 2000.0 / ref_mhz;
+  endfunction
+
+  function automatic real target_ghz();
+    return RATIO * ref_mhz / 1000.0;
+  endfunction
+
+  function automatic real count_ghz();
+    return ref_mhz / 8000.0;
+  endfunction
+
+  function automatic real vmid_ghz(input logic [3:0] code);
+    return table_mid[band_index(code)];
+  endfunction
+
+  // A band passes when it lies within half the step to its neighbour on the
+  // target's side plus one count, the search's own residual. An end band
+  // with the target beyond it passes here and is judged by cal_fail.
+  function automatic bit band_right(input logic [3:0] code);
+    real f, neighbour;
+    f = vmid_ghz(code);
+    if (f > target_ghz()) begin
+      if (code == 4'b1111) return 1'b1;
+      neighbour = vmid_ghz(code + 4'd1);
+    end else begin
+      if (code == 4'b0000) return 1'b1;
+      neighbour = vmid_ghz(code - 4'd1);
+    end
+    return ((f > target_ghz()) ? f - target_ghz() : target_ghz() - f)
+           <= ((f > neighbour) ? f - neighbour : neighbour - f) / 2.0 + count_ghz();
+  endfunction
+
+  task automatic start_case(input string name, input int corner_index, input real reference_mhz);
+    case_name   = name;
+    rst_n       = 1'b0;
+    reg_we      = 1'b0;
+    reg_addr    = CTRL;
+    ref_running = 1'b1;
+    drift_rate  = 0.0;
+    drift       = 0.0;
+    corner      = corner_index;
+    ref_mhz     = reference_mhz;
+    #200.0;
+    clear_monitors();
+    rst_n     = 1'b1;
+    t_release = $realtime;
+    #100.0;
+    check(hold === 1'b1 && en === 1'b0 && band === 4'b1000 && lock === 1'b0 && lol === 1'b0,
+          "hold high, en low, band 1000 and flags low after reset");
+  endtask
+
+  task automatic wait_lock(input real limit_ns);
+    real deadline;
+    deadline = $realtime + limit_ns;
+    while (lock !== 1'b1 && $realtime < deadline) #10.0;
+  endtask
+
+  task automatic wait_lol(input real limit_ns);
+    real deadline;
+    deadline = $realtime + limit_ns;
+    while (lol !== 1'b1 && $realtime < deadline) #10.0;
+  endtask
+
+  task automatic wait_state(input logic [2:0] state, input real limit_ns, output bit seen);
+    real        deadline;
+    logic [7:0] data;
+    deadline = $realtime + limit_ns;
+    seen     = 1'b0;
+    while (!seen && $realtime < deadline) begin
+      reg_read(STATUS, data);
+      seen = (data[6:4] == state);
+    end
+  endtask
+
+  task automatic report(input string what);
+    string locked;
+    if (t_lock < 0) locked = "none";
+    else            locked = $sformatf("%5.2f us", (t_lock - t_release) / 1000.0);
+    $display("case %-24s band %b  %5.3f GHz at vmid  target %5.3f GHz  closed %5.2f us  lock %s%s",
+             case_name, band, vmid_ghz(band), target_ghz(),
+             (t_close - t_release) / 1000.0, locked, what);
+  endtask
+
+  // Status reaches reg_clk through two flops, so it is read 50 ns after lock.
+  task automatic check_locked_status(input bit fail_expected);
+    logic [7:0] data;
+    #50.0;
+    reg_read(STATUS, data);
+    check(data[0] == 1'b1,           "STATUS lock bit reads 1");
+    check(data[1] == 1'b0,           "STATUS lol bit reads 0");
+    check(data[2] == 1'b1,           "STATUS cal_done reads 1");
+    check(data[3] == fail_expected,  "STATUS cal_fail reads as expected");
+    check(data[6:4] == CLOSED,       "STATUS state reads closed");
+    reg_read(BAND, data);
+    check(data[3:0] == band,         "BAND register reads the band in use");
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // Cases
+  // ------------------------------------------------------------------------------
+
+  // search and lock from reset
+  task automatic case_search(input string name, input int corner_index, input real reference_mhz);
+    start_case(name, corner_index, reference_mhz);
+    wait_lock(LOCK_BY + 5000.0);
+    check(t_lock > 0 && t_lock - t_release <= LOCK_BY, "lock within 20 us of reset");
+    check(band_right(band),                              "band within half a step plus one count");
+    check(hold === 1'b0 && en === 1'b1,                  "loop closed");
+    check(lol === 1'b0,                                  "lol low");
+    check(t_close - t_release >= (settle_cycles + 4 * window) * cycle_ns(),
+          "settle wait and four windows before closing");
+    check_locked_status(1'b0);
+    report("");
+
+    // still locked two windows on
+    #(2.0 * window * cycle_ns());
+    check(lock === 1'b1 && lol === 1'b0, "lock held two windows on");
+  endtask
+
+  // target halfway between the two bands around 4.0 GHz
+  task automatic case_midpoint(input string name, input int corner_index);
+    int  code;
+    real middle;
+    corner = corner_index;
+    code   = 0;
+    while (code < 14 && table_mid[16 * corner_index + code + 1] > 4.0) code++;
+    middle = (table_mid[16 * corner_index + code] + table_mid[16 * corner_index + code + 1]) / 2.0;
+
+    start_case(name, corner_index, middle * 1000.0 / RATIO);
+    wait_lock(LOCK_BY + 5000.0);
+    check(t_lock > 0 && t_lock - t_release <= LOCK_BY, "lock within 20 us of reset");
+    check(band == 4'(code) || band == 4'(code + 1),      "one of the two bands around the target");
+    check(band_right(band),                              "band within half a step plus one count");
+    check_locked_status(1'b0);
+    report("");
+  endtask
+
+  // target above band 0001, so band 0000 needs a fifth window
+  task automatic case_all_rejected();
+    int  zero_at;
+    bit  order;
+    start_case("all_bits_rejected", TT, 140.0);
+    wait_lock(LOCK_BY + 5000.0);
+
+    order = band_changes >= 4 && band_log[0] == 4'b0100 && band_log[1] == 4'b0010 &&
+            band_log[2] == 4'b0001 && band_log[3] == 4'b0000;
+    check(order, "trials 0100, 0010, 0001 then 0000");
+    zero_at = -1;
+    for (int i = band_changes - 1; i >= 0; i--)
+      if (band_log[i] == 4'b0000 && zero_at < 0) zero_at = i;
+    check(zero_at >= 0 && t_close - band_time[zero_at] >= window * cycle_ns(),
+          "band 0000 counted for a whole window before closing");
+    check(band == 4'b0000,                               "band 0000 chosen");
+    check(t_lock > 0 && t_lock - t_release <= LOCK_BY, "lock within 20 us of reset");
+    check_locked_status(1'b0);
+    report("");
+  endtask
+
+  // target out of reach at either end
+  task automatic case_cal_fail_high();
+    logic [7:0] data;
+    start_case("cal_fail_above_0000", TT, 150.0);
+    wait_lol(LOCK_BY + 5000.0);
+    check(band == 4'b0000,                "band 0000 kept");
+    check(hold === 1'b0 && en === 1'b1,   "loop closed anyway");
+    check(lol === 1'b1 && lock === 1'b0,  "railed loop flags lol");
+    check(railed,                         "loop model railed");
+    reg_read(STATUS, data);
+    check(data[2] == 1'b1,                "cal_done set");
+    check(data[3] == 1'b1,                "cal_fail set");
+    report("  cal_fail");
+  endtask
+
+  task automatic case_cal_fail_low();
+    start_case("cal_fail_below_1111", TT, 110.9375);
+    wait_lock(LOCK_BY + 5000.0);
+    check(band == 4'b1111,                "band 1111 kept");
+    check(hold === 1'b0 && en === 1'b1,   "loop closed anyway");
+    check(t_lock > 0,                     "band 1111 reaches the target and locks");
+    check_locked_status(1'b1);
+    report("  cal_fail");
+  endtask
+
+  // band override, no search
+  task automatic case_override();
+    real        t_write;
+    bit         other;
+    logic [7:0] data;
+    start_case("band_override", TT, 125.0);
+    #1000.0;
+    reg_write(BAND_OVR, 8'h07);
+    reg_write(CTRL, 8'h03);
+    t_write = $realtime;
+    wait_lock(8000.0);
+
+    check(t_close - t_write >= settle_cycles * cycle_ns() &&
+          t_close - t_write <= (settle_cycles + 10) * cycle_ns(), "closed one settle wait after the write");
+    other = 1'b0;
+    for (int i = 0; i < band_changes; i++)
+      if (band_time[i] > t_write + 500.0 && band_log[i] != 4'b0111) other = 1'b1;
+    check(!other && band == 4'b0111,     "only the override band after the write");
+    check(t_lock > 0,                    "lock in the override band");
+    reg_read(STATUS, data);
+    check(data[2] == 1'b0,               "cal_done stays low without a search");
+    reg_read(CTRL, data);
+    check(data == 8'h01,                 "CTRL reads override set and not busy");
+    report("");
+  endtask
+
+  // recalibrate while locked
+  task automatic case_recalibrate();
+    real        t_write;
+    logic [3:0] first_band;
+    logic [7:0] data;
+    bit         searched;
+    start_case("recalibrate_locked", FAST, 125.0);
+    wait_lock(LOCK_BY + 5000.0);
+    check(lock === 1'b1, "locked before the write");
+    first_band = band;
+
+    reg_write(CTRL, 8'h02);
+    t_write = $realtime;
+    reg_read(CTRL, data);
+    check(data[1] == 1'b1, "busy reads back after the write");
+    t_lock = -1.0;
+    #500.0;
+    check(hold === 1'b1 && en === 1'b0, "hold high and en low after the request");
+    check(lock === 1'b0,                "lock low after the request");
+    reg_read(CTRL, data);
+    check(data[1] == 1'b0,              "busy clear once taken");
+    reg_read(STATUS, data);
+    check(data[2] == 1'b0,              "cal_done cleared by the restart");
+
+    wait_lock(LOCK_BY + 5000.0);
+    searched = 1'b0;
+    for (int i = 0; i < band_changes; i++)
+      if (band_time[i] > t_write && band_log[i] == 4'b1000) searched = 1'b1;
+    check(searched,                     "search restarted from band 1000");
+    check(band == first_band,           "same band chosen again");
+    check(t_lock > 0 && t_lock - t_write <= LOCK_BY, "lock within 20 us of the write");
+    report("");
+  endtask
+
+  // reset in the middle of the search
+  task automatic case_reset_in_search();
+    start_case("reset_in_search", TT, 125.0);
+    #5000.0;
+    check(hold === 1'b1 && band != 4'b1000, "searching before the reset");
+    rst_n = 1'b0;
+    #1.0;
+    check(hold === 1'b1 && en === 1'b0 && band === 4'b1000 && lock === 1'b0 && lol === 1'b0,
+          "outputs at their reset values while reset is low");
+    #40.0;
+    clear_monitors();
+    rst_n     = 1'b1;
+    t_release = $realtime;
+    wait_lock(LOCK_BY + 5000.0);
+    check(t_lock > 0 && t_lock - t_release <= LOCK_BY, "lock within 20 us of the second release");
+    check(band_right(band),                              "band within half a step plus one count");
+    report("");
+  endtask
+
+  // Band 1100 at tt ends at 3.958 GHz, 10 MHz short of 3.968 GHz, so the
+  // loop slips about 0.64 count a window. Lock can requalify for a window or
+  // two between slips, but the total must bring lol back within four.
+  task automatic case_railed(input bit auto_recal);
+    int  rises, lol_rises;
+    real deadline, lock_since, longest;
+    start_case(auto_recal ? "railed_short_auto" : "railed_short", TT, 124.0);
+    #500.0;
+    reg_write(BAND_OVR, 8'h0c);
+    reg_write(CTRL, auto_recal ? 8'h07 : 8'h03);
+    rises = hold_rises;
+    wait_lol(20000.0);
+    check(railed,                                  "loop model railed 10 MHz short");
+    check(t_lol > 0 && t_lol - t_close <= 14000.0, "lol within 14 us of closing");
+    #10.0;
+    check(lock === 1'b0,                           "lock low with lol");
+
+    if (auto_recal) begin
+      #500.0;
+      check(hold === 1'b1 && t_hold > t_lol,       "recalibration started on lol");
+      $display("case %-24s band %b  lol %6.2f us after closing  recalibration %5.2f us after lol",
+               case_name, band, (t_lol - t_close) / 1000.0, (t_hold - t_lol) / 1000.0);
+    end else begin
+      lol_rises  = 0;
+      lock_since = -1.0;
+      longest    = 0.0;
+      deadline   = $realtime + 30000.0;
+      while ($realtime < deadline) begin
+        @(posedge clk_logic);
+        if (lock === 1'b1 && lock_since < 0) lock_since = $realtime;
+        if (lock !== 1'b1 && lock_since >= 0) begin
+          if ($realtime - lock_since > longest) longest = $realtime - lock_since;
+          lock_since = -1.0;
+          lol_rises++;
+        end
+      end
+      if (lock_since >= 0 && $realtime - lock_since > longest) longest = $realtime - lock_since;
+      check(longest <= 4.0 * window * cycle_ns(), "slip flagged within four windows of any lock");
+      check(hold === 1'b0 && hold_rises == rises, "no recalibration without CTRL bit 2");
+      $display("case %-24s band %b  lol %6.2f us after closing  %0d lock spells over 30 us, longest %4.2f us",
+               case_name, band, (t_lol - t_close) / 1000.0, lol_rises, longest / 1000.0);
+    end
+  endtask
+
+  // reference stopped for 1 us
+  task automatic case_reference_stop();
+    real t_stop, t_restart;
+    int  rises;
+    start_case("reference_stopped", TT, 125.0);
+    wait_lock(LOCK_BY + 5000.0);
+    check(lock === 1'b1, "locked before the stop");
+    rises = hold_rises;
+
+    t_stop      = $realtime;
+    ref_running = 1'b0;
+    #500.0;
+    check(lol === 1'b1 && lock === 1'b0, "lol high and lock low 0.5 us into the stop");
+    #450.0;
+    check(lol === 1'b1 && lock === 1'b0, "lol held while stopped");
+    #50.0;
+    ref_running = 1'b1;
+    t_restart   = $realtime;
+    t_lock      = -1.0;
+    #200.0;
+    check(lol === 1'b1, "lol held as the reference returns");
+    wait_lock(12000.0);
+    check(t_lock > 0 && t_lock - t_restart <= 10000.0, "lock again within 10 us");
+    #10.0;
+    check(lol === 1'b0,                  "lol cleared with lock");
+    check(hold_rises == rises,           "lock requalified without a rerun");
+    $display("case %-24s band %b  lol %6.3f us after the stop  lock %6.2f us after the restart",
+             case_name, band, (t_lol - t_stop) / 1000.0, (t_lock - t_restart) / 1000.0);
+  endtask
+
+  // Reference stopped for 1 us in the first count window, whose band is
+  // rejected at 125 MHz. The count of a window that spans the stop reads
+  // fast, so a search carried on would keep the bit and end a band off.
+  task automatic case_reference_stop_in_search();
+    real t_restart;
+    start_case("reference_stopped_search", TT, 125.0);
+    #3000.0;
+    check(hold === 1'b1, "searching before the stop");
+    ref_running = 1'b0;
+    #500.0;
+    check(lol === 1'b1 && lock === 1'b0, "lol high and lock low 0.5 us into the stop");
+    #500.0;
+    ref_running = 1'b1;
+    t_restart   = $realtime;
+    t_lock      = -1.0;
+    wait_lock(LOCK_BY + 5000.0);
+    check(t_lock > 0 && t_lock - t_restart <= LOCK_BY, "search rerun and lock within 20 us of the restart");
+    check(band_right(band),                              "band within half a step plus one count");
+    #10.0;
+    check(lol === 1'b0,                                  "lol cleared with lock");
+    $display("case %-24s band %b  lock %5.2f us after the restart",
+             case_name, band, (t_lock - t_restart) / 1000.0);
+  endtask
+
+  // frozen band drifting down at 40 MHz/us until the loop rails
+  task automatic case_drift();
+    real t_drift;
+    start_case("band_drift", TT, 125.0);
+    wait_lock(LOCK_BY + 5000.0);
+    check(lock === 1'b1, "locked before the drift");
+    t_drift    = $realtime;
+    t_lol      = -1.0;
+    t_rail     = -1.0;
+    drift_rate = 40.0e-6;
+    wait_lol(15000.0);
+    check(t_rail > 0,                           "loop model railed");
+    check(t_lol > 0 && t_lol >= t_rail,         "no lol while the band still reaches");
+    check(t_lol > 0 && t_lol - t_rail <= 5000.0, "lol within 5 us of railing");
+    #10.0;
+    check(lock === 1'b0,                        "lock low with lol");
+    $display("case %-24s band %b  rail %6.2f us after drift start  lol %6.2f us after the rail",
+             case_name, band, (t_rail - t_drift) / 1000.0, (t_lol - t_rail) / 1000.0);
+    drift_rate = 0.0;
+  endtask
+
+  // recalibrate writes at 100 MHz, each during a count window
+  task automatic case_register_writes(input string name, input real reference_mhz);
+    real        t_write, deadline;
+    bit         seen;
+    logic [7:0] data;
+    start_case(name, TT, reference_mhz);
+    for (int i = 0; i < 8; i++) begin
+      wait_state(COUNT, 4000.0, seen);
+      check(seen, $sformatf("write %0d: count window reached", i));
+      repeat ((5 * i) % 7) @(posedge reg_clk);
+      reg_write(CTRL, 8'h02);
+      t_write = $realtime;
+      // the last write is repeated while busy, which must not cancel it
+      if (i == 7) reg_write(CTRL, 8'h02);
+      reg_read(CTRL, data);
+      check(data[1] == 1'b1, $sformatf("write %0d: busy reads back", i));
+
+      deadline = $realtime + 1000.0;
+      while (data[1] == 1'b1 && $realtime < deadline) reg_read(CTRL, data);
+      check(data[1] == 1'b0, $sformatf("write %0d: taken within 1 us", i));
+      reg_read(STATUS, data);
+      check(data[6:4] == SETTLE, $sformatf("write %0d: sequence restarted", i));
+    end
+    t_lock = -1.0;
+    wait_lock(LOCK_BY + 5000.0);
+    check(t_lock > 0 && t_lock - t_write <= LOCK_BY, "lock within 20 us of the last write");
+    check(band_right(band),                            "band within half a step plus one count");
+    $display("case %-24s band %b  8 writes taken  lock %6.2f us after the last",
+             case_name, band, (t_lock - t_write) / 1000.0);
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // Run
+  // ------------------------------------------------------------------------------
+
+  string table_path, only;
+
+  initial begin
+    if (!$value$plusargs("bands=%s", table_path)) table_path = "tests/cases/band_table.txt";
+    if (!$value$plusargs("case=%s", only))        only       = "";
+    if (only != "" && only != "search" && only != "ends" && only != "events") begin
+      $display("error: no case group named %s", only);
+      $finish;
+    end
+    load_table(table_path);
+    settle_cycles = dut.SETTLE_CYCLES;
+    window        = dut.WINDOW;
+    clear_monitors();
+
+    if (only == "" || only == "search") begin
+      case_search("search_tt_121.875",   TT,   121.875);
+      case_search("search_tt_125",       TT,   125.0);
+      case_search("search_tt_128.125",   TT,   128.125);
+      case_search("search_slow_121.875", SLOW, 121.875);
+      case_search("search_slow_125",     SLOW, 125.0);
+      case_search("search_slow_128.125", SLOW, 128.125);
+      case_search("search_fast_121.875", FAST, 121.875);
+      case_search("search_fast_125",     FAST, 125.0);
+      case_search("search_fast_128.125", FAST, 128.125);
+      case_midpoint("midpoint_tt",   TT);
+      case_midpoint("midpoint_slow", SLOW);
+      case_midpoint("midpoint_fast", FAST);
+    end
+
+    if (only == "" || only == "ends") begin
+      case_all_rejected();
+      case_cal_fail_high();
+      case_cal_fail_low();
+      case_override();
+    end
+
+    if (only == "" || only == "events") begin
+      case_recalibrate();
+      case_reset_in_search();
+      case_railed(1'b0);
+      case_railed(1'b1);
+      case_reference_stop();
+      case_reference_stop_in_search();
+      case_drift();
+      case_register_writes("writes_121.875", 121.875);
+      case_register_writes("writes_128.125", 128.125);
+    end
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // bound on the whole run
+  initial begin
+    #5.0e6;
+    $display("error: bench ran past 5 ms of simulated time");
+    $finish;
+  end
+
+endmodule
