@@ -7,7 +7,7 @@ CONFIG  := signoff/ducq4.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: test pytest signoff osc loop model logic sweeps blocks crossings clean
+.PHONY: test pytest signoff osc loop model logic model-build sweeps blocks crossings clean
 
 # tests and sign-off
 test: pytest signoff
@@ -33,6 +33,10 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# oscillator OSDI and logic library of the model, under build/model
+model-build:
+	$(PYTHON) model/loopmodel.py build
 
 # longer sweeps, recorded in doc/sweeps.md
 sweeps:

@@ -2,9 +2,6 @@
 # loop.py        closed loop on transistors, from preset to lock
 # ==============================================================================
 
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
-
-ROOT = Path(__file__).resolve().parent.parent
+import model
+from spice import ROOT, Corner, ngspice, report, transient
 
 TARGET     = 4.0e9
 RATIO      = 32
@@ -30,68 +27,7 @@ RELEASE    = 2e-9
 CLOSE      = 32e-9
 SETTLE     = {"tt": 110, "slow": 118, "fast": 110}
 
-# ------------------------------------------------------------------------------
-# Corner and simulator
-# ------------------------------------------------------------------------------
-
-class Corner:
-    def __init__(self):
-        try:
-            self.name    = os.environ["SIGNOFF_CORNER"]
-            self.header  = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder  = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd     = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
-            sys.exit(f"loop: corner environment incomplete: {error}")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                sys.exit(f"loop: {path} is missing")
-        self.vmid = self.vdd / 2
-        self.cpu  = {}
-
-
-def ngspice(corner, name, body):
-    """Run one deck in its own folder; return the folder. Any error stops the bench."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    # The kit's models need ngspice's hsa compatibility mode.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck.write_text(
-        f"ducq4 loop bench, {name}\n"
-        f".include {corner.header}\n"
-        f".include {corner.netlist}\n"
-        f".include {ROOT / 'benches' / 'ducq4_core.spice'}\n"
-        f".include {ROOT / 'benches' / 'behavioural.spice'}\n"
-        ".options method=trap\n"
-        f"{body}\n"
-        ".end\n")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line]
-    if result.returncode != 0 or errors:
-        sys.exit(f"loop: ngspice failed in {folder}: {errors[:3]}")
-    return folder
-
-
-def transient(corner, name, parts, step, stop, probes):
-    """One transient run of the deck parts; returns each probe by name, with time."""
-    body = "\n".join(parts + [
-        ".control",
-        "set num_threads=1",
-        f"tran {step} {stop}",
-        "wrdata out.txt " + " ".join(probes.values()),
-        ".endc"])
-    folder = ngspice(corner, name, body)
-    return measure.read_columns(folder / "out.txt", list(probes))
-
+CORE = (ROOT / "benches" / "ducq4_core.spice", ROOT / "benches" / "behavioural.spice")
 
 # ------------------------------------------------------------------------------
 # Deck parts
@@ -161,7 +97,7 @@ def band_frequency(corner, band, vctrl, name):
     stop = 30e-9
     parts = [supplies(corner, band), reference(corner, 1e-9), core(), preset(vctrl)]
     data = transient(corner, name, parts, "5p", stop,
-                     {"tank": "v(xcore.lp)-v(xcore.ln)", "vctrl": "v(xcore.vctrl)"})
+                     {"tank": "v(xcore.lp)-v(xcore.ln)", "vctrl": "v(xcore.vctrl)"}, CORE)
     check_preset(data, vctrl, stop / 2, stop)
     late = data["time"] > stop / 2
     return measure.frequency(data["time"][late], data["tank"][late], 0.0, 40)
@@ -306,7 +242,7 @@ def divided_phase(corner, circuit, name):
     """Free run with the loop open: the divided clock's edges and the reference's delay."""
     parts = [supplies(corner, circuit.band), reference(corner, 1e-9), circuit.netlist()]
     data = transient(corner, name, parts, circuit.step, CLOSE + 2 * PERIOD,
-                     {"fb": "v(xcore.fb)", "ref": "v(xcore.ref)"})
+                     {"fb": "v(xcore.fb)", "ref": "v(xcore.ref)"}, CORE)
     level = corner.vdd / 2
     divided = measure.crossings(data["time"], data["fb"], level, "rise")
     buffered = measure.crossings(data["time"], data["ref"], level, "rise")
@@ -330,7 +266,7 @@ def closed_loop(corner, circuit, error, cycles, name):
              reference(corner, delay), circuit.netlist()]
     data = transient(corner, name, parts, circuit.step, CLOSE + cycles * PERIOD,
                      {"ref": "v(xcore.ref)", "fb": "v(xcore.fb)",
-                      "vctrl": "v(xcore.vctrl)", "supply": "i(vdd)"})
+                      "vctrl": "v(xcore.vctrl)", "supply": "i(vdd)"}, CORE)
     check_preset(data, circuit.vctrl, RELEASE + PERIOD, CLOSE - PERIOD)
     return data, first - PERIOD / 2
 
@@ -359,8 +295,33 @@ def settled(corner, data, enable, prefix=""):
     return figures, inside
 
 
-def report(name, value):
-    print(f"{name} = {value:.6g}")
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+MODEL_ENABLE = 100e-9
+COMPARED     = slice(5, 41)
+
+
+def model_step(corner, band, curve, vctrl):
+    """The model's response to the same step, fitted to this corner's blocks and
+    to the band's curve as the core measured it."""
+    the_fit = model.fit(corner, {band: list(curve.items())}, band, vctrl)
+    case = {"reference": REFERENCE, "mode": "step", "band": band, "vctrl0": vctrl,
+            "theta0": STEP_ERROR * REFERENCE, "en_at": MODEL_ENABLE,
+            "stop": MODEL_ENABLE + (COMPARED.stop + 2) * PERIOD}
+    return model.run_case(corner, the_fit, case, "model_step")
+
+
+def agreement(ref, offsets, enable, record):
+    """Largest difference of the two phase records over cycles 5 to 40 after the step."""
+    if ref.size < COMPARED.stop:
+        raise ValueError(f"the transistor record has {ref.size} cycles, fewer than {COMPARED.stop}")
+    times = MODEL_ENABLE + (ref[COMPARED] - enable)
+    if times[-1] > record["time"][-1]:
+        raise ValueError("the model record ends before cycle 40")
+    predicted = np.interp(times, record["time"], record["theta"]) * PERIOD
+    return measure.agreement(offsets[COMPARED], predicted, STEP_ERROR)
 
 
 # ------------------------------------------------------------------------------
@@ -368,7 +329,7 @@ def report(name, value):
 # ------------------------------------------------------------------------------
 
 def main():
-    corner = Corner()
+    corner = Corner("loop")
     band, table = choose_band(corner)
     print(f"band = {band}")
     report("band_vmid_ghz", table[band] / 1e9)
@@ -377,10 +338,17 @@ def main():
     curve[corner.vmid] = table[band]
     vctrl = control_for_target(curve)
     report("preset_vctrl_v", vctrl)
+    try:
+        record = model_step(corner, band, curve, vctrl)
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"loop: model step: {error}")
+
     data, enable = closed_loop(corner, Circuit(band, vctrl), STEP_ERROR,
                                SETTLE[corner.name], "closed")
     figures, inside = settled(corner, data, enable)
     report("locked", figures.locked)
+    ref, offsets = lock_record(corner, data, enable)
+    report("agreement_pct", agreement(ref, offsets, enable, record))
     power = measure.average_power(data["time"][inside], data["supply"][inside], corner.vdd)
     report("power_mw", power * 1e3)
     for name, seconds in corner.cpu.items():
@@ -398,7 +366,7 @@ LADDER = {
 
 def ladder():
     """The loop closed with one group of blocks more on transistors at each step."""
-    corner = Corner()
+    corner = Corner("loop")
     band, table = choose_band(corner)
     curve = tuning(corner, band, [0.4, 0.625, 0.85, 1.075, 1.3])
     vctrl = control_for_target(curve)
