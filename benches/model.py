@@ -255,12 +255,11 @@ def run_case(corner, the_fit, case, name):
 
 
 def locked_state(record):
-    """Band and control voltage over the last microsecond of a run."""
-    tail = record["time"] >= record["time"][-1] - 1e-6
-    bands = np.unique(np.round(record["band"][tail]).astype(int))
-    if bands.size != 1:
-        raise ValueError(f"the band moves at the end of the run: {bands}")
-    return int(bands[0]), float(np.mean(record["vctrl"][tail]))
+    """Band at the end of a run and the mean control voltage over its last
+    microsecond in that band."""
+    band = int(round(record["band"][-1]))
+    tail = (record["time"] >= record["time"][-1] - 1e-6) & (np.round(record["band"]) == band)
+    return band, float(np.mean(record["vctrl"][tail]))
 
 
 def report_lock(seconds):

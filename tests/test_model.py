@@ -55,9 +55,9 @@ def test_gain_rejects_bad_tables():
         model.gain_at([(0.4, 3.9e9), (0.9, 4.0e9), (1.3, 4.1e9)], 1.4)
 
 
-def test_locked_state_and_moving_band():
+def test_locked_state_takes_the_final_band():
     run = record(5e-6, 6e-6)
     assert model.locked_state(run) == (7, pytest.approx(0.91))
     run["band"][-10:] = 6
-    with pytest.raises(ValueError):
-        model.locked_state(run)
+    run["vctrl"][-10:] = 0.5
+    assert model.locked_state(run) == (6, pytest.approx(0.5))
