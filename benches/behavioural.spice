@@ -27,7 +27,7 @@ adac     [dup dupn ddn ddnn] [up upb dn dnb] beh_dac
 .ends beh_pfd
 
 * pump
-.subckt beh_cp vdd vss up upb dn dnb cpout icp params: current=220u
+.subckt beh_cp vdd vss up upb dn dnb cpout icp params: current=294u
 bup      vdd   cpout  i = {current}*(1+tanh(40*(v(up)-0.9)))/2
 bdn      cpout vss    i = {current}*(1+tanh(40*(v(dn)-0.9)))/2
 ricp     icp   vss    30k

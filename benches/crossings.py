@@ -13,8 +13,8 @@ CORNERS = ("slow_cold", "fast_hot_low", "fast_passives_high", "slow_passives_low
 REPORT  = ROOT / "doc" / "crossings.md"
 WORKERS = 4
 
-# The sequencer waits 128 clk_logic cycles, 1998 ns at the fastest reference.
-SETTLE_WAIT_NS = 1998
+# The sequencer waits 160 clk_logic cycles, 2497 ns at the fastest reference.
+SETTLE_WAIT_NS = 2497
 
 # bench -> [(figure, least, most)]; None leaves that side open
 CRITERIA = {

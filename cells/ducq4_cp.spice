@@ -5,18 +5,18 @@
 .subckt ducq4_cp vdd vss up upb dn dnb cpout icp
 
 * reference and tail bias
-* One 2 um finger at l=0.5 carries 11 uA, the unit of every nfet mirror here.
+* One 2 um finger at l=0.5 carries 15 uA, the unit of every nfet mirror here.
 xmref      icp         icp      vss         vss         sky130_fd_pr__nfet_01v8  w=4   l=0.5   nf=2   ad=1.16   as=1.16   pd=9.16    ps=9.16
 xmbn       vbtail      icp      vss         vss         sky130_fd_pr__nfet_01v8  w=2   l=0.5   nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 xmbp       vbtail      vbtail   vdd         vdd         sky130_fd_pr__pfet_01v8  w=8   l=0.5   nf=2   ad=2.32   as=2.32   pd=17.16   ps=17.16
 
 * output sources
 xmsink     sink        icp      vss         vss         sky130_fd_pr__nfet_01v8  w=40  l=0.5   nf=20  ad=11.6   as=11.6   pd=91.6    ps=91.6
-* About 0.25 V of overdrive at 220 uA, which leaves the source saturated at cpout 1.3 V.
+* About 0.29 V of overdrive at 294 uA, which leaves the source saturated at cpout 1.3 V.
 xmsource   source      vbp      vdd         vdd         sky130_fd_pr__pfet_01v8  w=64  l=0.5   nf=16  ad=18.56  as=18.56  pd=137.28  ps=137.28
 
 * steering switches
-* Both pairs drop under 60 mV at 220 uA. The nfet pair is made wider than the drop needs
+* Both pairs drop under 80 mV at 294 uA. The nfet pair is made wider than the drop needs
 * so that its gate load is close to that of the pfet pair and the up and down edges line up.
 xmupon     cpout       upb      source      vdd         sky130_fd_pr__pfet_01v8  w=24  l=0.15  nf=4   ad=6.96   as=6.96   pd=50.32   ps=50.32
 xmupoff    dump        up       source      vdd         sky130_fd_pr__pfet_01v8  w=24  l=0.15  nf=4   ad=6.96   as=6.96   pd=50.32   ps=50.32
