@@ -9,18 +9,17 @@ ducq4 oscillator drift of a frozen band over temperature and supply
 .include ../cells/ducq4_div2.spice
 .include ../cells/ducq4_phbuf.spice
 .include ../cells/ducq4_fbbuf.spice
+.include ../cells/ducq4_bias.spice
+.include ../cells/ducq4_div16.spice
 
-* supply and stand-in bias
+* supplies
 vdd     vdd    0      {vdd}
 vddl    vddl   0      {vdd}
-vbias   vbias  0      {vdd}
-ibp     vbp    0      50u
-xmdiode vbp    vbp    vbias  vbias  sky130_fd_pr__pfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
-ibn1    vbias  vbndiv 50u
-xmdiv   vbndiv vbndiv 0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
-ibn2    vbias  vbnbuf 50u
-xmbuf   vbnbuf vbnbuf 0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
-vvar    vvar   0      {0.65*vdd}
+vddb    vddb   0      {vdd}
+
+* bias block, with the pump's mirror diode on icp
+xbias   vddb   0      vbp    vbndiv vbnbuf vvar   vmid   icp    ducq4_bias
+xicp    icp    icp    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
 
 * control and band word
 * The control stays at 0.9 V at every supply, as in a frozen band.
@@ -34,7 +33,7 @@ vb3     band3  0      0
 xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
 
-* divider and its buffers as the load
+* divider, buffers and divide-by-16 as the load
 xdiv    vddl   0      lp     ln     ip     in     qp     qn     vbndiv  ducq4_div2
 xbufi   vddl   0      ip     in     outi   vbnbuf ducq4_phbuf
 xbufib  vddl   0      in     ip     outib  vbnbuf ducq4_phbuf
@@ -46,13 +45,13 @@ cloadi  outi   0      100f
 cloadib outib  0      100f
 cloadq  outq   0      100f
 cloadqb outqb  0      100f
-* The div16 clock input is taken as 10 fF, an estimate.
-cloadfb outfb  0      10f
-cloaddm outdm  0      10f
+xdivfb  vddl   0      outfb  fb     ducq4_div16
+xdivdm  vddl   0      outdm  dm     ducq4_div16
 
 * differential probe
 ediff   vd     0      lp     ln     1
 
+* The kick makes every run start from the same small differential state.
 .ic v(lp)=0.05 v(ln)=-0.05
 .options method=trap
 
@@ -79,8 +78,7 @@ while point < 9
   option temp=$&temp
   alter vdd   dc = supply
   alter vddl  dc = supply
-  alter vbias dc = supply
-  alter vvar  dc = 0.65*supply
+  alter vddb  dc = supply
   let index = 0
   while index < 3
     let code = codes[index]
@@ -92,13 +90,13 @@ while point < 9
     alter vb1 dc = bit1*supply
     alter vb2 dc = bit2*supply
     alter vb3 dc = bit3*supply
-    tran 4.5p 10n 0 4.5p
+    tran 4.5p 3.2n 0 4.5p
     let t_start = 0
     let t_stop  = 0
-    meas tran t_start when v(vd)=0 rise=1  td=6n
-    meas tran t_stop  when v(vd)=0 rise=13 td=6n
+    meas tran t_start when v(vd)=0 rise=1  td=1.6n
+    meas tran t_stop  when v(vd)=0 rise=5  td=1.6n
     if t_stop > t_start
-      let const.freq = 12/(t_stop - t_start)
+      let const.freq = 4/(t_stop - t_start)
     else
       let const.freq   = 0
       let const.missed = const.missed + 1

@@ -4,12 +4,6 @@
 
 .subckt ducq4_bias vdd vss vbp_vco vbn_div vbn_buf vvar vmid icp
 
-* vvar as a share of vdd
-* Set vvar_share alone. The two lengths keep 250 um of body in all and allow
-* for the 409 Ohm head of each resistor, so the tap stays at the share given.
-.param vvar_share = 0.65
-.param vvar_lower = {252.23*vvar_share - 1.114}
-
 * beta multiplier
 * 25 uA a branch. The nfet pair runs at the current density of the 50 uA
 * diodes, so the output mirrors see the same gate-source voltage.
@@ -20,10 +14,12 @@ xmp2    pbias       pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=4
 xrs     rsource     vss         vss              sky130_fd_pr__res_high_po   w=1.41  l=17
 
 * start-up
-* The pull-up is long so that it draws 2 uA at most once the core runs.
+* The pull-up is long so that it draws 2 uA at most once the core runs. The
+* start device pulls pbias to vss. Tied to nbias, it stacked both diodes across
+* the supply and held the core near 1 uA at ss, -40 C and 1.71 V.
 xmsu1   start       vss         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=8     nf=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
 xmsu2   start       nbias       vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmsu3   pbias       start       nbias       vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmsu3   pbias       start       vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * divider reference
 xmpd    vbn_div     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
@@ -44,9 +40,13 @@ xrm1    vdd         vmid        vss              sky130_fd_pr__res_high_po   w=2
 xrm2    vmid        vss         vss              sky130_fd_pr__res_high_po   w=2.85  l=25
 xcm     vmid        vss                          sky130_fd_pr__cap_mim_m3_1  w=30    l=30
 
-* varactor bias divider
-xrv1    vdd         vvar        vss              sky130_fd_pr__res_high_po   w=0.69  l={250 - vvar_lower}
-xrv2    vvar        vss         vss              sky130_fd_pr__res_high_po   w=0.69  l={vvar_lower}
+* varactor gate bias
+* A divider of vdd with 10 uA of the constant-gm current fed into it. The
+* current rises with temperature and lifts vvar by about 1.4 mV/K, which
+* holds the varactors' C-V step in place in vctrl.
+xmpvv   vvar        pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5   nf=1  ad=0.46  as=0.46  pd=3.78   ps=3.78
+xrv1    vdd         vvar        vss              sky130_fd_pr__res_high_po   w=0.69  l=301.29
+xrv2    vvar        vss         vss              sky130_fd_pr__res_high_po   w=0.69  l=162.09
 xcv     vvar        vss                          sky130_fd_pr__cap_mim_m3_1  w=20    l=20
 
 * reference amplifier

@@ -15,19 +15,23 @@ xmpp    lp      ln      tail    vdd     sky130_fd_pr__pfet_01v8     w=240    l=0
 xmpn    ln      lp      tail    vdd     sky130_fd_pr__pfet_01v8     w=240    l=0.15  nf=48  ad=69.6    as=69.6    pd=507.84   ps=507.84
 
 * varactor bias taps
-* The low and high groups take their gates from this divider at 0.5 and 0.85
-* of vdd. Loading vvar instead would pull it, as the bias block's divider has
-* a source resistance near 27 kOhm. Lengths allow for the head of each
-* resistor. About 140 kOhm in all, 13 uA.
-xrtop   vdd     vvar_hi vss             sky130_fd_pr__res_high_po   w=0.69   l=44.387
-xrmid   vvar_hi vvar_lo vss             sky130_fd_pr__res_high_po   w=0.69   l=105.06
-xrbot   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=150.56
+* Each tap is a divider of vdd with a share of the tail's constant-gm current
+* fed into it. That current rises with temperature and lifts the low tap by
+* about 1.2 mV/K, which holds the varactors' C-V step in place in vctrl. The
+* high tap at 1.53 V leaves its source too little headroom for more than a
+* small share. Each source takes 10 uA at tt.
+xmilo   vvar_lo vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78
+xrlot   vdd     vvar_lo vss             sky130_fd_pr__res_high_po   w=0.69   l=340.3
+xrlob   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=111.71
+xmihi   vvar_hi vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78
+xrhit   vdd     vvar_hi vss             sky130_fd_pr__res_high_po   w=0.69   l=56.27
+xrhib   vvar_hi vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=161.27
 xcdhi   vvar_hi vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=10
 xcdlo   vvar_lo vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=10
 
 * varactors
-* Three groups a side, with gates at 0.5*vdd, vvar and 0.85*vdd, put their
-* C-V steps about 0.3 V apart in vctrl, which spreads the tuning over the
+* Three groups a side, with gates near 0.90, 1.17 and 1.53 V at 1.8 V, put
+* their C-V steps about 0.3 V apart in vctrl, which spreads the tuning over the
 * whole window at every corner. The high group is the largest because the
 * slow corner's steps sit low and its reach above vmid is the shortest.
 * Each coupling cap is about three times its varactor. The gate resistors are
