@@ -11,7 +11,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "benches/crossings.toml"
 CORNERS = ("slow_cold", "fast_hot_low", "fast_passives_high", "slow_passives_low")
 REPORT  = ROOT / "doc" / "crossings.md"
-WORKERS = 4
+WORKERS = 3
 
 # The sequencer waits 160 clk_logic cycles, 2497 ns at the fastest reference.
 SETTLE_WAIT_NS = 2497
