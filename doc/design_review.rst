@@ -3,7 +3,8 @@ ducq4 design review
 ============================
 
 The plan was reviewed before design work by reading it against the specification and working concrete
-cases by hand. A second reading of the plan added three cases. The table below keeps each fault with
+cases by hand. A second reading of the plan added three cases, and a review of the first landing added
+entries 14 to 24. The table below keeps each fault with
 its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where
 the part that carries the fix is not built yet, the entry says so and the case stands in
 signoff/pending.
@@ -32,52 +33,52 @@ Findings of the first review
        between slow and fast and both loop rows fail.
      - serious
      - Icp = vmid / Rref, with Rref the same res_high_po as R1, so Icp R1 follows vdd alone.
-     - pump current and R1 of the same res_high_po (bench bias, bench cp); model bench at three
-       reference frequencies (not built yet)
+     - pump current and R1 of the same res_high_po (bench bias, bench cp); bench model, rows
+       bandwidth and phase_margin at three reference frequencies and every corner
    * - 3
      - The oscillator hangs a capacitance on vctrl as large as C2, so a third pole sized against C3
        alone falls to about 10 MHz and the phase margin to about 46 degrees.
      - serious
      - The oscillator's load on vctrl is measured and counted in the third pole and in C1/C2.
-     - filter sized from the measured gain and load; bench loop locks at tt and fast; model bench
-       measures the filter from cpout (not built yet)
+     - filter sized from the measured gain and load; bench model measures the filter's impedance from
+       cpout with the oscillator attached
    * - 4
      - With one count of 31.25 MHz against a 60 MHz band step, rounding picks a band 45 to 63 MHz
        off in up to 28% of power-ups, and cal_fail fires on good searches.
      - serious
      - Both edges of clk_fbh counted, trial counts reused, cal_fail only past half a step plus a
        count, and a reach of 70 MHz each way at every corner.
-     - osc bench, row band_reach; logic bench cases (not built yet)
+     - osc bench, row band_reach; logic bench cases at band midpoints and at both reference ends
    * - 5
      - A lock detector that judges single windows with a dead band keeps lock high on a loop railed
        10 MHz short that slips a cycle every 3 us.
      - serious
      - Lock and lol judged on the running total of count errors since closing.
-     - logic bench case of a railed loop (not built yet)
+     - logic bench case of a loop railed 10 MHz short
    * - 6
      - The lock budget counted five windows where the sequence needs six, so the flag rose at 20.4
        to 24.6 us.
      - moderate
      - Four windows with reused counts and two 128-cycle lock windows, about 16 us.
-     - model bench, row lock_time (not built yet)
+     - bench model, row lock_time at three reference frequencies
    * - 7
      - A model detector on the unwrapped divided phase keeps the cycles slipped during the open
        search and unwinds them for 6 to 13 us.
      - serious
      - The model detector's phase error is its own state, held while en is low and clamped to one
        cycle either way.
-     - model lock runs from offsets of 0 and 0.9 cycle either way (not built yet)
+     - bench model, lock runs from offsets of 0 and 0.9 cycle either way
    * - 8
      - When the reference stops, clk_logic stops with it and lock stays high.
      - moderate
      - A watchdog in the clk_fbh domain raises lol and forces lock low.
-     - logic bench case that stops the reference (not built yet)
+     - logic bench case that stops the reference for 1 us
    * - 9
      - A self-clearing recalibrate bit written at 100 MHz is missed by clk_logic in about 36% of
        writes.
      - moderate
      - The write toggles a flag that crosses through two flops and an edge detector.
-     - logic bench writes at both reference ends (not built yet)
+     - logic bench writes at 100 MHz at both reference ends
    * - 10
      - The CI run and the loop bench's transistor settling run exceed the run limit.
      - serious
@@ -104,15 +105,17 @@ Cases of the second reading
      - serious
      - When all four bits are rejected, 0000 is counted in a fifth window before the choice and
        cal_fail. The lock flag then rises at about 18.2 us.
-     - logic bench case ending at 0000 (not built yet); the loop bench's own choice of band follows
-       the rule, tested in tests/test_loop.py
+     - logic bench case with every trial bit rejected; the planted fault logic_fifth_window, which
+       drops the fifth window, is caught by it; the loop bench's own choice of band follows the rule,
+       tested in tests/test_loop.py
    * - 12
      - After a reference pause or slipped cycles, the running total kept since closing stays far from
        zero, so lock never returns and lol never clears once the loop has relocked.
      - serious
      - After lol rises the total restarts at each window boundary until a window is within one count,
        lock is requalified over abutting windows, and lol clears when lock rises.
-     - logic bench case that pauses the reference for 1 us (not built yet)
+     - logic bench cases that stop the reference for 1 us and that let a frozen band drift until it
+       slips
    * - 13
      - A band chosen at one temperature and supply drifts when they change. The residual of 46 MHz,
        about 20 MHz for temperature and about 14 MHz for the supply through vvar need about 80 MHz
@@ -120,5 +123,97 @@ Cases of the second reading
      - serious
      - The oscillator bench measures each band's shift over -40 to 125 C and 1.71 to 1.89 V at fixed
        process, and reach must exceed 46 MHz plus that shift.
-     - bench drift measures up to 84.8 MHz at tt (schematic) against about 64 to 84 MHz of margin
-       over 46 MHz; still open, listed as band_drift in signoff/pending
+     - bench bandhold, row band_hold at every corner (entries 20 to 22 refine the case); the varactor
+       gate biases are fed with constant-gm current so that they follow the varactors' C-V step, and
+       bench drift at tt now measures a largest shift of 45.6 MHz against 84.8 MHz before
+
+Review of the first landing
+===========================
+
+The first landing was reviewed by reading its netlists, benches, notes and datasheet, by a whole CI run
+on a clean clone and by a hand calculation of the linear loop from the measured band tables. A further
+reading of the changed plan added entries 20 to 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The oscillator gain runs from about 250 to 690 MHz/V over the control window, and the bandwidth
+       follows it. The model bench gave 2.33 to 2.50 MHz at slow and 58.1 to 58.9 degrees at fast at
+       the lock points, inside the rows but outside the design's 2.4 to 4.2 MHz and 60 degrees.
+     - serious
+     - Pump current raised 1.29 times through a shorter Rref (294 uA at tt) and C1 grown to 28 plates
+       (51 pF), so the zero sits near 0.58 MHz. The model then gives 3.00 to 3.65 MHz and 63.0 to
+       65.8 degrees over the corners and reference frequencies.
+     - bench model, rows bandwidth and phase_margin at three reference frequencies and every corner
+   * - 15
+     - Bench osc biased the oscillator from ideal stand-ins and loaded each feed buffer with 10 fF, so
+       the core's band at vmid sat about 30 MHz below the bench's table.
+     - moderate
+     - Bench osc takes every bias from ducq4_bias and loads each feed buffer with a ducq4_div16, as in
+       the core. Bench model fits its bands from the same deck. The two changes moved the table by
+       about 0.01 MHz, so the core's offset of about 30 MHz has another cause, not traced yet.
+     - bench osc, bench model; the offset stands in signoff/pending as osc_core_offset
+   * - 16
+     - Bench cp loads the pump with the planned 20 kOhm and 15 pF, not the filter as built.
+     - moderate
+     - The model's net charge is measured with the detector and pump driving ducq4_lf as built. Bench
+       cp and the detector and pump bench come with the spur work.
+     - bench model (net_charge_fc); bench cp and bench pfdcp not built yet
+   * - 17
+     - The loop settles 14 to 28 ps early from the pump's net charge at zero phase error, and its offset
+       alternates by about 1 ps a cycle, a spur at half the reference that no row sees.
+     - moderate
+     - Not fixed yet. It belongs to the detector and pump bench.
+     - bench pfdcp, not built yet; listed in signoff/pending under pfdcp
+   * - 18
+     - At slow the mean offset still creeps near cycle 110, and lock held by 0.46 ps of the 2 ps drift
+       criterion.
+     - moderate
+     - Not traced yet. With the loop centred (entry 14) the drift at slow fell to 0.17 ps over the
+       same 118 cycles, but the cause of the creep belongs to the work on the extracted divider.
+     - bench loop, drift_ps; listed in signoff/pending under layout
+   * - 19
+     - Bench hold at slow settled in 834 ns against a planned 1.0 us wait, so the search started on a
+       barely settled control node.
+     - moderate
+     - The wait is 1.3 times the settling of cpout to 4 mV of vmid at slow with the filter as built.
+     - bench hold (settle_4mv_lo_ns, settle_4mv_hi_ns); bench model, row lock_time
+   * - 20
+     - The band hold counted reach to the window's ends, where the gain falls to about 160 MHz/V and the
+       loop as built crosses over near 1.1 MHz with about 51 degrees.
+     - serious
+     - Reach for the band hold is counted only where the linear loop, with the pump current and the
+       filter's impedance measured at each condition, keeps 2 to 5 MHz and 55 degrees. The loop
+       figures at the two held extremes are printed.
+     - bench bandhold, row band_hold at every corner
+   * - 21
+     - Calibration holds vctrl at vdd/2, so a die calibrated at 1.89 V starts 90 mV higher than a
+       bench at 1.71 V assumes.
+     - serious
+     - The band hold is computed over all pairs of the nine conditions, each band chosen at its own
+       condition's vmid.
+     - bench bandhold, row band_hold
+   * - 22
+     - At slow one count at 128.125 MHz and half the largest in-range band step reach about 49 MHz of
+       residual against the 46 MHz assumed.
+     - moderate
+     - The residual is taken at each corner from the bench's own band table.
+     - bench bandhold (residual_mhz)
+   * - 23
+     - Only the leaves were to be drawn, so DRC, LVS and extraction would never see the group as placed.
+     - serious
+     - The group ducq4_quad is to be the drawn cell with its own analog configuration.
+     - not built yet; listed in signoff/pending under layout
+   * - 24
+     - The settle wait was scaled from a hold time measured with the planned filter.
+     - minor
+     - The wait is set from bench hold at slow with the filter as built and recomputed when the filter
+       changes (160 clk_logic cycles with the 51 pF C1).
+     - bench hold; bench model, row lock_time

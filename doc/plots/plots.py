@@ -1,10 +1,11 @@
 # ==============================================================================
 # plots.py        datasheet plots from bench run folders
 # ==============================================================================
-# Writes tuning.png from the osc bench's tables and lock_tt.png from the loop
-# bench's closed run. The PNG files in this folder are made by this script.
+# Writes tuning.png from the osc bench's tables, lock_tt.png from the loop
+# bench's closed run and its model step, and startup_tt.png from a cold start
+# of bench model. The PNG files in this folder are made by this script.
 #
-#   python3 doc/plots/plots.py --osc DIR [DIR ...] --loop DIR
+#   python3 doc/plots/plots.py --osc DIR [DIR ...] --loop DIR --model DIR
 
 import argparse
 import sys
@@ -17,6 +18,8 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent / "benches"))
+sys.path.insert(0, str(HERE.parent.parent / "model"))
+import loopmodel
 import measure
 
 
@@ -50,8 +53,18 @@ def lock(folder):
     ref, offsets = record[:, 0], record[:, 1]
     data = measure.read_columns(Path(folder) / "closed" / "out.txt", ["ref", "fb", "vctrl", "supply"])
 
+    # model step, its en aligned with the transistor loop's
+    model = loopmodel.read_output(Path(folder) / "model_step" / "out.txt")
+    enable = model["time"][np.argmax(model["en"] > 0.5)]
+    start = ref[0] - (ref[1] - ref[0]) / 2
+    period = ref[1] - ref[0]
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(ref * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
+    top.plot(ref * 1e6, offsets * 1e12, marker=".", linewidth=0.8, label="transistors")
+    top.plot((model["time"] - enable + start) * 1e6, model["theta"] * period * 1e12,
+             linewidth=0.8, label="model")
+    top.set_xlim(ref[0] * 1e6 - 0.02, ref[-1] * 1e6)
+    top.legend(fontsize=8)
     top.set_ylabel("divided minus\nreference (ps)")
     # The tank's second harmonic rides on vctrl, so each point is the mean
     # over one reference cycle.
@@ -64,13 +77,32 @@ def lock(folder):
     figure.savefig(HERE / "lock_tt.png", dpi=90)
 
 
+def startup(folder):
+    data = loopmodel.read_output(Path(folder) / "out.txt")
+    band = sum((np.rint(data[f"band{k}"]).astype(int) << k) for k in range(4))
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    top.plot(data["time"] * 1e6, data["vctrl"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    middle.step(data["time"] * 1e6, band, where="post", linewidth=0.8)
+    middle.set_ylabel("band")
+    for name in ("hold", "en", "lock"):
+        bottom.plot(data["time"] * 1e6, data[name], linewidth=0.8, label=name)
+    bottom.legend(fontsize=8)
+    bottom.set_xlabel("time from reset (us)")
+    figure.tight_layout()
+    figure.savefig(HERE / "startup_tt.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--osc", nargs="+", required=True)
     parser.add_argument("--loop", required=True)
+    parser.add_argument("--model", required=True)
     arguments = parser.parse_args()
     tuning(arguments.osc)
     lock(arguments.loop)
+    startup(arguments.model)
 
 
 if __name__ == "__main__":

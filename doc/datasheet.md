@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. A 125 MHz reference is buffered and compared with the oscillator divided by 32 in a tristate NAND phase-frequency detector. A current-steering charge pump drives a third-order passive filter, whose output vctrl tunes a PMOS cross-coupled LC oscillator through varactors. A CML divide-by-2 makes the four 2.0 GHz phases, each buffered to CMOS into 100 fF, and a feed buffer on the I latch clocks a TSPC divide-by-16 that closes the loop. A second feed buffer on the Q latch, with its own divider, loads the Q latch as the I latch is loaded.
+ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. A 125 MHz reference is buffered and compared with the oscillator divided by 32 in a tristate NAND phase-frequency detector. A current-steering charge pump drives a third-order passive filter, whose output vctrl tunes a PMOS cross-coupled LC oscillator through varactors. A CML divide-by-2 makes the four 2.0 GHz phases, each buffered to CMOS into 100 fF, and a feed buffer on the I latch clocks a TSPC divide-by-16 that closes the loop. A second feed buffer on the Q latch, with its own divider, loads the Q latch as the I latch is loaded. The control logic holds the loop open at power-up, chooses one of 16 oscillator bands by counting, closes the loop and flags lock.
 
-Every figure in this datasheet comes from the schematic, simulated in ngspice with the kit's models through `signoff sim`. No layout is drawn yet and the behavioural model is not built, so no figure comes from an extracted layout or from the model. Each table names its bench.
+The figures in this datasheet come from a whole `signoff run signoff/ducq4.toml` on a clean clone (CI's .ci/run on commit 9f8dd40, 8 cores shared with other simulations), with ngspice and the kit's models. Each table names its bench and says whether its figures come from the schematic or from the behavioural model, which bench model fits to the schematic's block simulations at each corner in the same run. No layout is drawn yet, so no figure comes from an extracted layout.
 
 ## 2 Core ports
 
-The analog core (benches/ducq4_core.spice) has the following ports. The logic that drives hold, en and the band word is not built yet, so the benches drive them.
+The analog core (benches/ducq4_core.spice) has the following ports. The logic of section 5 drives hold, en and the band word.
 
 | Port | Dir | Description |
 |---|---|---|
@@ -22,87 +22,190 @@ The analog core (benches/ducq4_core.spice) has the following ports. The logic th
 
 ## 3 Oscillator
 
-The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 GHz and its centre tap at vss, so the tank swings about ground. A 240 um PMOS pair with a 720 um PMOS tail (90 times the 50 uA bias diode) takes 4.4 mA. Each side carries three accumulation-mode pfet_01v8 varactors (70, 80 and 90 um at l = 0.5) coupled from the tank through cap_mim_m3_1 and biased at 0.5 vdd, vvar (0.65 vdd) and 0.85 vdd. Their wells sit on vctrl, and the three bias points spread the C-V step over the control window, so every band tunes one way. The bank is four binary pairs of 63 fF units with differential NMOS switches whose nodes are pulled to the inverted bit, so that no junction is forward biased on the negative swing.
+The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 GHz and its centre tap at vss, so the tank swings about ground. A 240 um PMOS pair with a 720 um PMOS tail (90 times the 50 uA bias diode) takes 4.4 mA. Each side carries three accumulation-mode pfet_01v8 varactors (70, 80 and 90 um at l = 0.5) coupled from the tank through cap_mim_m3_1 and biased near 0.90, 1.17 and 1.53 V at 1.8 V and 27 C. Their wells sit on vctrl, and the three bias points spread the C-V step over the control window, so every band tunes one way. Each gate bias is a res_high_po divider of vdd with 10 uA of the constant-gm current fed into its tap, so it rises with temperature (about 1.2, 1.4 and 0.3 mV/K) and follows the varactors' C-V step, which moves up in vctrl as the die cools. The bank is four binary pairs of 63 fF units with differential NMOS switches whose nodes are pulled to the inverted bit, so that no junction is forward biased on the negative swing.
 
 The gain is positive: vctrl up raises the frequency, so the pump's up output raises vctrl. Band code 0000 is the highest band.
 
-The band table below was measured by bench osc at each corner, with the divider, the four phase buffers into 100 fF and both feed buffers as the load. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
+The band table below was measured by bench osc at each corner, biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
 
 | Band | tt low | tt vmid | tt high | slow low | slow vmid | slow high | fast low | fast vmid | fast high |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 4.276 | 4.507 | 4.729 | 4.190 | 4.434 | 4.569 | 4.407 | 4.608 | 4.844 |
-| 0001 | 4.214 | 4.436 | 4.652 | 4.121 | 4.357 | 4.494 | 4.350 | 4.543 | 4.770 |
-| 0010 | 4.152 | 4.365 | 4.578 | 4.054 | 4.282 | 4.422 | 4.291 | 4.476 | 4.696 |
-| 0011 | 4.095 | 4.299 | 4.507 | 3.992 | 4.211 | 4.350 | 4.238 | 4.416 | 4.628 |
-| 0100 | 4.035 | 4.231 | 4.436 | 3.930 | 4.141 | 4.282 | 4.180 | 4.350 | 4.556 |
-| 0101 | 3.983 | 4.171 | 4.370 | 3.874 | 4.075 | 4.215 | 4.131 | 4.295 | 4.494 |
-| 0110 | 3.931 | 4.111 | 4.305 | 3.818 | 4.012 | 4.150 | 4.080 | 4.238 | 4.430 |
-| 0111 | 3.882 | 4.056 | 4.244 | 3.766 | 3.952 | 4.088 | 4.034 | 4.187 | 4.372 |
-| 1000 | 3.829 | 3.996 | 4.179 | 3.713 | 3.891 | 4.026 | 3.981 | 4.127 | 4.305 |
-| 1001 | 3.784 | 3.945 | 4.122 | 3.665 | 3.836 | 3.967 | 3.938 | 4.079 | 4.252 |
-| 1010 | 3.739 | 3.894 | 4.066 | 3.618 | 3.783 | 3.910 | 3.894 | 4.030 | 4.196 |
-| 1011 | 3.697 | 3.847 | 4.013 | 3.573 | 3.732 | 3.855 | 3.854 | 3.986 | 4.147 |
-| 1100 | 3.653 | 3.797 | 3.958 | 3.529 | 3.681 | 3.802 | 3.810 | 3.937 | 4.092 |
-| 1101 | 3.614 | 3.753 | 3.909 | 3.487 | 3.635 | 3.751 | 3.772 | 3.895 | 4.045 |
-| 1110 | 3.574 | 3.709 | 3.859 | 3.447 | 3.589 | 3.702 | 3.733 | 3.852 | 3.997 |
-| 1111 | 3.538 | 3.668 | 3.813 | 3.408 | 3.545 | 3.655 | 3.698 | 3.814 | 3.954 |
+| 0000 | 4.275 | 4.507 | 4.732 | 4.157 | 4.388 | 4.570 | 4.414 | 4.654 | 4.878 |
+| 0001 | 4.213 | 4.435 | 4.654 | 4.091 | 4.312 | 4.494 | 4.357 | 4.587 | 4.803 |
+| 0010 | 4.151 | 4.364 | 4.579 | 4.026 | 4.238 | 4.422 | 4.298 | 4.518 | 4.728 |
+| 0011 | 4.094 | 4.299 | 4.508 | 3.965 | 4.169 | 4.351 | 4.245 | 4.457 | 4.659 |
+| 0100 | 4.036 | 4.230 | 4.437 | 3.905 | 4.100 | 4.283 | 4.186 | 4.389 | 4.586 |
+| 0101 | 3.983 | 4.171 | 4.371 | 3.849 | 4.036 | 4.216 | 4.137 | 4.333 | 4.523 |
+| 0110 | 3.931 | 4.110 | 4.305 | 3.795 | 3.974 | 4.151 | 4.086 | 4.274 | 4.458 |
+| 0111 | 3.882 | 4.056 | 4.244 | 3.744 | 3.916 | 4.088 | 4.041 | 4.222 | 4.399 |
+| 1000 | 3.830 | 3.996 | 4.179 | 3.692 | 3.856 | 4.026 | 3.987 | 4.160 | 4.332 |
+| 1001 | 3.785 | 3.945 | 4.122 | 3.645 | 3.803 | 3.968 | 3.944 | 4.112 | 4.278 |
+| 1010 | 3.740 | 3.894 | 4.065 | 3.599 | 3.750 | 3.911 | 3.900 | 4.062 | 4.222 |
+| 1011 | 3.698 | 3.847 | 4.012 | 3.555 | 3.701 | 3.856 | 3.860 | 4.017 | 4.171 |
+| 1100 | 3.654 | 3.797 | 3.957 | 3.511 | 3.651 | 3.802 | 3.815 | 3.967 | 4.115 |
+| 1101 | 3.615 | 3.753 | 3.908 | 3.471 | 3.606 | 3.752 | 3.778 | 3.925 | 4.068 |
+| 1110 | 3.575 | 3.709 | 3.859 | 3.431 | 3.561 | 3.703 | 3.738 | 3.881 | 4.020 |
+| 1111 | 3.538 | 3.668 | 3.813 | 3.394 | 3.518 | 3.656 | 3.703 | 3.841 | 3.976 |
 
 The figures below come from the same runs (bench osc, schematic). The gain is the slope between 0.85 and 1.075 V at the band that the search would choose there.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Reach from vmid, least of any band (MHz) | 130.1 | 109.5 | 115.7 |
-| Overlap of adjacent bands, least (%) | 84.9 | 81.6 | 83.5 |
-| Gain near vmid at the chosen band (MHz/V) | 471 | 429 | 424 |
-| Capacitance on vctrl, large signal (pF) | 0.975 | 0.944 | 1.144 |
-| Swing, peak differential (V) | 0.765 | 0.724 | 0.790 |
-| Lowest tank node (V) | -0.378 | -0.360 | -0.389 |
-| Power (mW) | 7.87 | 7.53 | 8.23 |
+| Lowest band frequency, f_low_ghz (GHz) | 3.538 | 3.394 | 3.703 |
+| Highest band frequency, f_high_ghz (GHz) | 4.732 | 4.570 | 4.878 |
+| Reach from vmid, least of any band (MHz) | 129.4 | 124.6 | 134.8 |
+| Overlap of adjacent bands, least (%) | 84.9 | 83.5 | 84.4 |
+| Band nearest 4.0 GHz at vmid | 1000 | 0110 | 1011 |
+| Gain near vmid at that band (MHz/V) | 468 | 502 | 429 |
+| Capacitance on vctrl, large signal (pF) | 1.090 | 1.010 | 1.081 |
+| Swing, peak differential (V) | 0.742 | 0.705 | 0.785 |
+| Lowest tank node (V) | -0.367 | -0.352 | -0.389 |
+| Power (mW) | 7.71 | 7.64 | 8.00 |
 
-The tuning curves are plotted in doc/plots/tuning.png. In the whole core the band at vmid runs about 30 MHz below the osc bench's figure, because the bench takes the divide-by-16 clock input as a 10 fF estimate.
+The tuning curves are plotted in doc/plots/tuning.png. In the whole core the band at vmid runs about 30 MHz below this table (bench loop: band 0111 at 4.022 GHz at tt against 4.056 GHz here). Biasing the oscillator from ducq4_bias and loading each feed buffer with a real ducq4_div16 moved the table by about 0.01 MHz, so neither explains the difference. Its cause is not traced. Bench osc drives vctrl from an ideal source, while in the core vctrl comes through R3 and carries the tank's ripple, which is one candidate. The loop bench and the model's comparison with it both use the band curve measured in the core, and the band hold compares bands with themselves, so neither depends on it.
 
-A band frozen after calibration moves with temperature and supply. Bench drift (tt process, vctrl fixed at 0.9 V) gives shifts of up to 84.8 MHz over -40 to 125 C and 1.71 to 1.89 V, worst at 125 C and 1.71 V, since vvar and the varactors' other bias points follow vdd. With the search's residual of up to 46 MHz this needs more reach than the oscillator has at slow, and the case stands open in signoff/pending.
+### 3.1 Band hold
 
-## 4 Loop
-
-The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The filter was sized from the measured oscillator gain, about 470 MHz/V at tt, rather than the 150 MHz/V first planned.
-
-| Part | Value at tt | Note |
-|---|---|---|
-| Icp | 221 uA | bench cp, cpout 0.85 V |
-| R1 | 5.4 kOhm | res_high_po, w 1.41 um |
-| C1 | 40 pF | 22 cap_mim_m3_1 plates of 30 x 30 um |
-| C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
-| R3, C3 | 1.8 kOhm, 0.2 pF | third pole near 90 MHz with the oscillator's load |
-
-By hand calculation from these values and the measured gain, the loop crosses over near 2.8 MHz with about 60 degrees of phase margin at tt. These are not the specification's figures, which the model bench will give once it is built.
-
-Bench loop closes the whole transistor loop at each corner. It picks the band that the search would choose at vmid, presets vctrl for 4.0 GHz, and steps the reference 300 ps ahead of the divided clock. Lock is judged over the last 40 reference cycles of the run: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V.
+A band chosen once at power-up must keep the loop in its rows while the die moves anywhere in -40 to 125 C and 1.71 to 1.89 V. Bench bandhold measures the bands that the search can choose at each of the nine conditions (-40, 27 and 125 C at 1.71, 1.80 and 1.89 V) at the corner's process, with the oscillator biased and loaded as in the core. A band chosen at one condition, with vctrl at that condition's vmid and the corner's worst search residual (half the largest in-range band step plus one count at 128.125 MHz), must then reach every target from 3.90 to 4.10 GHz at every other condition inside the control range where the linear loop, with the pump current and filter impedance measured there, keeps 2 to 5 MHz and 55 degrees. band_hold_mhz is the least margin over all pairs, bands and targets (the project's own row, at least 0).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band chosen | 0111 | 0110 | 1010 |
-| Preset vctrl (V) | 0.852 | 0.870 | 0.969 |
+| band_hold_mhz, least margin (MHz) | 66.0 | 60.0 | 19.9 |
+| Search residual (MHz) | 45.9 | 47.4 | 41.1 |
+| Least margin's band | 1011 | 1000 | 1011 |
+| Chosen at (C, V) | 125, 1.71 | 125, 1.71 | -40, 1.89 |
+| Running at (C, V) | 125, 1.80 | -40, 1.89 | 125, 1.89 |
+| Usable control there (V) | 0.540 to 1.215 | 0.634 to 1.300 | 0.587 to 1.220 |
+| Lowest held control (V) | 0.676 | 0.657 | 0.691 |
+| Gain, bandwidth and margin there | 431 MHz/V, 3.11 MHz, 66.3 deg | 446 MHz/V, 3.18 MHz, 66.8 deg | 419 MHz/V, 3.08 MHz, 64.0 deg |
+| Highest held control (V) | 1.121 | 1.137 | 1.143 |
+| Gain, bandwidth and margin there | 386 MHz/V, 3.09 MHz, 65.6 deg | 389 MHz/V, 3.08 MHz, 66.5 deg | 286 MHz/V, 2.37 MHz, 63.6 deg |
+
+Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
+
+## 4 Loop
+
+The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (397 to 481 MHz/V over the corners) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees.
+
+| Part | Value at tt | Note |
+|---|---|---|
+| Icp | 294 uA | bench model, up current into cpout at vmid |
+| R1 | 5.4 kOhm | res_high_po, w 1.41 um |
+| C1 | 51 pF | 28 cap_mim_m3_1 plates of 30 x 30 um |
+| C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
+| R3, C3 | 1.8 kOhm, 0.2 pF | third pole near 70 MHz with the oscillator's 1.2 pF on vctrl |
+
+The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the filter's impedance measured from cpout on the schematic.
+
+| Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 121.875 | 1010 | 0.915 | 422 | 3.17 | 65.3 | 16.00 |
+| tt | 125.000 | 1000 | 0.909 | 452 | 3.38 | 65.1 | 15.60 |
+| tt | 128.125 | 0110 | 0.880 | 481 | 3.57 | 64.8 | 15.22 |
+| slow | 121.875 | 0111 | 0.821 | 465 | 3.28 | 65.7 | 16.00 |
+| slow | 125.000 | 0110 | 0.907 | 494 | 3.50 | 65.8 | 15.60 |
+| slow | 128.125 | 0100 | 0.856 | 521 | 3.65 | 65.2 | 15.22 |
+| fast | 121.875 | 1101 | 0.884 | 377 | 3.00 | 63.0 | 16.00 |
+| fast | 125.000 | 1011 | 0.905 | 408 | 3.23 | 63.3 | 15.60 |
+| fast | 128.125 | 1001 | 0.919 | 443 | 3.49 | 63.5 | 15.22 |
+
+Bench loop closes the whole transistor loop at each corner. It picks the band that the search would choose at vmid, presets vctrl for 4.0 GHz, and steps the reference 300 ps ahead of the divided clock. Lock is judged over the last 40 reference cycles of the run: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V. The agreement is the largest difference between the transistor and model phase records over cycles 5 to 40 after the step, as a share of the 300 ps step, with the model fitted to the same corner's pump, filter and band curve.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band chosen | 0111 | 0101 | 1011 |
+| Band at vmid in the core (GHz) | 4.0219 | 4.0134 | 3.9803 |
+| Preset vctrl (V) | 0.854 | 0.830 | 0.990 |
 | Reference cycles run | 110 | 118 | 110 |
 | Locked | 1 | 1 | 1 |
-| Phase error about the mean (ps) | 2.39 | 2.56 | 2.01 |
-| Drift of the mean (ps) | 0.35 | 1.54 | 0.19 |
-| Static offset, divided minus reference (ps) | -19.1 | -28.2 | -14.0 |
-| Power, whole loop (mW) | 22.5 | 20.3 | 24.7 |
+| Phase error about the mean (ps) | 2.87 | 0.95 | 2.15 |
+| Drift of the mean (ps) | 0.99 | 0.17 | 0.41 |
+| Static offset, divided minus reference (ps) | -21.7 | -27.3 | -17.7 |
+| Agreement with the model (% of 300 ps) | 8.8 | 4.1 | 7.7 |
+| Power, whole loop (mW) | 22.7 | 20.5 | 25.1 |
 
-The figures above are from a whole sign-off run on a clean clone. At slow the offset settles slowest and is still creeping by about 0.1 ps a cycle near cycle 110, so that corner runs 118 cycles. The lock transient at tt is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers about 3.0 fC of net up charge a cycle at zero phase error (bench cp at tt), from the switching of its steering pairs. That charge over Icp is about 13 ps, of the order of the 19 ps seen. The offset also alternates by about 1 ps from one reference cycle to the next, whose source has not been traced. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
-## 5 Blocks
+## 5 Logic
 
-Each block has its own bench in benches/ (`make blocks`). The figures below are from those benches at tt on the schematic.
+The control logic (rtl/, top ducq4_ctrl) holds the loop open while it chooses the band, then closes it and watches the lock. It runs on clk_logic, the buffered reference divided by 2 in a tspc2 cell, and counts clk_fbh, the divided clock divided by 2 in the other tspc2 cell. The register port runs on its own reg_clk. Every crossing between the three clocks goes through two flops.
+
+| Port | Dir | Description |
+|---|---|---|
+| clk_logic | in | reference divided by 2, 60.9 to 64.1 MHz |
+| clk_fbh | in | divided clock divided by 2 (oscillator divided by 64) |
+| rst_n | in | asynchronous reset, active low, released in each clock domain through two flops |
+| reg_clk, reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write port, up to 100 MHz |
+| reg_rdata[7:0] | out | read data of reg_addr |
+| hold, en | out | to the core: cpout held at vmid, detector enabled |
+| band[3:0] | out | band word to the oscillator |
+| lock, lol | out | lock and loss-of-lock flags |
+
+The register map holds four bytes.
+
+| Addr | Name | Bits |
+|---|---|---|
+| 0 | CTRL | 0 band override enable, 1 recalibrate (write 1; reads 1 while the request is pending), 2 recalibrate on loss of lock |
+| 1 | BAND_OVR | 3:0 band word used when the override is enabled |
+| 2 | STATUS | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 6:4 sequencer state (0 settle, 1 trial wait, 2 count window, 3 closed), read only |
+| 3 | BAND | 3:0 band word in use, read only |
+
+### 5.1 Start-up sequence
+
+After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 160 clk_logic cycles for the bias, the oscillator and cpout to settle. Bench hold at slow puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted, and the wait is 1.3 times that at the fastest reference (2.50 us). The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
+
+cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same. The band override skips the search and closes the loop on BAND_OVR after the settle wait, and cal_done stays low.
+
+After closing, the lock detector keeps the running total of (count minus 256) over abutting windows. lock rises when the total has stayed within one count over two windows. lol rises, and lock falls, when one window is off by two counts or more or the total leaves two counts. The total then restarts at each window boundary until a window is within one count, and lol clears when lock rises again. A watchdog in the clk_fbh domain raises lol and forces lock low within 16 clk_fbh cycles (about 0.3 us in the logic bench) when clk_logic stops, and lock requalifies once it runs again. A recalibrate write, or a rising lol with CTRL bit 2 set, restarts the sequence from the settle wait.
+
+The timing below is from the model's cold starts at slow and fast (bench model), which match to 1 ns because the sequence is counted in clk_logic cycles.
+
+| Event (us from reset) | 121.875 MHz | 125 MHz | 128.125 MHz |
+|---|---|---|---|
+| Settle wait ends, first trial starts | 2.63 | 2.56 | 2.50 |
+| Loop closed | 11.80 | 11.50 | 11.22 |
+| lock raised | 16.00 | 15.60 | 15.22 |
+
+In every cold start the phase error was within 10 ps of its final value before lock rose, so the lock time is the flag's. When every trial bit is rejected the fifth window adds about 2.2 us, so lock rises near 18.2 us at 121.875 MHz.
+
+The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 25 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, and register writes at 100 MHz at both reference ends. The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
+
+## 6 Model
+
+The behavioural model (model/) is an ngspice deck that runs the whole loop from reset through the band search to lock in about 10 CPU seconds for 24 us. Bench model (benches/model.py) measures every block that it needs at the corner, fits the model and runs it. Its figures are from the model, fitted to the schematic.
+
+- The oscillator's band table comes from bench osc's own deck, every band at five control voltages. A B-source picks the selected band's frequency against vctrl, flat beyond the end points, and a Verilog-A block (model/ducq4_osc.va, compiled by OpenVAF) integrates it into the divided phase. OpenVAF has no array parameters, so the tables cannot live in the Verilog-A block itself.
+- The detector and pump are an averaged characteristic. The phase error is a node of its own that integrates the reference frequency less the divided frequency, is held at its start value while en is low, and is clamped to one cycle either way. The pump current is the measured up or down current times the phase error, plus the measured net charge a cycle and the idle leakage. It fades out within 0.1 V of either rail, as the pump's transistors do.
+- The filter is ducq4_lf itself (the kit's res_high_po and cap_mim_m3_1 at the corner), with the oscillator's measured capacitance on vctrl. The hold switch is its measured on-resistance to the measured vmid and its source resistance.
+- The logic is rtl/, compiled by Verilator through `ngspice vlnggen` into d_cosim, with clk_logic and clk_fbh made from the model's reference and divided phase.
+
+The bandwidth and phase margin come from the linear loop (model/linear.py) at the control voltage where each cold start locked, with the oscillator's gain there from the band table and the filter's impedance measured from cpout by an .ac run with the pump, hold switch and oscillator attached. The detector's sampling is counted as a delay of half a reference period.
+
+The fit and the other figures of bench model at each corner are below. Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Pump up current (uA) | 294.1 | 234.9 | 367.2 |
+| Pump down current (uA) | 294.2 | 235.7 | 365.8 |
+| Net pump charge a cycle at zero phase error (fC) | 4.45 | 4.43 | 4.81 |
+| Oscillator's capacitance on vctrl at 3 MHz (pF) | 1.215 | 1.134 | 1.265 |
+| Lock from 0.9 cycle ahead (us) | 15.60 | 15.60 | 15.60 |
+| Lock from 0.9 cycle behind (us) | 15.60 | 15.60 | 15.60 |
+| CPU of the whole bench (s) | 540 | 554 | 748 |
+
+The agreement with the transistors is given in section 4. Over cycles 5 to 40 after the 300 ps step the model's phase record stays within 4 to 9% of the step of the transistor loop's at the three corners, and its static offset is the net charge over the pump current, which the transistor loop exceeds by a few picoseconds. doc/plots/lock_tt.png shows both records at tt, and doc/plots/startup_tt.png a cold start at 125 MHz.
+
+## 7 Blocks
+
+Each block has its own bench in benches/ (`make blocks`). The figures below are from those benches at tt on the schematic, run in the first landing except where a row names a later run.
 
 | Block | Figure at tt | Bench |
 |---|---|---|
 | refbuf | 35 ps rise, 213 ps delay, 50.3% duty | refbuf |
 | pfd | reset delay 215 ps (259 ps at slow) | cp |
-| cp | 220.8 uA up, 220.8 uA down at 0.85 V, 0.04% worst mismatch over 0.4 to 1.3 V | cp |
-| bias | 49.4 uA and 50.1 uA references, icp 22.6 uA, vmid 0.900 V, vvar 1.170 V, settled 329 ns after a 100 ns ramp | bias |
-| hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd | hold |
+| cp | 294.1 uA up, 294.2 uA down at vmid with icp from ducq4_bias (bench model); 0.04% worst mismatch over 0.4 to 1.3 V with the bench's own 22 uA reference | model, cp |
+| bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 326 ns after a 100 ns ramp (this release) | bias |
+| hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV in 1.87 us at slow with the 51 pF C1 (this release) | hold |
 | div2 | divides 3.5 to 4.5 GHz, 38 mV peak differential least input at 4.0 GHz | div2 |
 | phbuf | 56.5 ps edges into 100 fF, 0.09 degrees from quadrature, duty 50.74 to 50.76% | div2 |
 | fbbuf | 48.9 ps edges into div16 | div2 |
@@ -111,9 +214,9 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 
 Quadrature and duty cycle under mismatch, on the extracted divider, are not measured yet.
 
-## 6 Power
+## 8 Power
 
-The power of each block at tt comes from its bench. The whole loop draws 22.5 mW at tt in bench loop against the specification's 36 mW.
+The power of each block at tt comes from its bench in the first landing, except the bias block's. The pump now runs at 294 uA instead of 221 uA, which its bench does not show. The whole loop draws 22.7 mW at tt in bench loop against the specification's 36 mW.
 
 | Block | Power at tt (mW) | Bench |
 |---|---|---|
@@ -122,11 +225,11 @@ The power of each block at tt comes from its bench. The whole loop draws 22.5 mW
 | phbuf, four | 7.99 | div2 |
 | fbbuf and dummy | 0.79 | div2 |
 | div16 and dummy | 0.28 | div16 |
-| bias | 1.02 | bias |
+| bias | 1.05 | bias |
 | cp | 0.60 | cp |
 | pfd | 0.16 | cp |
 | refbuf and two tspc2 | 0.04 | refbuf |
 
-## 7 Not built yet
+## 9 Not built yet
 
-The start-up sequence, band search and lock detector (logic), the behavioural model with the loop's bandwidth, phase margin and lock time, the jitter budget, the reference spur and static phase error from the detector and pump bench, quadrature and duty under mismatch on the extracted divider, and the layout are not built yet. signoff/pending lists each of them.
+The noise budget and the jitter rows, the detector and pump bench with the reference spur and the static phase error, the logic's flow through the stock OpenROAD flow with its slacks, quadrature and duty under mismatch on the extracted divider, and the layout are not built yet. signoff/pending lists each of them, with the open points found on the way. The crossings of the specification's ranges are recorded in doc/crossings.md.
