@@ -2,7 +2,6 @@
 # bandhold.py        frozen band held over temperature and supply
 # ==============================================================================
 
-import os
 import resource
 import subprocess
 import sys
@@ -13,7 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import linear
+import spice
 
 TEMPS        = (-40, 27, 125)
 SUPPLIES     = (1.71, 1.80, 1.89)
@@ -223,20 +224,9 @@ def loop_limits(icp, freqs, impedance):
 # Corner and simulator
 # ------------------------------------------------------------------------------
 
-class Corner:
+class Corner(spice.Corner):
     def __init__(self):
-        try:
-            self.name    = os.environ["SIGNOFF_CORNER"]
-            self.header  = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder  = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd     = float(os.environ["SIGNOFF_VDD"])
-            self.temp    = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError) as error:
-            sys.exit(f"bandhold: corner environment incomplete: {error}")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                sys.exit(f"bandhold: {path} is missing")
+        super().__init__("bandhold")
         self.cpu  = 0.0
         self.runs = 0
         self.bias = ""

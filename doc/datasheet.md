@@ -85,7 +85,7 @@ Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift o
 
 ## 4 Loop
 
-The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (397 to 481 MHz/V over the corners) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees.
+The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (377 to 521 MHz/V over the corners and reference frequencies in the last run) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees.
 
 | Part | Value at tt | Note |
 |---|---|---|
