@@ -84,4 +84,4 @@ Bench bandhold runs about 300 oscillator points over nine conditions and takes 2
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone with an empty HOME (commit 9f8dd40) took 61 minutes of wall time for its sign-off benches (3,644 s for the spec check, with the three loop benches the longest jobs), after 32 s of pytest with 158 tests passed. That run ended SIGNOFF FAIL because the planted model fault was still written against the first filter's 22 plates of C1 and did not apply. The patch now names the 28 plates, and `signoff run signoff/ducq4.toml --only faults` on a clean clone of the fixed commit gave @FAULTS@. The fault's rerun of bench model at three corners adds about 15 minutes, so a whole run is expected to take about 80 minutes. Its last line is SIGNOFF OPEN while rows stand on the pending list.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone with an empty HOME (commit 9f8dd40) took 61 minutes of wall time for its sign-off benches (3,644 s for the spec check, with the three loop benches the longest jobs), after 32 s of pytest with 158 tests passed. That run ended SIGNOFF FAIL because the planted model fault was still written against the first filter's 22 plates of C1 and did not apply. The patch now names the 28 plates. In `signoff run signoff/ducq4.toml --only faults` on a clean clone of the fixed commit, the planted copy's bench model gave phase margins of 10.5 to 20.2 degrees at the three corners, so its row phase_margin fails as it must; that run's clean baseline, a whole spec check of its own, was stopped before it finished, so its verdict line was not seen. The fault's rerun of bench model at three corners adds about 15 minutes, so a whole run is expected to take about 80 minutes. Its last line is SIGNOFF OPEN while rows stand on the pending list.
