@@ -21,7 +21,7 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of a whole `signoff run signoff/ducq4.toml` on a clean clone of this repository (CI's .ci/run on commit 9f8dd40, 8 cores shared with other simulations). Each row names its bench and whether the figure comes from the schematic or from the model. No layout is drawn yet.
+The table below gives the figures of a whole `signoff run signoff/ducq4.toml` on a clean clone of this repository (`.ci/run` on a clean clone of commit 9f8dd40 with an empty HOME, while other simulations shared the 8 cores). Each row names its bench and whether the figure comes from the schematic or from the model. No layout is drawn yet.
 
 | Figure | Row | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The loop bench picks the band that the power-up search would choose at vmid, pre
 
 ## 3 Use
 
-Set up once, then run the loop at the typical corner (about 35 CPU minutes):
+Set up once, then run the loop at the typical corner (25 to 50 CPU minutes, depending on how busy the machine is):
 
 ```
 python3 -m pip install -r requirements.txt

@@ -4,7 +4,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. A 125 MHz reference is buffered and compared with the oscillator divided by 32 in a tristate NAND phase-frequency detector. A current-steering charge pump drives a third-order passive filter, whose output vctrl tunes a PMOS cross-coupled LC oscillator through varactors. A CML divide-by-2 makes the four 2.0 GHz phases, each buffered to CMOS into 100 fF, and a feed buffer on the I latch clocks a TSPC divide-by-16 that closes the loop. A second feed buffer on the Q latch, with its own divider, loads the Q latch as the I latch is loaded. The control logic holds the loop open at power-up, chooses one of 16 oscillator bands by counting, closes the loop and flags lock.
 
-The figures in this datasheet come from a whole `signoff run signoff/ducq4.toml` on a clean clone (CI's .ci/run on commit 9f8dd40, 8 cores shared with other simulations), with ngspice and the kit's models. Each table names its bench and says whether its figures come from the schematic or from the behavioural model, which bench model fits to the schematic's block simulations at each corner in the same run. No layout is drawn yet, so no figure comes from an extracted layout.
+The figures in this datasheet come from a whole `signoff run signoff/ducq4.toml` on a clean clone (`.ci/run` on a clean clone of commit 9f8dd40 with an empty HOME, while other simulations shared the 8 cores), with ngspice and the kit's models. Each table names its bench and says whether its figures come from the schematic or from the behavioural model, which bench model fits to the schematic's block simulations at each corner in the same run. No layout is drawn yet, so no figure comes from an extracted layout.
 
 ## 2 Core ports
 
