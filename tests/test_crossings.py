@@ -24,5 +24,5 @@ def test_judge_both_sides_and_missing():
 
 
 def test_judge_exact_ratio():
-    assert crossings.judge("div16", {"ratio_1g7": 16, "ratio_2g0": 8, "ratio_2g3": 32}) == [
-        ("ratio_1g7", 16, "met"), ("ratio_2g0", 8, "missed"), ("ratio_2g3", 32, "missed")]
+    assert crossings.judge("div16", {"ratio_1g7": 16.02, "ratio_2g0": 8, "ratio_2g3": 32}) == [
+        ("ratio_1g7", 16.02, "met"), ("ratio_2g0", 8, "missed"), ("ratio_2g3", 32, "missed")]
