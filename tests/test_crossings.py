@@ -23,6 +23,6 @@ def test_judge_both_sides_and_missing():
     assert missing[1] == ("f_logic_mhz", None, "not printed")
 
 
-def test_judge_exact_ratio():
+def test_judge_ratio_within_tolerance():
     assert crossings.judge("div16", {"ratio_1g7": 16.02, "ratio_2g0": 8, "ratio_2g3": 32}) == [
         ("ratio_1g7", 16.02, "met"), ("ratio_2g0", 8, "missed"), ("ratio_2g3", 32, "missed")]
