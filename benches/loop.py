@@ -281,7 +281,8 @@ def lock_record(corner, data, enable):
 
 
 def settled(corner, data, enable, prefix=""):
-    """Lock figures over the last 40 reference cycles, printed under prefix."""
+    """Lock figures over the last 40 reference cycles, printed under prefix, with
+    the record they come from."""
     ref, offsets = lock_record(corner, data, enable)
     last = ref[-40:]
     inside = (data["time"] >= last[0]) & (data["time"] <= last[-1])
@@ -292,7 +293,7 @@ def settled(corner, data, enable, prefix=""):
     report(f"{prefix}static_offset_ps", figures.mean * 1e12)
     report(f"{prefix}vctrl_final_v", float(np.mean(data["vctrl"][inside])))
     np.savetxt(corner.folder / f"{prefix}offsets.txt", np.column_stack([ref, offsets]))
-    return figures, inside
+    return figures, inside, ref, offsets
 
 
 # ------------------------------------------------------------------------------
@@ -345,9 +346,8 @@ def main():
 
     data, enable = closed_loop(corner, Circuit(band, vctrl), STEP_ERROR,
                                SETTLE[corner.name], "closed")
-    figures, inside = settled(corner, data, enable)
+    figures, inside, ref, offsets = settled(corner, data, enable)
     report("locked", figures.locked)
-    ref, offsets = lock_record(corner, data, enable)
     report("agreement_pct", agreement(ref, offsets, enable, record))
     power = measure.average_power(data["time"][inside], data["supply"][inside], corner.vdd)
     report("power_mw", power * 1e3)
@@ -374,7 +374,7 @@ def ladder():
     for step, real in LADDER.items():
         circuit = Circuit(band, vctrl, settle_core(real, curve, load))
         data, enable = closed_loop(corner, circuit, STEP_ERROR, SETTLE[corner.name], step)
-        figures, _ = settled(corner, data, enable, step + "_")
+        figures, *_ = settled(corner, data, enable, step + "_")
         report(f"{step}_locked", figures.locked)
 
 
