@@ -282,13 +282,8 @@ xicp    icpd   icpd   0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  a
 * oscillator, coil and load
 xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
-xdiv    vdd    0      lp     ln     ip     in     qp     qn     vbndiv  ducq4_div2
-xbufi   vdd    0      ip     in     outi   vbnbuf ducq4_phbuf
-xbufib  vdd    0      in     ip     outib  vbnbuf ducq4_phbuf
-xbufq   vdd    0      qp     qn     outq   vbnbuf ducq4_phbuf
-xbufqb  vdd    0      qn     qp     outqb  vbnbuf ducq4_phbuf
-xfeed   vdd    0      ip     in     outfb  vbnbuf ducq4_fbbuf
-xdummy  vdd    0      qp     qn     outdm  vbnbuf ducq4_fbbuf
+xquad   vdd    0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
++       outfb  outdm  ducq4_quad
 cloadi  outi   0      100f
 cloadib outib  0      100f
 cloadq  outq   0      100f

@@ -19,17 +19,13 @@ xbias     vdd vss vbp_vco vbn_div vbn_buf vvar vmid icp      ducq4_bias
 xvco      vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco  ducq4_vco
 xcoil     lp ln vss                                          ducq4_coil
 
-* quadrature divider and phase buffers
-xdiv2     vdd vss lp ln ip in qp qn vbn_div                  ducq4_div2
-xphase_i  vdd vss ip in clk_i  vbn_buf                       ducq4_phbuf
-xphase_q  vdd vss qp qn clk_q  vbn_buf                       ducq4_phbuf
-xphase_ib vdd vss in ip clk_ib vbn_buf                       ducq4_phbuf
-xphase_qb vdd vss qn qp clk_qb vbn_buf                       ducq4_phbuf
+* quadrature divider, phase and feed buffers
+* The dummy feed buffer and its divider load the Q latch as the I latch is
+* loaded.
+xquad     vdd vss lp ln vbn_div vbn_buf clk_i clk_q clk_ib clk_qb
++         fbclk dummyclk                                     ducq4_quad
 
 * feedback divider
-* The dummy buffer and its divider load the Q latch as the I latch is loaded.
-xfeed     vdd vss ip in fbclk vbn_buf                        ducq4_fbbuf
-xdummy    vdd vss qp qn dummyclk vbn_buf                     ducq4_fbbuf
 xdiv16    vdd vss fbclk fb                                   ducq4_div16
 xdiv16d   vdd vss dummyclk dummyout                          ducq4_div16
 

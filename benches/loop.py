@@ -76,7 +76,7 @@ def preset(vctrl, kick=True):
              "spreset preset xcore.cpout release 0 preset_switch",
              ".model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)"]
     if kick:
-        lines.append(".ic v(xcore.lp)=0.05 v(xcore.ln)=-0.05 v(xcore.ip)=1.7 v(xcore.in)=1.3")
+        lines.append(".ic v(xcore.lp)=0.05 v(xcore.ln)=-0.05 v(xcore.xquad.ip)=1.7 v(xcore.xquad.in)=1.3")
     return "\n".join(lines)
 
 

@@ -9,6 +9,7 @@ ducq4 oscillator tuning curves over every band
 .include ../cells/ducq4_div2.spice
 .include ../cells/ducq4_phbuf.spice
 .include ../cells/ducq4_fbbuf.spice
+.include ../cells/ducq4_quad.spice
 .include ../cells/ducq4_bias.spice
 .include ../cells/ducq4_div16.spice
 
@@ -37,13 +38,8 @@ xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  duc
 xcoil   lp     ln     0      ducq4_coil
 
 * divider, buffers and divide-by-16 as the load
-xdiv    vddl   0      lp     ln     ip     in     qp     qn     vbndiv  ducq4_div2
-xbufi   vddl   0      ip     in     outi   vbnbuf ducq4_phbuf
-xbufib  vddl   0      in     ip     outib  vbnbuf ducq4_phbuf
-xbufq   vddl   0      qp     qn     outq   vbnbuf ducq4_phbuf
-xbufqb  vddl   0      qn     qp     outqb  vbnbuf ducq4_phbuf
-xfeed   vddl   0      ip     in     outfb  vbnbuf ducq4_fbbuf
-xdummy  vddl   0      qp     qn     outdm  vbnbuf ducq4_fbbuf
+xquad   vddl   0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
++       outfb  outdm  ducq4_quad
 cloadi  outi   0      100f
 cloadib outib  0      100f
 cloadq  outq   0      100f
