@@ -6,11 +6,11 @@
 
 * input stage
 * The tail carries 3 x 50 uA.
-xmt    tail    vbn_buf vss     vss     sky130_fd_pr__nfet_01v8     w=12      l=0.5     nf=2      ad=3.48   as=3.48   pd=25.16  ps=25.16
-xm1    ap      inp     tail    vss     sky130_fd_pr__nfet_01v8     w=2       l=0.15    nf=1      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xm2    an      inn     tail    vss     sky130_fd_pr__nfet_01v8     w=2       l=0.15    nf=1      ad=0.58   as=0.58   pd=4.58   ps=4.58
-xml1   ap      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.2     l=0.15    nf=1      ad=0.348  as=0.348  pd=2.98   ps=2.98
-xml2   an      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.2     l=0.15    nf=1      ad=0.348  as=0.348  pd=2.98   ps=2.98
+xmt    tail    vbn_buf vss     vss     sky130_fd_pr__nfet_01v8     w=12      l=0.5     nf=4      ad=1.74   as=2.61   pd=13.16  ps=19.74
+xm1    ap      inp     tail    vss     sky130_fd_pr__nfet_01v8     w=2       l=0.15    nf=1      ad=0.58   as=0.58   pd=5.16   ps=5.16
+xm2    an      inn     tail    vss     sky130_fd_pr__nfet_01v8     w=2       l=0.15    nf=1      ad=0.58   as=0.58   pd=5.16   ps=5.16
+xml1   ap      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.2     l=0.15    nf=1      ad=0.348  as=0.348  pd=3.56   ps=3.56
+xml2   an      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.2     l=0.15    nf=1      ad=0.348  as=0.348  pd=3.56   ps=3.56
 
 * self-biased slicer
 * The slicer input is AC-coupled and held near its trip point by the feedback
@@ -23,6 +23,6 @@ xp1    y       x       vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6     l=0
 * output driver
 * Sized for the first div16 stage, about 8 fF of clock gates.
 xn2    out     y       vss     vss     sky130_fd_pr__nfet_01v8     w=1.6     l=0.15    nf=1      ad=0.464  as=0.464  pd=3.78   ps=3.78
-xp2    out     y       vdd     vdd     sky130_fd_pr__pfet_01v8     w=3.6     l=0.15    nf=2      ad=1.044  as=1.044  pd=8.36   ps=8.36
+xp2    out     y       vdd     vdd     sky130_fd_pr__pfet_01v8     w=3.6     l=0.15    nf=1      ad=1.044  as=1.044  pd=7.78   ps=7.78
 
 .ends

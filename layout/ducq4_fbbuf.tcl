@@ -1,0 +1,275 @@
+# ==============================================================================
+# ducq4_fbbuf.tcl        feed buffer leaf layout
+# ==============================================================================
+
+snap internal
+load ducq4_fbbuf
+select top cell
+erase *
+
+proc u {value} {return [expr {round($value * 200)}]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via234 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Place a generated device with the centre of its given layer at x, y.
+proc place {name device layer x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    load $def
+    select top cell
+    select area $layer
+    lassign [select bbox] x0 y0 x1 y1
+    load ducq4_fbbuf
+    set cx [expr {($x0 + $x1) / 2}]
+    set cy [expr {($y0 + $y1) / 2}]
+    box [u $x] [u $y] [u $x] [u $y]
+    getcell $def child $cx $cy parent [u $x] [u $y]
+    identify $name
+    select clear
+}
+
+proc tapstrip {diff contact x0 x1 yc} {
+    rect $diff    $x0 [expr {$yc - 0.2}] $x1 [expr {$yc + 0.2}]
+    rect $contact [expr {$x0 + 0.15}] [expr {$yc - 0.085}] [expr {$x1 - 0.15}] [expr {$yc + 0.085}]
+    rect locali   [expr {$x0 + 0.07}] [expr {$yc - 0.17}] [expr {$x1 - 0.07}] [expr {$yc + 0.17}]
+    rect viali    [expr {$x0 + 0.15}] [expr {$yc - 0.085}] [expr {$x1 - 0.15}] [expr {$yc + 0.085}]
+}
+
+proc pin {name index layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box [u $x0] [u $y0] [u $x1] [u $y1]
+    label $name FreeSans 60 0 0 0 c $layer
+    port make $index
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+set width  19.3
+set height 11.8
+set top    [expr {$height - 1.0}]
+
+set xinv2  1.2
+set xinv1  2.5
+set yn     2.4
+set yp     8.0
+set xres   7.4
+set yres   5.7
+set xeast  14.9
+set ytail  2.8
+set ypair  7.1
+set yload  8.9
+set pitch  1.2
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set mos  {l 0.15 nf 1 guard 0 full_metal 1}
+
+# ------------------------------------------------------------------------------
+# Rails and taps
+# ------------------------------------------------------------------------------
+
+rect metal1 0 0 $width 1.0
+rect metal1 0 $top $width $height
+tapstrip psd psc 0.3 [expr {$width - 0.3}] 0.4
+rect nwell 0 5.5 3.4 $height
+rect nwell [expr {$xeast - 3.6}] 7.94 $width $height
+tapstrip nsd nsc 0.3 3.1 11.3
+tapstrip nsd nsc [expr {$xeast - 3.4}] [expr {$xeast + 3.4}] 11.3
+
+# ------------------------------------------------------------------------------
+# Slicer and output driver
+# ------------------------------------------------------------------------------
+
+place xn2 $nfet ndiff $xinv2 $yn w 1.6 {*}$mos botc 0
+place xp2 $pfet pdiff $xinv2 $yp w 3.6 {*}$mos topc 0
+place xn1 $nfet ndiff $xinv1 $yn w 0.7 {*}$mos botc 0
+place xp1 $pfet pdiff $xinv1 $yp w 1.6 {*}$mos topc 0
+
+# sources to the rails
+foreach x [list [expr {$xinv2 + 0.22}] [expr {$xinv1 + 0.22}]] {
+    rect metal1 [expr {$x - 0.115}] 0.5 [expr {$x + 0.115}] $yn
+    rect metal1 [expr {$x - 0.115}] $yp [expr {$x + 0.115}] $height
+}
+
+# gates
+rect metal1 [expr {$xinv2 - 0.145}] [expr {$yn + 0.96}] [expr {$xinv2 + 0.145}] [expr {$yp - 2.005}]
+rect metal1 [expr {$xinv1 - 0.145}] [expr {$yn + 0.51}] [expr {$xinv1 + 0.145}] [expr {$yp - 1.005}]
+
+# out, drains of the driver
+set xout [expr {$xinv2 - 0.22}]
+via1 $xout $yn
+via1 $xout $yp
+rect metal2 [expr {$xout - 0.13}] $yn [expr {$xout + 0.13}] $yp
+rect metal2 0 4.9 $xout 5.5
+
+# y, drains of the slicer to the driver gate and the resistor
+set xy [expr {$xinv1 - 0.22}]
+via1 $xy $yn
+via1 $xy $yp
+rect metal2 [expr {$xy - 0.13}] $yn [expr {$xy + 0.13}] 10.1
+rect metal1 $xinv2 4.175 1.88 4.425
+via1 1.75 4.3
+rect metal2 1.75 4.17 $xy 4.43
+
+# ------------------------------------------------------------------------------
+# Feedback resistor and coupling capacitor
+# ------------------------------------------------------------------------------
+
+place xrf sky130_fd_pr__res_high_po_0p35 ppolyres $xres $yres w 0.35 l 5 nx 8 guard 0
+set segments {}
+for {set i 0} {$i < 8} {incr i} {lappend segments [expr {$xres + ($i - 3.5) * 0.83}]}
+set rtop [expr {$yres + 4.3}]
+set rbot [expr {$yres - 4.3}]
+
+# segments in series
+foreach {a b} {0 1 2 3 4 5 6 7} {
+    rect metal1 [lindex $segments $a] [expr {$rbot - 0.125}] [lindex $segments $b] [expr {$rbot + 0.125}]
+}
+foreach {a b} {1 2 3 4 5 6} {
+    rect metal1 [lindex $segments $a] [expr {$rtop - 0.125}] [lindex $segments $b] [expr {$rtop + 0.125}]
+}
+
+# y at the west end
+set xseg0 [lindex $segments 0]
+via1 $xseg0 $rtop
+rect metal2 [expr {$xy - 0.13}] [expr {$rtop - 0.13}] $xseg0 [expr {$rtop + 0.13}]
+
+# x at the east end, to the slicer gates and the bottom plate
+set xseg7 [lindex $segments 7]
+via1 $xseg7 $rtop
+rect metal1 $xinv1 4.875 [expr {$xinv1 + 0.58}] 5.125
+via1 [expr {$xinv1 + 0.45}] 5.0
+rect metal2 [expr {$xinv1 + 0.45}] 4.87 $xseg7 5.13
+rect metal2 [expr {$xseg7 - 0.13}] 4.87 [expr {$xseg7 + 0.13}] $rtop
+
+place xcc sky130_fd_pr__cap_mim_m3_1 mimcap [expr {$xres - 0.5}] 5.9 w 5 l 5 bconnect 0
+rect metal2 [expr {$xseg7 - 0.2}] 5.8 [expr {$xseg7 + 0.2}] 6.2
+rect via2   [expr {$xseg7 - 0.14}] 5.86 [expr {$xseg7 + 0.14}] 6.14
+rect metal3 [expr {$xseg7 - 0.25}] 5.75 [expr {$xseg7 + 0.25}] 6.25
+
+# ------------------------------------------------------------------------------
+# Input stage
+# ------------------------------------------------------------------------------
+
+place xmt $nfet ndiff $xeast $ytail w 3 l 0.5 nf 4 guard 0 full_metal 1 botc 0
+
+# pair and loads, dummy A B B A dummy
+set kinds {dummy a b b a dummy}
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {$xeast + ($i - 2.5) * $pitch}]
+    place xmp$i $nfet ndiff $x $ypair w 1 {*}$mos topc 0
+    place xml$i $pfet pdiff $x $yload w 0.6 {*}$mos botc 0
+}
+
+# tail sources to vss, gate strap to vbn_buf
+foreach dx {-1.58 0 1.58} {
+    set x [expr {$xeast + $dx}]
+    rect metal1 [expr {$x - 0.115}] 0.5 [expr {$x + 0.115}] $ytail
+}
+set ystrap [expr {$ytail + 1.775}]
+rect metal1 [expr {$xeast - 1.415}] [expr {$ystrap - 0.115}] [expr {$xeast + 1.415}] [expr {$ystrap + 0.115}]
+via1 [expr {$xeast + 1.185}] $ystrap
+rect metal2 [expr {$xeast + 1.185}] [expr {$ystrap - 0.13}] [expr {$xeast + 2.33}] [expr {$ystrap + 0.13}]
+rect metal2 [expr {$xeast + 2.07}] 2.3 [expr {$xeast + 2.33}] $ystrap
+rect metal2 [expr {$xeast + 2.07}] 2.0 $width 2.6
+
+# tail drains up to the pair sources
+foreach dx {-0.79 0.79} {via1 [expr {$xeast + $dx}] $ytail}
+rect metal2 [expr {$xeast - 1.74}] [expr {$ytail - 0.13}] [expr {$xeast + 0.95}] [expr {$ytail + 0.13}]
+set ysrc [expr {$ypair - 0.25}]
+rect metal2 [expr {$xeast - 1.74}] $ytail [expr {$xeast - 0.66}] $ysrc
+foreach dx {-1.58 -0.82 0.82 1.58} {via1 [expr {$xeast + $dx}] $ysrc}
+rect metal2 [expr {$xeast - 1.74}] [expr {$ysrc - 0.13}] [expr {$xeast + 1.74}] [expr {$ysrc + 0.13}]
+
+# drains of the pair up to the loads
+foreach dx {-2.02 -0.38 0.38 2.02} {
+    set x [expr {$xeast + $dx}]
+    rect metal1 [expr {$x - 0.115}] $ypair [expr {$x + 0.115}] $yload
+}
+set yap [expr {$ypair + 0.25}]
+foreach dx {-2.02 2.02} {via1 [expr {$xeast + $dx}] $yap}
+rect metal2 [expr {$xeast - 2.18}] [expr {$yap - 0.13}] [expr {$xeast + 2.18}] [expr {$yap + 0.13}]
+set yan 8.125
+rect metal1 [expr {$xeast - 0.495}] [expr {$yan - 0.16}] [expr {$xeast + 0.495}] [expr {$yan + 0.16}]
+via1 $xeast $yan
+via234 $xeast $yan
+# over the bottom plate strip of the capacitor into its top plate
+rect metal4 [expr {$xeast - 0.25}] $yan [expr {$xeast + 0.25}] 9.45
+rect metal4 [expr {$xres + 0.6}] 9.05 [expr {$xeast + 0.25}] 9.45
+rect metal4 [expr {$xres + 0.6}] 7.8 [expr {$xres + 1.0}] 9.45
+
+# gates of the pair, inn inside and inp outside
+set ypad [expr {$ypair - 0.775}]
+rect metal1 [expr {$xeast - 0.745}] [expr {$ypad - 0.115}] [expr {$xeast + 0.745}] [expr {$ypad + 0.115}]
+set yinp [expr {$ypair - 1.295}]
+foreach dx {-1.8 1.8} {
+    set x [expr {$xeast + $dx}]
+    rect metal1 [expr {$x - 0.145}] [expr {$yinp - 0.125}] [expr {$x + 0.145}] $ypad
+}
+rect metal1 [expr {$xeast - 1.945}] [expr {$yinp - 0.125}] [expr {$xeast + 1.945}] [expr {$yinp + 0.125}]
+via1 $xeast $ypad
+set yinn 5.15
+rect metal2 [expr {$xeast - 0.13}] $yinn [expr {$xeast + 0.13}] $ypad
+rect metal2 $xeast [expr {$yinn - 0.13}] $width [expr {$yinn + 0.13}]
+via1 [expr {$xeast + 1.8}] $yinp
+rect metal2 [expr {$xeast + 1.8}] [expr {$yinp - 0.13}] [expr {$xeast + 2.73}] [expr {$yinp + 0.13}]
+rect metal2 [expr {$xeast + 2.47}] $yinp [expr {$xeast + 2.73}] 7.5
+rect metal2 [expr {$xeast + 2.47}] 6.9 $width 7.5
+
+# load sources to vdd, load gates to vss
+set yvdd $yload
+foreach dx {-1.58 -0.82 0.82 1.58} {via1 [expr {$xeast + $dx}] $yvdd}
+rect metal2 [expr {$xeast - 1.74}] [expr {$yvdd - 0.13}] [expr {$xeast + 1.74}] [expr {$yvdd + 0.13}]
+rect metal2 [expr {$xeast - 0.13}] $yvdd [expr {$xeast + 0.13}] 11.3
+via1 $xeast 11.3
+set ylg [expr {$yload + 0.62}]
+rect metal1 [expr {$xeast - 1.945}] [expr {$ylg - 0.115}] [expr {$xeast + 1.945}] [expr {$ylg + 0.115}]
+via1 [expr {$xeast - 1.8}] $ylg
+set xvss [expr {$xeast - 3.9}]
+rect metal2 $xvss [expr {$ylg - 0.13}] [expr {$xeast - 1.8}] [expr {$ylg + 0.13}]
+rect metal2 [expr {$xvss - 0.13}] 0.5 [expr {$xvss + 0.13}] $ylg
+via1 $xvss 0.5
+
+# dummies tied to their rails
+foreach i {0 5} {
+    set x [expr {$xeast + ($i - 2.5) * $pitch}]
+    rect metal1 [expr {$x - 0.335}] 0.5 [expr {$x + 0.335}] [expr {$ypair - 0.5}]
+    rect metal1 [expr {$x - 0.335}] [expr {$yload + 0.3}] [expr {$x + 0.335}] $height
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+pin vdd     1 metal1 0 $top $width $height
+pin vss     2 metal1 0 0 $width 1.0
+pin inp     3 metal2 [expr {$width - 0.6}] 6.9 $width 7.5
+pin inn     4 metal2 [expr {$width - 0.6}] [expr {$yinn - 0.3}] $width [expr {$yinn + 0.3}]
+pin out     5 metal2 0 4.9 0.6 5.5
+pin vbn_buf 6 metal2 [expr {$width - 0.6}] 2.0 $width 2.6
+
+select top cell
+writeall force
+quit -noprompt
