@@ -7,10 +7,10 @@ CONFIG  := signoff/ducq4.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: test pytest signoff osc loop model logic model-build sweeps blocks crossings clean
+.PHONY: test pytest signoff layout osc loop model logic model-build sweeps blocks crossings clean
 
 # tests and sign-off
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,18 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	done
+
+# drawn group, leaves first, under build/layout
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES  := ducq4_div2 ducq4_phbuf ducq4_fbbuf
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	@for cell in $(LEAVES) ducq4_quad; do \
+	  echo "== magic layout/$$cell.tcl"; \
+	  (cd build/layout && $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) || exit 1; \
+	  test -s build/layout/$$cell.mag || { echo "no $$cell.mag, see build/layout/$$cell.log"; exit 1; }; \
 	done
 
 # benches at one corner
