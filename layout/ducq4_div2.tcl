@@ -70,23 +70,26 @@ proc place {def x y {orient ""}} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set W   30.4
-set H   43.8
-set xc  15.2
-set xm  9.52
+# Everything above the clock rows sits lift higher, to make room for the
+# clock shield.
+set lift  0.3
+set W     30.4
+set H     [expr {43.8 + $lift}]
+set xc    15.2
+set xm    9.52
 set pitch 0.44
 
 set yres  7.6
 set ytap  14.25
 set ytail 15.0
 set yc    25.0
-set yd    28.18
-set tracks {31.05 32.05 33.35 34.35}
+set yd    [expr {28.18 + $lift}]
+set tracks [lmap y {31.05 32.05 33.35 34.35} {expr {$y + $lift}}]
 set west  {ip 0 qp 1 in 2 qn 3}
 set east  {qp 0 in 1 qn 2 ip 3}
-set yh    35.32
-set ymid  38.3
-set yl    39.6
+set yh    [expr {35.32 + $lift}]
+set ymid  [expr {38.3 + $lift}]
+set yl    [expr {39.6 + $lift}]
 
 proc mx {x} {expr {2*$::xc - $x}}
 
@@ -292,20 +295,28 @@ pair_row $xcs $yc 6 [list 1.65 1.0 [expr {$xcs-0.2}] [expr {$cse+0.2}] [expr {$x
 bars $xcl $yc 6 14.805 15.495
 bars $xcs $yc 6 15.695 16.05
 
-# data pairs: master A = xmd1 (in), B = xmd2 (ip)
-pair_row $xdl $yd 8 [list 1.0 1.65 [expr {$xdl-0.2}] [expr {$de+0.2}] 5.05 [expr {$de+0.2}] [expr {$xdl-0.2}] 13.69]
-pair_row $xds $yd 8 [list 1.0 1.65 [expr {$xds-0.2}] [expr {$dse+0.2}] [expr {$xds-0.2}] [mx 5.05] [mx 13.69] [expr {$dse+0.2}]]
+# data pairs: master A = xmd1 (in, top), B = xmd2 (ip, middle)
+# Each row puts the other output next to its source strap (ip here, in in
+# the hold row), so both outputs couple equally to the latch's sources.
+pair_row $xdl $yd 8 [list 1.65 1.0 [expr {$xdl-0.2}] [expr {$de+0.2}] 5.05 [expr {$de+0.2}] [expr {$xdl-0.2}] 13.69]
+pair_row $xds $yd 8 [list 1.65 1.0 [expr {$xds-0.2}] [expr {$dse+0.2}] [expr {$xds-0.2}] [mx 5.05] [mx 13.69] [expr {$dse+0.2}]]
 bars $xdl $yd 8 3.7 14.04
 bars $xds $yd 8 [mx 3.7] [mx 14.04]
 
 # hold pairs: master A = xmh1 (in, top), B = xmh2 (ip, middle)
-# The hold pairs put ip next to their source strap where the data pairs put
-# in there, so both outputs couple equally to the tail-side nodes.
 set tie [expr {$ymid - $yh - 0.15}]
 pair_row $xcl $yh 6 [list 1.65 1.0 4.55 [expr {$ce+0.2}] 4.05 [expr {$ce+0.2}] [expr {$xcl-0.2}] 14.69] $tie
 pair_row $xcs $yh 6 [list 1.65 1.0 [expr {$xcs-0.2}] [mx 4.55] [expr {$xcs-0.2}] [mx 4.05] [mx 14.69] [expr {$cse+0.2}]] $tie
 bars $xcl $yh 6 13.54 4.2
 bars $xcs $yh 6 [mx 13.54] [mx 4.2]
+
+# clock shield
+# The top clock bar of each latch faces one data gate bar only (qp in the
+# master, in in the slave), which skews both latches the same way. A vss
+# line between the rows removes that coupling.
+set yshield [expr {($yc + 2.44 + $yd - 0.44) / 2}]
+hline m1 $yshield 2.6 27.8 0.26
+foreach x {2.9 27.5} {via1 $x $yshield h}
 
 # source links, clock pairs to data and hold pairs
 foreach x {8.0 11.0} {
@@ -377,8 +388,8 @@ hline m1 $t4 0.12   15.03  0.26
 hline m1 $t4 15.17  $xend  0.26
 vline m1 14.5 [expr {$t2-0.13}] [expr {$t3+0.13}] 0.26
 vline m1 14.9 [expr {$t3-0.13}] [expr {$t4+0.13}] 0.26
-hline m2 33.85 13.39 15.5
-vline m2 15.35 33.85 $t4
+hline m2 [expr {33.85 + $lift}] 13.39 15.5
+vline m2 15.35 [expr {33.85 + $lift}] $t4
 via1 15.35 $t4 h
 via1 14.04 $t1 h
 
@@ -392,10 +403,10 @@ riser 3.7        [expr {$yd+2.295}] [track qn 0]      qn [expr {$yd+2.295}]
 riser [mx 3.7]   [expr {$yd+2.295}] [track ip $W]     ip [expr {$yd+2.295}]
 riser 4.2        [track in 0]       [expr {$yl+0.75}] in [expr {$yh-0.295}]
 riser [mx 4.2]   [track qn $W]      [expr {$yl+0.75}] qn [expr {$yh-0.295}]
-riser 5.2        [expr {$yd+0.85}]  [track in 0]      in {}
-riser [mx 5.2]   [expr {$yd+0.85}]  [track qn $W]     qn {}
-riser 13.54      [expr {$yd+1.5}]   [expr {$yl+2.05}] ip [expr {$yh+2.295}]
-riser [mx 13.54] [expr {$yd+1.5}]   [expr {$yl+2.05}] qp [expr {$yh+2.295}]
+riser 5.9        [expr {$yd+1.5}]   [track in 0]      in {}
+riser [mx 5.9]   [expr {$yd+1.5}]   [track qn $W]     qn {}
+riser 13.54      [expr {$yd+0.85}]  [expr {$yl+2.05}] ip [expr {$yh+2.295}]
+riser [mx 13.54] [expr {$yd+0.85}]  [expr {$yl+2.05}] qp [expr {$yh+2.295}]
 riser 14.04      [expr {$yd-0.295}] [track qp 0]      qp [expr {$yd-0.295}]
 riser [mx 14.04] [expr {$yd-0.295}] [track in $W]     in [expr {$yd-0.295}]
 

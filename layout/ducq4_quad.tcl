@@ -159,9 +159,10 @@ proc label_at {name layer x0 y0 x1 y1 {index 0}} {
 # Latch outputs to the buffers
 # ------------------------------------------------------------------------------
 
-# Each side has three met3 lines in its channel: vbn_buf next to the column,
-# then the latch's two outputs. The buffers of one side take the lines in the
-# order of their own inputs, so phase_ib crosses its pair here.
+# Each side has three met3 lines in its channel, the latch's two outputs with
+# vbn_buf between them. The bias line then couples equally to both outputs,
+# which it did not beside one of them. The buffers of one side take the lines
+# in the order of their own inputs, so phase_ib crosses its pair here.
 set side(west) [list $west_edge  1 0 ip in]
 set side(east) [list $east_edge -1 1 qp qn]
 set inputs(i)  {inp inn}
@@ -170,9 +171,9 @@ set inputs(fb) {inp inn}
 
 foreach s {west east} {
     lassign $side($s) edge sense flip positive negative
-    set line(vbn_buf) [expr {$edge + $sense * 1.2}]
-    set line($positive) [expr {$edge + $sense * 2.6}]
-    set line($negative) [expr {$edge + $sense * 4.0}]
+    set line($positive) [expr {$edge + $sense * 0.8}]
+    set line(vbn_buf) [expr {$edge + $sense * 2.0}]
+    set line($negative) [expr {$edge + $sense * 3.2}]
     foreach net [list vbn_buf $positive $negative] {set reach($net) {}}
 
     foreach {cell role position} $column {
@@ -214,6 +215,22 @@ foreach s {west east} {
 
 rect metal3 [expr {$bias_x(west) - 0.3}] 3.2 [expr {$bias_x(east) + 0.3}] 3.8
 label_at vbn_buf metal3 [expr {$div2_x + $div2_w / 2 - 0.3}] 3.2 [expr {$div2_x + $div2_w / 2 + 0.3}] 3.8 6
+
+# clock shields
+# The divider's clock coupling caps lie near its west and east edges, where
+# they couple to the nearer output line of each channel only (in and qn).
+# A vss strip in met3 between that line and the divider, tied to the
+# divider's own vss rail above the vbn_buf bus, screens them. It keeps the
+# 1.34 um that the cap plates need from unrelated met3.
+set shield_y [expr {$div2_y + 0.6}]
+foreach x [list [expr {$div2_x - 1.6}] [expr {$div2_x + $div2_w + 1.6}]] \
+        rail [list [expr {$div2_x + 0.5}] [expr {$div2_x + $div2_w - 0.5}]] {
+    rect metal1 [expr {min($x, $rail) - 0.3}] [expr {$shield_y - 0.4}] \
+        [expr {max($x, $rail) + 0.3}] [expr {$shield_y + 0.4}]
+    via12 $x $shield_y
+    via23 $x $shield_y
+    rect metal3 [expr {$x - 0.2}] [expr {$shield_y - 0.3}] [expr {$x + 0.2}] [expr {$div2_y + 13.0}]
+}
 
 # lp, ln and vbn_div drop from the divider's south edge to the group's
 foreach {name index} {lp 3 ln 4 vbn_div 5} {
