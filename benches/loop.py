@@ -202,7 +202,7 @@ def settle_core(real, curve, load):
     if "lf" in real:
         lines.append("xlf cpout vctrl vss ducq4_lf")
     else:
-        lines += ["r1 cpout zero 5.4k", "c1 zero vss 50.9p", "c2 cpout vss 0.15p",
+        lines += ["r1 cpout zero 5.4k", "c1 zero vss 32.7p", "c2 cpout vss 0.15p",
                   "r3 cpout vctrl 1.8k", "c3 vctrl vss 0.2p"]
     if "hold" in real:
         lines.append("xhold vdd vss hold cpout vmid ducq4_hold")

@@ -5,11 +5,12 @@
 .subckt ducq4_lf cpout vctrl vss
 
 * zero
-* 5.4 kOhm and 51 pF put the zero near 0.58 MHz, a fifth of the 3.2 MHz
-* crossover, which keeps 60 degrees at fast, where R1 and C1 are both low.
-* C1 is 28 plates of 30 x 30 um.
+* 5.4 kOhm and 33 pF put the zero near 0.9 MHz, a quarter of the 3.5 MHz
+* crossover. The loop's slowest pole sits just above the zero, and with 51 pF
+* its tail still moved the locked offset at the end of the loop bench. C1 is
+* 18 plates of 30 x 30 um.
 xr1   cpout  zero   vss   sky130_fd_pr__res_high_po    w=1.41  l=22.2
-xc1   zero   vss          sky130_fd_pr__cap_mim_m3_1   w=30    l=30    m=28
+xc1   zero   vss          sky130_fd_pr__cap_mim_m3_1   w=30    l=30    m=18
 
 * ripple cap
 * 0.15 pF, since the hold switch and the pump add about 0.1 pF on cpout and

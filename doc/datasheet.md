@@ -91,7 +91,7 @@ The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_
 |---|---|---|
 | Icp | 294 uA | bench model, up current into cpout at vmid |
 | R1 | 5.4 kOhm | res_high_po, w 1.41 um |
-| C1 | 51 pF | 28 cap_mim_m3_1 plates of 30 x 30 um |
+| C1 | 33 pF | 18 cap_mim_m3_1 plates of 30 x 30 um |
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
 | R3, C3 | 1.8 kOhm, 0.2 pF | third pole near 70 MHz with the oscillator's 1.2 pF on vctrl |
 
