@@ -21,7 +21,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-# drawn group, leaves first, under build/layout
+# drawn group, leaves first, and its netlist for simulation, under build/layout
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := ducq4_div2 ducq4_phbuf ducq4_fbbuf
 
@@ -32,6 +32,9 @@ layout:
 	  (cd build/layout && $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) || exit 1; \
 	  test -s build/layout/$$cell.mag || { echo "no $$cell.mag, see build/layout/$$cell.log"; exit 1; }; \
 	done
+	@echo "== magic layout/ducq4_extract.tcl"
+	@(cd build/layout && $(MAGIC) ../../layout/ducq4_extract.tcl < /dev/null > ducq4_extract.log 2>&1)
+	@grep -q "^X" build/layout/ducq4_quad_sim.spice || { echo "no group netlist, see build/layout/ducq4_extract.log"; exit 1; }
 
 # benches at one corner
 osc:

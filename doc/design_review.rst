@@ -176,9 +176,11 @@ reading of the changed plan added entries 20 to 24.
      - At slow the mean offset still creeps near cycle 110, and lock held by 0.46 ps of the 2 ps drift
        criterion.
      - moderate
-     - Not traced yet. With the loop centred (entry 14) the drift at slow fell to 0.17 ps over the
-       same 118 cycles, but the cause of the creep belongs to the work on the extracted divider.
-     - bench loop, drift_ps; listed in signoff/pending under layout
+     - Traced to the loop's slowest closed-loop pole, just above the filter zero, whose tail after the
+       300 ps step decayed with about 28 reference cycles; no slow node drives it. C1 cut from 28 to
+       18 plates (zero at 0.9 MHz). The phase margin at fast falls to 56.6 degrees, under the 60
+       degrees of entry 14 and inside the row's 55 (note loop_zero_tail).
+     - bench loop, drift_ps at every corner; bench model, row phase_margin; bench bandhold at fast
    * - 19
      - Bench hold at slow settled in 834 ns against a planned 1.0 us wait, so the search started on a
        barely settled control node.
@@ -209,8 +211,11 @@ reading of the changed plan added entries 20 to 24.
    * - 23
      - Only the leaves were to be drawn, so DRC, LVS and extraction would never see the group as placed.
      - serious
-     - The group ducq4_quad is to be the drawn cell with its own analog configuration.
-     - not built yet; listed in signoff/pending under layout
+     - The group ducq4_quad is the drawn cell (layout/ducq4_quad.tcl places and wires the leaves), with
+       its own analog configuration; the leaves are listed as schematics only, and every bench
+       simulates the group's extraction.
+     - signoff/ducq4_quad.toml (drc, lvs, pex, row quadrature_drawn) and fault
+       layout_ib_uncrossed; bench divider
    * - 24
      - The settle wait was scaled from a hold time measured with the planned filter.
      - minor

@@ -2,7 +2,8 @@
 # ducq4_phbuf.tcl        CML to CMOS phase buffer layout
 # ==============================================================================
 
-# The b half, which carries the driver, is drawn west of the axis.
+# The a half, which carries the output driver, is drawn west of the axis and
+# the b half, with the dummy gate load, is its mirror image east of it.
 # Positions along x are given as a distance d from the axis, with side s = 1
 # for the west half and s = -1 for the east half.
 
@@ -18,20 +19,43 @@ erase *
 # Floorplan (um)
 # ------------------------------------------------------------------------------
 
-set axis      21.6
-set width     43.2
+set axis      20.5
+set width     41.0
 set height    17.4
 set nbottom   2.2
 set pbottom   9.2
 set vss_top   1.2
 set vdd_bot   16.2
 
+# output driver nfet finger width, also drawn in the dummy gate load
+set driver_wn 2.25
+
 # channel tracks on metal2, as {bottom top}
-set track_za      {4.85 5.15}
-set track_inn     {5.55 5.85}
-set track_inp     {6.45 6.75}
-set track_zb      {7.2 7.5}
-set track_ap_out  {7.85 8.15}
+set track_inn  {4.75 5.05}
+set track_za   {5.4 5.7}
+set track_ap   {6.05 6.35}
+set track_an   {6.7 7.0}
+set track_zb   {7.35 7.65}
+set track_inp  {8.0 8.3}
+set track_out  $track_inp
+set pin_inn    {6.9 7.5}
+set track_tail {1.4 1.7}
+set track_vbn  {0.45 0.75}
+set link_y     {15.1 15.4}
+
+# columns, as distances from the axis
+set d_in_b     0.6
+set d_in_a     1.8
+set d_load_vss 2.5
+set d_dummy    3.2
+set d_tail     5.9
+set d_res      5.6
+set d_cap      5.07
+set d_inv1     10.3
+set d_inv2     13.1
+set d_cross    15.1
+set d_driver   17.7
+set d_end      19.8
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -190,28 +214,29 @@ proc dummy {name kind s d w} {
     return $sd
 }
 
-# inverter pair of one column: nfet below, pfet above, drains joined
-# Returns the drain strips; sources go to their rails.
-proc inverter {tag s d wn wp nf dg {gate_top 0}} {
+# inverter pair of one column: nfet below, pfet above
+# With drains "joined" the drain strips run up the channel and are returned.
+# With drains "rail" every strip goes to its own rail, which leaves a gate load.
+proc inverter {n p s d wn wp nf dg {gate_top 0} {drains joined}} {
     set yn $::nbottom
     set yp $::pbottom
-    set sn [mos xn$tag nfet $s $d $yn $wn 0.15 $nf]
-    set sp [mos xp$tag pfet $s $d $yp $wp 0.15 $nf]
-    set drains {}
+    set sn [mos $n nfet $s $d $yn $wn 0.15 $nf]
+    set sp [mos $p pfet $s $d $yp $wp 0.15 $nf]
+    set result {}
     for {set i 0} {$i < [llength $sn]} {incr i} {
         set ds [lindex $sn $i]
-        if {$i % 2 == 0} {
+        if {$i % 2 == 0 || $drains eq "rail"} {
             column $s $ds 0.6 $yn
             column $s $ds [expr {$yp + $wp}] 16.8
         } else {
             column $s $ds $yn [expr {$yp + $wp}]
-            lappend drains $ds
+            lappend result $ds
         }
     }
     set y1 [gate nfet $s $d $yn $wn 0.15 $nf $dg]
     set y2 [gate pfet $s $d $yp $wp 0.15 $nf $dg]
     column $s $dg $y1 [expr {max($y2, $gate_top)}]
-    return $drains
+    return $result
 }
 
 # ------------------------------------------------------------------------------
@@ -224,9 +249,10 @@ rect locali 0.3 0.42 [expr {$width - 0.3}] 0.78
 rect psc    0.45 0.515 [expr {$width - 0.45}] 0.685
 rect mcon   0.45 0.515 [expr {$width - 0.45}] 0.685
 
+# The high-po resistors sit on the substrate, so the well is cut around them.
 rect metal1 0 $vdd_bot $width $height
-foreach {x1 x2} [list 0 [expr {$axis - 10.95}] [expr {$axis - 3.0}] [expr {$axis + 3.0}] \
-        [expr {$axis + 10.95}] $width] {
+foreach {x1 x2} [list 0 [expr {$axis - 8.7}] [expr {$axis - 3.85}] [expr {$axis + 3.85}] \
+        [expr {$axis + 8.7}] $width] {
     rect nwell  $x1 8.4 $x2 $height
     rect nsd    [expr {$x1 + 0.35}] 16.5 [expr {$x2 - 0.35}] 17.1
     rect locali [expr {$x1 + 0.35}] 16.62 [expr {$x2 - 0.35}] 16.98
@@ -238,127 +264,147 @@ foreach {x1 x2} [list 0 [expr {$axis - 10.95}] [expr {$axis - 3.0}] [expr {$axis
 # Input stage
 # ------------------------------------------------------------------------------
 
-set tail {1.4 1.7}
-set vbn  {0.45 0.75}
-foreach s {1 -1} tag {2 1} side {a b} {
-    lassign [mos xm$tag nfet $s 0.6 $nbottom 2 0.15 1] inner outer
-    lassign [mos xml$tag pfet $s 0.6 $pbottom 1.6 0.15 1] pinner pouter
+# Each input device is split into two single fingers, placed A B | B A across
+# the axis, with dummies at both ends of the row.
+foreach s {1 -1} side {a b} {
+    foreach d [list $d_in_b $d_in_a] tag {2 1} track [list $track_inn $track_inp] \
+            out [list $track_an $track_ap] {
+        lassign [mos xm$tag$side nfet $s $d $nbottom 2 0.15 1] inner outer
+        lassign [mos xml$tag$side pfet $s $d $pbottom 1.6 0.15 1] pinner pouter
 
-    # tail and drain
-    column $s $inner 1.36 $nbottom
-    via1 [xpos $s $inner] [mid $tail]
-    column $s $outer $nbottom $pbottom
-    via1 [xpos $s $outer] [mid $track_ap_out]
-    column $s $pinner 10.8 16.8
+        # tail, drain and load supply
+        column $s $inner 1.36 $nbottom
+        via1 [xpos $s $inner] [mid $track_tail]
+        column $s $outer $nbottom $pbottom
+        via1 [xpos $s $outer] [mid $out]
+        column $s $pinner [expr {$pbottom + 1.6}] 16.8
 
-    # input gate, taken up beside the axis
-    set ytop [expr {$nbottom + 2}]
-    hrect locali $s 0.295 [expr {$ytop + 0.19}] 0.765 [expr {$ytop + 0.36}]
-    hrect locali $s 0.295 [expr {$ytop + 0.19}] 0.465 4.9
-    mcon [xpos $s 0.38] 4.75
-    set span [expr {$s == 1 ? $track_inn : $track_inp}]
-    column $s 0.38 4.6 [lindex $span 1]
-    via1 [xpos $s 0.38] [mid $span]
-    track $s [expr {$s == 1 ? 0.38 : -0.38}] [expr {$s == 1 ? -$axis : $axis}] $span
+        # input gate, taken up over the tail strip
+        set ytop [expr {$nbottom + 2}]
+        hrect locali $s [expr {$inner - 0.085}] [expr {$ytop + 0.19}] [expr {$d + 0.165}] [expr {$ytop + 0.36}]
+        hrect locali $s [expr {$inner - 0.085}] [expr {$ytop + 0.19}] [expr {$inner + 0.085}] 4.95
+        mcon [xpos $s $inner] 4.8
+        column $s $inner 4.65 [lindex $track 1]
+        via1 [xpos $s $inner] [mid $track]
+    }
 
-    # load gate to vss through the nfet dummy
-    dummy xdn$side nfet $s 2.0 2
-    dummy xdp$side pfet $s 2.0 1.6
-    hrect locali $s 0.435 [expr {$pbottom - 0.405}] 1.385 [expr {$pbottom - 0.19}]
-    mcon [xpos $s 1.3] 8.9
-    hrect locali $s 1.215 [expr {$ytop + 0.19}] 2.165 [expr {$ytop + 0.36}]
-    mcon [xpos $s 1.3] [expr {$ytop + 0.275}]
-    column $s 1.3 [expr {$ytop + 0.275}] 8.9
+    # load gates to vss
+    hrect locali $s 0.4 [expr {$pbottom - 0.405}] [expr {$d_load_vss + 0.085}] [expr {$pbottom - 0.19}]
+    mcon [xpos $s $d_load_vss] [expr {$pbottom - 0.2975}]
+    column $s $d_load_vss $vss_top [expr {$pbottom - 0.2975 + 0.145}]
+
+    dummy xdn$side nfet $s $d_dummy 2
+    dummy xdp$side pfet $s $d_dummy 1.6
 
     # tail source, half of it on each side
-    set sd [mos xmt$side nfet $s 4.5 $nbottom 2 0.5 4]
+    set sd [mos xmt$side nfet $s $d_tail $nbottom 4 0.5 4]
     foreach ds $sd i {0 1 2 3 4} {
         if {$i % 2 == 0} {
             column $s $ds 0.6 $nbottom
         } else {
             column $s $ds 1.36 $nbottom
-            via1 [xpos $s $ds] [mid $tail]
+            via1 [xpos $s $ds] [mid $track_tail]
         }
     }
-    hrect locali $s 3.1 [expr {$nbottom - 0.405}] 6.685 [expr {$nbottom - 0.19}]
-    mcon [xpos $s 6.6] 1.9
-    via1 [xpos $s 6.6] 1.9
-    hrect metal2 $s 6.47 [lindex $vbn 0] 6.73 2.09
+    set d_bias [expr {$d_tail + 2.1}]
+    hrect locali $s [expr {$d_tail - 1.7}] [expr {$nbottom - 0.405}] [expr {$d_bias + 0.085}] [expr {$nbottom - 0.19}]
+    mcon [xpos $s $d_bias] 1.9
+    via1 [xpos $s $d_bias] 1.9
+    hrect metal2 $s [expr {$d_bias - 0.13}] [lindex $track_vbn 0] [expr {$d_bias + 0.13}] 2.09
 }
-track 1 5.42 -5.42 $tail
-rect metal2 [xpos 1 6.73] [lindex $vbn 0] $width [lindex $vbn 1]
+track 1 [expr {$d_tail + 0.92}] [expr {-$d_tail - 0.92}] $track_tail
+rect metal2 [xpos 1 [expr {$d_tail + 2.23}]] [lindex $track_vbn 0] $width [lindex $track_vbn 1]
+
+# inputs from the east edge, inn brought up next to inp at the edge
+set d_jog [expr {$d_driver + 1.2}]
+track 1 $d_in_a -$axis $track_inp
+track 1 $d_in_b -$d_jog $track_inn
+hrect metal2 -1 [expr {$d_jog - 0.15}] [lindex $track_inn 0] [expr {$d_jog + 0.15}] [lindex $pin_inn 1]
+hrect metal2 -1 [expr {$d_jog - 0.15}] [expr {[mid $pin_inn] - 0.15}] $axis [expr {[mid $pin_inn] + 0.15}]
 
 # ------------------------------------------------------------------------------
 # Slicer halves
 # ------------------------------------------------------------------------------
 
-set resistor [generate sky130_fd_pr__res_high_po_0p35 xrf w 0.35 l 10 nx 4 guard 0]
+set resistor [generate sky130_fd_pr__res_high_po_0p35 xrf w 0.35 l 4 nx 3 guard 0]
 set capacitor [generate sky130_fd_pr__cap_mim_m3_1 xcc w 5 l 5]
+set y_res 11.3
+set y_cap 12.9
 
-foreach s {1 -1} side {b a} {
-    # feedback resistor, four segments in series
-    place xrf$side $resistor [xpos $s 8.845] 8.68
-    set seg {7.6 8.43 9.26 10.09}
-    foreach {i j y} {0 1 1.9 2 3 1.9 1 2 15.05} {
-        hrect metal1 $s [expr {[lindex $seg $i] - 0.125}] [expr {$y - 0.15}] \
-            [expr {[lindex $seg $j] + 0.125}] [expr {$y + 0.15}]
-    }
-
-    # coupling capacitor, bottom plate terminal facing the axis
-    place xcc$side $capacitor [xpos $s 8.6] 12.5 [expr {$s == 1 ? "" : "h"}]
-    via2 [xpos $s 7.2] [mid $track_ap_out]
-    via3 [xpos $s 7.2] [mid $track_ap_out]
-    hrect metal4 $s 7.0 [mid $track_ap_out] 7.4 10.4
-    track $s 0.82 7.34 $track_ap_out
-
-    # slicer input node
-    # The via2 to the bottom plate must clear the cap's top plate, so the
-    # plate is reached just beyond its outer edge.
-    via1 [xpos $s 10.09] 14.3
-    hrect metal2 $s 10.09 14.11 12.25 14.49
-    via2 [xpos $s 12.25] 14.3
-    hrect metal3 $s 11.9 14.05 12.25 14.55
-    hrect metal1 $s 10.09 14.15 10.85 14.45
-
-    # first inverter, output back to the resistor
-    lassign [inverter 1$side $s 11.5 1.4 3.4 1 10.85 14.3] ya
-    column $s $ya $pbottom 15.6
-    via1 [xpos $s $ya] 15.45
-    via1 [xpos $s 7.6] 15.45
-    track $s 7.47 [expr {$ya + 0.13}] {15.3 15.6}
-
-    # second inverter
-    lassign [inverter 2$side $s 13.2 1.2 2.9 2 12.3] z
-    hrect metal1 $s $ya 5.1 12.3 5.4
+foreach s {1 -1} side {a b} {
     set own   [expr {$side eq "a" ? $track_za : $track_zb}]
     set other [expr {$side eq "a" ? $track_zb : $track_za}]
+    set input [expr {$side eq "a" ? $track_ap : $track_an}]
+
+    # feedback resistor, three segments in series
+    place xrf$side $resistor [xpos $s $d_res] $y_res
+    set seg [list [expr {$d_res - 0.83}] $d_res [expr {$d_res + 0.83}]]
+    set y_low  [expr {$y_res - 3.8}]
+    set y_high [expr {$y_res + 3.3}]
+    hrect metal1 $s [expr {[lindex $seg 0] - 0.125}] [expr {$y_low - 0.15}] \
+        [expr {[lindex $seg 1] + 0.125}] [expr {$y_low + 0.15}]
+    hrect metal1 $s [expr {[lindex $seg 1] - 0.125}] [expr {$y_high - 0.15}] \
+        [expr {[lindex $seg 2] + 0.125}] [expr {$y_high + 0.15}]
+
+    # coupling capacitor, bottom plate terminal facing outward
+    place xcc$side $capacitor [xpos $s $d_cap] $y_cap [expr {$s == 1 ? "h" : ""}]
+    set d_top [expr {$d_cap - 1.0}]
+    via2 [xpos $s $d_top] [mid $input]
+    via3 [xpos $s $d_top] [mid $input]
+    hrect metal4 $s [expr {$d_top - 0.2}] [mid $input] [expr {$d_top + 0.2}] [expr {$y_cap - 2.0}]
+
+    # first inverter, input at the resistor and the bottom plate
+    # The via2 to the bottom plate must clear the cap's top plate, so the
+    # plate is reached just beyond its outer edge.
+    set dg1 [expr {$d_inv1 - 1.4}]
+    set y_x 14.3
+    lassign [inverter xn1$side xp1$side $s $d_inv1 2 4 4 $dg1 $y_x] ya ya2
+    hrect metal1 $s [expr {[lindex $seg 2] - 0.125}] 8.0 $dg1 8.3
+    via1 [xpos $s $dg1] $y_x
+    via2 [xpos $s $dg1] $y_x
+    hrect metal3 $s [expr {$d_cap + 3.3}] [expr {$y_x - 0.25}] $dg1 [expr {$y_x + 0.25}]
+
+    # slicer output back to the resistor
+    column $s $ya $pbottom [lindex $link_y 1]
+    via1 [xpos $s $ya] [mid $link_y]
+    via1 [xpos $s [lindex $seg 0]] [mid $link_y]
+    column $s [lindex $seg 0] $y_high [mid $link_y]
+    track $s [expr {[lindex $seg 0] - 0.13}] [expr {$ya + 0.13}] $link_y
+
+    # second stage
+    set dg2 [expr {$d_inv2 - 1.35}]
+    lassign [inverter xn2$side xp2$side $s $d_inv2 2 4 4 $dg2] z z2
+    hrect metal1 $s [expr {$ya - 0.115}] 4.95 $dg2 5.25
     via1 [xpos $s $z] [mid $own]
+    via1 [xpos $s $z2] [mid $own]
 
     # cross-coupled inverter, driving the other half
-    lassign [inverter k$side $s 14.8 0.42 1.0 1 14.18] zother
-    via1 [xpos $s 14.18] [mid $own]
+    set dgk [expr {$d_cross - 0.65}]
+    lassign [inverter xnk$side xpk$side $s $d_cross 1.6 4 1 $dgk] zother
+    via1 [xpos $s $dgk] [mid $own]
     via1 [xpos $s $zother] [mid $other]
 
-    # third inverter
-    lassign [inverter 3$side $s 16.4 1.3 2.75 2 15.47] w
-    via1 [xpos $s 15.47] [mid $own]
-    track $s 15.47 [expr {-$zother}] $own
-
-    # output driver on the west half only
-    if {$s == 1} {
-        lassign [inverter 4 $s 19.0 2 4.7 4 17.5] d1 d2
-        via1 [xpos $s $w] 4.7
-        via1 [xpos $s 17.5] 4.7
-        track $s $w 17.5 {4.57 4.83}
-        hrect metal1 $s $d1 [lindex $track_ap_out 0] $d2 [lindex $track_ap_out 1]
-        via1 [xpos $s $d1] [mid $track_ap_out]
-        track $s $d1 $axis $track_ap_out
+    # output driver on the a half, its dummy gate load on the b half
+    set dgd [expr {$d_driver - 1.45}]
+    if {$side eq "a"} {
+        lassign [inverter xn3 xp3 $s $d_driver $::driver_wn 4.5 4 $dgd] o1 o2
+        via1 [xpos $s $o1] [mid $track_out]
+        via1 [xpos $s $o2] [mid $track_out]
+        track $s [expr {$o1 - 0.13}] $axis $track_out
+    } else {
+        inverter xn3d xp3d $s $d_driver $::driver_wn 4.5 4 $dgd 0 rail
     }
+    via1 [xpos $s $dgd] [mid $own]
+    track $s $dgd [expr {-$zother}] $own
 
     # row end dummies
-    dummy xdne$side nfet $s 21.0 2
-    dummy xdpe$side pfet $s 21.0 4.5
+    dummy xdne$side nfet $s $d_end 2
+    dummy xdpe$side pfet $s $d_end 4.5
 }
+
+# the an track is drawn as long as the ap track
+track 1 [expr {$d_in_a + 0.35}] [expr {-$d_cap + 1.0}] $track_an
+track 1 [expr {$d_cap - 1.0}] [expr {-$d_in_a - 0.35}] $track_ap
 
 # ------------------------------------------------------------------------------
 # Pins
@@ -374,8 +420,8 @@ proc pin {name layer x1 y1 x2 y2} {
 pin vdd     metal1 0 $vdd_bot $width $height
 pin vss     metal1 0 0 $width $vss_top
 pin inp     metal2 [expr {$width - 0.6}] [expr {[mid $track_inp] - 0.3}] $width [expr {[mid $track_inp] + 0.3}]
-pin inn     metal2 [expr {$width - 0.6}] [expr {[mid $track_inn] - 0.3}] $width [expr {[mid $track_inn] + 0.3}]
-pin out     metal2 0 [expr {[mid $track_ap_out] - 0.3}] 0.6 [expr {[mid $track_ap_out] + 0.3}]
+pin inn     metal2 [expr {$width - 0.6}] [lindex $pin_inn 0] $width [lindex $pin_inn 1]
+pin out     metal2 0 [expr {[mid $track_out] - 0.3}] 0.6 [expr {[mid $track_out] + 0.3}]
 pin vbn_buf metal2 [expr {$width - 0.6}] 0.3 $width 0.9
 
 select top cell
