@@ -85,7 +85,7 @@ Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift o
 
 ## 4 Loop
 
-The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (377 to 521 MHz/V over the corners and reference frequencies in the last run) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees.
+The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (377 to 521 MHz/V over the corners and reference frequencies in the last run) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees. C1 was then cut from 51 to 33 pF, because the loop's slowest pole, just above the filter zero, still moved the locked offset at the end of bench loop (doc/notes/loop_zero_tail.md). With 33 pF bench model gives least margins of 60.0, 61.8 and 56.6 degrees and bandwidths of 3.18 to 3.58, 3.28 to 3.64 and 3.20 to 3.53 MHz at tt, slow and fast (runs c18_model_tt, c18_model_slow and c18_model_fast, schematic), so fast sits under the 60 degrees aimed at. The table below is from the last whole run, with the 51 pF C1.
 
 | Part | Value at tt | Note |
 |---|---|---|
@@ -124,7 +124,7 @@ Bench loop closes the whole transistor loop at each corner. It picks the band th
 | Agreement with the model (% of 300 ps) | 8.8 | 4.1 | 7.7 |
 | Power, whole loop (mW) | 22.7 | 20.5 | 25.1 |
 
-The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+With the 33 pF C1, bench loop on the schematic gives a drift of 0.10, 0.20 and 0.28 ps, phase errors of 1.59, 1.05 and 1.62 ps and static offsets of -20.8, -27.4 and -16.7 ps at tt, slow and fast (runs loop_tt_c18, c18_loop_slow and loop_fast_c18), with the loop still locked. The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
 ## 5 Logic
 
@@ -205,16 +205,44 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 | pfd | reset delay 215 ps (259 ps at slow) | cp |
 | cp | 294.1 uA up, 294.2 uA down at vmid with icp from ducq4_bias (bench model); 0.04% worst mismatch over 0.4 to 1.3 V with the bench's own 22 uA reference | model, cp |
 | bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 326 ns after a 100 ns ramp (this release) | bias |
-| hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV in 1.87 us at slow with the 51 pF C1 (this release) | hold |
+| hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us with the 51 pF C1 and in 1.24 us with the 33 pF C1 (run c18_hold_slow) | hold |
 | div2 | divides 3.5 to 4.5 GHz, 38 mV peak differential least input at 4.0 GHz | div2 |
-| phbuf | 56.5 ps edges into 100 fF, 0.09 degrees from quadrature, duty 50.74 to 50.76% | div2 |
+| phbuf | resized in this release, see section 8 | divider, quad |
 | fbbuf | 48.9 ps edges into div16 | div2 |
 | div16 | divides by 16 from 1.7 to 2.3 GHz, 5.7 fF clock input, 58 ps output rise | div16 |
 | tspc2 | 62.5 MHz, 49.8% duty | refbuf |
 
-Quadrature and duty cycle under mismatch, on the extracted divider, are not measured yet.
+The divider, phase buffer and feed buffer figures above are from the schematic leaves. Section 8 gives them as drawn.
 
-## 8 Power
+## 8 Drawn divider group
+
+The divide-by-2, its four phase buffers and its two feed buffers are drawn as one cell, ducq4_quad, from the kit's device generators in Magic. Each leaf is drawn by its own script in layout/, and layout/ducq4_quad.tcl places the leaves and wires them by coordinates. The divider sits in the middle with the master latch (I) in its west half and the slave latch (Q) in its east half. The phase buffers for I and Ib and the feed buffer form the west column, and the east column is its mirror image with the Q, Qb and dummy buffers, so every latch output sees the same buffers and the same wire. Three metal3 lines run in each channel between the divider and a column, the latch's two outputs with the buffers' bias line between them. Supplies come in on metal3 straps in the outer channels and rails along the north and south edges. `make layout` writes the cells under build/layout, and doc/plots/layout_quad.png shows the group.
+
+The matched devices are drawn in interdigitated or common-centroid rows with dummies at the row ends. Both latches share one common-centroid tail row, and the phase buffer's two halves are mirror images about its centre. A first extraction put the divider's Q output 1.2 degrees early inside the group, from couplings that differed between the two outputs of one latch. Metal1 and metal3 shields and a reordered channel brought the group alone to within 0.21 degree of quadrature (doc/notes/quad_group_output_balance.md).
+
+The table below gives the areas from Magic's bounding boxes.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| ducq4_quad | 140.4 | 60.2 | 8452 |
+| ducq4_div2 | 30.4 | 44.1 | 1341 |
+| ducq4_phbuf, each | 41.0 | 17.4 | 713 |
+| ducq4_fbbuf, each | 19.3 | 11.8 | 228 |
+
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 978 fF of wiring against 981 fF in Magic's plain extraction, in 191 devices against 545. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.21 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction, against its own limit of 1.0 degree.
+
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner (runs fin_div_tt, fin_div_slow and fin_div_fast, extracted layout). At slow, 3 of the 30 samples gave no figures, because the divider ran in a wrong mode with all four phases near 1.3 GHz.
+
+| Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma |
+|---|---|---|---|---|
+| Quadrature error (deg) | at most 3 | 4.47 / 2.27 / 1.03 | 4.30 / 2.08 / 0.85 | 4.79 / 2.20 / 0.99 |
+| Lowest duty cycle (%) | at least 48 | 48.72 / 49.49 / 0.43 | 50.27 / 50.73 / 0.27 | 47.55 / 48.39 / 0.51 |
+| Highest duty cycle (%) | at most 52 | 51.65 / 50.19 / 0.56 | 52.52 / 51.45 / 0.39 | 50.73 / 49.15 / 0.67 |
+| Samples outside the limits | | 7 quadrature | 4 quadrature, 2 duty, 3 no figures | 5 quadrature, 7 duty |
+
+The three rows are not met. The first phase buffer spread its four delays by up to 30 ps in a sample, for a worst quadrature error of 19.5 degrees at tt on the schematic. The buffer was resized against mismatch (doc/notes/phbuf_mismatch_spread.md), which cut that to the figures above. The divider's own latches still give up to 1.7 degrees in a sample, and the buffers' mean duty cycle moves by 2.5% between fast and slow, more than mismatch moves it. signoff/pending lists the rows with these figures.
+
+## 9 Power
 
 The power of each block at tt comes from its bench in the first landing, except the bias block's. The pump now runs at 294 uA instead of 221 uA, which its bench does not show. The whole loop draws 22.7 mW at tt in bench loop against the specification's 36 mW.
 
@@ -230,6 +258,6 @@ The power of each block at tt comes from its bench in the first landing, except 
 | pfd | 0.16 | cp |
 | refbuf and two tspc2 | 0.04 | refbuf |
 
-## 9 Not built yet
+## 10 Not built yet
 
 The noise budget and the jitter rows, the detector and pump bench with the reference spur and the static phase error, the logic's flow through the stock OpenROAD flow with its slacks, quadrature and duty under mismatch on the extracted divider, and the layout are not built yet. signoff/pending lists each of them, with the open points found on the way. The crossings of the specification's ranges are recorded in doc/crossings.md.
