@@ -2,7 +2,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 in a PMOS cross-coupled LC oscillator, and a CML divide-by-2 turns the oscillator into four quadrature phases at 2.0 GHz for the samplers of 8 Gb/s serial-link lanes. The oscillator has 16 bands, chosen at power-up with the loop open and the control voltage held at mid-rail, so that the loop always closes near the middle of its tuning window.
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks on transistors at the typical, slow and fast corners. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The noise budget, the detector and pump bench, the logic's flow and the layout of the divider are not built yet, and signoff/pending lists them with every row that they carry.
+Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks on transistors at the typical, slow and fast corners. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The noise budget, the detector and pump bench and the logic's flow are not built yet, and the divider's quadrature and duty rows are not met under mismatch. signoff/pending lists them with every row that they carry.
 
 ## 1 Block diagram
 
@@ -21,29 +21,34 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of a whole `signoff run signoff/ducq4.toml` on a clean clone of this repository (`.ci/run` on a clean clone of commit 9f8dd40 with an empty HOME, while other simulations shared the 8 cores). Each row names its bench and whether the figure comes from the schematic or from the model. No layout is drawn yet.
+The table below gives the figures of the whole `.ci/run` on a clean clone of commit 8b38620 with an empty HOME, on this machine's 8 cores. Each row names its bench and whether the figure comes from the schematic, the extracted layout or the model. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every bench, and the other blocks from their schematics.
 
 | Figure | Row | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | at most 3.90 | 3.538 | 3.394 | 3.703 | osc, schematic |
-| Highest band frequency (GHz) | at least 4.10 | 4.732 | 4.570 | 4.878 | osc, schematic |
-| Band overlap (%) | at least 30 | 84.9 | 83.5 | 84.4 | osc, schematic |
-| Reach from vmid (MHz) | at least 70, own row | 129.4 | 124.6 | 134.8 | osc, schematic |
-| Every band monotonic | 1, own row | 1 | 1 | 1 | osc, schematic |
-| Band hold margin (MHz) | at least 0, own row | 66.0 | 60.0 | 19.9 | bandhold, schematic |
+| Lowest band frequency (GHz) | at most 3.90 | 3.531 | 3.387 | 3.696 | osc, schematic and extracted group |
+| Highest band frequency (GHz) | at least 4.10 | 4.715 | 4.556 | 4.861 | osc, schematic and extracted group |
+| Band overlap (%) | at least 30 | 84.9 | 83.5 | 84.4 | osc, schematic and extracted group |
+| Reach from vmid (MHz) | at least 70, own row | 128.6 | 124.0 | 133.7 | osc, schematic and extracted group |
+| Every band monotonic | 1, own row | 1 | 1 | 1 | osc, schematic and extracted group |
+| Band hold margin (MHz) | at least 0, own row | 67.0 | 62.9 | 5.8 | bandhold, schematic and extracted group |
 | Band search and lock from reset, worst (us) | at most 20 | 16.00 | 16.00 | 16.00 | model |
-| Phase margin, least of three references (deg) | at least 55 | 64.8 | 65.2 | 63.0 | model |
-| Bandwidth over three references (MHz) | 2 to 5 | 3.17 to 3.57 | 3.28 to 3.65 | 3.00 to 3.49 | model |
-| Loop locked | 1 (own rows: tt alone, every corner) | 1 | 1 | 1 | loop, schematic |
-| Phase error about the mean (ps) | at most 10 | 2.87 | 0.95 | 2.15 | loop, schematic |
-| Drift of the mean offset (ps) | under 2, part of locked | 0.99 | 0.17 | 0.41 | loop, schematic |
-| Static offset, divided minus reference (ps) | stretch 15, pump bench not built | -21.7 | -27.3 | -17.7 | loop, schematic |
-| Model against transistors, phase step (%) | at most 20 | 8.8 | 4.1 | 7.7 | loop, schematic and model |
-| Power, whole loop, four loaded phases (mW) | at most 36 at tt | 22.7 | 20.5 | 25.1 | loop, schematic |
+| Phase margin, least of three references (deg) | at least 55 | 60.2 | 61.6 | 56.1 | model |
+| Bandwidth over three references (MHz) | 2 to 5 | 3.21 to 3.61 | 3.28 to 3.64 | 3.10 to 3.57 | model |
+| Loop locked | 1 (own rows: tt alone, every corner) | 1 | 1 | 1 | loop, schematic and extracted group |
+| Phase error about the mean (ps) | at most 10 | 0.73 | 0.96 | 2.00 | loop, schematic and extracted group |
+| Drift of the mean offset (ps) | under 2, part of locked | 0.04 | 0.12 | 0.19 | loop, schematic and extracted group |
+| Static offset, divided minus reference (ps) | stretch 15, pump bench not built | -21.1 | -27.7 | -14.4 | loop, schematic and extracted group |
+| Model against transistors, phase step (%) | at most 20 | 8.7 | 4.6 | 11.2 | loop, transistors and model |
+| Power, whole loop, four loaded phases (mW) | at most 36 at tt | 29.2 | 26.5 | 33.2 | loop, schematic and extracted group |
+| Quadrature error, worst of 30 samples (deg) | at most 3, not met | 4.47 | 4.30 | 4.79 | divider, extracted group |
+| Lowest duty cycle, 30 samples (%) | at least 48, not met | 48.72 | 50.27 | 47.55 | divider, extracted group |
+| Highest duty cycle, 30 samples (%) | at most 52, not met | 51.65 | 52.52 | 50.73 | divider, extracted group |
+| Oscillator under bench divider (GHz) | 3.9 to 4.1, own row, not met | 3.974 to 4.028 | 3 of 30 samples gave no figures | 3.975 to 4.022 | divider, extracted group |
+| Group alone, quadrature error (deg) | at most 1.0, own row | 0.19 | 0.21 | 0.18 | quad, extracted group |
 | Logic bench failures | 0 | 0 | | | logic, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 
-The loop bench picks the band that the power-up search would choose at vmid, presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow. The model bench runs a cold start from reset at each reference frequency and two more from start phases of 0.9 cycle either way. The datasheet in doc/datasheet.md gives the band tables, the band hold, the logic's start-up sequence and registers, the model and the block figures.
+The loop bench picks the band that the power-up search would choose at vmid, presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow. The model bench runs a cold start from reset at each reference frequency and two more from start phases of 0.9 cycle either way. At slow, 3 of the divider bench's 30 mismatch samples found the divider in a wrong mode, with every phase near 1.3 GHz, so those samples give no figures. The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the logic's start-up sequence and registers, the model, the block figures and the drawn group.
 
 ## 3 Use
 
@@ -54,7 +59,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-Pass the tests, which run the measurement tests and then `signoff run` on each configuration in signoff/:
+Pass the tests, which run the measurement tests, draw the divider group (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 
 ```
 make test
@@ -64,24 +69,25 @@ make test
 
 ## 4 Sign-off
 
-The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilator, Icarus Verilog and the SKY130 kit under $PDK_ROOT. `signoff run signoff/ducq4.toml` runs every bench at the corners of the locked limits in signoff/ducq4.limits.toml and judges each row, then plants each fault of tests/faults/ in a copy and checks that its row fails. Only SIGNOFF PASS on its last line is signed off. While rows stand in signoff/pending its last line is SIGNOFF OPEN, which is not a sign-off.
+The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilator, Icarus Verilog and the SKY130 kit under $PDK_ROOT. `signoff run signoff/ducq4.toml` runs every bench at the corners of the locked limits in signoff/ducq4.limits.toml and judges each row, then plants each fault of tests/faults/ in a copy and checks that its row fails. `signoff run signoff/ducq4_quad.toml` checks the drawn group alone: Magic's and KLayout's DRC, LVS against cells/ducq4_quad.spice, the extraction, and its own row from benches/quad.sp, whose limit in signoff/ducq4_quad.limits.toml is the project's own. It also plants the layout fault. Both configurations simulate the group from layout/ducq4_extract.tcl's netlist, in which parallel fingers are merged. Only SIGNOFF PASS on its last line is signed off. While rows stand in signoff/pending its last line is SIGNOFF OPEN, which is not a sign-off.
 
 ## 5 Run time
 
-The transistor loop is the longest bench. Its closed run of 110 or 118 reference cycles took 813 to 930 CPU seconds a corner in the first landing's sign-off runs, and 2,251 to 2,370 s in this run, in which up to 13 simulations shared the machine's 8 cores, so one run's CPU time is not its cost on an idle core. By the first landing's figures the settling run stays under 20 minutes of CPU a corner, so no corner uses the split into a behavioural settling run and ten transistor cycles. The idle cost was not measured again with the centred filter, and signoff/pending keeps that open.
+The transistor loop is the longest bench. With the drawn group in it, its closed run of 110 or 118 reference cycles took 2,103 to 2,215 CPU seconds a corner in the whole run below, in which the three closed runs had the machine nearly to themselves. The schematic group took 813 to 930 s in the first landing, so the extraction, even with its parallel fingers merged, costs about 2.5 times as much. That is 35 to 37 CPU minutes a corner, over the 30 minutes past which the specification lets a behavioural settling run and ten transistor cycles serve in its place. The whole transistor run is kept at every corner, because it judges the extracted group in the closed loop over the whole settling, and signoff/pending keeps its cost open.
 
-The CPU times below are from the same run (command benches print their own). Bench osc prints none, and took 5.9 to 9.5 CPU minutes a corner in `signoff sim` runs while the machine was shared. The logic bench takes about 6 s.
+The CPU times below are from the same run (command benches print their own; the divider's are the wall times of its single-threaded samples). Bench osc prints none, and took 5.9 to 9.5 CPU minutes a corner in `signoff sim` runs. The logic bench takes about 6 s.
 
 | Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
 |---|---|---|---|
-| loop, whole bench | 2,891 | 2,884 | 3,055 |
-| loop, closed run | 2,251 | 2,271 | 2,370 |
-| model | 540 | 554 | 748 |
-| model, oscillator table | 470 | 483 | 669 |
-| bandhold | 1,425 | 1,348 | 1,780 |
+| loop, whole bench | 2,724 | 2,748 | 2,888 |
+| loop, closed run | 2,103 | 2,172 | 2,215 |
+| model | 605 | 543 | 915 |
+| model, oscillator table | 531 | 483 | 842 |
+| bandhold | 1,917 | 1,243 | 2,057 |
+| divider, 30 samples | 650 | 641 | 1,204 |
 
-Bench bandhold runs about 300 oscillator points over nine conditions and takes 22 to 30 CPU minutes a corner, against the plan's few minutes.
+Bench bandhold runs about 300 oscillator points over nine conditions and takes 21 to 34 CPU minutes a corner, against the plan's few minutes.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone with an empty HOME (commit 9f8dd40) took 61 minutes of wall time for its sign-off benches (3,644 s for the spec check, with the three loop benches the longest jobs), after 32 s of pytest with 158 tests passed. That run ended SIGNOFF FAIL because the planted model fault was still written against the first filter's 22 plates of C1 and did not apply. The patch now names the 28 plates. In `signoff run signoff/ducq4.toml --only faults` on a clean clone of the fixed commit, the planted copy's bench model gave phase margins of 10.5 to 20.2 degrees at the three corners, so its row phase_margin fails as it must; that run's clean baseline, a whole spec check of its own, was stopped before it finished, so its verdict line was not seen. The fault's rerun of bench model at three corners adds about 15 minutes, so a whole run is expected to take about 80 minutes. Its last line is SIGNOFF OPEN while rows stand on the pending list.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone of commit 8b38620 with an empty HOME took 4,471 s (75 minutes) of wall time: 28 s of pytest with 175 tests passed, a few seconds to draw and extract the group, 3,685 s for the spec check of signoff/ducq4.toml (the three loop benches the longest jobs), 720 s for its two faults (the model fault reruns bench model at three corners), and under a minute for signoff/ducq4_quad.toml. signoff/ducq4.toml ends SIGNOFF OPEN while rows stand on the pending list, and signoff/ducq4_quad.toml ends SIGNOFF PASS. All three planted faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin (2.3 to 8.2 degrees in the planted copy), and the layout fault by LVS of the group.

@@ -85,7 +85,7 @@ Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift o
 
 ## 4 Loop
 
-The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (377 to 521 MHz/V over the corners and reference frequencies in the last run) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees. C1 was then cut from 51 to 33 pF, because the loop's slowest pole, just above the filter zero, still moved the locked offset at the end of bench loop (doc/notes/loop_zero_tail.md). With 33 pF bench model gives least margins of 60.0, 61.8 and 56.6 degrees and bandwidths of 3.18 to 3.58, 3.28 to 3.64 and 3.20 to 3.53 MHz at tt, slow and fast (runs c18_model_tt, c18_model_slow and c18_model_fast, schematic), so fast sits under the 60 degrees aimed at. The table below is from the last whole run, with the 51 pF C1.
+The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (377 to 521 MHz/V over the corners and reference frequencies, with the 51 pF C1) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees. C1 was then cut from 51 to 33 pF, because the loop's slowest pole, just above the filter zero, still moved the locked offset at the end of bench loop (doc/notes/loop_zero_tail.md). With 33 pF the least margins are 60.2, 61.6 and 56.1 degrees at tt, slow and fast in the table below, so fast sits under the 60 degrees aimed at.
 
 | Part | Value at tt | Note |
 |---|---|---|
@@ -95,36 +95,36 @@ The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
 | R3, C3 | 1.8 kOhm, 0.2 pF | third pole near 70 MHz with the oscillator's 1.2 pF on vctrl |
 
-The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the filter's impedance measured from cpout on the schematic.
+The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the filter's impedance measured from cpout on the schematic and the oscillator's table from bench osc with the drawn group as its load (whole `.ci/run` on a clean clone of commit 8b38620).
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 121.875 | 1010 | 0.915 | 422 | 3.17 | 65.3 | 16.00 |
-| tt | 125.000 | 1000 | 0.909 | 452 | 3.38 | 65.1 | 15.60 |
-| tt | 128.125 | 0110 | 0.880 | 481 | 3.57 | 64.8 | 15.22 |
-| slow | 121.875 | 0111 | 0.821 | 465 | 3.28 | 65.7 | 16.00 |
-| slow | 125.000 | 0110 | 0.907 | 494 | 3.50 | 65.8 | 15.60 |
-| slow | 128.125 | 0100 | 0.856 | 521 | 3.65 | 65.2 | 15.22 |
-| fast | 121.875 | 1101 | 0.884 | 377 | 3.00 | 63.0 | 16.00 |
-| fast | 125.000 | 1011 | 0.905 | 408 | 3.23 | 63.3 | 15.60 |
-| fast | 128.125 | 1001 | 0.919 | 443 | 3.49 | 63.5 | 15.22 |
+| tt | 121.875 | 1010 | 0.937 | 424 | 3.21 | 60.2 | 16.00 |
+| tt | 125.000 | 1000 | 0.932 | 455 | 3.41 | 60.3 | 15.60 |
+| tt | 128.125 | 0110 | 0.901 | 485 | 3.61 | 60.2 | 15.22 |
+| slow | 121.875 | 0111 | 0.843 | 465 | 3.28 | 62.0 | 16.00 |
+| slow | 125.000 | 0101 | 0.804 | 495 | 3.46 | 61.6 | 15.60 |
+| slow | 128.125 | 0100 | 0.878 | 519 | 3.64 | 61.9 | 15.22 |
+| fast | 121.875 | 1101 | 0.906 | 381 | 3.10 | 56.1 | 16.00 |
+| fast | 125.000 | 1011 | 0.928 | 412 | 3.32 | 56.8 | 15.60 |
+| fast | 128.125 | 1001 | 0.941 | 448 | 3.57 | 57.4 | 15.22 |
 
 Bench loop closes the whole transistor loop at each corner. It picks the band that the search would choose at vmid, presets vctrl for 4.0 GHz, and steps the reference 300 ps ahead of the divided clock. Lock is judged over the last 40 reference cycles of the run: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V. The agreement is the largest difference between the transistor and model phase records over cycles 5 to 40 after the step, as a share of the 300 ps step, with the model fitted to the same corner's pump, filter and band curve.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band chosen | 0111 | 0101 | 1011 |
-| Band at vmid in the core (GHz) | 4.0219 | 4.0134 | 3.9803 |
-| Preset vctrl (V) | 0.854 | 0.830 | 0.990 |
+| Band chosen | 0111 | 0101 | 1010 |
+| Band at vmid in the core (GHz) | 4.0129 | 4.0038 | 4.0165 |
+| Preset vctrl (V) | 0.872 | 0.848 | 0.908 |
 | Reference cycles run | 110 | 118 | 110 |
 | Locked | 1 | 1 | 1 |
-| Phase error about the mean (ps) | 2.87 | 0.95 | 2.15 |
-| Drift of the mean (ps) | 0.99 | 0.17 | 0.41 |
-| Static offset, divided minus reference (ps) | -21.7 | -27.3 | -17.7 |
-| Agreement with the model (% of 300 ps) | 8.8 | 4.1 | 7.7 |
-| Power, whole loop (mW) | 22.7 | 20.5 | 25.1 |
+| Phase error about the mean (ps) | 0.73 | 0.96 | 2.00 |
+| Drift of the mean (ps) | 0.04 | 0.12 | 0.19 |
+| Static offset, divided minus reference (ps) | -21.1 | -27.7 | -14.4 |
+| Agreement with the model (% of 300 ps) | 8.7 | 4.6 | 11.2 |
+| Power, whole loop (mW) | 29.2 | 26.5 | 33.2 |
 
-With the 33 pF C1, bench loop on the schematic gives a drift of 0.10, 0.20 and 0.28 ps, phase errors of 1.59, 1.05 and 1.62 ps and static offsets of -20.8, -27.4 and -16.7 ps at tt, slow and fast (runs loop_tt_c18, c18_loop_slow and loop_fast_c18), with the loop still locked. The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png from the previous release's run, with the 51 pF C1 and the schematic divider. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
 ## 5 Logic
 
@@ -231,7 +231,7 @@ The table below gives the areas from Magic's bounding boxes.
 
 The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 978 fF of wiring against 981 fF in Magic's plain extraction, in 191 devices against 545. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.21 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction, against its own limit of 1.0 degree.
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner (runs fin_div_tt, fin_div_slow and fin_div_fast, extracted layout). At slow, 3 of the 30 samples gave no figures, because the divider ran in a wrong mode with all four phases near 1.3 GHz.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit 8b38620 (runs fin_div_tt, fin_div_slow and fin_div_fast before it gave the same figures). At slow, 3 of the 30 samples gave no figures, because the divider ran in a wrong mode with all four phases near 1.3 GHz.
 
 | Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma |
 |---|---|---|---|---|
@@ -244,13 +244,13 @@ The three rows are not met. The first phase buffer spread its four delays by up 
 
 ## 9 Power
 
-The power of each block at tt comes from its bench in the first landing, except the bias block's. The pump now runs at 294 uA instead of 221 uA, which its bench does not show. The whole loop draws 22.7 mW at tt in bench loop against the specification's 36 mW.
+The power of each block at tt comes from its bench in the first landing, except the bias block's. The pump now runs at 294 uA instead of 221 uA, which its bench does not show. The phase buffers were resized against mismatch in this release and draw about 3.4 mW each at tt on their own supply (schematic with estimated wires, doc/notes/phbuf_mismatch_spread.md), where the table gives the first design. The whole loop, with the drawn group, draws 29.2 mW at tt in bench loop (whole `.ci/run` on a clean clone of commit 8b38620) against the specification's 36 mW.
 
 | Block | Power at tt (mW) | Bench |
 |---|---|---|
 | vco | 7.87 | osc |
 | div2 | 3.99 | div2 |
-| phbuf, four | 7.99 | div2 |
+| phbuf, four, first design | 7.99 | div2 |
 | fbbuf and dummy | 0.79 | div2 |
 | div16 and dummy | 0.28 | div16 |
 | bias | 1.05 | bias |
@@ -260,4 +260,4 @@ The power of each block at tt comes from its bench in the first landing, except 
 
 ## 10 Not built yet
 
-The noise budget and the jitter rows, the detector and pump bench with the reference spur and the static phase error, the logic's flow through the stock OpenROAD flow with its slacks, quadrature and duty under mismatch on the extracted divider, and the layout are not built yet. signoff/pending lists each of them, with the open points found on the way. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The noise budget and the jitter rows, the detector and pump bench with the reference spur and the static phase error, and the logic's flow through the stock OpenROAD flow with its slacks are not built yet. The quadrature and duty rows are measured on the drawn group and not met (section 8). signoff/pending lists each of them, with the open points found on the way. The crossings of the specification's ranges are recorded in doc/crossings.md.
