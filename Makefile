@@ -37,13 +37,13 @@ layout:
 	@grep -q "^X" build/layout/ducq4_quad_sim.spice || { echo "no group netlist, see build/layout/ducq4_extract.log"; exit 1; }
 
 # benches at one corner
-osc:
+osc: layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-model:
+model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic:
@@ -54,7 +54,7 @@ model-build:
 	$(PYTHON) model/loopmodel.py build
 
 # longer sweeps, recorded in doc/sweeps.md
-sweeps:
+sweeps: layout
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) osc --corner $$corner; \
 	  signoff sim $(CONFIG) loop --corner $$corner; \

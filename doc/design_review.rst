@@ -149,8 +149,9 @@ reading of the changed plan added entries 20 to 24.
        the lock points, inside the rows but outside the design's 2.4 to 4.2 MHz and 60 degrees.
      - serious
      - Pump current raised 1.29 times through a shorter Rref (294 uA at tt) and C1 grown to 28 plates
-       (51 pF), so the zero sits near 0.58 MHz. The model then gives 3.00 to 3.65 MHz and 63.0 to
-       65.8 degrees over the corners and reference frequencies.
+       (51 pF), so the zero sits near 0.58 MHz. The model then gave 3.00 to 3.65 MHz and 63.0 to
+       65.8 degrees over the corners and reference frequencies. Entry 18 later cut C1 to 33 pF, which
+       leaves 56.1 to 57.4 degrees at fast (listed in signoff/pending as loop_margin_fast).
      - bench model, rows bandwidth and phase_margin at three reference frequencies and every corner
    * - 15
      - Bench osc biased the oscillator from ideal stand-ins and loaded each feed buffer with 10 fF, so
