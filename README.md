@@ -65,7 +65,7 @@ Pass the tests, which run the measurement tests, draw the divider group (`make l
 make test
 ```
 
-`make osc`, `make model` and `make loop` run a bench at one corner (CORNER=tt, slow or fast), `make logic` runs the logic bench and reset test, and `make sweeps` runs osc and loop at all three corners. `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model.
+`make osc`, `make model` and `make loop` run a bench at one corner (CORNER=tt, slow or fast), `make logic` runs the logic bench and reset test, and `make sweeps` runs osc and loop at all three corners. `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group with Magic and writes its netlist for simulation under build/layout, and the bench targets draw it first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from it.
 
 ## 4 Sign-off
 
