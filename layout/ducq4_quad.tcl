@@ -67,7 +67,7 @@ set width     [expr {$east_edge + $column_w + $outer}]
 set div2_y    [expr {$south + ($column_h - $div2_h) / 2.0}]
 set height    [expr {$south + $column_h + $north}]
 
-# leaf cell, its instance, lower y, mirrored
+# leaf cell, role and slot, counted from the south
 set column {
     ducq4_phbuf  i   2
     ducq4_phbuf  ib  1
