@@ -104,10 +104,11 @@ set names(east,fb) xdummy
 foreach {cell role position} $column {
     lassign $size($cell) w h
     set y $slot($position)
-    place $cell $names(west,$role) [expr {$west_edge - $w}] $y
-    place $cell $names(east,$role) $east_edge $y 1
+    set leaf_x(west,$role) [expr {$west_edge - $w}]
+    set leaf_x(east,$role) $east_edge
+    place $cell $names(west,$role) $leaf_x(west,$role) $y
+    place $cell $names(east,$role) $leaf_x(east,$role) $y 1
     set leaf_y($role) $y
-    set leaf_cell($role) $cell
 }
 
 # ------------------------------------------------------------------------------
@@ -177,8 +178,7 @@ foreach s {west east} {
     foreach net [list vbn_buf $positive $negative] {set reach($net) {}}
 
     foreach {cell role position} $column {
-        lassign $size($cell) w h
-        set x [expr {$flip ? $edge : $edge - $w}]
+        set x $leaf_x($s,$role)
         set y $leaf_y($role)
         lassign $inputs($role) to_positive to_negative
         foreach {name net} [list $to_positive $positive $to_negative $negative vbn_buf vbn_buf] {
@@ -250,8 +250,7 @@ set outputs(east,fb) {dummyclk 12}
 foreach s {west east} {
     lassign $side($s) edge sense flip
     foreach {cell role position} $column {
-        lassign $size($cell) w h
-        set x [expr {$flip ? $edge : $edge - $w}]
+        set x $leaf_x($s,$role)
         lassign [leaf_pin $cell out $x $leaf_y($role) $flip] px py
         set boundary [expr {$flip ? $width : 0}]
         set inner [expr {$flip ? $boundary - 0.6 : 0.6}]
