@@ -28,13 +28,20 @@ set source [open ducq4_quad_flat.spice r]
 set lines [split [read $source] "\n"]
 close $source
 
+# A transistor line that ext2spice wrapped would lose its m or leave a
+# dropped dummy's tail behind, so it stops the script.
 set sink [open ducq4_quad_sim.spice w]
 puts $sink "* ducq4_quad, extracted from build/layout by layout/ducq4_extract.tcl"
+set transistor 0
 foreach line $lines {
+    if {$transistor && [string match +* $line]} {
+        error "ducq4_extract: a transistor line continues: $line"
+    }
     set line [string map {ducq4_quad_flat ducq4_quad} $line]
     set fields [regexp -all -inline {\S+} $line]
-    if {[string match X* $line] && [llength $fields] > 5
-        && [string match *fet* [lindex $fields 5]]} {
+    set transistor [expr {[string match X* $line] && [llength $fields] > 5
+                          && [string match *fet* [lindex $fields 5]]}]
+    if {$transistor} {
         if {[llength [lsort -unique [lrange $fields 1 4]]] == 1} continue
         if {[regexp {\sM=(\d+)} $line -> count]} {append line " mult=$count"}
     }
