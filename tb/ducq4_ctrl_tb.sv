@@ -13,10 +13,16 @@ module ducq4_ctrl_tb;
   localparam int  TT      = 0;
   localparam int  SLOW    = 1;
   localparam int  FAST    = 2;
+  localparam int  SYNTH   = 3;         // tables made by the cases themselves
 
   localparam real RATIO   = 32.0;
   localparam real TAU     = 300.0;     // ns, closed-loop frequency settling
   localparam real LOCK_BY = 20000.0;   // ns from reset
+
+  localparam int  WINDOW_CYCLES = 128;   // clk_logic cycles a count window
+  localparam int  PIPE_CYCLES   = 3;     // count pipeline, edges seen this late
+  localparam int  TRIAL_CYCLES  = 10;    // band change to count window, 7 + pipeline
+  localparam int  RELOCK        = 4;     // whole windows that requalify lock after lol
 
   localparam logic [1:0] CTRL     = 2'd0;
   localparam logic [1:0] BAND_OVR = 2'd1;
@@ -31,9 +37,9 @@ module ducq4_ctrl_tb;
   // Band table
   // ------------------------------------------------------------------------------
 
-  real   table_low  [0:47];
-  real   table_mid  [0:47];
-  real   table_high [0:47];
+  real   table_low  [0:63];
+  real   table_mid  [0:63];
+  real   table_high [0:63];
   string corner_names [0:2] = '{"tt", "slow", "fast"};
 
   task automatic load_table(input string path);
@@ -75,6 +81,20 @@ module ducq4_ctrl_tb;
     end
   endtask
 
+  // Synthetic bands four counts (62.5 MHz at 125 MHz) apart, given in counts
+  // a window at the reference. Whole counts are read exactly by every window.
+  task automatic synthetic_table(input real reference_mhz, input real counts_0111,
+                                 input real below, input real above);
+    real scale, counts;
+    scale = reference_mhz / 8000.0;
+    for (int code = 0; code < 16; code++) begin
+      counts = counts_0111 - 4.0 * (code - 7);
+      table_low[16 * SYNTH + code]  = (counts - below) * scale;
+      table_mid[16 * SYNTH + code]  = counts * scale;
+      table_high[16 * SYNTH + code] = (counts + above) * scale;
+    end
+  endtask
+
   // ------------------------------------------------------------------------------
   // Clocks and loop model
   // ------------------------------------------------------------------------------
@@ -111,6 +131,10 @@ module ducq4_ctrl_tb;
 
   always @(posedge ref_clk) clk_logic <= !clk_logic;
   always @(posedge fb)      clk_fbh   <= !clk_fbh;
+
+  // both edges of clk_fbh, as the device counts them
+  int fbh_edges = 0;
+  always @(clk_fbh) fbh_edges++;
 
   initial forever #5.0 reg_clk = !reg_clk;
 
@@ -510,11 +534,13 @@ module ducq4_ctrl_tb;
   endtask
 
   // Band 1100 at tt ends at 3.958 GHz, 10 MHz short of 3.968 GHz, so the
-  // loop slips about 0.64 count a window. Lock can requalify for a window or
-  // two between slips, but the total must bring lol back within four.
+  // loop slips about 0.64 count a window. From a restart the total is at
+  // least floor(n * slip) counts out after n windows, so lock can come back
+  // between slips only while RELOCK * slip stays under two counts, and the
+  // total must then bring lol back within four windows.
   task automatic case_railed(input bit auto_recal);
-    int  rises, lol_rises;
-    real deadline, lock_since, longest;
+    int  rises, spells;
+    real deadline, lock_since, longest, slip;
     start_case(auto_recal ? "railed_short_auto" : "railed_short", TT, 124.0);
     #500.0;
     reg_write(BAND_OVR, 8'h0c);
@@ -532,7 +558,7 @@ module ducq4_ctrl_tb;
       $display("case %-24s band %b  lol %6.2f us after closing  recalibration %5.2f us after lol",
                case_name, band, (t_lol - t_close) / 1000.0, (t_hold - t_lol) / 1000.0);
     end else begin
-      lol_rises  = 0;
+      spells     = 0;
       lock_since = -1.0;
       longest    = 0.0;
       deadline   = $realtime + 30000.0;
@@ -542,14 +568,19 @@ module ducq4_ctrl_tb;
         if (lock !== 1'b1 && lock_since >= 0) begin
           if ($realtime - lock_since > longest) longest = $realtime - lock_since;
           lock_since = -1.0;
-          lol_rises++;
+          spells++;
         end
       end
       if (lock_since >= 0 && $realtime - lock_since > longest) longest = $realtime - lock_since;
-      check(longest <= 4.0 * window * cycle_ns(), "slip flagged within four windows of any lock");
+      if (lock_since >= 0) spells++;
+      slip = (target_ghz() - table_high[band_index(band)]) / count_ghz();
+      if (RELOCK * slip >= 2.0)
+        check(spells == 0, $sformatf("no lock after lol at a slip of %4.2f count a window", slip));
+      else
+        check(longest <= 4.0 * window * cycle_ns(), "slip flagged within four windows of any lock");
       check(hold === 1'b0 && hold_rises == rises, "no recalibration without CTRL bit 2");
       $display("case %-24s band %b  lol %6.2f us after closing  %0d lock spells over 30 us, longest %4.2f us",
-               case_name, band, (t_lol - t_close) / 1000.0, lol_rises, longest / 1000.0);
+               case_name, band, (t_lol - t_close) / 1000.0, spells, longest / 1000.0);
     end
   endtask
 
@@ -574,8 +605,11 @@ module ducq4_ctrl_tb;
     t_lock      = -1.0;
     #200.0;
     check(lol === 1'b1, "lol held as the reference returns");
-    wait_lock(12000.0);
-    check(t_lock > 0 && t_lock - t_restart <= 10000.0, "lock again within 10 us");
+    wait_lock((RELOCK + 3) * WINDOW_CYCLES * cycle_ns());
+    check(t_lock > 0 && t_lock - t_restart >= RELOCK * WINDOW_CYCLES * cycle_ns(),
+          "lock requalified over whole windows after the restart");
+    check(t_lock > 0 && t_lock - t_restart <= (RELOCK + 2) * WINDOW_CYCLES * cycle_ns(),
+          "lock again within two windows more than the requalification");
     #10.0;
     check(lol === 1'b0,                  "lol cleared with lock");
     check(hold_rises == rises,           "lock requalified without a rerun");
@@ -659,6 +693,156 @@ module ducq4_ctrl_tb;
              case_name, band, (t_lock - t_write) / 1000.0);
   endtask
 
+  // STATUS polled through a search. Each count window must open ten cycles
+  // after its band change and last one window. Reads lag the state by 10 to
+  // 32 ns and never lead it, so a band change can show before the read that
+  // closes the previous window.
+  task automatic case_trial_timing();
+    logic [7:0] data;
+    logic [2:0] state, last;
+    real        t_open, t_shut, t_band, delay, length, shortest;
+    int         windows;
+    start_case("trial_timing", TT, 125.0);
+    last     = SETTLE;
+    windows  = 0;
+    t_open   = -1.0;
+    t_shut   = t_release;
+    shortest = 1.0e9;
+    while (hold === 1'b1 && $realtime < t_release + LOCK_BY) begin
+      reg_read(STATUS, data);
+      state = data[6:4];
+
+      if (state == COUNT && last != COUNT) begin
+        t_open = $realtime;
+        t_band = -1.0;
+        for (int i = 0; i < band_changes; i++)
+          if (band_time[i] > t_shut - 40.0 && band_time[i] < t_open) t_band = band_time[i];
+        if (windows > 0) begin
+          delay = t_open - t_band;
+          if (delay < shortest) shortest = delay;
+          check(t_band > 0, $sformatf("window %0d: band changed before it", windows + 1));
+          check(t_band > 0 && delay >= TRIAL_CYCLES * cycle_ns() &&
+                delay <= TRIAL_CYCLES * cycle_ns() + 40.0,
+                $sformatf("window %0d: opens %0d cycles after the band change (%4.1f ns)",
+                          windows + 1, TRIAL_CYCLES, delay));
+        end
+      end
+
+      if (state != COUNT && last == COUNT && t_open > 0) begin
+        t_shut = $realtime;
+        length = t_shut - t_open;
+        windows++;
+        check(length >= WINDOW_CYCLES * cycle_ns() - 25.0 && length <= WINDOW_CYCLES * cycle_ns() + 25.0,
+              $sformatf("window %0d: lasts %0d cycles (%6.1f ns)", windows, WINDOW_CYCLES, length));
+      end
+      last = state;
+    end
+    check(windows == 4, $sformatf("four count windows (%0d seen)", windows));
+    wait_lock(LOCK_BY);
+    report($sformatf("  %0d windows, band change to window %4.1f ns or more", windows, shortest));
+  endtask
+
+  // Synthetic bands whose counts at the final code and the last rejected one
+  // lie equally far from 2W on a tie. The final code must win the tie, and
+  // one count either way must pick the nearer band.
+  task automatic case_tie(input string name, input real counts_0111, input logic [3:0] expected);
+    synthetic_table(125.0, counts_0111, 6.0, 6.0);
+    start_case(name, SYNTH, 125.0);
+    wait_lock(LOCK_BY + 5000.0);
+    check(band == expected, $sformatf("band %b chosen for 0111 at %0.0f and 1000 at %0.0f counts",
+                                      expected, counts_0111, counts_0111 - 4.0));
+    check(t_lock > 0 && t_lock - t_release <= LOCK_BY, "lock within 20 us of reset");
+    check_locked_status(1'b0);
+    report("");
+  endtask
+
+  // Override band railed at exactly 2W - 1 or 2W + 1 counts a window. The
+  // total reaches two counts at the second window, so lol rises there and
+  // lock never rises.
+  task automatic case_steady_slip(input string name, input real counts);
+    real deadline;
+    synthetic_table(125.0, counts, (counts < 256.0) ? 6.0 : 0.0, (counts < 256.0) ? 0.0 : 6.0);
+    start_case(name, SYNTH, 125.0);
+    #500.0;
+    reg_write(BAND_OVR, 8'h07);
+    reg_write(CTRL, 8'h03);
+    deadline = $realtime + 5000.0;
+    while (hold !== 1'b0 && $realtime < deadline) #10.0;
+    check(hold === 1'b0 && band === 4'b0111, "loop closed on the override band");
+    t_lol    = -1.0;
+    t_lock   = -1.0;
+    deadline = t_close + 8 * WINDOW_CYCLES * cycle_ns();
+    while ($realtime < deadline) #10.0;
+    check(railed,                                  "loop model railed one count a window out");
+    check(t_lock < 0,                              "lock never rises");
+    check(t_lol > 0 && t_lol - t_close >= (2 * WINDOW_CYCLES - 1) * cycle_ns() &&
+          t_lol - t_close <= (2 * WINDOW_CYCLES + 2) * cycle_ns(),
+          "lol rises at the second window after closing");
+    check(lol === 1'b1,                            "lol held");
+    $display("case %-24s band %b  %3.0f counts a window  lol %4.2f windows after closing  lock %s",
+             case_name, band, counts, (t_lol - t_close) / (WINDOW_CYCLES * cycle_ns()),
+             (t_lock < 0) ? "none" : "raised");
+  endtask
+
+  // The reference stops in mid-window for as long as makes the oscillator add
+  // 1024 counts, so the window that spans the stop reads within a count of 2W
+  // modulo the counter. Lock must still requalify over whole windows after
+  // the restart. The stop length comes from the loop model's own equations,
+  // and the spanned count is taken at the device's own sampling edges, which
+  // lag each window boundary by the count pipeline.
+  task automatic case_stop_alias();
+    real window_ns, tick, t_open, t_stop, t_restart, pause, f_start, f_end, low, after, added, miss, best;
+    int  edges_open, spanned;
+    start_case("reference_stopped_alias", TT, 125.0);
+    wait_lock(LOCK_BY + 5000.0);
+    check(lock === 1'b1, "locked before the stop");
+
+    // Stop length in whole reference half periods. The oscillator falls
+    // towards the band's low end while stopped and recovers after the
+    // restart. Half a count over 1024 keeps both roundings within a count.
+    window_ns = WINDOW_CYCLES * cycle_ns();
+    tick      = 500.0 / ref_mhz;
+    after     = window_ns / 2.0 - 1.0;
+    f_start   = f_loop;
+    low       = table_low[band_index(band)] - drift;
+    best      = 1.0e9;
+    pause     = 0.0;
+    for (int ticks = 1; ticks < 4000; ticks++) begin
+      f_end = low + (f_start - low) * $exp(-tick * ticks / TAU);
+      added = (low * tick * ticks + (f_start - low) * TAU * (1.0 - $exp(-tick * ticks / TAU))
+               - (target_ghz() - f_end) * TAU * (1.0 - $exp(-after / TAU))) / 32.0;
+      miss  = (added > 1024.5) ? added - 1024.5 : 1024.5 - added;
+      if (miss < best) begin
+        best  = miss;
+        pause = tick * ticks;
+      end
+    end
+
+    // stop in the middle of the second window from now
+    t_open = t_lock + window_ns * ($floor(($realtime - t_lock) / window_ns) + 2.0);
+    t_stop = t_open + window_ns / 2.0 + 1.0;
+    #(t_open - PIPE_CYCLES * cycle_ns() - 0.001 - $realtime);
+    edges_open = fbh_edges;
+    #(t_stop - $realtime);
+    ref_running = 1'b0;
+    #(pause);
+    ref_running = 1'b1;
+    t_restart   = $realtime;
+    t_lock      = -1.0;
+    #(t_open + window_ns + pause - PIPE_CYCLES * cycle_ns() - 0.001 - $realtime);
+    spanned = fbh_edges - edges_open;
+    check(spanned >= 1279 && spanned <= 1281,
+          $sformatf("spanning window reads 2W within a count, modulo 1024 (%0d)", spanned));
+
+    wait_lock((RELOCK + 3) * window_ns);
+    check(t_lock > 0 && t_lock - t_restart >= RELOCK * window_ns,
+          "lock requalified over whole windows after the restart");
+    check(t_lock > 0 && t_lock - t_restart <= (RELOCK + 1) * window_ns,
+          "lock again within one window more than the requalification");
+    $display("case %-24s band %b  stop %5.3f us  %0d counts spanned  lock %5.2f us after the restart",
+             case_name, band, pause / 1000.0, spanned, (t_lock - t_restart) / 1000.0);
+  endtask
+
   // ------------------------------------------------------------------------------
   // Run
   // ------------------------------------------------------------------------------
@@ -668,7 +852,7 @@ module ducq4_ctrl_tb;
   initial begin
     if (!$value$plusargs("bands=%s", table_path)) table_path = "tests/cases/band_table.txt";
     if (!$value$plusargs("case=%s", only))        only       = "";
-    if (only != "" && only != "search" && only != "ends" && only != "events") begin
+    if (only != "" && only != "search" && only != "ends" && only != "events" && only != "rules") begin
       $display("error: no case group named %s", only);
       $finish;
     end
@@ -709,6 +893,16 @@ module ducq4_ctrl_tb;
       case_drift();
       case_register_writes("writes_121.875", 121.875);
       case_register_writes("writes_128.125", 128.125);
+    end
+
+    if (only == "" || only == "rules") begin
+      case_trial_timing();
+      case_tie("tie_258_254",    258.0, 4'b0111);
+      case_tie("nearer_259_255", 259.0, 4'b1000);
+      case_tie("nearer_257_253", 257.0, 4'b0111);
+      case_steady_slip("slip_255", 255.0);
+      case_steady_slip("slip_257", 257.0);
+      case_stop_alias();
     end
 
     $display("failures = %0d", failures);

@@ -47,10 +47,10 @@ def run(command, folder, log):
     return output
 
 
-def run_bench(name, source, folder):
-    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+def run_bench(name, source, folder, rtl_dir=ROOT / "rtl"):
+    rtl = sorted(str(path) for path in Path(rtl_dir).glob("*.sv"))
     if not rtl:
-        raise BenchError("no RTL found in rtl/")
+        raise BenchError(f"no RTL found in {rtl_dir}")
     program = f"{name}.vvp"
     run(["iverilog", "-g2012", "-o", program, str(source), *rtl], folder, f"{name}_compile.log")
     output = run(["vvp", "-n", program, f"+bands={BANDS}"], folder, f"{name}.log")

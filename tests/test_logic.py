@@ -2,14 +2,17 @@
 # test_logic.py        figure parsing of the logic bench
 # ==============================================================================
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
 
-from logic import BenchError, bench_errors, figure
+from logic import BenchError, bench_errors, figure, run_bench
 
 BENCH_OUTPUT = """\
 case search_tt_125            band 1000  3.996 GHz at vmid  target 4.000 GHz
@@ -78,3 +81,61 @@ def test_bench_error_lines_found():
 
 def test_failed_checks_are_not_bench_errors():
     assert bench_errors(BENCH_OUTPUT) == []
+
+
+# ------------------------------------------------------------------------------
+# Deliberate bugs
+# ------------------------------------------------------------------------------
+
+# Each patch plants one bug in a copy of rtl/, and the case named beside it
+# must fail.
+MUTANTS = {
+    "logic_total_threshold": "slip_255",
+    "logic_trial_wait":      "trial_timing",
+    "logic_tie_rule":        "tie_258_254",
+    "logic_dropped_window":  "reference_stopped_alias",
+}
+
+
+def bench_failures(rtl_dir, folder):
+    output = run_bench("ctrl", ROOT / "tb" / "ducq4_ctrl_tb.sv", folder, rtl_dir)
+    return figure(output, "failures"), output
+
+
+def planted(tmp_path, name):
+    rtl_dir = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl_dir)
+    patch = ROOT / "tests" / "mutants" / f"{name}.patch"
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, f"{name} no longer applies to rtl/:\n{result.stdout}{result.stderr}"
+    return rtl_dir
+
+
+def test_mutant_list_matches_patches():
+    found = {path.stem for path in (ROOT / "tests" / "mutants").glob("*.patch")}
+    assert found == set(MUTANTS)
+
+
+@pytest.mark.parametrize("name", sorted(MUTANTS))
+def test_mutant_caught(tmp_path, name):
+    text = (ROOT / "tests" / "mutants" / f"{name}.patch").read_text()
+    assert text.startswith("Deliberate test bug")
+    failures, output = bench_failures(planted(tmp_path, name), tmp_path)
+    assert failures > 0, f"{name}: the logic bench no longer catches this bug"
+    assert f"FAIL {MUTANTS[name]}:" in output, f"{name}: case {MUTANTS[name]} did not fail"
+
+
+def test_missing_rtl_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    with pytest.raises(BenchError):
+        bench_failures(tmp_path / "rtl", tmp_path)
+
+
+def test_broken_rtl_fails(tmp_path):
+    rtl_dir = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl_dir)
+    source = rtl_dir / "ducq4_search.sv"
+    source.write_text(source.read_text().replace("endmodule", ""))
+    with pytest.raises(BenchError):
+        bench_failures(rtl_dir, tmp_path)
