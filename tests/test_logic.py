@@ -105,7 +105,7 @@ def bench_failures(rtl_dir, folder):
 def planted(tmp_path, name):
     rtl_dir = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl_dir)
-    patch = ROOT / "tests" / "mutants" / f"{name}.patch"
+    patch = ROOT / "tests" / "cases" / "mutants" / f"{name}.patch"
     result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, f"{name} no longer applies to rtl/:\n{result.stdout}{result.stderr}"
@@ -113,13 +113,13 @@ def planted(tmp_path, name):
 
 
 def test_mutant_list_matches_patches():
-    found = {path.stem for path in (ROOT / "tests" / "mutants").glob("*.patch")}
+    found = {path.stem for path in (ROOT / "tests" / "cases" / "mutants").glob("*.patch")}
     assert found == set(MUTANTS)
 
 
 @pytest.mark.parametrize("name", sorted(MUTANTS))
 def test_mutant_caught(tmp_path, name):
-    text = (ROOT / "tests" / "mutants" / f"{name}.patch").read_text()
+    text = (ROOT / "tests" / "cases" / "mutants" / f"{name}.patch").read_text()
     assert text.startswith("Deliberate test bug")
     failures, output = bench_failures(planted(tmp_path, name), tmp_path)
     assert failures > 0, f"{name}: the logic bench no longer catches this bug"
