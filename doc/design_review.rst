@@ -223,3 +223,13 @@ reading of the changed plan added entries 20 to 24.
      - The wait is set from bench hold at slow with the filter as built and recomputed when the filter
        changes (160 clk_logic cycles with the 51 pF C1).
      - bench hold; bench model, row lock_time
+   * - 25
+     - A loop railed 10 MHz short slips about 0.65 count a window. After each lol the restarted total
+       stays within one count for two windows in most clock phases, so lock rose again four times in
+       30 us, for up to 4.1 us each, before lol returned.
+     - moderate
+     - Lock needs four good windows when it requalifies after a lol or a clk_logic pause, and two after
+       the loop first closes, so the lock time from reset does not move. Any steady slip of half a
+       count a window (7.8 MHz) or more then keeps lol high. Slips under a quarter count a window can
+       still requalify, as with any fixed number of windows (note logic_lock_flicker).
+     - bench logic, cases railed_short and reference_stopped

@@ -156,7 +156,7 @@ After rst_n rises, hold is high, en is low and the band is 1000. The sequencer w
 
 cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same. The band override skips the search and closes the loop on BAND_OVR after the settle wait, and cal_done stays low.
 
-After closing, the lock detector keeps the running total of (count minus 256) over abutting windows. lock rises when the total has stayed within one count over two windows. lol rises, and lock falls, when one window is off by two counts or more or the total leaves two counts. The total then restarts at each window boundary until a window is within one count, and lol clears when lock rises again. A watchdog in the clk_fbh domain raises lol and forces lock low within 16 clk_fbh cycles (about 0.3 us in the logic bench) when clk_logic stops, and lock requalifies once it runs again. A recalibrate write, or a rising lol with CTRL bit 2 set, restarts the sequence from the settle wait.
+After closing, the lock detector keeps the running total of (count minus 256) over abutting windows. lock rises when the total has stayed within one count over two windows. lol rises, and lock falls, when one window is off by two counts or more or the total leaves two counts. The total then restarts at each window boundary until a window is within one count. Lock rises again after four good windows, not two, and lol clears with it, so a loop that slips half a count a window (7.8 MHz at the oscillator) or more keeps lol high. A watchdog in the clk_fbh domain raises lol and forces lock low within 16 clk_fbh cycles (about 0.3 us in the logic bench) when clk_logic stops, and lock requalifies over four windows once it runs again. A recalibrate write, or a rising lol with CTRL bit 2 set, restarts the sequence from the settle wait.
 
 The timing below is from the model's cold starts at slow and fast (bench model), which match to 1 ns because the sequence is counted in clk_logic cycles.
 
@@ -168,7 +168,7 @@ The timing below is from the model's cold starts at slow and fast (bench model),
 
 In every cold start the phase error was within 10 ps of its final value before lock rose, so the lock time is the flag's. When every trial bit is rejected the fifth window adds about 2.2 us, so lock rises near 18.2 us at 121.875 MHz.
 
-The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 25 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, and register writes at 100 MHz at both reference ends. The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
+The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 32 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
 
 ## 6 Model
 
