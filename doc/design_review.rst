@@ -159,8 +159,11 @@ reading of the changed plan added entries 20 to 24.
      - moderate
      - Bench osc takes every bias from ducq4_bias and loads each feed buffer with a ducq4_div16, as in
        the core. Bench model fits its bands from the same deck. The two changes moved the table by
-       about 0.01 MHz, so the core's offset of about 30 MHz has another cause, not traced yet.
-     - bench osc, bench model; the offset stands in signoff/pending as osc_core_offset
+       about 0.01 MHz. The rest was traced to vctrl's source impedance: in the core the tank's second
+       harmonic rides on vctrl behind R3 and the varactors average it about 27 MHz lower. Bench osc
+       keeps a stiff source, and the offset is stated with its coverage rows (note
+       osc_control_ripple).
+     - bench osc, bench model; probe runs of bench osc's deck with and without R3 and C3
    * - 16
      - Bench cp loads the pump with the planned 20 kOhm and 15 pF, not the filter as built.
      - moderate

@@ -62,7 +62,7 @@ The figures below come from the same runs (bench osc, schematic). The gain is th
 | Lowest tank node (V) | -0.367 | -0.352 | -0.389 |
 | Power (mW) | 7.71 | 7.64 | 8.00 |
 
-The tuning curves are plotted in doc/plots/tuning.png. In the whole core the band at vmid runs about 30 MHz below this table (bench loop: band 0111 at 4.022 GHz at tt against 4.056 GHz here). Biasing the oscillator from ducq4_bias and loading each feed buffer with a real ducq4_div16 moved the table by about 0.01 MHz, so neither explains the difference. Its cause is not traced. Bench osc drives vctrl from an ideal source, while in the core vctrl comes through R3 and carries the tank's ripple, which is one candidate. The loop bench and the model's comparison with it both use the band curve measured in the core, and the band hold compares bands with themselves, so neither depends on it.
+The tuning curves are plotted in doc/plots/tuning.png. In the whole core each band runs about 27 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. Probe runs of bench osc's deck with band 0111 at 0.9 V and tt gave 4.040 GHz with the bench's stiff control source and 4.013 GHz with R3 and C3 in place, which is the core's figure in bench loop and bench power (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
 
 ### 3.1 Band hold
 
