@@ -72,5 +72,5 @@ blocks:
 	done
 
 # block benches at the range crossings, recorded in doc/crossings.md
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py

@@ -21,6 +21,15 @@ xmsu1   start       vss         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0
 xmsu2   start       nbias       vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmsu3   pbias       start       vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
+* amplifier start-up
+* The compensation cap holds amp_out at vdd through the supply ramp, and the
+* 3 uA tail took 450 ns to slew it down at ss, -40 C and 1.71 V. xmsa3 pulls
+* it down until ref_top rises, and is kept long so that icp overshoots by 15%
+* at most.
+xmsa1   kick        vss         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=8     nf=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xmsa2   kick        ref_top     vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmsa3   amp_out     kick        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42  l=4     nf=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
+
 * divider reference
 xmpd    vbn_div     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
 xmnd    vbn_div     vbn_div     vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58

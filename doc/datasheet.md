@@ -152,7 +152,7 @@ The register map holds four bytes.
 
 ### 5.1 Start-up sequence
 
-After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 160 clk_logic cycles for the bias, the oscillator and cpout to settle. Bench hold at slow puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted, and the wait is 1.3 times that at the fastest reference (2.50 us). The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
+After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 160 clk_logic cycles for the bias, the oscillator and cpout to settle. Bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.24 us after hold is asserted at slow and 1.77 us at ss, -40 C and 1.71 V (doc/crossings.md), with the filter as built. The wait is 2.50 us at the fastest reference, 1.41 times the longer of the two. It was set to 1.3 times the settling with the first filter's 51 pF C1 and kept when C1 was cut to 33 pF. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
 
 cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same. The band override skips the search and closes the loop on BAND_OVR after the settle wait, and cal_done stays low.
 
@@ -204,7 +204,7 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 | refbuf | 35 ps rise, 213 ps delay, 50.3% duty | refbuf |
 | pfd | reset delay 215 ps (259 ps at slow) | cp |
 | cp | 294.1 uA up, 294.2 uA down at vmid with icp from ducq4_bias (bench model); 0.04% worst mismatch over 0.4 to 1.3 V with the bench's own 22 uA reference | model, cp |
-| bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 326 ns after a 100 ns ramp (this release) | bias |
+| bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
 | hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us with the 51 pF C1 and in 1.24 us with the 33 pF C1 (run c18_hold_slow) | hold |
 | div2 | divides 3.5 to 4.5 GHz, 38 mV peak differential least input at 4.0 GHz | div2 |
 | phbuf | resized in this release, see section 8 | divider, quad |
