@@ -236,3 +236,19 @@ reading of the changed plan added entries 20 to 24.
        count a window (7.8 MHz) or more then keeps lol high. Slips under a quarter count a window can
        still requalify, as with any fixed number of windows (note logic_lock_flicker).
      - bench logic, cases railed_short and reference_stopped
+   * - 26
+     - At ss, -40 C and 1.71 V the bias block settled 588 ns after the supply ramp, against the 500 ns
+       taken as its bound, because the compensation cap held the reference amplifier's output at vdd
+       and its 3 uA tail slewed it down for about 450 ns.
+     - moderate
+     - A three-device start-up branch pulls the amplifier's output down until the reference rises.
+       The operating point is unchanged within 0.04% (note crossing_bias_settle).
+     - bench bias at tt, slow, fast and the four crossings (doc/crossings.md)
+   * - 27
+     - The extracted divider latches free-run at about half the schematic's rate, so at ss and 1.71 V
+       below 125 C the group does not divide a 4.0 GHz tank, and at ss, 125 C with low res and cap
+       the bias's 80 uA puts it in a wrong mode.
+     - serious
+     - Not mended. The group is to be re-centred on its extraction (notes
+       crossing_divider_ss_low_supply and crossing_divider_tail_current).
+     - group bench at the crossings (doc/crossings.md); listed in signoff/pending
