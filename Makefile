@@ -7,7 +7,7 @@ CONFIG  := signoff/ducq4.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: test pytest signoff layout osc loop model logic model-build sweeps blocks crossings clean
+.PHONY: test pytest signoff layout osc loop model logic flow model-build sweeps blocks crossings clean
 
 # tests and sign-off
 test: pytest layout signoff
@@ -48,6 +48,10 @@ model: layout
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# logic through the stock OpenROAD flow, timed at slow and fast
+flow:
+	signoff sim $(CONFIG) flow
 
 # oscillator OSDI and logic library of the model, under build/model
 model-build:

@@ -1,0 +1,7 @@
+# ==============================================================================
+# padding.tcl        placement padding before each legalisation
+# ==============================================================================
+
+# conb_1 beside some cells breaks npc.2 in the GDS, so it keeps one site
+# clear on either side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
