@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import linear
 import loopmodel
 import measure
+import noise
 import osc_post
 from spice import ROOT, Corner, ngspice, printed, report
 
@@ -293,6 +294,8 @@ def main():
             loop = linear.crossover(freqs, z, the_fit["icp_up"], kvco, RATIO, reference)
         except (ValueError, RuntimeError, OSError) as error:
             sys.exit(f"model: reference {reference / 1e6} MHz: {error}")
+        if reference == REFERENCES[1]:
+            nominal = (band, vctrl, kvco, freqs, z)
         report(f"band_{tag}", band)
         report(f"vctrl_{tag}_v", vctrl)
         report(f"kvco_{tag}_mhz_per_v", kvco / 1e6)
@@ -307,6 +310,16 @@ def main():
             report_lock(lock_time(record, REFERENCES[1]))
         except (ValueError, RuntimeError, OSError) as error:
             sys.exit(f"model: offset {theta0} cycle: {error}")
+
+    # random jitter at tt, an estimate
+    if corner.name == "tt":
+        try:
+            figures = noise.budget(corner, *nominal, the_fit["icp_up"], the_fit["load"],
+                                   REFERENCES[1])
+        except (ValueError, RuntimeError, OSError) as error:
+            sys.exit(f"model: noise budget: {error}")
+        for name, value in figures.items():
+            report(name, value)
 
     for name, seconds in corner.cpu.items():
         report(f"cpu_{name}_s", seconds)

@@ -1,0 +1,808 @@
+# ==============================================================================
+# noise.py        random-jitter budget of the locked loop
+# ==============================================================================
+
+import json
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure
+from spice import ngspice, printed
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import linear
+
+CARRIER          = 4.0e9
+RATIO            = 32
+BAND             = (100e3, 62.5e6)
+REFERENCE_FLOOR  = -150.0
+DIVIDER_BUDGET   = 0.1e-12
+COIL             = 1.5e-9
+
+# Kicks are 6 ps triangles of 5 fC, under 1% of q_max. Two runs take the same
+# kicks with opposite signs, so the drift of the starting oscillator and the
+# even-order part of the response cancel in their difference. Kicks are four
+# cycles apart, about one and a half time constants of the amplitude's
+# recovery, and the rest of the recovery is fitted. The last four repeat at
+# twice the charge as a check of linearity.
+STEP             = 1.25e-12
+KICK_CHARGE      = 5e-15
+KICK_WIDTH       = 6e-12
+KICK_START       = 2.5e-9
+KICK_CYCLES      = 4
+KICKS            = 16
+SCALED_KICKS     = 4
+GUARD            = 0.2e-9
+HARMONICS        = 3
+LINEARITY_LIMIT  = 0.1
+INSTANTS         = 12
+
+# Bias noise reaches the tank through the tail and through the varactor taps,
+# whose effects on frequency nearly cancel, and through vvar. Its low-frequency
+# part is taken from the frequency pushing of those lines, measured with
+# offsets of plus and minus PUSH in short transients, because held-node
+# currents miss the taps. One-sided offsets read the small vbp_vco figure
+# twice too high.
+PUSH             = 5e-3
+PUSH_STOP        = 6e-9
+PUSH_COUNT_FROM  = 3e-9
+
+OFFSETS          = "dec 5 100k 100meg"
+OFFSET_POINTS    = 16
+SPECTRUM         = np.geomspace(BAND[0], BAND[1], 400)
+
+# ------------------------------------------------------------------------------
+# Spectra and loop shaping
+# ------------------------------------------------------------------------------
+
+def _rising(values, name):
+    array = measure._series(values, name, least=2)
+    if np.any(array <= 0) or np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be positive and rising")
+    return array
+
+
+def jitter(freqs, ssb_dbc, low=BAND[0], high=BAND[1], carrier=CARRIER):
+    """Rms jitter in seconds from a single-sideband phase noise in dBc/Hz,
+    integrated over both sidebands from low to high with power-law segments."""
+    freqs = _rising(freqs, "freqs")
+    level = measure._series(ssb_dbc, "ssb_dbc", least=2)
+    if level.size != freqs.size:
+        raise ValueError("ssb_dbc must match freqs")
+    if not freqs[0] <= low < high <= freqs[-1]:
+        raise ValueError(f"the spectrum spans {freqs[0]:.3g} to {freqs[-1]:.3g} Hz, "
+                         f"not {low:.3g} to {high:.3g} Hz")
+
+    grid = np.unique(np.concatenate([[low, high], freqs[(freqs > low) & (freqs < high)]]))
+    power = 10 ** (np.interp(np.log(grid), np.log(freqs), level) / 10)
+    f1, f2, p1 = grid[:-1], grid[1:], power[:-1]
+    slope = np.log(power[1:] / p1) / np.log(f2 / f1)
+    flat = np.abs(slope + 1) < 1e-9
+    ratio = np.where(flat, 1.0, slope + 1)
+    area = np.where(flat, p1 * f1 * np.log(f2 / f1),
+                    p1 * f1 / ratio * ((f2 / f1) ** ratio - 1))
+    return float(np.sqrt(2 * np.sum(area)) / (2 * np.pi * carrier))
+
+
+def closed_loop(gain, ratio=RATIO):
+    """Reference-to-output gain N G / (1 + G) and the oscillator's own
+    high-pass 1 / (1 + G), from the open-loop gain G."""
+    gain = np.asarray(gain, dtype=complex)
+    if gain.ndim != 1 or gain.size < 2 or not np.all(np.isfinite(gain)):
+        raise ValueError("the open-loop gain must be a finite series")
+    measure._count(ratio, "ratio")
+    return ratio * gain / (1 + gain), 1 / (1 + gain)
+
+
+def on_grid(freqs, values, grid):
+    """Log-log interpolation of a positive spectrum onto grid."""
+    freqs = _rising(freqs, "freqs")
+    values = measure._series(values, "spectrum", least=2)
+    if values.size != freqs.size or np.any(values <= 0):
+        raise ValueError("a spectrum must be positive and match its freqs")
+    if grid[0] < freqs[0] * (1 - 1e-9) or grid[-1] > freqs[-1] * (1 + 1e-9):
+        raise ValueError("the spectrum does not cover the band")
+    return np.exp(np.interp(np.log(grid), np.log(freqs), np.log(values)))
+
+
+def gain_on_grid(freqs, gain, grid):
+    freqs = _rising(freqs, "freqs")
+    gain = np.asarray(gain, dtype=complex)
+    level = on_grid(freqs, np.abs(gain), grid)
+    phase = np.interp(np.log(grid), np.log(freqs), np.unwrap(np.angle(gain)))
+    return level * np.exp(1j * phase)
+
+
+def dbc(power):
+    return 10 * np.log10(power)
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def half_cycles(time, value):
+    """Zero crossings of a differential waveform, both edges in time order,
+    with a flag that is 1 on the rising ones."""
+    rises = measure.crossings(time, value, 0.0, "rise")
+    falls = measure.crossings(time, value, 0.0, "fall")
+    times = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size), np.zeros(falls.size)])
+    order = np.argsort(times)
+    times, rising = times[order], rising[order]
+    if times.size < 8 or np.any(np.diff(rising) == 0):
+        raise ValueError("the waveform does not cross zero once each way a cycle")
+    return times, rising
+
+
+def phase_steps(plus, minus, kicks, guard=GUARD, taus=np.linspace(0.2e-9, 1.6e-9, 29)):
+    """Delay of the crossing train caused by each kick, in seconds (positive
+    when the crossings come later), from the crossings of two runs kicked with
+    opposite charges. Half their difference is fitted with a step and a
+    decaying term at each kick; crossings within guard of a kick are left out."""
+    plus = measure._edges(plus, "crossing times")
+    minus = measure._edges(minus, "crossing times")
+    kicks = measure._edges(kicks, "kick times")
+    if plus.size != minus.size:
+        raise ValueError("the two runs crossed zero a different number of times")
+    times, difference = (plus + minus) / 2, (plus - minus) / 2
+    if np.any(np.abs(difference) > np.median(np.diff(times)) / 4):
+        raise ValueError("the two runs drifted apart by more than an eighth of a cycle")
+    if kicks[0] <= times[0] or kicks[-1] >= times[-1]:
+        raise ValueError("every kick must lie inside the crossing train")
+    between = np.searchsorted(times, kicks)
+    if np.any(np.diff(np.concatenate([[0], between, [times.size]])) < 6):
+        raise ValueError("too few crossings between kicks")
+
+    keep = np.ones(times.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((times > kick - KICK_WIDTH) & (times <= kick + guard))
+    after = [times > kick for kick in kicks]
+
+    best = None
+    for tau in taus:
+        columns = [a.astype(float) for a in after]
+        columns += [np.where(a, np.exp(-(times - kick) / tau), 0.0) for a, kick in zip(after, kicks)]
+        matrix = np.stack(columns, axis=1)[keep]
+        solution, _, rank, _ = np.linalg.lstsq(matrix, difference[keep], rcond=None)
+        if rank < matrix.shape[1]:
+            raise ValueError("the kicks cannot be told apart")
+        residual = float(np.sqrt(np.mean((matrix @ solution - difference[keep]) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, solution[:kicks.size], tau)
+    return best[1], best[2], best[0]
+
+
+def isf_samples(plus, minus, rising, kicks, charges, q_max):
+    """Phase of each kick in the cycle (0 at a rising zero crossing) and its
+    ISF value, from two runs kicked with charges and their opposites. A kick
+    that advances the oscillator gives a positive value."""
+    charges = measure._series(charges, "charges", least=1)
+    kicks = measure._edges(kicks, "kick times")
+    rising = measure._series(rising, "edge flags")
+    if charges.size != kicks.size or np.any(charges == 0):
+        raise ValueError("each kick needs a non-zero charge")
+    q_max = measure._number(q_max, "q_max")
+    delays, tau, residual = phase_steps(plus, minus, kicks)
+    if rising.size != len(plus):
+        raise ValueError("edge flags must match the crossing times")
+
+    times = (np.asarray(plus) + np.asarray(minus)) / 2
+    rises = times[rising > 0.5]
+    period = float(np.median(np.diff(rises)))
+    previous = np.searchsorted(rises, kicks) - 1
+    if np.any(previous < 0):
+        raise ValueError("a kick comes before the first rising crossing")
+    phases = 2 * np.pi * ((kicks - rises[previous]) / period % 1.0)
+    values = -2 * np.pi * delays / period * q_max / charges
+    return phases, values, {"tau": tau, "residual": residual, "period": period}
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle without a sample, in radians."""
+    ordered = np.sort(np.mod(measure._series(phases, "phases", least=2), 2 * np.pi))
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * np.pi]]))))
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Least-squares Fourier series of a periodic function sampled at phases;
+    returns a callable and the fit's rms residual."""
+    phases = measure._series(phases, "phases", least=2 * harmonics + 2)
+    values = measure._series(values, "values", least=phases.size)
+    if values.size != phases.size:
+        raise ValueError("values must match phases")
+
+    def basis(x):
+        x = np.asarray(x, dtype=float)
+        return np.stack([np.ones_like(x)]
+                        + [f(n * x) for n in range(1, harmonics + 1) for f in (np.cos, np.sin)],
+                        axis=-1)
+
+    coefficients = np.linalg.lstsq(basis(phases), values, rcond=None)[0]
+    residual = float(np.sqrt(np.mean((basis(phases) @ coefficients - values) ** 2)))
+    return (lambda x: basis(x) @ coefficients), residual
+
+
+def worst_deviation(isf, phases, values):
+    """Largest difference of samples from a fitted ISF, as a share of its peak."""
+    phases = measure._series(phases, "phases")
+    values = measure._series(values, "values", least=phases.size)
+    if values.size != phases.size:
+        raise ValueError("values must match phases")
+    peak = float(np.max(np.abs(isf(np.linspace(0, 2 * np.pi, 720, endpoint=False)))))
+    if peak <= 0:
+        raise ValueError("the fitted ISF is zero")
+    return float(np.max(np.abs(values - isf(phases)))) / peak
+
+
+def oscillator_ssb(isf, signs, white, low, offsets, q_max):
+    """Single-sideband phase noise, linear, of one noise source against offset.
+
+    isf holds the ISF at each of the cycle's instants, signs the sign of the
+    source's path into the tank there, white its noise current into the tank
+    near the carrier (A^2/Hz, one value an instant) and low the same at each
+    offset (instants by offsets). The term near the carrier takes the ISF's
+    rms without its mean, which comes from the low-frequency spectrum through
+    the mean of the effective ISF."""
+    isf = measure._series(isf, "isf", least=4)
+    signs = np.sign(measure._series(signs, "signs", least=isf.size))
+    white = measure._series(white, "white noise", least=isf.size)
+    low = np.asarray(low, dtype=float)
+    offsets = _rising(offsets, "offsets")
+    if signs.size != isf.size or white.size != isf.size or low.shape != (isf.size, offsets.size):
+        raise ValueError("noise samples must have one row an instant")
+    if np.any(white < 0) or np.any(low < 0) or not np.all(np.isfinite(low)):
+        raise ValueError("a noise density is negative or not finite")
+
+    mean_white = np.mean(isf * signs * np.sqrt(white))
+    near = max(float(np.mean(isf ** 2 * white) - mean_white ** 2), 0.0)
+    dc = np.mean(isf[:, None] * signs[:, None] * np.sqrt(low), axis=0) ** 2
+    return (near + dc) / (8 * np.pi ** 2 * q_max ** 2 * offsets ** 2)
+
+# ------------------------------------------------------------------------------
+# ngspice raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path, points=None):
+    """Vectors of an ASCII raw file of real data, as name -> array."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        rows = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        fields = " ".join(lines[lines.index("Values:") + 1:]).split()
+        table = np.array(fields, dtype=float).reshape(rows, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path} is not an ASCII raw file of real vectors") from None
+    if points is not None and rows != points:
+        raise ValueError(f"{path} holds {rows} points, expected {points}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds a non-finite value")
+    return dict(zip(names, table.T))
+
+
+def device_noise(vectors):
+    """Noise density of each device from a noise1 plot in V^2/Hz, keyed by its
+    instance path (xvco.xmtail) or, for a resistor, its element path."""
+    totals = {}
+    for name, values in vectors.items():
+        parts = name.split(".")
+        if name.startswith("onoise_r.") and len(parts) >= 3:
+            if parts[-1].endswith(("_thermal", "_1overf")):
+                continue
+            key = ".".join(parts[1:])
+        elif name.startswith("onoise.m.") and len(parts) >= 4:
+            if not parts[-1].startswith("msky130"):
+                continue
+            key = ".".join(parts[2:-1])
+        elif name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum":
+            raise ValueError(f"{name}: a noise contribution of a kind not read here")
+        else:
+            continue
+        if "g5v0d10v5" in name:
+            raise ValueError(f"{name}: a 5 V nfet is in the noise path, where the kit's "
+                             "model gives negative thermal noise")
+        totals[key] = totals.get(key, 0) + np.asarray(values, dtype=float) ** 2
+    for key, values in totals.items():
+        if np.any(values < 0) or not np.all(np.isfinite(values)):
+            raise ValueError(f"{key}: noise density negative or not finite")
+    if not totals:
+        raise ValueError("the noise plot holds no device contributions")
+    return totals
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+GROUPS = (
+    ("tank",      ("xcoil.", "xvco.xmsw", "xvco.xrb", "xvco.xmi0", "xvco.xmi1",
+                   "xvco.xmi2", "xvco.xmi3")),
+    ("pair",      ("xvco.xmpp", "xvco.xmpn")),
+    ("tail",      ("xvco.xmtail",)),
+    ("bias",      ("xbias.", "xicp")),
+    ("varbias",   ("xvco.xrv", "xvco.xmilo", "xvco.xmihi", "xvco.xrlo", "xvco.xrhi")),
+    ("varactors", ("xvco.xmv",)),
+)
+
+# Noise that reaches the tank through the tail changes sign with the pair's
+# steering, so its sign at each instant comes from an AC probe on vbp_vco.
+STEERED = ("tail",)
+TAPS    = {"lo": ("xvco.xmilo", "xvco.xrlo"), "hi": ("xvco.xmihi", "xvco.xrhi")}
+
+
+def group_of(device):
+    for group, prefixes in GROUPS:
+        if device.startswith(prefixes):
+            return group
+    raise ValueError(f"{device}: a noisy device in no source group")
+
+
+def oscillator_parts(corner, band, vctrl, vbp_offset=0.0, vvar_offset=0.0):
+    """Supplies, bias, band word, oscillator and coil, as in the core, with
+    probes on the tail and varactor bias lines."""
+    vdd = corner.vdd
+    words = "\n".join(f"vb{k}    band{k}  0      {vdd * ((band >> k) & 1)}" for k in range(4))
+    return f"""
+vdd    vdd    0      {vdd}
+xbias  vdd    0      vbp    vbndiv vbnbuf vvar   vmid   icp    ducq4_bias
+xicp   icp    icp    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
+vctrl  vctrl  0      {vctrl}
+{words}
+vprobe vbpt   vbp    dc {vbp_offset} ac 1
+vvprob vvart  vvar   dc {vvar_offset}
+xvco   vdd    0      vctrl  vvart  band0  band1  band2  band3  lp  ln  vbpt  ducq4_vco
+xcoil  lp     ln     0      ducq4_coil"""
+
+
+LOADS = """
+
+* divider group and its loads, as in bench osc
+xquad  vdd    0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
++      outfb  outdm  ducq4_quad
+cli    outi   0      100f
+clib   outib  0      100f
+clq    outq   0      100f
+clqb   outqb  0      100f
+xdivfb vdd    0      outfb  fb     ducq4_div16
+xdivdm vdd    0      outdm  dm     ducq4_div16
+"""
+
+
+def pushing(corner, band, vctrl):
+    """Frequency change per volt on the tail bias line (vbp_vco) and on the
+    varactor bias line (vvar), from a transient at each offset."""
+    runs = {"vbp_up": (PUSH, 0.0), "vbp_down": (-PUSH, 0.0),
+            "vvar_up": (0.0, PUSH), "vvar_down": (0.0, -PUSH)}
+    frequency = {}
+    for name, (vbp_offset, vvar_offset) in runs.items():
+        body = oscillator_parts(corner, band, vctrl, vbp_offset, vvar_offset) + LOADS + f"""
+.ic v(lp)=0.05 v(ln)=-0.05
+
+.control
+set num_threads=1
+tran {STEP} {PUSH_STOP} 0 {STEP}
+let vd = v(lp) - v(ln)
+wrdata out.txt vd
+.endc"""
+        folder = ngspice(corner, f"noise_push_{name}", body)
+        data = measure.read_columns(folder / "out.txt", ["vd"])
+        rises = measure.crossings(data["time"], data["vd"], 0.0, "rise")
+        rises = rises[rises > PUSH_COUNT_FROM]
+        if rises.size < 8:
+            raise ValueError(f"push run {name}: the oscillator gave {rises.size} cycles")
+        frequency[name] = (rises.size - 1) / (rises[-1] - rises[0])
+    return {name: (frequency[f"{name}_up"] - frequency[f"{name}_down"]) / (2 * PUSH)
+            for name in ("vbp", "vvar")}
+
+
+def kick_times(period):
+    """Kick starts and charges. Each kick is a whole number of cycles after the
+    last plus a van der Corput share of a cycle, which spreads the phases even
+    when the period is a little off."""
+    count = KICKS + SCALED_KICKS
+    shares = np.zeros(count)
+    for k in range(count):
+        digit, base, value = k, 0.5, 0.0
+        while digit:
+            value += base * (digit & 1)
+            digit >>= 1
+            base /= 2
+        shares[k] = value
+    starts = KICK_START + (np.arange(count) * KICK_CYCLES + shares) * period
+    charges = np.where(np.arange(count) < KICKS, KICK_CHARGE, 2 * KICK_CHARGE)
+    return starts, charges
+
+
+def kicked_run(corner, band, vctrl, name, charges, starts):
+    """One transient of the loaded oscillator with charge kicks into the tank."""
+    peaks = 2 * charges / KICK_WIDTH
+    points = " ".join(f"{t:.7e} 0 {t + KICK_WIDTH / 2:.7e} {peak:.6e} {t + KICK_WIDTH:.7e} 0"
+                      for t, peak in zip(starts, peaks))
+    stop = starts[-1] + KICK_CYCLES / CARRIER
+    body = oscillator_parts(corner, band, vctrl) + LOADS + f"""
+
+* kicks from ln into lp
+ikick  ln     lp     pwl(0 0 {points})
+
+.ic v(lp)=0.05 v(ln)=-0.05
+
+.control
+set num_threads=1
+tran {STEP} {stop:.7e} 0 {STEP}
+let vd = v(lp) - v(ln)
+wrdata out.txt vd v(lp) v(ln)
+.endc"""
+    folder = ngspice(corner, name, body)
+    return measure.read_columns(folder / "out.txt", ["vd", "lp", "ln"])
+
+
+def isf_runs(corner, band, vctrl):
+    starts, charges = kick_times(1 / CARRIER)
+    plus = kicked_run(corner, band, vctrl, "noise_kicks_plus", charges, starts)
+    minus = kicked_run(corner, band, vctrl, "noise_kicks_minus", -charges, starts)
+    return plus, minus, starts + KICK_WIDTH / 2, charges
+
+
+def isf_from_runs(plus, minus, kicks, charges):
+    time, vd = plus["time"], plus["vd"]
+    tail = time > time[-1] - 1e-9
+    swing = (vd[tail].max() - vd[tail].min()) / 2
+    times_plus, rising = half_cycles(time, vd)
+    times_minus, rising_minus = half_cycles(minus["time"], minus["vd"])
+    count = min(times_plus.size, times_minus.size)
+    if np.any(rising[:count] != rising_minus[:count]):
+        raise ValueError("the two kicked runs do not start on the same edge")
+    times_plus, times_minus, rising = times_plus[:count], times_minus[:count], rising[:count]
+    period = float(np.median(np.diff(times_plus[rising > 0.5][-8:])))
+    q_max = swing / ((2 * np.pi / period) ** 2 * COIL)
+    phases, values, fit = isf_samples(times_plus, times_minus, rising, kicks, charges, q_max)
+
+    single = np.abs(charges) == np.abs(charges).min()
+    gap = largest_gap(phases[single])
+    if gap > 2 * np.pi / 5:
+        raise ValueError(f"the kicks leave {np.degrees(gap):.0f} degrees of the cycle unsampled")
+    isf, residual = fourier_fit(phases[single], values[single])
+    grid = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    peak = float(np.max(np.abs(isf(grid))))
+    linearity = worst_deviation(isf, phases[~single], values[~single])
+    if linearity > LINEARITY_LIMIT:
+        raise ValueError(f"kicks of twice the charge differ from the ISF by {linearity:.1%} "
+                         "of its peak")
+
+    # instants of the last full cycle
+    rises = times_plus[(rising > 0.5) & (times_plus < time[-1] - period)]
+    instants = rises[-1] + np.arange(INSTANTS) / INSTANTS * period
+    held = {name: np.interp(instants, time, plus[name]) for name in ("lp", "ln")}
+    return {
+        "isf":       isf,
+        "phases":    phases,
+        "values":    values,
+        "rms":       float(np.sqrt(np.mean(isf(grid) ** 2))),
+        "dc":        float(np.mean(isf(grid))),
+        "residual":  residual / peak,
+        "linearity": linearity,
+        "period":    period,
+        "swing":     float(swing),
+        "q_max":     float(q_max),
+        "tau":       fit["tau"],
+        "fit_rms":   fit["residual"],
+        "instants":  2 * np.pi * np.arange(INSTANTS) / INSTANTS,
+        "lp":        held["lp"],
+        "ln":        held["ln"],
+    }
+
+
+NODES = {"vvar": "vvar", "lo": "xvco.vvar_lo", "hi": "xvco.vvar_hi"}
+
+
+def held_noise(corner, band, vctrl, lp, ln, frequency):
+    """Noise current into the tank at each held instant, device by device:
+    at the carrier, at the offsets, and the sign of the path through the tail;
+    then the noise voltage on the varactor bias nodes, device by device."""
+    count = len(lp)
+    lines = []
+    # A swept noise analysis leaves two plots and a single-point one leaves one.
+    for k in range(count):
+        lines += [f"alter vhp dc = {lp[k]:.6f}",
+                  f"alter vhn dc = {ln[k]:.6f}",
+                  "op",
+                  f"noise v(out) vprobe {OFFSETS} 1",
+                  f"setplot noise{3 * k + 1}",
+                  f"write low_{k}.raw all",
+                  f"noise v(out) vprobe lin 1 {frequency:.6e} {frequency:.6e} 1",
+                  f"setplot noise{3 * k + 3}",
+                  f"write white_{k}.raw all",
+                  f"ac lin 1 {BAND[0]:.6e} {BAND[0]:.6e}",
+                  "let steer = real(v(out))",
+                  f'echo "steer_{k} = $&steer"']
+    for k, node in enumerate(NODES):
+        lines += [f"noise v({NODES[node]}) vprobe {OFFSETS} 1",
+                  f"setplot noise{3 * count + 2 * k + 1}",
+                  f"write node_{node}.raw all"]
+    body = oscillator_parts(corner, band, vctrl) + f"""
+
+* tank held at the instant's voltages; out reads half the difference of
+* the currents into lp and ln, 1 V/A
+vhp    hp     0      0
+vsp    hp     lp     0
+vhn    hn     0      0
+vsn    hn     ln     0
+hdp    dp     0      vsp    0.5
+hdn    out    dp     vsn    -0.5
+
+.control
+set num_threads=1
+set filetype=ascii
+""" + "\n".join(lines) + "\n.endc"
+    folder = ngspice(corner, "noise_held", body)
+    steer = printed(folder, [f"steer_{k}" for k in range(count)])
+
+    low, white, offsets = [], [], None
+    for k in range(count):
+        vectors = read_raw(folder / f"low_{k}.raw", points=OFFSET_POINTS)
+        offsets = vectors["frequency"]
+        low.append(device_noise(vectors))
+        white.append({d: float(v[0]) for d, v in device_noise(read_raw(folder / f"white_{k}.raw",
+                                                                          points=1)).items()})
+    nodes = {node: device_noise(read_raw(folder / f"node_{node}.raw", points=OFFSET_POINTS))
+             for node in NODES}
+    return offsets, low, white, np.array([steer[f"steer_{k}"] for k in range(count)]), nodes
+
+
+def oscillator_noise(corner, band, vctrl, kvco):
+    """Free-running single-sideband phase noise of each source group."""
+    isf = isf_from_runs(*isf_runs(corner, band, vctrl))
+    offsets, low, white, steer, nodes = held_noise(corner, band, vctrl, isf["lp"], isf["ln"],
+                                                   1 / isf["period"])
+    if not np.any(steer):
+        raise ValueError("the tail's path into the tank reads zero at every instant")
+    push = pushing(corner, band, vctrl)
+
+    # injection into the tank, weighted by the ISF
+    gamma = isf["isf"](isf["instants"])
+    devices = sorted(set().union(*low))
+    spectra = {group: np.zeros(offsets.size) for group, _ in GROUPS}
+    for device in devices:
+        group = group_of(device)
+        signs = np.sign(steer) if group in STEERED else np.ones(steer.size)
+        slow = [low[k].get(device, np.zeros(offsets.size)) for k in range(steer.size)]
+
+        # The bias block's slow noise is counted through the pushing below.
+        if group == "bias":
+            slow = np.zeros((steer.size, offsets.size))
+        spectra[group] += oscillator_ssb(
+            gamma, signs, [white[k].get(device, 0.0) for k in range(steer.size)],
+            slow, offsets, isf["q_max"])
+
+    # Bias noise on vbp_vco, referred from the tank current at the instant of
+    # strongest steering.
+    peak = int(np.argmax(np.abs(steer)))
+    vbp = sum(density for device, density in low[peak].items()
+              if group_of(device) == "bias") / steer[peak] ** 2
+    spectra["bias"] += (push["vbp"] / offsets) ** 2 * vbp / 2
+
+    # The taps' own devices move their varactor groups, each bounded by the
+    # oscillator gain less the share that vvar's group takes. Paths that share
+    # a bias device are added as powers, which ignores their correlation.
+    side = max(abs(kvco) - abs(push["vvar"]), 0.0)
+    vvar = sum(nodes["vvar"].values())
+    taps = sum(density for node, prefixes in TAPS.items()
+               for device, density in nodes[node].items() if device.startswith(prefixes))
+    spectra["varbias"] += ((push["vvar"] / offsets) ** 2 * vvar + (side / offsets) ** 2 * taps) / 2
+
+    isf.update({"push_vbp": push["vbp"], "push_vvar": push["vvar"], "push_side": side})
+    return offsets, spectra, isf
+
+
+# ------------------------------------------------------------------------------
+# Pump, reset pulse and filter
+# ------------------------------------------------------------------------------
+
+def pump_noise(corner, vctrl):
+    """Output current noise of the pump with up and down both on, into cpout
+    held at vctrl, and its output resistance with both off."""
+    vdd = corner.vdd
+    body = f"""
+vdd    vdd    0      {vdd}
+xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
+vup    up     0      {vdd}
+vupb   upb    0      0
+vdn    dn     0      {vdd}
+vdnb   dnb    0      0
+xcp    vdd    0      up upb dn dnb cpout icp  ducq4_cp
+vhold  held   0      {vctrl}
+vsense held   cpout  0
+hout   out    0      vsense 1
+vnin   nin    0      dc 0 ac 1
+rnin   nin    0      1k noisy=0
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(out) vnin {OFFSETS} 1
+setplot noise1
+write pump.raw all
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = 0
+alter vdnb dc = {vdd}
+op
+let leak = i(vsense)
+set leak = "$&leak"
+alter vhold dc = {vctrl + 0.01}
+op
+let rout = 0.01 / abs(i(vsense) - $leak)
+echo "rout = $&rout"
+.endc"""
+    folder = ngspice(corner, "noise_pump", body)
+    vectors = read_raw(folder / "pump.raw")
+    density = vectors["onoise_spectrum"] ** 2
+    device_noise(vectors)
+    return vectors["frequency"], density, printed(folder, ["rout"])["rout"]
+
+
+def reset_width(corner, reference=CARRIER / RATIO):
+    """Mean width of the up and down pulses with the detector's inputs in
+    phase, from the detector driving the pump and filter."""
+    vdd, period = corner.vdd, 1 / reference
+    high = period / 2 - 100e-12
+    body = f"""
+vdd    vdd    0      {vdd}
+xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
+ven    en     0      pwl(0 0 1n 0 1.1n {vdd})
+vclk   clk    0      pulse(0 {vdd} 2n 100p 100p {high} {period})
+rref   clk    ref    200
+rfb    clk    fb     200
+xpfd   vdd    0      ref fb en up upb dn dnb  ducq4_pfd
+xcp    vdd    0      up upb dn dnb cpout icp  ducq4_cp
+xlf    cpout  vctrl  0  ducq4_lf
+cload  vctrl  0      1p
+vstart start  0      {corner.vmid}
+rstart cpout  start  1g
+
+.control
+set num_threads=1
+tran 1p {2e-9 + 4 * period} 0 5p
+wrdata out.txt v(up) v(dn)
+.endc"""
+    folder = ngspice(corner, "noise_reset", body)
+    data = measure.read_columns(folder / "out.txt", ["up", "dn"])
+    widths = []
+    for name in ("up", "dn"):
+        rises = measure.crossings(data["time"], data[name], vdd / 2, "rise")
+        falls = measure.crossings(data["time"], data[name], vdd / 2, "fall")
+        rises = rises[rises > 2e-9 + period]
+        if rises.size < 2:
+            raise ValueError(f"{name} pulses: too few after the first cycle")
+        ends = falls[np.searchsorted(falls, rises[:2])]
+        widths.append(ends - rises[:2])
+    width = float(np.mean(widths))
+    if not 10e-12 < width < period / 4:
+        raise ValueError(f"reset pulse width unreadable: {width}")
+    return width
+
+
+def filter_noise(corner, rout, load):
+    """Noise at vctrl from R1 and R3 with the pump's off-state resistance on
+    cpout and the oscillator's capacitance on vctrl."""
+    body = f"""
+xlf    cpout  vctrl  0  ducq4_lf
+rout   cpout  0      {rout:.6e} noisy=0
+cvco   vctrl  0      {load:.6e}
+vnin   nin    0      dc 0 ac 1
+rnin   nin    0      1k noisy=0
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(vctrl) vnin {OFFSETS} 1
+setplot noise1
+write filter.raw all
+.endc"""
+    folder = ngspice(corner, "noise_filter", body)
+    vectors = read_raw(folder / "filter.raw")
+    devices = device_noise(vectors)
+    parts = {"r1": 0.0, "r3": 0.0}
+    for device, density in devices.items():
+        for name in parts:
+            if device.startswith(f"xlf.x{name}."):
+                parts[name] = parts[name] + density
+                break
+        else:
+            raise ValueError(f"{device}: a noisy device in the filter other than R1 and R3")
+    if any(np.isscalar(value) for value in parts.values()):
+        raise ValueError("R1 or R3 gave no noise")
+    return vectors["frequency"], parts
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+
+def _cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CARRIER / RATIO):
+    """Output phase noise of each source through the locked loop, the jitter of
+    each over the band, and the figures behind them. Every figure is an
+    estimate from device noise and simulated sensitivities."""
+    start = _cpu()
+    gain = linear.open_loop(freqs, impedance, icp, kvco, RATIO, reference)
+    to_output, high_pass = closed_loop(gain_on_grid(freqs, gain, SPECTRUM))
+
+    offsets, oscillator, isf = oscillator_noise(corner, band, vctrl, kvco)
+    pump_freqs, pump_density, rout = pump_noise(corner, vctrl)
+    width = reset_width(corner, reference)
+    filter_freqs, resistors = filter_noise(corner, rout, load)
+
+    free = {f"osc_{group}": on_grid(offsets, spectrum, SPECTRUM)
+            for group, spectrum in oscillator.items()}
+    ssb = {name: spectrum * np.abs(high_pass) ** 2 for name, spectrum in free.items()}
+    pump_phase = on_grid(pump_freqs, pump_density, SPECTRUM) * width * reference * (2 * np.pi / icp) ** 2
+    ssb["pump"] = pump_phase / 2 * np.abs(to_output) ** 2
+    for name, density in resistors.items():
+        vco_phase = on_grid(filter_freqs, density, SPECTRUM) * (kvco / SPECTRUM) ** 2
+        ssb[f"filter_{name}"] = vco_phase / 2 * np.abs(high_pass) ** 2
+    ssb["reference"] = 10 ** (REFERENCE_FLOOR / 10) * np.abs(to_output) ** 2
+
+    shares = {
+        "osc":       sum(value for name, value in ssb.items() if name.startswith("osc_")),
+        "pump":      ssb["pump"],
+        "filter":    ssb["filter_r1"] + ssb["filter_r3"],
+        "reference": ssb["reference"],
+    }
+    figures = {f"jitter_{name}_ps": jitter(SPECTRUM, dbc(value)) * 1e12
+               for name, value in shares.items()}
+    for name, value in ssb.items():
+        if name.startswith("osc_"):
+            figures[f"jitter_{name}_ps"] = jitter(SPECTRUM, dbc(value)) * 1e12
+    figures["jitter_divider_budget_ps"] = DIVIDER_BUDGET * 1e12
+    total = np.sqrt(sum(figures[f"jitter_{name}_ps"] ** 2 for name in shares)
+                    + figures["jitter_divider_budget_ps"] ** 2)
+
+    free_total = sum(free.values())
+    figures.update({
+        "jitter_ps":              float(total),
+        "osc_free_1mhz_dbc":      float(dbc(np.interp(np.log(1e6), np.log(SPECTRUM), free_total))),
+        "isf_rms":                isf["rms"],
+        "isf_dc":                 isf["dc"],
+        "isf_linearity_pct":      isf["linearity"] * 100,
+        "isf_fit_residual_pct":   isf["residual"] * 100,
+        "tank_q_max_pc":          isf["q_max"] * 1e12,
+        "push_vbp_mhz_per_v":     isf["push_vbp"] / 1e6,
+        "push_vvar_mhz_per_v":    isf["push_vvar"] / 1e6,
+        "pump_noise_1mhz_pa":     float(np.sqrt(np.interp(np.log(1e6), np.log(pump_freqs),
+                                                          pump_density))) * 1e12,
+        "pump_rout_mohm":         rout / 1e6,
+        "reset_width_ps":         width * 1e12,
+    })
+
+    record = {
+        "corner":     corner.name,
+        "band":       band,
+        "vctrl":      vctrl,
+        "kvco":       kvco,
+        "icp":        icp,
+        "reference":  reference,
+        "offsets":    SPECTRUM.tolist(),
+        "free":       {name: dbc(value).tolist() for name, value in free.items()},
+        "ssb":        {name: dbc(value).tolist() for name, value in ssb.items()},
+        "isf_phases": isf["phases"].tolist(),
+        "isf_values": isf["values"].tolist(),
+        "figures":    figures,
+    }
+    (Path(corner.folder) / "noise_budget.json").write_text(json.dumps(record, indent=1))
+    print("noise budget: every jitter figure is an estimate from simulated sensitivities and "
+          "device noise; jitter_divider_budget_ps is the planned 0.1 ps, not simulated",
+          file=sys.stderr)
+    figures["cpu_noise_s"] = _cpu() - start
+    return figures
