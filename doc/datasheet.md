@@ -126,6 +126,40 @@ Bench loop closes the whole transistor loop at each corner. It picks the band th
 
 The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png from the previous release's run, with the 51 pF C1 and the schematic divider. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
+## 5 Jitter budget
+
+The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench model computes it at tt (model/noise.py) with the loop locked at 125 MHz, at the lock point of its cold start, with the measured pump current and the filter's impedance from cpout. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
+
+The oscillator's impulse sensitivity function is measured on the oscillator with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The bias block's low-frequency noise reaches the oscillator through vbp_vco and vvar and is taken through the frequency pushing of those lines, measured with offsets of 5 mV either way. The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are counted at the 0.1 ps of the plan and are not simulated.
+
+The budget below is from run model_tt3 of bench model (schematic with the extracted divider group, estimate).
+
+| Source | Jitter (ps rms) |
+|---|---|
+| Oscillator, total | 0.89 |
+| Varactor bias (vvar and taps) | 0.89 |
+| Bias block through vbp_vco | 0.09 |
+| Pair, tail, tank and varactors | 0.04, 0.04, 0.03, 0.02 |
+| Pump | 0.78 |
+| Filter (R1 and R3) | 0.14 |
+| Reference floor of -150 dBc/Hz | 0.16 |
+| Dividers and buffers (planned, not simulated) | 0.10 |
+| Total, root sum of squares | 1.21 |
+
+The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The oscillator's share comes from the bias core's flicker on vvar (257 nV/rtHz at 1 MHz against 241 MHz/V of pushing, doc/notes/noise_vvar_flicker.md), and the pump's mostly from flicker of its current sources. The figures behind the budget, from the same run, are below.
+
+| Figure | Value |
+|---|---|
+| ISF rms, mean | 0.797, 0.0006 |
+| Doubled kicks against the fitted ISF (% of peak) | 0.34 |
+| Free-running oscillator at 1 MHz (dBc/Hz) | -87.0 |
+| Pushing from vbp_vco, vvar (MHz/V) | -23.5, -241 |
+| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 81.8 |
+| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -95.8, -97.3, -117.3 |
+| CPU of the budget (s) | 404 |
+
+The output phase noise of each source is plotted in doc/plots/phase_noise.png.
+
 ## 5 Logic
 
 The control logic (rtl/, top ducq4_ctrl) holds the loop open while it chooses the band, then closes it and watches the lock. It runs on clk_logic, the buffered reference divided by 2 in a tspc2 cell, and counts clk_fbh, the divided clock divided by 2 in the other tspc2 cell. The register port runs on its own reg_clk. Every crossing between the three clocks goes through two flops.
