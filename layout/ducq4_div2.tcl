@@ -70,9 +70,11 @@ proc place {def x y {orient ""}} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Everything above the clock rows sits lift higher, to make room for the
+# Everything above the tails sits rise higher for the 12 um tail fingers, and
+# everything above the clock rows a further 0.3 um, to make room for the
 # clock shield.
-set lift  0.3
+set rise  4.0
+set lift  [expr {0.3 + $rise}]
 set W     30.4
 set H     [expr {43.8 + $lift}]
 set xc    15.2
@@ -82,7 +84,7 @@ set pitch 0.44
 set yres  7.6
 set ytap  14.25
 set ytail 15.0
-set yc    25.0
+set yc    [expr {25.0 + $rise}]
 set yd    [expr {28.18 + $lift}]
 set tracks [lmap y {31.05 32.05 33.35 34.35} {expr {$y + $lift}}]
 set west  {ip 0 qp 1 in 2 qn 3}
@@ -99,10 +101,10 @@ proc mx {x} {expr {2*$::xc - $x}}
 
 set nfin  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
 set ndum  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
-set pfin  [device sky130_fd_pr__pfet_01v8 w 2.5 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
-set pdum  [device sky130_fd_pr__pfet_01v8 w 2.5 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
-set tail  [device sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 24 guard 0 topc 1 botc 0 viagate 0]
-set tdum  [device sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0]
+set pfin  [device sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
+set pdum  [device sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+set tail  [device sky130_fd_pr__nfet_01v8 w 12 l 0.5 nf 24 guard 0 topc 1 botc 0 viagate 0]
+set tdum  [device sky130_fd_pr__nfet_01v8 w 12 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0]
 set res7  [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 7 nx 1 guard 0]
 set res75 [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 7.5 nx 1 guard 0]
 set cap6  [device sky130_fd_pr__cap_mim_m3_1 w 6 l 6]
@@ -230,13 +232,13 @@ foreach x {1.95 28.45} {via1 $x [expr {$H-0.6}] h}
 # A B B A; sources between pairs go to vss.
 
 set tp 0.79
-set ttop [expr {$ytail + 8.0}]
-place $tail $xc [expr {$ytail + 4.155}]
+set ttop [expr {$ytail + 12.0}]
+place $tail $xc [expr {$ytail + 6.155}]
 proc treg {j} {expr {$::xc + ($j-12)*$::tp}}
 
 foreach side {-1 1} j {0 24} {
     set x0 [treg $j]
-    place $tdum [expr {$x0 + $side*0.395}] [expr {$ytail + 4.155}]
+    place $tdum [expr {$x0 + $side*0.395}] [expr {$ytail + 6.155}]
     set xo [expr {$x0 + $side*0.875}]
     set xi [expr {$x0 - $side*0.085}]
     rect li [expr {min($xo,$xi)}] [expr {$ttop-1.0}] [expr {max($xo,$xi)}] [expr {$ttop+0.02}]
@@ -329,37 +331,38 @@ vline m2 [mx 4.7] [expr {$yc+1.0}] [expr {$yh+0.35}]
 # ------------------------------------------------------------------------------
 # Loads
 # ------------------------------------------------------------------------------
-# Fingers A B B A between drains in, vdd, ip, vdd, in; all gates on one bar.
+# Fingers A B B A A B B A between drains in, vdd, ip, vdd, in, vdd, ip, vdd,
+# in; all gates on one bar.
 
-foreach x0 [list [expr {$xm - 2*$pitch}] [mx [expr {$xm + 2*$pitch}]]] {
-    set xe [expr {$x0 + 4*$pitch}]
-    for {set i 0} {$i < 4} {incr i} {
-        place $pfin [expr {$x0 + ($i+0.5)*$pitch}] [expr {$yl + 1.25}]
+foreach x0 [list [expr {$xm - 4*$pitch}] [mx [expr {$xm + 4*$pitch}]]] {
+    set xe [expr {$x0 + 8*$pitch}]
+    for {set i 0} {$i < 8} {incr i} {
+        place $pfin [expr {$x0 + ($i+0.5)*$pitch}] [expr {$yl + 1.1}]
     }
     rect poly [expr {$x0+0.145}] [expr {$yl-0.49}] [expr {$xe-0.145}] [expr {$yl-0.1}]
-    set xg [expr {$x0 + 2*$pitch}]
+    set xg [expr {$x0 + 4*$pitch}]
     rect pc [expr {$xg-0.085}] [expr {$yl-0.405}] [expr {$xg+0.085}] [expr {$yl-0.235}]
     rect li [expr {$xg-0.165}] $ymid [expr {$xg+0.165}] [expr {$yl-0.235}]
-    foreach j {1 3} {
+    foreach j {1 3 5 7} {
         set x [expr {$x0 + $j*$pitch}]
         rect m1 [expr {$x-0.115}] [expr {$yl+1.5}] [expr {$x+0.115}] [expr {$H-0.6}]
     }
     foreach side {-1 1} edge [list $x0 $xe] {
-        place $pdum [expr {$edge + $side*0.78}] [expr {$yl + 1.43}]
+        place $pdum [expr {$edge + $side*0.78}] [expr {$yl + 1.28}]
         set xa [expr {$edge + $side*0.475}]
         set xb [expr {$edge + $side*1.2}]
         rect li [expr {min($xa,$xb)}] [expr {$yl+0.3}] [expr {max($xa,$xb)}] [expr {$H-0.5}]
     }
 }
-set xl0 [expr {$xm - 2*$pitch}]
-set xs0 [mx [expr {$xm + 2*$pitch}]]
-hline m2 [expr {$yl+0.6}] 4.05 [expr {$xl0+4*$pitch+0.2}]
+set xl0 [expr {$xm - 4*$pitch}]
+set xs0 [mx [expr {$xm + 4*$pitch}]]
+hline m2 [expr {$yl+0.6}] 4.05 [expr {$xl0+8*$pitch+0.2}]
 hline m2 [expr {$yl+1.9}] [expr {$xl0+2*$pitch-0.2}] 14.69
 hline m2 [expr {$yl+0.6}] [expr {$xs0-0.2}] [mx 4.05]
-hline m2 [expr {$yl+1.9}] [mx 14.69] [expr {$xs0+2*$pitch+0.2}]
+hline m2 [expr {$yl+1.9}] [mx 14.69] [expr {$xs0+6*$pitch+0.2}]
 foreach x0 [list $xl0 $xs0] {
-    foreach j {0 4} {via1 [expr {$x0 + $j*$pitch}] [expr {$yl+0.6}]}
-    via1 [expr {$x0 + 2*$pitch}] [expr {$yl+1.9}]
+    foreach j {0 4 8} {via1 [expr {$x0 + $j*$pitch}] [expr {$yl+0.6}]}
+    foreach j {2 6} {via1 [expr {$x0 + $j*$pitch}] [expr {$yl+1.9}]}
 }
 
 # ------------------------------------------------------------------------------
