@@ -204,6 +204,25 @@ In every cold start the phase error was within 10 ps of its final value before l
 
 The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 32 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
 
+### 6.2 Implementation
+
+The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd (flow/flow.py with flow/config.mk and flow/ducq4_ctrl.sdc, `make flow`), repaired at the slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95, the kit's nearest to the specification's corners). clk_logic is constrained at 15.61 ns (128.125 MHz halved), clk_fbh at 13.0 ns (the top band's 4.861 GHz at fast over 64 is 13.17 ns) and reg_clk at 10 ns. Every crossing between the three clocks passes two flops and is bounded at 5 ns with its hold check removed. After the flow the script times the routed design once per corner, with only that corner's Liberty loaded, the flow's own extraction and derates of 5% early and late on cells and nets.
+
+The figures below are from the flow bench's run in build/flow/signoff (extracted layout of the logic).
+
+| Figure | Value |
+|---|---|
+| Routing, antenna and design-rule violations | 0 |
+| Worst setup slack, slow (ns) | 0.966 |
+| Worst hold slack, slow (ns) | 0.375 |
+| Worst setup slack, fast (ns) | 2.388 |
+| Worst hold slack, fast (ns) | 0.146 |
+| Standard cells, without taps | 1,176 |
+| Cell area (um2) | 13,041 |
+| Core area (um2), utilisation | 27,858, 46.8% |
+
+The flow's extraction is taken at nominal RC for both corners, where sign-off practice takes maximum RC at slow and minimum at fast, about 11% either way. The GDS of the logic is not checked by a DRC deck or by LVS here, because the flow's `make lvs` fails as installed.
+
 ## 6 Model
 
 The behavioural model (model/) is an ngspice deck that runs the whole loop from reset through the band search to lock in about 10 CPU seconds for 24 us. Bench model (benches/model.py) measures every block that it needs at the corner, fits the model and runs it. Its figures are from the model, fitted to the schematic.
