@@ -6,6 +6,8 @@ ducq4_cp steering currents and pfd drive
 
 .include ../cells/ducq4_pfd.spice
 .include ../cells/ducq4_cp.spice
+.include ../cells/ducq4_lf.spice
+.include ../cells/ducq4_bias.spice
 
 .options method=trap
 
@@ -14,7 +16,7 @@ ducq4_cp steering currents and pfd drive
 * ==============================================================================
 
 vdds    vdds    0       {vdd}
-iicps   vdds    icps    22u
+xbiass  vdds    0       vbps    vbndivs vbnbufs vvars   vmids   icps    ducq4_bias
 vcps    cps     0       0.85
 
 * switch states, set from .control
@@ -45,28 +47,27 @@ rrefz   refsrc  refz    200
 rfbz    fbzsrc  fbz     200
 
 * loop copy, ref leads by 100 ps
-iicp    vdds    icp     22u
+xbias   vdds    0       vbp     vbndiv  vbnbuf  vvar    vmid    icp     ducq4_bias
 xpfd    vddp    0       ref     fb      en      up      upb     dn      dnb     ducq4_pfd
 xcp     vddc    0       up      upb     dn      dnb     cpout   icp     ducq4_cp
 vsense  cpout   filter  0
-rfilt   filter  mid     20k
-cfilt   mid     0       15p
-cpole   filter  0       0.3p
+xlf     filter  vctrl   0       ducq4_lf
+cvco    vctrl   0       1.2p
 
 * reset copy, no phase error
-iicpz   vdds    icpz    22u
+xbiasz  vdds    0       vbpz    vbndivz vbnbufz vvarz   vmidz   icpz    ducq4_bias
 xpfdz   vddr    0       refz    fbz     en      upz     upbz    dnz     dnbz    ducq4_pfd
 xcpz    vddr    0       upz     upbz    dnz     dnbz    cpoutz  icpz    ducq4_cp
 vsensez cpoutz  filterz 0
-rfiltz  filterz midz    20k
-cfiltz  midz    0       15p
-cpolez  filterz 0       0.3p
+xlfz    filterz vctrlz  0       ducq4_lf
+cvcoz   vctrlz  0       1.2p
 
-* Start both filters at 0.9 V through 1 GOhm, which defines the tristate output at DC
-* and moves under 0.01 fC a cycle.
-vstart  start   0       0.9
-rstart  mid     start   1g
-rstartz midz    start   1g
+* Start both filters at mid-rail through 1 GOhm, which defines the tristate output at
+* DC and moves under 0.01 fC a cycle. cvco is the oscillator's capacitance on vctrl at
+* vmid, which bench pfdcp measures at 1.13 to 1.27 pF over the corners.
+vstart  start   0       {vdd/2}
+rstart  filter  start   1g
+rstartz filterz start   1g
 
 .control
 set num_threads=1

@@ -40,8 +40,7 @@ NETLIST = {
 
 # design notes on cases that stay open, by title
 NOTES = {
-    ("group", "slow_cold"):         "Extracted divider loses 4 GHz at ss and 1.71 V below 125 C",
-    ("group", "slow_passives_low"): "Divider stops dividing on the bias's 80 uA at ss, 125 C and low res",
+    ("group", "slow_cold"): "Phase buffers do not toggle at slow_cold on the bias's 34 uA",
 }
 
 # Records written before the group was drawn carry no source tree. The last

@@ -60,11 +60,14 @@ xmn4d q4   q3   m4   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as
 xmn4e m4   b4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * output buffer
-* Makes the dynamic q4 static and drives the PFD fb input with edges near 60 ps.
+* Makes the dynamic q4 static and drives the PFD fb input. The last stage is
+* sized so that fb's edges come near the reference buffer's 48 ps, because
+* the detector's input inverters switch later on a slower edge and the loop
+* then settles early by the difference.
 xmp5a o5   q4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xmn5a o5   q4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xmp5b out  o5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
-xmn5b out  o5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xmp5b out  o5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3
+xmn5b out  o5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 
 * wire loads, estimates
 xwa1   a1   vss           sky130_fd_pr__cap_mim_m3_1  w=0.56  l=0.56

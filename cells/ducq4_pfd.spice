@@ -62,10 +62,12 @@ xmprsc    reset     dn_set    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15
 xmprsd    reset     dn_latch  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * reset delay and enable
-xmnd1     delay1    reset     vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmpd1     delay1    reset     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmnd2     delay2    delay1    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmpd2     delay2    delay1    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* The delay pair is 1.5 times minimum, which holds the reset pulse under 300 ps
+* at ss, -40 C and 1.71 V.
+xmnd1     delay1    reset     vss    vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmpd1     delay1    reset     vdd    vdd  sky130_fd_pr__pfet_01v8  w=3    l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xmnd2     delay2    delay1    vss    vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmpd2     delay2    delay1    vdd    vdd  sky130_fd_pr__pfet_01v8  w=3    l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
 xmnena    reset_en  delay2    en_s1  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmnenb    en_s1     en        vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmpena    reset_en  delay2    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -75,13 +77,16 @@ xmnrst    resetd    reset_en  vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15
 xmprst    resetd    reset_en  vdd    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * up outputs
-* The up pair drives pmos switches, so both drivers pull down hard and pull up weakly.
-* upb and up then cross low, where both switches of the pair conduct and the source
-* node never floats. The pass gate stands in for the inverter of the other path.
+* The up pair drives pmos switches and must cross low, where both switches of the pair
+* conduct and the source node never floats. The up driver pulls down hard and up weakly
+* for that. The upb driver mirrors the dn driver (p 5.5 against n 1.5, n 2.25 against
+* p 6), so the up and down switches conduct for the same time at zero phase error, and
+* the pair still crosses at 0.3 to 0.75 V. The pass gate stands in for the inverter of
+* the other path.
 xmnub1    upb_mid   upn       vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmpub1    upb_mid   upn       vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmnub2    upb       upb_mid   vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmpub2    upb       upb_mid   vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+xmnub2    upb       upb_mid   vss    vss  sky130_fd_pr__nfet_01v8  w=2.25 l=0.15  nf=1  ad=0.6525 as=0.6525 pd=5.08   ps=5.08
+xmpub2    upb       upb_mid   vdd    vdd  sky130_fd_pr__pfet_01v8  w=5.5  l=0.15  nf=1  ad=1.595  as=1.595  pd=11.58  ps=11.58
 xmnutg    up_mid    vdd       upn    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmputg    up_mid    vss       upn    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmnuo     up        up_mid    vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58

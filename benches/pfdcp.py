@@ -1,0 +1,381 @@
+# ==============================================================================
+# pfdcp.py        detector and pump in lock, spurs and static phase
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+from spice import Corner, ngspice, printed, report, transient
+
+TARGET      = 4.0e9
+REFERENCE   = 125e6
+PERIOD      = 1 / REFERENCE
+REF_EDGE    = 200e-12
+CLOCK       = 0.5e-9
+CLOCK_START = 1.5e-9
+EDGE        = 50e-12
+SOURCE      = 200
+STEP        = 0.025
+LOGIC_LOAD  = "20f"
+
+# The divide-by-16 may take 16 clock cycles for its first edge, so the
+# reference starts no sooner than START and the detector is enabled half a
+# period before it. With the reference first, the opening cycles carried long
+# pulses and the net charge a cycle was still moving six cycles later.
+START       = CLOCK_START + 1.5 / REFERENCE
+
+# Charge runs settle SETTLE cycles and integrate COUNT. Once the secant moves
+# less than CLOSE, the run is lengthened to SPUR_CYCLES, an even count so that
+# the half-reference component has whole periods, and the zero is accepted
+# when that run moves it less than TOLERANCE.
+SETTLE      = 2
+COUNT       = 4
+SPUR_CYCLES = 12
+TOLERANCE   = 2e-12
+CLOSE       = 25e-12
+FIRST_STEP  = 20e-12
+RUNS        = 8
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def window(time, value, frequency, start, periods):
+    """Checked record and the bounds of whole periods of frequency from start."""
+    time, value = measure._waveform(time, value, "value")
+    frequency = measure._number(frequency, "frequency")
+    start = measure._number(start, "start")
+    periods = measure._count(periods, "periods")
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, not {frequency}")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the record "
+                         f"{time[0]:.4g} to {time[-1]:.4g} s")
+    return time, value, frequency, start, periods
+
+
+def detrend(time, value, frequency, start, periods):
+    """The record less the line through the means of the first and last period,
+    which leaves any signal periodic in 1 / frequency untouched."""
+    time, value, frequency, start, periods = window(time, value, frequency, start, periods)
+    if periods < 2:
+        raise ValueError("a drift needs two periods")
+    period = 1 / frequency
+    grid = start + np.arange(256) * period / 256
+    first = np.mean(np.interp(grid, time, value))
+    last = np.mean(np.interp(grid + (periods - 1) * period, time, value))
+    slope = (last - first) / ((periods - 1) * period)
+    return value - slope * (time - start)
+
+
+def fourier_amplitude(time, value, frequency, start, periods):
+    """Amplitude of the component at frequency over whole periods from start."""
+    time, value, frequency, start, periods = window(time, value, frequency, start, periods)
+    points = 256 * periods
+    grid = start + np.arange(points) * (periods / frequency / points)
+    samples = np.interp(grid, time, value)
+    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
+    return float(2 * abs(np.mean(samples * phasor)))
+
+
+def spur_dbc(kvco, amplitude, frequency):
+    """Narrow-band FM sideband of a ripple of amplitude (V) at frequency (Hz)."""
+    kvco = abs(measure._number(kvco, "kvco"))
+    amplitude = measure._number(amplitude, "amplitude")
+    frequency = measure._number(frequency, "frequency")
+    if kvco == 0 or amplitude <= 0 or frequency <= 0:
+        raise ValueError(f"spur needs a gain, an amplitude and a frequency above zero: "
+                         f"{kvco}, {amplitude}, {frequency}")
+    return float(20 * np.log10(kvco * amplitude / (2 * frequency)))
+
+
+def gain(low, high, step):
+    """Oscillator gain in Hz/V from frequencies at vctrl minus and plus step."""
+    low = measure._number(low, "low frequency")
+    high = measure._number(high, "high frequency")
+    step = measure._number(step, "step")
+    if step <= 0 or low <= 0 or high <= 0:
+        raise ValueError("frequencies and step must be positive")
+    return (high - low) / (2 * step)
+
+
+def nearest_band(frequency_of, target=TARGET):
+    """The band that the power-up search chooses: bits from the MSB down, kept
+    while the oscillator is fast, then the nearer of the final code and the last
+    rejected one, with band 0 counted when every bit was rejected."""
+    code, rejected = 0, None
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if frequency_of(trial) > target:
+            code = trial
+        else:
+            rejected = trial
+    candidates = [code] + ([rejected] if rejected is not None else [])
+    return min(candidates, key=lambda band: abs(frequency_of(band) - target))
+
+
+def secant_slope(points):
+    """Net charge per second of offset between the last two (offset, charge)
+    points, which must rise as fb lags."""
+    if len(points) < 2:
+        raise ValueError("the secant needs two points")
+    (x0, q0), (x1, q1) = [(measure._number(x, "offset"), measure._number(q, "charge"))
+                          for x, q in points[-2:]]
+    if x0 == x1 or q0 == q1:
+        raise ValueError(f"the last two points give no slope: {points[-2:]}")
+    slope = (q1 - q0) / (x1 - x0)
+    if slope <= 0:
+        raise ValueError(f"the net charge falls as fb lags: slope {slope:.3g} C/s")
+    return slope
+
+
+def next_offset(points, limit, slope=None):
+    """Offset at which the net charge is zero, from the last point and the
+    secant slope of the last two unless a slope is given. An estimate beyond
+    +/- limit fails."""
+    slope = secant_slope(points) if slope is None else measure._number(slope, "slope")
+    if slope <= 0:
+        raise ValueError(f"slope must be positive, not {slope}")
+    offset, charge = (measure._number(value, "point") for value in points[-1])
+    estimate = offset - charge / slope
+    if abs(estimate) > limit:
+        raise ValueError(f"the zero of the net charge lies beyond {limit * 1e12:.0f} ps: "
+                         f"{estimate * 1e12:.1f} ps")
+    return estimate
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def oscillator(corner, band, vctrl):
+    """Oscillator, bias and the quad group load of bench osc, as deck lines."""
+    vdd = corner.vdd
+    bits = "\n".join(f"vb{k}     band{k}  0      {vdd * ((band >> k) & 1)}" for k in range(4))
+    return [f"""
+vdd     vdd    0      {vdd}
+vddl    vddl   0      {vdd}
+vddb    vddb   0      {vdd}
+xbias   vddb   0      vbp    vbndiv vbnbuf vvar   vmid   icp    ducq4_bias
+xicp    icp    icp    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
+vctrl   vctrl  0      {vctrl}
+{bits}
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xcoil   lp     ln     0      ducq4_coil
+xquad   vddl   0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
++       outfb  outdm  ducq4_quad
+cloadi  outi   0      100f
+cloadib outib  0      100f
+cloadq  outq   0      100f
+cloadqb outqb  0      100f
+xdivfb  vddl   0      outfb  fb     ducq4_div16
+xdivdm  vddl   0      outdm  dm     ducq4_div16
+.ic v(lp)=0.05 v(ln)=-0.05"""]
+
+
+def tank_frequency(corner, band, vctrl, name, stop, cycles):
+    data = transient(corner, name, oscillator(corner, band, vctrl), "4.5p", stop,
+                     {"tank": "v(lp)-v(ln)"})
+    late = data["time"] > stop / 2
+    return measure.frequency(data["time"][late], data["tank"][late], 0.0, cycles)
+
+
+def oscillator_gain(corner):
+    """Band nearest the target at vmid, and the gain there from two runs."""
+    counted = {}
+
+    def frequency_of(band):
+        if band not in counted:
+            counted[band] = tank_frequency(corner, band, corner.vmid, f"band{band:02d}",
+                                           3.2e-9, 4)
+        return counted[band]
+
+    band = nearest_band(frequency_of)
+    low = tank_frequency(corner, band, corner.vmid - STEP, "gain_low", 6e-9, 10)
+    high = tank_frequency(corner, band, corner.vmid + STEP, "gain_high", 6e-9, 10)
+    return band, counted[band], gain(low, high, STEP)
+
+
+def control_load(corner, band):
+    """The oscillator's capacitance on vctrl at 3 MHz, from a small-signal run."""
+    vdd = corner.vdd
+    bits = "\n".join(f"vb{k}    band{k}  0      {vdd * ((band >> k) & 1)}" for k in range(4))
+    body = f"""
+vdd    vdd    0      {vdd}
+{bits}
+xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
+xicp   icp    icp    0  0  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
+vctl   vctl   0      dc {corner.vmid} ac 1
+xvco   vdd    0      vctl vvar band0 band1 band2 band3 lp ln vbp  ducq4_vco
+xcoil  lp     ln     0  ducq4_coil
+.control
+set num_threads=1
+ac lin 1 3meg 3meg
+let load = -imag(i(vctl)) / (2 * pi * 3e6)
+echo "control_load = $&load"
+.endc"""
+    load = printed(ngspice(corner, "load", body), ["control_load"])["control_load"]
+    if not 0 < load < 1e-11:
+        raise ValueError(f"capacitance on vctrl unreadable: {load}")
+    return load
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump
+# ------------------------------------------------------------------------------
+
+def detector(corner, start, load, cycles, settle=SETTLE):
+    """Detector and pump into the filter, fed as in the core: ref through the
+    reference buffer from an off-chip source that starts at start, fb from the
+    divide-by-16 on a 2 GHz clock, and the two logic dividers on ref and fb.
+    Returns deck lines."""
+    vdd, vmid = corner.vdd, corner.vmid
+    high = PERIOD / 2 - REF_EDGE
+    return f"""
+vdd     vdd     0       {vdd}
+xbias   vdd     0       vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
+
+* Hold the detector in reset through the operating point and the divider's start
+ven     en      0       pwl(0 0 {start - PERIOD / 2} 0 {start - PERIOD / 2 + 50e-12} {vdd})
+
+* off-chip reference and its buffer
+vref    refsrc  0       pulse(0 {vdd} {start} {REF_EDGE} {REF_EDGE} {high} {PERIOD})
+rref    refsrc  ref_clk 50
+cpad    ref_clk 0       1p
+xrefbuf vdd     0       ref_clk ref  ducq4_refbuf
+
+* divided clock
+vclk    clksrc  0       pulse(0 {vdd} {CLOCK_START} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK})
+rclk    clksrc  fbclk   {SOURCE}
+xdiv16  vdd     0       fbclk fb  ducq4_div16
+
+* detector, pump and filter
+xpfd    vdd     0       ref fb en up upb dn dnb  ducq4_pfd
+xcp     vdd     0       up upb dn dnb cpout icp  ducq4_cp
+vsense  cpout   filter  0
+xlf     filter  vctrl   0  ducq4_lf
+cvco    vctrl   0       {load}
+
+* logic clock dividers
+xlogic  vdd     0       ref clk_logic  ducq4_tspc2
+xfbhalf vdd     0       fb  clk_fbh    ducq4_tspc2
+cclk    clk_logic 0     {LOGIC_LOAD}
+cfbh    clk_fbh   0     {LOGIC_LOAD}
+
+* Filter preset to vmid, and 1 GOhm to define the tristate node at DC
+vstart  start   0       {vmid}
+rstart  filter  start   1g
+.ic v(filter)={vmid} v(xlf.zero)={vmid} v(vctrl)={vmid}
+
+.control
+set num_threads=1
+tran 1p {start + (settle + cycles + 1) * PERIOD} 0 10p
+meas tran charge integ i(vsense) from={start + (settle + 0.5) * PERIOD} to={start + (settle + 0.5 + cycles) * PERIOD}
+let per_cycle = charge / {cycles}
+echo "net_charge = $&per_cycle"
+wrdata wave.txt v(ref) v(fb) v(vctrl)
+.endc"""
+
+
+def node_offset(corner, folder, start, cycles, settle=SETTLE):
+    """Mean of fb minus ref at the detector's inputs over the integrated cycles."""
+    data = measure.read_columns(folder / "wave.txt", ["ref", "fb", "vctrl"])
+    window = data["time"] > start + (settle + 0.5) * PERIOD
+    time = data["time"][window]
+    edges_ref = measure.crossings(time, data["ref"][window], corner.vmid, "rise")[:cycles]
+    edges_fb = measure.crossings(time, data["fb"][window], corner.vmid, "rise")
+    if edges_ref.size < cycles:
+        raise ValueError(f"{folder}: {edges_ref.size} reference edges for {cycles} cycles")
+    return float(np.mean(measure.phase_offsets(edges_ref, edges_fb)))
+
+
+def charge_run(corner, start, load, cycles, name, settle=SETTLE):
+    """Net charge a cycle and the measured offset at the detector's inputs."""
+    folder = ngspice(corner, name, detector(corner, start, load, cycles, settle))
+    charge = printed(folder, ["net_charge"])["net_charge"]
+    return charge, node_offset(corner, folder, start, cycles, settle), folder
+
+
+def wrapped(start):
+    """A start of the reference moved by whole periods into its range."""
+    return START + (start - START) % PERIOD
+
+
+def lock(corner, load):
+    """Offset of zero net charge by a secant on short runs, then on spur runs,
+    which must confirm it. Short and long runs integrate over different cycles,
+    so the two are never paired in one secant step. The divider's phase after
+    the operating point is not known, so a first run finds it, and the
+    reference is moved rather than the clock, whose start the divider's phase
+    does not follow."""
+    limit = PERIOD / 2 - 4 * EDGE
+    _, offset, _ = charge_run(corner, START, load, 1, "phase", settle=0)
+    start = wrapped(START + offset)
+
+    short, long = [], []
+    for run in range(RUNS):
+        cycles = SPUR_CYCLES if long or (len(short) >= 2 and step < CLOSE) else COUNT
+        charge, offset, folder = charge_run(corner, start, load, cycles, f"charge{run}")
+        print(f"# offset {offset * 1e12:9.3f} ps  net charge {charge * 1e15:9.4f} fC"
+              f"  over {cycles} cycles", file=sys.stderr)
+
+        if cycles == COUNT:
+            short.append((offset, charge))
+            if len(short) == 1:
+                estimate = offset - FIRST_STEP if charge > 0 else offset + FIRST_STEP
+            else:
+                estimate = next_offset(short, limit)
+        else:
+            long.append((offset, charge))
+            if len(long) == 1:
+                estimate = next_offset(long, limit, secant_slope(short))
+            else:
+                estimate = next_offset(long, limit)
+            if abs(estimate - offset) < TOLERANCE:
+                return estimate, start, folder
+
+        step = abs(estimate - offset)
+        start = wrapped(start + offset - estimate)
+    raise ValueError(f"no zero of the net charge within {RUNS} runs: {short + long}")
+
+
+def spurs(folder, start):
+    """Ripple at the reference and at half of it."""
+    data = measure.read_columns(folder / "wave.txt", ["ref", "fb", "vctrl"])
+    start = start + (SETTLE + 0.5) * PERIOD
+    vctrl = detrend(data["time"], data["vctrl"], REFERENCE / 2, start, SPUR_CYCLES // 2)
+    ripple = fourier_amplitude(data["time"], vctrl, REFERENCE, start, SPUR_CYCLES)
+    half = fourier_amplitude(data["time"], vctrl, REFERENCE / 2, start, SPUR_CYCLES // 2)
+    return ripple, half
+
+
+def main():
+    corner = Corner("pfdcp")
+    band, frequency, kvco = oscillator_gain(corner)
+    load = control_load(corner, band)
+    static, start, folder = lock(corner, load)
+    ripple, half = spurs(folder, start)
+
+    report("band", band)
+    report("f_band_ghz", frequency / 1e9)
+    report("kvco_mhz_per_v", kvco / 1e6)
+    report("control_load_pf", load * 1e12)
+    report("ripple_uv", ripple * 1e6)
+    report("half_ripple_uv", half * 1e6)
+    report("spur_dbc", spur_dbc(kvco, ripple, REFERENCE))
+    report("half_spur_dbc", spur_dbc(kvco, half, REFERENCE / 2))
+    report("static_offset_ps", static * 1e12)
+    report("static_phase_ps", abs(static) * 1e12)
+    report("cpu_s", sum(corner.cpu.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"pfdcp: {error}")

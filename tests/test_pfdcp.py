@@ -1,0 +1,243 @@
+# ==============================================================================
+# test_pfdcp.py        known-answer tests of the detector and pump bench
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import pfdcp
+from pfdcp import (detrend, fourier_amplitude, gain, nearest_band, next_offset,
+                   secant_slope, spur_dbc)
+
+F_REF  = 125e6
+PERIOD = 1 / F_REF
+
+
+def record(parts, cycles=16, steps=400, ramp=0.0):
+    """Sum of (amplitude, frequency, phase) sines on 0.9 V with a ramp in V/s."""
+    time = np.arange(cycles * steps + 1) * PERIOD / steps
+    value = 0.9 + ramp * time
+    for amplitude, frequency, phase in parts:
+        value = value + amplitude * np.sin(2 * np.pi * frequency * time + phase)
+    return time, value
+
+
+# Fourier amplitude
+
+def test_amplitude_of_a_known_sine():
+    time, value = record([(1e-3, F_REF, 0.3)])
+    assert fourier_amplitude(time, value, F_REF, 0.0, 16) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_half_reference_component_is_kept_apart_from_the_reference():
+    time, value = record([(1e-3, F_REF, 0.0), (2e-5, F_REF / 2, 1.0)])
+    assert fourier_amplitude(time, value, F_REF / 2, 0.0, 8) == pytest.approx(2e-5, rel=1e-2)
+    assert fourier_amplitude(time, value, F_REF, 0.0, 16) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_alternating_cycles_give_the_half_reference_component():
+    # A step of +d on even cycles and -d on odd ones is a square wave at f/2,
+    # whose fundamental is 4d/pi, whichever cycle comes first.
+    time = np.arange(16 * 400 + 1) * PERIOD / 400
+    for sign in (1, -1):
+        square = 0.9 + sign * 1e-4 * np.where(np.floor(time / PERIOD) % 2 == 0, 1, -1)
+        amplitude = fourier_amplitude(time, square, F_REF / 2, 0.0, 8)
+        assert amplitude == pytest.approx(4e-4 / np.pi, rel=1e-2)
+        assert fourier_amplitude(time, square, F_REF, 0.0, 16) < 1e-6
+
+
+def test_drift_is_taken_out_and_periodic_parts_kept():
+    time, value = record([(1e-4, F_REF, 0.0), (3e-5, F_REF / 2, 0.5)], ramp=1e4)
+    assert fourier_amplitude(time, value, F_REF, 0.0, 16) < 0.8e-4
+    flat = detrend(time, value, F_REF / 2, 0.0, 8)
+    assert fourier_amplitude(time, flat, F_REF, 0.0, 16) == pytest.approx(1e-4, rel=1e-3)
+    assert fourier_amplitude(time, flat, F_REF / 2, 0.0, 8) == pytest.approx(3e-5, rel=1e-3)
+
+
+def test_detrend_needs_two_periods_inside_the_record():
+    time, value = record([(1e-4, F_REF, 0.0)], cycles=4)
+    with pytest.raises(ValueError):
+        detrend(time, value, F_REF / 2, 0.0, 1)
+    with pytest.raises(ValueError):
+        detrend(time, value, F_REF / 2, 0.0, 4)
+
+
+def test_window_outside_the_record_fails():
+    time, value = record([(1e-3, F_REF, 0.0)], cycles=8)
+    with pytest.raises(ValueError):
+        fourier_amplitude(time, value, F_REF, 0.0, 16)
+
+
+def test_garbled_record_fails():
+    time, value = record([(1e-3, F_REF, 0.0)])
+    value[10] = np.nan
+    with pytest.raises(ValueError):
+        fourier_amplitude(time, value, F_REF, 0.0, 16)
+    with pytest.raises(ValueError):
+        fourier_amplitude(time, value[:-5], F_REF, 0.0, 16)
+
+
+# spur formula
+
+def test_spur_of_a_known_ripple():
+    # 1 mV at 125 MHz with 500 MHz/V: beta = 4e-3, sideband beta/2 = -54.0 dBc
+    assert spur_dbc(500e6, 1e-3, F_REF) == pytest.approx(20 * np.log10(2e-3), abs=1e-6)
+    assert spur_dbc(500e6, 1e-3, F_REF) == pytest.approx(-53.98, abs=0.01)
+
+
+def test_half_reference_spur_is_6_db_above_the_same_ripple_at_the_reference():
+    assert spur_dbc(500e6, 1e-5, F_REF / 2) - spur_dbc(500e6, 1e-5, F_REF) == \
+        pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_takes_the_gain_magnitude():
+    assert spur_dbc(-500e6, 1e-3, F_REF) == spur_dbc(500e6, 1e-3, F_REF)
+
+
+def test_spur_rejects_zero_and_garbage():
+    for args in ((0, 1e-3, F_REF), (500e6, 0, F_REF), (500e6, 1e-3, 0), ("x", 1e-3, F_REF)):
+        with pytest.raises(ValueError):
+            spur_dbc(*args)
+
+
+# oscillator gain
+
+def test_gain_from_two_points():
+    assert gain(3.99e9, 4.01e9, 0.025) == pytest.approx(400e6)
+    assert gain(4.01e9, 3.99e9, 0.025) == pytest.approx(-400e6)
+
+
+def test_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        gain(3.99e9, 4.01e9, 0)
+    with pytest.raises(ValueError):
+        gain(float("nan"), 4.01e9, 0.025)
+
+
+# band choice
+
+def linear_bands(top, step):
+    return lambda band: top - step * band
+
+
+def test_band_nearest_the_target():
+    # 4.30 GHz falling 60 MHz a band puts band 5 at 4.00 GHz
+    assert nearest_band(linear_bands(4.30e9, 60e6)) == 5
+    assert nearest_band(linear_bands(4.33e9, 60e6)) in (5, 6)
+    assert nearest_band(linear_bands(4.32e9, 60e6)) == 5
+    assert nearest_band(linear_bands(4.34e9, 60e6)) == 6
+
+
+def test_band_choice_takes_the_nearer_of_either_order():
+    # final code above the target, rejected one below, and the reverse
+    low_side = {8: 3.95e9, 4: 4.20e9, 6: 4.08e9, 7: 4.03e9, 0: 4.5e9}
+    high_side = {8: 3.95e9, 4: 4.20e9, 6: 4.08e9, 7: 3.99e9, 0: 4.5e9}
+    assert nearest_band(low_side.__getitem__) == 7
+    assert nearest_band(high_side.__getitem__) == 7
+    far_below = {8: 3.95e9, 4: 4.20e9, 6: 4.08e9, 7: 3.90e9, 0: 4.5e9}
+    assert nearest_band(far_below.__getitem__) == 6
+
+
+def test_band_zero_is_counted_when_every_bit_is_rejected():
+    seen = []
+
+    def frequency_of(band):
+        seen.append(band)
+        return 3.9e9 - 10e6 * band
+
+    assert nearest_band(frequency_of) == 0
+    assert 0 in seen
+
+
+# zero of the net charge
+
+def test_secant_finds_the_zero_of_a_line():
+    line = lambda offset: 3e-15 + 294e-6 * offset
+    points = [(0.0, line(0.0)), (-20e-12, line(-20e-12))]
+    assert next_offset(points, 3e-9) == pytest.approx(-3e-15 / 294e-6, rel=1e-9)
+
+
+def test_secant_uses_the_last_two_points_in_either_order():
+    line = lambda offset: -2e-15 + 300e-6 * offset
+    for points in ([(20e-12, line(20e-12)), (0.0, line(0.0))],
+                   [(0.0, line(0.0)), (20e-12, line(20e-12))]):
+        assert next_offset([(1.0, 1.0)] + points, 3e-9) == pytest.approx(2e-15 / 300e-6)
+
+
+def test_secant_rejects_a_reversed_slope_and_a_far_zero():
+    with pytest.raises(ValueError):
+        next_offset([(0.0, 1e-15), (20e-12, -1e-15)], 3e-9)
+    with pytest.raises(ValueError):
+        next_offset([(0.0, 1e-12), (20e-12, 1.001e-12)], 3e-9)
+    with pytest.raises(ValueError):
+        next_offset([(0.0, 1e-15)], 3e-9)
+    with pytest.raises(ValueError):
+        next_offset([(0.0, 1e-15), (0.0, 2e-15)], 3e-9)
+
+
+def test_given_slope_steps_from_the_last_point():
+    assert next_offset([(10e-12, 3e-15)], 3e-9, slope=300e-6) == pytest.approx(0.0, abs=1e-18)
+    assert next_offset([(0.0, -3e-15)], 3e-9, slope=300e-6) == pytest.approx(10e-12)
+    with pytest.raises(ValueError):
+        next_offset([(0.0, -3e-15)], 3e-9, slope=-300e-6)
+
+
+def test_secant_slope_of_a_line():
+    points = [(0.0, 1e-15), (20e-12, 1e-15 + 300e-6 * 20e-12)]
+    assert secant_slope(points) == pytest.approx(300e-6)
+    assert secant_slope(points[::-1]) == pytest.approx(300e-6)
+
+
+# lock search
+
+class FakeRuns:
+    """Net charge of a line in the offset at the detector's inputs, which is an
+    unknown divider phase less the reference's start. Long runs read shift
+    higher than short ones."""
+
+    def __init__(self, zero, slope=290e-6, shift=0.0, phase=2.7e-9):
+        self.zero, self.slope, self.shift, self.phase, self.runs = zero, slope, shift, phase, []
+
+    def __call__(self, corner, start, load, cycles, name, settle=pfdcp.SETTLE):
+        offset = (self.phase - start + PERIOD / 2) % PERIOD - PERIOD / 2
+        self.runs.append((offset, cycles))
+        charge = self.slope * (offset - self.zero)
+        if cycles == pfdcp.SPUR_CYCLES:
+            charge += self.shift
+        return charge, offset, Path(name)
+
+
+@pytest.mark.parametrize("zero", [-1.3e-12, 0.3e-12, 490e-12, -35e-12])
+@pytest.mark.parametrize("phase", [2.7e-9, -1.1e-9])
+def test_lock_finds_the_zero_and_ends_on_a_spur_run(monkeypatch, zero, phase):
+    runs = FakeRuns(zero, phase=phase)
+    monkeypatch.setattr(pfdcp, "charge_run", runs)
+    estimate, start, folder = pfdcp.lock(None, 1e-12)
+    assert estimate == pytest.approx(zero, abs=1e-15)
+    assert abs(runs.runs[-1][0] - zero) < pfdcp.TOLERANCE
+    assert runs.runs[-1][1] == pfdcp.SPUR_CYCLES
+
+
+def test_lock_follows_the_spur_runs_where_short_runs_disagree(monkeypatch):
+    runs = FakeRuns(450e-12, shift=-1e-15)
+    monkeypatch.setattr(pfdcp, "charge_run", runs)
+    estimate, _, _ = pfdcp.lock(None, 1e-12)
+    assert estimate == pytest.approx(450e-12 + 1e-15 / 290e-6, abs=1e-15)
+
+
+def test_lock_fails_where_no_zero_is_in_reach(monkeypatch):
+    monkeypatch.setattr(pfdcp, "charge_run", FakeRuns(5e-9))
+    with pytest.raises(ValueError):
+        pfdcp.lock(None, 1e-12)
+
+
+def test_wrapped_delay_stays_in_range_and_keeps_the_phase():
+    for start in (-3e-9, 0.0, 13.5e-9, 21.6e-9, 40e-9):
+        wrapped = pfdcp.wrapped(start)
+        assert pfdcp.START <= wrapped < pfdcp.START + PERIOD
+        assert (wrapped - start) / PERIOD == pytest.approx(round((wrapped - start) / PERIOD))

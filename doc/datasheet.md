@@ -124,7 +124,24 @@ Bench loop closes the whole transistor loop at each corner. It picks the band th
 | Agreement with the model (% of 300 ps) | 8.7 | 4.6 | 11.2 |
 | Power, whole loop (mW) | 29.2 | 26.5 | 33.2 |
 
-The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png from the previous release's run, with the 51 pF C1 and the schematic divider. The divided clock settles ahead of the reference because the pump delivers 4.45 fC of net up charge a cycle at zero phase error (bench model at tt, with the filter as built), from the switching of its steering pairs. The offset also alternates by about 1 ps from one reference cycle to the next, which the detector and pump bench is to trace. A ripple of about 70 mV at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png from an earlier release's run, with the 51 pF C1 and the schematic divider. The divided clock settles a few picoseconds ahead of the reference, mostly because fb reaches the detector with slower edges than ref (section 5). A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+
+## 5 Detector and pump
+
+The detector is a tristate NAND phase-frequency detector whose reset pulse lasts 193 ps at tt, and it drives a current-steering pump whose replica amplifier holds the up and down currents equal. The upb driver mirrors the dn driver, so the up and down switches conduct for the same time at zero phase error (doc/notes/pump_up_drive_skew.md). Each logic divider takes its clock through an inverter pair of its own, so ref and fb see the same load in every cycle (doc/notes/tspc2_alternate_load.md). The divide-by-16's output stage drives fb with edges near the reference buffer's, because the detector's input inverters switch later on a slower edge (doc/notes/pfdcp_input_edge_offset.md).
+
+Bench pfdcp (benches/pfdcp.py) runs the detector and pump on transistors into ducq4_lf, with the oscillator's measured capacitance on vctrl. ref comes through ducq4_refbuf from a 50 Ohm source with 200 ps edges, fb from ducq4_div16 clocked at 2 GHz, and both logic dividers are attached. The bench finds the offset at which the net charge a cycle is zero, which is where the loop settles, and takes the ripple on vctrl there over 12 reference cycles. Each spur is the estimate 20 log10(Kvco A / 2f) of narrow-band FM for a ripple of amplitude A at the offset f, with Kvco measured at vmid plus and minus 25 mV in the band that the search chooses. The figures below are from the schematic with the extracted divider group.
+
+PFDCP_TABLE
+
+Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscillator on vctrl. Its figures below are from the schematic (`make blocks`, runs cp_tt2, cp_slow and cp_fast, and cp_slow_cold at ss, -40 C and 1.71 V).
+
+| Figure | tt | slow | fast | ss, -40 C, 1.71 V |
+|---|---|---|---|---|
+| Up / down current at cpout 0.85 V (uA) | 293.3 / 293.3 | 234.8 / 235.6 | 364.5 / 363.2 | 253.6 / 254.7 |
+| Mismatch (%) | 0.05 | 0.36 | 0.38 | 0.58 |
+| Net charge a cycle at zero phase error (fC) | 0.52 | -0.31 | -0.77 | -0.26 |
+| Detector reset pulse (ps) | 193.3 | 225.5 | 156.4 | 276.9 |
 
 ## 5 Jitter budget
 
