@@ -8,8 +8,8 @@ Each block's shortest bench was run once at each crossing of the specification's
 |---|---|---|---|
 | refbuf | schematic | the working tree after commit 865cdfe | build/crossings/runs/refbuf.* |
 | div16 | schematic | the working tree after commit 865cdfe | build/crossings/runs/div16.* |
-| group | extracted group, schematic oscillator and bias | the working tree after commit 865cdfe | build/crossings/runs/group.* |
-| cp | schematic, before the group was drawn | commit 9f8dd40 or earlier | not kept |
+| group | extracted group, schematic oscillator and bias | commit fc4b13e | build/crossings/runs/group.* |
+| cp | schematic | commit fc4b13e | build/crossings/runs/cp.* |
 | bias | schematic | the working tree after commit 865cdfe | build/crossings/runs/bias.* |
 | hold | schematic | the working tree after commit 865cdfe | build/crossings/runs/hold.* |
 | osc | schematic oscillator and bias, extracted group | the working tree after commit 2f98586 | build/crossings/runs/osc.* |
@@ -25,12 +25,12 @@ The table below gives each figure against the bound that shows the block working
 | div16 | ratio_1g7 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
 | div16 | ratio_2g0 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
 | div16 | ratio_2g3 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
-| group | quad_err_deg | at most 3 | run failed | 0.6283 met | 0.471 met | run failed |
-| group | duty_min_pct | at least 48 | run failed | 49.98 met | 50.3 met | run failed |
-| group | duty_max_pct | at most 52 | run failed | 50.07 met | 50.32 met | run failed |
-| group | f_osc_ghz | 3.9 to 4.1 | run failed | 3.999 met | 4.001 met | run failed |
-| cp | cp_mismatch_pct | at most 2 | 0.5796 met | 0.6667 met | 0.4732 met | 0.362 met |
-| cp | pfd_reset_ps | 100 to 300 | 307.7 missed | 189.6 met | 185.4 met | 242.8 met |
+| group | quad_err_deg | at most 3 | run failed | 0.3832 met | 0.2496 met | 0.6357 met |
+| group | duty_min_pct | at least 48 | run failed | 50.43 met | 50.38 met | 49.45 met |
+| group | duty_max_pct | at most 52 | run failed | 50.45 met | 50.41 met | 49.48 met |
+| group | f_osc_ghz | 3.9 to 4.1 | run failed | 4 met | 4.001 met | 3.995 met |
+| cp | cp_mismatch_pct | at most 2 | 0.5824 met | 0.4963 met | 0.4327 met | 0.3661 met |
+| cp | pfd_reset_ps | 100 to 300 | 276.9 met | 169.9 met | 164.6 met | 216.1 met |
 | bias | vmid_share | 0.49 to 0.51 | 0.5 met | 0.5 met | 0.5 met | 0.5 met |
 | bias | settle_ns | at most 500 | 302 met | 209.1 met | 301.1 met | 201.5 met |
 | hold | settle_4mv_lo_ns | at most 1921 | 1360 met | 723.5 met | 1146 met | 738.8 met |
@@ -41,7 +41,7 @@ The table below gives each figure against the bound that shows the block working
 | osc | reach_mhz | at least 70 | 102 met | 119 met | 97.69 met | 126.9 met |
 | osc | monotonic | at least 1 | 1 met | 1 met | 1 met | 1 met |
 
-Figures outside their bound, missing or not run: 9.
+Figures outside their bound, missing or not run: 4.
 
 ## 3 Open cases
 
@@ -49,6 +49,4 @@ Each bench and crossing with a figure not met is listed below with the design no
 
 | Bench | Crossing | Figures not met | Design note |
 |---|---|---|---|
-| group | slow_cold | all, run failed | Extracted divider loses 4 GHz at ss and 1.71 V below 125 C |
-| group | slow_passives_low | all, run failed | Divider stops dividing on the bias's 80 uA at ss, 125 C and low res |
-| cp | slow_cold | pfd_reset_ps missed | none |
+| group | slow_cold | all, run failed | Phase buffers do not toggle at slow_cold on the bias's 34 uA |
