@@ -4,7 +4,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. A 125 MHz reference is buffered and compared with the oscillator divided by 32 in a tristate NAND phase-frequency detector. A current-steering charge pump drives a third-order passive filter, whose output vctrl tunes a PMOS cross-coupled LC oscillator through varactors. A CML divide-by-2 makes the four 2.0 GHz phases, each buffered to CMOS into 100 fF, and a feed buffer on the I latch clocks a TSPC divide-by-16 that closes the loop. A second feed buffer on the Q latch, with its own divider, loads the Q latch as the I latch is loaded. The control logic holds the loop open at power-up, chooses one of 16 oscillator bands by counting, closes the loop and flags lock.
 
-The figures in this datasheet come from a whole `signoff run signoff/ducq4.toml` on a clean clone (`.ci/run` on a clean clone of commit 9f8dd40 with an empty HOME, while other simulations shared the 8 cores), with ngspice and the kit's models. Each table names its bench and says whether its figures come from the schematic or from the behavioural model, which bench model fits to the schematic's block simulations at each corner in the same run. No layout is drawn yet, so no figure comes from an extracted layout.
+The figures in this datasheet come from the whole `.ci/run` on a clean clone of commit fc4b13e with an empty HOME, on this machine's 8 cores, with ngspice and the kit's models, unless a table names another run. Each table names its bench and says whether its figures come from the schematic, from the extracted layout of the divider group, or from the behavioural model, which bench model fits to the block simulations at each corner in the same run. The divider group is drawn and every bench simulates its extraction, and the other analog blocks are simulated from their schematics with estimated wire loads. Noise and jitter figures are estimates (section 6).
 
 ## 2 Core ports
 
@@ -26,41 +26,41 @@ The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 
 
 The gain is positive: vctrl up raises the frequency, so the pump's up output raises vctrl. Band code 0000 is the highest band.
 
-The band table below was measured by bench osc at each corner, biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
+The band table below was measured by bench osc at each corner in the whole `.ci/run` on a clean clone of commit fc4b13e (schematic oscillator with the extracted divider group), biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
 
 | Band | tt low | tt vmid | tt high | slow low | slow vmid | slow high | fast low | fast vmid | fast high |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 4.275 | 4.507 | 4.732 | 4.157 | 4.388 | 4.570 | 4.414 | 4.654 | 4.878 |
-| 0001 | 4.213 | 4.435 | 4.654 | 4.091 | 4.312 | 4.494 | 4.357 | 4.587 | 4.803 |
-| 0010 | 4.151 | 4.364 | 4.579 | 4.026 | 4.238 | 4.422 | 4.298 | 4.518 | 4.728 |
-| 0011 | 4.094 | 4.299 | 4.508 | 3.965 | 4.169 | 4.351 | 4.245 | 4.457 | 4.659 |
-| 0100 | 4.036 | 4.230 | 4.437 | 3.905 | 4.100 | 4.283 | 4.186 | 4.389 | 4.586 |
-| 0101 | 3.983 | 4.171 | 4.371 | 3.849 | 4.036 | 4.216 | 4.137 | 4.333 | 4.523 |
-| 0110 | 3.931 | 4.110 | 4.305 | 3.795 | 3.974 | 4.151 | 4.086 | 4.274 | 4.458 |
-| 0111 | 3.882 | 4.056 | 4.244 | 3.744 | 3.916 | 4.088 | 4.041 | 4.222 | 4.399 |
-| 1000 | 3.830 | 3.996 | 4.179 | 3.692 | 3.856 | 4.026 | 3.987 | 4.160 | 4.332 |
-| 1001 | 3.785 | 3.945 | 4.122 | 3.645 | 3.803 | 3.968 | 3.944 | 4.112 | 4.278 |
-| 1010 | 3.740 | 3.894 | 4.065 | 3.599 | 3.750 | 3.911 | 3.900 | 4.062 | 4.222 |
-| 1011 | 3.698 | 3.847 | 4.012 | 3.555 | 3.701 | 3.856 | 3.860 | 4.017 | 4.171 |
-| 1100 | 3.654 | 3.797 | 3.957 | 3.511 | 3.651 | 3.802 | 3.815 | 3.967 | 4.115 |
-| 1101 | 3.615 | 3.753 | 3.908 | 3.471 | 3.606 | 3.752 | 3.778 | 3.925 | 4.068 |
-| 1110 | 3.575 | 3.709 | 3.859 | 3.431 | 3.561 | 3.703 | 3.738 | 3.881 | 4.020 |
-| 1111 | 3.538 | 3.668 | 3.813 | 3.394 | 3.518 | 3.656 | 3.703 | 3.841 | 3.976 |
+| 0000 | 4.263 | 4.493 | 4.716 | 4.146 | 4.375 | 4.556 | 4.402 | 4.639 | 4.861 |
+| 0001 | 4.202 | 4.422 | 4.639 | 4.080 | 4.299 | 4.481 | 4.346 | 4.573 | 4.786 |
+| 0010 | 4.141 | 4.351 | 4.565 | 4.016 | 4.226 | 4.409 | 4.287 | 4.505 | 4.712 |
+| 0011 | 4.084 | 4.287 | 4.494 | 3.956 | 4.157 | 4.338 | 4.234 | 4.444 | 4.644 |
+| 0100 | 4.026 | 4.219 | 4.424 | 3.896 | 4.089 | 4.271 | 4.176 | 4.377 | 4.572 |
+| 0101 | 3.974 | 4.160 | 4.358 | 3.840 | 4.026 | 4.204 | 4.127 | 4.321 | 4.509 |
+| 0110 | 3.922 | 4.100 | 4.293 | 3.786 | 3.964 | 4.140 | 4.076 | 4.263 | 4.445 |
+| 0111 | 3.874 | 4.046 | 4.232 | 3.736 | 3.906 | 4.078 | 4.031 | 4.211 | 4.387 |
+| 1000 | 3.821 | 3.986 | 4.168 | 3.684 | 3.847 | 4.016 | 3.978 | 4.150 | 4.320 |
+| 1001 | 3.777 | 3.936 | 4.111 | 3.637 | 3.794 | 3.958 | 3.935 | 4.102 | 4.266 |
+| 1010 | 3.732 | 3.885 | 4.055 | 3.591 | 3.742 | 3.901 | 3.891 | 4.052 | 4.210 |
+| 1011 | 3.690 | 3.838 | 4.003 | 3.548 | 3.693 | 3.847 | 3.851 | 4.008 | 4.160 |
+| 1100 | 3.646 | 3.789 | 3.948 | 3.504 | 3.644 | 3.794 | 3.807 | 3.958 | 4.105 |
+| 1101 | 3.607 | 3.745 | 3.899 | 3.464 | 3.598 | 3.744 | 3.770 | 3.916 | 4.059 |
+| 1110 | 3.568 | 3.701 | 3.850 | 3.425 | 3.554 | 3.695 | 3.731 | 3.872 | 4.010 |
+| 1111 | 3.532 | 3.660 | 3.805 | 3.387 | 3.511 | 3.648 | 3.696 | 3.833 | 3.967 |
 
-The figures below come from the same runs (bench osc, schematic). The gain is the slope between 0.85 and 1.075 V at the band that the search would choose there.
+The figures below come from the same runs. The gain is the slope between 0.85 and 1.075 V at the band that the search would choose there.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest band frequency, f_low_ghz (GHz) | 3.538 | 3.394 | 3.703 |
-| Highest band frequency, f_high_ghz (GHz) | 4.732 | 4.570 | 4.878 |
-| Reach from vmid, least of any band (MHz) | 129.4 | 124.6 | 134.8 |
-| Overlap of adjacent bands, least (%) | 84.9 | 83.5 | 84.4 |
-| Band nearest 4.0 GHz at vmid | 1000 | 0110 | 1011 |
-| Gain near vmid at that band (MHz/V) | 468 | 502 | 429 |
-| Capacitance on vctrl, large signal (pF) | 1.090 | 1.010 | 1.081 |
-| Swing, peak differential (V) | 0.742 | 0.705 | 0.785 |
-| Lowest tank node (V) | -0.367 | -0.352 | -0.389 |
-| Power (mW) | 7.71 | 7.64 | 8.00 |
+| Lowest band frequency, f_low_ghz (GHz) | 3.532 | 3.387 | 3.696 |
+| Highest band frequency, f_high_ghz (GHz) | 4.716 | 4.556 | 4.861 |
+| Reach from vmid, least of any band (MHz) | 128.8 | 124.1 | 133.8 |
+| Overlap of adjacent bands, least (%) | 84.9 | 83.5 | 84.3 |
+| Band nearest 4.0 GHz at vmid | 1000 | 0101 | 1011 |
+| Gain near vmid at that band (MHz/V) | 464 | 510 | 425 |
+| Capacitance on vctrl, large signal (pF) | 1.205 | 1.021 | 1.188 |
+| Swing, peak differential (V) | 0.741 | 0.702 | 0.784 |
+| Lowest tank node (V) | -0.366 | -0.351 | -0.389 |
+| Power (mW) | 7.71 | 7.63 | 7.99 |
 
 The tuning curves are plotted in doc/plots/tuning.png. In the whole core each band runs about 27 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. Probe runs of bench osc's deck with band 0111 at 0.9 V and tt gave 4.040 GHz with the bench's stiff control source and 4.013 GHz with R3 and C3 in place, which is the core's figure in bench loop and bench power (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
 
@@ -132,7 +132,21 @@ The detector is a tristate NAND phase-frequency detector whose reset pulse lasts
 
 Bench pfdcp (benches/pfdcp.py) runs the detector and pump on transistors into ducq4_lf, with the oscillator's measured capacitance on vctrl. ref comes through ducq4_refbuf from a 50 Ohm source with 200 ps edges, fb from ducq4_div16 clocked at 2 GHz, and both logic dividers are attached. The bench finds the offset at which the net charge a cycle is zero, which is where the loop settles, and takes the ripple on vctrl there over 12 reference cycles. Each spur is the estimate 20 log10(Kvco A / 2f) of narrow-band FM for a ripple of amplitude A at the offset f, with Kvco measured at vmid plus and minus 25 mV in the band that the search chooses. The figures below are from the schematic with the extracted divider group.
 
-PFDCP_TABLE
+The figures of bench pfdcp below are from the whole `.ci/run` on a clean clone of commit fc4b13e.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band chosen, its frequency at vmid (GHz) | 1000, 3.984 | 0101, 4.025 | 1011, 4.008 |
+| Oscillator gain there (MHz/V) | 452.3 | 550.7 | 441.0 |
+| Oscillator capacitance on vctrl (pF) | 1.215 | 1.134 | 1.265 |
+| Ripple on vctrl at the reference (uV) | 126.0 | 128.0 | 114.7 |
+| Reference spur, spur_dbc (dBc) | -72.8 | -71.0 | -73.9 |
+| Ripple on vctrl at half the reference (uV) | 0.21 | 2.07 | 0.30 |
+| Half-reference spur, half_spur_dbc (dBc) | -122.4 | -100.8 | -119.5 |
+| Static phase error, static_phase_ps (ps) | 3.66 | 4.62 | 2.57 |
+| CPU (s) | 206 | 211 | 255 |
+
+The spur row (at most -40 dBc) is judged at every corner, with slow the corner that the specification names, and the project's own row holds the half-reference spur to the same -40 dBc. Before the repairs of this release the same bench gave a static offset of -23.98 ps and a half-reference spur of -69.1 dBc at tt (run before6_all_tt, schematic). The planted circuit fault (tests/faults/circuit_dump_tail.patch) puts the dump follower's tail on cpout, and the loop then holds the filter only with fb about 0.5 ns late, which gives a spur near -30 dBc.
 
 Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscillator on vctrl. Its figures below are from the schematic (`make blocks`, runs cp_tt2, cp_slow and cp_fast, and cp_slow_cold at ss, -40 C and 1.71 V).
 
@@ -288,6 +302,8 @@ The divider, phase buffer and feed buffer figures above are from the schematic l
 
 The divide-by-2, its four phase buffers and its two feed buffers are drawn as one cell, ducq4_quad, from the kit's device generators in Magic. Each leaf is drawn by its own script in layout/, and layout/ducq4_quad.tcl places the leaves and wires them by coordinates. The divider sits in the middle with the master latch (I) in its west half and the slave latch (Q) in its east half. The phase buffers for I and Ib and the feed buffer form the west column, and the east column is its mirror image with the Q, Qb and dummy buffers, so every latch output sees the same buffers and the same wire. Three metal3 lines run in each channel between the divider and a column, the latch's two outputs with the buffers' bias line between them. Supplies come in on metal3 straps in the outer channels and rails along the north and south edges. `make layout` writes the cells under build/layout, and doc/plots/layout_quad.png shows the group.
 
+The divider's latches were sized on the schematic to free-run near 2 GHz, where they need the least input at 4 GHz. The extraction puts about 42 fF of wire on each latch output, about half of it inside the divider and the rest on the lines to the buffers, which halved that rate (1.07 GHz at tt). The divider then failed to divide a 4.0 GHz tank at ss and 1.71 V below 125 C, and fell into a wrong mode in 3 of 30 mismatch samples at slow. Its tails were raised from 24 to 36 times the 50 uA reference and its triode loads widened from 5 to 8.8 um, which puts the extracted latches at 2.07, 1.90 and 2.34 GHz free-running at tt, slow and fast (doc/notes/div2_extracted_rate.md).
+
 The matched devices are drawn in interdigitated or common-centroid rows with dummies at the row ends. Both latches share one common-centroid tail row, and the phase buffer's two halves are mirror images about its centre. A first extraction put the divider's Q output 1.2 degrees early inside the group, from couplings that differed between the two outputs of one latch. Metal1 and metal3 shields and a reordered channel brought the group alone to within 0.21 degree of quadrature (doc/notes/quad_group_output_balance.md).
 
 The table below gives the areas from Magic's bounding boxes.
@@ -295,11 +311,11 @@ The table below gives the areas from Magic's bounding boxes.
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | ducq4_quad | 140.4 | 60.2 | 8452 |
-| ducq4_div2 | 30.4 | 44.1 | 1341 |
+| ducq4_div2 | 30.4 | 48.1 | 1462 |
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
 | ducq4_fbbuf, each | 19.3 | 11.8 | 228 |
 
-The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 978 fF of wiring against 981 fF in Magic's plain extraction, in 191 devices against 545. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.21 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction, against its own limit of 1.0 degree.
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.21 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction, against its own limit of 1.0 degree.
 
 Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit 8b38620 (runs fin_div_tt, fin_div_slow and fin_div_fast before it gave the same figures). At slow, 3 of the 30 samples gave no figures, because the divider ran in a wrong mode with all four phases near 1.3 GHz.
 
