@@ -163,13 +163,13 @@ The integrated random jitter is an estimate from simulated sensitivities and dev
 
 The oscillator's impulse sensitivity function is measured on the oscillator with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The bias block's low-frequency noise reaches the oscillator through vbp_vco and vvar and is taken through the frequency pushing of those lines, measured with offsets of 5 mV either way. The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are counted at the 0.1 ps of the plan and are not simulated.
 
-The budget below is from run model_tt3 of bench model (schematic with the extracted divider group, estimate).
+The budget below is from bench model at tt in the whole `.ci/run` on a clean clone of commit fc4b13e (schematic with the extracted divider group, estimate).
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Oscillator, total | 0.89 |
+| Oscillator, total | 0.90 |
 | Varactor bias (vvar and taps) | 0.89 |
-| Bias block through vbp_vco | 0.09 |
+| Bias block through vbp_vco | 0.08 |
 | Pair, tail, tank and varactors | 0.04, 0.04, 0.03, 0.02 |
 | Pump | 0.78 |
 | Filter (R1 and R3) | 0.14 |
@@ -181,15 +181,15 @@ The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The os
 
 | Figure | Value |
 |---|---|
-| ISF rms, mean | 0.797, 0.0006 |
-| Doubled kicks against the fitted ISF (% of peak) | 0.34 |
+| ISF rms, mean | 0.796, 0.0006 |
+| Doubled kicks against the fitted ISF (% of peak) | 0.38 |
 | Free-running oscillator at 1 MHz (dBc/Hz) | -87.0 |
-| Pushing from vbp_vco, vvar (MHz/V) | -23.5, -241 |
+| Pushing from vbp_vco, vvar (MHz/V) | -20.6, -242 |
 | Pump output noise at 1 MHz, both currents on (pA/rtHz) | 81.8 |
 | Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -95.8, -97.3, -117.3 |
-| CPU of the budget (s) | 404 |
+| CPU of the budget (s) | 389 |
 
-The output phase noise of each source is plotted in doc/plots/phase_noise.png.
+The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from run model_tt3 of bench model, whose budget matches the whole run's within 0.01 ps.
 
 ## 5 Logic
 
