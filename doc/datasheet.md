@@ -8,7 +8,7 @@ The figures in this datasheet come from the whole `.ci/run` on a clean clone of 
 
 ## 2 Core ports
 
-The analog core (benches/ducq4_core.spice) has the following ports. The logic of section 5 drives hold, en and the band word.
+The analog core (benches/ducq4_core.spice) has the following ports. The logic of section 7 drives hold, en and the band word.
 
 | Port | Dir | Description |
 |---|---|---|
@@ -157,7 +157,7 @@ Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscil
 | Net charge a cycle at zero phase error (fC) | 0.52 | -0.31 | -0.77 | -0.26 |
 | Detector reset pulse (ps) | 193.3 | 225.5 | 156.4 | 276.9 |
 
-## 5 Jitter budget
+## 6 Jitter budget
 
 The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench model computes it at tt (model/noise.py) with the loop locked at 125 MHz, at the lock point of its cold start, with the measured pump current and the filter's impedance from cpout. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
 
@@ -191,7 +191,7 @@ The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The os
 
 The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from run model_tt3 of bench model, whose budget matches the whole run's within 0.01 ps.
 
-## 5 Logic
+## 7 Logic
 
 The control logic (rtl/, top ducq4_ctrl) holds the loop open while it chooses the band, then closes it and watches the lock. It runs on clk_logic, the buffered reference divided by 2 in a tspc2 cell, and counts clk_fbh, the divided clock divided by 2 in the other tspc2 cell. The register port runs on its own reg_clk. Every crossing between the three clocks goes through two flops.
 
@@ -215,7 +215,7 @@ The register map holds four bytes.
 | 2 | STATUS | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 6:4 sequencer state (0 settle, 1 trial wait, 2 count window, 3 closed), read only |
 | 3 | BAND | 3:0 band word in use, read only |
 
-### 5.1 Start-up sequence
+### 7.1 Start-up sequence
 
 After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 160 clk_logic cycles for the bias, the oscillator and cpout to settle. Bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.24 us after hold is asserted at slow and 1.77 us at ss, -40 C and 1.71 V (doc/crossings.md), with the filter as built. The wait is 2.50 us at the fastest reference, 1.41 times the longer of the two. It was set to 1.3 times the settling with the first filter's 51 pF C1 and kept when C1 was cut to 33 pF. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
 
@@ -235,11 +235,11 @@ In every cold start the phase error was within 10 ps of its final value before l
 
 The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 32 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
 
-### 6.2 Implementation
+### 7.2 Implementation
 
 The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd (flow/flow.py with flow/config.mk and flow/ducq4_ctrl.sdc, `make flow`), repaired at the slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95, the kit's nearest to the specification's corners). clk_logic is constrained at 15.61 ns (128.125 MHz halved), clk_fbh at 13.0 ns (the top band's 4.861 GHz at fast over 64 is 13.17 ns) and reg_clk at 10 ns. Every crossing between the three clocks passes two flops and is bounded at 5 ns with its hold check removed. After the flow the script times the routed design once per corner, with only that corner's Liberty loaded, the flow's own extraction and derates of 5% early and late on cells and nets.
 
-The figures below are from the flow bench's run in build/flow/signoff (extracted layout of the logic).
+The figures below are from bench flow in the whole `.ci/run` on a clean clone of commit fc4b13e (routed layout of the logic, with the flow's own extraction). The flow took 333 s of wall time and 461 CPU s.
 
 | Figure | Value |
 |---|---|
@@ -254,7 +254,7 @@ The figures below are from the flow bench's run in build/flow/signoff (extracted
 
 The flow's extraction is taken at nominal RC for both corners, where sign-off practice takes maximum RC at slow and minimum at fast, about 11% either way. The GDS of the logic is not checked by a DRC deck or by LVS here, because the flow's `make lvs` fails as installed.
 
-## 6 Model
+## 8 Model
 
 The behavioural model (model/) is an ngspice deck that runs the whole loop from reset through the band search to lock in about 10 CPU seconds for 24 us. Bench model (benches/model.py) measures every block that it needs at the corner, fits the model and runs it. Its figures are from the model, fitted to the schematic.
 
@@ -279,26 +279,26 @@ The fit and the other figures of bench model at each corner are below. Each cold
 
 The agreement with the transistors is given in section 4. Over cycles 5 to 40 after the 300 ps step the model's phase record stays within 4 to 9% of the step of the transistor loop's at the three corners, and its static offset is the net charge over the pump current, which the transistor loop exceeds by a few picoseconds. doc/plots/lock_tt.png shows both records at tt, and doc/plots/startup_tt.png a cold start at 125 MHz.
 
-## 7 Blocks
+## 9 Blocks
 
 Each block has its own bench in benches/ (`make blocks`). The figures below are from those benches at tt on the schematic, run in the first landing except where a row names a later run.
 
 | Block | Figure at tt | Bench |
 |---|---|---|
 | refbuf | 35 ps rise, 213 ps delay, 50.3% duty | refbuf |
-| pfd | reset delay 215 ps (259 ps at slow) | cp |
-| cp | 294.1 uA up, 294.2 uA down at vmid with icp from ducq4_bias (bench model); 0.04% worst mismatch over 0.4 to 1.3 V with the bench's own 22 uA reference | model, cp |
+| pfd | reset delay 193 ps (226 ps at slow, 277 ps at ss, -40 C and 1.71 V), runs cp_tt2, cp_slow, cp_slow_cold | cp |
+| cp | 293.3 uA up and down at 0.85 V with icp from ducq4_bias, 0.05% mismatch, 0.52 fC net charge a cycle at zero phase error into the filter as built (run cp_tt2) | cp |
 | bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
 | hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us with the 51 pF C1 and in 1.24 us with the 33 pF C1 (run c18_hold_slow) | hold |
-| div2 | divides 3.5 to 4.5 GHz, 38 mV peak differential least input at 4.0 GHz | div2 |
-| phbuf | resized in this release, see section 8 | divider, quad |
+| div2 | 236 mV peak differential least input at 4.0 GHz on the bare schematic after the re-centring on the extraction (38 mV before); the extracted group divides the tank at every corner (section 10) | div2 |
+| phbuf | resized against mismatch, see section 10 | divider, quad |
 | fbbuf | 48.9 ps edges into div16 | div2 |
-| div16 | divides by 16 from 1.7 to 2.3 GHz, 5.7 fF clock input, 58 ps output rise | div16 |
-| tspc2 | 62.5 MHz, 49.8% duty | refbuf |
+| div16 | divides by 16 from 1.7 to 2.3 GHz, 5.7 fF clock input; output stage doubled in this release for fb edges near 60 ps at the detector (doc/notes/pfdcp_input_edge_offset.md) | div16 |
+| tspc2 | 62.5 MHz, 49.8% duty; clock taken through an inverter pair of its own since this release | refbuf |
 
-The divider, phase buffer and feed buffer figures above are from the schematic leaves. Section 8 gives them as drawn.
+The divider, phase buffer and feed buffer figures above are from the schematic leaves. Section 10 gives them as drawn.
 
-## 8 Drawn divider group
+## 10 Drawn divider group
 
 The divide-by-2, its four phase buffers and its two feed buffers are drawn as one cell, ducq4_quad, from the kit's device generators in Magic. Each leaf is drawn by its own script in layout/, and layout/ducq4_quad.tcl places the leaves and wires them by coordinates. The divider sits in the middle with the master latch (I) in its west half and the slave latch (Q) in its east half. The phase buffers for I and Ib and the feed buffer form the west column, and the east column is its mirror image with the Q, Qb and dummy buffers, so every latch output sees the same buffers and the same wire. Three metal3 lines run in each channel between the divider and a column, the latch's two outputs with the buffers' bias line between them. Supplies come in on metal3 straps in the outer channels and rails along the north and south edges. `make layout` writes the cells under build/layout, and doc/plots/layout_quad.png shows the group.
 
@@ -328,7 +328,7 @@ Bench divider drives the extracted group from the oscillator and coil near 4.0 G
 
 The three rows are not met. The first phase buffer spread its four delays by up to 30 ps in a sample, for a worst quadrature error of 19.5 degrees at tt on the schematic. The buffer was resized against mismatch (doc/notes/phbuf_mismatch_spread.md), which cut that to the figures above. The divider's own latches still give up to 1.7 degrees in a sample, and the buffers' mean duty cycle moves by 2.5% between fast and slow, more than mismatch moves it. signoff/pending lists the rows with these figures.
 
-## 9 Power
+## 11 Power
 
 The power of each block at tt comes from its bench in the first landing, except the bias block's. The pump now runs at 294 uA instead of 221 uA, which its bench does not show. The phase buffers were resized against mismatch in this release and draw about 3.4 mW each at tt on their own supply (schematic with estimated wires, doc/notes/phbuf_mismatch_spread.md), where the table gives the first design. The whole loop, with the drawn group, draws 29.2 mW at tt in bench loop (whole `.ci/run` on a clean clone of commit 8b38620) against the specification's 36 mW.
 
@@ -344,6 +344,6 @@ The power of each block at tt comes from its bench in the first landing, except 
 | pfd | 0.16 | cp |
 | refbuf and two tspc2 | 0.04 | refbuf |
 
-## 10 Not built yet
+## 12 Not built yet
 
 The noise budget and the jitter rows, the detector and pump bench with the reference spur and the static phase error, and the logic's flow through the stock OpenROAD flow with its slacks are not built yet. The quadrature and duty rows are measured on the drawn group and not met (section 8). signoff/pending lists each of them, with the open points found on the way. The crossings of the specification's ranges are recorded in doc/crossings.md.
