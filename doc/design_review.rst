@@ -4,7 +4,8 @@ ducq4 design review
 
 The plan was reviewed before design work by reading it against the specification and working concrete
 cases by hand. A second reading of the plan added three cases, and a review of the first landing added
-entries 14 to 24. The table below keeps each fault with
+entries 14 to 24. Entry 25 came from new cases of the logic bench, and entries 26 and 27 from the
+block benches at the crossings of the specification's ranges. The table below keeps each fault with
 its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where
 the part that carries the fix is not built yet, the entry says so and the case stands in
 signoff/pending.
@@ -151,7 +152,7 @@ reading of the changed plan added entries 20 to 24.
      - Pump current raised 1.29 times through a shorter Rref (294 uA at tt) and C1 grown to 28 plates
        (51 pF), so the zero sits near 0.58 MHz. The model then gave 3.00 to 3.65 MHz and 63.0 to
        65.8 degrees over the corners and reference frequencies. Entry 18 later cut C1 to 33 pF, which
-       leaves 56.1 to 57.4 degrees at fast (listed in signoff/pending as loop_margin_fast).
+       leaves 56.1 to 57.4 degrees at fast, inside the row's 55 degrees (datasheet section 4).
      - bench model, rows bandwidth and phase_margin at three reference frequencies and every corner
    * - 15
      - Bench osc biased the oscillator from ideal stand-ins and loaded each feed buffer with 10 fF, so
@@ -168,14 +169,21 @@ reading of the changed plan added entries 20 to 24.
      - Bench cp loads the pump with the planned 20 kOhm and 15 pF, not the filter as built.
      - moderate
      - The model's net charge is measured with the detector and pump driving ducq4_lf as built. Bench
-       cp and the detector and pump bench come with the spur work.
-     - bench model (net_charge_fc); bench cp and bench pfdcp not built yet
+       cp loads the pump with ducq4_lf and 1.2 pF for the oscillator on vctrl, with its reference
+       from ducq4_bias, and bench pfdcp drives the filter as built with the oscillator's measured
+       capacitance.
+     - bench model (net_charge_fc); bench cp (q_zero_fc); bench pfdcp, row spur at every corner
    * - 17
      - The loop settles 14 to 28 ps early from the pump's net charge at zero phase error, and its offset
        alternates by about 1 ps a cycle, a spur at half the reference that no row sees.
      - moderate
-     - Not fixed yet. It belongs to the detector and pump bench.
-     - bench pfdcp, not built yet; listed in signoff/pending under pfdcp
+     - The upb driver conducted longer than the dn driver and now mirrors it (net charge 0.34, -0.30
+       and 0.28 fC at tt, slow and fast in bench model). Each tspc2 takes its clock through an
+       inverter pair of its own, and the divide-by-16's output stage was doubled so that fb's edges
+       come near ref's (notes pump_up_drive_skew, tspc2_alternate_load, pfdcp_input_edge_offset).
+       Bench pfdcp gives a static phase error of 3.7, 4.6 and 2.6 ps and a half-reference spur
+       under -100 dBc.
+     - bench pfdcp (static_phase, spur, own row half_reference_spur); bench loop, static_offset_ps
    * - 18
      - At slow the mean offset still creeps near cycle 110, and lock held by 0.46 ps of the 2 ps drift
        criterion.
@@ -249,6 +257,9 @@ reading of the changed plan added entries 20 to 24.
        below 125 C the group does not divide a 4.0 GHz tank, and at ss, 125 C with low res and cap
        the bias's 80 uA puts it in a wrong mode.
      - serious
-     - Not mended. The group is to be re-centred on its extraction (notes
-       crossing_divider_ss_low_supply and crossing_divider_tail_current).
-     - group bench at the crossings (doc/crossings.md); listed in signoff/pending
+     - Tails raised from 24 to 36 times the 50 uA reference and triode loads widened from 5 to 8.8 um,
+       so the extracted latches free-run at 2.07, 1.90 and 2.34 GHz at tt, slow and fast (note
+       div2_extracted_rate). The group then divides at every crossing, and no slow mismatch sample
+       runs in a wrong mode. At ss, -40 C and 1.71 V the phase buffers on the bias's 34 uA do not
+       toggle, which stays in signoff/pending (note div2_slow_cold_phase_buffers).
+     - group bench at the crossings (doc/crossings.md); bench divider, 30 samples at every corner
