@@ -330,19 +330,21 @@ The three rows are not met. The first phase buffer spread its four delays by up 
 
 ## 11 Power
 
-The power of each block at tt comes from its bench in the first landing, except the bias block's. The pump now runs at 294 uA instead of 221 uA, which its bench does not show. The phase buffers were resized against mismatch in this release and draw about 3.4 mW each at tt on their own supply (schematic with estimated wires, doc/notes/phbuf_mismatch_spread.md), where the table gives the first design. The whole loop, with the drawn group, draws 29.2 mW at tt in bench loop (whole `.ci/run` on a clean clone of commit 8b38620) against the specification's 36 mW.
+Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells of commit fc4b13e (runs build/check/power_tt, power_slow and power_fast), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it.
 
-| Block | Power at tt (mW) | Bench |
-|---|---|---|
-| vco | 7.87 | osc |
-| div2 | 3.99 | div2 |
-| phbuf, four, first design | 7.99 | div2 |
-| fbbuf and dummy | 0.79 | div2 |
-| div16 and dummy | 0.28 | div16 |
-| bias | 1.05 | bias |
-| cp | 0.60 | cp |
-| pfd | 0.16 | cp |
-| refbuf and two tspc2 | 0.04 | refbuf |
+| Block | tt (mW) | slow (mW) | fast (mW) |
+|---|---|---|---|
+| Oscillator (vco) | 7.69 | 7.62 | 7.97 |
+| Divider group: divide-by-2, four phase buffers into 100 fF, two feed buffers | 20.91 | 17.83 | 24.91 |
+| Bias | 1.05 | 0.87 | 1.28 |
+| Pump | 0.80 | 0.64 | 1.03 |
+| Two divide-by-16 | 0.27 | 0.26 | 0.29 |
+| Detector | 0.04 | 0.04 | 0.05 |
+| Reference buffer and two tspc2 | 0.04 | 0.03 | 0.04 |
+| Hold switch | 0.00 | 0.00 | 0.00 |
+| Total | 30.80 | 27.30 | 35.57 |
+
+The oscillator ran at 4.015, 3.885 and 4.176 GHz at tt, slow and fast in band 0111. The divider group takes two thirds of the power. After the resizing against mismatch each phase buffer draws about 3.4 mW at tt against the 1.6 mW of the plan, and the divider's re-centring on its extraction raised its own supply from 3.98 to 5.52 mW at tt (doc/notes/div2_extracted_rate.md). The specification's power row is judged by bench loop on the closed loop in lock at tt (section 4).
 
 ## 12 Not built yet
 
