@@ -346,6 +346,10 @@ Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on
 
 The oscillator ran at 4.015, 3.885 and 4.176 GHz at tt, slow and fast in band 0111. The divider group takes two thirds of the power. After the resizing against mismatch each phase buffer draws about 3.4 mW at tt against the 1.6 mW of the plan, and the divider's re-centring on its extraction raised its own supply from 3.98 to 5.52 mW at tt (doc/notes/div2_extracted_rate.md). The specification's power row is judged by bench loop on the closed loop in lock at tt (section 4).
 
-## 12 Not built yet
+## 12 Open items
 
-The noise budget and the jitter rows, the detector and pump bench with the reference spur and the static phase error, and the logic's flow through the stock OpenROAD flow with its slacks are not built yet. The quadrature and duty rows are measured on the drawn group and not met (section 8). signoff/pending lists each of them, with the open points found on the way. The crossings of the specification's ranges are recorded in doc/crossings.md.
+Two rows of the specification are not met. Under mismatch the drawn divider group's worst quadrature error is 4.08, 3.96 and 4.25 degrees at tt, slow and fast against 3 degrees, and one fast sample of 30 has a lowest duty cycle of 47.98% against 48% (section 10). The stretch row on jitter is missed at 1.21 ps against 1.0 ps, an estimate (section 6). signoff/pending lists these with the open points below, and the crossings of the specification's ranges are recorded in doc/crossings.md.
+
+- At ss, -40 C and 1.71 V the divider divides the tank, but the phase buffers on the bias's 34 uA do not toggle.
+- The jitter budget counts the dividers and buffers at the plan's 0.1 ps without simulating them, and the bias core's flicker on vvar sets most of the oscillator's share.
+- The closed transistor loop takes more than 30 CPU minutes a corner with the drawn group's extraction, and its whole run is kept in place of the specification's split.
