@@ -317,16 +317,16 @@ The table below gives the areas from Magic's bounding boxes.
 
 The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.21 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction, against its own limit of 1.0 degree.
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit 8b38620 (runs fin_div_tt, fin_div_slow and fin_div_fast before it gave the same figures). At slow, 3 of the 30 samples gave no figures, because the divider ran in a wrong mode with all four phases near 1.3 GHz.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit fc4b13e. Every sample at every corner divided correctly, with the oscillator at 3.969 to 4.030 GHz.
 
 | Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma |
 |---|---|---|---|---|
-| Quadrature error (deg) | at most 3 | 4.47 / 2.27 / 1.03 | 4.30 / 2.08 / 0.85 | 4.79 / 2.20 / 0.99 |
-| Lowest duty cycle (%) | at least 48 | 48.72 / 49.49 / 0.43 | 50.27 / 50.73 / 0.27 | 47.55 / 48.39 / 0.51 |
-| Highest duty cycle (%) | at most 52 | 51.65 / 50.19 / 0.56 | 52.52 / 51.45 / 0.39 | 50.73 / 49.15 / 0.67 |
-| Samples outside the limits | | 7 quadrature | 4 quadrature, 2 duty, 3 no figures | 5 quadrature, 7 duty |
+| Quadrature error (deg) | at most 3 | 4.08 / 2.11 / 0.79 | 3.96 / 2.05 / 0.83 | 4.25 / 1.96 / 0.76 |
+| Lowest duty cycle (%) | at least 48 | 48.67 / 49.48 / 0.39 | 49.70 / 50.38 / 0.30 | 47.98 / 48.92 / 0.45 |
+| Highest duty cycle (%) | at most 52 | 50.89 / 50.02 / 0.47 | 51.71 / 51.00 / 0.35 | 50.51 / 49.44 / 0.56 |
+| Samples outside the limits | | 3 quadrature | 3 quadrature | 2 quadrature, 1 duty |
 
-The three rows are not met. The first phase buffer spread its four delays by up to 30 ps in a sample, for a worst quadrature error of 19.5 degrees at tt on the schematic. The buffer was resized against mismatch (doc/notes/phbuf_mismatch_spread.md), which cut that to the figures above. The divider's own latches still give up to 1.7 degrees in a sample, and the buffers' mean duty cycle moves by 2.5% between fast and slow, more than mismatch moves it. signoff/pending lists the rows with these figures.
+The quadrature row and the lowest duty cycle are not met, after six recorded attempts. The first phase buffer spread its four delays by up to 30 ps in a sample, for a worst quadrature error of 19.5 degrees at tt on the schematic. The buffer was resized against mismatch (doc/notes/phbuf_mismatch_spread.md), which brought the extracted group to 4.47, 4.30 and 4.79 degrees, and the divider's re-centring on its extraction to the figures above (doc/notes/div2_extracted_rate.md). The divider's own latches still give up to 1.7 degrees in a sample, and the buffers' mean duty cycle moves by about 1.5% between fast and slow, more than mismatch moves it. signoff/pending lists the two rows with these figures.
 
 ## 11 Power
 
