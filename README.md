@@ -21,34 +21,43 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of the whole `.ci/run` on a clean clone of commit 8b38620 with an empty HOME, on this machine's 8 cores. Each row names its bench and whether the figure comes from the schematic, the extracted layout or the model. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every bench, and the other blocks from their schematics.
+The table below gives the figures of the whole `.ci/run` on a clean clone of commit fc4b13e with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics.
 
 | Figure | Row | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | at most 3.90 | 3.531 | 3.387 | 3.696 | osc, schematic and extracted group |
-| Highest band frequency (GHz) | at least 4.10 | 4.715 | 4.556 | 4.861 | osc, schematic and extracted group |
-| Band overlap (%) | at least 30 | 84.9 | 83.5 | 84.4 | osc, schematic and extracted group |
-| Reach from vmid (MHz) | at least 70, own row | 128.6 | 124.0 | 133.7 | osc, schematic and extracted group |
-| Every band monotonic | 1, own row | 1 | 1 | 1 | osc, schematic and extracted group |
-| Band hold margin (MHz) | at least 0, own row | 67.0 | 62.9 | 5.8 | bandhold, schematic and extracted group |
-| Band search and lock from reset, worst (us) | at most 20 | 16.00 | 16.00 | 16.00 | model |
-| Phase margin, least of three references (deg) | at least 55 | 60.2 | 61.6 | 56.1 | model |
-| Bandwidth over three references (MHz) | 2 to 5 | 3.21 to 3.61 | 3.28 to 3.64 | 3.10 to 3.57 | model |
-| Loop locked | 1 (own rows: tt alone, every corner) | 1 | 1 | 1 | loop, schematic and extracted group |
-| Phase error about the mean (ps) | at most 10 | 0.73 | 0.96 | 2.00 | loop, schematic and extracted group |
-| Drift of the mean offset (ps) | under 2, part of locked | 0.04 | 0.12 | 0.19 | loop, schematic and extracted group |
-| Static offset, divided minus reference (ps) | stretch 15, pump bench not built | -21.1 | -27.7 | -14.4 | loop, schematic and extracted group |
-| Model against transistors, phase step (%) | at most 20 | 8.7 | 4.6 | 11.2 | loop, transistors and model |
-| Power, whole loop, four loaded phases (mW) | at most 36 at tt | 29.2 | 26.5 | 33.2 | loop, schematic and extracted group |
-| Quadrature error, worst of 30 samples (deg) | at most 3, not met | 4.47 | 4.30 | 4.79 | divider, extracted group |
-| Lowest duty cycle, 30 samples (%) | at least 48, not met | 48.72 | 50.27 | 47.55 | divider, extracted group |
-| Highest duty cycle, 30 samples (%) | at most 52, not met | 51.65 | 52.52 | 50.73 | divider, extracted group |
-| Oscillator under bench divider (GHz) | 3.9 to 4.1, own row, not met | 3.974 to 4.028 | 3 of 30 samples gave no figures | 3.975 to 4.022 | divider, extracted group |
-| Group alone, quadrature error (deg) | at most 1.0, own row | 0.19 | 0.21 | 0.18 | quad, extracted group |
-| Logic bench failures | 0 | 0 | | | logic, RTL in Icarus |
-| Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.532 | 3.387 | 3.696 | osc, schematic and extracted group |
+| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.716 | 4.556 | 4.861 | osc, schematic and extracted group |
+| Band overlap (%) | band_overlap, at least 30 | 84.9 | 83.5 | 84.3 | osc, schematic and extracted group |
+| Reach from vmid (MHz) | band_reach, own, at least 70 | 128.8 | 124.1 | 133.8 | osc, schematic and extracted group |
+| Every band monotonic | band_monotonic, own, 1 | 1 | 1 | 1 | osc, schematic and extracted group |
+| Band hold margin (MHz) | band_hold, own, at least 0 | 66.9 | 63.0 | 6.5 | bandhold, schematic and extracted group |
+| Band search and lock from reset, worst (us) | lock_time, at most 20 | 16.00 | 16.00 | 16.00 | model |
+| Phase margin, least of three references (deg) | phase_margin, at least 55 | 60.2 | 61.6 | 56.1 | model |
+| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.21 to 3.60 | 3.28 to 3.63 | 3.10 to 3.57 | model |
+| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.21 | | | model, estimate |
+| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.21 | | | model, estimate |
+| Reference spur (dBc) | spur, at most -40 | -72.8 | -71.0 | -73.9 | pfdcp, schematic and extracted group |
+| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -122.4 | -100.8 | -119.5 | pfdcp, schematic and extracted group |
+| Static phase error (ps) | static_phase, stretch, at most 15 | 3.66 | 4.62 | 2.57 | pfdcp, schematic and extracted group |
+| Loop locked at tt | lock_typical, 1 | 1 | | | loop, schematic and extracted group |
+| Loop locked | lock, 1 | 1 | 1 | 1 | loop, schematic and extracted group |
+| Phase error about the mean (ps) | lock_error, at most 10 | 0.37 | 0.49 | 0.18 | loop, schematic and extracted group |
+| Drift of the mean offset (ps) | under 2, part of locked | 0.18 | 0.24 | 0.14 | loop, schematic and extracted group |
+| Static offset, divided minus reference (ps) | none, shown beside static_phase | -1.57 | -2.24 | 0.46 | loop, schematic and extracted group |
+| Model against transistors, phase step (%) | agreement, at most 20 | 9.2 | 4.7 | 11.4 | loop, transistors and model |
+| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 30.9 | 27.7 | 35.2 | loop, schematic and extracted group |
+| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 4.08 | 3.96 | 4.25 | divider, extracted group |
+| Lowest duty cycle, 30 samples (%) | duty_low, at least 48, not met at fast | 48.67 | 49.70 | 47.98 | divider, extracted group |
+| Highest duty cycle, 30 samples (%) | duty_high, at most 52 | 50.89 | 51.71 | 50.51 | divider, extracted group |
+| Oscillator under bench divider, 30 samples (GHz) | divider_clock, own, 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | divider, extracted group |
+| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | QDTT | QDSLOW | QDFAST | quad, extracted group |
+| Logic bench failures | logic_bench, 0 | 0 | | | logic, RTL in Icarus |
+| Unknown outputs after reset | logic_reset, 0 | 0 | | | logic, RTL in Icarus |
+| Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | flow, routed logic |
+| Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.966 | 2.388 | flow, routed logic, flow's extraction |
+| Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.375 | 0.146 | flow, routed logic, flow's extraction |
 
-The loop bench picks the band that the power-up search would choose at vmid, presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow. The model bench runs a cold start from reset at each reference frequency and two more from start phases of 0.9 cycle either way. At slow, 3 of the divider bench's 30 mismatch samples found the divider in a wrong mode, with every phase near 1.3 GHz, so those samples give no figures. The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the logic's start-up sequence and registers, the model, the block figures and the drawn group.
+Rows judged at one corner by the specification (jitter, power, lock_typical, the logic's and the flow's) show their figure in that column. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. The loop bench picks the band that the power-up search would choose at vmid, presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow. The model bench runs a cold start from reset at each reference frequency and two more from start phases of 0.9 cycle either way. The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
 
 ## 3 Use
 

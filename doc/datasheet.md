@@ -95,34 +95,35 @@ The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
 | R3, C3 | 1.8 kOhm, 0.2 pF | third pole near 70 MHz with the oscillator's 1.2 pF on vctrl |
 
-The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the filter's impedance measured from cpout on the schematic and the oscillator's table from bench osc with the drawn group as its load (whole `.ci/run` on a clean clone of commit 8b38620).
+The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the filter's impedance measured from cpout on the schematic and the oscillator's table from bench osc with the drawn group as its load (whole `.ci/run` on a clean clone of commit fc4b13e).
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 121.875 | 1010 | 0.937 | 424 | 3.21 | 60.2 | 16.00 |
-| tt | 125.000 | 1000 | 0.932 | 455 | 3.41 | 60.3 | 15.60 |
-| tt | 128.125 | 0110 | 0.901 | 485 | 3.61 | 60.2 | 15.22 |
-| slow | 121.875 | 0111 | 0.843 | 465 | 3.28 | 62.0 | 16.00 |
-| slow | 125.000 | 0101 | 0.804 | 495 | 3.46 | 61.6 | 15.60 |
-| slow | 128.125 | 0100 | 0.878 | 519 | 3.64 | 61.9 | 15.22 |
-| fast | 121.875 | 1101 | 0.906 | 381 | 3.10 | 56.1 | 16.00 |
-| fast | 125.000 | 1011 | 0.928 | 412 | 3.32 | 56.8 | 15.60 |
-| fast | 128.125 | 1001 | 0.941 | 448 | 3.57 | 57.4 | 15.22 |
+| tt | 121.875 | 1010 | 0.935 | 424 | 3.21 | 60.2 | 16.00 |
+| tt | 125.000 | 1000 | 0.930 | 455 | 3.41 | 60.3 | 15.60 |
+| tt | 128.125 | 0110 | 0.900 | 484 | 3.60 | 60.2 | 15.22 |
+| slow | 121.875 | 0111 | 0.842 | 465 | 3.28 | 62.0 | 16.00 |
+| slow | 125.000 | 0101 | 0.803 | 495 | 3.46 | 61.6 | 15.60 |
+| slow | 128.125 | 0100 | 0.877 | 519 | 3.63 | 61.9 | 15.22 |
+| fast | 121.875 | 1101 | 0.905 | 382 | 3.10 | 56.1 | 16.00 |
+| fast | 125.000 | 1011 | 0.927 | 413 | 3.32 | 56.8 | 15.60 |
+| fast | 128.125 | 1001 | 0.940 | 448 | 3.57 | 57.4 | 15.22 |
 
 Bench loop closes the whole transistor loop at each corner. It picks the band that the search would choose at vmid, presets vctrl for 4.0 GHz, and steps the reference 300 ps ahead of the divided clock. Lock is judged over the last 40 reference cycles of the run: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V. The agreement is the largest difference between the transistor and model phase records over cycles 5 to 40 after the step, as a share of the 300 ps step, with the model fitted to the same corner's pump, filter and band curve.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Band chosen | 0111 | 0101 | 1010 |
-| Band at vmid in the core (GHz) | 4.0129 | 4.0038 | 4.0165 |
-| Preset vctrl (V) | 0.872 | 0.848 | 0.908 |
+| Band at vmid in the core (GHz) | 4.0140 | 4.0045 | 4.0175 |
+| Preset vctrl (V) | 0.870 | 0.846 | 0.906 |
 | Reference cycles run | 110 | 118 | 110 |
 | Locked | 1 | 1 | 1 |
-| Phase error about the mean (ps) | 0.73 | 0.96 | 2.00 |
-| Drift of the mean (ps) | 0.04 | 0.12 | 0.19 |
-| Static offset, divided minus reference (ps) | -21.1 | -27.7 | -14.4 |
-| Agreement with the model (% of 300 ps) | 8.7 | 4.6 | 11.2 |
-| Power, whole loop (mW) | 29.2 | 26.5 | 33.2 |
+| Phase error about the mean (ps) | 0.37 | 0.49 | 0.18 |
+| Drift of the mean (ps) | 0.18 | 0.24 | 0.14 |
+| Static offset, divided minus reference (ps) | -1.57 | -2.24 | 0.46 |
+| Agreement with the model (% of 300 ps) | 9.2 | 4.7 | 11.4 |
+| Power, whole loop (mW) | 30.9 | 27.7 | 35.2 |
+| CPU of the closed run (s) | 2,656 | 2,732 | 2,798 |
 
 The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png from an earlier release's run, with the 51 pF C1 and the schematic divider. The divided clock settles a few picoseconds ahead of the reference, mostly because fb reaches the detector with slower edges than ref (section 5). A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
@@ -271,13 +272,13 @@ The fit and the other figures of bench model at each corner are below. Each cold
 |---|---|---|---|
 | Pump up current (uA) | 294.1 | 234.9 | 367.2 |
 | Pump down current (uA) | 294.2 | 235.7 | 365.8 |
-| Net pump charge a cycle at zero phase error (fC) | 4.45 | 4.43 | 4.81 |
+| Net pump charge a cycle at zero phase error (fC) | 0.34 | -0.30 | 0.28 |
 | Oscillator's capacitance on vctrl at 3 MHz (pF) | 1.215 | 1.134 | 1.265 |
 | Lock from 0.9 cycle ahead (us) | 15.60 | 15.60 | 15.60 |
 | Lock from 0.9 cycle behind (us) | 15.60 | 15.60 | 15.60 |
-| CPU of the whole bench (s) | 540 | 554 | 748 |
+| CPU of the whole bench (s) | 1,017, of which 389 for the noise budget | 597 | 890 |
 
-The agreement with the transistors is given in section 4. Over cycles 5 to 40 after the 300 ps step the model's phase record stays within 4 to 9% of the step of the transistor loop's at the three corners, and its static offset is the net charge over the pump current, which the transistor loop exceeds by a few picoseconds. doc/plots/lock_tt.png shows both records at tt, and doc/plots/startup_tt.png a cold start at 125 MHz.
+The agreement with the transistors is given in section 4. Over cycles 5 to 40 after the 300 ps step the model's phase record stays within 4.7 to 11.4% of the step of the transistor loop's at the three corners, and its static offset is the net charge over the pump current. The transistor loop's offset also holds the detector's response to unequal input edges, which the model does not see (section 5). doc/plots/lock_tt.png shows both records at tt from an earlier release's run, and doc/plots/startup_tt.png a cold start at 125 MHz.
 
 ## 9 Blocks
 
