@@ -68,18 +68,20 @@ The tuning curves are plotted in doc/plots/tuning.png. In the whole core each ba
 
 A band chosen once at power-up must keep the loop in its rows while the die moves anywhere in -40 to 125 C and 1.71 to 1.89 V. Bench bandhold measures the bands that the search can choose at each of the nine conditions (-40, 27 and 125 C at 1.71, 1.80 and 1.89 V) at the corner's process, with the oscillator biased and loaded as in the core. A band chosen at one condition, with vctrl at that condition's vmid and the corner's worst search residual (half the largest in-range band step plus one count at 128.125 MHz), must then reach every target from 3.90 to 4.10 GHz at every other condition inside the control range where the linear loop, with the pump current and filter impedance measured there, keeps 2 to 5 MHz and 55 degrees. band_hold_mhz is the least margin over all pairs, bands and targets (the project's own row, at least 0).
 
+The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit fc4b13e (schematic with the extracted divider group).
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band_hold_mhz, least margin (MHz) | 66.0 | 60.0 | 19.9 |
-| Search residual (MHz) | 45.9 | 47.4 | 41.1 |
-| Least margin's band | 1011 | 1000 | 1011 |
+| band_hold_mhz, least margin (MHz) | 66.9 | 63.0 | 6.5 |
+| Search residual (MHz) | 45.7 | 50.1 | 40.9 |
+| Least margin's band | 1011 | 0111 | 1011 |
 | Chosen at (C, V) | 125, 1.71 | 125, 1.71 | -40, 1.89 |
-| Running at (C, V) | 125, 1.80 | -40, 1.89 | 125, 1.89 |
-| Usable control there (V) | 0.540 to 1.215 | 0.634 to 1.300 | 0.587 to 1.220 |
-| Lowest held control (V) | 0.676 | 0.657 | 0.691 |
-| Gain, bandwidth and margin there | 431 MHz/V, 3.11 MHz, 66.3 deg | 446 MHz/V, 3.18 MHz, 66.8 deg | 419 MHz/V, 3.08 MHz, 64.0 deg |
-| Highest held control (V) | 1.121 | 1.137 | 1.143 |
-| Gain, bandwidth and margin there | 386 MHz/V, 3.09 MHz, 65.6 deg | 389 MHz/V, 3.08 MHz, 66.5 deg | 286 MHz/V, 2.37 MHz, 63.6 deg |
+| Running at (C, V) | -40, 1.89 | -40, 1.89 | 125, 1.89 |
+| Usable control there (V) | 0.627 to 1.300 | 0.622 to 1.300 | 0.644 to 1.168 |
+| Lowest held control (V) | 0.677 | 0.652 | 0.690 |
+| Gain, bandwidth and margin there | 429 MHz/V, 3.12 MHz, 61.2 deg | 437 MHz/V, 3.12 MHz, 62.9 deg | 415 MHz/V, 3.11 MHz, 57.1 deg |
+| Highest held control (V) | 1.121 | 1.138 | 1.146 |
+| Gain, bandwidth and margin there | 384 MHz/V, 3.10 MHz, 60.1 deg | 407 MHz/V, 3.21 MHz, 61.9 deg | 288 MHz/V, 2.47 MHz, 55.8 deg |
 
 Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
 
