@@ -50,7 +50,7 @@ The table below gives the figures of the whole `.ci/run` on a clean clone of com
 | Lowest duty cycle, 30 samples (%) | duty_low, at least 48, not met at fast | 48.67 | 49.70 | 47.98 | divider, extracted group |
 | Highest duty cycle, 30 samples (%) | duty_high, at most 52 | 50.89 | 51.71 | 50.51 | divider, extracted group |
 | Oscillator under bench divider, 30 samples (GHz) | divider_clock, own, 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | divider, extracted group |
-| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | QDTT | QDSLOW | QDFAST | quad, extracted group |
+| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.21 | 0.37 | 0.18 | quad, extracted group |
 | Logic bench failures | logic_bench, 0 | 0 | | | logic, RTL in Icarus |
 | Unknown outputs after reset | logic_reset, 0 | 0 | | | logic, RTL in Icarus |
 | Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | flow, routed logic |
@@ -82,21 +82,23 @@ The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilat
 
 ## 5 Run time
 
-The transistor loop is the longest bench. With the drawn group in it, its closed run of 110 or 118 reference cycles took 2,103 to 2,215 CPU seconds a corner in the whole run below, in which the three closed runs had the machine nearly to themselves. The schematic group took 813 to 930 s in the first landing, so the extraction, even with its parallel fingers merged, costs about 2.5 times as much. That is 35 to 37 CPU minutes a corner, over the 30 minutes past which the specification lets a behavioural settling run and ten transistor cycles serve in its place. The whole transistor run is kept at every corner, because it judges the extracted group in the closed loop over the whole settling, and signoff/pending keeps its cost open.
+The transistor loop is the longest bench. With the drawn group in it, its closed run of 110 or 118 reference cycles took 2,656 to 2,798 CPU seconds a corner in the whole run below, with every core busy. The schematic group took 813 to 930 s in the first landing, so the extraction, even with its parallel fingers merged, costs about three times as much. That is 44 to 47 CPU minutes a corner on a loaded machine, over the 30 minutes past which the specification lets a behavioural settling run and ten transistor cycles serve in its place. The whole transistor run is kept at every corner, because it judges the extracted group in the closed loop over the whole settling, and signoff/pending keeps its cost open.
 
-The CPU times below are from the same run (command benches print their own; the divider's are the wall times of its single-threaded samples). Bench osc prints none, and took 5.9 to 9.5 CPU minutes a corner in `signoff sim` runs. The logic bench takes about 6 s.
+The CPU times below are from the same run (command benches print their own; the divider's are the summed wall times of its single-threaded samples). Bench osc prints none, and took 5.9 to 9.5 CPU minutes a corner in `signoff sim` runs. The logic bench takes about 7 s.
 
 | Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
 |---|---|---|---|
-| loop, whole bench | 2,724 | 2,748 | 2,888 |
-| loop, closed run | 2,103 | 2,172 | 2,215 |
-| model | 605 | 543 | 915 |
-| model, oscillator table | 531 | 483 | 842 |
-| bandhold | 1,917 | 1,243 | 2,057 |
-| divider, 30 samples | 650 | 641 | 1,204 |
+| loop, whole bench | 3,299 | 3,362 | 3,536 |
+| loop, closed run | 2,656 | 2,732 | 2,798 |
+| model | 1,017 | 597 | 890 |
+| model, noise budget | 389 | | |
+| bandhold | 2,049 | 1,333 | 2,219 |
+| divider, 30 samples | 828 | 617 | 1,042 |
+| pfdcp | 206 | 211 | 255 |
+| flow, once | 461 (333 s of wall time) | | |
 
-Bench bandhold runs about 300 oscillator points over nine conditions and takes 21 to 34 CPU minutes a corner, against the plan's few minutes.
+Bench bandhold runs about 300 oscillator points over nine conditions and takes 22 to 37 CPU minutes a corner, against the plan's few minutes. Bench power, which no row reads, is not run by `signoff run`, and its three corners took about 7 minutes of wall time side by side in `signoff sim` while the whole run went on.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone of commit 8b38620 with an empty HOME took 4,471 s (75 minutes) of wall time: 28 s of pytest with 175 tests passed, a few seconds to draw and extract the group, 3,685 s for the spec check of signoff/ducq4.toml (the three loop benches the longest jobs), 720 s for its two faults (the model fault reruns bench model at three corners), and under a minute for signoff/ducq4_quad.toml. signoff/ducq4.toml ends SIGNOFF OPEN while rows stand on the pending list, and signoff/ducq4_quad.toml ends SIGNOFF PASS. All three planted faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin (2.3 to 8.2 degrees in the planted copy), and the layout fault by LVS of the group.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone of commit fc4b13e with an empty HOME took 6,130 s (102 minutes) of wall time: 57 s of pytest with 298 tests passed, a few seconds to draw and extract the group, 4,480 s for the spec check of signoff/ducq4.toml (the three closed transistor loops the longest jobs, about 47 minutes each), 1,551 s for its three faults (the model fault reruns bench model at three corners, its noise budget included at tt), and under a minute for signoff/ducq4_quad.toml. That is inside the 120 minutes allowed and well over the 30 minutes aimed at. signoff/ducq4.toml ends SIGNOFF OPEN, with the rows quadrature and duty_low failing under their pending rows, and signoff/ducq4_quad.toml ends SIGNOFF PASS. All four planted faults were caught: the logic fault by row logic_bench (5 failures), the model fault by row phase_margin (2.3 to 8.2 degrees in the planted copy), the circuit fault by row spur (-30.7 to -28.2 dBc), and the layout fault by LVS of the group.

@@ -318,7 +318,7 @@ The table below gives the areas from Magic's bounding boxes.
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
 | ducq4_fbbuf, each | 19.3 | 11.8 | 228 |
 
-The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.21 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction, against its own limit of 1.0 degree.
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction in the whole run, against its own limit of 1.0 degree.
 
 Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit fc4b13e. Every sample at every corner divided correctly, with the oscillator at 3.969 to 4.030 GHz.
 
