@@ -61,7 +61,7 @@ Rows judged at one corner by the specification (jitter, power, lock_typical, the
 
 ## 3 Use
 
-Set up once, then run the loop at the typical corner (25 to 50 CPU minutes, depending on how busy the machine is):
+Set up once, then run the loop at the typical corner (about 45 to 60 CPU minutes on a busy machine):
 
 ```
 python3 -m pip install -r requirements.txt
