@@ -6,6 +6,7 @@ import os
 import resource
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import measure
@@ -30,6 +31,22 @@ class Corner:
                 sys.exit(f"{bench}: {path} is missing")
         self.vmid = self.vdd / 2
         self.cpu  = {}
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextmanager
+def stage(bench, name):
+    """Print a stage's start and, when it ends, its CPU seconds, on stderr."""
+    print(f"{bench}: {name} started", file=sys.stderr, flush=True)
+    start = cpu_seconds()
+    yield
+    print(f"{bench}: {name} done in {cpu_seconds() - start:.0f} CPU s", file=sys.stderr, flush=True)
 
 
 def ngspice(corner, name, body, includes=()):
