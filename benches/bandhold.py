@@ -336,7 +336,8 @@ def sweep_deck(condition, points):
 
 
 def loads_deck(condition, guess):
-    """Operating point, pump reference, load on vctrl and the filter's impedance.
+    """Operating point, pump reference, load on vctrl and the filter's
+    transimpedance from cpout to vctrl.
 
     The load is the small-signal one at 3 MHz, as the loop sees it.
     """
@@ -356,8 +357,8 @@ def loads_deck(condition, guess):
         "alter czload = load",
         "destroy all",
         "ac dec 20 1e4 1e9",
-        "let zreal = real(v(zin)/(-i(vzin)))",
-        "let zimag = imag(v(zin)/(-i(vzin)))",
+        "let zreal = real(v(zout)/(-i(vzin)))",
+        "let zimag = imag(v(zout)/(-i(vzin)))",
         "wrdata impedance.txt zreal zimag",
         ".endc"])
 

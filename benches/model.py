@@ -134,7 +134,8 @@ echo "net_charge = $&per_cycle"
 
 
 def impedance(corner, band, vctrl, name):
-    """Impedance from cpout with pump, hold, filter and oscillator attached, and the
+    """Transimpedance from a current into cpout to vctrl, the node that the
+    oscillator sees, with pump, hold, filter and oscillator attached, and the
     oscillator's own capacitance on vctrl at 3 MHz."""
     vdd = corner.vdd
     bits = " ".join(f"b{k}" for k in range(4))
@@ -156,6 +157,8 @@ xvco   vdd    0      vctrl vvar {bits} lp ln vbp  ducq4_vco
 xcoil  lp     ln     0  ducq4_coil
 
 * The inductor sets cpout's operating point and is open at loop frequencies.
+* The loop gain is read at vctrl, behind R3 and the oscillator's load, not at
+* cpout.
 vset   set    0      {vctrl}
 lset   set    cpo    1e6
 iac    0      cpo    dc 0 ac 1
@@ -170,8 +173,8 @@ xcoil2 lp2    ln2    0  ducq4_coil
 .control
 set num_threads=1
 ac {AC_POINTS}
-let z_real = real(v(cpo))
-let z_imag = imag(v(cpo))
+let z_real = real(v(vctrl))
+let z_imag = imag(v(vctrl))
 let load = -imag(i(vctl2)) / (2 * pi * real(frequency))
 wrdata z.txt z_real z_imag load
 .endc"""
