@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import model
+from bands import search
 from spice import ROOT, Corner, ngspice, report, transient
 
 TARGET     = 4.0e9
@@ -101,24 +102,6 @@ def band_frequency(corner, band, vctrl, name):
     check_preset(data, vctrl, stop / 2, stop)
     late = data["time"] > stop / 2
     return measure.frequency(data["time"][late], data["tank"][late], 0.0, 40)
-
-
-def search(count):
-    """The band the power-up search would choose, given each band's frequency.
-
-    Bits are tried from the MSB down and kept while the oscillator is fast.
-    The final code and the last rejected one are compared, and band 0000 is
-    counted when every bit was rejected.
-    """
-    code, rejected = 0, None
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if count(trial) > TARGET:
-            code = trial
-        else:
-            rejected = trial
-    candidates = [code] + ([rejected] if rejected is not None else [])
-    return min(candidates, key=lambda band: abs(count(band) - TARGET))
 
 
 def choose_band(corner):

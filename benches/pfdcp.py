@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+from bands import search
 from spice import Corner, ngspice, printed, report, transient
 
 TARGET      = 4.0e9
@@ -104,21 +105,6 @@ def gain(low, high, step):
     return (high - low) / (2 * step)
 
 
-def nearest_band(frequency_of, target=TARGET):
-    """The band that the power-up search chooses: bits from the MSB down, kept
-    while the oscillator is fast, then the nearer of the final code and the last
-    rejected one, with band 0 counted when every bit was rejected."""
-    code, rejected = 0, None
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if frequency_of(trial) > target:
-            code = trial
-        else:
-            rejected = trial
-    candidates = [code] + ([rejected] if rejected is not None else [])
-    return min(candidates, key=lambda band: abs(frequency_of(band) - target))
-
-
 def secant_slope(points):
     """Net charge per second of offset between the last two (offset, charge)
     points, which must rise as fb lags."""
@@ -195,7 +181,7 @@ def oscillator_gain(corner):
                                            3.2e-9, 4)
         return counted[band]
 
-    band = nearest_band(frequency_of)
+    band = search(frequency_of)
     low = tank_frequency(corner, band, corner.vmid - STEP, "gain_low", 6e-9, 10)
     high = tank_frequency(corner, band, corner.vmid + STEP, "gain_high", 6e-9, 10)
     return band, counted[band], gain(low, high, STEP)

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import pfdcp
-from pfdcp import (detrend, fourier_amplitude, gain, nearest_band, next_offset,
+from pfdcp import (detrend, fourier_amplitude, gain, next_offset,
                    secant_slope, spur_dbc)
 
 F_REF  = 125e6
@@ -117,41 +117,6 @@ def test_gain_rejects_bad_input():
         gain(3.99e9, 4.01e9, 0)
     with pytest.raises(ValueError):
         gain(float("nan"), 4.01e9, 0.025)
-
-
-# band choice
-
-def linear_bands(top, step):
-    return lambda band: top - step * band
-
-
-def test_band_nearest_the_target():
-    # 4.30 GHz falling 60 MHz a band puts band 5 at 4.00 GHz
-    assert nearest_band(linear_bands(4.30e9, 60e6)) == 5
-    assert nearest_band(linear_bands(4.33e9, 60e6)) in (5, 6)
-    assert nearest_band(linear_bands(4.32e9, 60e6)) == 5
-    assert nearest_band(linear_bands(4.34e9, 60e6)) == 6
-
-
-def test_band_choice_takes_the_nearer_of_either_order():
-    # final code above the target, rejected one below, and the reverse
-    low_side = {8: 3.95e9, 4: 4.20e9, 6: 4.08e9, 7: 4.03e9, 0: 4.5e9}
-    high_side = {8: 3.95e9, 4: 4.20e9, 6: 4.08e9, 7: 3.99e9, 0: 4.5e9}
-    assert nearest_band(low_side.__getitem__) == 7
-    assert nearest_band(high_side.__getitem__) == 7
-    far_below = {8: 3.95e9, 4: 4.20e9, 6: 4.08e9, 7: 3.90e9, 0: 4.5e9}
-    assert nearest_band(far_below.__getitem__) == 6
-
-
-def test_band_zero_is_counted_when_every_bit_is_rejected():
-    seen = []
-
-    def frequency_of(band):
-        seen.append(band)
-        return 3.9e9 - 10e6 * band
-
-    assert nearest_band(frequency_of) == 0
-    assert 0 in seen
 
 
 # zero of the net charge
