@@ -38,6 +38,7 @@ module ducq4_ctrl #(
   logic                  stall, stall_sync;
   logic                  search_start, search_window, lock_window, search_done, search_fail;
   logic [3:0]            search_band;
+  logic                  override_in_use, cal_done, cal_fail;
   logic [2:0]            state_code;
   logic                  lock_held, lol_held;
 
@@ -48,23 +49,24 @@ module ducq4_ctrl #(
 
   // registers
   ducq4_regs u_regs (
-    .reg_clk       (reg_clk),
-    .rst_n         (rst_reg_n),
-    .reg_we        (reg_we),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_rdata     (reg_rdata),
-    .override      (override),
-    .recal_toggle  (recal_toggle),
-    .auto_recal    (auto_recal),
-    .override_band (override_band),
-    .recal_taken   (recal_taken),
-    .lock          (lock),
-    .lol           (lol),
-    .cal_done      (search_done),
-    .cal_fail      (search_fail),
-    .state_code    (state_code),
-    .band          (band)
+    .reg_clk         (reg_clk),
+    .rst_n           (rst_reg_n),
+    .reg_we          (reg_we),
+    .reg_addr        (reg_addr),
+    .reg_wdata       (reg_wdata),
+    .reg_rdata       (reg_rdata),
+    .override        (override),
+    .recal_toggle    (recal_toggle),
+    .auto_recal      (auto_recal),
+    .override_band   (override_band),
+    .recal_taken     (recal_taken),
+    .override_in_use (override_in_use),
+    .lock            (lock),
+    .lol             (lol),
+    .cal_done        (cal_done),
+    .cal_fail        (cal_fail),
+    .state_code      (state_code),
+    .band            (band)
   );
 
   ducq4_sync #(.WIDTH(7)) u_ctrl_sync (
@@ -90,27 +92,33 @@ module ducq4_ctrl #(
     .SETTLE_CYCLES (SETTLE_CYCLES),
     .TRIAL_WAIT    (TRIAL_WAIT)
   ) u_seq (
-    .clk           (clk_logic),
-    .rst_n         (rst_logic_n),
-    .recal_toggle  (recal_sync),
-    .auto_recal    (auto_sync),
-    .override      (override_sync),
-    .override_band (override_band_sync),
-    .recal_taken   (recal_taken),
-    .edges         (edges),
-    .stall         (stall_sync),
-    .lol           (lol_held),
-    .search_done   (search_done),
-    .search_band   (search_band),
-    .search_start  (search_start),
-    .search_window (search_window),
-    .lock_window   (lock_window),
-    .count         (count),
-    .hold          (hold),
-    .en            (en),
-    .band          (band),
-    .state_code    (state_code)
+    .clk             (clk_logic),
+    .rst_n           (rst_logic_n),
+    .recal_toggle    (recal_sync),
+    .auto_recal      (auto_sync),
+    .override        (override_sync),
+    .override_band   (override_band_sync),
+    .recal_taken     (recal_taken),
+    .edges           (edges),
+    .stall           (stall_sync),
+    .lol             (lol_held),
+    .search_done     (search_done),
+    .search_band     (search_band),
+    .search_start    (search_start),
+    .search_window   (search_window),
+    .lock_window     (lock_window),
+    .count           (count),
+    .hold            (hold),
+    .en              (en),
+    .band            (band),
+    .override_in_use (override_in_use),
+    .state_code      (state_code)
   );
+
+  // The search ends one edge before the loop closes on its band. Its flags
+  // are gated by en so that STATUS shows them only with that band in use.
+  assign cal_done = search_done && en;
+  assign cal_fail = search_fail && en;
 
   // band search
   ducq4_search #(

@@ -21,6 +21,7 @@ module ducq4_regs (
 
   // status, from other domains
   input  logic        recal_taken,
+  input  logic        override_in_use,
   input  logic        lock,
   input  logic        lol,
   input  logic        cal_done,
@@ -34,21 +35,26 @@ module ducq4_regs (
   localparam logic [1:0] STATUS   = 2'd2;
   localparam logic [1:0] BAND     = 2'd3;
 
-  logic       taken_sync, busy;
+  logic       taken_sync, in_use_sync;
+  logic       recal_busy, override_busy, busy;
   logic       lock_sync, lol_sync, cal_done_sync, cal_fail_sync;
   logic [2:0] state_sync;
   logic [3:0] band_sync;
 
   // Status words cross bit by bit, so a read during a change of state or
   // band can mix old and new bits for one reg_clk cycle.
-  ducq4_sync #(.WIDTH(12)) u_sync (
+  ducq4_sync #(.WIDTH(13)) u_sync (
     .clk   (reg_clk),
     .rst_n (rst_n),
-    .d     ({recal_taken, lock, lol, cal_done, cal_fail, state_code, band}),
-    .q     ({taken_sync, lock_sync, lol_sync, cal_done_sync, cal_fail_sync, state_sync, band_sync})
+    .d     ({recal_taken, override_in_use, lock, lol, cal_done, cal_fail, state_code, band}),
+    .q     ({taken_sync, in_use_sync, lock_sync, lol_sync, cal_done_sync, cal_fail_sync, state_sync, band_sync})
   );
 
-  assign busy = recal_toggle != taken_sync;
+  // An override change is pending until the band that it selects is the
+  // band in use.
+  assign recal_busy    = recal_toggle != taken_sync;
+  assign override_busy = (override != in_use_sync) || (override && override_band != band_sync);
+  assign busy          = recal_busy || override_busy;
 
   // writes
   // A recalibrate write while one is pending is dropped rather than
@@ -64,7 +70,7 @@ module ducq4_regs (
         CTRL: begin
           override   <= reg_wdata[0];
           auto_recal <= reg_wdata[2];
-          if (reg_wdata[1] && !busy) recal_toggle <= !recal_toggle;
+          if (reg_wdata[1] && !recal_busy) recal_toggle <= !recal_toggle;
         end
         BAND_OVR: override_band <= reg_wdata[3:0];
         default: ;

@@ -35,6 +35,7 @@ module ducq4_seq #(
   output logic                  hold,
   output logic                  en,
   output logic [3:0]            band,
+  output logic                  override_in_use,
   output logic [2:0]            state_code
 );
 
@@ -61,12 +62,21 @@ module ducq4_seq #(
   logic [COUNT_BITS-1:0] mark;
   logic                  closed, use_override, lol_last;
   logic [3:0]            band_held;
+  logic                  override_last;
+  logic [3:0]            override_band_last;
+  logic                  override_steady, source_change;
   logic                  recal_request, restart, window_end;
+
+  // The override word crosses bit by bit, so a change of it is taken only
+  // once it has read the same on two edges and every bit has arrived.
+  assign override_steady = (override == override_last) && (override_band == override_band_last);
+  assign source_change   = override_steady &&
+                           ((override != use_override) || (override && override_band != band_held));
 
   // A clk_logic pause during the search spoils its counts, so the sequence
   // starts again. A pause in closed loop only makes the lock requalify.
   assign recal_request = recal_toggle != recal_taken;
-  assign restart       = recal_request ||
+  assign restart       = recal_request || source_change ||
                          (auto_recal && lol && !lol_last && closed) ||
                          (stall && !closed);
   assign search_start  = restart;
@@ -83,17 +93,22 @@ module ducq4_seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= SETTLE;
-      timer        <= '0;
-      mark         <= '0;
-      closed       <= 1'b0;
-      use_override <= 1'b0;
-      band_held    <= '0;
-      band         <= 4'b1000;
-      lol_last     <= 1'b0;
-      recal_taken  <= 1'b0;
+      state              <= SETTLE;
+      timer              <= '0;
+      mark               <= '0;
+      closed             <= 1'b0;
+      use_override       <= 1'b0;
+      band_held          <= '0;
+      band               <= 4'b1000;
+      override_in_use    <= 1'b0;
+      override_last      <= 1'b0;
+      override_band_last <= '0;
+      lol_last           <= 1'b0;
+      recal_taken        <= 1'b0;
     end else begin
-      lol_last <= lol;
+      lol_last           <= lol;
+      override_last      <= override;
+      override_band_last <= override_band;
       if (recal_request) recal_taken <= recal_toggle;
 
       if (restart) begin
@@ -154,13 +169,16 @@ module ducq4_seq #(
         endcase
       end
 
-      // override followed through the settle wait, frozen at its end
-      if (restart || (state == SETTLE && timer != SETTLE_LAST)) begin
+      // band source, chosen at each restart
+      if (restart) begin
         use_override <= override;
         band_held    <= override_band;
       end
 
-      band <= use_override ? band_held : search_band;
+      // The band follows a restart by one edge, so it changes only while
+      // hold is already asserted.
+      band            <= use_override ? band_held : search_band;
+      override_in_use <= use_override;
     end
 
 endmodule
