@@ -30,6 +30,7 @@ module ducq4_ctrl_tb;
   localparam logic [1:0] BAND     = 2'd3;
 
   localparam logic [2:0] SETTLE = 3'd0;
+  localparam logic [2:0] TRIAL  = 3'd1;
   localparam logic [2:0] COUNT  = 3'd2;
   localparam logic [2:0] CLOSED = 3'd3;
 
@@ -226,6 +227,29 @@ module ducq4_ctrl_tb;
       band_changes++;
     end
 
+  // last move of any output to the core or flag
+  real t_outputs = 0.0;
+  always @(band or hold or en or lock or lol) t_outputs = $realtime;
+
+  // Sampled in mid-cycle, so a band change on the edge that opens the loop
+  // is caught. The search's chosen band arrives on the edge that closes the
+  // loop, which is allowed. Reset moves both at once and is left out.
+  logic [3:0] band_sampled;
+  logic       en_sampled, rst_sampled;
+  always @(negedge clk_logic) begin
+    if (rst_n === 1'b1 && rst_sampled === 1'b1) begin
+      if (hold !== !en) check(1'b0, "hold and en complementary");
+      if (band !== band_sampled && en_sampled === 1'b1)
+        check(1'b0, $sformatf("band never changes in closed loop (%b to %b)", band_sampled, band));
+      // A register read can't resolve one cycle, so these are taken at the source.
+      if ((dut.cal_done === 1'b1 || dut.cal_fail === 1'b1) && en !== 1'b1)
+        check(1'b0, "cal_done and cal_fail only with the loop closed");
+    end
+    band_sampled = band;
+    en_sampled   = en;
+    rst_sampled  = rst_n;
+  end
+
   task automatic clear_monitors();
     t_close      = -1.0;
     t_lock       = -1.0;
@@ -369,6 +393,145 @@ module ducq4_ctrl_tb;
   endtask
 
   // ------------------------------------------------------------------------------
+  // Status against the core
+  // ------------------------------------------------------------------------------
+
+  localparam int SOURCE_ANY      = 0;   // restart pending, either band source
+  localparam int SOURCE_SEARCH   = 1;
+  localparam int SOURCE_OVERRIDE = 2;
+
+  int         source = SOURCE_ANY;
+  logic [3:0] override_word;
+  int         status_reads, wrong_reads;
+  string      first_wrong;
+
+  task automatic clear_status();
+    source       = SOURCE_ANY;
+    status_reads = 0;
+    wrong_reads  = 0;
+    first_wrong  = "";
+  endtask
+
+  // One read of STATUS and one of BAND, judged against the core's outputs.
+  // Status reaches reg_clk through two flops, so a pair is judged only when
+  // the outputs have held for 40 ns before it and through it.
+  task automatic status_read(output logic [7:0] status, output logic [7:0] word);
+    real   t_read;
+    string wrong;
+    t_read = $realtime;
+    reg_read(STATUS, status);
+    reg_read(BAND, word);
+    if (t_outputs > t_read - 40.0) return;
+
+    wrong = "";
+    if (status[0] !== lock || status[1] !== lol)
+      wrong = "lock and lol";
+    else if (status[7] !== 1'b0 || status[6:4] > CLOSED || (status[6:4] == CLOSED) != (en === 1'b1))
+      wrong = "state closed exactly while en is high";
+    else if (status[2] === 1'b1 && en !== 1'b1)
+      wrong = "cal_done only with the loop closed";
+    else if (status[3] === 1'b1 && status[2] !== 1'b1)
+      wrong = "cal_fail only with cal_done";
+    else if (word !== {4'd0, band})
+      wrong = "BAND reads the band at the core";
+    else if (source == SOURCE_SEARCH && en === 1'b1 && status[3:2] !== 2'b01)
+      wrong = "cal_done with the searched band in use";
+    else if (source == SOURCE_OVERRIDE && (status[3:2] !== 2'b00 || band !== override_word))
+      wrong = "override band in use, cal_done and cal_fail low";
+
+    status_reads++;
+    if (wrong != "") begin
+      if (wrong_reads == 0)
+        first_wrong = $sformatf("%s (%0.1f ns: STATUS %b BAND %b, core band %b hold %b en %b)",
+                                wrong, t_read, status, word, band, hold, en);
+      wrong_reads++;
+    end
+  endtask
+
+  task automatic poll_for(input real duration);
+    real        deadline;
+    logic [7:0] status, word;
+    deadline = $realtime + duration;
+    while ($realtime < deadline) status_read(status, word);
+  endtask
+
+  task automatic poll_band(input logic [3:0] code, input real limit_ns);
+    real        deadline;
+    logic [7:0] status, word;
+    deadline = $realtime + limit_ns;
+    while (band !== code && $realtime < deadline) status_read(status, word);
+  endtask
+
+  task automatic poll_lock(input real limit_ns);
+    real        deadline;
+    logic [7:0] status, word;
+    deadline = $realtime + limit_ns;
+    while (lock !== 1'b1 && $realtime < deadline) status_read(status, word);
+  endtask
+
+  task automatic check_status_reads();
+    check(status_reads > 100 && wrong_reads == 0,
+          $sformatf("STATUS and BAND agree with the core on every read, %0d of %0d wrong %s",
+                    wrong_reads, status_reads, first_wrong));
+  endtask
+
+  // Nothing written may restart the sequence, and the lock must hold.
+  task automatic check_no_restart(input string what);
+    int         rises;
+    logic [3:0] code;
+    logic [7:0] data;
+    rises = hold_rises;
+    code  = band;
+    poll_for(1000.0);
+    check(hold_rises == rises && band === code && lock === 1'b1, {what, " restarts nothing"});
+    reg_read(CTRL, data);
+    check(data[1] == 1'b0, {what, " leaves CTRL busy low"});
+  endtask
+
+  // A restart taken from a write in closed loop: hold rises on the fourth
+  // clk_logic edge after the write (two synchronizer flops, one edge that
+  // sees the word steady, then the restart), the band moves one edge later
+  // and the settle wait follows.
+  task automatic check_restart_in_lock(input real t_write, input logic [3:0] code, input int rises);
+    real        t_band;
+    logic [7:0] status, word;
+    poll_band(code, 1000.0);
+    t_band = $realtime;
+    for (int i = 0; i < band_changes; i++)
+      if (band_time[i] > t_write) t_band = band_time[i];
+    check(band === code && hold_rises == rises + 1, $sformatf("one restart onto band %b", code));
+    check(t_hold - t_write >= 3.0 * cycle_ns() - 1.0 && t_hold - t_write <= 4.0 * cycle_ns(),
+          $sformatf("hold high on the fourth clk_logic edge after the write (%4.1f ns)", t_hold - t_write));
+    check(t_band - t_hold > cycle_ns() - 0.5 && t_band - t_hold < cycle_ns() + 0.5,
+          "band changed one edge after hold");
+    check(lock === 1'b0 && en === 1'b0, "lock and en low with hold");
+    #50.0;
+    status_read(status, word);
+    check(status[6:4] == SETTLE && status[3:2] == 2'b00 && word[3:0] == code,
+          "STATUS reads the settle wait without cal_done, BAND the new band");
+  endtask
+
+  // closed on the override band one settle wait after its band change
+  task automatic check_override_lock(input logic [3:0] code, input real t_band);
+    logic [7:0] data;
+    t_lock = -1.0;
+    poll_lock(settle_cycles * cycle_ns() + 4 * window * cycle_ns());
+    check(t_close - t_band > (settle_cycles - 1) * cycle_ns() - 0.5 &&
+          t_close - t_band < (settle_cycles - 1) * cycle_ns() + 0.5,
+          $sformatf("closed one settle wait after the band change (%0.1f cycles)",
+                    (t_close - t_band) / cycle_ns()));
+    check(t_lock > 0 && band === code, $sformatf("lock on the override band %b", code));
+    #50.0;
+    reg_read(STATUS, data);
+    check(data[3:0] == 4'b0001 && data[6:4] == CLOSED,
+          "STATUS reads lock, closed, and cal_done and cal_fail low");
+    reg_read(BAND, data);
+    check(data == {4'd0, code}, "BAND reads the override band");
+    reg_read(CTRL, data);
+    check(data == 8'h01, "CTRL reads the override set and not busy");
+  endtask
+
+  // ------------------------------------------------------------------------------
   // Cases
   // ------------------------------------------------------------------------------
 
@@ -478,6 +641,168 @@ module ducq4_ctrl_tb;
     reg_read(CTRL, data);
     check(data == 8'h01,                 "CTRL reads override set and not busy");
     report("");
+  endtask
+
+  // Override enabled alone in the second count window of a search. At
+  // 125 MHz the search tries 1000, 0100, 0110 and 0111, never 1001.
+  task automatic case_override_in_search();
+    real        t_write, t_band;
+    bit         seen, restarted;
+    logic [7:0] status, word, data;
+    start_case("override_set_in_search", TT, 125.0);
+    clear_status();
+    source = SOURCE_SEARCH;
+    wait_state(COUNT, 4000.0, seen);
+    wait_state(TRIAL, 4000.0, seen);
+    wait_state(COUNT, 4000.0, seen);
+    check(seen && hold === 1'b1 && band !== 4'b1000, "second count window reached");
+
+    // BAND_OVR alone
+    reg_write(BAND_OVR, 8'h09);
+    reg_read(CTRL, data);
+    check(data == 8'h00, "CTRL not busy after BAND_OVR alone");
+    restarted = 1'b0;
+    t_write   = $realtime;
+    while ($realtime < t_write + 1000.0) begin
+      status_read(status, word);
+      if (status[6:4] == SETTLE || band === 4'b1000 || band === 4'b1001) restarted = 1'b1;
+    end
+    check(!restarted, "BAND_OVR alone leaves the search running");
+
+    // enable alone
+    reg_write(CTRL, 8'h01);
+    t_write = $realtime;
+    source  = SOURCE_ANY;
+    reg_read(CTRL, data);
+    check(data == 8'h03, "CTRL reads the override set and busy");
+    poll_band(4'b1001, 1000.0);
+    t_band = band_time[band_changes - 1];
+    check(band === 4'b1001 && hold === 1'b1 && en === 1'b0, "override band driven with hold high");
+    check(t_band - t_write >= 4.0 * cycle_ns() - 1.0 && t_band - t_write <= 5.0 * cycle_ns(),
+          $sformatf("band changed on the fifth clk_logic edge after the write (%4.1f ns)",
+                    t_band - t_write));
+    source        = SOURCE_OVERRIDE;
+    override_word = 4'b1001;
+
+    // busy clears only once the band is in use
+    reg_read(CTRL, data);
+    while (data[1] == 1'b1 && $realtime < t_write + 1000.0) reg_read(CTRL, data);
+    check(data == 8'h01, "CTRL busy clears once the override band is in use");
+    #50.0;
+    status_read(status, word);
+    check(status[6:4] == SETTLE && status[3:2] == 2'b00 && word == 8'h09,
+          "STATUS reads the settle wait without cal_done, BAND the override band");
+
+    check_override_lock(4'b1001, t_band);
+    for (int i = 0; i < band_changes; i++)
+      if (band_time[i] > t_band) check(1'b0, "no band but the override after the change");
+
+    // unchanged words
+    reg_write(CTRL, 8'h01);
+    check_no_restart("CTRL rewritten unchanged");
+    reg_write(BAND_OVR, 8'h09);
+    check_no_restart("BAND_OVR rewritten unchanged");
+    check_status_reads();
+    report($sformatf("  override band %4.1f ns after the write, closed %5.1f cycles after that",
+                     t_band - t_write, (t_close - t_band) / cycle_ns()));
+  endtask
+
+  // Override enabled alone in lock, then BAND_OVR changed under it.
+  task automatic case_override_in_lock();
+    real        t_write, t_band;
+    int         rises;
+    logic [3:0] searched;
+    logic [7:0] data;
+    start_case("override_set_in_lock", TT, 125.0);
+    clear_status();
+    source = SOURCE_SEARCH;
+    poll_lock(LOCK_BY + 5000.0);
+    check(lock === 1'b1 && band_right(band), "locked on the searched band");
+    searched = band;
+
+    // BAND_OVR alone
+    reg_write(BAND_OVR, 8'h09);
+    check_no_restart("BAND_OVR with the override disabled");
+
+    // enable alone
+    rises = hold_rises;
+    reg_write(CTRL, 8'h01);
+    t_write = $realtime;
+    source  = SOURCE_ANY;
+    reg_read(CTRL, data);
+    check(data == 8'h03, "CTRL reads the override set and busy");
+    check_restart_in_lock(t_write, 4'b1001, rises);
+    t_band        = band_time[band_changes - 1];
+    source        = SOURCE_OVERRIDE;
+    override_word = 4'b1001;
+    check_override_lock(4'b1001, t_band);
+
+    // new band under the override
+    rises = hold_rises;
+    reg_write(BAND_OVR, 8'h0a);
+    t_write = $realtime;
+    source  = SOURCE_ANY;
+    reg_read(CTRL, data);
+    check(data == 8'h03, "CTRL reads busy after a new BAND_OVR");
+    check_restart_in_lock(t_write, 4'b1010, rises);
+    t_band        = band_time[band_changes - 1];
+    source        = SOURCE_OVERRIDE;
+    override_word = 4'b1010;
+    check_override_lock(4'b1010, t_band);
+
+    check_status_reads();
+    $display("case %-24s band %b from %b  closed %6.1f cycles after the band change  lock %5.2f us after it",
+             case_name, band, searched, (t_close - t_band) / cycle_ns(), (t_lock - t_band) / 1000.0);
+  endtask
+
+  // Override enabled alone in the settle wait after reset, then cleared
+  // alone in lock, which must run a whole search.
+  task automatic case_override_cleared();
+    real        t_write, t_band, t_restart;
+    int         rises;
+    bit         searched;
+    logic [7:0] data;
+    start_case("override_cleared_in_lock", TT, 125.0);
+    clear_status();
+    poll_for(500.0);
+    reg_write(BAND_OVR, 8'h09);
+    reg_write(CTRL, 8'h01);
+    t_write = $realtime;
+    poll_band(4'b1001, 1000.0);
+    t_band = band_time[band_changes - 1];
+    check(band === 4'b1001 && t_band - t_write <= 5.0 * cycle_ns(),
+          "override band within five clk_logic edges of the write in the settle wait");
+    source        = SOURCE_OVERRIDE;
+    override_word = 4'b1001;
+    check_override_lock(4'b1001, t_band);
+
+    // cleared alone
+    rises = hold_rises;
+    reg_write(CTRL, 8'h00);
+    t_write = $realtime;
+    source  = SOURCE_ANY;
+    reg_read(CTRL, data);
+    check(data == 8'h02, "CTRL reads the override clear and busy");
+    check_restart_in_lock(t_write, 4'b1000, rises);
+    t_restart = t_hold;
+    source    = SOURCE_SEARCH;
+
+    t_lock = -1.0;
+    poll_lock(LOCK_BY + 5000.0);
+    searched = 1'b0;
+    for (int i = 0; i < band_changes; i++)
+      if (band_time[i] > t_restart && band_log[i] == 4'b0100) searched = 1'b1;
+    check(searched,                                    "search run after the override was cleared");
+    check(t_close - t_restart >= (settle_cycles + 4 * window) * cycle_ns(),
+          "settle wait and four windows before closing");
+    check(t_lock > 0 && t_lock - t_restart <= LOCK_BY, "lock within 20 us of the restart");
+    check(band_right(band),                            "band within half a step plus one count");
+    check_locked_status(1'b0);
+    reg_read(CTRL, data);
+    check(data == 8'h00,                               "CTRL reads the override clear and not busy");
+    check_status_reads();
+    $display("case %-24s band %b  closed %5.2f us after the restart  lock %5.2f us after it",
+             case_name, band, (t_close - t_restart) / 1000.0, (t_lock - t_restart) / 1000.0);
   endtask
 
   // recalibrate while locked
@@ -852,7 +1177,8 @@ module ducq4_ctrl_tb;
   initial begin
     if (!$value$plusargs("bands=%s", table_path)) table_path = "tests/cases/band_table.txt";
     if (!$value$plusargs("case=%s", only))        only       = "";
-    if (only != "" && only != "search" && only != "ends" && only != "events" && only != "rules") begin
+    if (only != "" && only != "search" && only != "ends" && only != "events" && only != "rules" &&
+        only != "override") begin
       $display("error: no case group named %s", only);
       $finish;
     end
@@ -903,6 +1229,12 @@ module ducq4_ctrl_tb;
       case_steady_slip("slip_255", 255.0);
       case_steady_slip("slip_257", 257.0);
       case_stop_alias();
+    end
+
+    if (only == "" || only == "override") begin
+      case_override_in_search();
+      case_override_in_lock();
+      case_override_cleared();
     end
 
     $display("failures = %0d", failures);
