@@ -213,16 +213,20 @@ The register map holds four bytes.
 
 | Addr | Name | Bits |
 |---|---|---|
-| 0 | CTRL | 0 band override enable, 1 recalibrate (write 1; reads 1 while the request is pending), 2 recalibrate on loss of lock |
-| 1 | BAND_OVR | 3:0 band word used when the override is enabled |
-| 2 | STATUS | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 6:4 sequencer state (0 settle, 1 trial wait, 2 count window, 3 closed), read only |
-| 3 | BAND | 3:0 band word in use, read only |
+| 0 | CTRL | 0 band override enable (a change restarts the sequence), 1 recalibrate (write 1, reads 1 while a recalibration or an override change is pending), 2 recalibrate on loss of lock |
+| 1 | BAND_OVR | 3:0 band word used when the override is enabled (a change restarts the sequence while it is enabled) |
+| 2 | STATUS | 0 lock, 1 lol, 2 cal_done (loop closed on a searched band), 3 cal_fail (with cal_done), 6:4 sequencer state (0 settle, 1 trial wait, 2 count window, 3 closed), read only |
+| 3 | BAND | 3:0 band word driven to the core, read only |
 
 ### 7.1 Start-up sequence
 
 After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 160 clk_logic cycles for the bias, the oscillator and cpout to settle. Bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.24 us after hold is asserted at slow and 1.77 us at ss, -40 C and 1.71 V (doc/crossings.md), with the filter as built. The wait is 2.50 us at the fastest reference, 1.41 times the longer of the two. It was set to 1.3 times the settling with the first filter's 51 pF C1 and kept when C1 was cut to 33 pF. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
 
-cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same. The band override skips the search and closes the loop on BAND_OVR after the settle wait, and cal_done stays low.
+cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same.
+
+The band override skips the search. Setting or clearing CTRL bit 0, or writing a new word to BAND_OVR while bit 0 is set, restarts the sequence by itself at any point, as a recalibration does. The override word crosses into clk_logic through two flops and is taken once it has read the same on two clk_logic edges, so that a multi-bit change is never taken half-way. The restart therefore falls on the fourth clk_logic edge after the reg_clk edge that writes the register (the fifth if a synchronizer flop resolves late), one edge after a recalibrate request written at the same time would be taken. On that edge hold is asserted and en released. On the next edge lock is cleared and the band moves to BAND_OVR, or to 1000 when the override has been cleared. The full settle wait follows, after which the loop closes on BAND_OVR or the search starts. A write that leaves bit 0 as it was, and BAND_OVR as it was while bit 0 is set, restarts nothing, and BAND_OVR can be written at any time while bit 0 is clear.
+
+STATUS and BAND describe what is driven to the core. BAND reads the band word at the core, which is the trial band during the search and then the chosen or override band. The state field reads 3 exactly while the loop is closed. cal_done is set only while the loop is closed on a searched band, and cal_fail only together with it, so both fall at every restart and stay low while the override band is in use. Until a write has been taken, STATUS and BAND still describe the sequence that was running, and CTRL bit 1 reads 1 until the band that the override selects is the band in use. Status reaches reg_clk through two flops, so a read lags the core by up to two reg_clk cycles, and a read during a change can mix old and new bits for one cycle.
 
 After closing, the lock detector keeps the running total of (count minus 256) over abutting windows. lock rises when the total has stayed within one count over two windows. lol rises, and lock falls, when one window is off by two counts or more or the total leaves two counts. The total then restarts at each window boundary until a window is within one count. Lock rises again after four good windows, not two, and lol clears with it, so a loop that slips half a count a window (7.8 MHz at the oscillator) or more keeps lol high. A watchdog in the clk_fbh domain raises lol and forces lock low within 16 clk_fbh cycles (about 0.3 us in the logic bench) when clk_logic stops, and lock requalifies over four windows once it runs again. A recalibrate write, or a rising lol with CTRL bit 2 set, restarts the sequence from the settle wait.
 
@@ -236,7 +240,7 @@ The timing below is from the model's cold starts at slow and fast (bench model),
 
 In every cold start the phase error was within 10 ps of its final value before lock rose, so the lock time is the flag's. When every trial bit is rejected the fifth window adds about 2.2 us, so lock rises near 18.2 us at 121.875 MHz.
 
-The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 32 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
+The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 35 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override with a recalibration, the override set alone during the search and in lock, a new BAND_OVR under it, the override cleared alone in lock, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. The override cases read STATUS and BAND throughout and compare every read with the core's band, hold and en, and a monitor checks in every case that the band never changes in closed loop. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
 
 ### 7.2 Implementation
 
