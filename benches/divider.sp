@@ -60,6 +60,7 @@ let supply = @vdd[dc]
 * 1/f^2 is linear in the band code, so two trials place 4.0 GHz in the bank.
 * Three periods from 1.2 ns after the kick read within 4 MHz of the settled
 * frequency.
+echo "divider: band trials at codes 4 and 12 started"
 alter vdd16 dc = 0
 let f_trial_4  = 0
 let f_trial_12 = 0
@@ -117,6 +118,7 @@ alter vb3 dc = floor(band_code/8)*supply
 * The phases settle within 5 ns of the kick at tt and within 7 ns at slow.
 * Only the last 4 ns are kept, and the post-processor reads the last five
 * whole periods before 10.1 ns.
+echo "divider: settled run in band $&band_code started"
 tran 4.5p 10.6n 6.6n 4.5p
 wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
 .endc
