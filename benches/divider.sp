@@ -1,7 +1,7 @@
 ducq4 quadrature divider driven by the oscillator
 
 * ==============================================================================
-* divider.sp        quadrature and duty of the oscillator-driven divider
+* divider.sp        phases and feed of the oscillator-driven divider
 * ==============================================================================
 
 .include ../cells/ducq4_coil.spice
@@ -114,12 +114,13 @@ alter vb1 dc = (floor(band_code/2) - 2*floor(band_code/4))*supply
 alter vb2 dc = (floor(band_code/4) - 2*floor(band_code/8))*supply
 alter vb3 dc = floor(band_code/8)*supply
 
-* phases over the last periods
+* phases and feed outputs over the last periods
 * The phases settle within 5 ns of the kick at tt and within 7 ns at slow.
-* Only the last 4 ns are kept, and the post-processor reads the last five
-* whole periods before 10.1 ns.
+* The post-processor reads the last five whole periods before 10.1 ns. The
+* last 4.5 ns are kept, because the feed count may start its slots up to one
+* and a half tank periods before those periods.
 echo "divider: settled run in band $&band_code started"
-tran 4.5p 10.6n 6.6n 4.5p
-wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
+tran 4.5p 10.6n 6.1n 4.5p
+wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(fbclk) v(dummyclk)
 .endc
 .end
