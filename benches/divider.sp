@@ -1,7 +1,7 @@
 ducq4 quadrature divider driven by the oscillator
 
 * ==============================================================================
-* divider.sp        quadrature and duty of the oscillator-driven divider
+* divider.sp        phases and feed of the oscillator-driven divider
 * ==============================================================================
 
 .include ../cells/ducq4_coil.spice
@@ -60,6 +60,7 @@ let supply = @vdd[dc]
 * 1/f^2 is linear in the band code, so two trials place 4.0 GHz in the bank.
 * Three periods from 1.2 ns after the kick read within 4 MHz of the settled
 * frequency.
+echo "divider: band trials at codes 4 and 12 started"
 alter vdd16 dc = 0
 let f_trial_4  = 0
 let f_trial_12 = 0
@@ -113,11 +114,13 @@ alter vb1 dc = (floor(band_code/2) - 2*floor(band_code/4))*supply
 alter vb2 dc = (floor(band_code/4) - 2*floor(band_code/8))*supply
 alter vb3 dc = floor(band_code/8)*supply
 
-* phases over the last periods
+* phases and feed outputs over the last periods
 * The phases settle within 5 ns of the kick at tt and within 7 ns at slow.
-* Only the last 4 ns are kept, and the post-processor reads the last five
-* whole periods before 10.1 ns.
-tran 4.5p 10.6n 6.6n 4.5p
-wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
+* The post-processor reads the last five whole periods before 10.1 ns. The
+* last 4.5 ns are kept, because the feed count may start its slots up to one
+* and a half tank periods before those periods.
+echo "divider: settled run in band $&band_code started"
+tran 4.5p 10.6n 6.1n 4.5p
+wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(fbclk) v(dummyclk)
 .endc
 .end
