@@ -14,14 +14,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import linear
 import loopmodel
 import measure
-import noise
-import osc_post
-from spice import ROOT, Corner, ngspice, printed, report
+from bands import search
+from spice import ROOT, Corner, cpu_seconds, ngspice, printed, report, stage
 
 RATIO       = 32
 REFERENCES  = (121.875e6, 125e6, 128.125e6)
 OFFSETS     = (0.9, -0.9)
 COLD_STOP   = 24e-6
+BANDS       = 16
+WINDOW      = (0.4, 1.3)
+
+# A chosen band is measured every CURVE_STEP out from vmid until its points
+# hold the target, so the three points nearest the lock point span 0.2 V.
+CURVE_STEP  = 0.1
 
 # A run that never settles or never raises lock prints this, so that the row
 # fails rather than the bench.
@@ -32,14 +37,123 @@ AC_POINTS   = "dec 50 100k 1g"
 # Block measurements
 # ------------------------------------------------------------------------------
 
-def band_table(corner):
-    """Every band over the control window, from the oscillator bench's own deck."""
+def oscillator_circuit(corner):
+    """Bench osc's circuit: bias, oscillator and coil, loaded by the divider group."""
     lines = (ROOT / "benches" / "osc.sp").read_text().splitlines()[1:]
-    body = [f".param vdd = {corner.vdd}"]
-    body += [line for line in lines
-             if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
-    folder = ngspice(corner, "bands", "\n".join(body))
-    return osc_post.read_table(folder / "osc_table.txt")
+    body = lines[:next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")]
+    return [f".param vdd = {corner.vdd}"] + [line for line in body
+                                             if not line.lower().startswith(".include")]
+
+
+def frequencies(corner, name, points):
+    """Free-running frequency at each (band, vctrl) point, counted as bench osc
+    counts its sweep: four cycles from 1.6 ns of a 3.2 ns run."""
+    if not points:
+        raise ValueError(f"{name}: no points to measure")
+    lines = [".control", "set num_threads=1", "alter @vramp[pulse] = [ 0 0 0 1n 1n 1p 100n ]"]
+    for k, (band, vctrl) in enumerate(points):
+        if band not in range(BANDS):
+            raise ValueError(f"{name}: band {band!r} is not a code 0 to {BANDS - 1}")
+        lines += [f"alter vb{bit} dc = {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+        lines += [f"alter vctrl dc = {vctrl:.6f}",
+                  "tran 4.5p 3.2n 0 4.5p",
+                  "let t_start = 0",
+                  "let t_stop = 0",
+                  "meas tran t_start when v(vd)=0 rise=1 td=1.6n",
+                  "meas tran t_stop when v(vd)=0 rise=5 td=1.6n",
+                  "let freq = 0",
+                  "if t_stop > t_start",
+                  "  let freq = 4 / (t_stop - t_start)",
+                  "end",
+                  f'echo "point_{k} = $&freq"',
+                  "destroy all"]
+    lines.append(".endc")
+    folder = ngspice(corner, name, "\n".join(oscillator_circuit(corner) + lines))
+    values = printed(folder, [f"point_{k}" for k in range(len(points))])
+    result = [values[f"point_{k}"] for k in range(len(points))]
+    missed = [point for point, value in zip(points, result) if value <= 0]
+    if missed:
+        raise ValueError(f"{name}: the oscillator did not run at (band, vctrl) {missed}")
+    return result
+
+
+def next_points(points, target, vmid, step=CURVE_STEP, window=WINDOW):
+    """Control voltages still to measure in a band: one step either side of
+    vmid, then a step further out at a time until the points hold target."""
+    volts = sorted(points)
+    wanted = [round(vmid + side * step, 6) for side in (-1, 1)]
+    wanted = [v for v in wanted if not any(abs(v - known) < 1e-6 for known in volts)]
+    if wanted:
+        return wanted
+    freqs = [points[v] for v in volts]
+    if target > max(freqs):
+        edge = volts[-1]
+        further = min(round(edge + step, 6), window[1])
+    elif target < min(freqs):
+        edge = volts[0]
+        further = max(round(edge - step, 6), window[0])
+    else:
+        return []
+    if abs(further - edge) < 1e-6:
+        raise ValueError(f"the band misses {target / 1e9:.4f} GHz inside the window: "
+                         f"{min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz")
+    return [further]
+
+
+def curve(corner, band, points, target, name):
+    """A band's points, extended from those given (vmid's at least) out past
+    target."""
+    points = dict(points)
+    for run in range(BANDS):
+        wanted = next_points(points, target, corner.vmid)
+        if not wanted:
+            return points
+        measured = frequencies(corner, f"{name}_{run}", [(band, v) for v in wanted])
+        points.update(zip(wanted, measured))
+    raise ValueError(f"band {band}: no end to the curve")
+
+
+def control_for(points, target):
+    """vctrl for target, linear between the bracketing points of a rising curve."""
+    volts = np.array(sorted(points), dtype=float)
+    freqs = np.array([points[v] for v in volts])
+    if volts.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise ValueError(f"the curve does not rise with vctrl: {points}")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise ValueError(f"the curve spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz "
+                         f"and misses {target / 1e9:.4f} GHz")
+    return float(np.interp(target, freqs, volts))
+
+
+def search_at_vmid(corner, target, name):
+    """The band that the power-up search chooses, each band counted at vmid
+    once in a run of its own; returns the band and the counts."""
+    counted = {}
+
+    def count(band):
+        if band not in counted:
+            counted[band] = frequencies(corner, f"{name}{band:02d}", [(band, corner.vmid)])[0]
+        return counted[band]
+
+    return search(count, target), counted
+
+
+def band_table(corner, targets):
+    """Every band at vmid for the search, and a curve for each band that the
+    search chooses at targets. Returns band -> {vctrl: freq} and the choices."""
+    at_vmid = frequencies(corner, "bands_vmid", [(band, corner.vmid) for band in range(BANDS)])
+    table = {band: {corner.vmid: freq} for band, freq in enumerate(at_vmid)}
+    chosen = {}
+    for target in targets:
+        band = search(lambda code: at_vmid[code], target)
+        chosen[target] = band
+        table[band] = curve(corner, band, table[band], target, f"curve{band:02d}_{target / 1e6:.0f}")
+    return table, chosen
+
+
+def pairs(table):
+    """A table of band -> {vctrl: freq} as the fit takes it."""
+    return {band: sorted(points.items()) for band, points in table.items()}
 
 
 def pump(corner):
@@ -243,9 +357,20 @@ def lock_time(record, reference):
         return None
 
 
-def cold_start(corner, the_fit, reference, theta0, name):
+def cold_start(corner, table, the_fit, reference, theta0, name):
+    """A cold start. One that ends in a band with no curve gets the band's
+    curve measured and runs again."""
     case = {"reference": reference, "mode": "cold", "theta0": theta0, "stop": COLD_STOP}
-    return run_case(corner, the_fit, case, name)
+    record = run_case(corner, the_fit, case, name)
+    band = int(round(record["band"][-1]))
+    if len(table[band]) < 3:
+        print(f"model: {name} ended in band {band}, which the search at vmid did not choose; "
+              "its curve is measured and the start run again", file=sys.stderr)
+        table[band] = curve(corner, band, table[band], RATIO * reference,
+                            f"curve{band:02d}_{RATIO * reference / 1e6:.0f}")
+        the_fit["bands"][str(band)] = sorted(table[band].items())
+        record = run_case(corner, the_fit, case, f"{name}_again")
+    return record
 
 
 def run_case(corner, the_fit, case, name):
@@ -275,8 +400,10 @@ def report_lock(seconds):
 def main():
     corner = Corner("model")
     try:
-        table = band_table(corner)
-        the_fit = fit(corner, table, 8, corner.vmid)
+        with stage("model", "band table"):
+            table, _ = band_table(corner, [RATIO * reference for reference in REFERENCES])
+        with stage("model", "fit"):
+            the_fit = fit(corner, pairs(table), 8, corner.vmid)
     except ValueError as error:
         sys.exit(f"model: {error}")
     (corner.folder / "fit.json").write_text(json.dumps(the_fit, indent=1))
@@ -289,16 +416,16 @@ def main():
     for reference in REFERENCES:
         tag = f"{reference / 1e6:.3f}".replace(".", "p")
         try:
-            record = cold_start(corner, the_fit, reference, 0.0, f"cold_{tag}")
+            with stage("model", f"cold start at {reference / 1e6:.3f} MHz"):
+                record = cold_start(corner, table, the_fit, reference, 0.0, f"cold_{tag}")
             report_lock(lock_time(record, reference))
             band, vctrl = locked_state(record)
-            kvco = gain_at(table[band], vctrl)
-            freqs, z, _ = impedance(corner, band, vctrl, f"z_{tag}")
+            kvco = gain_at(table[band].items(), vctrl)
+            with stage("model", f"impedance at {reference / 1e6:.3f} MHz"):
+                freqs, z, _ = impedance(corner, band, vctrl, f"z_{tag}")
             loop = linear.crossover(freqs, z, the_fit["icp_up"], kvco, RATIO, reference)
         except (ValueError, RuntimeError, OSError) as error:
             sys.exit(f"model: reference {reference / 1e6} MHz: {error}")
-        if reference == REFERENCES[1]:
-            nominal = (band, vctrl, kvco, freqs, z)
         report(f"band_{tag}", band)
         report(f"vctrl_{tag}_v", vctrl)
         report(f"kvco_{tag}_mhz_per_v", kvco / 1e6)
@@ -309,24 +436,17 @@ def main():
     for theta0 in OFFSETS:
         tag = ("plus" if theta0 > 0 else "minus") + f"{abs(theta0):.1f}".replace(".", "p")
         try:
-            record = cold_start(corner, the_fit, REFERENCES[1], theta0, f"offset_{tag}")
+            with stage("model", f"cold start from {theta0:+.1f} cycle"):
+                record = cold_start(corner, table, the_fit, REFERENCES[1], theta0, f"offset_{tag}")
             report_lock(lock_time(record, REFERENCES[1]))
         except (ValueError, RuntimeError, OSError) as error:
             sys.exit(f"model: offset {theta0} cycle: {error}")
 
-    # random jitter at tt, an estimate
-    if corner.name == "tt":
-        try:
-            figures = noise.budget(corner, *nominal, the_fit["icp_up"], the_fit["load"],
-                                   REFERENCES[1])
-        except (ValueError, RuntimeError, OSError) as error:
-            sys.exit(f"model: noise budget: {error}")
-        for name, value in figures.items():
-            report(name, value)
-
+    (corner.folder / "fit.json").write_text(json.dumps(the_fit, indent=1))
+    report("band_points", sum(len(points) for points in table.values()))
     for name, seconds in corner.cpu.items():
         report(f"cpu_{name}_s", seconds)
-    report("cpu_total_s", sum(corner.cpu.values()))
+    report("cpu_total_s", cpu_seconds())
 
 
 if __name__ == "__main__":

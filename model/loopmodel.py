@@ -84,14 +84,19 @@ def fit_codes(fit):
 
 
 def band_curve(fit, code):
-    """The band's points as two arrays, vctrl (V) and frequency (Hz), checked."""
+    """The band's points as two arrays, vctrl (V) and frequency (Hz), checked.
+
+    A band that the loop runs in needs a curve of three points or more. One
+    that only the search visits, with vctrl held at vmid, may hold just its
+    point there, which the model reads as a flat curve.
+    """
     points = fit["bands"][str(code)]
     try:
         table = np.array(points, dtype=float)
     except (TypeError, ValueError):
         raise ValueError(f"band {code} points are not number pairs: {points!r}") from None
-    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 3:
-        raise ValueError(f"band {code} needs at least 3 [vctrl, f_osc] pairs")
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] in (0, 2):
+        raise ValueError(f"band {code} needs one [vctrl, f_osc] pair or at least 3")
     volts, freqs = table[:, 0], table[:, 1]
     if not np.all(np.isfinite(table)) or np.any(freqs <= 0):
         raise ValueError(f"band {code} holds a value that is not a positive number")
@@ -364,6 +369,8 @@ def run(fit, case, folder):
     needed = list(range(BANDS)) if case["mode"] == "cold" else [case["band"]]
     if not set(needed) <= set(fit_codes(fit)):
         raise ValueError(f"the fit lacks bands {sorted(set(needed) - set(fit_codes(fit)))}")
+    if case["mode"] == "step" and band_curve(fit, case["band"])[0].size < 3:
+        raise ValueError(f"band {case['band']} has no curve to run in")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = build_oscillator()

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure
-from spice import ngspice, printed
+from spice import cpu_seconds, ngspice, printed, stage
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linear
@@ -558,12 +557,15 @@ set filetype=ascii
 
 def oscillator_noise(corner, band, vctrl, kvco):
     """Free-running single-sideband phase noise of each source group."""
-    isf = isf_from_runs(*isf_runs(corner, band, vctrl))
-    offsets, low, white, steer, nodes = held_noise(corner, band, vctrl, isf["lp"], isf["ln"],
-                                                   1 / isf["period"])
+    with stage(corner.bench, "kicked runs"):
+        isf = isf_from_runs(*isf_runs(corner, band, vctrl))
+    with stage(corner.bench, "held instants"):
+        offsets, low, white, steer, nodes = held_noise(corner, band, vctrl, isf["lp"], isf["ln"],
+                                                       1 / isf["period"])
     if not np.any(steer):
         raise ValueError("the tail's path into the tank reads zero at every instant")
-    push = pushing(corner, band, vctrl)
+    with stage(corner.bench, "pushing"):
+        push = pushing(corner, band, vctrl)
 
     # injection into the tank, weighted by the ISF
     gamma = isf["isf"](isf["instants"])
@@ -725,24 +727,21 @@ write filter.raw all
 # Budget
 # ------------------------------------------------------------------------------
 
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CARRIER / RATIO):
     """Output phase noise of each source through the locked loop, the jitter of
     each over the band, and the figures behind them. Every figure is an
     estimate from device noise and simulated sensitivities."""
-    start = _cpu()
+    start = cpu_seconds()
     gain = linear.open_loop(freqs, impedance, icp, kvco, RATIO, reference)
     to_output, high_pass = closed_loop(gain_on_grid(freqs, gain, SPECTRUM))
 
     offsets, oscillator, isf = oscillator_noise(corner, band, vctrl, kvco)
-    pump_freqs, pump_density, rout = pump_noise(corner, vctrl)
-    width = reset_width(corner, reference)
-    filter_freqs, resistors = filter_noise(corner, rout, load)
+    with stage(corner.bench, "pump noise"):
+        pump_freqs, pump_density, rout = pump_noise(corner, vctrl)
+    with stage(corner.bench, "reset pulse"):
+        width = reset_width(corner, reference)
+    with stage(corner.bench, "filter noise"):
+        filter_freqs, resistors = filter_noise(corner, rout, load)
 
     free = {f"osc_{group}": on_grid(offsets, spectrum, SPECTRUM)
             for group, spectrum in oscillator.items()}
@@ -787,6 +786,7 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
     })
 
     record = {
+        "bench":      corner.bench,
         "corner":     corner.name,
         "band":       band,
         "vctrl":      vctrl,
@@ -804,5 +804,5 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
     print("noise budget: every jitter figure is an estimate from simulated sensitivities and "
           "device noise; jitter_divider_budget_ps is the planned 0.1 ps, not simulated",
           file=sys.stderr)
-    figures["cpu_noise_s"] = _cpu() - start
+    figures["cpu_noise_s"] = cpu_seconds() - start
     return figures
