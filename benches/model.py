@@ -214,11 +214,13 @@ echo "icp_down = $icp_down"
                             "icp_up", "icp_down"])
 
 
-def net_charge(corner, reference=125e6):
-    """Charge a reference cycle into the filter with the detector's inputs in phase."""
+def detector_deck(corner, reference, analysis):
+    """The detector driving the pump into the filter, both inputs from one
+    clock at reference, en raised at 1 ns, with the analysis lines given.
+    vsense reads the current from cpout into the filter."""
     vdd, period = corner.vdd, 1 / reference
     high = period / 2 - 100e-12
-    body = f"""
+    return f"""
 vdd    vdd    0      {vdd}
 xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
 ven    en     0      pwl(0 0 1n 0 1.1n {vdd})
@@ -238,12 +240,19 @@ rstart filter start  1g
 
 .control
 set num_threads=1
-tran 1p {2e-9 + 9 * period} 0 10p
-meas tran charge integ i(vsense) from={2e-9 + 2.5 * period} to={2e-9 + 8.5 * period}
-let per_cycle = charge / 6
-echo "net_charge = $&per_cycle"
+{analysis}
 .endc"""
-    folder = ngspice(corner, "charge", body)
+
+
+def net_charge(corner, reference=125e6):
+    """Charge a reference cycle into the filter with the detector's inputs in phase."""
+    period = 1 / reference
+    analysis = "\n".join([
+        f"tran 1p {2e-9 + 9 * period} 0 10p",
+        f"meas tran charge integ i(vsense) from={2e-9 + 2.5 * period} to={2e-9 + 8.5 * period}",
+        "let per_cycle = charge / 6",
+        'echo "net_charge = $&per_cycle"'])
+    folder = ngspice(corner, "charge", detector_deck(corner, reference, analysis))
     return printed(folder, ["net_charge"])["net_charge"]
 
 

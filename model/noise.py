@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure
+from model import detector_deck
 from spice import cpu_seconds, ngspice, printed, stage
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -654,27 +655,8 @@ def reset_width(corner, reference=CARRIER / RATIO):
     """Mean width of the up and down pulses with the detector's inputs in
     phase, from the detector driving the pump and filter."""
     vdd, period = corner.vdd, 1 / reference
-    high = period / 2 - 100e-12
-    body = f"""
-vdd    vdd    0      {vdd}
-xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
-ven    en     0      pwl(0 0 1n 0 1.1n {vdd})
-vclk   clk    0      pulse(0 {vdd} 2n 100p 100p {high} {period})
-rref   clk    ref    200
-rfb    clk    fb     200
-xpfd   vdd    0      ref fb en up upb dn dnb  ducq4_pfd
-xcp    vdd    0      up upb dn dnb cpout icp  ducq4_cp
-xlf    cpout  vctrl  0  ducq4_lf
-cload  vctrl  0      1p
-vstart start  0      {corner.vmid}
-rstart cpout  start  1g
-
-.control
-set num_threads=1
-tran 1p {2e-9 + 4 * period} 0 5p
-wrdata out.txt v(up) v(dn)
-.endc"""
-    folder = ngspice(corner, "noise_reset", body)
+    analysis = f"tran 1p {2e-9 + 4 * period} 0 5p\nwrdata out.txt v(up) v(dn)"
+    folder = ngspice(corner, "noise_reset", detector_deck(corner, reference, analysis))
     data = measure.read_columns(folder / "out.txt", ["up", "dn"])
     widths = []
     for name in ("up", "dn"):

@@ -61,3 +61,33 @@ def test_locked_state_takes_the_final_band():
     run["band"][-10:] = 6
     run["vctrl"][-10:] = 0.5
     assert model.locked_state(run) == (6, pytest.approx(0.5))
+
+
+class Captured(Exception):
+    pass
+
+
+def test_net_charge_and_reset_width_share_one_deck(monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import noise
+
+    class Corner:
+        vdd, vmid = 1.8, 0.9
+
+    decks = {}
+
+    def capture(corner, name, body, includes=()):
+        decks[name] = body
+        raise Captured
+
+    monkeypatch.setattr(model, "ngspice", capture)
+    monkeypatch.setattr(noise, "ngspice", capture)
+    for measure in (lambda: model.net_charge(Corner, 125e6), lambda: noise.reset_width(Corner, 125e6)):
+        with pytest.raises(Captured):
+            measure()
+
+    circuit = {name: body.split(".control")[0] for name, body in decks.items()}
+    assert circuit["charge"] == circuit["noise_reset"]
+    assert "vsense cpout  filter 0" in circuit["charge"]
+    assert "pulse(0 1.8 2n 100p 100p 3.9e-09 8e-09)" in circuit["charge"]
+    assert "integ i(vsense)" in decks["charge"] and "wrdata out.txt v(up) v(dn)" in decks["noise_reset"]
