@@ -1,5 +1,5 @@
 # ==============================================================================
-# noise.py        generates phase_noise.png from a noise budget
+# noise.py        generates phase_noise.png from bench noise
 # ==============================================================================
 
 import json
@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
+HERE   = Path(__file__).resolve().parent
+RECORD = HERE.parent.parent / "build" / "signoff" / "ducq4" / "spec" / "noise" / "tt" / "noise_budget.json"
 
 CURVES = (
     ("oscillator", "osc_",      "C0"),
@@ -25,14 +26,17 @@ CURVES = (
 def load(path):
     try:
         record = json.loads(Path(path).read_text())
+        if record["bench"] != "noise":
+            raise ValueError(f"written by bench {record['bench']}, not bench noise")
         offsets = np.asarray(record["offsets"], dtype=float)
         ssb = {name: np.asarray(values, dtype=float) for name, values in record["ssb"].items()}
         free = {name: np.asarray(values, dtype=float) for name, values in record["free"].items()}
     except (OSError, ValueError, KeyError, TypeError) as error:
         sys.exit(f"noise plot: {path} is not a noise budget: {error}")
-    for name, values in {**ssb, **free}.items():
-        if values.shape != offsets.shape or not np.all(np.isfinite(values)):
-            sys.exit(f"noise plot: {name} does not match the offsets")
+    for kind, curves in (("closed loop", ssb), ("open loop", free)):
+        for name, values in curves.items():
+            if values.shape != offsets.shape or not np.all(np.isfinite(values)):
+                sys.exit(f"noise plot: {name}, {kind}, does not match the offsets")
     return offsets, ssb, free
 
 
@@ -41,9 +45,9 @@ def power(curves):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 doc/plots/noise.py RUN/noise_budget.json")
-    offsets, ssb, free = load(sys.argv[1])
+    if len(sys.argv) > 2:
+        sys.exit("usage: python3 doc/plots/noise.py [RUN/noise_budget.json of bench noise]")
+    offsets, ssb, free = load(sys.argv[1] if len(sys.argv) == 2 else RECORD)
 
     figure, axis = plt.subplots(figsize=(5.6, 3.6))
     for label, prefix, colour in CURVES:
