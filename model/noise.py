@@ -51,6 +51,12 @@ PUSH             = 5e-3
 PUSH_STOP        = 6e-9
 PUSH_COUNT_FROM  = 3e-9
 
+# Pushing is a frequency difference and runs at 100 steps a cycle. Bench noise
+# at tt read -21.45 and -241.3 MHz/V (run noise_tt2) against -21.56 and
+# -241.8 at 200 steps a cycle (run noise_tt), in about half the CPU time, on
+# the schematic with the extracted divider group.
+PUSH_STEP        = 2.5e-12
+
 OFFSETS          = "dec 5 100k 100meg"
 OFFSET_POINTS    = 16
 SPECTRUM         = np.geomspace(BAND[0], BAND[1], 400)
@@ -387,7 +393,7 @@ def pushing(corner, band, vctrl):
 
 .control
 set num_threads=1
-tran {STEP} {PUSH_STOP} 0 {STEP}
+tran {PUSH_STEP} {PUSH_STOP} 0 {PUSH_STEP}
 let vd = v(lp) - v(ln)
 wrdata out.txt vd
 .endc"""
