@@ -113,6 +113,24 @@ def curve(corner, band, points, target, name):
     raise ValueError(f"band {band}: no end to the curve")
 
 
+def cover(corner, band, points, vctrl, name, step=CURVE_STEP, window=WINDOW):
+    """A band's points, extended a step at a time until they hold vctrl, so
+    that the gain there is read between points."""
+    points = dict(points)
+    for run in range(BANDS):
+        volts = sorted(points)
+        if volts[0] <= vctrl <= volts[-1]:
+            return points
+        if vctrl > volts[-1]:
+            edge, further = volts[-1], min(round(volts[-1] + step, 6), window[1])
+        else:
+            edge, further = volts[0], max(round(volts[0] - step, 6), window[0])
+        if abs(further - edge) < 1e-6:
+            raise ValueError(f"band {band}: vctrl {vctrl:.4f} V lies outside the window")
+        points[further] = frequencies(corner, f"{name}_{run}", [(band, further)])[0]
+    raise ValueError(f"band {band}: no end to the curve")
+
+
 def control_for(points, target):
     """vctrl for target, linear between the bracketing points of a rising curve."""
     volts = np.array(sorted(points), dtype=float)
@@ -429,6 +447,7 @@ def main():
                 record = cold_start(corner, table, the_fit, reference, 0.0, f"cold_{tag}")
             report_lock(lock_time(record, reference))
             band, vctrl = locked_state(record)
+            table[band] = cover(corner, band, table[band], vctrl, f"cover{band:02d}_{tag}")
             kvco = gain_at(table[band].items(), vctrl)
             with stage("model", f"impedance at {reference / 1e6:.3f} MHz"):
                 freqs, z, _ = impedance(corner, band, vctrl, f"z_{tag}")

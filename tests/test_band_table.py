@@ -201,3 +201,15 @@ def test_bench_noise_locks_where_the_search_and_curve_say(runs):
     assert kvco == pytest.approx(450e6 + 400e6 * (vctrl - VMID), rel=1e-6)
     assert bench_noise().noise.budget.__module__ == "noise"
     assert Path(bench_noise().noise.__file__).parent.name == "model"
+
+
+def test_cover_extends_toward_a_lock_point_outside_the_points(runs):
+    points = {0.8: oscillator(8, 0.8), 0.9: oscillator(8, 0.9), 1.0: oscillator(8, 1.0)}
+    assert model.cover(FakeCorner, 8, points, 0.95, "cover") == points
+    assert runs == []
+    above = model.cover(FakeCorner, 8, points, 1.17, "cover")
+    assert sorted(above) == pytest.approx([0.8, 0.9, 1.0, 1.1, 1.2])
+    below = model.cover(FakeCorner, 8, points, 0.62, "cover")
+    assert sorted(below) == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
+    with pytest.raises(ValueError, match="window"):
+        model.cover(FakeCorner, 8, points, 1.35, "cover")
