@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure
-from spice import ngspice, printed
+from model import detector_deck
+from spice import cpu_seconds, ngspice, printed, stage
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linear
@@ -50,6 +50,12 @@ INSTANTS         = 12
 PUSH             = 5e-3
 PUSH_STOP        = 6e-9
 PUSH_COUNT_FROM  = 3e-9
+
+# Pushing is a frequency difference and runs at 100 steps a cycle. Bench noise
+# at tt read -21.45 and -241.3 MHz/V (run noise_tt2) against -21.56 and
+# -241.8 at 200 steps a cycle (run noise_tt), in about half the CPU time, on
+# the schematic with the extracted divider group.
+PUSH_STEP        = 2.5e-12
 
 OFFSETS          = "dec 5 100k 100meg"
 OFFSET_POINTS    = 16
@@ -387,7 +393,7 @@ def pushing(corner, band, vctrl):
 
 .control
 set num_threads=1
-tran {STEP} {PUSH_STOP} 0 {STEP}
+tran {PUSH_STEP} {PUSH_STOP} 0 {PUSH_STEP}
 let vd = v(lp) - v(ln)
 wrdata out.txt vd
 .endc"""
@@ -558,12 +564,15 @@ set filetype=ascii
 
 def oscillator_noise(corner, band, vctrl, kvco):
     """Free-running single-sideband phase noise of each source group."""
-    isf = isf_from_runs(*isf_runs(corner, band, vctrl))
-    offsets, low, white, steer, nodes = held_noise(corner, band, vctrl, isf["lp"], isf["ln"],
-                                                   1 / isf["period"])
+    with stage(corner.bench, "kicked runs"):
+        isf = isf_from_runs(*isf_runs(corner, band, vctrl))
+    with stage(corner.bench, "held instants"):
+        offsets, low, white, steer, nodes = held_noise(corner, band, vctrl, isf["lp"], isf["ln"],
+                                                       1 / isf["period"])
     if not np.any(steer):
         raise ValueError("the tail's path into the tank reads zero at every instant")
-    push = pushing(corner, band, vctrl)
+    with stage(corner.bench, "pushing"):
+        push = pushing(corner, band, vctrl)
 
     # injection into the tank, weighted by the ISF
     gamma = isf["isf"](isf["instants"])
@@ -652,27 +661,8 @@ def reset_width(corner, reference=CARRIER / RATIO):
     """Mean width of the up and down pulses with the detector's inputs in
     phase, from the detector driving the pump and filter."""
     vdd, period = corner.vdd, 1 / reference
-    high = period / 2 - 100e-12
-    body = f"""
-vdd    vdd    0      {vdd}
-xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
-ven    en     0      pwl(0 0 1n 0 1.1n {vdd})
-vclk   clk    0      pulse(0 {vdd} 2n 100p 100p {high} {period})
-rref   clk    ref    200
-rfb    clk    fb     200
-xpfd   vdd    0      ref fb en up upb dn dnb  ducq4_pfd
-xcp    vdd    0      up upb dn dnb cpout icp  ducq4_cp
-xlf    cpout  vctrl  0  ducq4_lf
-cload  vctrl  0      1p
-vstart start  0      {corner.vmid}
-rstart cpout  start  1g
-
-.control
-set num_threads=1
-tran 1p {2e-9 + 4 * period} 0 5p
-wrdata out.txt v(up) v(dn)
-.endc"""
-    folder = ngspice(corner, "noise_reset", body)
+    analysis = f"tran 1p {2e-9 + 4 * period} 0 5p\nwrdata out.txt v(up) v(dn)"
+    folder = ngspice(corner, "noise_reset", detector_deck(corner, reference, analysis))
     data = measure.read_columns(folder / "out.txt", ["up", "dn"])
     widths = []
     for name in ("up", "dn"):
@@ -725,24 +715,21 @@ write filter.raw all
 # Budget
 # ------------------------------------------------------------------------------
 
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CARRIER / RATIO):
     """Output phase noise of each source through the locked loop, the jitter of
     each over the band, and the figures behind them. Every figure is an
     estimate from device noise and simulated sensitivities."""
-    start = _cpu()
+    start = cpu_seconds()
     gain = linear.open_loop(freqs, impedance, icp, kvco, RATIO, reference)
     to_output, high_pass = closed_loop(gain_on_grid(freqs, gain, SPECTRUM))
 
     offsets, oscillator, isf = oscillator_noise(corner, band, vctrl, kvco)
-    pump_freqs, pump_density, rout = pump_noise(corner, vctrl)
-    width = reset_width(corner, reference)
-    filter_freqs, resistors = filter_noise(corner, rout, load)
+    with stage(corner.bench, "pump noise"):
+        pump_freqs, pump_density, rout = pump_noise(corner, vctrl)
+    with stage(corner.bench, "reset pulse"):
+        width = reset_width(corner, reference)
+    with stage(corner.bench, "filter noise"):
+        filter_freqs, resistors = filter_noise(corner, rout, load)
 
     free = {f"osc_{group}": on_grid(offsets, spectrum, SPECTRUM)
             for group, spectrum in oscillator.items()}
@@ -787,6 +774,7 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
     })
 
     record = {
+        "bench":      corner.bench,
         "corner":     corner.name,
         "band":       band,
         "vctrl":      vctrl,
@@ -804,5 +792,5 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
     print("noise budget: every jitter figure is an estimate from simulated sensitivities and "
           "device noise; jitter_divider_budget_ps is the planned 0.1 ps, not simulated",
           file=sys.stderr)
-    figures["cpu_noise_s"] = _cpu() - start
+    figures["cpu_noise_s"] = cpu_seconds() - start
     return figures
