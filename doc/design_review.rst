@@ -5,7 +5,8 @@ ducq4 design review
 The plan was reviewed before design work by reading it against the specification and working concrete
 cases by hand. A second reading of the plan added three cases, and a review of the first landing added
 entries 14 to 24. Entry 25 came from new cases of the logic bench, and entries 26 and 27 from the
-block benches at the crossings of the specification's ranges. The table below keeps each fault with
+block benches at the crossings of the specification's ranges. Entries 28 to 39 come from a review
+of the second release. The table below keeps each fault with
 its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where
 the part that carries the fix is not built yet, the entry says so and the case stands in
 signoff/pending.
@@ -263,3 +264,121 @@ reading of the changed plan added entries 20 to 24.
        runs in a wrong mode. At ss, -40 C and 1.71 V the phase buffers on the bias's 34 uA do not
        toggle, which stays in signoff/pending (note div2_slow_cold_phase_buffers).
      - group bench at the crossings (doc/crossings.md); bench divider, 30 samples at every corner
+
+Review of the second release
+============================
+
+The second release was read again against its own whole CI run, netlists, benches, notes and
+pending list, with a hand calculation of the linear loop from the filter as built, a logic bench
+written apart from the project's, and one reviewer with no part in the plan working the cases by
+hand. Entries 29, 30, 32 and 36 are repaired by later parts of the work (the quadrature path and the
+drawn oscillator), and their cases stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - CI took 6,130 s, 18 minutes short of the point past which nothing lands. The three whole
+       transistor loops cost 44 to 47 CPU minutes each, bench bandhold 22 to 37 a corner, and the
+       model fault reran the noise budget with bench model.
+     - serious
+     - Bench loop makes the specification's two runs and the whole transistor loop became the make
+       target loop-whole outside CI. The noise budget is bench noise, at tt alone. Bench model keeps
+       its band table to what the search and the fit need, and bench bandhold finds each band's
+       usable edges with fewer points.
+     - README, CPU of every bench at every corner and CI's wall time
+   * - 29
+     - At ss, -40 C and 1.71 V the bias gives the phase buffers 34 uA instead of 50 uA, so they and
+       the feed buffer do not toggle inside the specified range, and no row held the case.
+     - serious
+     - A fourth corner, slow_cold, judges the divider rows. The bias that holds each CML stage's
+       swing is the repair of the quadrature path, a later part of the work; until then the rows
+       that fail there stand in signoff/pending (note fbbuf_slow_cold_no_edges).
+     - bench divider at slow_cold, rows quadrature, duty_low, duty_high and feed_misses
+   * - 30
+     - Quadrature missed by about 1 degree and duty_low by 0.02% after six resizings made without a
+       budget; the spacing sigma on the extraction is 1.26 to 1.55 degrees against about 0.75
+       needed.
+     - serious
+     - A mismatch budget per stage, with its power, before the path is rebuilt and redrawn. Later
+       part of the work.
+     - bench divider at four corners
+   * - 31
+     - CTRL bit 0 written alone during the search or in lock did nothing until a recalibration was
+       also requested, while BAND read the searched band and STATUS kept cal_done.
+     - moderate
+     - A change of CTRL bit 0, or of BAND_OVR while it is set, restarts the sequence by itself on
+       the fourth clk_logic edge after the write, once the word has read the same on two edges.
+       BAND reads the band at the core, cal_done and cal_fail show only with a searched band in
+       closed loop, and CTRL bit 1 reads busy until the selected band is in use (datasheet section
+       7, note logic_override_without_restart).
+     - bench logic, cases override_set_in_search, override_set_in_lock and
+       override_cleared_in_lock, and a closed-loop band monitor in every case
+   * - 32
+     - The free-running oscillator reads -87 dBc/Hz at 1 MHz because the bias core's flicker
+       reaches the varactor gates through vvar, about 0.9 of the 1.2 ps budget.
+     - moderate
+     - Filter the varactor bias and its taps, with the start-up wait checked against their settling.
+       Later part of the work (the drawn oscillator).
+     - bench noise, rows jitter and jitter_stretch
+   * - 33
+     - The lock transient in the datasheet came from an earlier release, with an offset that the
+       loop no longer has.
+     - minor
+     - Redrawn from the whole transistor loop at tt, which names its run.
+     - doc/plots/lock_tt.png and its generator
+   * - 34
+     - Started in lock with a 20 ps step, the loop's own correction carries only a few tenths of a
+       femtocoulomb by cycles 9 and 10, less than the pump's charge at zero error and the
+       oscillator's drift after its start, so a sign test there fails while the loop works.
+     - serious
+     - Steps of 100 ps either way, the net pump charge of cycles 2 to 5, and vctrl averaged over
+       whole reference cycles.
+     - bench loop, row transistor_correction
+   * - 35
+     - Agreement taken against the settling run compares the model with stand-ins fitted to the
+       same curve, so a model gain 1.5 times too high still reads near 0%.
+     - serious
+     - Agreement from the two short transistor runs, the model started in the same band, control
+       voltage and phase error, over cycles 1 to 10, with the oscillator's open-loop drift printed
+       beside it.
+     - bench loop, row agreement
+   * - 36
+     - A budget from the schematic's sensitivities passes a path whose extraction is 1.3 to 1.5
+       times worse, and the cut needs 2.9 to 4.4 times the area or 1.7 to 2.1 times the current
+       against 5.1 mW left under 36 mW.
+     - serious
+     - The sensitivity table is made on the extracted group with its nominal error and a power line
+       per stage. Later part of the work.
+     - bench divider; the budget note
+   * - 37
+     - The feed buffer has the phase buffers' current per load and nothing read fb at slow_cold,
+       and own rows without a corner list would rerun bandhold at slow_cold as a copy of slow.
+     - moderate
+     - Bench divider counts the feed and dummy outputs' missed edges and prints their ratios in
+       every sample at every corner. Own rows take the corner lists of the rows that they serve.
+     - bench divider, row feed_misses; signoff/ducq4.toml
+   * - 38
+     - The split loop bench came to 23 to 27 CPU minutes a corner by the measured times, against a
+       planned 12, and a correction loop in the buffers would add 60 to 95 ns to every divider
+       sample.
+     - moderate
+     - Budgets taken from measured times with the cuts named, CI within 50 minutes aiming at 30,
+       and the matched-halves buffer preferred.
+     - README run times
+   * - 39
+     - The model took the loop gain at cpout and left out R3 against C3 and the oscillator's load on
+       vctrl. Counted, the margin at fast was 53.6 to 54.6 degrees against the row's 55, while the
+       model printed 56.1 to 57.4, and bench bandhold's usable gain range was overstated.
+     - serious
+     - Bench model, bench bandhold and the noise budget take the transimpedance from cpout to
+       vctrl. The filter was re-centred with C1 at 28 plates (51 pF) and R3 at 0.9 kOhm, and the
+       settle wait grew to 220 clk_logic cycles (note model_fast_margin_third_pole).
+     - tests/test_linear.py against a third-order filter in closed form; bench model, rows
+       phase_margin and bandwidth; bench bandhold, row band_hold
