@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module ducq4_ctrl #(
-  parameter int SETTLE_CYCLES = 160,   // 2.50 us at the fastest clk_logic; cpout to 4 mV of vmid at slow takes 1.24 us
+  parameter int SETTLE_CYCLES = 220,   // 3.43 us at the fastest clk_logic; cpout to 4 mV of vmid takes 2.61 us at ss, -40 C, 1.71 V
   parameter int TRIAL_WAIT    = 7,     // 0.1 us for the oscillator after a band change
   parameter int WINDOW        = 128,   // one count is 15.6 MHz at the oscillator
   parameter int FAIL_COUNTS   = 3,     // half the largest band step (33 MHz at slow) plus one count

@@ -609,7 +609,7 @@ module ducq4_ctrl_tb;
 
   task automatic case_cal_fail_low();
     start_case("cal_fail_below_1111", TT, 110.9375);
-    wait_lock(LOCK_BY + 5000.0);
+    wait_lock(LOCK_BY + 10000.0);
     check(band == 4'b1111,                "band 1111 kept");
     check(hold === 1'b0 && en === 1'b1,   "loop closed anyway");
     check(t_lock > 0,                     "band 1111 reaches the target and locks");
@@ -842,7 +842,7 @@ module ducq4_ctrl_tb;
   // reset in the middle of the search
   task automatic case_reset_in_search();
     start_case("reset_in_search", TT, 125.0);
-    #5000.0;
+    #7000.0;
     check(hold === 1'b1 && band != 4'b1000, "searching before the reset");
     rst_n = 1'b0;
     #1.0;
