@@ -23,6 +23,7 @@ module ducq4_ctrl_tb;
   localparam int  PIPE_CYCLES   = 3;     // count pipeline, edges seen this late
   localparam int  TRIAL_CYCLES  = 10;    // band change to count window, 7 + pipeline
   localparam int  RELOCK        = 4;     // whole windows that requalify lock after lol
+  localparam int  SLACK_CYCLES  = 16;    // reset release and state changes, 6 at most in a search
 
   localparam logic [1:0] CTRL     = 2'd0;
   localparam logic [1:0] BAND_OVR = 2'd1;
@@ -201,13 +202,14 @@ module ducq4_ctrl_tb;
   // Monitors
   // ------------------------------------------------------------------------------
 
-  real        t_release, t_close, t_lock, t_lol, t_hold, t_rail;
+  real        t_release, t_settled, t_close, t_lock, t_lol, t_hold, t_rail;
   int         hold_rises;
   logic [3:0] band_log [0:63];
   real        band_time [0:63];
   int         band_changes;
 
   always @(negedge hold) t_close = $realtime;
+  always @(dut.state_code) if (dut.state_code == TRIAL && t_settled < 0) t_settled = $realtime;
   always @(posedge lock) if (t_lock < 0) t_lock = $realtime;
   always @(posedge lol)  if (t_lol  < 0) t_lol  = $realtime;
   always @(posedge railed) if (t_rail < 0) t_rail = $realtime;
@@ -251,6 +253,7 @@ module ducq4_ctrl_tb;
   end
 
   task automatic clear_monitors();
+    t_settled    = -1.0;
     t_close      = -1.0;
     t_lock       = -1.0;
     t_lol        = -1.0;
@@ -327,6 +330,26 @@ module ducq4_ctrl_tb;
            <= ((f > neighbour) ? f - neighbour : neighbour - f) / 2.0 + count_ghz();
   endfunction
 
+  // Counts lost or gained by the first window after closing on a band. The
+  // loop model pulls the frequency and keeps no phase, so the offset at vmid
+  // is summed over the pipeline cycles before closing and the settling
+  // after it, and never won back.
+  function automatic real closing_counts(input logic [3:0] code);
+    real offset, span;
+    offset = vmid_ghz(code) - target_ghz();
+    span   = PIPE_CYCLES * cycle_ns() +
+             TAU * (1.0 - $exp(-(window - PIPE_CYCLES) * cycle_ns() / TAU));
+    return ((offset > 0.0) ? offset : -offset) * span / RATIO;
+  endfunction
+
+  // Lock rises two windows after closing when the first window reads within
+  // one count. A band that costs a count or more can read two out there,
+  // by where the clk_fbh edges fall, and lock then comes RELOCK windows
+  // after that lol.
+  function automatic int first_lock_windows(input logic [3:0] code);
+    return (closing_counts(code) < 1.0) ? 2 : 1 + RELOCK;
+  endfunction
+
   task automatic start_case(input string name, input int corner_index, input real reference_mhz);
     case_name   = name;
     rst_n       = 1'b0;
@@ -370,11 +393,13 @@ module ducq4_ctrl_tb;
   endtask
 
   task automatic report(input string what);
-    string locked;
-    if (t_lock < 0) locked = "none";
-    else            locked = $sformatf("%5.2f us", (t_lock - t_release) / 1000.0);
-    $display("case %-24s band %b  %5.3f GHz at vmid  target %5.3f GHz  closed %5.2f us  lock %s%s",
-             case_name, band, vmid_ghz(band), target_ghz(),
+    string settled, locked;
+    if (t_settled < 0) settled = "none";
+    else               settled = $sformatf("%5.2f us", (t_settled - t_release) / 1000.0);
+    if (t_lock < 0)    locked  = "none";
+    else               locked  = $sformatf("%5.2f us", (t_lock - t_release) / 1000.0);
+    $display("case %-24s band %b  %5.3f GHz at vmid  target %5.3f GHz  settled %s  closed %5.2f us  lock %s%s",
+             case_name, band, vmid_ghz(band), target_ghz(), settled,
              (t_close - t_release) / 1000.0, locked, what);
   endtask
 
@@ -513,14 +538,25 @@ module ducq4_ctrl_tb;
 
   // closed on the override band one settle wait after its band change
   task automatic check_override_lock(input logic [3:0] code, input real t_band);
+    int         windows;
+    real        window_ns, locked;
     logic [7:0] data;
-    t_lock = -1.0;
-    poll_lock(settle_cycles * cycle_ns() + 4 * window * cycle_ns());
+    windows   = first_lock_windows(code);
+    window_ns = window * cycle_ns();
+    t_lock    = -1.0;
+    t_lol     = -1.0;
+    poll_lock(settle_cycles * cycle_ns() + (windows + 1) * window_ns);
     check(t_close - t_band > (settle_cycles - 1) * cycle_ns() - 0.5 &&
           t_close - t_band < (settle_cycles - 1) * cycle_ns() + 0.5,
           $sformatf("closed one settle wait after the band change (%0.1f cycles)",
                     (t_close - t_band) / cycle_ns()));
+    locked = (t_lock - t_close) / window_ns;
     check(t_lock > 0 && band === code, $sformatf("lock on the override band %b", code));
+    check(t_lock > 0 && ((locked > 1.9 && locked < 2.1 && t_lol < 0) ||
+                         (windows > 2 && locked > windows - 0.1 && locked < windows + 0.1 &&
+                          t_lol > t_close && t_lol - t_close < 1.1 * window_ns)),
+          $sformatf("lock two windows after closing, or %0d after a lol in the first (%4.2f windows, %4.2f counts at closing)",
+                    windows, locked, closing_counts(code)));
     #50.0;
     reg_read(STATUS, data);
     check(data[3:0] == 4'b0001 && data[6:4] == CLOSED,
@@ -607,12 +643,21 @@ module ducq4_ctrl_tb;
     report("  cal_fail");
   endtask
 
+  // 110.9375 MHz is below the reference range, so the 20 us row does not
+  // hold. Band 1111 closes 118 MHz above the target, which costs 1.30
+  // counts in the first window, so lock can wait for a lol and four more
+  // windows: 220 + 4 x 138 + 5 x 128 = 1412 cycles and the slack, 25.74 us
+  // at 18.03 ns a cycle.
   task automatic case_cal_fail_low();
+    real budget;
     start_case("cal_fail_below_1111", TT, 110.9375);
-    wait_lock(LOCK_BY + 10000.0);
+    budget = (settle_cycles + 4 * (TRIAL_CYCLES + window) + first_lock_windows(4'b1111) * window +
+              SLACK_CYCLES) * cycle_ns();
+    wait_lock(t_release + budget - $realtime);
     check(band == 4'b1111,                "band 1111 kept");
     check(hold === 1'b0 && en === 1'b1,   "loop closed anyway");
-    check(t_lock > 0,                     "band 1111 reaches the target and locks");
+    check(t_lock > 0,                     $sformatf("band 1111 reaches the target and locks within %5.2f us",
+                                                    budget / 1000.0));
     check_locked_status(1'b1);
     report("  cal_fail");
   endtask
@@ -627,7 +672,7 @@ module ducq4_ctrl_tb;
     reg_write(BAND_OVR, 8'h07);
     reg_write(CTRL, 8'h03);
     t_write = $realtime;
-    wait_lock(8000.0);
+    wait_lock((settle_cycles + SLACK_CYCLES + (first_lock_windows(4'b0111) + 1) * window) * cycle_ns());
 
     check(t_close - t_write >= settle_cycles * cycle_ns() &&
           t_close - t_write <= (settle_cycles + 10) * cycle_ns(), "closed one settle wait after the write");
@@ -652,7 +697,7 @@ module ducq4_ctrl_tb;
     start_case("override_set_in_search", TT, 125.0);
     clear_status();
     source = SOURCE_SEARCH;
-    wait_state(COUNT, 4000.0, seen);
+    wait_state(COUNT, (settle_cycles + TRIAL_CYCLES + SLACK_CYCLES) * cycle_ns(), seen);
     wait_state(TRIAL, 4000.0, seen);
     wait_state(COUNT, 4000.0, seen);
     check(seen && hold === 1'b1 && band !== 4'b1000, "second count window reached");
@@ -834,16 +879,22 @@ module ducq4_ctrl_tb;
     for (int i = 0; i < band_changes; i++)
       if (band_time[i] > t_write && band_log[i] == 4'b1000) searched = 1'b1;
     check(searched,                     "search restarted from band 1000");
-    check(band == first_band,           "same band chosen again");
+
+    // Bands 1010 and 1011 at fast read 257.9 and 255.1 counts, both within
+    // half their step plus one count of 256. Either can win by where the
+    // clk_fbh edges fall in each window, so the rerun need not repeat the
+    // first choice.
+    check(band_right(first_band),       "first band within half a step plus one count");
+    check(band_right(band),             "band within half a step plus one count");
     check(t_lock > 0 && t_lock - t_write <= LOCK_BY, "lock within 20 us of the write");
-    report("");
+    report($sformatf("  first band %b", first_band));
   endtask
 
   // reset in the middle of the search
   task automatic case_reset_in_search();
     start_case("reset_in_search", TT, 125.0);
-    #7000.0;
-    check(hold === 1'b1 && band != 4'b1000, "searching before the reset");
+    #(t_release + (settle_cycles + 2 * TRIAL_CYCLES + window + window / 2) * cycle_ns() - $realtime);
+    check(hold === 1'b1 && band != 4'b1000, "second trial under way before the reset");
     rst_n = 1'b0;
     #1.0;
     check(hold === 1'b1 && en === 1'b0 && band === 4'b1000 && lock === 1'b0 && lol === 1'b0,
@@ -946,10 +997,12 @@ module ducq4_ctrl_tb;
   // rejected at 125 MHz. The count of a window that spans the stop reads
   // fast, so a search carried on would keep the bit and end a band off.
   task automatic case_reference_stop_in_search();
-    real t_restart;
+    real        t_restart;
+    logic [7:0] data;
     start_case("reference_stopped_search", TT, 125.0);
-    #3000.0;
-    check(hold === 1'b1, "searching before the stop");
+    #(t_release + (settle_cycles + TRIAL_CYCLES + window / 8) * cycle_ns() - $realtime);
+    reg_read(STATUS, data);
+    check(data[6:4] == COUNT && band === 4'b1000, "first count window open before the stop");
     ref_running = 1'b0;
     #500.0;
     check(lol === 1'b1 && lock === 1'b0, "lol high and lock low 0.5 us into the stop");
@@ -994,7 +1047,7 @@ module ducq4_ctrl_tb;
     logic [7:0] data;
     start_case(name, TT, reference_mhz);
     for (int i = 0; i < 8; i++) begin
-      wait_state(COUNT, 4000.0, seen);
+      wait_state(COUNT, (settle_cycles + TRIAL_CYCLES + SLACK_CYCLES) * cycle_ns(), seen);
       check(seen, $sformatf("write %0d: count window reached", i));
       repeat ((5 * i) % 7) @(posedge reg_clk);
       reg_write(CTRL, 8'h02);
@@ -1091,7 +1144,7 @@ module ducq4_ctrl_tb;
     #500.0;
     reg_write(BAND_OVR, 8'h07);
     reg_write(CTRL, 8'h03);
-    deadline = $realtime + 5000.0;
+    deadline = $realtime + (settle_cycles + SLACK_CYCLES) * cycle_ns();
     while (hold !== 1'b0 && $realtime < deadline) #10.0;
     check(hold === 1'b0 && band === 4'b0111, "loop closed on the override band");
     t_lol    = -1.0;
