@@ -110,6 +110,8 @@ module ducq4_ctrl_tb;
   real f_osc       = 4.0;     // GHz, oscillator
   real t_model     = 0.0;
   bit  railed      = 1'b0;
+  real fb_start    = 0.0;
+  real reg_start   = 0.0;
 
   logic ref_clk   = 1'b0;
   logic fb        = 1'b0;
@@ -126,7 +128,7 @@ module ducq4_ctrl_tb;
   wire  [3:0] band;
 
   // reference, stopped on request
-  initial forever begin
+  always begin : reference
     #(500.0 / ref_mhz);
     if (ref_running) ref_clk = !ref_clk;
   end
@@ -138,7 +140,10 @@ module ducq4_ctrl_tb;
   int fbh_edges = 0;
   always @(clk_fbh) fbh_edges++;
 
-  initial forever #5.0 reg_clk = !reg_clk;
+  always begin : register_clock
+    if ($realtime < reg_start) #(reg_start - $realtime);
+    #5.0 reg_clk = !reg_clk;
+  end
 
   function automatic int band_index(input logic [3:0] code);
     return 16 * corner + ($isunknown(code) ? 8 : int'(code));
@@ -173,10 +178,31 @@ module ducq4_ctrl_tb;
   endtask
 
   // fb toggles every 16 oscillator cycles
-  initial forever begin
+  always begin : feedback
+    if ($realtime < fb_start) #(fb_start - $realtime);
     advance_model();
     #(16.0 / f_osc) fb = !fb;
   end
+
+  // Every case starts its clocks from low, fb and reg_clk a fixed time after
+  // the reference. A window reads the floor or the ceiling of its true count
+  // by where the clk_fbh edges fall, so a case must not inherit its clock
+  // phases from wherever the case before it ended.
+  real fb_delay  = 1.3;   // ns, +fb_delay
+  real reg_delay = 2.1;   // ns, +reg_delay
+
+  task automatic restart_clocks();
+    fb_start  = $realtime + fb_delay;
+    reg_start = $realtime + reg_delay;
+    disable reference;
+    disable feedback;
+    disable register_clock;
+    ref_clk   = 1'b0;
+    clk_logic = 1'b0;
+    fb        = 1'b0;
+    clk_fbh   = 1'b0;
+    reg_clk   = 1'b0;
+  endtask
 
   // ------------------------------------------------------------------------------
   // Device under test
@@ -360,6 +386,7 @@ module ducq4_ctrl_tb;
     drift       = 0.0;
     corner      = corner_index;
     ref_mhz     = reference_mhz;
+    restart_clocks();
     #200.0;
     clear_monitors();
     rst_n     = 1'b1;
@@ -1227,6 +1254,18 @@ module ducq4_ctrl_tb;
 
   string table_path, only;
 
+  // a delay in ns from a plusarg, under one reg_clk half period
+  task automatic delay_option(input string name, inout real delay);
+    string text, rest;
+    real   value;
+    if (!$value$plusargs({name, "=%s"}, text)) return;
+    if ($sscanf(text, "%f%s", value, rest) != 1 || !(value >= 0.0 && value < 5.0)) begin
+      $display("error: +%s=%s is not a delay of 0 to 5 ns", name, text);
+      $finish;
+    end
+    delay = value;
+  endtask
+
   initial begin
     if (!$value$plusargs("bands=%s", table_path)) table_path = "tests/cases/band_table.txt";
     if (!$value$plusargs("case=%s", only))        only       = "";
@@ -1235,6 +1274,8 @@ module ducq4_ctrl_tb;
       $display("error: no case group named %s", only);
       $finish;
     end
+    delay_option("fb_delay", fb_delay);
+    delay_option("reg_delay", reg_delay);
     load_table(table_path);
     settle_cycles = dut.SETTLE_CYCLES;
     window        = dut.WINDOW;

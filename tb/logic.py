@@ -47,13 +47,13 @@ def run(command, folder, log):
     return output
 
 
-def run_bench(name, source, folder, rtl_dir=ROOT / "rtl"):
+def run_bench(name, source, folder, rtl_dir=ROOT / "rtl", options=()):
     rtl = sorted(str(path) for path in Path(rtl_dir).glob("*.sv"))
     if not rtl:
         raise BenchError(f"no RTL found in {rtl_dir}")
     program = f"{name}.vvp"
     run(["iverilog", "-g2012", "-o", program, str(source), *rtl], folder, f"{name}_compile.log")
-    output = run(["vvp", "-n", program, f"+bands={BANDS}"], folder, f"{name}.log")
+    output = run(["vvp", "-n", program, f"+bands={BANDS}", *options], folder, f"{name}.log")
     errors = bench_errors(output)
     if errors:
         raise BenchError(f"{name}: {errors[0]}")

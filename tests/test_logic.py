@@ -2,6 +2,7 @@
 # test_logic.py        figure parsing of the logic bench
 # ==============================================================================
 
+import re
 import shutil
 import subprocess
 import sys
@@ -139,3 +140,26 @@ def test_broken_rtl_fails(tmp_path):
     source.write_text(source.read_text().replace("endmodule", ""))
     with pytest.raises(BenchError):
         bench_failures(rtl_dir, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Clock phase
+# ------------------------------------------------------------------------------
+
+# fb 3.3 ns behind the reference instead of 1.3 ns: the recalibration's first
+# search picks 1010 rather than 1011, and the override band 1010 and band
+# 1111 at 110.9375 MHz read two counts low in their first window, so lock
+# comes only after a lol and four more windows.
+def test_bench_passes_at_another_clock_phase(tmp_path):
+    output = run_bench("ctrl", ROOT / "tb" / "ducq4_ctrl_tb.sv", tmp_path,
+                       options=("+fb_delay=3.3", "+reg_delay=4.9"))
+    assert figure(output, "failures") == 0, output
+    assert re.search(r"^case recalibrate_locked .* first band 1010$", output, re.MULTILINE)
+    assert re.search(r"^case override_set_in_lock .* lock 13.74 us after it$", output, re.MULTILINE)
+    assert re.search(r"^case cal_fail_below_1111 .* lock 25.57 us  cal_fail$", output, re.MULTILINE)
+
+
+@pytest.mark.parametrize("option", ["+fb_delay=abc", "+fb_delay=7", "+reg_delay=-1", "+fb_delay=2x"])
+def test_garbled_clock_delay_fails(tmp_path, option):
+    with pytest.raises(BenchError):
+        run_bench("ctrl", ROOT / "tb" / "ducq4_ctrl_tb.sv", tmp_path, options=(option,))
