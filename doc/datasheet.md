@@ -220,7 +220,7 @@ The register map holds four bytes.
 
 ### 7.1 Start-up sequence
 
-After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 160 clk_logic cycles for the bias, the oscillator and cpout to settle. Bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.24 us after hold is asserted at slow and 1.77 us at ss, -40 C and 1.71 V (doc/crossings.md), with the filter as built. The wait is 2.50 us at the fastest reference, 1.41 times the longer of the two. It was set to 1.3 times the settling with the first filter's 51 pF C1 and kept when C1 was cut to 33 pF. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
+After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 220 clk_logic cycles for the bias, the oscillator and cpout to settle. With the 51 pF C1 of the filter as built, bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted at slow and 2.61 us at ss, -40 C and 1.71 V (runs hold_A at slow and slow_cold, schematic). The wait is 3.43 us at the fastest reference, 1.32 times the longer of the two, and must be recomputed whenever the filter changes. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
 
 cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same.
 
@@ -230,17 +230,17 @@ STATUS and BAND describe what is driven to the core. BAND reads the band word at
 
 After closing, the lock detector keeps the running total of (count minus 256) over abutting windows. lock rises when the total has stayed within one count over two windows. lol rises, and lock falls, when one window is off by two counts or more or the total leaves two counts. The total then restarts at each window boundary until a window is within one count. Lock rises again after four good windows, not two, and lol clears with it, so a loop that slips half a count a window (7.8 MHz at the oscillator) or more keeps lol high. A watchdog in the clk_fbh domain raises lol and forces lock low within 16 clk_fbh cycles (about 0.3 us in the logic bench) when clk_logic stops, and lock requalifies over four windows once it runs again. A recalibrate write, or a rising lol with CTRL bit 2 set, restarts the sequence from the settle wait.
 
-The timing below is from the model's cold starts at slow and fast (bench model), which match to 1 ns because the sequence is counted in clk_logic cycles.
+The timing below is from the logic bench's searches from reset with the 220-cycle wait (cases search_tt_121.875, search_tt_125 and search_tt_128.125 of `signoff sim signoff/ducq4.toml logic`, behavioural loop). The sequence is counted in clk_logic cycles, so the slow and fast cases give the same times.
 
 | Event (us from reset) | 121.875 MHz | 125 MHz | 128.125 MHz |
 |---|---|---|---|
-| Settle wait ends, first trial starts | 2.63 | 2.56 | 2.50 |
-| Loop closed | 11.80 | 11.50 | 11.22 |
-| lock raised | 16.00 | 15.60 | 15.22 |
+| Settle wait ends, first trial starts | 3.63 | 3.55 | 3.46 |
+| Loop closed | 12.77 | 12.46 | 12.15 |
+| lock raised | 16.97 | 16.56 | 16.15 |
 
-In every cold start the phase error was within 10 ps of its final value before lock rose, so the lock time is the flag's. When every trial bit is rejected the fifth window adds about 2.2 us, so lock rises near 18.2 us at 121.875 MHz.
+In the model's cold starts at slow and fast with the earlier 160-cycle wait (bench model), the phase error was within 10 ps of its final value before lock rose, so the lock time is the flag's. The wait does not change the time from closing to lock. When every trial bit is rejected the fifth window adds 138 cycles (case all_bits_rejected locks at 16.76 us at 140 MHz), which would bring lock to about 19.2 us at 121.875 MHz. The logic bench's loop pulls the frequency but keeps no phase, so a band that closes more than about 92 MHz from the target at 125 MHz loses a count or more in its first window and can read two counts out there. lol then rises at that window and lock four windows later. Case cal_fail_below_1111 (band 1111 closing 118 MHz above a 3.55 GHz target) locks at 18.64 us in the bench as run and at 25.57 us when fb starts 3.3 ns behind the reference instead of 1.3 ns.
 
-The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 35 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override with a recalibration, the override set alone during the search and in lock, a new BAND_OVR under it, the override cleared alone in lock, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. The override cases read STATUS and BAND throughout and compare every read with the core's band, hold and en, and a monitor checks in every case that the band never changes in closed loop. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
+The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 35 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override with a recalibration, the override set alone during the search and in lock, a new BAND_OVR under it, the override cleared alone in lock, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. The override cases read STATUS and BAND throughout and compare every read with the core's band, hold and en, and a monitor checks in every case that the band never changes in closed loop. Every case starts its clocks from low at one fixed phase, so no case depends on where the one before it ended, and tests/test_logic.py runs the bench again at a second phase, where a near tie and the marginal first windows go the other way. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
 
 ### 7.2 Implementation
 
