@@ -233,7 +233,7 @@ reading of the changed plan added entries 20 to 24.
      - The settle wait was scaled from a hold time measured with the planned filter.
      - minor
      - The wait is set from bench hold at slow with the filter as built and recomputed when the filter
-       changes (160 clk_logic cycles with the 51 pF C1).
+       changes (160 clk_logic cycles with the first 51 pF C1, 220 since entry 39).
      - bench hold; bench model, row lock_time
    * - 25
      - A loop railed 10 MHz short slips about 0.65 count a window. After each lol the restarted total

@@ -48,10 +48,11 @@ def test_judge_group_quadrature_and_duty():
 
 
 def test_hold_bound_is_the_wait_over_margin():
-    assert crossings.SETTLE_BOUND_NS == 1921
-    verdicts = crossings.judge("hold", {"settle_4mv_lo_ns": 1920, "settle_4mv_hi_ns": 1922})
+    # 220 clk_logic cycles at 64.0625 MHz, over 1.3
+    assert crossings.SETTLE_BOUND_NS == 2642
+    verdicts = crossings.judge("hold", {"settle_4mv_lo_ns": 2641, "settle_4mv_hi_ns": 2643})
     assert [row[2] for row in verdicts] == ["met", "missed"]
-    verdicts = crossings.judge("hold", {"settle_4mv_lo_ns": 1922, "settle_4mv_hi_ns": 1920})
+    verdicts = crossings.judge("hold", {"settle_4mv_lo_ns": 2643, "settle_4mv_hi_ns": 2641})
     assert [row[2] for row in verdicts] == ["missed", "met"]
 
 
