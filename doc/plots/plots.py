@@ -2,10 +2,11 @@
 # plots.py        datasheet plots from bench run folders
 # ==============================================================================
 # Writes tuning.png from the osc bench's tables, lock_tt.png from the loop
-# bench's closed run and its model step, and startup_tt.png from a cold start
-# of bench model. The PNG files in this folder are made by this script.
+# bench's whole transistor run (bench loop_whole) and its model step, and
+# startup_tt.png from a cold start of bench model. The PNG files in this
+# folder are made by this script; each option redraws its own plot.
 #
-#   python3 doc/plots/plots.py --osc DIR [DIR ...] --loop DIR --model DIR
+#   python3 doc/plots/plots.py [--osc DIR [DIR ...]] [--loop DIR] [--model DIR]
 
 import argparse
 import sys
@@ -96,13 +97,18 @@ def startup(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--osc", nargs="+", required=True)
-    parser.add_argument("--loop", required=True)
-    parser.add_argument("--model", required=True)
+    parser.add_argument("--osc", nargs="+")
+    parser.add_argument("--loop")
+    parser.add_argument("--model")
     arguments = parser.parse_args()
-    tuning(arguments.osc)
-    lock(arguments.loop)
-    startup(arguments.model)
+    if not (arguments.osc or arguments.loop or arguments.model):
+        parser.error("name at least one of --osc, --loop and --model")
+    if arguments.osc:
+        tuning(arguments.osc)
+    if arguments.loop:
+        lock(arguments.loop)
+    if arguments.model:
+        startup(arguments.model)
 
 
 if __name__ == "__main__":
