@@ -18,6 +18,13 @@ class LockFigures:
 
 
 @dataclass(frozen=True)
+class Correction:
+    correct: int
+    charge:  float
+    move:    float
+
+
+@dataclass(frozen=True)
 class BandFigures:
     f_low:       float
     f_high:      float
@@ -178,6 +185,141 @@ def phase_offsets(reference_edges, divided_edges):
         if np.any(np.abs(offsets) >= half_period):
             raise ValueError("a reference edge has no divided edge within half a period")
     return offsets
+
+
+# divided clock against the tank
+
+def counted_phase(tank_edges, times):
+    """Tank cycles counted from its first rising edge, linear between edges, at each time."""
+    edges = _edges(tank_edges, "tank edges")
+    times = _series(times, "times")
+    if edges.size < 2:
+        raise ValueError("the tank record has fewer than 2 edges")
+    if np.any(times < edges[0]) or np.any(times > edges[-1]):
+        raise ValueError("a time lies outside the tank record")
+    return np.interp(times, edges, np.arange(edges.size, dtype=float))
+
+
+def divided_counts(tank_edges, divided_edges):
+    """Whole tank cycles between each pair of neighbouring divided edges.
+
+    A count is the difference of the tank's counted phase at the two edges, so
+    a tank edge that lies within a picosecond of a divided edge cannot add or
+    drop a cycle.
+    """
+    divided = _edges(divided_edges, "divided edges")
+    if divided.size < 2:
+        raise ValueError("fewer than 2 divided edges")
+    steps  = np.diff(counted_phase(tank_edges, divided))
+    counts = np.rint(steps)
+    if np.any(np.abs(steps - counts) > 0.25):
+        raise ValueError("a divided period is not a whole number of tank cycles")
+    return counts.astype(int)
+
+
+def chain_delay(tank_edges, divided_edges, ratio, longest, resolution=0.5e-12):
+    """Delay from the tank to the divided clock, from a record in which the
+    tank's frequency steps.
+
+    The delay d is the one that puts the tank's counted phase at each divided
+    edge less d a whole number of ratio periods after the first. At one
+    frequency, d plus any number of tank periods fits as well; across a step
+    those periods take other times, so one d is left.
+    """
+    ratio      = _count(ratio, "ratio")
+    longest    = _number(longest, "longest delay")
+    resolution = _number(resolution, "resolution")
+    tank       = _edges(tank_edges, "tank edges")
+    divided    = _edges(divided_edges, "divided edges")
+    if longest <= 0 or resolution <= 0:
+        raise ValueError("the longest delay and the resolution must be positive")
+    if divided.size < 3:
+        raise ValueError(f"{divided.size} divided edges, needs at least 3")
+    if tank.size < 2 or divided[0] - longest < tank[0] or divided[-1] > tank[-1]:
+        raise ValueError("the tank record does not cover the divided edges")
+
+    cycles = np.arange(tank.size, dtype=float)
+    whole  = ratio * np.arange(divided.size)
+
+    def residues(delay):
+        return np.interp(divided - delay, tank, cycles) - whole
+
+    def frequencies(delay):
+        k = np.clip(np.searchsorted(tank, divided - delay) - 1, 0, tank.size - 2)
+        return 1 / (tank[k + 1] - tank[k])
+
+    # coarse search, then least squares on the local frequencies
+    grid  = np.arange(0, longest + resolution / 2, resolution)
+    table = np.interp(divided[None, :] - grid[:, None], tank, cycles) - whole
+    delay = float(grid[np.argmin(np.std(table, axis=1))])
+    for _ in range(3):
+        residue, freq = residues(delay), frequencies(delay)
+        if np.ptp(freq) < 1e-3 * np.mean(freq):
+            raise ValueError("the tank's frequency does not step within the record")
+        delay += float(np.cov(residue, freq, bias=True)[0, 1] / np.var(freq))
+
+    if not 0 <= delay <= longest:
+        raise ValueError(f"the delay fits at {delay:.4g} s, outside 0 to {longest:.4g} s")
+    if np.ptp(residues(delay)) > 0.05:
+        raise ValueError("no delay puts the divided edges whole ratio periods apart")
+    return delay
+
+
+# reference cycles
+
+def cycle_bounds(reference_edges):
+    """Bounds of the reference cycles centred on each edge, halfway between neighbours."""
+    edges = _edges(reference_edges, "reference edges")
+    if edges.size < 2:
+        raise ValueError("fewer than 2 reference edges")
+    middles = (edges[1:] + edges[:-1]) / 2
+    return np.concatenate([[2 * edges[0] - middles[0]], middles, [2 * edges[-1] - middles[-1]]])
+
+
+def window_integrals(time, value, bounds):
+    """Integral of value, linear between samples, over each interval of bounds."""
+    time, value = _waveform(time, value, "value")
+    bounds = _edges(bounds, "bounds")
+    if bounds.size < 2:
+        raise ValueError("fewer than 2 bounds")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise ValueError("the bounds reach outside the record")
+
+    running = np.concatenate([[0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)])
+    k       = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, time.size - 1)
+    at      = np.interp(bounds, time, value)
+    return np.diff(running[k] + (bounds - time[k]) * (value[k] + at) / 2)
+
+
+def window_means(time, value, bounds):
+    """Mean of value over each interval of bounds."""
+    return window_integrals(time, value, bounds) / np.diff(_edges(bounds, "bounds"))
+
+
+def step_correction(offset, charges, means, first=2, last=5):
+    """Whether the pump's net charge over cycles first to last, and the mean
+    control voltage from cycle 0 to cycle last, oppose a phase step.
+
+    charges and means hold one value a reference cycle, cycle 0 being the one
+    before the loop closes. A divided clock late against the reference (a
+    positive offset) needs charge into the filter and a higher control voltage,
+    the oscillator's gain being positive.
+    """
+    offset  = _number(offset, "offset")
+    first   = _count(first, "first cycle")
+    last    = _count(last, "last cycle", least=first)
+    charges = _series(charges, "charges", least=last + 1)
+    means   = _series(means, "means", least=last + 1)
+    if offset == 0:
+        raise ValueError("the offset is zero, so no sign corrects it")
+    if charges.size != means.size:
+        raise ValueError(f"{charges.size} charges against {means.size} means")
+
+    charge  = float(np.sum(charges[first:last + 1]))
+    move    = float(means[last] - means[0])
+    want    = np.sign(offset)
+    correct = np.sign(charge) == want and np.sign(move) == want
+    return Correction(int(correct), charge, move)
 
 
 # lock and settling

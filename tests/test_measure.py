@@ -10,8 +10,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (agreement, average_power, band_figures, crossings, frequency,
-                     lock_figures, phase_offsets, read_columns, settling_cycle)
+from measure import (agreement, average_power, band_figures, chain_delay, counted_phase,
+                     crossings, cycle_bounds, divided_counts, frequency, lock_figures,
+                     phase_offsets, read_columns, settling_cycle, step_correction,
+                     window_integrals, window_means)
 
 F_OSC  = 4.0e9
 PERIOD = 1 / F_OSC
@@ -126,6 +128,144 @@ def test_phase_offsets_reject_empty_and_unpaired():
         phase_offsets(reference, [])
     with pytest.raises(ValueError):
         phase_offsets(reference, reference[::2])
+
+
+# divided clock against the tank
+
+def stepped_tank(step_at=20e-9, low=3.95e9, high=4.05e9, stop=60e-9):
+    """Rising edges of a tank that steps from low to high, and its phase as a function."""
+    def phase(t):
+        t = np.asarray(t, dtype=float)
+        return np.where(t < step_at, low * t, low * step_at + high * (t - step_at))
+
+    def time_of(cycles):
+        cycles = np.asarray(cycles, dtype=float)
+        return np.where(cycles < low * step_at, cycles / low,
+                        step_at + (cycles - low * step_at) / high)
+
+    return time_of(np.arange(1, int(phase(stop)))), time_of
+
+
+def divided_after(time_of, delay, start=40.3, periods=7, ratio=32):
+    return time_of(start + ratio * np.arange(periods)) + delay
+
+
+def test_counted_phase_between_edges():
+    edges = np.arange(5) * PERIOD + 1e-9
+    assert counted_phase(edges, [1e-9, 1e-9 + 2.5 * PERIOD]) == pytest.approx([0, 2.5])
+    with pytest.raises(ValueError):
+        counted_phase(edges, [0.5e-9])
+
+
+def test_divided_counts_whole_cycles():
+    tank = np.arange(200) * PERIOD
+    divided = tank[[5, 37, 69, 101, 134]] + 120e-12
+    assert list(divided_counts(tank, divided)) == [32, 32, 32, 33]
+    # A tank edge 0.1 ps from a divided edge does not move a count.
+    assert list(divided_counts(tank, tank[[5, 37, 69]] + 0.1e-12)) == [32, 32]
+
+
+def test_divided_counts_reject_garbled():
+    tank = np.arange(200) * PERIOD
+    with pytest.raises(ValueError):
+        divided_counts(tank, tank[[5, 37]] + [0, PERIOD / 2])
+    with pytest.raises(ValueError):
+        divided_counts(tank, [tank[5]])
+    with pytest.raises(ValueError):
+        divided_counts(tank, tank[[37, 5]])
+    with pytest.raises(ValueError):
+        divided_counts(tank[:50], tank[[5, 69]])
+
+
+@pytest.mark.parametrize("delay", [437e-12, 437e-12 + 250e-12, 95e-12])
+def test_chain_delay_of_stepped_tank(delay):
+    tank, time_of = stepped_tank()
+    divided = divided_after(time_of, delay)
+    assert chain_delay(tank, divided, 32, 2e-9) == pytest.approx(delay, abs=0.05e-12)
+
+
+def test_chain_delay_step_either_way():
+    tank, time_of = stepped_tank(low=4.05e9, high=3.95e9)
+    assert chain_delay(tank, divided_after(time_of, 300e-12), 32, 2e-9) == pytest.approx(
+        300e-12, abs=0.05e-12)
+
+
+def test_chain_delay_rejects_record_without_step_or_whole_periods():
+    tank, time_of = stepped_tank(low=4e9, high=4e9)
+    with pytest.raises(ValueError):
+        chain_delay(tank, divided_after(time_of, 437e-12), 32, 2e-9)
+    tank, time_of = stepped_tank()
+    divided = divided_after(time_of, 437e-12)
+    with pytest.raises(ValueError):
+        chain_delay(tank, np.delete(divided, 3), 32, 2e-9)
+    with pytest.raises(ValueError):
+        chain_delay(tank, divided, 16, 2e-9)
+    with pytest.raises(ValueError):
+        chain_delay(tank, divided[:2], 32, 2e-9)
+    with pytest.raises(ValueError):
+        chain_delay(tank[tank > 12e-9], divided, 32, 2e-9)
+
+
+# reference cycles
+
+def test_cycle_bounds_centre_each_edge():
+    edges = 3e-9 + np.arange(4) * T_REF
+    assert cycle_bounds(edges) == pytest.approx(3e-9 + (np.arange(5) - 0.5) * T_REF)
+    with pytest.raises(ValueError):
+        cycle_bounds([3e-9])
+
+
+def test_window_integrals_of_pulses():
+    # 100 uA for 100 ps in cycle 1 and -50 uA for 200 ps in cycle 3
+    time = np.array([0, 10, 10.001, 10.1, 10.101, 26, 26.001, 26.2, 26.201, 40]) * 1e-9
+    value = np.array([0, 0, 100, 100, 0, 0, -50, -50, 0, 0]) * 1e-6
+    bounds = (np.arange(5) * 8 + 2) * 1e-9
+    charges = window_integrals(time, value, bounds)
+    assert charges * 1e15 == pytest.approx([0, 10.0, 0, -10.0], abs=0.02)
+    assert window_means(time, time * 1.0, [0, 1e-9, 3e-9]) == pytest.approx([0.5e-9, 2e-9])
+
+
+def test_window_integrals_reject_bounds_outside_record():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        window_integrals(time, time, [-1e-9, 5e-9])
+    with pytest.raises(ValueError):
+        window_integrals(time, time, [5e-9, 2e-9])
+    with pytest.raises(ValueError):
+        window_integrals(time, time[:-1], [1e-9, 2e-9])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_correction_of_either_step(sign):
+    charges = sign * np.array([0, 30, 25, 20, 15, 10, 5]) * 1e-15
+    means = 0.9 + sign * np.array([0, 0.5, 1.0, 1.4, 1.7, 1.9, 2.0]) * 1e-3
+    result = step_correction(sign * 100e-12, charges, means)
+    assert result.correct == 1
+    assert result.charge == pytest.approx(sign * 70e-15)
+    assert result.move == pytest.approx(sign * 1.9e-3)
+    assert step_correction(-sign * 100e-12, charges, means).correct == 0
+
+
+@pytest.mark.parametrize("which", ["charge", "move"])
+def test_step_correction_needs_both_signs(which):
+    charges = np.array([0, 30, 25, 20, 15, 10]) * 1e-15
+    means = 0.9 + np.array([0, 0.5, 1.0, 1.4, 1.7, 1.9]) * 1e-3
+    if which == "charge":
+        charges[2:6] = -charges[2:6]
+    else:
+        means[5] = 0.899
+    assert step_correction(100e-12, charges, means).correct == 0
+
+
+def test_step_correction_rejects_garbled():
+    with pytest.raises(ValueError):
+        step_correction(0.0, np.ones(6), np.ones(6))
+    with pytest.raises(ValueError):
+        step_correction(100e-12, np.ones(5), np.ones(5))
+    with pytest.raises(ValueError):
+        step_correction(100e-12, np.ones(6), np.ones(7))
+    with pytest.raises(ValueError):
+        step_correction(100e-12, [1, 2, "x", 4, 5, 6], np.ones(6))
 
 
 # lock figures
