@@ -39,12 +39,16 @@ ricp     icp   vss    30k
 * The divided clock lags the tank by delay, applied as the phase that the tank
 * turns in it at the present frequency. That holds while the frequency moves
 * little within one delay, as it does in the loop.
+* The divided edges take about 50 ps, near those of div16's output buffer,
+* because the detector's static offset follows fb's edge rate. Bench loop's
+* settling run at tt, with C1 of 28 plates, settled at -18.9 ps with 190 ps
+* edges and at -5.5 ps with these.
 .subckt beh_vcodiv vdd vss vctrl fb params: v0=0.4 v1=0.625 v2=0.85 v3=1.075 v4=1.3
 + f0=3.9e9 f1=3.95e9 f2=4.0e9 f3=4.05e9 f4=4.1e9 start=0 delay=0
 bfreq    freq  0      v = pwl(v(vctrl), {v0},{f0*1e-9}, {v1},{f1*1e-9}, {v2},{f2*1e-9}, {v3},{f3*1e-9}, {v4},{f4*1e-9})
 gphase   0     phase  freq   0   1e9
 cphase   phase 0      1
-bfb      fbraw 0      v = 0.9*(1+tanh(20*sin(6.283185307*((v(phase)-{delay*1e9}*v(freq))/32+{start}))))
+bfb      fbraw 0      v = 0.9*(1+tanh(80*sin(6.283185307*((v(phase)-{delay*1e9}*v(freq))/32+{start}))))
 rfb      fbraw fb     1k
 cfb      fb    0      20f
 .ic v(phase)=0
