@@ -187,7 +187,7 @@ xicp    icp    icp    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  a
 * control through the loop filter, and band word
 * The tank's harmonics ride on vctrl through the varactors, so vctrl must see
 * the filter's impedance as in the core. An ideal source there reads about
-* 28 MHz high at tt.
+* 26 MHz high at tt.
 vctrl   cpout  0      {control}
 xlf     cpout  vctrl  0      ducq4_lf
 {bits}
