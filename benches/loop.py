@@ -654,7 +654,7 @@ def main():
     report("open_vctrl_move_mv", move * 1e3)
     for name, run in runs.items():
         print(f"fb {name} run, every block on transistors, ten reference cycles from the "
-              "settling run's control voltage")
+              "settling run's control voltage, pump read through a 0 V ammeter")
         report(f"{name}_initial_error_ps", run.offsets[0] * 1e12)
         report(f"{name}_ratio_min", run.counts.min())
         report(f"{name}_ratio_max", run.counts.max())
