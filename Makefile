@@ -7,7 +7,7 @@ CONFIG  := signoff/ducq4.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: test pytest signoff layout osc loop model logic flow model-build sweeps blocks crossings clean
+.PHONY: test pytest signoff layout osc loop loop-whole model noise bandhold divider logic flow model-build sweeps blocks crossings clean
 
 # tests and sign-off
 test: pytest layout signoff
@@ -46,6 +46,19 @@ loop: layout
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+noise: layout
+	signoff sim $(CONFIG) noise --corner tt
+
+bandhold: layout
+	signoff sim $(CONFIG) bandhold --corner $(CORNER)
+
+divider: layout
+	signoff sim $(CONFIG) divider --corner $(CORNER) --samples 30
+
+# whole transistor loop, 110 to 118 reference cycles, outside CI
+loop-whole: layout
+	signoff sim benches/blocks.toml loop_whole --corner $(CORNER)
+
 logic:
 	signoff sim $(CONFIG) logic
 
@@ -57,11 +70,12 @@ flow:
 model-build:
 	$(PYTHON) model/loopmodel.py build
 
-# longer sweeps, recorded in doc/sweeps.md
+# longer sweeps
 sweeps: layout
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) osc --corner $$corner; \
 	  signoff sim $(CONFIG) loop --corner $$corner; \
+	  signoff sim benches/blocks.toml loop_whole --corner $$corner; \
 	done
 
 clean:
