@@ -2,6 +2,7 @@
 # bandhold.py        frozen band held over temperature and supply
 # ==============================================================================
 
+import re
 import resource
 import subprocess
 import sys
@@ -45,6 +46,26 @@ MIN_SUPPLY   = 3e-3
 # their values in the condition's own operating point, so every point of a
 # condition starts from the same bias.
 BIAS_NODES   = ("xbias.nbias", "xbias.pbias", "vbp")
+
+# Nodes set by the deck's own sources
+DRIVEN       = ("vdd", "band0", "band1", "band2", "band3", "vctrl", "zin")
+
+# Supplies of a temperature, the middle one taken from the outer two
+OUTER        = (1.71, 1.89)
+MIDDLE       = 1.80
+
+# Distance from a range end within which a band counts as doubtful
+GUARD        = 5e6
+
+# Supply midpoint check, on the high-side band measured at 1.80 V
+SUPPLY_CHECK = 2e6
+
+# A band's margin at a condition, predicted from the bands swept there, must
+# come within this of the least swept margin before that band is swept there.
+# Against the full sweeps of commit cae8fcf (schematic with the extracted
+# divider group) the largest overestimate was 7.1 MHz, band 0111 at tt, 125 C
+# and 1.80 V.
+SCREEN       = 10e6
 
 
 # ------------------------------------------------------------------------------
@@ -227,9 +248,9 @@ def loop_limits(icp, freqs, impedance):
 class Corner(spice.Corner):
     def __init__(self):
         super().__init__("bandhold")
-        self.cpu  = 0.0
-        self.runs = 0
-        self.bias = ""
+        self.cpu    = 0.0
+        self.runs   = 0
+        self.points = 0
 
 
 def ngspice(corner, name, body):
@@ -321,8 +342,23 @@ def frequency_lines(band, vctrl):
     ]
 
 
+def with_band(state, band, vdd):
+    """The state with the bank's switch nodes set for the band.
+
+    Newton from a state with other switches on fails and falls back to gmin or
+    source stepping, 2 to 4 CPU s a point, so each band has its own deck.
+    """
+    result = dict(state)
+    for node in state:
+        match = re.fullmatch(r"xvco\.(?:bandb|sbp|sbn)(\d)|xvco\.xrb(\d)[pn]\.rb", node)
+        if match:
+            bit = int(match[1] or match[2])
+            result[node] = 0.0 if (band >> bit) & 1 else vdd
+    return result
+
+
 def sweep_deck(condition, points):
-    """One transient at each (band, vctrl)."""
+    """One transient at each vctrl of one band."""
     control = ["set num_threads=1", f"option temp={condition.temp}"]
     for band, vctrl in points:
         control += band_lines(band, condition.vdd) + [
@@ -331,8 +367,12 @@ def sweep_deck(condition, points):
             *frequency_lines(band, vctrl),
             "destroy all",
         ]
-    return "\n".join([oscillator(condition.vdd), f".ic {condition.bias}", ".control", *control,
-                      ".endc"])
+    bands = {band for band, _ in points}
+    if len(bands) != 1:
+        raise ValueError(f"a sweep deck takes one band, not {sorted(bands)}")
+    state = with_band(condition.state, bands.pop(), condition.vdd)
+    return "\n".join([oscillator(condition.vdd), f".ic {condition.bias}",
+                      *nodeset_lines(state), ".control", *control, ".endc"])
 
 
 def loads_deck(condition, guess):
@@ -341,9 +381,10 @@ def loads_deck(condition, guess):
 
     The load is the small-signal one at 3 MHz, as the loop sees it.
     """
-    return "\n".join([oscillator(condition.vdd), f".nodeset {guess}" if guess else "", ".control",
+    return "\n".join([oscillator(condition.vdd), *nodeset_lines(guess), ".control",
         "set num_threads=1",
         f"option temp={condition.temp}",
+        "option itl1=500",
         "op",
         "print all > nodes.txt",
         "let icp = i(vicp)",
@@ -363,22 +404,48 @@ def loads_deck(condition, guess):
         ".endc"])
 
 
-def bias_state(folder):
-    """The bias block's running state from an operating point, as node voltages."""
+def node_state(folder):
+    """Node voltages of an operating point, without device-internal nodes."""
     path = folder / "nodes.txt"
     if not path.is_file():
         sys.exit(f"bandhold: {path} is missing")
     values = {}
     for line in path.read_text().splitlines():
-        node, _, value = line.partition("=")
-        if node.strip() in BIAS_NODES:
-            try:
-                values[node.strip()] = float(value)
-            except ValueError:
-                sys.exit(f"bandhold: {path}: unreadable line {line!r}")
-    if sorted(values) != sorted(BIAS_NODES):
-        sys.exit(f"bandhold: {path} lacks some of {BIAS_NODES}")
-    return " ".join(f"v({node})={value:.5g}" for node, value in values.items())
+        if not line.strip():
+            continue
+        node, equals, value = line.partition("=")
+        node = node.strip()
+        if not equals or not node:
+            sys.exit(f"bandhold: {path}: unreadable line {line!r}")
+        if "#" in node or node.startswith("m."):
+            continue
+        try:
+            values[node] = float(value)
+        except ValueError:
+            sys.exit(f"bandhold: {path}: unreadable line {line!r}")
+        if not np.isfinite(values[node]):
+            sys.exit(f"bandhold: {path}: {node} is {value.strip()}")
+    missing = [node for node in BIAS_NODES if node not in values]
+    if missing:
+        sys.exit(f"bandhold: {path} lacks {missing}")
+    return values
+
+
+def bias_line(state):
+    return " ".join(f"v({node})={state[node]:.5g}" for node in BIAS_NODES)
+
+
+def nodeset_lines(state):
+    """The whole operating point as a starting guess.
+
+    With every node set, the operating point ahead of each transient converges
+    in some 25 iterations instead of 1800 of gmin stepping or more of source
+    stepping, which had been half of each point's CPU time. The solution it
+    reaches is the same.
+    """
+    pairs = [f"v({node})={value:.6g}" for node, value in sorted((state or {}).items())
+             if node not in DRIVEN]
+    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
 
 
 def parse_points(lines, expected, where):
@@ -433,6 +500,78 @@ def read_impedance(folder):
 
 
 # ------------------------------------------------------------------------------
+# Midpoints and band prediction
+# ------------------------------------------------------------------------------
+
+def between(low, high, anchor, share=0.5):
+    """A band's frequencies at a condition from those at the conditions either side.
+
+    low and high map each key (a vctrl, or "vmid") to a frequency and share is
+    the weight of low. anchor maps the same keys to the frequencies of a band
+    swept at all three conditions (low side, this one, high side), whose
+    departure from the weighted mean is added.
+    """
+    if not isinstance(anchor, dict) or not anchor:
+        raise ValueError("no anchor band given")
+    share = _finite(share, "share")
+    if not 0 <= share <= 1:
+        raise ValueError(f"share {share} lies outside 0 to 1")
+    result = {}
+    for key, triple in anchor.items():
+        try:
+            a, b = _finite(low[key], "low"), _finite(high[key], "high")
+            anchor_low, anchor_mid, anchor_high = (_finite(value, "anchor") for value in triple)
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"midpoint at {key!r}: {error!r}") from None
+        result[key] = (share * a + (1 - share) * b + anchor_mid
+                       - (share * anchor_low + (1 - share) * anchor_high))
+    return result
+
+
+def predict_curve(vmid_freq, references):
+    """A band's tuning curve predicted from the bands swept at the same condition.
+
+    references maps each swept band's vmid frequency to its curve (vctrl to
+    frequency, vmid included). Every band adds its own fixed capacitance to the
+    same coil and varactors, so the rise of 1/f^2 from its vmid value is nearly
+    the same for every band. The rise is taken linearly in 1/f^2 at vmid
+    between the two references around the band, or from the two nearest, or
+    from the only one.
+    """
+    x = (_finite(vmid_freq, "vmid frequency") / 1e9) ** -2
+    if not isinstance(references, dict) or not references:
+        raise ValueError("no reference band given")
+    refs = sorted((((_finite(freq, "reference vmid frequency") / 1e9) ** -2, curve)
+                   for freq, curve in references.items()), key=lambda ref: ref[0])
+    if any(later[0] - earlier[0] < 1e-9 for earlier, later in zip(refs, refs[1:])):
+        raise ValueError("two reference bands share one vmid frequency")
+    if len(refs) == 1:
+        pair = refs
+    elif x <= refs[0][0]:
+        pair = refs[:2]
+    elif x >= refs[-1][0]:
+        pair = refs[-2:]
+    else:
+        upper = next(k for k, ref in enumerate(refs) if ref[0] >= x)
+        pair = refs[upper - 1:upper + 1]
+
+    result = {}
+    for v in pair[0][1]:
+        try:
+            rises = [(_finite(curve[v], "reference frequency") / 1e9) ** -2 - xr
+                     for xr, curve in pair]
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"reference curves differ at {v}: {error!r}") from None
+        rise = rises[0]
+        if len(pair) == 2:
+            rise += (rises[1] - rises[0]) * (x - pair[0][0]) / (pair[1][0] - pair[0][0])
+        if x + rise <= 0:
+            raise ValueError(f"prediction at {v} V has no frequency")
+        result[v] = (x + rise) ** -0.5 * 1e9
+    return result
+
+
+# ------------------------------------------------------------------------------
 # Conditions
 # ------------------------------------------------------------------------------
 
@@ -443,10 +582,15 @@ class Condition:
         self.loop    = None
         self.load    = None
         self.bias    = ""
+        self.state   = None
 
     @property
     def name(self):
         return f"t{self.temp:+d}_v{int(round(self.vdd * 100))}".replace("+", "p").replace("-", "m")
+
+    @property
+    def where(self):
+        return f"{self.temp} C, {self.vdd} V"
 
     def grid(self):
         return sorted([*SWEEP, round(self.vmid, 4)])
@@ -454,6 +598,11 @@ class Condition:
     def vmid_freqs(self):
         return {band: freq for (band, vctrl), freq in self.points.items()
                 if vctrl == round(self.vmid, 4)}
+
+    def swept(self, band):
+        """The band's measured curve, or None while any point is missing."""
+        curve = {v: self.points.get((band, v)) for v in self.grid()}
+        return None if None in curve.values() else curve
 
     def curve(self, band):
         return Curve({vctrl: freq for (code, vctrl), freq in self.points.items() if code == band})
@@ -467,7 +616,8 @@ class Condition:
         if supply < MIN_SUPPLY:
             sys.exit(f"bandhold: {self.name}: {supply * 1e3:.2f} mA at the operating point, "
                      "the bias block has not started")
-        self.bias = bias_state(folder)
+        self.state = node_state(folder)
+        self.bias = bias_line(self.state)
         freqs, impedance = read_impedance(folder)
         try:
             self.loop = loop_limits(PUMP_MIRROR * icp, freqs, impedance)
@@ -475,20 +625,24 @@ class Condition:
             sys.exit(f"bandhold: {self.name}: {error}")
 
     def measure(self, corner, points, run):
-        points = [(band, round(vctrl, 4)) for band, vctrl in points
-                  if (band, round(vctrl, 4)) not in self.points]
+        points = sorted({(band, round(vctrl, 4)) for band, vctrl in points} - set(self.points))
         if not points:
             return
         if self.loop is None:
-            self.prepare(corner, corner.bias)
-            corner.bias = self.bias
-        where = f"{self.temp} C, {self.vdd} V"
-        lines, _ = ngspice(corner, f"{self.name}_{run}", sweep_deck(self, points))
-        found = parse_points(lines, points, where)
+            sys.exit(f"bandhold: {self.name} is swept before its operating point")
+        lines = []
+        for band in sorted({band for band, _ in points}):
+            group = [point for point in points if point[0] == band]
+            lines += ngspice(corner, f"{self.name}_{run}_b{band}", sweep_deck(self, group))[0]
+        corner.points += len(points)
+        found = parse_points(lines, points, self.where)
         dead = [point for point, freq in found.items() if freq is None]
         if dead:
-            sys.exit(f"bandhold: {where}: no steady oscillation at {dead}")
+            sys.exit(f"bandhold: {self.where}: no steady oscillation at {dead}")
         self.points.update(found)
+
+    def measure_curves(self, corner, bands, run):
+        self.measure(corner, [(band, v) for band in bands for v in self.grid()], run)
 
 
 def own_table(corner, condition):
@@ -521,12 +675,11 @@ def own_table(corner, condition):
         sys.exit(f"bandhold: band table at {condition.name}: {error}")
 
 
-def neighbours_clear(condition, inside, residual, step):
+def neighbours_clear(freqs, inside, residual, step, where):
     """Neighbours of the bands in range that neither a measurement nor the least
     band step puts out of range."""
     if not inside:
-        sys.exit(f"bandhold: no band lies in range at {condition.temp} C, {condition.vdd} V")
-    freqs = condition.vmid_freqs()
+        sys.exit(f"bandhold: no band lies in range at {where}")
     unknown = []
     for neighbour, outward in ((min(inside) - 1, +1), (max(inside) + 1, -1)):
         if not 0 <= neighbour < BANDS or neighbour in freqs:
@@ -536,6 +689,288 @@ def neighbours_clear(condition, inside, residual, step):
         if TARGETS[0] - residual <= reach <= TARGETS[1] + residual:
             unknown.append(neighbour)
     return unknown
+
+
+# ------------------------------------------------------------------------------
+# Survey of the nine conditions
+# ------------------------------------------------------------------------------
+
+class Survey:
+    """Swept, derived and predicted curves of every band at every condition.
+
+    Curves are keyed by vctrl, with "vmid" for the condition's own vmid. A 1.80 V
+    condition takes a band from 1.71 and 1.89 V with the anchor band's bend
+    added, and such a curve counts as swept: in the full sweeps of commit
+    cae8fcf at tt and slow the frequency along vmid is linear in supply to
+    0.3 MHz, and at fixed vctrl the bend of up to 2.4 MHz is the same for every
+    band to 1.2 MHz. A 27 C condition takes a band from -40 and 125 C the same
+    way, which in those sweeps is good to 5 MHz for the high-side band and
+    9 MHz for others, so it only serves the screen.
+    """
+
+    def __init__(self, conditions, own, residual):
+        self.conditions = conditions
+        self.own        = own
+        self.residual   = residual
+        self.anchor     = None
+        self.runset     = []
+        self.blend      = {c: abs(c.vdd - MIDDLE) < 1e-6 for c in conditions}
+        self.cold, self.warm, self.hot = sorted({c.temp for c in conditions})
+
+    def find(self, temp, vdd):
+        return next(c for c in self.conditions if c.temp == temp and abs(c.vdd - vdd) < 1e-6)
+
+    def outer(self):
+        return [c for c in self.conditions if not self.blend[c]]
+
+    def corners(self):
+        return [c for c in self.outer() if c.temp != self.warm]
+
+    def warm_outer(self):
+        return [c for c in self.outer() if c.temp == self.warm]
+
+    def bounds(self, condition):
+        """The two conditions whose rows bound the condition's: its outer supplies
+        at -40 and 125 C, otherwise the same supply at -40 and 125 C."""
+        if self.blend[condition] and condition.temp != self.warm:
+            return self.sides(condition)[0]
+        return [self.find(temp, condition.vdd) for temp in (self.cold, self.hot)]
+
+    def sides(self, condition):
+        """The two conditions that a derived curve comes from, and the share of the first."""
+        if self.blend[condition]:
+            return [self.find(condition.temp, vdd) for vdd in OUTER], 0.5
+        if condition.temp == self.warm:
+            ends = [self.find(temp, condition.vdd) for temp in (self.cold, self.hot)]
+            return ends, (self.hot - self.warm) / (self.hot - self.cold)
+        return None, None
+
+    @staticmethod
+    def keyed(condition, band):
+        swept = condition.swept(band)
+        if swept is None:
+            return None
+        return {("vmid" if abs(v - condition.vmid) < 1e-6 else v): f for v, f in swept.items()}
+
+    @staticmethod
+    def volts(condition, curve):
+        return {(round(condition.vmid, 4) if v == "vmid" else v): f for v, f in curve.items()}
+
+    def _anchor(self, condition, keys=None):
+        """The anchor's frequencies at the two sides and the condition, as triples."""
+        sides, _ = self.sides(condition)
+        if self.anchor is None or sides is None:
+            return None
+        trio = [sides[0], condition, sides[1]]
+        if keys == ["vmid"]:
+            parts = [{"vmid": c.vmid_freqs().get(self.anchor)} for c in trio]
+        else:
+            parts = [self.keyed(c, self.anchor) for c in trio]
+        if any(part is None or None in part.values() for part in parts):
+            return None
+        return {key: tuple(part[key] for part in parts) for key in parts[0]}
+
+    def row(self, condition):
+        """vmid frequency of every band swept there, or at 1.80 V derived from swept ones."""
+        freqs = condition.vmid_freqs()
+        if not self.blend[condition]:
+            return freqs
+        low, high = (c.vmid_freqs() for c in self.sides(condition)[0])
+        bend = self._anchor(condition, ["vmid"]) or {"vmid": (0.0, 0.0, 0.0)}
+        derived = {band: between({"vmid": low[band]}, {"vmid": high[band]}, bend)["vmid"]
+                   for band in set(low) & set(high)}
+        derived.update(freqs)
+        return derived
+
+    def curve_at(self, condition, band):
+        """The band's curve at the condition and whether it counts as swept, or (None, False)."""
+        keyed = self.keyed(condition, band)
+        if keyed is not None:
+            return keyed, True
+        sides, share = self.sides(condition)
+        if sides is None:
+            return None, False
+        found = [self.curve_at(side, band) for side in sides]
+        anchor = self._anchor(condition)
+        if found[0][0] is None or found[1][0] is None or anchor is None:
+            return None, False
+        curve = between(found[0][0], found[1][0], anchor, share)
+        if band in condition.vmid_freqs():
+            curve["vmid"] = condition.vmid_freqs()[band]
+        return curve, self.blend[condition] and found[0][1] and found[1][1]
+
+    def known(self, band):
+        """Whether the band's vmid is swept at 27 C, where no closure ran."""
+        return all(band in c.vmid_freqs() for c in self.warm_outer())
+
+    def predicted(self, condition, band):
+        """The band's curve at the condition, derived, or else from the bands known there."""
+        curve, _ = self.curve_at(condition, band)
+        if curve is not None:
+            return curve
+        row = self.row(condition)
+        own = self.row(self.own)
+        if band not in row:
+            shifts = {own[code]: {"vmid": freq} for code, freq in row.items() if code in own}
+            row = {**row, band: predict_curve(own[band], shifts)["vmid"]}
+        references = {}
+        for code in self.runset:
+            known, _ = self.curve_at(condition, code)
+            if known is not None and code != band and code in row:
+                references[row[code]] = known
+        return predict_curve(row[band], references)
+
+    def margin(self, run, band, curve, rows):
+        """Least margin of the band running at run, over the conditions that can choose it."""
+        ranges = Curve(self.volts(run, curve)).usable(run.loop.gain_low, run.loop.gain_high)
+        if not ranges:
+            raise ValueError(f"band {band} has no usable control at {run.name}")
+        usable = [(f1, f2) for _, _, f1, f2 in ranges]
+        worst = None
+        for calibrate in self.conditions:
+            row = rows[calibrate]
+            if band not in row or band not in bands_in_range(row, self.residual):
+                continue
+            margin, target = hold_margin(row[band], self.residual, usable)
+            if worst is None or margin < worst[0]:
+                worst = (margin, target, calibrate, ranges)
+        if worst is None:
+            raise ValueError(f"band {band} is chosen nowhere")
+        return worst
+
+
+def close_bands(corner, survey, step):
+    """Sweep vmid of every band that a condition could choose.
+
+    The four corner conditions are closed by sweeping until no neighbour is
+    left that the least band step cannot put out of range. A band's vmid
+    frequency rises with temperature and, along vmid, with supply, so another
+    condition sweeps only those bands that lie in range at one of its two sides
+    and not the other, or within the guard of a range end at either.
+    """
+    start = sorted(bands_in_range(survey.row(survey.own), survey.residual))
+    for condition in survey.corners():
+        bands = start
+        for rounds in range(6):
+            condition.measure(corner, [(band, condition.vmid) for band in bands], f"bands{rounds}")
+            row = condition.vmid_freqs()
+            bands = neighbours_clear(row, bands_in_range(row, survey.residual), survey.residual,
+                                     step, condition.where)
+            if not bands:
+                break
+        else:
+            sys.exit(f"bandhold: the bands in range at {condition.where} did not settle")
+
+    # warm after cold and hot, the 1.80 V row at 27 C last
+    order = sorted((c for c in survey.conditions if c not in survey.corners()),
+                   key=lambda c: (c.temp == survey.warm, survey.blend[c]))
+    for condition in order:
+        sides = survey.bounds(condition)
+        rows = [survey.row(side) for side in sides]
+        doubtful = []
+        for band in set(rows[0]) | set(rows[1]):
+            inside = [band in row and band in bands_in_range(row, survey.residual) for row in rows]
+            near = [band in row and band in bands_in_range(row, survey.residual + GUARD)
+                    for row in rows]
+            if inside[0] != inside[1] or near[0] != inside[0] or near[1] != inside[1]:
+                doubtful.append(band)
+        condition.measure(corner, [(band, condition.vmid) for band in sorted(doubtful)], "bands")
+    survey.runset = sorted({band for condition in survey.conditions
+                            for band in bands_in_range(survey.row(condition), survey.residual)})
+
+
+def check_supply(survey, band):
+    """Largest distance of the band's vmid frequency at 1.80 V from its supply midpoint."""
+    worst = 0.0
+    for condition in survey.conditions:
+        if not survey.blend[condition] or band not in condition.vmid_freqs():
+            continue
+        low, high = (c.vmid_freqs() for c in survey.sides(condition)[0])
+        bend = survey._anchor(condition, ["vmid"])
+        if band in low and band in high and bend is not None:
+            derived = between({"vmid": low[band]}, {"vmid": high[band]}, bend)["vmid"]
+            worst = max(worst, abs(derived - condition.vmid_freqs()[band]))
+    return worst
+
+
+def sweep_sides(corner, survey):
+    """Sweep the bands likeliest to set each side of the margin.
+
+    The low side tends to be least for the lowest band whose targets reach
+    down a whole residual, and the high side for the lowest band of all. The
+    first is swept everywhere and anchors the 1.80 V and 27 C curves, the
+    second at -40 and 125 C and at vmid elsewhere, where it checks the anchor.
+    """
+    residual = survey.residual
+    lowest = {}
+    for condition in survey.conditions:
+        row = survey.row(condition)
+        for band in bands_in_range(row, residual):
+            lowest[band] = min(lowest.get(band, row[band]), row[band])
+    high_side = max(survey.runset)
+    low_side = max([band for band, freq in lowest.items() if freq - residual >= TARGETS[0]],
+                   default=min(survey.runset))
+    own_freqs = survey.own.vmid_freqs()
+    centre = min(own_freqs, key=lambda c: abs(own_freqs[c] - 4.0e9))
+    survey.anchor = low_side
+    for condition in survey.conditions:
+        bands = {low_side} | ({centre} if condition is survey.own else set())
+        if condition in survey.corners():
+            bands.add(high_side)
+        condition.measure_curves(corner, sorted(bands), "curves")
+        condition.measure(corner, [(high_side, condition.vmid)], "curves")
+    supply_error = check_supply(survey, high_side)
+    if supply_error > SUPPLY_CHECK:
+        sys.exit(f"bandhold: band {high_side} at 1.80 V lies {supply_error / 1e6:.2f} MHz "
+                 "from its supply midpoint")
+    return low_side, high_side, centre, supply_error
+
+
+def screen(corner, survey, rounds=8):
+    """Sweep every band and condition whose predicted margin could be the least."""
+    allowance = SCREEN
+    for count in range(rounds):
+        rows = {c: survey.row(c) for c in survey.conditions}
+        exact, guess = {}, {}
+        for run in survey.conditions:
+            for band in survey.runset:
+                curve, swept = survey.curve_at(run, band)
+                if swept and survey.known(band):
+                    try:
+                        exact[(run, band)] = survey.margin(run, band, curve, rows)
+                    except ValueError as error:
+                        sys.exit(f"bandhold: {error}")
+                    continue
+                try:
+                    guess[(run, band)] = survey.margin(run, band, survey.predicted(run, band),
+                                                       rows)[0]
+                except (ValueError, KeyError):
+                    guess[(run, band)] = -np.inf
+        least = min(margin[0] for margin in exact.values())
+        flagged = [pair for pair, margin in guess.items() if margin < least + allowance]
+        if not flagged:
+            return exact, rows, allowance
+
+        # A flagged band is swept where it runs, or at the two outer supplies
+        # of a 1.80 V condition, and at vmid at 27 C, where no closure ran.
+        wanted = {}
+        for run, band in flagged:
+            for condition in (survey.sides(run)[0] if survey.blend[run] else [run]):
+                wanted.setdefault(condition, set()).update((band, v) for v in condition.grid())
+            for condition in survey.warm_outer():
+                wanted.setdefault(condition, set()).add((band, round(condition.vmid, 4)))
+        for condition, points in wanted.items():
+            condition.measure(corner, points, f"screen{count}")
+
+        # Widen the allowance if a prediction overstated a swept margin by more
+        # than two thirds of it.
+        rows = {c: survey.row(c) for c in survey.conditions}
+        for pair in flagged:
+            curve, swept = survey.curve_at(*pair)
+            if swept and survey.known(pair[1]) and np.isfinite(guess[pair]):
+                over = guess[pair] - survey.margin(*pair, curve, rows)[0]
+                allowance = max(allowance, 1.5 * over)
+    sys.exit("bandhold: screening did not settle")
 
 
 # ------------------------------------------------------------------------------
@@ -553,58 +988,65 @@ def main():
     if len(own) != 1:
         sys.exit(f"bandhold: the corner's {corner.temp} C and {corner.vdd} V is not a condition")
     own = own[0]
-    residual = own_table(corner, own)
-    freqs = own.vmid_freqs()
-    steps = [freqs[c] - freqs[c + 1] for c in freqs if c + 1 in freqs]
-    least_step = 0.8 * min(steps)
-    swept = set(bands_in_range(freqs, residual))
 
-    # Sweep every band that some condition could choose, at every condition,
-    # until the set stops growing.
-    for rounds in range(6):
-        for condition in conditions:
-            points = [(band, v) for band in sorted(swept) for v in condition.grid()]
-            condition.measure(corner, points, f"sweep{rounds}")
-        grown = set(swept)
-        for condition in conditions:
-            inside = bands_in_range(condition.vmid_freqs(), residual)
-            grown |= set(inside)
-            unknown = neighbours_clear(condition, inside, residual, least_step)
-            condition.measure(corner, [(band, condition.vmid) for band in unknown],
-                              f"edge{rounds}")
-            grown |= set(bands_in_range(condition.vmid_freqs(), residual))
-        if grown == swept:
-            break
-        swept = grown
-    else:
-        sys.exit("bandhold: the set of bands in range did not settle")
+    # Each operating point starts from the nearest one done, scaled to its
+    # supply, which converges in a few hundred Newton steps instead of gmin
+    # stepping. A step of 165 K does not.
+    with spice.stage("bandhold", "loads"):
+        def distance(a, b):
+            return (abs(a.temp - b.temp), abs(a.vdd - b.vdd))
 
-    # margins over every pair, band and target
-    worst = None
-    held = []
-    for calibrate in conditions:
-        for band in bands_in_range(calibrate.vmid_freqs(), residual):
-            calibrated = calibrate.points[(band, round(calibrate.vmid, 4))]
-            for run in conditions:
-                curve = run.curve(band)
-                ranges = curve.usable(run.loop.gain_low, run.loop.gain_high)
-                if not ranges:
-                    sys.exit(f"bandhold: band {band} has no usable control at {run.name}")
-                margin, target = hold_margin(calibrated, residual,
-                                             [(f1, f2) for _, _, f1, f2 in ranges])
-                if worst is None or margin < worst[0]:
-                    worst = (margin, calibrate, run, band, target, ranges)
-                for end in (max(TARGETS[0], calibrated - residual),
-                            min(TARGETS[1], calibrated + residual)):
-                    held.append((curve.control(end), run, band))
+        done = []
+        for condition in sorted(conditions, key=lambda c: distance(c, own)):
+            guess = None
+            if done:
+                near = min(done, key=lambda c: distance(c, condition))
+                guess = {node: value * condition.vdd / near.vdd
+                         for node, value in near.state.items()}
+            condition.prepare(corner, guess)
+            done.append(condition)
 
-    margin, calibrate, run, band, target, ranges = worst
-    control = run.curve(band).control(target)
+    with spice.stage("bandhold", "table"):
+        residual = own_table(corner, own)
+        freqs = own.vmid_freqs()
+        least_step = 0.8 * min(freqs[c] - freqs[c + 1] for c in freqs if c + 1 in freqs)
+
+    # Every band that a corner condition could choose is swept at vmid there,
+    # the two bands likeliest to set the margin at every condition, and any
+    # other band at a condition only once its margin, predicted from the bands
+    # swept there, comes within SCREEN of the least swept margin.
+    survey = Survey(conditions, own, residual)
+    with spice.stage("bandhold", "bands"):
+        close_bands(corner, survey, least_step)
+        missing = [band for band in survey.runset if band not in own.vmid_freqs()]
+        own.measure(corner, [(band, own.vmid) for band in missing], "bands")
+
+    with spice.stage("bandhold", "curves"):
+        low_side, high_side, centre, supply_error = sweep_sides(corner, survey)
+
+    with spice.stage("bandhold", "screen"):
+        exact, rows, allowance = screen(corner, survey)
+
+    # least margin over every swept or derived pair, band and target
+    (run, band), (margin, target, calibrate, ranges) = min(exact.items(),
+                                                          key=lambda item: item[1][0])
+    curves = {(condition, code): Curve(survey.volts(condition, survey.curve_at(condition, code)[0]))
+              for condition, code in exact}
+    control = curves[(run, band)].control(target)
     around = min(ranges, key=lambda r: 0 if r[0] <= control <= r[1] else min(abs(control - r[0]),
                                                                            abs(control - r[1])))
+    # held extremes over the swept pairs
+    held = []
+    for (condition, code), curve in curves.items():
+        for row in rows.values():
+            if code in row and code in bands_in_range(row, residual):
+                for end in (max(TARGETS[0], row[code] - residual),
+                            min(TARGETS[1], row[code] + residual)):
+                    held.append((curve.control(end), condition, code))
+
     report("band_hold_mhz", margin / 1e6)
     report("residual_mhz", residual / 1e6)
-    report("bands_swept", len(swept))
+    report("bands_swept", len(survey.runset))
     report("worst_band", band)
     report("worst_target_ghz", target / 1e9)
     report("worst_calibrate_temp_c", calibrate.temp)
@@ -619,7 +1061,7 @@ def main():
 
     for label, (vctrl, condition, code) in (("held_low", min(held, key=lambda h: h[0])),
                                             ("held_high", max(held, key=lambda h: h[0]))):
-        kvco = condition.curve(code).gain(vctrl)
+        kvco = curves[(condition, code)].gain(vctrl)
         figures = condition.loop.figures(kvco)
         report(f"{label}_vctrl_v", vctrl)
         report(f"{label}_kvco_mhz_v", kvco / 1e6)
@@ -627,17 +1069,23 @@ def main():
         report(f"{label}_phase_margin_deg", figures.phase_margin)
 
     # own condition figures for the filter
-    own_freqs = own.vmid_freqs()
-    centre = min(own_freqs, key=lambda c: abs(own_freqs[c] - 4.0e9))
     report("own_band", centre)
     report("own_kvco_vmid_mhz_v", own.curve(centre).gain(own.vmid) / 1e6)
     report("own_vctrl_load_pf", own.load * 1e12)
     report("own_icp_ua", own.loop.icp / PUMP_MIRROR * 1e6)
 
+    report("low_side_band", low_side)
+    report("high_side_band", high_side)
+    report("pairs_swept", len(exact))
+    report("pairs_screened_out", len(survey.runset) * len(conditions) - len(exact))
+    report("screen_allowance_mhz", allowance / 1e6)
+    report("supply_check_mhz", supply_error / 1e6)
+
     with open(corner.folder / "bandhold_table.txt", "w") as table:
         for condition in conditions:
             for (code, vctrl), freq in sorted(condition.points.items()):
                 table.write(f"{condition.temp} {condition.vdd} {code} {vctrl} {freq:.6e}\n")
+    report("points", corner.points)
     report("runs", corner.runs)
     report("cpu_s", corner.cpu)
 
