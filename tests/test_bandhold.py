@@ -145,7 +145,8 @@ def test_node_state_keeps_circuit_nodes(tmp_path):
     state = bandhold.node_state(tmp_path)
     assert state == {"vbp": 0.3968, "xbias.nbias": 0.842769, "xbias.pbias": 0.397961,
                      "xvco.tail": 1.0605}
-    assert bandhold.bias_line(state) == "v(xbias.nbias)=0.84277 v(xbias.pbias)=0.39796 v(vbp)=0.3968"
+    assert bandhold.bias_line(state) == ("v(xbias.nbias)=0.84277 v(xbias.pbias)=0.39796 "
+                                         "v(vbp)=0.3968")
 
 
 @pytest.mark.parametrize("text", [
@@ -163,6 +164,29 @@ def test_node_state_rejects_garbled_files(tmp_path, text):
 def test_node_state_needs_its_file(tmp_path):
     with pytest.raises(SystemExit):
         bandhold.node_state(tmp_path)
+
+
+def test_band_state_sets_the_switch_nodes():
+    # Band 0110: switches 1 and 2 on, their nodes low; 0 and 3 off, at vdd.
+    state = {f"xvco.{name}{bit}": 0.5 for name in ("bandb", "sbp", "sbn") for bit in range(4)}
+    state |= {f"xvco.xrb{bit}{side}.rb": 0.5 for bit in range(4) for side in "pn"}
+    state |= {"xvco.tail": 1.06, "xvco.xrvpl.rb": 0.78}
+    banded = bandhold.with_band(state, 6, 1.8)
+    for bit, level in ((0, 1.8), (1, 0.0), (2, 0.0), (3, 1.8)):
+        assert banded[f"xvco.bandb{bit}"] == level
+        assert banded[f"xvco.sbp{bit}"] == banded[f"xvco.sbn{bit}"] == level
+        assert banded[f"xvco.xrb{bit}p.rb"] == banded[f"xvco.xrb{bit}n.rb"] == level
+    assert banded["xvco.tail"] == 1.06 and banded["xvco.xrvpl.rb"] == 0.78
+    assert state["xvco.bandb1"] == 0.5
+
+
+def test_sweep_deck_takes_one_band():
+    condition = bandhold.Condition(27, 1.8)
+    condition.bias, condition.state = "v(vbp)=0.5", {"xvco.sbp1": 0.9}
+    deck = bandhold.sweep_deck(condition, [(6, 0.4), (6, 0.9)])
+    assert "v(xvco.sbp1)=0" in deck and deck.count("\ntran ") == 2
+    with pytest.raises(ValueError):
+        bandhold.sweep_deck(condition, [(6, 0.4), (7, 0.4)])
 
 
 def test_nodeset_leaves_out_driven_nodes():
@@ -233,8 +257,9 @@ def test_prediction_interpolates_between_references():
     # Rises of 1/f^2 (f in GHz) of 0.010 and 0.020 at x = 1/16 and 1/15 give
     # 0.015 halfway between.
     x_low, x_high = 1 / 16, 1 / 15
-    refs = {x_low ** -0.5 * 1e9: {"vmid": x_low ** -0.5 * 1e9, 0.4: (x_low + 0.010) ** -0.5 * 1e9},
-            x_high ** -0.5 * 1e9: {"vmid": x_high ** -0.5 * 1e9, 0.4: (x_high + 0.020) ** -0.5 * 1e9}}
+    ghz = lambda x: x ** -0.5 * 1e9
+    refs = {ghz(x_low): {"vmid": ghz(x_low), 0.4: ghz(x_low + 0.010)},
+            ghz(x_high): {"vmid": ghz(x_high), 0.4: ghz(x_high + 0.020)}}
     x = (x_low + x_high) / 2
     predicted = bandhold.predict_curve(x ** -0.5 * 1e9, refs)
     assert predicted[0.4] == pytest.approx((x + 0.015) ** -0.5 * 1e9, rel=1e-12)
@@ -319,7 +344,8 @@ def test_screen_finds_the_least_margin_on_either_side(monkeypatch, peak, side, w
     exact, rows, allowance = bandhold.screen(corner, survey)
     (run, band), (margin, target, _, ranges) = min(exact.items(), key=lambda item: item[1][0])
 
-    expected, expected_target, expected_band, expected_run = full_search(conditions, freq, residual)
+    expected, expected_target, expected_band, expected_run = full_search(conditions, freq,
+                                                                         residual)
     assert margin == pytest.approx(expected, abs=1e3)
     assert target == pytest.approx(expected_target, abs=1e3)
     assert (band, run) == (expected_band, expected_run)
