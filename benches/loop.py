@@ -282,23 +282,11 @@ def tuning(corner, band):
     curve[low], delay = delay_run(corner, band, low, high)
     curve[corner.vmid] = curve_point(corner, band, corner.vmid, "curve_vmid")
     curve[high] = curve_point(corner, band, high, "curve_high")
-    centre = control_for_target(curve)
+    centre = model.control_for(curve, TARGET)
     for side, name in ((-1, "curve_below"), (1, "curve_above")):
         volts = near_point(curve, centre, side)
         curve[volts] = curve_point(corner, band, volts, name)
     return curve, delay
-
-
-def control_for_target(curve):
-    """vctrl for the target, linear between the bracketing points of a rising curve."""
-    volts = np.array(sorted(curve))
-    freqs = np.array([curve[v] for v in volts])
-    if volts.size < 2 or np.any(np.diff(freqs) <= 0):
-        raise ValueError(f"the tuning curve does not rise with vctrl: {curve}")
-    if not freqs[0] <= TARGET <= freqs[-1]:
-        raise ValueError(f"the chosen band spans {freqs[0]/1e9:.4f} to "
-                         f"{freqs[-1]/1e9:.4f} GHz and misses {TARGET/1e9} GHz")
-    return float(np.interp(TARGET, freqs, volts))
 
 
 def control_load(corner, band, vctrl):
@@ -626,7 +614,7 @@ def main():
         band, table = choose_band(corner)
     with stage(BENCH, "curve and delay"):
         curve, delay = tuning(corner, band)
-        target = control_for_target(curve)
+        target = model.control_for(curve, TARGET)
     report("osc_band", band)
     report("osc_vmid_ghz", table[band] / 1e9)
     for k, volts in enumerate(sorted(curve)):
@@ -750,7 +738,7 @@ def whole():
 
     curve = core_tuning(corner, band, [corner.vmid - 0.15, corner.vmid + 0.15])
     curve[corner.vmid] = table[band]
-    vctrl = control_for_target(curve)
+    vctrl = model.control_for(curve, TARGET)
     report("preset_vctrl_v", vctrl)
     try:
         record = model_step(corner, band, curve, vctrl)
@@ -787,7 +775,7 @@ def ladder():
     corner = Corner(BENCH)
     band, table = choose_core_band(corner)
     curve = core_tuning(corner, band, [0.4, 0.625, 0.85, 1.075, 1.3])
-    vctrl = control_for_target(curve)
+    vctrl = model.control_for(curve, TARGET)
     load = control_load(corner, band, vctrl)
     for step, real in LADDER.items():
         circuit = settle_circuit(band, vctrl, settle_core(real, curve, load))

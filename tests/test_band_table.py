@@ -87,7 +87,15 @@ def test_control_and_gain_at_the_lock_point(runs):
         450e6 + 400e6 * (vctrl - VMID), rel=1e-6)
 
 
+def test_control_for_interpolates_between_bracketing_points():
+    assert model.control_for({0.8: 3.95e9, 0.9: 4.00e9, 1.0: 4.10e9}, 4.0e9) == pytest.approx(0.9)
+    assert model.control_for({0.8: 3.90e9, 1.0: 4.10e9}, 4.0e9) == pytest.approx(0.9)
+    assert model.control_for({0.8: 3.90e9, 1.0: 4.10e9}, 4.05e9) == pytest.approx(0.95)
+
+
 def test_control_for_rejects_a_missed_or_falling_curve():
+    with pytest.raises(ValueError):
+        model.control_for({0.8: 4.05e9}, 4.0e9)
     with pytest.raises(ValueError, match="misses"):
         model.control_for({0.8: 3.9e9, 0.9: 3.95e9, 1.0: 3.98e9}, 4.0e9)
     with pytest.raises(ValueError, match="rise"):

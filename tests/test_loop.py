@@ -17,22 +17,6 @@ PERIOD = loop.PERIOD
 F_TANK = 4.0e9
 
 
-def test_control_for_target_interpolates():
-    curve = {0.8: 3.95e9, 0.9: 4.00e9, 1.0: 4.10e9}
-    assert loop.control_for_target(curve) == pytest.approx(0.9)
-    curve = {0.8: 3.90e9, 1.0: 4.10e9}
-    assert loop.control_for_target(curve) == pytest.approx(0.9)
-
-
-def test_control_for_target_rejects_falling_curve_and_miss():
-    with pytest.raises(ValueError):
-        loop.control_for_target({0.8: 4.10e9, 1.0: 3.90e9})
-    with pytest.raises(ValueError):
-        loop.control_for_target({0.8: 4.05e9, 1.0: 4.20e9})
-    with pytest.raises(ValueError):
-        loop.control_for_target({0.8: 4.05e9})
-
-
 # oscillator runs
 
 def test_frequency_before_counts_periods_that_end_by_stop():
