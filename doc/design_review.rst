@@ -272,7 +272,8 @@ The second release was read again against its own whole CI run, netlists, benche
 pending list, with a hand calculation of the linear loop from the filter as built, a logic bench
 written apart from the project's, and one reviewer with no part in the plan working the cases by
 hand. Entries 29, 30, 32 and 36 are repaired by later parts of the work (the quadrature path and the
-drawn oscillator), and their cases stand in signoff/pending until then.
+drawn oscillator), and their cases stand in signoff/pending until then. Entry 40 was found by the
+short transistor runs of this release and is not yet repaired.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +383,13 @@ drawn oscillator), and their cases stand in signoff/pending until then.
        settle wait grew to 220 clk_logic cycles (note model_fast_margin_third_pole).
      - tests/test_linear.py against a third-order filter in closed form; bench model, rows
        phase_margin and bandwidth; bench bandhold, row band_hold
+   * - 40
+     - The model takes the pump current from DC operating points (235 uA at slow), while the detector
+       and pump pulsing into the filter deliver 324 to 347 uA of charge per unit of phase error in the
+       short transistor runs and 359 uA near zero error in bench pfdcp. The transistors correct
+       faster than the model, so agreement reads 26.4% at slow, and with the charge slopes the linear
+       loop would cross over at 5.1 to 5.7 MHz at slow, above the bandwidth row.
+     - serious
+     - Not yet repaired: the model is to take its pump gain from the net charge at a few phase errors,
+       and the loop is then to be re-centred on it (note loop_model_pump_charge).
+     - bench loop, row agreement (pending); bench model, rows bandwidth and phase_margin

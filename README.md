@@ -2,7 +2,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 in a PMOS cross-coupled LC oscillator, and a CML divide-by-2 turns the oscillator into four quadrature phases at 2.0 GHz for the samplers of 8 Gb/s serial-link lanes. The oscillator has 16 bands, chosen at power-up with the loop open and the control voltage held at mid-rail, so that the loop always closes near the middle of its tuning window.
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks on transistors at the typical, slow and fast corners. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The detector and pump bench gives the reference spur and the static phase error, a noise budget built from the oscillator's impulse sensitivity and device noise gives the integrated jitter as an estimate, and the logic goes through the stock OpenROAD flow with its slack timed at slow and fast. The divider's quadrature row and its lowest duty cycle are not met under mismatch, and signoff/pending lists them with their best figures and the open items found on the way.
+Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks at the typical, slow and fast corners in a settling run whose oscillator and dividers are fitted stand-ins, and ten reference cycles on transistors alone, started in lock with a phase step either way, show the right count and a correction of the right sign. The whole transistor loop is a make target outside CI. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The detector and pump bench gives the reference spur and the static phase error, a noise budget built from the oscillator's impulse sensitivity and device noise gives the integrated jitter as an estimate, and the logic goes through the stock OpenROAD flow with its slack timed at slow and fast. The divider's quadrature row and its lowest duty cycle are not met under mismatch, the phase and feed buffers stop at ss, -40 C and 1.71 V, and the model's pump gain falls short of the transistors' at slow. signoff/pending lists these with their best figures and the open items found on the way.
 
 ## 1 Block diagram
 
@@ -61,12 +61,14 @@ Rows judged at one corner by the specification (jitter, power, lock_typical, the
 
 ## 3 Use
 
-Set up once, then run the loop at the typical corner (about 45 to 60 CPU minutes on a busy machine):
+Set up once, then run the loop at the typical corner:
 
 ```
 python3 -m pip install -r requirements.txt
 make loop
 ```
+
+`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run, then the two short transistor runs and the model beside them, and prints each stage as it starts and its CPU seconds when it ends, then every figure under the run that made it. It takes 17 to 21 CPU minutes a corner on a busy machine. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
 
 Pass the tests, which run the measurement tests, draw the divider group (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 
@@ -74,11 +76,11 @@ Pass the tests, which run the measurement tests, draw the divider group (`make l
 make test
 ```
 
-`make osc`, `make model` and `make loop` run a bench at one corner (CORNER=tt, slow or fast), `make logic` runs the logic bench and reset test, `make flow` takes the logic through the stock OpenROAD flow (under $FLOW_HOME, with its own work folder) and times it, and `make sweeps` runs osc and loop at all three corners. Any other bench of signoff/ducq4.toml runs with `signoff sim signoff/ducq4.toml BENCH --corner CORNER` (pfdcp, power, divider with `--samples 30`). `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group with Magic and writes its netlist for simulation under build/layout, and the bench targets draw it first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from it.
+`make osc`, `make model`, `make bandhold` and `make divider` (30 mismatch samples) run a bench at one corner, and `make noise` runs the noise budget at tt. `make logic` runs the logic bench and reset test, `make flow` takes the logic through the stock OpenROAD flow (under $FLOW_HOME, with its own work folder) and times it, and `make sweeps` runs osc, loop and the whole transistor loop at all three corners. Any other bench of signoff/ducq4.toml runs with `signoff sim signoff/ducq4.toml BENCH --corner CORNER` (pfdcp, power). `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group with Magic and writes its netlist for simulation under build/layout, and the bench targets draw it first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from it.
 
 ## 4 Sign-off
 
-The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys, the stock OpenROAD flow scripts under $FLOW_HOME and the SKY130 kit under $PDK_ROOT. `signoff run signoff/ducq4.toml` runs every bench at the corners of the locked limits in signoff/ducq4.limits.toml and judges each row, then plants each fault of tests/faults/ in a copy and checks that its row fails: the logic fault (row logic_bench), the model fault (row phase_margin) and the circuit fault (row spur of bench pfdcp). `signoff run signoff/ducq4_quad.toml` checks the drawn group alone: Magic's and KLayout's DRC, LVS against cells/ducq4_quad.spice, the extraction, and its own row from benches/quad.sp, whose limit in signoff/ducq4_quad.limits.toml is the project's own. It also plants the layout fault. Both configurations simulate the group from layout/ducq4_extract.tcl's netlist, in which parallel fingers are merged. Only SIGNOFF PASS on its last line is signed off. While rows stand in signoff/pending its last line is SIGNOFF OPEN, which is not a sign-off.
+The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys, the stock OpenROAD flow scripts under $FLOW_HOME and the SKY130 kit under $PDK_ROOT. `signoff run signoff/ducq4.toml` runs every bench at the corners of the locked limits in signoff/ducq4.limits.toml and judges each row, then plants each fault of tests/faults/ in a copy and checks that its row fails: the logic fault (row logic_bench), the model fault (row phase_margin of bench model, which no longer runs the noise budget) and the circuit fault (row spur of bench pfdcp). `signoff run signoff/ducq4_quad.toml` checks the drawn group alone: Magic's and KLayout's DRC, LVS against cells/ducq4_quad.spice, the extraction, and its own row from benches/quad.sp, whose limit in signoff/ducq4_quad.limits.toml is the project's own. It also plants the layout fault. Both configurations simulate the group from layout/ducq4_extract.tcl's netlist, in which parallel fingers are merged. Only SIGNOFF PASS on its last line is signed off. While rows stand in signoff/pending its last line is SIGNOFF OPEN, which is not a sign-off.
 
 ## 5 Run time
 

@@ -68,66 +68,88 @@ The tuning curves are plotted in doc/plots/tuning.png. In the whole core each ba
 
 A band chosen once at power-up must keep the loop in its rows while the die moves anywhere in -40 to 125 C and 1.71 to 1.89 V. Bench bandhold measures the bands that the search can choose at each of the nine conditions (-40, 27 and 125 C at 1.71, 1.80 and 1.89 V) at the corner's process, with the oscillator biased and loaded as in the core. A band chosen at one condition, with vctrl at that condition's vmid and the corner's worst search residual (half the largest in-range band step plus one count at 128.125 MHz), must then reach every target from 3.90 to 4.10 GHz at every other condition inside the control range where the linear loop, with the pump current and filter impedance measured there, keeps 2 to 5 MHz and 55 degrees. band_hold_mhz is the least margin over all pairs, bands and targets (the project's own row, at least 0).
 
-The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit fc4b13e (schematic with the extracted divider group).
+The bench finds each band's usable edges with about 100 to 120 oscillator points a corner rather than about 330. Each run starts from its condition's operating point with the band's switch nodes set, the 1.80 V conditions are taken from 1.71 and 1.89 V with an anchor band's bend, and the two bands likeliest to set the least margin are swept at every condition while any other band is swept only where its margin, predicted from the bands swept there, comes within 10 MHz of the least swept one. On the same cells the unchanged bench gave 65.34, 63.00 and 19.15 MHz at tt, slow and fast, within 0.13 MHz of the figures below.
+
+The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit cf665bf (schematic with the extracted divider group), with the loop figures taken from the transimpedance to vctrl.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band_hold_mhz, least margin (MHz) | 66.9 | 63.0 | 6.5 |
+| band_hold_mhz, least margin (MHz) | 65.2 | 63.0 | 19.2 |
 | Search residual (MHz) | 45.7 | 50.1 | 40.9 |
 | Least margin's band | 1011 | 0111 | 1011 |
 | Chosen at (C, V) | 125, 1.71 | 125, 1.71 | -40, 1.89 |
-| Running at (C, V) | -40, 1.89 | -40, 1.89 | 125, 1.89 |
-| Usable control there (V) | 0.627 to 1.300 | 0.622 to 1.300 | 0.644 to 1.168 |
-| Lowest held control (V) | 0.677 | 0.652 | 0.690 |
-| Gain, bandwidth and margin there | 429 MHz/V, 3.12 MHz, 61.2 deg | 437 MHz/V, 3.12 MHz, 62.9 deg | 415 MHz/V, 3.11 MHz, 57.1 deg |
+| Running at (C, V) | 125, 1.80 | -40, 1.89 | 125, 1.89 |
+| Usable control there (V) | 0.544 to 1.214 | 0.627 to 1.300 | 0.591 to 1.218 |
+| Lowest held control (V) | 0.677 | 0.652 | 0.693 |
+| Gain, bandwidth and margin there | 429 MHz/V, 3.11 MHz, 64.9 deg | 437 MHz/V, 3.13 MHz, 65.2 deg | 382 MHz/V, 2.83 MHz, 62.7 deg |
 | Highest held control (V) | 1.121 | 1.138 | 1.146 |
-| Gain, bandwidth and margin there | 384 MHz/V, 3.10 MHz, 60.1 deg | 407 MHz/V, 3.21 MHz, 61.9 deg | 288 MHz/V, 2.47 MHz, 55.8 deg |
+| Gain, bandwidth and margin there | 384 MHz/V, 3.08 MHz, 64.2 deg | 407 MHz/V, 3.23 MHz, 64.4 deg | 288 MHz/V, 2.39 MHz, 62.6 deg |
+| Oscillator points, CPU of the bench (s) | 121, 648 | 101, 583 | 119, 659 |
+
+The fast margin rose from 6.5 to 19.2 MHz with the re-centred filter, whose wider phase margin widens the usable gain range. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
 
 Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
 
 ## 4 Loop
 
-The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop was centred from the gain measured at the lock points (377 to 521 MHz/V over the corners and reference frequencies, with the 51 pF C1) so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees. C1 was then cut from 51 to 33 pF, because the loop's slowest pole, just above the filter zero, still moved the locked offset at the end of bench loop (doc/notes/loop_zero_tail.md). With 33 pF the least margins are 60.2, 61.6 and 56.1 degrees at tt, slow and fast in the table below, so fast sits under the 60 degrees aimed at.
+The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop gain is the pump current times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the oscillator's own 1.1 to 1.3 pF on vctrl, which takes about 3 degrees at the crossover. The loop is centred so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees. C1 of 51 pF sets the zero near 0.58 MHz, and R3 of 0.9 kOhm puts the third pole near 120 MHz at fast (doc/notes/model_fast_margin_third_pole.md).
 
 | Part | Value at tt | Note |
 |---|---|---|
 | Icp | 294 uA | bench model, up current into cpout at vmid |
 | R1 | 5.4 kOhm | res_high_po, w 1.41 um |
-| C1 | 33 pF | 18 cap_mim_m3_1 plates of 30 x 30 um |
+| C1 | 51 pF | 28 cap_mim_m3_1 plates of 30 x 30 um |
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
-| R3, C3 | 1.8 kOhm, 0.2 pF | third pole near 70 MHz with the oscillator's 1.2 pF on vctrl |
+| R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 190 MHz at tt and 120 MHz at fast with the oscillator's load on vctrl |
 
-The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the filter's impedance measured from cpout on the schematic and the oscillator's table from bench osc with the drawn group as its load (whole `.ci/run` on a clean clone of commit fc4b13e).
+The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load (run model_main, `signoff sim signoff/ducq4.toml model` at tt, slow and fast on commit a666f0d). The lock time runs from reset and includes the 220-cycle settle wait.
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 121.875 | 1010 | 0.935 | 424 | 3.21 | 60.2 | 16.00 |
-| tt | 125.000 | 1000 | 0.930 | 455 | 3.41 | 60.3 | 15.60 |
-| tt | 128.125 | 0110 | 0.900 | 484 | 3.60 | 60.2 | 15.22 |
-| slow | 121.875 | 0111 | 0.842 | 465 | 3.28 | 62.0 | 16.00 |
-| slow | 125.000 | 0101 | 0.803 | 495 | 3.46 | 61.6 | 15.60 |
-| slow | 128.125 | 0100 | 0.877 | 519 | 3.63 | 61.9 | 15.22 |
-| fast | 121.875 | 1101 | 0.905 | 382 | 3.10 | 56.1 | 16.00 |
-| fast | 125.000 | 1011 | 0.927 | 413 | 3.32 | 56.8 | 15.60 |
-| fast | 128.125 | 1001 | 0.940 | 448 | 3.57 | 57.4 | 15.22 |
+| tt | 121.875 | 1010 | 0.937 | 424 | 3.19 | 63.9 | 16.98 |
+| tt | 125.000 | 1000 | 0.932 | 457 | 3.42 | 63.6 | 16.56 |
+| tt | 128.125 | 0110 | 0.902 | 488 | 3.63 | 63.0 | 16.15 |
+| slow | 121.875 | 0111 | 0.843 | 495 | 3.49 | 63.3 | 16.98 |
+| slow | 125.000 | 0101 | 0.806 | 528 | 3.70 | 62.4 | 16.56 |
+| slow | 128.125 | 0100 | 0.875 | 557 | 3.90 | 62.4 | 16.15 |
+| fast | 121.875 | 1101 | 0.904 | 412 | 3.26 | 61.7 | 16.98 |
+| fast | 125.000 | 1011 | 0.925 | 434 | 3.42 | 61.9 | 16.56 |
+| fast | 128.125 | 1001 | 0.938 | 461 | 3.62 | 62.0 | 16.15 |
 
-Bench loop closes the whole transistor loop at each corner. It picks the band that the search would choose at vmid, presets vctrl for 4.0 GHz, and steps the reference 300 ps ahead of the divided clock. Lock is judged over the last 40 reference cycles of the run: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V. The agreement is the largest difference between the transistor and model phase records over cycles 5 to 40 after the step, as a share of the 300 ps step, with the model fitted to the same corner's pump, filter and band curve.
+The model takes the pump current from DC operating points. The detector and pump pulsing into the filter deliver more charge per unit of phase error near lock: 393, 359 and 477 uA at tt, slow and fast from the net charge at 0 and 20 ps of offset in bench pfdcp (run pfdcp_main), against DC currents of 294, 235 and 367 uA. With those slopes in place of the DC currents, the same transimpedances and gains give 4.2 to 4.7 MHz at tt, 5.1 to 5.7 MHz at slow and 4.2 to 4.6 MHz at fast, with 55.4 to 61.7 degrees, so the loop in lock at slow is likely to cross over above the row's 5 MHz, which the model's figure does not show. The agreement row at slow shows the same gap (below), and both stay open in signoff/pending until the model takes its pump gain from the charge slope and the loop is re-centred on it.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Band chosen | 0111 | 0101 | 1010 |
-| Band at vmid in the core (GHz) | 4.0140 | 4.0045 | 4.0175 |
-| Preset vctrl (V) | 0.870 | 0.846 | 0.906 |
-| Reference cycles run | 110 | 118 | 110 |
-| Locked | 1 | 1 | 1 |
-| Phase error about the mean (ps) | 0.37 | 0.49 | 0.18 |
-| Drift of the mean (ps) | 0.18 | 0.24 | 0.14 |
-| Static offset, divided minus reference (ps) | -1.57 | -2.24 | 0.46 |
-| Agreement with the model (% of 300 ps) | 9.2 | 4.7 | 11.4 |
-| Power, whole loop (mW) | 30.9 | 27.7 | 35.2 |
-| CPU of the closed run (s) | 2,656 | 2,732 | 2,798 |
+### 4.1 Closed loop
 
-The lock transient at tt, with the model's record beside the transistors', is plotted in doc/plots/lock_tt.png from an earlier release's run, with the 51 pF C1 and the schematic divider. The divided clock settles a few picoseconds ahead of the reference, mostly because fb reaches the detector with slower edges than ref (section 5). A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+The closed loop is judged in two runs, as the specification allows once the whole transistor loop takes more than 30 CPU minutes a corner. Bench loop first measures the oscillator with its bias, the drawn group, its loads and both dividers, with vctrl reached through ducq4_lf as in the core (doc/notes/loop_osc_ideal_control.md). It finds the band that the power-up search chooses at vmid, five points of that band's curve around the control voltage for 4.0 GHz, and the delay from the tank to fb. The delay is fitted so that the tank's counted phase at each fb edge, less the delay, stays a whole number of 32-cycle periods across a step of the control voltage.
+
+The settling run has the detector, pump, filter, hold switch, reference buffer, tspc2 cells and bias on transistors, and the oscillator and both dividers behavioural (benches/behavioural.spice), fitted to that curve and delay. It starts at the control voltage for 4.0 GHz with the reference 300 ps ahead of the divided clock and runs 200 reference cycles, because the 51 pF C1 leaves a tail of about 29 cycles at tt and 43 at slow (doc/notes/loop_settle_tail_c1_28.md). Lock is judged over its last 40 cycles: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V.
+
+The two short runs have every block on transistors with the drawn group's extraction and four phases into 100 fF. Each starts from the settling run's final band and control voltage, with the filter preset to it and fb 100 ps late or 100 ps early, and runs ten reference cycles after the loop closes. The pump current is read through a 0 V ammeter between the pump and cpout in the bench's own copy of the core. An open run of the same length times the closing and gives the oscillator's own drift. The model is started in the same band, control voltage and phase error, with its curve moved to the open run's frequency, and the agreement is the larger difference of the phase records over cycles 1 to 10, as a share of the 100 ps step.
+
+The table below gives the figures from the whole `.ci/run` on a clean clone of commit cf665bf with an empty HOME (every core busy), each with its run. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
+
+| Figure | Run | tt | slow | fast |
+|---|---|---|---|---|
+| Band chosen at vmid | oscillator runs | 0111 | 0101 | 1010 |
+| Band at vmid (GHz) | oscillator runs | 4.0169 | 4.0079 | 4.0205 |
+| Control for 4.0 GHz (V) | oscillator runs | 0.867 | 0.844 | 0.903 |
+| Delay from the tank to fb (ps) | oscillator runs | 805 | 1087 | 608 |
+| Locked (row lock) | settling run | 1 | 1 | 1 |
+| Phase error about the mean (ps, row lock_error) | settling run | 0.14 | 0.19 | 0.01 |
+| Drift of the mean over the last 40 cycles (ps) | settling run | 0.12 | 0.17 | 0.01 |
+| Static offset, divided minus reference (ps) | settling run | -5.70 | 2.10 | -6.52 |
+| Tank cycles between divided edges, least and largest (row transistor_ratio) | short runs | 32, 32 | 32, 32 | 32, 32 |
+| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 113.8, -83.7 | 104.0, -69.8 | 125.7, -99.7 |
+| vctrl moved by cycle 5, fb late and early (mV) | short runs | 18.3, -14.1 | 19.0, -13.5 | 17.3, -14.4 |
+| Correction of the right sign (row transistor_correction) | short runs | 1 | 1 | 1 |
+| Oscillator's open-loop drift over the same length (ps) | open run | 37.1 | 45.5 | 36.7 |
+| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 11.1, 6.0 | 26.4, 12.7 | 4.9, 5.7 |
+| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 30.91 | 27.69 | 35.25 |
+| CPU of the whole bench (s) | | 1,397 | 1,398 | 1,564 |
+
+The agreement at slow misses the row's 20% and stands in signoff/pending. The transistors take the offset down faster than the model because the model takes its pump gain from DC currents (section 4, doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 2 to 2.5 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
+
+The whole transistor loop is kept outside CI as `make loop-whole` (bench loop_whole of benches/blocks.toml). It closes every block on transistors, with the drawn group's extraction, from a 300 ps step for 110 reference cycles at tt, and compares the model over cycles 5 to 40. Its one run at tt with the 51 pF filter (run loop_whole_tt, `signoff sim signoff/ducq4.toml loop --corner tt` on commit cae8fcf, whose bench loop was then the whole loop) locked, with 1.12 ps of phase error about the mean, 1.44 ps of drift over the last 40 cycles, a static offset of -3.13 ps, agreement with the model of 6.96% of the step and 30.9 mW. Its closed run took 2,527 CPU seconds. doc/plots/lock_tt.png shows the phase and the cycle mean of vctrl from that run, with the model's step response beside it. A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
 ## 5 Detector and pump
 
@@ -162,37 +184,37 @@ Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscil
 
 ## 6 Jitter budget
 
-The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench model computes it at tt (model/noise.py) with the loop locked at 125 MHz, at the lock point of its cold start, with the measured pump current and the filter's impedance from cpout. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
+The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench noise computes it at tt (benches/noise.py with model/noise.py) with the loop locked at 125 MHz. It finds its own lock point, the band that the power-up search chooses at vmid and the control voltage for 4.0 GHz there, and takes the measured pump current and the transimpedance from cpout to vctrl with the oscillator attached. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
 
 The oscillator's impulse sensitivity function is measured on the oscillator with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The bias block's low-frequency noise reaches the oscillator through vbp_vco and vvar and is taken through the frequency pushing of those lines, measured with offsets of 5 mV either way. The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are counted at the 0.1 ps of the plan and are not simulated.
 
-The budget below is from bench model at tt in the whole `.ci/run` on a clean clone of commit fc4b13e (schematic with the extracted divider group, estimate).
+The budget below is from bench noise at tt (run noise_main, `signoff sim signoff/ducq4.toml noise` on commit a666f0d, schematic with the extracted divider group, estimate), in band 1000 at 0.932 V with 457 MHz/V.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Oscillator, total | 0.90 |
-| Varactor bias (vvar and taps) | 0.89 |
+| Oscillator, total | 0.99 |
+| Varactor bias (vvar and taps) | 0.99 |
 | Bias block through vbp_vco | 0.08 |
 | Pair, tail, tank and varactors | 0.04, 0.04, 0.03, 0.02 |
-| Pump | 0.78 |
-| Filter (R1 and R3) | 0.14 |
-| Reference floor of -150 dBc/Hz | 0.16 |
+| Pump | 0.76 |
+| Filter (R1 and R3) | 0.13 |
+| Reference floor of -150 dBc/Hz | 0.15 |
 | Dividers and buffers (planned, not simulated) | 0.10 |
-| Total, root sum of squares | 1.21 |
+| Total, root sum of squares | 1.27 |
 
 The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The oscillator's share comes from the bias core's flicker on vvar (257 nV/rtHz at 1 MHz against 241 MHz/V of pushing, doc/notes/noise_vvar_flicker.md), and the pump's mostly from flicker of its current sources. The figures behind the budget, from the same run, are below.
 
 | Figure | Value |
 |---|---|
-| ISF rms, mean | 0.796, 0.0006 |
-| Doubled kicks against the fitted ISF (% of peak) | 0.38 |
+| ISF rms, mean | 0.801, 0.0007 |
+| Doubled kicks against the fitted ISF (% of peak) | 0.34 |
 | Free-running oscillator at 1 MHz (dBc/Hz) | -87.0 |
-| Pushing from vbp_vco, vvar (MHz/V) | -20.6, -242 |
+| Pushing from vbp_vco, vvar (MHz/V) | -21.4, -241 |
 | Pump output noise at 1 MHz, both currents on (pA/rtHz) | 81.8 |
-| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -95.8, -97.3, -117.3 |
-| CPU of the budget (s) | 389 |
+| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -95.3, -96.7, -116.9 |
+| CPU of the budget, of bench noise (s) | 380, 428 |
 
-The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from run model_tt3 of bench model, whose budget matches the whole run's within 0.01 ps.
+The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run. The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's figures assume the DC pump current (section 4).
 
 ## 7 Logic
 
@@ -265,26 +287,26 @@ The flow's extraction is taken at nominal RC for both corners, where sign-off pr
 
 The behavioural model (model/) is an ngspice deck that runs the whole loop from reset through the band search to lock in about 10 CPU seconds for 24 us. Bench model (benches/model.py) measures every block that it needs at the corner, fits the model and runs it. Its figures are from the model, fitted to the schematic.
 
-- The oscillator's band table comes from bench osc's own deck, every band at five control voltages. A B-source picks the selected band's frequency against vctrl, flat beyond the end points, and a Verilog-A block (model/ducq4_osc.va, compiled by OpenVAF) integrates it into the divided phase. OpenVAF has no array parameters, so the tables cannot live in the Verilog-A block itself.
+- The oscillator's band table is measured by bench model itself, with the oscillator, its bias and the drawn group as in bench osc. Every band is taken at vmid for the search, and each band that the search chooses at 3.9, 4.0 and 4.1 GHz gets points 0.1 V apart out from vmid until they hold its target, 22 points a corner against 80 for bench osc's whole table. A B-source picks the selected band's frequency against vctrl, flat beyond the end points, and a Verilog-A block (model/ducq4_osc.va, compiled by OpenVAF) integrates it into the divided phase. OpenVAF has no array parameters, so the tables cannot live in the Verilog-A block itself.
 - The detector and pump are an averaged characteristic. The phase error is a node of its own that integrates the reference frequency less the divided frequency, is held at its start value while en is low, and is clamped to one cycle either way. The pump current is the measured up or down current times the phase error, plus the measured net charge a cycle and the idle leakage. It fades out within 0.1 V of either rail, as the pump's transistors do.
 - The filter is ducq4_lf itself (the kit's res_high_po and cap_mim_m3_1 at the corner), with the oscillator's measured capacitance on vctrl. The hold switch is its measured on-resistance to the measured vmid and its source resistance.
 - The logic is rtl/, compiled by Verilator through `ngspice vlnggen` into d_cosim, with clk_logic and clk_fbh made from the model's reference and divided phase.
 
-The bandwidth and phase margin come from the linear loop (model/linear.py) at the control voltage where each cold start locked, with the oscillator's gain there from the band table and the filter's impedance measured from cpout by an .ac run with the pump, hold switch and oscillator attached. The detector's sampling is counted as a delay of half a reference period.
+The bandwidth and phase margin come from the linear loop (model/linear.py) at the control voltage where each cold start locked, with the oscillator's gain there from the band table and the transimpedance from cpout to vctrl measured by an .ac run with the pump, hold switch and oscillator attached. The detector's sampling is counted as a delay of half a reference period.
 
-The fit and the other figures of bench model at each corner are below. Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
+The fit and the other figures of bench model at each corner are below (run model_main on commit a666f0d). Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Pump up current (uA) | 294.1 | 234.9 | 367.2 |
 | Pump down current (uA) | 294.2 | 235.7 | 365.8 |
-| Net pump charge a cycle at zero phase error (fC) | 0.34 | -0.30 | 0.28 |
+| Net pump charge a cycle at zero phase error (fC) | 0.42 | -0.24 | 0.40 |
 | Oscillator's capacitance on vctrl at 3 MHz (pF) | 1.215 | 1.134 | 1.265 |
-| Lock from 0.9 cycle ahead (us) | 15.60 | 15.60 | 15.60 |
-| Lock from 0.9 cycle behind (us) | 15.60 | 15.60 | 15.60 |
-| CPU of the whole bench (s) | 1,017, of which 389 for the noise budget | 597 | 890 |
+| Lock from 0.9 cycle ahead (us) | 16.56 | 16.56 | 16.56 |
+| Lock from 0.9 cycle behind (us) | 16.56 | 16.56 | 16.56 |
+| CPU of the whole bench (s) | 325 | 243 | 248 |
 
-The agreement with the transistors is given in section 4. Over cycles 5 to 40 after the 300 ps step the model's phase record stays within 4.7 to 11.4% of the step of the transistor loop's at the three corners, and its static offset is the net charge over the pump current. The transistor loop's offset also holds the detector's response to unequal input edges, which the model does not see (section 5). doc/plots/lock_tt.png shows both records at tt from an earlier release's run, and doc/plots/startup_tt.png a cold start at 125 MHz.
+The agreement with the transistors is given in section 4.1. The model's static offset is the net charge over the pump current, while the transistor loop's offset also holds the detector's response to unequal input edges, which the model does not see (section 5). doc/plots/lock_tt.png shows the model's step beside the whole transistor loop at tt, and doc/plots/startup_tt.png a cold start at 125 MHz from an earlier release's run.
 
 ## 9 Blocks
 
@@ -324,14 +346,17 @@ The table below gives the areas from Magic's bounding boxes.
 
 The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction in the whole run, against its own limit of 1.0 degree.
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit fc4b13e. Every sample at every corner divided correctly, with the oscillator at 3.969 to 4.030 GHz.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row, and says which outputs stayed still. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit cf665bf.
 
-| Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma |
-|---|---|---|---|---|
-| Quadrature error (deg) | at most 3 | 4.08 / 2.11 / 0.79 | 3.96 / 2.05 / 0.83 | 4.25 / 1.96 / 0.76 |
-| Lowest duty cycle (%) | at least 48 | 48.67 / 49.48 / 0.39 | 49.70 / 50.38 / 0.30 | 47.98 / 48.92 / 0.45 |
-| Highest duty cycle (%) | at most 52 | 50.89 / 50.02 / 0.47 | 51.71 / 51.00 / 0.35 | 50.51 / 49.44 / 0.56 |
-| Samples outside the limits | | 3 quadrature | 3 quadrature | 2 quadrature, 1 duty |
+| Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma | slow_cold worst |
+|---|---|---|---|---|---|
+| Quadrature error (deg) | at most 3 | 4.08 / 2.11 / 0.80 | 3.96 / 2.05 / 0.85 | 4.25 / 1.96 / 0.77 | 360, phases still in 25 samples |
+| Lowest duty cycle (%) | at least 48 | 48.67 / 49.48 / 0.40 | 49.70 / 50.38 / 0.31 | 47.98 / 48.92 / 0.46 | 0 |
+| Highest duty cycle (%) | at most 52 | 50.89 / 50.02 / 0.48 | 51.71 / 51.00 / 0.35 | 50.51 / 49.44 / 0.57 | 100 |
+| Feed and dummy misses (of 10) | 0 | 0 | 5 in one sample, 0 in 29 | 0 | 10 in every sample |
+| Oscillator (GHz) | 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | 3.963 to 4.022 |
+
+At ss, -40 C and 1.71 V (slow_cold) the bias gives the phase and feed buffers 34 uA instead of 50 uA. The divider still divides the tank, but the feed buffer and its dummy give no logic edge in any sample, with swings of 0.13 to 0.82 V, and the phase buffers stay still in 25 of 30 samples (doc/notes/fbbuf_slow_cold_no_edges.md). In the power-up search fb would then stay still and the search would end at 0000 with cal_fail. A bias that holds each CML stage's swing over the ranges is the repair, and the rows quadrature, duty_low, duty_high and feed_misses stand in signoff/pending until then. At slow one sample of 30 missed all 5 of fbclk's slots, because its feed buffer's output rose only to 1.31 V, short of 80% of the 1.71 V supply, while its dummy and the four phases toggled. The divide-by-16 may still count such an edge, but it is no logic edge by the bench's rule, and the same repair of the buffers' bias covers it.
 
 The quadrature row and the lowest duty cycle are not met, after six recorded attempts. The first phase buffer spread its four delays by up to 30 ps in a sample, for a worst quadrature error of 19.5 degrees at tt on the schematic. The buffer was resized against mismatch (doc/notes/phbuf_mismatch_spread.md), which brought the extracted group to 4.47, 4.30 and 4.79 degrees, and the divider's re-centring on its extraction to the figures above (doc/notes/div2_extracted_rate.md). The divider's own latches still give up to 1.7 degrees in a sample, and the buffers' mean duty cycle moves by about 1.5% between fast and slow, more than mismatch moves it. signoff/pending lists the two rows with these figures.
 
