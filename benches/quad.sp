@@ -47,6 +47,6 @@ set num_threads=1
 * 4 ns are kept, and the post-processor reads the last five whole periods
 * before 15.5 ns.
 tran 4.5p 16n 12n 4.5p
-wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
+wrdata phases.txt v(vdd) v(vd) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(fbclk) v(dummyclk)
 .endc
 .end
