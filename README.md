@@ -21,43 +21,44 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of the whole `.ci/run` on a clean clone of commit fc4b13e with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics.
+The table below gives the figures of the whole `.ci/run` on a clean clone of commit cf665bf with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
 
-| Figure | Row | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.532 | 3.387 | 3.696 | osc, schematic and extracted group |
-| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.716 | 4.556 | 4.861 | osc, schematic and extracted group |
-| Band overlap (%) | band_overlap, at least 30 | 84.9 | 83.5 | 84.3 | osc, schematic and extracted group |
-| Reach from vmid (MHz) | band_reach, own, at least 70 | 128.8 | 124.1 | 133.8 | osc, schematic and extracted group |
-| Every band monotonic | band_monotonic, own, 1 | 1 | 1 | 1 | osc, schematic and extracted group |
-| Band hold margin (MHz) | band_hold, own, at least 0 | 66.9 | 63.0 | 6.5 | bandhold, schematic and extracted group |
-| Band search and lock from reset, worst (us) | lock_time, at most 20 | 16.00 | 16.00 | 16.00 | model |
-| Phase margin, least of three references (deg) | phase_margin, at least 55 | 60.2 | 61.6 | 56.1 | model |
-| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.21 to 3.60 | 3.28 to 3.63 | 3.10 to 3.57 | model |
-| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.21 | | | model, estimate |
-| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.21 | | | model, estimate |
-| Reference spur (dBc) | spur, at most -40 | -72.8 | -71.0 | -73.9 | pfdcp, schematic and extracted group |
-| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -122.4 | -100.8 | -119.5 | pfdcp, schematic and extracted group |
-| Static phase error (ps) | static_phase, stretch, at most 15 | 3.66 | 4.62 | 2.57 | pfdcp, schematic and extracted group |
-| Loop locked at tt | lock_typical, 1 | 1 | | | loop, schematic and extracted group |
-| Loop locked | lock, 1 | 1 | 1 | 1 | loop, schematic and extracted group |
-| Phase error about the mean (ps) | lock_error, at most 10 | 0.37 | 0.49 | 0.18 | loop, schematic and extracted group |
-| Drift of the mean offset (ps) | under 2, part of locked | 0.18 | 0.24 | 0.14 | loop, schematic and extracted group |
-| Static offset, divided minus reference (ps) | none, shown beside static_phase | -1.57 | -2.24 | 0.46 | loop, schematic and extracted group |
-| Model against transistors, phase step (%) | agreement, at most 20 | 9.2 | 4.7 | 11.4 | loop, transistors and model |
-| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 30.9 | 27.7 | 35.2 | loop, schematic and extracted group |
-| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 4.08 | 3.96 | 4.25 | divider, extracted group |
-| Lowest duty cycle, 30 samples (%) | duty_low, at least 48, not met at fast | 48.67 | 49.70 | 47.98 | divider, extracted group |
-| Highest duty cycle, 30 samples (%) | duty_high, at most 52 | 50.89 | 51.71 | 50.51 | divider, extracted group |
-| Oscillator under bench divider, 30 samples (GHz) | divider_clock, own, 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | divider, extracted group |
-| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.21 | 0.37 | 0.18 | quad, extracted group |
-| Logic bench failures | logic_bench, 0 | 0 | | | logic, RTL in Icarus |
-| Unknown outputs after reset | logic_reset, 0 | 0 | | | logic, RTL in Icarus |
-| Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | flow, routed logic |
-| Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.966 | 2.388 | flow, routed logic, flow's extraction |
-| Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.375 | 0.146 | flow, routed logic, flow's extraction |
+| Figure | Row | tt | slow | fast | slow_cold | Bench, run |
+|---|---|---|---|---|---|---|
+| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.532 | 3.387 | 3.696 | | osc |
+| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.716 | 4.556 | 4.861 | | osc |
+| Band overlap (%) | band_overlap, at least 30 | 84.9 | 83.5 | 84.3 | | osc |
+| Reach from vmid (MHz) | band_reach, own, at least 70 | 128.8 | 124.1 | 133.8 | | osc |
+| Every band monotonic | band_monotonic, own, 1 | 1 | 1 | 1 | | osc |
+| Band hold margin (MHz) | band_hold, own, at least 0 | 65.2 | 63.0 | 19.2 | | bandhold |
+| Band search and lock from reset, worst (us) | lock_time, at most 20 | 16.98 | 16.98 | 16.98 | | model |
+| Phase margin, least of three references (deg) | phase_margin, at least 55 | 63.0 | 62.4 | 61.7 | | model, transimpedance to vctrl |
+| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.19 to 3.63 | 3.49 to 3.90 | 3.26 to 3.62 | | model, transimpedance to vctrl |
+| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.27 | | | | noise, estimate |
+| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.27 | | | | noise, estimate |
+| Reference spur (dBc) | spur, at most -40 | -71.7 | -69.8 | -72.9 | | pfdcp |
+| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -121.8 | -100.2 | -117.7 | | pfdcp |
+| Static phase error (ps) | static_phase, stretch, at most 15 | 3.84 | 4.76 | 2.88 | | pfdcp |
+| Loop locked at tt | lock_typical, 1 | 1 | | | | loop, settling run |
+| Loop locked | lock, 1 | 1 | 1 | 1 | | loop, settling run |
+| Phase error about the mean (ps) | lock_error, at most 10 | 0.14 | 0.19 | 0.01 | | loop, settling run |
+| Tank cycles between divided edges, least and largest | transistor_ratio, 32 | 32, 32 | 32, 32 | 32, 32 | | loop, short transistor runs |
+| Correction of the right sign, both runs | transistor_correction, 1 | 1 | 1 | 1 | | loop, short transistor runs |
+| Model against transistors, 100 ps step (%) | agreement, at most 20, not met at slow | 11.1 | 26.4 | 5.7 | | loop, short transistor runs and model |
+| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 30.9 | 27.7 | 35.3 | | loop, short transistor run with fb late |
+| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 4.08 | 3.96 | 4.25 | 360 | divider, extracted group |
+| Lowest duty cycle, 30 samples (%) | duty_low, at least 48, not met | 48.67 | 49.70 | 47.98 | 0 | divider, extracted group |
+| Highest duty cycle, 30 samples (%) | duty_high, at most 52, not met at slow_cold | 50.89 | 51.71 | 50.51 | 100 | divider, extracted group |
+| Feed and dummy misses, worst sample (of 10) | feed_misses, 0, not met at slow and slow_cold | 0 | 5 | 0 | 10 | divider, extracted group |
+| Oscillator under bench divider (GHz) | divider_clock, own, 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | 3.963 to 4.022 | divider, extracted group |
+| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.21 | 0.37 | 0.18 | 0.61 | quad, extracted group, run after the whole run (section 6) |
+| Logic bench failures | logic_bench, 0 | 0 | | | | logic, RTL in Icarus |
+| Unknown outputs after reset | logic_reset, 0 | 0 | | | | logic, RTL in Icarus |
+| Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | | flow, routed logic |
+| Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.899 | 2.366 | | flow, routed logic, flow's extraction |
+| Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.399 | 0.144 | | flow, routed logic, flow's extraction |
 
-Rows judged at one corner by the specification (jitter, power, lock_typical, the logic's and the flow's) show their figure in that column. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. The loop bench picks the band that the power-up search would choose at vmid, presets the control voltage that gives 4.0 GHz, and closes the loop with the reference 300 ps ahead of the divided clock. The run lasts 110 reference cycles after closing at tt and fast, and 118 at slow. The model bench runs a cold start from reset at each reference frequency and two more from start phases of 0.9 cycle either way. The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
+Rows judged at one corner by the specification (jitter, power, lock_typical, the logic's and the flow's) show their figure in that column. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl but takes the pump current at DC, which the pulsing pump exceeds by 1.3 to 1.5 times, so the agreement at slow is missed (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked with 1.12 ps of phase error and 6.96% agreement (run loop_whole_tt on commit cae8fcf). The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
 
 ## 3 Use
 
@@ -84,23 +85,24 @@ The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilat
 
 ## 5 Run time
 
-The transistor loop is the longest bench. With the drawn group in it, its closed run of 110 or 118 reference cycles took 2,656 to 2,798 CPU seconds a corner in the whole run below, with every core busy. The schematic group took 813 to 930 s in the first landing, so the extraction, even with its parallel fingers merged, costs about three times as much. That is 44 to 47 CPU minutes a corner on a loaded machine, over the 30 minutes past which the specification lets a behavioural settling run and ten transistor cycles serve in its place. The whole transistor run is kept at every corner, because it judges the extracted group in the closed loop over the whole settling, and signoff/pending keeps its cost open.
+The CPU times below are from the whole run on commit cf665bf, with every core busy and, for its first 40 minutes, two more simulations of a bench under development beside it. Command benches print their own CPU. Bench osc and bench divider print none, and their figures are the wall times of their single-threaded ngspice runs, which run over their CPU on a loaded machine. The budget is the plan's, per corner with every core busy.
 
-The CPU times below are from the same run (command benches print their own; the divider's are the summed wall times of its single-threaded samples). Bench osc prints none, and took 5.9 to 9.5 CPU minutes a corner in `signoff sim` runs. The logic bench takes about 7 s.
+| Bench | Budget (CPU min) | tt (s) | slow (s) | fast (s) | slow_cold (s) |
+|---|---|---|---|---|---|
+| loop, settling run and two short transistor runs | 20 | 1,397 | 1,398 | 1,564 | |
+| loop, of which the settling run | | 331 | 351 | 338 | |
+| loop, of which the open run and the two short runs | | 844 | 814 | 924 | |
+| model | 8 | 278 | 277 | 409 | |
+| noise | 8 | 542 | | | |
+| bandhold | 8 | 648 | 583 | 659 | |
+| pfdcp | 4 | 269 | 263 | 333 | |
+| divider, 30 samples, summed wall time | 15 | 1,334 | 1,052 | 1,429 | 1,176 |
+| osc, wall time | 8 | 1,046 | 1,013 | 1,507 | |
+| flow, once | 8 | 647 (621 s of wall time) | | | |
+| logic, once | 1 | about 12 | | | |
 
-| Bench | tt (CPU s) | slow (CPU s) | fast (CPU s) |
-|---|---|---|---|
-| loop, whole bench | 3,299 | 3,362 | 3,536 |
-| loop, closed run | 2,656 | 2,732 | 2,798 |
-| model | 1,017 | 597 | 890 |
-| model, noise budget | 389 | | |
-| bandhold | 2,049 | 1,333 | 2,219 |
-| divider, 30 samples | 828 | 617 | 1,042 |
-| pfdcp | 206 | 211 | 255 |
-| flow, once | 461 (333 s of wall time) | | |
-
-Bench bandhold runs about 300 oscillator points over nine conditions and takes 22 to 37 CPU minutes a corner, against the plan's few minutes. Bench power, which no row reads, is not run by `signoff run`, and its three corners took about 7 minutes of wall time side by side in `signoff sim` while the whole run went on.
+Bench loop, bench bandhold, bench noise, bench pfdcp and the divider at tt and fast ran 10 to 35% over their budgets in this loaded run, and bench osc's wall time ran two to three times over its 8 minutes. The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt, closed run 2,527 s). The logic bench takes about 12 s. Bench power, which no row reads, is not run by `signoff run`.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone of commit fc4b13e with an empty HOME took 6,130 s (102 minutes) of wall time: 57 s of pytest with 298 tests passed, a few seconds to draw and extract the group, 4,480 s for the spec check of signoff/ducq4.toml (the three closed transistor loops the longest jobs, about 47 minutes each), 1,551 s for its three faults (the model fault reruns bench model at three corners, its noise budget included at tt), and under a minute for signoff/ducq4_quad.toml. That is inside the 120 minutes allowed and well over the 30 minutes aimed at. signoff/ducq4.toml ends SIGNOFF OPEN, with the rows quadrature and duty_low failing under their pending rows, and signoff/ducq4_quad.toml ends SIGNOFF PASS. All four planted faults were caught: the logic fault by row logic_bench (5 failures), the model fault by row phase_margin (2.3 to 8.2 degrees in the planted copy), the circuit fault by row spur (-30.7 to -28.2 dBc), and the layout fault by LVS of the group.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone of commit cf665bf with an empty HOME took 4,137 s (69 minutes) of wall time: 88 s of pytest with 424 tests passed, a few seconds to draw and extract the group, 3,055 s for the spec check of signoff/ducq4.toml, 949 s for its three faults, and under a minute for signoff/ducq4_quad.toml. This is over the 50 minutes that CI must keep to, and the 30 minutes aimed at. The three loop runs started about 28 minutes into the spec check, behind the divider's 120 samples and the other benches, and took 23 to 26 minutes each, so they set its end, and two simulations of a bench under development shared the machine for the first 40 minutes. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature, duty_low, duty_high, feed_misses and agreement failing under their pending rows. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, which no longer runs the noise budget, and the circuit fault by row spur. signoff/ducq4_quad.toml ended SIGNOFF FAIL in that run, because bench quad still wrote the four phases alone while bench divider's post-processor now reads the feed outputs too. After bench quad was mended (commit 4057a09), `signoff run signoff/ducq4_quad.toml` alone passed DRC, LVS, the extraction, quadrature_drawn at 0.21, 0.37, 0.18 and 0.61 degrees at tt, slow, fast and slow_cold, and its layout fault, and ended SIGNOFF PASS. The whole `.ci/run` was not run again after that mend.

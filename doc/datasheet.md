@@ -318,7 +318,7 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 | pfd | reset delay 193 ps (226 ps at slow, 277 ps at ss, -40 C and 1.71 V), runs cp_tt2, cp_slow, cp_slow_cold | cp |
 | cp | 293.3 uA up and down at 0.85 V with icp from ducq4_bias, 0.05% mismatch, 0.52 fC net charge a cycle at zero phase error into the filter as built (run cp_tt2) | cp |
 | bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
-| hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us with the 51 pF C1 and in 1.24 us with the 33 pF C1 (run c18_hold_slow) | hold |
+| hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us and at ss, -40 C, 1.71 V in 2.61 us with the 51 pF C1 and 0.9 kOhm R3 (run hold_A), 1.24 us at slow with the earlier 33 pF C1 (run c18_hold_slow) | hold |
 | div2 | 236 mV peak differential least input at 4.0 GHz on the bare schematic after the re-centring on the extraction (38 mV before); the extracted group divides the tank at every corner (section 10) | div2 |
 | phbuf | resized against mismatch, see section 10 | divider, quad |
 | fbbuf | 48.9 ps edges into div16 | div2 |
@@ -344,7 +344,7 @@ The table below gives the areas from Magic's bounding boxes.
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
 | ducq4_fbbuf, each | 19.3 | 11.8 | 228 |
 
-The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37 and 0.18 degrees of quadrature error at tt, slow and fast on the extraction in the whole run, against its own limit of 1.0 degree.
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37, 0.18 and 0.61 degrees of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` on commit 4057a09). Its feed buffer and dummy give no logic edge at slow_cold there either.
 
 Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row, and says which outputs stayed still. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit cf665bf.
 
@@ -380,8 +380,9 @@ The oscillator ran at 4.015, 3.885 and 4.176 GHz at tt, slow and fast in band 01
 
 ## 12 Open items
 
-Two rows of the specification are not met. Under mismatch the drawn divider group's worst quadrature error is 4.08, 3.96 and 4.25 degrees at tt, slow and fast against 3 degrees, and one fast sample of 30 has a lowest duty cycle of 47.98% against 48% (section 10). The stretch row on jitter is missed at 1.21 ps against 1.0 ps, an estimate (section 6). signoff/pending lists these with the open points below, and the crossings of the specification's ranges are recorded in doc/crossings.md.
+Five rows of the specification are not met, and signoff/pending lists each with its best figure and the run that showed it. Under mismatch the drawn divider group's worst quadrature error is 4.08, 3.96 and 4.25 degrees at tt, slow and fast against 3 degrees, and one fast sample of 30 has a lowest duty cycle of 47.98% against 48% (section 10). At slow_cold the phase buffers stay still in 25 of 30 samples and the feed buffer and its dummy give no logic edge in any, so quadrature, both duty rows and feed_misses fail there, and one slow sample's feed buffer reaches only 77% of the supply. The model's agreement with the short transistor runs is 26.4% at slow against 20%, because the model takes its pump gain from DC currents (section 4). The stretch row on jitter is missed at 1.27 ps against 1.0 ps, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
 
-- At ss, -40 C and 1.71 V the divider divides the tank, but the phase buffers on the bias's 34 uA do not toggle.
+- With the pump gain measured from the charge slope, the linear loop at slow would cross over at 5.1 to 5.7 MHz, above the bandwidth row. The model's pump gain is to be taken from the charge slope and the loop re-centred on it.
 - The jitter budget counts the dividers and buffers at the plan's 0.1 ps without simulating them, and the bias core's flicker on vvar sets most of the oscillator's share.
-- The closed transistor loop takes more than 30 CPU minutes a corner with the drawn group's extraction, and its whole run is kept in place of the specification's split.
+- Bench osc, the model's band table and bench bandhold drive vctrl from an ideal source, so their bands sit about 26 MHz above the core's at tt.
+- The search's chosen band reaches the core on the same clk_logic edge that closes the loop, not one edge earlier.
