@@ -715,6 +715,7 @@ class Survey:
         self.anchor     = None
         self.runset     = []
         self.blend      = {c: abs(c.vdd - MIDDLE) < 1e-6 for c in conditions}
+        self.spans      = {}
         self.cold, self.warm, self.hot = sorted({c.temp for c in conditions})
 
     def find(self, temp, vdd):
@@ -799,20 +800,45 @@ class Survey:
             curve["vmid"] = condition.vmid_freqs()[band]
         return curve, self.blend[condition] and found[0][1] and found[1][1]
 
+    def unswept(self, band):
+        """Outer conditions that could choose the band but have not swept its vmid."""
+        return [c for c in self.outer() if band in self.spans[c] and band not in c.vmid_freqs()]
+
     def known(self, band):
-        """Whether the band's vmid is swept at 27 C, where no closure ran."""
-        return all(band in c.vmid_freqs() for c in self.warm_outer())
+        return not self.unswept(band)
+
+    def guess(self, condition, band):
+        """The band's vmid frequency at the condition, or a prediction from the own
+        condition's shifted as the swept bands shift."""
+        row = self.row(condition)
+        if band in row:
+            return row[band]
+        own = self.row(self.own)
+        shifts = {own[code]: {"vmid": freq} for code, freq in row.items() if code in own}
+        return predict_curve(own[band], shifts)["vmid"]
+
+    def guess_rows(self):
+        """Every condition's row, with the bands it could choose but has not swept predicted."""
+        rows = {}
+        for condition in self.outer():
+            rows[condition] = {band: self.guess(condition, band) for band in self.spans[condition]}
+            rows[condition].update(self.row(condition))
+        for condition in self.conditions:
+            if self.blend[condition]:
+                low, high = (rows[side] for side in self.sides(condition)[0])
+                bend = self._anchor(condition, ["vmid"]) or {"vmid": (0.0, 0.0, 0.0)}
+                rows[condition] = {band: between({"vmid": low[band]}, {"vmid": high[band]},
+                                                 bend)["vmid"]
+                                   for band in self.spans[condition] if band in low and band in high}
+                rows[condition].update(self.row(condition))
+        return rows
 
     def predicted(self, condition, band):
         """The band's curve at the condition, derived, or else from the bands known there."""
         curve, _ = self.curve_at(condition, band)
         if curve is not None:
             return curve
-        row = self.row(condition)
-        own = self.row(self.own)
-        if band not in row:
-            shifts = {own[code]: {"vmid": freq} for code, freq in row.items() if code in own}
-            row = {**row, band: predict_curve(own[band], shifts)["vmid"]}
+        row = {**self.row(condition), band: self.guess(condition, band)}
         references = {}
         for code in self.runset:
             known, _ = self.curve_at(condition, code)
@@ -839,44 +865,79 @@ class Survey:
         return worst
 
 
-def close_bands(corner, survey, step):
-    """Sweep vmid of every band that a condition could choose.
+def find_span(corner, survey, condition, step):
+    """Bands in range at a corner condition, and those just out of it.
 
-    The four corner conditions are closed by sweeping until no neighbour is
-    left that the least band step cannot put out of range. A band's vmid
-    frequency rises with temperature and, along vmid, with supply, so another
-    condition sweeps only those bands that lie in range at one of its two sides
-    and not the other, or within the guard of a range end at either.
+    Frequency falls with the band code, so only the two ends are swept: from
+    the own condition's end bands inwards or outwards until the next band out
+    is swept out of range or lies beyond it by the least band step. A band out
+    by less than the guard, or not known to be out by more, is returned as near.
     """
-    start = sorted(bands_in_range(survey.row(survey.own), survey.residual))
-    for condition in survey.corners():
-        bands = start
-        for rounds in range(6):
-            condition.measure(corner, [(band, condition.vmid) for band in bands], f"bands{rounds}")
-            row = condition.vmid_freqs()
-            bands = neighbours_clear(row, bands_in_range(row, survey.residual), survey.residual,
-                                     step, condition.where)
-            if not bands:
+    residual = survey.residual
+    edges = (TARGETS[1] + residual, TARGETS[0] - residual)
+    own = sorted(bands_in_range(survey.row(survey.own), residual))
+    if not own:
+        sys.exit(f"bandhold: no band lies in range at {survey.own.where}")
+
+    def freq(band):
+        condition.measure(corner, [(band, condition.vmid)], "bands")
+        return condition.vmid_freqs()[band]
+
+    ends, near = [], set()
+    for start, outward, edge in ((own[0], -1, edges[0]), (own[-1], +1, edges[1])):
+        beyond = (lambda f: f > edge) if outward < 0 else (lambda f: f < edge)
+        band = start
+        while beyond(freq(band)):
+            band -= outward
+            if not 0 <= band < BANDS:
+                sys.exit(f"bandhold: no band lies in range at {condition.where}")
+        while 0 <= band + outward < BANDS:
+            bound = freq(band) - outward * step
+            if beyond(bound) and band + outward not in condition.vmid_freqs():
+                if abs(bound - edge) < GUARD:
+                    near.add(band + outward)
                 break
+            if beyond(freq(band + outward)):
+                if abs(freq(band + outward) - edge) < GUARD:
+                    near.add(band + outward)
+                break
+            band += outward
+        ends.append(band)
+    return set(range(ends[0], ends[1] + 1)), near
+
+
+def close_bands(corner, survey, step):
+    """Find the bands that each condition could choose.
+
+    A band's vmid frequency rises with temperature and, along vmid, with
+    supply, so a condition between two others chooses the bands that both of
+    them choose. A band that only one of them chooses, or that lies near a
+    range end at either, is swept there at vmid.
+    """
+    residual = survey.residual
+    near = {}
+    for condition in survey.corners():
+        if condition is survey.own:
+            survey.spans[condition] = set(bands_in_range(condition.vmid_freqs(), residual))
+            near[condition] = set(bands_in_range(condition.vmid_freqs(), residual + GUARD))
+            near[condition] -= survey.spans[condition]
         else:
-            sys.exit(f"bandhold: the bands in range at {condition.where} did not settle")
+            survey.spans[condition], near[condition] = find_span(corner, survey, condition, step)
 
     # warm after cold and hot, the 1.80 V row at 27 C last
     order = sorted((c for c in survey.conditions if c not in survey.corners()),
                    key=lambda c: (c.temp == survey.warm, survey.blend[c]))
     for condition in order:
         sides = survey.bounds(condition)
-        rows = [survey.row(side) for side in sides]
-        doubtful = []
-        for band in set(rows[0]) | set(rows[1]):
-            inside = [band in row and band in bands_in_range(row, survey.residual) for row in rows]
-            near = [band in row and band in bands_in_range(row, survey.residual + GUARD)
-                    for row in rows]
-            if inside[0] != inside[1] or near[0] != inside[0] or near[1] != inside[1]:
-                doubtful.append(band)
+        both = survey.spans[sides[0]] & survey.spans[sides[1]]
+        doubtful = (survey.spans[sides[0]] ^ survey.spans[sides[1]]) | near[sides[0]] | near[sides[1]]
         condition.measure(corner, [(band, condition.vmid) for band in sorted(doubtful)], "bands")
-    survey.runset = sorted({band for condition in survey.conditions
-                            for band in bands_in_range(survey.row(condition), survey.residual)})
+        swept = bands_in_range(condition.vmid_freqs(), residual)
+        survey.spans[condition] = both | {band for band in doubtful if band in swept}
+        near[condition] = {band for band in doubtful if band not in swept}
+        if condition is survey.own:
+            survey.spans[condition] = set(bands_in_range(condition.vmid_freqs(), residual))
+    survey.runset = sorted(set().union(*survey.spans.values()))
 
 
 def check_supply(survey, band):
@@ -903,10 +964,10 @@ def sweep_sides(corner, survey):
     """
     residual = survey.residual
     lowest = {}
-    for condition in survey.conditions:
-        row = survey.row(condition)
-        for band in bands_in_range(row, residual):
-            lowest[band] = min(lowest.get(band, row[band]), row[band])
+    for condition in survey.corners():
+        for band in survey.spans[condition]:
+            freq = survey.guess(condition, band)
+            lowest[band] = min(lowest.get(band, freq), freq)
     high_side = max(survey.runset)
     low_side = max([band for band, freq in lowest.items() if freq - residual >= TARGETS[0]],
                    default=min(survey.runset))
@@ -931,6 +992,7 @@ def screen(corner, survey, rounds=8):
     allowance = SCREEN
     for count in range(rounds):
         rows = {c: survey.row(c) for c in survey.conditions}
+        guessed = survey.guess_rows()
         exact, guess = {}, {}
         for run in survey.conditions:
             for band in survey.runset:
@@ -943,7 +1005,7 @@ def screen(corner, survey, rounds=8):
                     continue
                 try:
                     guess[(run, band)] = survey.margin(run, band, survey.predicted(run, band),
-                                                       rows)[0]
+                                                       guessed)[0]
                 except (ValueError, KeyError):
                     guess[(run, band)] = -np.inf
         least = min(margin[0] for margin in exact.values())
@@ -952,12 +1014,12 @@ def screen(corner, survey, rounds=8):
             return exact, rows, allowance
 
         # A flagged band is swept where it runs, or at the two outer supplies
-        # of a 1.80 V condition, and at vmid at 27 C, where no closure ran.
+        # of a 1.80 V condition, and at vmid wherever it could be chosen.
         wanted = {}
         for run, band in flagged:
             for condition in (survey.sides(run)[0] if survey.blend[run] else [run]):
                 wanted.setdefault(condition, set()).update((band, v) for v in condition.grid())
-            for condition in survey.warm_outer():
+            for condition in survey.unswept(band):
                 wanted.setdefault(condition, set()).add((band, round(condition.vmid, 4)))
         for condition, points in wanted.items():
             condition.measure(corner, points, f"screen{count}")
