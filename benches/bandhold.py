@@ -675,22 +675,6 @@ def own_table(corner, condition):
         sys.exit(f"bandhold: band table at {condition.name}: {error}")
 
 
-def neighbours_clear(freqs, inside, residual, step, where):
-    """Neighbours of the bands in range that neither a measurement nor the least
-    band step puts out of range."""
-    if not inside:
-        sys.exit(f"bandhold: no band lies in range at {where}")
-    unknown = []
-    for neighbour, outward in ((min(inside) - 1, +1), (max(inside) + 1, -1)):
-        if not 0 <= neighbour < BANDS or neighbour in freqs:
-            continue
-        edge = freqs[neighbour + outward]
-        reach = edge + step if outward > 0 else edge - step
-        if TARGETS[0] - residual <= reach <= TARGETS[1] + residual:
-            unknown.append(neighbour)
-    return unknown
-
-
 # ------------------------------------------------------------------------------
 # Survey of the nine conditions
 # ------------------------------------------------------------------------------
@@ -726,9 +710,6 @@ class Survey:
 
     def corners(self):
         return [c for c in self.outer() if c.temp != self.warm]
-
-    def warm_outer(self):
-        return [c for c in self.outer() if c.temp == self.warm]
 
     def bounds(self, condition):
         """The two conditions whose rows bound the condition's: its outer supplies
@@ -1073,10 +1054,10 @@ def main():
         freqs = own.vmid_freqs()
         least_step = 0.8 * min(freqs[c] - freqs[c + 1] for c in freqs if c + 1 in freqs)
 
-    # Every band that a corner condition could choose is swept at vmid there,
-    # the two bands likeliest to set the margin at every condition, and any
-    # other band at a condition only once its margin, predicted from the bands
-    # swept there, comes within SCREEN of the least swept margin.
+    # The ends of each corner condition's band range are swept at vmid, the two
+    # bands likeliest to set the margin at every condition, and any other band
+    # at a condition only once its margin, predicted from the bands swept
+    # there, comes within SCREEN of the least swept margin.
     survey = Survey(conditions, own, residual)
     with spice.stage("bandhold", "bands"):
         close_bands(corner, survey, least_step)
