@@ -61,11 +61,13 @@ GUARD        = 5e6
 SUPPLY_CHECK = 2e6
 
 # A band's margin at a condition, predicted from the bands swept there, must
-# come within this of the least swept margin before that band is swept there.
-# Against the full sweeps of commit cae8fcf (schematic with the extracted
-# divider group) the largest overestimate was 7.1 MHz, band 0111 at tt, 125 C
-# and 1.80 V.
+# come within this of the least swept margin before that band is swept there,
+# the second figure for a band between two swept ones. Against the full sweeps
+# of commit cae8fcf (schematic with the extracted divider group) the largest
+# overestimates were 7.5 MHz for band 0111 at tt, 125 C and 1.89 V, from bands
+# 1000 and 1011 below it in frequency, and 3.1 MHz between two swept bands.
 SCREEN       = 10e6
+SCREEN_INNER = 5e6
 
 
 # ------------------------------------------------------------------------------
@@ -970,12 +972,13 @@ def sweep_sides(corner, survey):
 
 def screen(corner, survey, rounds=8):
     """Sweep every band and condition whose predicted margin could be the least."""
-    allowance = SCREEN
+    allowance = {False: SCREEN, True: SCREEN_INNER}
     for count in range(rounds):
         rows = {c: survey.row(c) for c in survey.conditions}
         guessed = survey.guess_rows()
-        exact, guess = {}, {}
+        exact, guess, inner = {}, {}, {}
         for run in survey.conditions:
+            known = [code for code in survey.runset if survey.curve_at(run, code)[0] is not None]
             for band in survey.runset:
                 curve, swept = survey.curve_at(run, band)
                 if swept and survey.known(band):
@@ -984,13 +987,15 @@ def screen(corner, survey, rounds=8):
                     except ValueError as error:
                         sys.exit(f"bandhold: {error}")
                     continue
+                inner[(run, band)] = curve is None and min(known) < band < max(known)
                 try:
                     guess[(run, band)] = survey.margin(run, band, survey.predicted(run, band),
                                                        guessed)[0]
                 except (ValueError, KeyError):
                     guess[(run, band)] = -np.inf
         least = min(margin[0] for margin in exact.values())
-        flagged = [pair for pair, margin in guess.items() if margin < least + allowance]
+        flagged = [pair for pair, margin in guess.items()
+                   if margin < least + allowance[inner[pair]]]
         if not flagged:
             return exact, rows, allowance
 
@@ -1005,14 +1010,14 @@ def screen(corner, survey, rounds=8):
         for condition, points in wanted.items():
             condition.measure(corner, points, f"screen{count}")
 
-        # Widen the allowance if a prediction overstated a swept margin by more
+        # Widen an allowance if a prediction overstated a swept margin by more
         # than two thirds of it.
         rows = {c: survey.row(c) for c in survey.conditions}
         for pair in flagged:
             curve, swept = survey.curve_at(*pair)
             if swept and survey.known(pair[1]) and np.isfinite(guess[pair]):
                 over = guess[pair] - survey.margin(*pair, curve, rows)[0]
-                allowance = max(allowance, 1.5 * over)
+                allowance[inner[pair]] = max(allowance[inner[pair]], 1.5 * over)
     sys.exit("bandhold: screening did not settle")
 
 
@@ -1121,7 +1126,8 @@ def main():
     report("high_side_band", high_side)
     report("pairs_swept", len(exact))
     report("pairs_screened_out", len(survey.runset) * len(conditions) - len(exact))
-    report("screen_allowance_mhz", allowance / 1e6)
+    report("screen_allowance_mhz", allowance[False] / 1e6)
+    report("screen_inner_mhz", allowance[True] / 1e6)
     report("supply_check_mhz", supply_error / 1e6)
 
     with open(corner.folder / "bandhold_table.txt", "w") as table:

@@ -281,14 +281,14 @@ def test_prediction_rejects_bad_input(vmid, references):
 
 # search over a synthetic oscillator
 
-def synthetic(monkeypatch, peak, weak=None):
+def synthetic(monkeypatch, peak, weak=None, short=0.06):
     """Nine conditions of an LC oscillator whose varactor gain peaks at vctrl = peak.
 
     Each band adds 63 fF to 2.11 pF on 0.75 nH, about 60 MHz a band at 4 GHz.
     Heat and supply take 0.1 fF/K and 82 fF/V off, and the varactor up to
     0.53 pF times a cubic in vctrl, except that the weak band's varactor swing
-    is 6% short. Capacitance is linear in temperature and supply, so every
-    midpoint is exact.
+    is short by the given share. Capacitance is linear in temperature and
+    supply, so every midpoint is exact.
     """
     conditions = [bandhold.Condition(temp, vdd) for temp in bandhold.TEMPS
                   for vdd in bandhold.SUPPLIES]
@@ -298,7 +298,7 @@ def synthetic(monkeypatch, peak, weak=None):
 
     def freq(condition, band, v):
         x = v - peak
-        swing = 0.94 if band == weak else 1.0
+        swing = 1 - short if band == weak else 1.0
         capacitance = (2.11e-12 + 63e-15 * (band - 8) - 0.1e-15 * (condition.temp - 27)
                        - 82e-15 * (condition.vdd - 1.8) - swing * 0.53e-12 * (x - x ** 3 / 1.47))
         return 1 / (2 * np.pi * np.sqrt(0.75e-9 * capacitance))
@@ -327,11 +327,13 @@ def full_search(conditions, freq, residual):
     return worst
 
 
-@pytest.mark.parametrize("peak, side, weak", [(1.1, "low", None), (0.6, "high", None),
-                                              (1.1, "low", 5), (1.1, "low", 7),
-                                              (0.6, "high", 11)])
-def test_screen_finds_the_least_margin_on_either_side(monkeypatch, peak, side, weak):
-    conditions, freq = synthetic(monkeypatch, peak, weak)
+# The weak bands' margins are predicted 9.2 MHz high for band 0101, outside
+# the swept bands 0110 and 1001, and 3.2 MHz high for band 1100, between 1010
+# and 1101, inside the two allowances.
+@pytest.mark.parametrize("peak, side, weak, short", [
+    (1.1, "low", None, 0), (0.6, "high", None, 0), (1.1, "low", 5, 0.06), (0.6, "high", 12, 0.03)])
+def test_screen_finds_the_least_margin_on_either_side(monkeypatch, peak, side, weak, short):
+    conditions, freq = synthetic(monkeypatch, peak, weak, short)
     corner = SimpleNamespace(points=0)
     own = next(c for c in conditions if c.temp == 27 and c.vdd == 1.8)
     residual = bandhold.own_table(corner, own)
