@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import linear
+import model
 import spice
 
 TEMPS        = (-40, 27, 125)
@@ -22,7 +23,6 @@ SUPPLIES     = (1.71, 1.80, 1.89)
 TARGETS      = (3.90e9, 4.10e9)
 RATIO        = 32
 COUNT        = 128.125e6 / 8
-PUMP_MIRROR  = 10
 BANDWIDTH    = (2e6, 5e6)
 LEAST_MARGIN = 55.0
 SWEEP        = (0.4, 0.625, 1.075, 1.3)
@@ -620,9 +620,13 @@ class Condition:
                      "the bias block has not started")
         self.state = node_state(folder)
         self.bias = bias_line(self.state)
-        freqs, impedance = read_impedance(folder)
+        self.icp = icp
+        self.freqs, self.impedance = read_impedance(folder)
+
+    def close(self, gain_per_icp):
+        """Loop limits with the pump gain scaled from the corner's by icp."""
         try:
-            self.loop = loop_limits(PUMP_MIRROR * icp, freqs, impedance)
+            self.loop = loop_limits(gain_per_icp * self.icp, self.freqs, self.impedance)
         except ValueError as error:
             sys.exit(f"bandhold: {self.name}: {error}")
 
@@ -1054,6 +1058,16 @@ def main():
             condition.prepare(corner, guess)
             done.append(condition)
 
+    # The pulsing pump's charge slope is measured at the corner's own
+    # condition and taken to follow the reference current elsewhere.
+    with spice.stage("bandhold", "pump gain"):
+        deck = model.detector_deck(corner, REFERENCE, model.slope_analysis(corner, REFERENCE),
+                                   model.PUMP_LAG)
+        lines, _ = ngspice(corner, "pump_gain", deck)
+        gain_per_icp = parse_value(lines, "pump_gain") / own.icp
+        for condition in conditions:
+            condition.close(gain_per_icp)
+
     with spice.stage("bandhold", "table"):
         residual = own_table(corner, own)
         freqs = own.vmid_freqs()
@@ -1120,7 +1134,8 @@ def main():
     report("own_band", centre)
     report("own_kvco_vmid_mhz_v", own.curve(centre).gain(own.vmid) / 1e6)
     report("own_vctrl_load_pf", own.load * 1e12)
-    report("own_icp_ua", own.loop.icp / PUMP_MIRROR * 1e6)
+    report("own_icp_ua", own.icp * 1e6)
+    report("pump_gain_ua", own.loop.icp * 1e6)
 
     report("low_side_band", low_side)
     report("high_side_band", high_side)

@@ -33,6 +33,10 @@ CURVE_STEP  = 0.1
 NO_LOCK_US  = 1000
 AC_POINTS   = "dec 50 100k 1g"
 
+# The pump gain is the charge slope over this phase error either way, near
+# lock. The pulsing pump gives 1.3 to 1.6 times its DC current there.
+PUMP_LAG    = 20e-12
+
 # ------------------------------------------------------------------------------
 # Block measurements
 # ------------------------------------------------------------------------------
@@ -232,10 +236,11 @@ echo "icp_down = $icp_down"
                             "icp_up", "icp_down"])
 
 
-def detector_deck(corner, reference, analysis):
-    """The detector driving the pump into the filter, both inputs from one
-    clock at reference, en raised at 1 ns, with the analysis lines given.
-    vsense reads the current from cpout into the filter."""
+def detector_deck(corner, reference, analysis, lag=0.0):
+    """The detector driving the pump into the filter, its inputs from two
+    clocks at reference with fb lag seconds behind ref, en raised at 1 ns,
+    with the analysis lines given. vsense reads the current from cpout into
+    the filter."""
     vdd, period = corner.vdd, 1 / reference
     high = period / 2 - 100e-12
     return f"""
@@ -243,8 +248,9 @@ vdd    vdd    0      {vdd}
 xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
 ven    en     0      pwl(0 0 1n 0 1.1n {vdd})
 vclk   clk    0      pulse(0 {vdd} 2n 100p 100p {high} {period})
+vlate  late   0      pulse(0 {vdd} {2e-9 + lag:.6g} 100p 100p {high} {period})
 rref   clk    ref    200
-rfb    clk    fb     200
+rfb    late   fb     200
 xpfd   vdd    0      ref fb en up upb dn dnb  ducq4_pfd
 xcp    vdd    0      up upb dn dnb cpout icp  ducq4_cp
 vsense cpout  filter 0
@@ -262,16 +268,60 @@ set num_threads=1
 .endc"""
 
 
-def net_charge(corner, reference=125e6):
-    """Charge a reference cycle into the filter with the detector's inputs in phase."""
+def net_charge(corner, reference=125e6, lag=0.0, name="charge"):
+    """Charge a reference cycle into the filter with fb lag seconds behind ref."""
     period = 1 / reference
     analysis = "\n".join([
         f"tran 1p {2e-9 + 9 * period} 0 10p",
         f"meas tran charge integ i(vsense) from={2e-9 + 2.5 * period} to={2e-9 + 8.5 * period}",
         "let per_cycle = charge / 6",
         'echo "net_charge = $&per_cycle"'])
-    folder = ngspice(corner, "charge", detector_deck(corner, reference, analysis))
+    folder = ngspice(corner, name, detector_deck(corner, reference, analysis, lag))
     return printed(folder, ["net_charge"])["net_charge"]
+
+
+def pump_gain(corner, zero_charge, reference=125e6, lag=PUMP_LAG):
+    """(up, down) charge a cycle for each second of phase error, fb late and
+    fb early, from the detector pulsing into the filter."""
+    late = net_charge(corner, reference, lag, "charge_late")
+    early = net_charge(corner, reference, -lag, "charge_early")
+    return slopes(zero_charge, late, early, lag)
+
+
+def slope_analysis(corner, reference=125e6, lag=PUMP_LAG):
+    """Analysis lines for the detector deck that print pump_gain, the mean of
+    the up and down gains, from a run with fb late and a run with fb early."""
+    period = 1 / reference
+    high = period / 2 - 100e-12
+    start, stop = 2e-9 + 2.5 * period, 2e-9 + 8.5 * period
+    return "\n".join([
+        f"tran 1p {2e-9 + 9 * period} 0 10p",
+        f"meas tran late integ i(vsense) from={start} to={stop}",
+        f"alter @vlate[pulse] = [ 0 {corner.vdd} {2e-9 - lag:.6g} 100p 100p {high:.6g} {period:.6g} ]",
+        f"tran 1p {2e-9 + 9 * period} 0 10p",
+        f"meas tran early integ i(vsense) from={start} to={stop}",
+        f"let gain = (late - early) / 6 / {2 * lag:.6g}",
+        'echo "pump_gain = $&gain"',
+        'echo "pump_gain $&gain" >> results.txt'])
+
+
+def charge_slope(corner, reference=125e6, lag=PUMP_LAG):
+    """Mean of the up and down pump gains, from fb late and fb early alone."""
+    deck = detector_deck(corner, reference, slope_analysis(corner, reference, lag), lag)
+    gain = printed(ngspice(corner, "pump_gain", deck), ["pump_gain"])["pump_gain"]
+    if not 0 < gain < 2e-3:
+        raise ValueError(f"pump gain unreadable: {gain:.3g} A")
+    return gain
+
+
+def slopes(zero_charge, late, early, lag):
+    """(up, down) pump gain in A from the charges at +lag, 0 and -lag."""
+    up = (late - zero_charge) / lag
+    down = (zero_charge - early) / lag
+    if not (0 < up < 2e-3 and 0 < down < 2e-3):
+        raise ValueError(f"pump gain unreadable: up {up:.3g} A, down {down:.3g} A "
+                         f"from charges {early:.3g}, {zero_charge:.3g}, {late:.3g} C")
+    return up, down
 
 
 def impedance(corner, band, vctrl, name):
@@ -338,6 +388,8 @@ def fit(corner, bands, band, vctrl):
     taken at band and vctrl."""
     pumped = pump(corner)
     _, _, load = impedance(corner, band, vctrl, "load")
+    charge = net_charge(corner)
+    up, down = pump_gain(corner, charge)
     return {
         "corner":          corner.name,
         "vdd":             corner.vdd,
@@ -346,9 +398,11 @@ def fit(corner, bands, band, vctrl):
         "netlist":         str(corner.netlist),
         "ratio":           RATIO,
         "bands":           {str(code): sorted(points) for code, points in bands.items()},
-        "icp_up":          pumped["icp_up"],
-        "icp_down":        pumped["icp_down"],
-        "net_charge":      net_charge(corner),
+        "icp_up":          up,
+        "icp_down":        down,
+        "icp_up_dc":       pumped["icp_up"],
+        "icp_down_dc":     pumped["icp_down"],
+        "net_charge":      charge,
         "leakage":         pumped["leakage"],
         "load":            load,
         "vmid":            pumped["vmid"],
@@ -436,6 +490,8 @@ def main():
     (corner.folder / "fit.json").write_text(json.dumps(the_fit, indent=1))
     report("icp_up_ua", the_fit["icp_up"] * 1e6)
     report("icp_down_ua", the_fit["icp_down"] * 1e6)
+    report("icp_up_dc_ua", the_fit["icp_up_dc"] * 1e6)
+    report("icp_down_dc_ua", the_fit["icp_down_dc"] * 1e6)
     report("net_charge_fc", the_fit["net_charge"] * 1e15)
     report("vctrl_load_pf", the_fit["load"] * 1e12)
 

@@ -35,8 +35,8 @@ def main():
             band, vctrl, kvco = lock_point(corner)
         with stage("noise", "impedance"):
             freqs, impedance, load = model.impedance(corner, band, vctrl, "impedance")
-        with stage("noise", "pump"):
-            icp = model.pump(corner)["icp_up"]
+        with stage("noise", "pump gain"):
+            icp = model.charge_slope(corner)
         figures = noise.budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, REFERENCE)
     except (ValueError, RuntimeError, OSError) as error:
         sys.exit(f"noise: {error}")
@@ -44,7 +44,7 @@ def main():
     report("band", band)
     report("vctrl_v", vctrl)
     report("kvco_mhz_per_v", kvco / 1e6)
-    report("icp_up_ua", icp * 1e6)
+    report("pump_gain_ua", icp * 1e6)
     report("vctrl_load_pf", load * 1e12)
     for name, value in figures.items():
         report(name, value)

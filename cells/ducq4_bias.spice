@@ -71,11 +71,12 @@ xcc     amp_out     vdd                          sky130_fd_pr__cap_mim_m3_1  w=2
 
 * pump reference
 * Rref is the same res_high_po as R1, so Icp times R1 follows vmid alone.
-* About 30.8 kOhm, so icp is 29 uA and the pump's 294 uA centres the loop's
-* crossover near 3.2 MHz at the measured oscillator gain.
+* About 44 kOhm, so icp is 20.6 uA. The pump's 206 uA of DC current pulses
+* into the filter with 290 uA of charge slope near lock, which centres the
+* loop's crossover near 3.4 MHz at the measured oscillator gain.
 xmref   ref_top     amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
-xrr1    ref_top     ref_half    vss              sky130_fd_pr__res_high_po   w=1.41  l=65.48
-xrr2    ref_half    vss         vss              sky130_fd_pr__res_high_po   w=1.41  l=65.48
+xrr1    ref_top     ref_half    vss              sky130_fd_pr__res_high_po   w=1.41  l=93.54
+xrr2    ref_half    vss         vss              sky130_fd_pr__res_high_po   w=1.41  l=93.54
 xmicp   icp         amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
 
 * wire loads, estimates

@@ -12,11 +12,11 @@ xmbp       vbtail      vbtail   vdd         vdd         sky130_fd_pr__pfet_01v8 
 
 * output sources
 xmsink     sink        icp      vss         vss         sky130_fd_pr__nfet_01v8  w=40  l=0.5   nf=20  ad=11.6   as=11.6   pd=91.6    ps=91.6
-* About 0.29 V of overdrive at 294 uA, which leaves the source saturated at cpout 1.3 V.
+* About 0.25 V of overdrive at 206 uA, which leaves the source saturated at cpout 1.3 V.
 xmsource   source      vbp      vdd         vdd         sky130_fd_pr__pfet_01v8  w=64  l=0.5   nf=16  ad=18.56  as=18.56  pd=137.28  ps=137.28
 
 * steering switches
-* Both pairs drop under 80 mV at 294 uA. The nfet pair is made wider than the drop needs
+* Both pairs drop under 80 mV at 206 uA. The nfet pair is made wider than the drop needs
 * so that its gate load is close to that of the pfet pair and the up and down edges line up.
 xmupon     cpout       upb      source      vdd         sky130_fd_pr__pfet_01v8  w=24  l=0.15  nf=4   ad=6.96   as=6.96   pd=50.32   ps=50.32
 xmupoff    dump        up       source      vdd         sky130_fd_pr__pfet_01v8  w=24  l=0.15  nf=4   ad=6.96   as=6.96   pd=50.32   ps=50.32

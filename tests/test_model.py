@@ -91,3 +91,39 @@ def test_net_charge_and_reset_width_share_one_deck(monkeypatch):
     assert "vsense cpout  filter 0" in circuit["charge"]
     assert "pulse(0 1.8 2n 100p 100p 3.9e-09 8e-09)" in circuit["charge"]
     assert "integ i(vsense)" in decks["charge"] and "wrdata out.txt v(up) v(dn)" in decks["noise_reset"]
+
+
+def test_pump_gain_from_unequal_slopes():
+    # 400 uA up and 360 uA down over 20 ps, with 0.4 fC at zero error
+    up, down = model.slopes(0.4e-15, 0.4e-15 + 8.0e-15, 0.4e-15 - 7.2e-15, 20e-12)
+    assert up == pytest.approx(400e-6)
+    assert down == pytest.approx(360e-6)
+    up, down = model.slopes(-0.4e-15, -0.4e-15 + 7.2e-15, -0.4e-15 - 8.0e-15, 20e-12)
+    assert (up, down) == (pytest.approx(360e-6), pytest.approx(400e-6))
+
+
+@pytest.mark.parametrize("late, early", [(-8e-15, 7e-15), (0.4e-15, -7e-15), (8e-15, float("nan"))])
+def test_pump_gain_refuses_swapped_or_flat_charges(late, early):
+    with pytest.raises(ValueError):
+        model.slopes(0.4e-15, late, early, 20e-12)
+
+
+def test_pump_gain_decks_share_the_detector_deck(monkeypatch):
+    class Corner:
+        vdd, vmid = 1.8, 0.9
+
+    decks = {}
+
+    def capture(corner, name, body, includes=()):
+        decks[name] = body
+        raise Captured
+
+    monkeypatch.setattr(model, "ngspice", capture)
+    for measure in (lambda: model.net_charge(Corner, 125e6, 20e-12, "charge_late"),
+                    lambda: model.charge_slope(Corner, 125e6, 20e-12)):
+        with pytest.raises(Captured):
+            measure()
+    circuit = {name: body.split(".control")[0] for name, body in decks.items()}
+    assert circuit["charge_late"] == circuit["pump_gain"]
+    assert "vlate  late   0      pulse(0 1.8 2.02e-09 100p" in circuit["pump_gain"]
+    assert "@vlate[pulse] = [ 0 1.8 1.98e-09 100p" in decks["pump_gain"]
