@@ -10,7 +10,10 @@ CORNER  ?= tt
 .PHONY: test pytest signoff layout osc loop loop-whole model noise bandhold divider logic flow model-build sweeps blocks crossings clean
 
 # tests and sign-off
-test: pytest layout signoff
+# The tests run beside the sign-off, which draws on every core for most of an
+# hour, and each output line is printed whole.
+test: layout
+	@$(MAKE) --no-print-directory -j2 --output-sync=line pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -294,13 +294,16 @@ def slope_analysis(corner, reference=125e6, lag=PUMP_LAG):
     period = 1 / reference
     high = period / 2 - 100e-12
     start, stop = 2e-9 + 2.5 * period, 2e-9 + 8.5 * period
+    # The first run's measure stays in that run's plot, so it is carried
+    # into the second as a variable.
     return "\n".join([
         f"tran 1p {2e-9 + 9 * period} 0 10p",
-        f"meas tran late integ i(vsense) from={start} to={stop}",
+        f"meas tran charge_late integ i(vsense) from={start} to={stop}",
+        'set late = "$&charge_late"',
         f"alter @vlate[pulse] = [ 0 {corner.vdd} {2e-9 - lag:.6g} 100p 100p {high:.6g} {period:.6g} ]",
         f"tran 1p {2e-9 + 9 * period} 0 10p",
-        f"meas tran early integ i(vsense) from={start} to={stop}",
-        f"let gain = (late - early) / 6 / {2 * lag:.6g}",
+        f"meas tran charge_early integ i(vsense) from={start} to={stop}",
+        f"let gain = ($late - charge_early) / 6 / {2 * lag:.6g}",
         'echo "pump_gain = $&gain"',
         'echo "pump_gain $&gain" >> results.txt'])
 
@@ -387,7 +390,7 @@ def fit(corner, bands, band, vctrl):
     each band to its (vctrl, frequency) points; the oscillator's load on vctrl is
     taken at band and vctrl."""
     pumped = pump(corner)
-    _, _, load = impedance(corner, band, vctrl, "load")
+    _, _, load = impedance(corner, band, vctrl, "fit_load")
     charge = net_charge(corner)
     up, down = pump_gain(corner, charge)
     return {
