@@ -15,7 +15,7 @@ import linear
 import loopmodel
 import measure
 from bands import search
-from spice import ROOT, Corner, cpu_seconds, ngspice, printed, report, stage
+from spice import ROOT, Corner, counted_side_by_side, cpu_seconds, ngspice, printed, report, stage
 
 RATIO       = 32
 REFERENCES  = (121.875e6, 125e6, 128.125e6)
@@ -424,6 +424,43 @@ def report_lock(seconds):
     report("lock_us", NO_LOCK_US if seconds is None else seconds * 1e6)
 
 
+def reference_tag(reference):
+    return f"{reference / 1e6:.3f}".replace(".", "p")
+
+
+def offset_tag(theta0):
+    return ("plus" if theta0 > 0 else "minus") + f"{abs(theta0):.1f}".replace(".", "p")
+
+
+def starts_ahead(corner, the_fit, starts):
+    """Every cold start on the fit as it stands, side by side, each record with
+    its run's CPU seconds. starts maps a run name to (reference, theta0)."""
+    loopmodel.build_oscillator()
+    loopmodel.build_logic()
+    return counted_side_by_side(corner, {
+        name: (run_case, the_fit, {"reference": reference, "mode": "cold", "theta0": theta0,
+                                   "stop": COLD_STOP}, name)
+        for name, (reference, theta0) in starts.items()})
+
+
+def taken_start(corner, table, the_fit, ahead, name, reference, theta0):
+    """The cold start name as cold_start would give it, from the run made ahead
+    while that still holds.
+
+    A start that ends in a band with no curve gets the curve, which changes
+    the fit, so that start and every later one run again through cold_start.
+    """
+    if name in ahead:
+        record, cpu = ahead.pop(name)
+        if len(table[int(round(record["band"][-1]))]) >= 3:
+            corner.cpu.update(cpu)
+            return record
+        print(f"model: {name} ended in a band without a curve, so it and the later cold "
+              "starts run again one at a time", file=sys.stderr)
+        ahead.clear()
+    return cold_start(corner, table, the_fit, reference, theta0, name)
+
+
 def main():
     corner = Corner("model")
     try:
@@ -439,12 +476,20 @@ def main():
     report("net_charge_fc", the_fit["net_charge"] * 1e15)
     report("vctrl_load_pf", the_fit["load"] * 1e12)
 
-    # cold starts at the reference's ends and middle
+    # cold starts at the reference's ends and middle, and from phase offsets
+    starts = {f"cold_{reference_tag(reference)}": (reference, 0.0) for reference in REFERENCES}
+    starts.update({f"offset_{offset_tag(theta0)}": (REFERENCES[1], theta0) for theta0 in OFFSETS})
+    try:
+        with stage("model", "cold starts"):
+            ahead = starts_ahead(corner, the_fit, starts)
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"model: cold starts: {error}")
+
+    # lock points at the reference's ends and middle
     for reference in REFERENCES:
-        tag = f"{reference / 1e6:.3f}".replace(".", "p")
+        tag = reference_tag(reference)
         try:
-            with stage("model", f"cold start at {reference / 1e6:.3f} MHz"):
-                record = cold_start(corner, table, the_fit, reference, 0.0, f"cold_{tag}")
+            record = taken_start(corner, table, the_fit, ahead, f"cold_{tag}", reference, 0.0)
             report_lock(lock_time(record, reference))
             band, vctrl = locked_state(record)
             table[band] = cover(corner, band, table[band], vctrl, f"cover{band:02d}_{tag}")
@@ -462,10 +507,9 @@ def main():
 
     # lock from phase offsets at the nominal reference
     for theta0 in OFFSETS:
-        tag = ("plus" if theta0 > 0 else "minus") + f"{abs(theta0):.1f}".replace(".", "p")
         try:
-            with stage("model", f"cold start from {theta0:+.1f} cycle"):
-                record = cold_start(corner, table, the_fit, REFERENCES[1], theta0, f"offset_{tag}")
+            record = taken_start(corner, table, the_fit, ahead, f"offset_{offset_tag(theta0)}",
+                                 REFERENCES[1], theta0)
             report_lock(lock_time(record, REFERENCES[1]))
         except (ValueError, RuntimeError, OSError) as error:
             sys.exit(f"model: offset {theta0} cycle: {error}")

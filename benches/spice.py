@@ -2,10 +2,13 @@
 # spice.py        corner environment and ngspice runs for command benches
 # ==============================================================================
 
+import multiprocessing
 import os
 import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -42,11 +45,77 @@ def cpu_seconds():
 
 @contextmanager
 def stage(bench, name):
-    """Print a stage's start and, when it ends, its CPU seconds, on stderr."""
+    """Print a stage's start and, when it ends, its CPU and wall seconds, on stderr."""
     print(f"{bench}: {name} started", file=sys.stderr, flush=True)
-    start = cpu_seconds()
+    start, wall = cpu_seconds(), time.monotonic()
     yield
-    print(f"{bench}: {name} done in {cpu_seconds() - start:.0f} CPU s", file=sys.stderr, flush=True)
+    print(f"{bench}: {name} done in {cpu_seconds() - start:.0f} CPU s, "
+          f"{time.monotonic() - wall:.0f} s wall", file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+WORKERS = 3
+
+
+def _counted(corner, function, arguments):
+    corner.cpu = {}
+    start = cpu_seconds()
+    result = function(corner, *arguments)
+    return result, corner.cpu, cpu_seconds() - start
+
+
+def side_by_side(corner, tasks, workers=WORKERS):
+    """Independent calls in worker processes, at most workers at once. tasks
+    maps a label to a function and the arguments that follow the corner.
+    Returns the results by label in the order given, and adds each call's runs
+    to corner.cpu in that order."""
+    results = {}
+    for name, (result, cpu) in counted_side_by_side(corner, tasks, workers).items():
+        results[name] = result
+        corner.cpu.update(cpu)
+    return results
+
+
+def counted_side_by_side(corner, tasks, workers=WORKERS):
+    """As side_by_side, but returns each result with the CPU seconds of its
+    runs, by run, and leaves corner.cpu alone.
+
+    A worker counts the CPU of the ngspice runs that it waits for, so each
+    call's own CPU is exact while others overlap it, and the bench's
+    RUSAGE_CHILDREN takes in every worker once the pool has closed. The first
+    failure cancels the calls not yet started and stops the bench when those
+    in progress end.
+    """
+    bench = corner.bench
+    names = list(tasks)
+    if not names:
+        raise ValueError(f"{bench}: no calls to run side by side")
+    print(f"{bench}: {', '.join(names)} started side by side", file=sys.stderr, flush=True)
+    start, wall = cpu_seconds(), time.monotonic()
+
+    done = {}
+    with ProcessPoolExecutor(min(workers, len(names)),
+                             mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {pool.submit(_counted, corner, function, tuple(arguments)): name
+                   for name, (function, *arguments) in tasks.items()}
+        for future in as_completed(futures):
+            name = futures[future]
+            error = future.exception()
+            if error is not None:
+                print(f"{bench}: {name} failed, stopping once the runs in progress end",
+                      file=sys.stderr, flush=True)
+                pool.shutdown(cancel_futures=True)
+                raise RuntimeError(f"{name} failed: {type(error).__name__}: {error}")
+            done[name] = future.result()
+            print(f"{bench}: {name} done in {done[name][2]:.0f} CPU s of its own",
+                  file=sys.stderr, flush=True)
+
+    print(f"{bench}: {', '.join(names)} done in {cpu_seconds() - start:.0f} CPU s together, "
+          f"{time.monotonic() - wall:.0f} s wall", file=sys.stderr, flush=True)
+    return {name: done[name][:2] for name in names}
 
 
 def ngspice(corner, name, body, includes=()):
