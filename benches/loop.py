@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import model
 from bands import search
-from spice import ROOT, Corner, ngspice, report, stage, transient
+from spice import ROOT, Corner, ngspice, report, side_by_side, stage, transient
 
 BENCH      = "loop"
 TARGET     = 4.0e9
@@ -278,14 +278,22 @@ def tuning(corner, band):
     """Five points of the band's curve, two of them beside the voltage that
     gives the target, and the divider chain's delay."""
     low, high = corner.vmid - CURVE_SPAN, corner.vmid + CURVE_SPAN
+    first = side_by_side(corner, {"delay":      (delay_run, band, low, high),
+                                  "curve_vmid": (curve_point, band, corner.vmid, "curve_vmid"),
+                                  "curve_high": (curve_point, band, high, "curve_high")})
     curve = {}
-    curve[low], delay = delay_run(corner, band, low, high)
-    curve[corner.vmid] = curve_point(corner, band, corner.vmid, "curve_vmid")
-    curve[high] = curve_point(corner, band, high, "curve_high")
+    curve[low], delay = first["delay"]
+    curve[corner.vmid] = first["curve_vmid"]
+    curve[high] = first["curve_high"]
+
     centre = model.control_for(curve, TARGET)
+    beside = {}
     for side, name in ((-1, "curve_below"), (1, "curve_above")):
-        volts = near_point(curve, centre, side)
-        curve[volts] = curve_point(corner, band, volts, name)
+        beside[name] = near_point(list(curve) + list(beside.values()), centre, side)
+    second = side_by_side(corner, {name: (curve_point, band, volts, name)
+                                   for name, volts in beside.items()})
+    for name, volts in beside.items():
+        curve[volts] = second[name]
     return curve, delay
 
 
@@ -562,9 +570,17 @@ def ratio_range(runs):
     return int(counts.min()), int(counts.max())
 
 
-def short_runs(corner, band, vctrl):
+def fb_run(corner, circuit, error, first, latency, stop, name):
+    """One short run closed with the reference error ahead of the divided edge at first."""
+    data, enable = closed_run(corner, circuit, error, first, latency, stop, name, SHORT_PROBES)
+    check_preset(data, circuit.vctrl, SHORT_RELEASE, enable)
+    return short_record(corner, data, enable)
+
+
+def short_runs(corner, band, curve, vctrl):
     """The fb-late and fb-early runs, each closed for SHORT_CYCLES from the
-    same open run, which also gives the oscillator's own drift."""
+    same open run, which also gives the oscillator's own drift, and beside
+    them the model's fit on the band's curve moved to the open run's frequency."""
     circuit = Circuit(band, vctrl, "ducq4_core_probed", probed_core(CORE_DECK.read_text()),
                       release=SHORT_RELEASE)
     with stage(BENCH, "open run"):
@@ -573,33 +589,31 @@ def short_runs(corner, band, vctrl):
         first, latency = closing(corner, opened, SHORT_OPEN)
         opened_figures = open_figures(corner, opened, first)
 
-    runs = {}
-    for name, error in (("late", SHORT_ERROR), ("early", -SHORT_ERROR)):
-        with stage(BENCH, f"fb {name} run"):
-            stop = first - PERIOD / 2 + SHORT_CYCLES * PERIOD + SHORT_MARGIN
-            data, enable = closed_run(corner, circuit, error, first, latency, stop,
-                                      f"short_{name}", SHORT_PROBES)
-            check_preset(data, vctrl, SHORT_RELEASE, enable)
-            runs[name] = short_record(corner, data, enable)
-    return opened_figures, runs
+    # closed runs and fit side by side
+    points, shift = model_curve(curve, vctrl, opened_figures[1])
+    stop = first - PERIOD / 2 + SHORT_CYCLES * PERIOD + SHORT_MARGIN
+    tasks = {f"short_{name}": (fb_run, circuit, error, first, latency, stop, f"short_{name}")
+             for name, error in (("late", SHORT_ERROR), ("early", -SHORT_ERROR))}
+    tasks["fit"] = (model.fit, {band: points}, band, vctrl)
+    results = side_by_side(corner, tasks)
+    runs = {name: results[f"short_{name}"] for name in ("late", "early")}
+    return opened_figures, runs, results["fit"], shift
 
 
-def model_runs(corner, band, curve, vctrl, frequency, runs):
-    """The model's step response from each run's state, on the band's curve
-    moved to the open run's frequency."""
-    points, shift = model_curve(curve, vctrl, frequency)
-    the_fit = model.fit(corner, {band: points}, band, vctrl)
-    predicted = {}
+def model_runs(corner, band, vctrl, the_fit, runs):
+    """The model's step response from each run's state."""
+    tasks, times = {}, {}
     for name, run in runs.items():
         case = {"reference": REFERENCE, "mode": "step", "band": band, "vctrl0": vctrl,
                 "theta0": run.offsets[0] * REFERENCE, "en_at": MODEL_ENABLE,
                 "stop": MODEL_ENABLE + (SHORT_CYCLES + 1) * PERIOD}
-        record = model.run_case(corner, the_fit, case, f"model_{name}")
+        tasks[f"model_{name}"] = (model.run_case, the_fit, case, f"model_{name}")
         # The detector acts first at the reference edge, and the averaged
         # model spreads each cycle's charge over the cycle after its edge, so
         # the model closes at the first reference edge.
-        predicted[name] = model_offsets(record, MODEL_ENABLE + run.times - run.times[0])
-    return predicted, shift
+        times[name] = MODEL_ENABLE + run.times - run.times[0]
+    records = side_by_side(corner, tasks)
+    return {name: model_offsets(records[f"model_{name}"], times[name]) for name in runs}
 
 
 # ------------------------------------------------------------------------------
@@ -635,7 +649,7 @@ def main():
     report_settled(result, "settle_")
     vctrl = result.vctrl
 
-    (drift, frequency, move), runs = short_runs(corner, band, vctrl)
+    (drift, frequency, move), runs, the_fit, shift = short_runs(corner, band, curve, vctrl)
     print("open run, every block on transistors, loop open")
     report("open_drift_ps", drift * 1e12)
     report("open_frequency_ghz", frequency / 1e9)
@@ -660,7 +674,7 @@ def main():
     print("model against both short transistor runs, started in the same band, control "
           "voltage and phase error")
     with stage(BENCH, "model"):
-        predicted, shift = model_runs(corner, band, curve, vctrl, frequency, runs)
+        predicted = model_runs(corner, band, vctrl, the_fit, runs)
     report("model_shift_mhz", shift / 1e6)
     agreements = {name: step_agreement(run.offsets, predicted[name]) for name, run in runs.items()}
     for name, value in agreements.items():

@@ -15,6 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import loop
 import model
 import spice
 
@@ -120,6 +121,26 @@ def test_figures_printed_before_are_printed_once(tmp_path):
                             cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["figure = 1", "figure = 2"]
+
+
+# bench loop's curve points
+
+def test_tuning_takes_the_points_that_one_at_a_time_took(monkeypatch):
+    def in_turn(corner, tasks):
+        return {name: function(corner, *arguments) for name, (function, *arguments) in tasks.items()}
+
+    def frequency(volts):
+        return 4.0e9 + 0.4e9 * (volts - centre)
+
+    monkeypatch.setattr(loop, "side_by_side", in_turn)
+    monkeypatch.setattr(loop, "delay_run", lambda corner, band, low, high: (frequency(low), 1e-9))
+    monkeypatch.setattr(loop, "curve_point", lambda corner, band, volts, name: frequency(volts))
+    here = SimpleNamespace(vmid=0.9)
+    for centre, below, above in ((0.9, 0.85, 0.95), (0.80, 0.70, 0.85), (1.0, 0.95, 1.1)):
+        curve, delay = loop.tuning(here, 8)
+        assert sorted(curve) == pytest.approx(sorted([0.75, 0.9, 1.05, below, above]))
+        assert delay == 1e-9
+        assert all(curve[v] == pytest.approx(frequency(v)) for v in curve)
 
 
 # bench model's cold starts
