@@ -69,7 +69,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run, then the two short transistor runs and the model beside them, and prints each stage as it starts and its CPU seconds when it ends, then every figure under the run that made it. It took 1,397 to 1,564 CPU seconds a corner in the last whole run, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
+`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run, then the two short transistor runs and the model beside them, and prints each stage as it starts and its CPU and wall seconds when it ends, then every figure under the run that made it. Runs that do not depend on one another (the curve points, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,397 to 1,564 CPU seconds a corner in the last whole run, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
 
 Pass the tests, which run the measurement tests, draw the divider group (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 
@@ -102,6 +102,8 @@ The CPU times below are from the whole run on commit cf665bf, with every core bu
 | logic, once | 1 | about 12 | | | |
 
 Bench loop, bench bandhold, bench noise, bench pfdcp and the divider at tt and fast ran 10 to 35% over their budgets in this loaded run, and bench osc's wall time ran two to three times over its 8 minutes. The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt, closed run 2,527 s). The logic bench takes about 12 s. Bench power, which no row reads, is not run by `signoff run`.
+
+Bench loop and bench model run their independent runs side by side, so their wall time now falls below their CPU time. Run at tt while other simulations shared the machine (schematic with the extracted divider group), bench loop took 952 s of wall time and 1,278 CPU s on commit b725d4c, against 1,269 s and 1,254 CPU s on commit 203b8dd. Its settling run, open run and short runs still follow one another and take about 820 s of that. Bench model took 176 s of wall time and 206 CPU s on commit b725d4c, against 281 s and 288 CPU s on commit 203b8dd, which also built the logic's d_cosim library. Its band table, one run of the 16 bands at vmid and the curves of the three chosen bands in turn, takes 130 s of that.
 
 ## 6 Continuous integration
 
