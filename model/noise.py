@@ -367,6 +367,9 @@ xvco   vdd    0      vctrl  vvart  band0  band1  band2  band3  lp  ln  vbpt  duc
 xcoil  lp     ln     0      ducq4_coil"""
 
 
+# The two divide-by-16s behind the feed buffers are stood in for by their
+# 5.7 fF clock input. They draw no figure here, and their 2 GHz edges took
+# half of each oscillator run's CPU time.
 LOADS = """
 
 * divider group and its loads, as in bench osc
@@ -376,8 +379,8 @@ cli    outi   0      100f
 clib   outib  0      100f
 clq    outq   0      100f
 clqb   outqb  0      100f
-xdivfb vdd    0      outfb  fb     ducq4_div16
-xdivdm vdd    0      outdm  dm     ducq4_div16
+cdivfb outfb  0      5.7f
+cdivdm outdm  0      5.7f
 """
 
 
