@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 from bands import search
-from spice import Corner, ngspice, printed, report, transient
+from spice import Corner, ngspice, printed, report, stage, transient
 
 TARGET      = 4.0e9
 REFERENCE   = 125e6
@@ -23,23 +23,42 @@ SOURCE      = 200
 STEP        = 0.025
 LOGIC_LOAD  = "20f"
 
-# The divide-by-16 may take 16 clock cycles for its first edge, so the
-# reference starts no sooner than START and the detector is enabled half a
-# period before it. With the reference first, the opening cycles carried long
-# pulses and the net charge a cycle was still moving six cycles later.
-START       = CLOCK_START + 1.5 / REFERENCE
+# The two divide-by-16s behind the feed buffers are stood in for by their
+# clock input capacitance in the oscillator runs. They draw no figure here,
+# and their 2 GHz edges took half of each run's CPU time.
+DIVIDER_INPUT = "5.7f"
 
-# Charge runs settle SETTLE cycles and integrate COUNT. Once the secant moves
-# less than CLOSE, the run is lengthened to SPUR_CYCLES, an even count so that
-# the half-reference component has whole periods, and the zero is accepted
-# when that run moves it less than TOLERANCE.
-SETTLE      = 2
-COUNT       = 4
-SPUR_CYCLES = 12
-TOLERANCE   = 2e-12
-CLOSE       = 25e-12
-FIRST_STEP  = 20e-12
-RUNS        = 8
+# The divide-by-16 may take 16 clock cycles for its first edge, and that edge
+# can lie off the divider's rhythm. A first run with the detector held in
+# reset finds fb's second edge, and the reference of every later run starts
+# no sooner than half a period before it. With the reference first, the
+# opening cycles carried long pulses and the net charge a cycle was still
+# moving six cycles later.
+PHASE_REF   = CLOCK_START
+PHASE_STOP  = CLOCK_START + 2 * PERIOD + 1e-9
+TAIL        = 1e-9
+
+# Short runs settle SHORT_SETTLE cycles and integrate COUNT. Once the secant
+# moves less than CLOSE, a spur run settles SETTLE cycles and integrates
+# SPUR_CYCLES, an even count so that the half-reference component has whole
+# periods, and the zero is accepted when that run moves it less than
+# TOLERANCE. The ripple at the reference moves by about 10 uV a picosecond of
+# offset, so the spur run is placed by a secant of two short runs and not by
+# a guessed slope.
+SHORT_SETTLE = 1
+COUNT        = 2
+SETTLE       = 2
+SPUR_CYCLES  = 12
+TOLERANCE    = 2e-12
+CLOSE        = 25e-12
+RUNS         = 8
+
+# The first step takes a slope near the charge slope at every corner (393,
+# 359 and 477 uA at tt, slow and fast in run pfdcp_main, schematic), so that
+# the second short run lands near the zero, and at least LEAST_STEP away from
+# the first so that the secant is well conditioned.
+SLOPE_GUESS  = 400e-6
+LEAST_STEP   = 5e-12
 
 # ------------------------------------------------------------------------------
 # Measurements
@@ -140,7 +159,8 @@ def next_offset(points, limit, slope=None):
 # ------------------------------------------------------------------------------
 
 def oscillator(corner, band, vctrl):
-    """Oscillator, bias and the quad group load of bench osc, as deck lines."""
+    """Oscillator, bias and the quad group load of bench osc, with each
+    divide-by-16 as its clock input capacitance, as deck lines."""
     vdd = corner.vdd
     bits = "\n".join(f"vb{k}     band{k}  0      {vdd * ((band >> k) & 1)}" for k in range(4))
     return [f"""
@@ -159,8 +179,8 @@ cloadi  outi   0      100f
 cloadib outib  0      100f
 cloadq  outq   0      100f
 cloadqb outqb  0      100f
-xdivfb  vddl   0      outfb  fb     ducq4_div16
-xdivdm  vddl   0      outdm  dm     ducq4_div16
+cdivfb  outfb  0      {DIVIDER_INPUT}
+cdivdm  outdm  0      {DIVIDER_INPUT}
 .ic v(lp)=0.05 v(ln)=-0.05"""]
 
 
@@ -215,19 +235,22 @@ echo "control_load = $&load"
 # Detector and pump
 # ------------------------------------------------------------------------------
 
-def detector(corner, start, load, cycles, settle=SETTLE):
+def detector(corner, start, load, analysis, enabled=True):
     """Detector and pump into the filter, fed as in the core: ref through the
     reference buffer from an off-chip source that starts at start, fb from the
     divide-by-16 on a 2 GHz clock, and the two logic dividers on ref and fb.
-    Returns deck lines."""
+    The detector is enabled half a period before the reference starts, or
+    held in reset throughout. Returns deck lines with the analysis given."""
     vdd, vmid = corner.vdd, corner.vmid
     high = PERIOD / 2 - REF_EDGE
+    enable = start - PERIOD / 2
+    en = f"pwl(0 0 {enable} 0 {enable + 50e-12} {vdd})" if enabled else "0"
     return f"""
 vdd     vdd     0       {vdd}
 xbias   vdd     0       vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
 
 * Hold the detector in reset through the operating point and the divider's start
-ven     en      0       pwl(0 0 {start - PERIOD / 2} 0 {start - PERIOD / 2 + 50e-12} {vdd})
+ven     en      0       {en}
 
 * off-chip reference and its buffer
 vref    refsrc  0       pulse(0 {vdd} {start} {REF_EDGE} {REF_EDGE} {high} {PERIOD})
@@ -260,62 +283,116 @@ rstart  filter  start   1g
 
 .control
 set num_threads=1
-tran 1p {start + (settle + cycles + 1) * PERIOD} 0 10p
-meas tran charge integ i(vsense) from={start + (settle + 0.5) * PERIOD} to={start + (settle + 0.5 + cycles) * PERIOD}
-let per_cycle = charge / {cycles}
-echo "net_charge = $&per_cycle"
+{analysis}
 wrdata wave.txt v(ref) v(fb) v(vctrl)
 .endc"""
 
 
-def node_offset(corner, folder, start, cycles, settle=SETTLE):
-    """Mean of fb minus ref at the detector's inputs over the integrated cycles."""
+def charge_deck(corner, start, load, cycles, settle):
+    """Deck of a run that integrates the current into the filter over cycles
+    whole reference cycles after settle, from mid-cycle to mid-cycle."""
+    begin = start + (settle + 0.5) * PERIOD
+    end = begin + cycles * PERIOD
+    analysis = "\n".join([
+        f"tran 1p {end + TAIL} 0 10p",
+        f"meas tran charge integ i(vsense) from={begin} to={end}",
+        f"let per_cycle = charge / {cycles}",
+        'echo "net_charge = $&per_cycle"'])
+    return detector(corner, start, load, analysis)
+
+
+def edge_times(folder, corner):
     data = measure.read_columns(folder / "wave.txt", ["ref", "fb", "vctrl"])
-    window = data["time"] > start + (settle + 0.5) * PERIOD
-    time = data["time"][window]
-    edges_ref = measure.crossings(time, data["ref"][window], corner.vmid, "rise")[:cycles]
-    edges_fb = measure.crossings(time, data["fb"][window], corner.vmid, "rise")
+    return (data["time"],
+            measure.crossings(data["time"], data["ref"], corner.vmid, "rise"),
+            measure.crossings(data["time"], data["fb"], corner.vmid, "rise"))
+
+
+def reference_window(ref_edges, fb_edges, ref_start):
+    """Start of the reference source that puts its edge at the detector on
+    fb's second edge, and the earliest start of a window of one period that
+    holds it, from a run whose reference source started at ref_start."""
+    ref_edges = measure._edges(ref_edges, "reference edges")
+    fb_edges = measure._edges(fb_edges, "divided edges")
+    ref_start = measure._number(ref_start, "reference start")
+    if fb_edges.size < 2:
+        raise ValueError(f"fb gave {fb_edges.size} rising edges before {PHASE_STOP * 1e9:.1f} ns")
+    delay = ref_edges[0] - ref_start
+    if not 0 < delay < PERIOD / 4:
+        raise ValueError(f"reference buffer delay unreadable: {delay * 1e12:.1f} ps")
+    aligned = fb_edges[1] - delay
+    earliest = aligned - PERIOD / 2
+    if earliest < PERIOD / 2 + EDGE:
+        raise ValueError(f"fb's second edge at {fb_edges[1] * 1e9:.3f} ns leaves the detector "
+                         "no time in reset before the reference")
+    return aligned, earliest
+
+
+def phase(corner, load):
+    """fb's phase after the operating point, from a run with the detector held
+    in reset; returns the aligned start of the reference and the earliest."""
+    analysis = f"tran 1p {PHASE_STOP} 0 10p"
+    folder = ngspice(corner, "phase", detector(corner, PHASE_REF, load, analysis, enabled=False))
+    _, ref_edges, fb_edges = edge_times(folder, corner)
+    return reference_window(ref_edges, fb_edges, PHASE_REF)
+
+
+def node_offset(corner, folder, start, cycles, settle):
+    """Mean of fb minus ref at the detector's inputs over the integrated cycles."""
+    time, edges_ref, edges_fb = edge_times(folder, corner)
+    edges_ref = edges_ref[edges_ref > start + (settle + 0.5) * PERIOD][:cycles]
     if edges_ref.size < cycles:
         raise ValueError(f"{folder}: {edges_ref.size} reference edges for {cycles} cycles")
     return float(np.mean(measure.phase_offsets(edges_ref, edges_fb)))
 
 
-def charge_run(corner, start, load, cycles, name, settle=SETTLE):
+def charge_run(corner, start, load, cycles, name, settle):
     """Net charge a cycle and the measured offset at the detector's inputs."""
-    folder = ngspice(corner, name, detector(corner, start, load, cycles, settle))
+    folder = ngspice(corner, name, charge_deck(corner, start, load, cycles, settle))
     charge = printed(folder, ["net_charge"])["net_charge"]
     return charge, node_offset(corner, folder, start, cycles, settle), folder
 
 
-def wrapped(start):
-    """A start of the reference moved by whole periods into its range."""
-    return START + (start - START) % PERIOD
+def wrapped(start, earliest):
+    """A start of the reference moved by whole periods into the period from earliest."""
+    return earliest + (start - earliest) % PERIOD
+
+
+def first_step(point, limit):
+    """Offset of the second short run, from the first point and the guessed
+    slope, at least LEAST_STEP away from the first."""
+    offset = measure._number(point[0], "offset")
+    estimate = next_offset([point], limit, SLOPE_GUESS)
+    if abs(estimate - offset) < LEAST_STEP:
+        estimate = offset + (LEAST_STEP if estimate >= offset else -LEAST_STEP)
+    return estimate
 
 
 def lock(corner, load):
     """Offset of zero net charge by a secant on short runs, then on spur runs,
-    which must confirm it. Short and long runs integrate over different cycles,
-    so the two are never paired in one secant step. The divider's phase after
-    the operating point is not known, so a first run finds it, and the
-    reference is moved rather than the clock, whose start the divider's phase
-    does not follow."""
+    which must confirm it. Short and spur runs integrate over different
+    cycles, so the two are never paired in one secant step. The divider's
+    phase after the operating point is not known, so a first run finds it, and
+    the reference is moved rather than the clock, whose start the divider's
+    phase does not follow."""
     limit = PERIOD / 2 - 4 * EDGE
-    _, offset, _ = charge_run(corner, START, load, 1, "phase", settle=0)
-    start = wrapped(START + offset)
+    start, earliest = phase(corner, load)
 
-    short, long = [], []
+    short, long, estimate = [], [], 0.0
     for run in range(RUNS):
-        cycles = SPUR_CYCLES if long or (len(short) >= 2 and step < CLOSE) else COUNT
-        charge, offset, folder = charge_run(corner, start, load, cycles, f"charge{run}")
+        spur = bool(long) or (len(short) >= 2 and step < CLOSE)
+        settle, cycles = (SETTLE, SPUR_CYCLES) if spur else (SHORT_SETTLE, COUNT)
+        charge, offset, folder = charge_run(corner, start, load, cycles, f"charge{run}", settle)
         print(f"# offset {offset * 1e12:9.3f} ps  net charge {charge * 1e15:9.4f} fC"
               f"  over {cycles} cycles", file=sys.stderr)
+        if abs(offset - estimate) > CLOCK / 4:
+            raise ValueError(f"{folder}: offset {offset * 1e12:.1f} ps where "
+                             f"{estimate * 1e12:.1f} ps was set; the divider started in "
+                             "another state than in the first run")
 
-        if cycles == COUNT:
+        if not spur:
             short.append((offset, charge))
-            if len(short) == 1:
-                estimate = offset - FIRST_STEP if charge > 0 else offset + FIRST_STEP
-            else:
-                estimate = next_offset(short, limit)
+            estimate = first_step(short[0], limit) if len(short) == 1 else next_offset(short, limit)
         else:
             long.append((offset, charge))
             if len(long) == 1:
@@ -326,7 +403,7 @@ def lock(corner, load):
                 return estimate, start, folder
 
         step = abs(estimate - offset)
-        start = wrapped(start + offset - estimate)
+        start = wrapped(start + offset - estimate, earliest)
     raise ValueError(f"no zero of the net charge within {RUNS} runs: {short + long}")
 
 
@@ -342,9 +419,12 @@ def spurs(folder, start):
 
 def main():
     corner = Corner("pfdcp")
-    band, frequency, kvco = oscillator_gain(corner)
-    load = control_load(corner, band)
-    static, start, folder = lock(corner, load)
+    with stage("pfdcp", "oscillator"):
+        band, frequency, kvco = oscillator_gain(corner)
+        load = control_load(corner, band)
+    oscillator_cpu = sum(corner.cpu.values())
+    with stage("pfdcp", "lock"):
+        static, start, folder = lock(corner, load)
     ripple, half = spurs(folder, start)
 
     report("band", band)
@@ -357,6 +437,10 @@ def main():
     report("half_spur_dbc", spur_dbc(kvco, half, REFERENCE / 2))
     report("static_offset_ps", static * 1e12)
     report("static_phase_ps", abs(static) * 1e12)
+    for name, seconds in corner.cpu.items():
+        report(f"cpu_{name}_s", seconds)
+    report("cpu_oscillator_s", oscillator_cpu)
+    report("cpu_lock_s", sum(corner.cpu.values()) - oscillator_cpu)
     report("cpu_s", sum(corner.cpu.values()))
 
 

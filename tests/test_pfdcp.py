@@ -16,6 +16,7 @@ from pfdcp import (detrend, fourier_amplitude, gain, next_offset,
 
 F_REF  = 125e6
 PERIOD = 1 / F_REF
+CLOCK  = 0.5e-9
 
 
 def record(parts, cycles=16, steps=400, ramp=0.0):
@@ -162,47 +163,119 @@ def test_secant_slope_of_a_line():
 
 class FakeRuns:
     """Net charge of a line in the offset at the detector's inputs, which is an
-    unknown divider phase less the reference's start. Long runs read shift
-    higher than short ones."""
+    unknown divider phase less the reference's start and the buffer's delay.
+    Spur runs read shift higher than short ones."""
 
-    def __init__(self, zero, slope=290e-6, shift=0.0, phase=2.7e-9):
-        self.zero, self.slope, self.shift, self.phase, self.runs = zero, slope, shift, phase, []
+    def __init__(self, zero, slope=290e-6, shift=0.0, phase=12.7e-9, delay=0.4e-9):
+        self.zero, self.slope, self.shift, self.phase, self.delay = zero, slope, shift, phase, delay
+        self.runs = []
 
-    def __call__(self, corner, start, load, cycles, name, settle=pfdcp.SETTLE):
-        offset = (self.phase - start + PERIOD / 2) % PERIOD - PERIOD / 2
-        self.runs.append((offset, cycles))
+    def window(self, corner, load):
+        return pfdcp.reference_window([pfdcp.PHASE_REF + self.delay],
+                                      [self.phase - PERIOD, self.phase], pfdcp.PHASE_REF)
+
+    def __call__(self, corner, start, load, cycles, name, settle):
+        assert start >= self.phase - self.delay - PERIOD / 2
+        offset = (self.phase - self.delay - start + PERIOD / 2) % PERIOD - PERIOD / 2
+        self.runs.append((offset, cycles, settle))
         charge = self.slope * (offset - self.zero)
         if cycles == pfdcp.SPUR_CYCLES:
             charge += self.shift
         return charge, offset, Path(name)
 
 
-@pytest.mark.parametrize("zero", [-1.3e-12, 0.3e-12, 490e-12, -35e-12])
-@pytest.mark.parametrize("phase", [2.7e-9, -1.1e-9])
-def test_lock_finds_the_zero_and_ends_on_a_spur_run(monkeypatch, zero, phase):
-    runs = FakeRuns(zero, phase=phase)
+def fake(monkeypatch, runs):
     monkeypatch.setattr(pfdcp, "charge_run", runs)
+    monkeypatch.setattr(pfdcp, "phase", runs.window)
+    return runs
+
+
+@pytest.mark.parametrize("zero", [-1.3e-12, 0.3e-12, 6e-12, 490e-12, -35e-12])
+@pytest.mark.parametrize("phase", [12.7e-9, 10.1e-9, 17.3e-9])
+def test_lock_finds_the_zero_and_ends_on_a_spur_run(monkeypatch, zero, phase):
+    runs = fake(monkeypatch, FakeRuns(zero, phase=phase))
     estimate, start, folder = pfdcp.lock(None, 1e-12)
     assert estimate == pytest.approx(zero, abs=1e-15)
     assert abs(runs.runs[-1][0] - zero) < pfdcp.TOLERANCE
-    assert runs.runs[-1][1] == pfdcp.SPUR_CYCLES
+    assert runs.runs[-1][1:] == (pfdcp.SPUR_CYCLES, pfdcp.SETTLE)
+    assert all(run[1:] == (pfdcp.COUNT, pfdcp.SHORT_SETTLE) for run in runs.runs[:-1])
+
+
+@pytest.mark.parametrize("slope", [290e-6, 480e-6])
+def test_lock_near_the_zero_takes_two_short_runs_and_one_spur_run(monkeypatch, slope):
+    runs = fake(monkeypatch, FakeRuns(-4.8e-12, slope=slope))
+    pfdcp.lock(None, 1e-12)
+    assert [run[1] for run in runs.runs] == [pfdcp.COUNT, pfdcp.COUNT, pfdcp.SPUR_CYCLES]
+
+
+def test_lock_far_from_the_zero_takes_the_guessed_slope_first(monkeypatch):
+    runs = fake(monkeypatch, FakeRuns(450e-12, slope=350e-6))
+    pfdcp.lock(None, 1e-12)
+    assert runs.runs[1][0] == pytest.approx(450e-12 * 350e-6 / pfdcp.SLOPE_GUESS, rel=1e-9)
+    assert [run[1] for run in runs.runs] == [pfdcp.COUNT] * 3 + [pfdcp.SPUR_CYCLES]
 
 
 def test_lock_follows_the_spur_runs_where_short_runs_disagree(monkeypatch):
-    runs = FakeRuns(450e-12, shift=-1e-15)
-    monkeypatch.setattr(pfdcp, "charge_run", runs)
+    runs = fake(monkeypatch, FakeRuns(450e-12, shift=-1e-15))
     estimate, _, _ = pfdcp.lock(None, 1e-12)
     assert estimate == pytest.approx(450e-12 + 1e-15 / 290e-6, abs=1e-15)
+    assert [run[1] for run in runs.runs[-2:]] == [pfdcp.SPUR_CYCLES] * 2
 
 
-def test_lock_fails_where_no_zero_is_in_reach(monkeypatch):
-    monkeypatch.setattr(pfdcp, "charge_run", FakeRuns(5e-9))
+def test_lock_fails_where_the_divider_phase_moves(monkeypatch):
+    runs = FakeRuns(-4.8e-12)
+    moved = lambda corner, start, load, cycles, name, settle: \
+        runs(corner, start + (CLOCK if name == "charge1" else 0.0), load, cycles, name, settle)
+    monkeypatch.setattr(pfdcp, "charge_run", moved)
+    monkeypatch.setattr(pfdcp, "phase", runs.window)
     with pytest.raises(ValueError):
         pfdcp.lock(None, 1e-12)
 
 
-def test_wrapped_delay_stays_in_range_and_keeps_the_phase():
-    for start in (-3e-9, 0.0, 13.5e-9, 21.6e-9, 40e-9):
-        wrapped = pfdcp.wrapped(start)
-        assert pfdcp.START <= wrapped < pfdcp.START + PERIOD
+def test_lock_fails_where_no_zero_is_in_reach(monkeypatch):
+    fake(monkeypatch, FakeRuns(5e-9))
+    with pytest.raises(ValueError):
+        pfdcp.lock(None, 1e-12)
+
+
+def test_first_step_keeps_its_least_length_and_direction():
+    limit = 3e-9
+    assert pfdcp.first_step((0.0, -4e-12 * pfdcp.SLOPE_GUESS), limit) == pytest.approx(pfdcp.LEAST_STEP)
+    assert pfdcp.first_step((0.0, 1e-12 * pfdcp.SLOPE_GUESS), limit) == pytest.approx(-pfdcp.LEAST_STEP)
+    assert pfdcp.first_step((2e-12, 100e-12 * pfdcp.SLOPE_GUESS), limit) == pytest.approx(-98e-12)
+    with pytest.raises(ValueError):
+        pfdcp.first_step((0.0, 5e-9 * pfdcp.SLOPE_GUESS), limit)
+
+
+def test_wrapped_start_stays_in_its_period_and_keeps_the_phase():
+    earliest = 6.4e-9
+    for start in (-3e-9, 0.0, 6.4e-9, 13.5e-9, 21.6e-9, 40e-9):
+        wrapped = pfdcp.wrapped(start, earliest)
+        assert earliest <= wrapped < earliest + PERIOD
         assert (wrapped - start) / PERIOD == pytest.approx(round((wrapped - start) / PERIOD))
+
+
+# reference window from the run held in reset
+
+def test_reference_window_aligns_on_the_second_fb_edge():
+    # buffer delay 0.37 ns, fb edges at 2.83 and 10.85 ns
+    aligned, earliest = pfdcp.reference_window([1.87e-9, 9.87e-9], [2.83e-9, 10.85e-9, 18.85e-9],
+                                               1.5e-9)
+    assert aligned == pytest.approx(10.48e-9)
+    assert earliest == pytest.approx(10.48e-9 - PERIOD / 2)
+
+
+def test_reference_window_fails_without_a_second_fb_edge_or_a_delay():
+    with pytest.raises(ValueError):
+        pfdcp.reference_window([1.87e-9], [9.85e-9], 1.5e-9)
+    with pytest.raises(ValueError):
+        pfdcp.reference_window([1.4e-9], [2.83e-9, 10.85e-9], 1.5e-9)
+    with pytest.raises(ValueError):
+        pfdcp.reference_window([], [2.83e-9, 10.85e-9], 1.5e-9)
+    with pytest.raises(ValueError):
+        pfdcp.reference_window([1.87e-9], [2.83e-9, float("nan")], 1.5e-9)
+
+
+def test_reference_window_fails_where_the_detector_has_no_time_in_reset():
+    with pytest.raises(ValueError):
+        pfdcp.reference_window([1.87e-9], [0.2e-9, 8.2e-9], 1.5e-9)
