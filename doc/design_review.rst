@@ -273,7 +273,7 @@ pending list, with a hand calculation of the linear loop from the filter as buil
 written apart from the project's, and one reviewer with no part in the plan working the cases by
 hand. Entries 29, 30, 32 and 36 are repaired by later parts of the work (the quadrature path and the
 drawn oscillator), and their cases stand in signoff/pending until then. Entry 40 was found by the
-short transistor runs of this release and is not yet repaired.
+short transistor runs of this release and is repaired by the model's pump gain.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +390,9 @@ short transistor runs of this release and is not yet repaired.
        faster than the model, so agreement reads 26.4% at slow, and with the charge slopes the linear
        loop would cross over at 5.1 to 5.7 MHz at slow, above the bandwidth row.
      - serious
-     - Not yet repaired: the model is to take its pump gain from the net charge at a few phase errors,
-       and the loop is then to be re-centred on it (note loop_model_pump_charge).
-     - bench loop, row agreement (pending); bench model, rows bandwidth and phase_margin
+     - Repaired: bench model, bench bandhold and bench noise take the pump gain from the net charge
+       with fb 20 ps late and early, and Rref was lengthened 1.43 times to re-centre the loop on it.
+       The slow end of the reference range crosses over at 4.38 MHz, above the plan's 4.2 MHz, because
+       a lower pump current takes band_hold at fast towards the bandwidth row's 2 MHz floor (note
+       loop_model_pump_charge).
+     - bench loop, row agreement; bench model, rows bandwidth and phase_margin; bench bandhold
