@@ -70,53 +70,53 @@ A band chosen once at power-up must keep the loop in its rows while the die move
 
 The bench finds each band's usable edges with about 100 to 120 oscillator points a corner rather than about 330. Each run starts from its condition's operating point with the band's switch nodes set, the 1.80 V conditions are taken from 1.71 and 1.89 V with an anchor band's bend, and the two bands likeliest to set the least margin are swept at every condition while any other band is swept only where its margin, predicted from the bands swept there, comes within 10 MHz of the least swept one. On the same cells the unchanged bench gave 65.34, 63.00 and 19.15 MHz at tt, slow and fast, within 0.13 MHz of the figures below.
 
-The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit cf665bf (schematic with the extracted divider group), with the loop figures taken from the transimpedance to vctrl.
+The table below is from bench bandhold (runs bandhold_tt and bandhold_slow on commit 4dbabb5, bandhold_fast on commit ee7fcb6, schematic with the extracted divider group), with the loop figures taken from the transimpedance to vctrl and the pump gain. The pump gain is measured at the corner's own condition and scaled to the others by the reference current icp.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band_hold_mhz, least margin (MHz) | 65.2 | 63.0 | 19.2 |
+| band_hold_mhz, least margin (MHz) | 64.6 | 63.0 | 7.3 |
 | Search residual (MHz) | 45.7 | 50.1 | 40.9 |
 | Least margin's band | 1011 | 0111 | 1011 |
 | Chosen at (C, V) | 125, 1.71 | 125, 1.71 | -40, 1.89 |
 | Running at (C, V) | 125, 1.80 | -40, 1.89 | 125, 1.89 |
-| Usable control there (V) | 0.544 to 1.214 | 0.627 to 1.300 | 0.591 to 1.218 |
+| Usable control there (V) | 0.548 to 1.212 | 0.594 to 1.300 | 0.641 to 1.171 |
 | Lowest held control (V) | 0.677 | 0.652 | 0.693 |
-| Gain, bandwidth and margin there | 429 MHz/V, 3.11 MHz, 64.9 deg | 437 MHz/V, 3.13 MHz, 65.2 deg | 382 MHz/V, 2.83 MHz, 62.7 deg |
+| Gain, bandwidth and margin there | 429 MHz/V, 3.07 MHz, 64.9 deg | 437 MHz/V, 3.52 MHz, 64.0 deg | 382 MHz/V, 2.54 MHz, 62.3 deg |
 | Highest held control (V) | 1.121 | 1.138 | 1.146 |
-| Gain, bandwidth and margin there | 384 MHz/V, 3.08 MHz, 64.2 deg | 407 MHz/V, 3.23 MHz, 64.4 deg | 288 MHz/V, 2.39 MHz, 62.6 deg |
-| Oscillator points, CPU of the bench (s) | 121, 648 | 101, 583 | 119, 659 |
+| Gain, bandwidth and margin there | 384 MHz/V, 3.05 MHz, 64.2 deg | 407 MHz/V, 3.62 MHz, 63.2 deg | 288 MHz/V, 2.14 MHz, 61.9 deg |
+| Oscillator points, CPU of the bench (s) | 99, 547 | 101, 557 | 119, 649 |
 
-The fast margin rose from 6.5 to 19.2 MHz with the re-centred filter, whose wider phase margin widens the usable gain range. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
+The fast margin fell from 19.2 to 7.3 MHz when the loop was re-centred on the pump gain, because the lower pump current brings the bandwidth at fast's lowest held gain to 2.14 MHz, near the row's 2 MHz floor. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
 
 Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
 
 ## 4 Loop
 
-The pump current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The loop gain is the pump current times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the oscillator's own 1.1 to 1.3 pF on vctrl, which takes about 3 degrees at the crossover. The loop is centred so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees. C1 of 51 pF sets the zero near 0.58 MHz, and R3 of 0.9 kOhm puts the third pole near 120 MHz at fast (doc/notes/model_fast_margin_third_pole.md).
+The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The pump gain is the net charge a reference cycle for each second of phase error, with the detector pulsing into the filter, from runs with fb 20 ps late and 20 ps early. It is 1.4 to 1.6 times the DC current, because each pulse delivers more than the DC current times its width. The loop gain is the pump gain times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the oscillator's own 1.1 to 1.3 pF on vctrl, which takes about 3 degrees at the crossover. The loop is centred so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees, except at the top of the reference range at slow, which crosses over at 4.38 MHz. A lower pump current would bring it inside, but would take band_hold at fast, 7.3 MHz, towards the bandwidth row's 2 MHz floor. C1 of 51 pF sets the zero near 0.58 MHz, and R3 of 0.9 kOhm puts the third pole near 120 MHz at fast (doc/notes/model_fast_margin_third_pole.md).
 
 | Part | Value at tt | Note |
 |---|---|---|
-| Icp | 294 uA | bench model, up current into cpout at vmid |
+| Pump gain | 301 uA up, 281 uA down | bench model, fb 20 ps late and early (DC current 208 uA at vmid) |
 | R1 | 5.4 kOhm | res_high_po, w 1.41 um |
 | C1 | 51 pF | 28 cap_mim_m3_1 plates of 30 x 30 um |
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
 | R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 190 MHz at tt and 120 MHz at fast with the oscillator's load on vctrl |
 
-The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load (run model_main, `signoff sim signoff/ducq4.toml model` at tt, slow and fast on commit a666f0d). The lock time runs from reset and includes the 220-cycle settle wait.
+The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load (runs model_tt and model_slow, and ducq4.sim.model at fast, `signoff sim signoff/ducq4.toml model` on commit 3047e8c). The lock time runs from reset and includes the 220-cycle settle wait.
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 121.875 | 1010 | 0.937 | 424 | 3.19 | 63.9 | 16.98 |
-| tt | 125.000 | 1000 | 0.932 | 457 | 3.42 | 63.6 | 16.56 |
-| tt | 128.125 | 0110 | 0.902 | 488 | 3.63 | 63.0 | 16.15 |
-| slow | 121.875 | 0111 | 0.843 | 495 | 3.49 | 63.3 | 16.98 |
-| slow | 125.000 | 0101 | 0.806 | 528 | 3.70 | 62.4 | 16.56 |
-| slow | 128.125 | 0100 | 0.875 | 557 | 3.90 | 62.4 | 16.15 |
-| fast | 121.875 | 1101 | 0.904 | 412 | 3.26 | 61.7 | 16.98 |
-| fast | 125.000 | 1011 | 0.925 | 434 | 3.42 | 61.9 | 16.56 |
-| fast | 128.125 | 1001 | 0.938 | 461 | 3.62 | 62.0 | 16.15 |
+| tt | 121.875 | 1010 | 0.937 | 424 | 3.26 | 63.8 | 16.98 |
+| tt | 125.000 | 1000 | 0.932 | 457 | 3.49 | 63.4 | 16.56 |
+| tt | 128.125 | 0110 | 0.902 | 488 | 3.70 | 62.9 | 16.15 |
+| slow | 121.875 | 0111 | 0.843 | 495 | 3.92 | 61.9 | 16.98 |
+| slow | 125.000 | 0101 | 0.806 | 528 | 4.15 | 60.8 | 16.56 |
+| slow | 128.125 | 0100 | 0.875 | 557 | 4.38 | 60.8 | 16.15 |
+| fast | 121.875 | 1101 | 0.904 | 412 | 2.91 | 61.7 | 16.98 |
+| fast | 125.000 | 1011 | 0.925 | 434 | 3.05 | 62.0 | 16.56 |
+| fast | 128.125 | 1001 | 0.938 | 461 | 3.23 | 62.2 | 16.15 |
 
-The model takes the pump current from DC operating points. The detector and pump pulsing into the filter deliver more charge per unit of phase error near lock: 393, 359 and 477 uA at tt, slow and fast from the net charge at 0 and 20 ps of offset in bench pfdcp (run pfdcp_main), against DC currents of 294, 235 and 367 uA. With those slopes in place of the DC currents, the same transimpedances and gains give 4.2 to 4.7 MHz at tt, 5.1 to 5.7 MHz at slow and 4.2 to 4.6 MHz at fast, with 55.4 to 61.7 degrees, so the loop in lock at slow is likely to cross over above the row's 5 MHz, which the model's figure does not show. The agreement row at slow shows the same gap (below), and both stay open in signoff/pending until the model takes its pump gain from the charge slope and the loop is re-centred on it.
+The pump gains are 301 / 281 uA up / down at tt, 266 / 262 at slow and 324 / 331 at fast, from DC currents of 208, 167 and 260 uA. Before the model took its gain from the charge slope, it used the DC currents, and the loop, centred on them with a 1.43 times shorter Rref, would have crossed over at up to 5.8 MHz at slow with 54.9 degrees (doc/notes/loop_model_pump_charge.md).
 
 ### 4.1 Closed loop
 
@@ -126,7 +126,7 @@ The settling run has the detector, pump, filter, hold switch, reference buffer, 
 
 The two short runs have every block on transistors with the drawn group's extraction and four phases into 100 fF. Each starts from the settling run's final band and control voltage, with the filter preset to it and fb 100 ps late or 100 ps early, and runs ten reference cycles after the loop closes. The pump current is read through a 0 V ammeter between the pump and cpout in the bench's own copy of the core. An open run of the same length times the closing and gives the oscillator's own drift. The model is started in the same band, control voltage and phase error, with its curve moved to the open run's frequency, and the agreement is the larger difference of the phase records over cycles 1 to 10, as a share of the 100 ps step.
 
-The table below gives the figures from the whole `.ci/run` on a clean clone of commit cf665bf with an empty HOME (every core busy), each with its run. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
+The table below gives the figures of bench loop (runs loop_tt and loop_slow on commit 3047e8c, and loop_fast on commit 4dbabb5, about half the cores busy), each with its run. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
@@ -135,19 +135,19 @@ The table below gives the figures from the whole `.ci/run` on a clean clone of c
 | Control for 4.0 GHz (V) | oscillator runs | 0.867 | 0.844 | 0.903 |
 | Delay from the tank to fb (ps) | oscillator runs | 805 | 1087 | 608 |
 | Locked (row lock) | settling run | 1 | 1 | 1 |
-| Phase error about the mean (ps, row lock_error) | settling run | 0.14 | 0.19 | 0.01 |
-| Drift of the mean over the last 40 cycles (ps) | settling run | 0.12 | 0.17 | 0.01 |
-| Static offset, divided minus reference (ps) | settling run | -5.70 | 2.10 | -6.52 |
+| Phase error about the mean (ps, row lock_error) | settling run | 0.18 | 0.27 | 0.01 |
+| Drift of the mean over the last 40 cycles (ps) | settling run | 0.14 | 0.23 | 0.01 |
+| Static offset, divided minus reference (ps) | settling run | -3.44 | 2.55 | -4.52 |
 | Tank cycles between divided edges, least and largest (row transistor_ratio) | short runs | 32, 32 | 32, 32 | 32, 32 |
-| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 113.8, -83.7 | 104.0, -69.8 | 125.7, -99.7 |
-| vctrl moved by cycle 5, fb late and early (mV) | short runs | 18.3, -14.1 | 19.0, -13.5 | 17.3, -14.4 |
+| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 87.8, -68.2 | 84.5, -59.9 | 94.9, -82.4 |
+| vctrl moved by cycle 5, fb late and early (mV) | short runs | 14.2, -12.0 | 15.7, -11.9 | 13.3, -12.3 |
 | Correction of the right sign (row transistor_correction) | short runs | 1 | 1 | 1 |
-| Oscillator's open-loop drift over the same length (ps) | open run | 37.1 | 45.5 | 36.7 |
-| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 11.1, 6.0 | 26.4, 12.7 | 4.9, 5.7 |
-| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 30.91 | 27.69 | 35.25 |
-| CPU of the whole bench (s) | | 1,397 | 1,398 | 1,564 |
+| Oscillator's open-loop drift over the same length (ps) | open run | 37.1 | 45.6 | 36.7 |
+| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 11.9, 7.2 | 3.0, 6.9 | 11.3, 7.3 |
+| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 30.65 | 27.49 | 34.91 |
+| CPU of the whole bench (s) | | 1,297 | 1,320 | 1,563 |
 
-The agreement at slow misses the row's 20% and stands in signoff/pending. The transistors take the offset down faster than the model because the model takes its pump gain from DC currents (section 4, doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 2 to 2.5 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
+The agreement at slow was 26.4% while the model took its pump gain from DC currents (doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 2 to 2.5 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
 
 The whole transistor loop is kept outside CI as `make loop-whole` (bench loop_whole of benches/blocks.toml). It closes every block on transistors, with the drawn group's extraction, from a 300 ps step for 110 reference cycles at tt, and compares the model over cycles 5 to 40. Its one run at tt with the 51 pF filter (run loop_whole_tt, `signoff sim signoff/ducq4.toml loop --corner tt` on commit cae8fcf, whose bench loop was then the whole loop) locked, with 1.12 ps of phase error about the mean, 1.44 ps of drift over the last 40 cycles, a static offset of -3.13 ps, agreement with the model of 6.96% of the step and 30.9 mW. Its closed run took 2,527 CPU seconds. doc/plots/lock_tt.png shows the phase and the cycle mean of vctrl from that run, with the model's step response beside it. A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
@@ -157,23 +157,23 @@ The detector is a tristate NAND phase-frequency detector whose reset pulse lasts
 
 Bench pfdcp (benches/pfdcp.py) runs the detector and pump on transistors into ducq4_lf, with the oscillator's measured capacitance on vctrl. ref comes through ducq4_refbuf from a 50 Ohm source with 200 ps edges, fb from ducq4_div16 clocked at 2 GHz, and both logic dividers are attached. The bench finds the offset at which the net charge a cycle is zero, which is where the loop settles, and takes the ripple on vctrl there over 12 reference cycles. Each spur is the estimate 20 log10(Kvco A / 2f) of narrow-band FM for a ripple of amplitude A at the offset f, with Kvco measured at vmid plus and minus 25 mV in the band that the search chooses. The figures below are from the schematic with the extracted divider group.
 
-The figures of bench pfdcp below are from the whole `.ci/run` on a clean clone of commit fc4b13e.
+The figures of bench pfdcp below are from runs pfdcp_tt, pfdcp_slow and pfdcp_fast on commit 3047e8c.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Band chosen, its frequency at vmid (GHz) | 1000, 3.984 | 0101, 4.025 | 1011, 4.008 |
 | Oscillator gain there (MHz/V) | 452.3 | 550.7 | 441.0 |
 | Oscillator capacitance on vctrl (pF) | 1.215 | 1.134 | 1.265 |
-| Ripple on vctrl at the reference (uV) | 126.0 | 128.0 | 114.7 |
-| Reference spur, spur_dbc (dBc) | -72.8 | -71.0 | -73.9 |
-| Ripple on vctrl at half the reference (uV) | 0.21 | 2.07 | 0.30 |
-| Half-reference spur, half_spur_dbc (dBc) | -122.4 | -100.8 | -119.5 |
-| Static phase error, static_phase_ps (ps) | 3.66 | 4.62 | 2.57 |
-| CPU (s) | 206 | 211 | 255 |
+| Ripple on vctrl at the reference (uV) | 158.6 | 170.2 | 148.7 |
+| Reference spur, spur_dbc (dBc) | -70.8 | -68.5 | -71.6 |
+| Ripple on vctrl at half the reference (uV) | 0.02 | 2.41 | 0.08 |
+| Half-reference spur, half_spur_dbc (dBc) | -141.7 | -99.5 | -131.0 |
+| Static phase error, static_phase_ps (ps) | 2.69 | 4.30 | 1.04 |
+| CPU (s) | 250 | 216 | 303 |
 
 The spur row (at most -40 dBc) is judged at every corner, with slow the corner that the specification names, and the project's own row holds the half-reference spur to the same -40 dBc. Before the repairs of this release the same bench gave a static offset of -23.98 ps and a half-reference spur of -69.1 dBc at tt (run before6_all_tt, schematic). The planted circuit fault (tests/faults/circuit_dump_tail.patch) puts the dump follower's tail on cpout, and the loop then holds the filter only with fb about 0.5 ns late, which gives a spur near -30 dBc.
 
-Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscillator on vctrl. Its figures below are from the schematic (`make blocks`, runs cp_tt2, cp_slow and cp_fast, and cp_slow_cold at ss, -40 C and 1.71 V).
+Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscillator on vctrl. Its figures below are from the schematic (`make blocks`, runs cp_tt2, cp_slow and cp_fast, and cp_slow_cold at ss, -40 C and 1.71 V), with the 1.43 times shorter Rref of the earlier release. At tt with today's Rref (run blk_cp on commit ee7fcb6) it gives 207.7 / 207.7 uA, 0.04% of mismatch and 0.0016 fC a cycle at zero phase error.
 
 | Figure | tt | slow | fast | ss, -40 C, 1.71 V |
 |---|---|---|---|---|
@@ -184,23 +184,23 @@ Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscil
 
 ## 6 Jitter budget
 
-The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench noise computes it at tt (benches/noise.py with model/noise.py) with the loop locked at 125 MHz. It finds its own lock point, the band that the power-up search chooses at vmid and the control voltage for 4.0 GHz there, and takes the measured pump current and the transimpedance from cpout to vctrl with the oscillator attached. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
+The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench noise computes it at tt (benches/noise.py with model/noise.py) with the loop locked at 125 MHz. It finds its own lock point, the band that the power-up search chooses at vmid and the control voltage for 4.0 GHz there, and takes the measured pump gain (section 4) and the transimpedance from cpout to vctrl with the oscillator attached. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
 
 The oscillator's impulse sensitivity function is measured on the oscillator with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The bias block's low-frequency noise reaches the oscillator through vbp_vco and vvar and is taken through the frequency pushing of those lines, measured with offsets of 5 mV either way. The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are counted at the 0.1 ps of the plan and are not simulated.
 
-The budget below is from bench noise at tt (run noise_main, `signoff sim signoff/ducq4.toml noise` on commit a666f0d, schematic with the extracted divider group, estimate), in band 1000 at 0.932 V with 457 MHz/V.
+The budget below is from bench noise at tt (run noise_tt, `signoff sim signoff/ducq4.toml noise` on commit 4dbabb5, schematic with the extracted divider group, estimate), in band 1000 at 0.932 V with 457 MHz/V.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Oscillator, total | 0.99 |
-| Varactor bias (vvar and taps) | 0.99 |
+| Oscillator, total | 1.00 |
+| Varactor bias (vvar and taps) | 1.00 |
 | Bias block through vbp_vco | 0.08 |
 | Pair, tail, tank and varactors | 0.04, 0.04, 0.03, 0.02 |
-| Pump | 0.76 |
+| Pump | 0.64 |
 | Filter (R1 and R3) | 0.13 |
 | Reference floor of -150 dBc/Hz | 0.15 |
 | Dividers and buffers (planned, not simulated) | 0.10 |
-| Total, root sum of squares | 1.27 |
+| Total, root sum of squares | 1.21 |
 
 The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The oscillator's share comes from the bias core's flicker on vvar (257 nV/rtHz at 1 MHz against 241 MHz/V of pushing, doc/notes/noise_vvar_flicker.md), and the pump's mostly from flicker of its current sources. The figures behind the budget, from the same run, are below.
 
@@ -210,11 +210,11 @@ The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The os
 | Doubled kicks against the fitted ISF (% of peak) | 0.34 |
 | Free-running oscillator at 1 MHz (dBc/Hz) | -87.0 |
 | Pushing from vbp_vco, vvar (MHz/V) | -21.4, -241 |
-| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 81.8 |
-| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -95.3, -96.7, -116.9 |
-| CPU of the budget, of bench noise (s) | 380, 428 |
+| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 66.7 |
+| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -96.6, -97.0, -117.7 |
+| CPU of the budget, of bench noise (s) | 382, 470 |
 
-The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run. The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's figures assume the DC pump current (section 4).
+The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run. The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's share fell from 0.76 to 0.64 ps with the 0.7 times smaller pump current.
 
 ## 7 Logic
 
