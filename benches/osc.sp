@@ -44,21 +44,30 @@ cloadi  outi   0      100f
 cloadib outib  0      100f
 cloadq  outq   0      100f
 cloadqb outqb  0      100f
-xdivfb  vddl   0      outfb  fb     ducq4_div16
-xdivdm  vddl   0      outdm  dm     ducq4_div16
+
+* divide-by-16 loads on their own supply
+* The band sweep runs them unpowered, which takes a quarter off its Newton
+* iterations and leaves the band frequencies unchanged.
+vdd16   vdd16  0      {vdd}
+xdivfb  vdd16  0      outfb  fb     ducq4_div16
+xdivdm  vdd16  0      outdm  dm     ducq4_div16
 
 * differential probe
 ediff   vd     0      lp     ln     1
 
 * The kick makes every run start from the same small differential state.
+* Its operating point goes straight to source stepping, because Newton fails
+* on the kicked tank at every corner and gmin stepping fails at fast, where
+* it took about half of each sweep run's time.
 .ic v(lp)=0.05 v(ln)=-0.05
-.options method=trap
+.options method=trap klu noinit noopiter gminsteps=0
 
 .control
 set num_threads=1
 let supply = @vdd[dc]
 let vmid   = supply/2
 shell rm -f osc_table.txt
+save vd lp vdd#branch vramp#branch
 
 * swing, power and control capacitance at the middle band
 alter vctrl dc = vmid
@@ -90,13 +99,27 @@ echo "ctrl_cap_pf = $&ctrl_cap_pf"
 alter @vramp[pulse] = [ 0 0 0 1n 1n 1p 100n ]
 
 * band sweep
-* The swing settles within 1 ns of the kick. Four cycles counted from 1.6 ns
-* read within 2.5 MHz of 12 cycles from 6 ns, and with the divide-by-16 loads
-* the longer count would take three times the bench's 5 minutes.
+* The swing settles within 1 ns of the kick. Four cycles are counted from
+* 1.2 ns, which reads about 1 MHz above a count from 1.6 ns on average and
+* 2.4 MHz at most, and moves the rows' figures as below (runs osc_base and
+* osc_speed at each corner, schematic with the extracted divider group).
+*
+*   figure         tt before/after     slow before/after   fast before/after
+*   f_low_ghz      3.5315   3.5336     3.3872   3.3886     3.6957   3.6976
+*   f_high_ghz     4.7158   4.7154     4.5560   4.5558     4.8610   4.8607
+*   overlap_pct    84.861   84.837     83.459   83.393     84.332   84.324
+*   reach_mhz      128.80   128.61     124.08   124.80     133.82   133.58
+*
+* Each run stops 20 ps past the fifth rise after 1.2 ns that a lower frequency
+* predicts, taken from the band's previous point or, at the lowest control,
+* from the previous band's less 5%. A run that falls short is repeated to
+* 3.2 ns.
 destroy all
+alter vdd16 dc = 0
 let points  = 0
 let missed  = 0
 let freq    = 0
+let first   = 0
 let control = 0
 let code    = 0
 while code < 16
@@ -112,19 +135,41 @@ while code < 16
   while step < 5
     let control = 0.4 + 0.225*step
     alter vctrl dc = control
-    tran 4.5p 3.2n 0 4.5p
-    let t_start = 0
-    let t_stop  = 0
-    meas tran t_start when v(vd)=0 rise=1  td=1.6n
-    meas tran t_stop  when v(vd)=0 rise=5  td=1.6n
-    if t_stop > t_start
-      let const.freq   = 4/(t_stop - t_start)
-      let const.points = const.points + 1
+    if step = 0
+      let guess = 0.95*first
     else
-      let const.freq   = 0
-      let const.missed = const.missed + 1
+      let guess = freq
     end
-    destroy all
+
+    * first band or a missed point
+    if guess < 3e9
+      let guess = 3e9
+    end
+
+    let stop = 1.22n + 5/guess
+    let freq = 0
+    repeat 2
+      if freq = 0
+        tran 4.5p $&stop 0 4.5p
+        let t_start = 0
+        let t_stop  = 0
+        meas tran t_start when v(vd)=0 rise=1  td=1.2n
+        meas tran t_stop  when v(vd)=0 rise=5  td=1.2n
+        if t_stop > t_start
+          let const.freq = 4/(t_stop - t_start)
+        end
+        destroy all
+      end
+      let stop = 3.2n
+    end
+    if freq > 0
+      let points = points + 1
+    else
+      let missed = missed + 1
+    end
+    if step = 0
+      let first = freq
+    end
     echo "$&code $&control $&freq" >> osc_table.txt
     let step = step + 1
   end
