@@ -288,25 +288,26 @@ The flow's extraction is taken at nominal RC for both corners, where sign-off pr
 The behavioural model (model/) is an ngspice deck that runs the whole loop from reset through the band search to lock in about 10 CPU seconds for 24 us. Bench model (benches/model.py) measures every block that it needs at the corner, fits the model and runs it. Its figures are from the model, fitted to the schematic.
 
 - The oscillator's band table is measured by bench model itself, with the oscillator, its bias and the drawn group as in bench osc. Every band is taken at vmid for the search, and each band that the search chooses at 3.9, 4.0 and 4.1 GHz gets points 0.1 V apart out from vmid until they hold its target, 22 points a corner against 80 for bench osc's whole table. A B-source picks the selected band's frequency against vctrl, flat beyond the end points, and a Verilog-A block (model/ducq4_osc.va, compiled by OpenVAF) integrates it into the divided phase. OpenVAF has no array parameters, so the tables cannot live in the Verilog-A block itself.
-- The detector and pump are an averaged characteristic. The phase error is a node of its own that integrates the reference frequency less the divided frequency, is held at its start value while en is low, and is clamped to one cycle either way. The pump current is the measured up or down current times the phase error, plus the measured net charge a cycle and the idle leakage. It fades out within 0.1 V of either rail, as the pump's transistors do.
+- The detector and pump are an averaged characteristic. The phase error is a node of its own that integrates the reference frequency less the divided frequency, is held at its start value while en is low, and is clamped to one cycle either way. The pump current is the measured up or down pump gain times the phase error, plus the measured net charge a cycle and the idle leakage. The gains are the net charge a cycle per second of phase error with the detector and pump pulsing into the filter, fb 20 ps late and 20 ps early, since the DC currents fall 1.4 to 1.6 times short of them. It fades out within 0.1 V of either rail, as the pump's transistors do.
 - The filter is ducq4_lf itself (the kit's res_high_po and cap_mim_m3_1 at the corner), with the oscillator's measured capacitance on vctrl. The hold switch is its measured on-resistance to the measured vmid and its source resistance.
 - The logic is rtl/, compiled by Verilator through `ngspice vlnggen` into d_cosim, with clk_logic and clk_fbh made from the model's reference and divided phase.
 
 The bandwidth and phase margin come from the linear loop (model/linear.py) at the control voltage where each cold start locked, with the oscillator's gain there from the band table and the transimpedance from cpout to vctrl measured by an .ac run with the pump, hold switch and oscillator attached. The detector's sampling is counted as a delay of half a reference period.
 
-The fit and the other figures of bench model at each corner are below (run model_main on commit a666f0d). Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
+The fit and the other figures of bench model at each corner are below (runs model_tt and model_slow, and ducq4.sim.model at fast, on commit 3047e8c). Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Pump up current (uA) | 294.1 | 234.9 | 367.2 |
-| Pump down current (uA) | 294.2 | 235.7 | 365.8 |
-| Net pump charge a cycle at zero phase error (fC) | 0.42 | -0.24 | 0.40 |
+| Pump up gain (uA) | 300.7 | 266.3 | 324.2 |
+| Pump down gain (uA) | 280.8 | 261.6 | 330.7 |
+| Pump DC current up, down (uA) | 208.4, 208.4 | 166.7, 167.3 | 259.7, 258.6 |
+| Net pump charge a cycle at zero phase error (fC) | -0.05 | -0.41 | -0.22 |
 | Oscillator's capacitance on vctrl at 3 MHz (pF) | 1.215 | 1.134 | 1.265 |
 | Lock from 0.9 cycle ahead (us) | 16.56 | 16.56 | 16.56 |
 | Lock from 0.9 cycle behind (us) | 16.56 | 16.56 | 16.56 |
-| CPU of the whole bench (s) | 325 | 243 | 248 |
+| CPU of the whole bench (s) | 285 | 281 | 345 |
 
-The agreement with the transistors is given in section 4.1. The model's static offset is the net charge over the pump current, while the transistor loop's offset also holds the detector's response to unequal input edges, which the model does not see (section 5). doc/plots/lock_tt.png shows the model's step beside the whole transistor loop at tt, and doc/plots/startup_tt.png a cold start at 125 MHz from an earlier release's run.
+The agreement with the transistors is given in section 4.1. The model's static offset is the net charge over the pump gain, while the transistor loop's offset also holds the detector's response to unequal input edges, which the model does not see (section 5). doc/plots/lock_tt.png shows the model's step beside the whole transistor loop at tt, and doc/plots/startup_tt.png a cold start at 125 MHz from an earlier release's run.
 
 ## 9 Blocks
 
@@ -316,8 +317,8 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 |---|---|---|
 | refbuf | 35 ps rise, 213 ps delay, 50.3% duty | refbuf |
 | pfd | reset delay 193 ps (226 ps at slow, 277 ps at ss, -40 C and 1.71 V), runs cp_tt2, cp_slow, cp_slow_cold | cp |
-| cp | 293.3 uA up and down at 0.85 V with icp from ducq4_bias, 0.05% mismatch, 0.52 fC net charge a cycle at zero phase error into the filter as built (run cp_tt2) | cp |
-| bias | 49.4 uA and 50.1 uA references, icp 29.3 uA, vmid 0.900 V, vvar 1.173 V, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
+| cp | 207.7 uA up and down at 0.85 V with icp from ducq4_bias, 0.04% mismatch, 0.0016 fC net charge a cycle at zero phase error into the filter as built (run blk_cp) | cp |
+| bias | 49.4 uA and 50.1 uA references, icp 20.7 uA (run blk_bias), vmid 0.900 V, vvar 1.173 V, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
 | hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us and at ss, -40 C, 1.71 V in 2.61 us with the 51 pF C1 and 0.9 kOhm R3 (run hold_A), 1.24 us at slow with the earlier 33 pF C1 (run c18_hold_slow) | hold |
 | div2 | 236 mV peak differential least input at 4.0 GHz on the bare schematic after the re-centring on the extraction (38 mV before); the extracted group divides the tank at every corner (section 10) | div2 |
 | phbuf | resized against mismatch, see section 10 | divider, quad |
@@ -380,9 +381,9 @@ The oscillator ran at 4.015, 3.885 and 4.176 GHz at tt, slow and fast in band 01
 
 ## 12 Open items
 
-Five rows of the specification are not met, and signoff/pending lists each with its best figure and the run that showed it. Under mismatch the drawn divider group's worst quadrature error is 4.08, 3.96 and 4.25 degrees at tt, slow and fast against 3 degrees, and one fast sample of 30 has a lowest duty cycle of 47.98% against 48% (section 10). At slow_cold the phase buffers stay still in 25 of 30 samples and the feed buffer and its dummy give no logic edge in any, so quadrature, both duty rows and feed_misses fail there, and one slow sample's feed buffer reaches only 77% of the supply. The model's agreement with the short transistor runs is 26.4% at slow against 20%, because the model takes its pump gain from DC currents (section 4). The stretch row on jitter is missed at 1.27 ps against 1.0 ps, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
+Four rows of the specification are not met, and signoff/pending lists each with its best figure and the run that showed it. Under mismatch the drawn divider group's worst quadrature error is 4.08, 3.96 and 4.25 degrees at tt, slow and fast against 3 degrees, and one fast sample of 30 has a lowest duty cycle of 47.98% against 48% (section 10). At slow_cold the phase buffers stay still in 25 of 30 samples and the feed buffer and its dummy give no logic edge in any, so quadrature, both duty rows and feed_misses fail there, and one slow sample's feed buffer reaches only 77% of the supply. The stretch row on jitter is missed at 1.21 ps against 1.0 ps, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
 
-- With the pump gain measured from the charge slope, the linear loop at slow would cross over at 5.1 to 5.7 MHz, above the bandwidth row. The model's pump gain is to be taken from the charge slope and the loop re-centred on it.
+- The top of the reference range at slow crosses over at 4.38 MHz, above the plan's 4.2 MHz, and band_hold at fast holds 7.3 MHz of margin (section 4).
 - The jitter budget counts the dividers and buffers at the plan's 0.1 ps without simulating them, and the bias core's flicker on vvar sets most of the oscillator's share.
 - Bench osc, the model's band table and bench bandhold drive vctrl from an ideal source, so their bands sit about 26 MHz above the core's at tt.
 - The search's chosen band reaches the core on the same clk_logic edge that closes the loop, not one edge earlier.
