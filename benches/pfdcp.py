@@ -53,11 +53,12 @@ TOLERANCE    = 2e-12
 CLOSE        = 25e-12
 RUNS         = 8
 
-# The first step takes a slope near the charge slope at every corner (393,
-# 359 and 477 uA at tt, slow and fast in run pfdcp_main, schematic), so that
+# The first step takes a slope near the charge slope at every corner (291,
+# 264 and 327 uA at tt, slow and fast in bench model's runs model_tt,
+# model_slow and ducq4.sim.model on commit 3047e8c, schematic), so that
 # the second short run lands near the zero, and at least LEAST_STEP away from
 # the first so that the secant is well conditioned.
-SLOPE_GUESS  = 400e-6
+SLOPE_GUESS  = 300e-6
 LEAST_STEP   = 5e-12
 
 # ------------------------------------------------------------------------------

@@ -67,25 +67,33 @@ class Captured(Exception):
     pass
 
 
-def test_net_charge_and_reset_width_share_one_deck(monkeypatch):
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-    import noise
+class Corner:
+    vdd, vmid = 1.8, 0.9
 
-    class Corner:
-        vdd, vmid = 1.8, 0.9
 
+def captured_decks(monkeypatch, modules, measures):
+    """Each deck that the measures would run, by name, stopped before ngspice."""
     decks = {}
 
     def capture(corner, name, body, includes=()):
         decks[name] = body
         raise Captured
 
-    monkeypatch.setattr(model, "ngspice", capture)
-    monkeypatch.setattr(noise, "ngspice", capture)
-    for measure in (lambda: model.net_charge(Corner, 125e6), lambda: noise.reset_width(Corner, 125e6)):
+    for module in modules:
+        monkeypatch.setattr(module, "ngspice", capture)
+    for measure in measures:
         with pytest.raises(Captured):
             measure()
+    return decks
 
+
+def test_net_charge_and_reset_width_share_one_deck(monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import noise
+
+    decks = captured_decks(monkeypatch, (model, noise),
+                           (lambda: model.net_charge(Corner, 125e6),
+                            lambda: noise.reset_width(Corner, 125e6)))
     circuit = {name: body.split(".control")[0] for name, body in decks.items()}
     assert circuit["charge"] == circuit["noise_reset"]
     assert "vsense cpout  filter 0" in circuit["charge"]
@@ -109,20 +117,9 @@ def test_pump_gain_refuses_swapped_or_flat_charges(late, early):
 
 
 def test_pump_gain_decks_share_the_detector_deck(monkeypatch):
-    class Corner:
-        vdd, vmid = 1.8, 0.9
-
-    decks = {}
-
-    def capture(corner, name, body, includes=()):
-        decks[name] = body
-        raise Captured
-
-    monkeypatch.setattr(model, "ngspice", capture)
-    for measure in (lambda: model.net_charge(Corner, 125e6, 20e-12, "charge_late"),
-                    lambda: model.charge_slope(Corner, 125e6, 20e-12)):
-        with pytest.raises(Captured):
-            measure()
+    decks = captured_decks(monkeypatch, (model,),
+                           (lambda: model.net_charge(Corner, 125e6, 20e-12, "charge_late"),
+                            lambda: model.charge_slope(Corner, 125e6, 20e-12)))
     circuit = {name: body.split(".control")[0] for name, body in decks.items()}
     assert circuit["charge_late"] == circuit["pump_gain"]
     assert "vlate  late   0      pulse(0 1.8 2.02e-09 100p" in circuit["pump_gain"]
