@@ -59,6 +59,9 @@ SHORT_CYCLES  = 10
 SHORT_RELEASE = 6e-9
 SHORT_OPEN    = 13e-9
 SHORT_MARGIN  = 0.5e-9
+
+# 0.1 mV moves the tank about 50 kHz, under 1 ps over the open run.
+OPEN_TOLERANCE = 0.1e-3
 CHARGE_CYCLES = (2, 5)
 POWER_CYCLES  = 5
 MODEL_ENABLE  = 20e-9
@@ -577,19 +580,34 @@ def fb_run(corner, circuit, error, first, latency, stop, name):
     return short_record(corner, data, enable)
 
 
-def short_runs(corner, band, curve, vctrl):
-    """The fb-late and fb-early runs, each closed for SHORT_CYCLES from the
-    same open run, which also gives the oscillator's own drift, and beside
-    them the model's fit on the band's curve moved to the open run's frequency."""
-    circuit = Circuit(band, vctrl, "ducq4_core_probed", probed_core(CORE_DECK.read_text()),
-                      release=SHORT_RELEASE)
-    with stage(BENCH, "open run"):
-        opened = open_run(corner, circuit, SHORT_OPEN + SHORT_CYCLES * PERIOD + SHORT_MARGIN,
-                          "short_open", SHORT_PROBES)
-        first, latency = closing(corner, opened, SHORT_OPEN)
-        opened_figures = open_figures(corner, opened, first)
+def short_circuit(band, vctrl):
+    return Circuit(band, vctrl, "ducq4_core_probed", probed_core(CORE_DECK.read_text()),
+                   release=SHORT_RELEASE)
 
-    # closed runs and fit side by side
+
+def opening(corner, band, vctrl):
+    """The open run's closing edge, reference delay, and oscillator drift,
+    frequency and vctrl move."""
+    opened = open_run(corner, short_circuit(band, vctrl),
+                      SHORT_OPEN + SHORT_CYCLES * PERIOD + SHORT_MARGIN, "short_open", SHORT_PROBES)
+    first, latency = closing(corner, opened, SHORT_OPEN)
+    return first, latency, open_figures(corner, opened, first)
+
+
+def settling(corner, band, target, curve, delay):
+    """The settling run from the control for the target, and the oscillator's load on vctrl."""
+    load = control_load(corner, band, target)
+    circuit = settle_circuit(band, target, settle_core(SETTLE_BLOCKS, curve, load, delay))
+    data, enable = closed_loop(corner, circuit, SETTLE_ERROR, SETTLE_CYCLES, "settle", SETTLE_CLOSE)
+    return load, settled(corner, data, enable, "settle_offsets.txt")
+
+
+def short_runs(corner, band, curve, vctrl, opened):
+    """The fb-late and fb-early runs, each closed for SHORT_CYCLES at the open
+    run's closing edge, and beside them the model's fit on the band's curve
+    moved to the open run's frequency."""
+    first, latency, opened_figures = opened
+    circuit = short_circuit(band, vctrl)
     points, shift = model_curve(curve, vctrl, opened_figures[1])
     stop = first - PERIOD / 2 + SHORT_CYCLES * PERIOD + SHORT_MARGIN
     tasks = {f"short_{name}": (fb_run, circuit, error, first, latency, stop, f"short_{name}")
@@ -597,7 +615,7 @@ def short_runs(corner, band, curve, vctrl):
     tasks["fit"] = (model.fit, {band: points}, band, vctrl)
     results = side_by_side(corner, tasks)
     runs = {name: results[f"short_{name}"] for name in ("late", "early")}
-    return opened_figures, runs, results["fit"], shift
+    return runs, results["fit"], shift
 
 
 def model_runs(corner, band, vctrl, the_fit, runs):
@@ -639,17 +657,25 @@ def main():
 
     print("settling run, detector, pump, filter, hold, reference buffer, logic dividers "
           "and bias on transistors, oscillator and dividers behavioural")
-    with stage(BENCH, "settling run"):
-        load = control_load(corner, band, target)
-        circuit = settle_circuit(band, target, settle_core(SETTLE_BLOCKS, curve, load, delay))
-        data, enable = closed_loop(corner, circuit, SETTLE_ERROR, SETTLE_CYCLES, "settle",
-                                   SETTLE_CLOSE)
-        result = settled(corner, data, enable, "settle_offsets.txt")
+    # The settling run ends at the control for the target within microvolts,
+    # so the open run starts there beside it. It is run again from the
+    # settling run's end if that lies further than OPEN_TOLERANCE away.
+    with stage(BENCH, "settling run and open run"):
+        results = side_by_side(corner, {"settling": (settling, band, target, curve, delay),
+                                        "opening":  (opening, band, target)})
+        load, result = results["settling"]
+        vctrl = result.vctrl
+        opened, open_start = results["opening"], target
+        if abs(vctrl - target) > OPEN_TOLERANCE:
+            print(f"{BENCH}: the settling run ended {(vctrl - target) * 1e3:+.2f} mV from the "
+                  "open run's control, which runs again from there", file=sys.stderr, flush=True)
+            opened, open_start = opening(corner, band, vctrl), vctrl
     report("settle_load_pf", load * 1e12)
     report_settled(result, "settle_")
-    vctrl = result.vctrl
+    report("open_start_v", open_start)
 
-    (drift, frequency, move), runs, the_fit, shift = short_runs(corner, band, curve, vctrl)
+    drift, frequency, move = opened[2]
+    runs, the_fit, shift = short_runs(corner, band, curve, vctrl, opened)
     print("open run, every block on transistors, loop open")
     report("open_drift_ps", drift * 1e12)
     report("open_frequency_ghz", frequency / 1e9)

@@ -124,7 +124,7 @@ The closed loop is judged in two runs, as the specification allows once the whol
 
 The settling run has the detector, pump, filter, hold switch, reference buffer, tspc2 cells and bias on transistors, and the oscillator and both dividers behavioural (benches/behavioural.spice), fitted to that curve and delay. It starts at the control voltage for 4.0 GHz with the reference 300 ps ahead of the divided clock and runs 200 reference cycles, because the 51 pF C1 leaves a tail of about 29 cycles at tt and 43 at slow (doc/notes/loop_settle_tail_c1_28.md). Lock is judged over its last 40 cycles: every divided edge within 10 ps of the mean offset, the mean drifting less than 2 ps, and vctrl inside 0.4 to 1.3 V.
 
-The two short runs have every block on transistors with the drawn group's extraction and four phases into 100 fF. Each starts from the settling run's final band and control voltage, with the filter preset to it and fb 100 ps late or 100 ps early, and runs ten reference cycles after the loop closes. The pump current is read through a 0 V ammeter between the pump and cpout in the bench's own copy of the core. An open run of the same length times the closing and gives the oscillator's own drift. The model is started in the same band, control voltage and phase error, with its curve moved to the open run's frequency, and the agreement is the larger difference of the phase records over cycles 1 to 10, as a share of the 100 ps step.
+The two short runs have every block on transistors with the drawn group's extraction and four phases into 100 fF. Each starts from the settling run's final band and control voltage, with the filter preset to it and fb 100 ps late or 100 ps early, and runs ten reference cycles after the loop closes. The pump current is read through a 0 V ammeter between the pump and cpout in the bench's own copy of the core. An open run of the same length times the closing and gives the oscillator's own drift. It starts from the control voltage for 4.0 GHz and runs beside the settling run, which ends within 0.1 mV of that voltage, and it runs again from the settling run's end if that lies further away. The model is started in the same band, control voltage and phase error, with its curve moved to the open run's frequency, and the agreement is the larger difference of the phase records over cycles 1 to 10, as a share of the 100 ps step.
 
 The table below gives the figures of bench loop (runs loop_tt and loop_slow on commit 3047e8c, and loop_fast on commit 4dbabb5, about half the cores busy), each with its run. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
 
