@@ -15,7 +15,8 @@ import linear
 import loopmodel
 import measure
 from bands import search
-from spice import ROOT, Corner, counted_side_by_side, cpu_seconds, ngspice, printed, report, stage
+from spice import (DIVIDER_INPUT, ROOT, Corner, counted_side_by_side, cpu_seconds, ngspice,
+                   printed, report, stage)
 
 RATIO       = 32
 REFERENCES  = (121.875e6, 125e6, 128.125e6)
@@ -41,11 +42,25 @@ PUMP_LAG    = 20e-12
 # Block measurements
 # ------------------------------------------------------------------------------
 
+def stand_in(line):
+    """A divide-by-16 instance line as a capacitor of its clock input on its
+    clock net; any other line as it is."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[-1] != "ducq4_div16":
+        return line
+    return f"c{fields[0][1:]}  {fields[3]}  0  {DIVIDER_INPUT}"
+
+
 def oscillator_circuit(corner):
-    """Bench osc's circuit: bias, oscillator and coil, loaded by the divider group."""
+    """Bench osc's circuit: bias, oscillator and coil, loaded by the divider
+    group, with each divide-by-16 stood in for by its clock input.
+
+    No band figure reads fb or dm, and the dividers' 2 GHz edges took about
+    half of every oscillator run's CPU time.
+    """
     lines = (ROOT / "benches" / "osc.sp").read_text().splitlines()[1:]
     body = lines[:next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")]
-    return [f".param vdd = {corner.vdd}"] + [line for line in body
+    return [f".param vdd = {corner.vdd}"] + [stand_in(line) for line in body
                                              if not line.lower().startswith(".include")]
 
 

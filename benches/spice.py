@@ -16,6 +16,11 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Clock input of one divide-by-16, which stands in for the divider in
+# oscillator runs that read neither fb nor dm. A lone div16 at tt draws 10.4 fC
+# on the rising and 12.0 fC on the falling edge of its 2 GHz clock.
+DIVIDER_INPUT = "5.7f"
+
 
 class Corner:
     def __init__(self, bench):

@@ -154,6 +154,18 @@ def test_oscillator_circuit_is_bench_osc_without_its_analysis():
     assert any(line.startswith("xvco") for line in lines)
     assert not any(line.lower().startswith((".include", ".control", ".end", "tran")) for line in lines)
 
+
+def test_divide_by_16_is_stood_in_for_by_its_clock_input():
+    assert model.stand_in("xdivfb  vddl   0      outfb  fb     ducq4_div16") == "cdivfb  outfb  0  5.7f"
+    assert model.stand_in("xdivdm  vdd 0 outdm dm ducq4_div16") == "cdivdm  outdm  0  5.7f"
+    for line in ("xquad   vddl   0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb",
+                 "+       outfb  outdm  ducq4_quad", "* divide-by-16 as the load", ""):
+        assert model.stand_in(line) == line
+    lines = model.oscillator_circuit(FakeCorner)
+    assert not any(line.split()[-1:] == ["ducq4_div16"] for line in lines)
+    loads = [line.split() for line in lines if line.split()[-1:] == ["5.7f"]]
+    assert sorted(fields[1] for fields in loads) == ["outdm", "outfb"]
+
 # ------------------------------------------------------------------------------
 # Model runs on the cut table
 # ------------------------------------------------------------------------------
