@@ -11,7 +11,6 @@ ducq4 quadrature divider driven by the oscillator
 .include ../cells/ducq4_phbuf.spice
 .include ../cells/ducq4_fbbuf.spice
 .include ../cells/ducq4_quad.spice
-.include ../cells/ducq4_div16.spice
 
 * supply and bias, with the pump's mirror diode on icp
 vdd     vdd    0      {vdd}
@@ -38,12 +37,11 @@ clq     clk_q  0      100f
 clib    clk_ib 0      100f
 clqb    clk_qb 0      100f
 
-* divide-by-16 loads on their own supply
-* The band trials run them unpowered, which halves the trials' cost and leaves
-* the tank's load unchanged.
-vdd16   vdd16  0      {vdd}
-xdivfb  vdd16  0      fbclk     fb     ducq4_div16
-xdivdm  vdd16  0      dummyclk  dm     ducq4_div16
+* divide-by-16 loads as their clock input
+* Nothing here reads fb or dm, and the dividers' 2 GHz edges took over a third
+* of each sample's CPU time. The 5.7 fF is DIVIDER_INPUT of benches/spice.py.
+cdivfb  fbclk     0      5.7f
+cdivdm  dummyclk  0      5.7f
 
 * start state
 * The tank is kicked so that every run starts alike, and the divider, being
@@ -61,7 +59,6 @@ let supply = @vdd[dc]
 * Three periods from 1.2 ns after the kick read within 4 MHz of the settled
 * frequency.
 echo "divider: band trials at codes 4 and 12 started"
-alter vdd16 dc = 0
 let f_trial_4  = 0
 let f_trial_12 = 0
 foreach code 4 12
@@ -108,7 +105,6 @@ echo "band_code = $&band_code"
 * and the sources are set again after it.
 alterparam kick=2m
 reset
-alter vdd16 dc = supply
 alter vb0 dc = (band_code - 2*floor(band_code/2))*supply
 alter vb1 dc = (floor(band_code/2) - 2*floor(band_code/4))*supply
 alter vb2 dc = (floor(band_code/4) - 2*floor(band_code/8))*supply
