@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 from bands import search
-from spice import Corner, ngspice, printed, report, stage, transient
+from spice import DIVIDER_INPUT, Corner, ngspice, printed, report, stage, transient
 
 TARGET      = 4.0e9
 REFERENCE   = 125e6
@@ -22,11 +22,6 @@ EDGE        = 50e-12
 SOURCE      = 200
 STEP        = 0.025
 LOGIC_LOAD  = "20f"
-
-# The two divide-by-16s behind the feed buffers are stood in for by their
-# clock input capacitance in the oscillator runs. They draw no figure here,
-# and their 2 GHz edges took half of each run's CPU time.
-DIVIDER_INPUT = "5.7f"
 
 # The divide-by-16 may take 16 clock cycles for its first edge, and that edge
 # can lie off the divider's rhythm. A first run with the detector held in
@@ -160,7 +155,11 @@ def next_offset(points, limit, slope=None):
 
 def oscillator(corner, band, vctrl):
     """Oscillator, bias and the quad group load of bench osc, with each
-    divide-by-16 as its clock input capacitance, as deck lines."""
+    divide-by-16 as its clock input capacitance, as deck lines.
+
+    The divide-by-16s draw no figure here, and their 2 GHz edges took half of
+    each run's CPU time.
+    """
     vdd = corner.vdd
     bits = "\n".join(f"vb{k}     band{k}  0      {vdd * ((band >> k) & 1)}" for k in range(4))
     return [f"""

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure
 from model import detector_deck
-from spice import cpu_seconds, ngspice, printed, stage
+from spice import DIVIDER_INPUT, cpu_seconds, ngspice, printed, stage
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linear
@@ -368,9 +368,9 @@ xcoil  lp     ln     0      ducq4_coil"""
 
 
 # The two divide-by-16s behind the feed buffers are stood in for by their
-# 5.7 fF clock input. They draw no figure here, and their 2 GHz edges took
-# half of each oscillator run's CPU time.
-LOADS = """
+# clock input. They draw no figure here, and their 2 GHz edges took half of
+# each oscillator run's CPU time.
+LOADS = f"""
 
 * divider group and its loads, as in bench osc
 xquad  vdd    0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
@@ -379,8 +379,8 @@ cli    outi   0      100f
 clib   outib  0      100f
 clq    outq   0      100f
 clqb   outqb  0      100f
-cdivfb outfb  0      5.7f
-cdivdm outdm  0      5.7f
+cdivfb outfb  0      {DIVIDER_INPUT}
+cdivdm outdm  0      {DIVIDER_INPUT}
 """
 
 
