@@ -288,7 +288,12 @@ def ngspice(corner, name, body):
 # ------------------------------------------------------------------------------
 
 def oscillator(vdd):
-    """The oscillator biased from the bias block and loaded as in the core."""
+    """The oscillator biased from the bias block and loaded as in the core,
+    with each divide-by-16 stood in for by its clock input.
+
+    No figure reads fb or dm, and the dividers took about a fifth of the
+    bench's CPU time.
+    """
     return f"""
 vdd     vdd    0      {vdd}
 vb0     band0  0      0
@@ -311,8 +316,8 @@ cloadi  outi   0      100f
 cloadib outib  0      100f
 cloadq  outq   0      100f
 cloadqb outqb  0      100f
-xdivfb  vdd    0      outfb  fb     ducq4_div16
-xdivdm  vdd    0      outdm  dm     ducq4_div16
+cdivfb  outfb  0      {spice.DIVIDER_INPUT}
+cdivdm  outdm  0      {spice.DIVIDER_INPUT}
 ediff   vd     0      lp     ln     1
 
 * filter from cpout, with the oscillator's load on vctrl

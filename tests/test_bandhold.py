@@ -189,6 +189,14 @@ def test_sweep_deck_takes_one_band():
         bandhold.sweep_deck(condition, [(6, 0.4), (7, 0.4)])
 
 
+def test_oscillator_stands_in_for_the_divide_by_16s():
+    deck = bandhold.oscillator(1.8)
+    assert "ducq4_div16" not in deck
+    loads = [line.split() for line in deck.splitlines() if line.startswith("cdiv")]
+    assert sorted(fields[1] for fields in loads) == ["outdm", "outfb"]
+    assert all(fields[2:] == ["0", "5.7f"] for fields in loads)
+
+
 def test_nodeset_leaves_out_driven_nodes():
     state = {f"n{k:02d}": k / 10 for k in range(10)} | {"vdd": 1.8, "vctrl": 0.9, "band2": 1.8}
     lines = bandhold.nodeset_lines(state)
