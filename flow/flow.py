@@ -190,7 +190,10 @@ def environment():
     names = [name for name in ("FLOW_HOME", "PDK_ROOT") if not os.environ.get(name)]
     if names:
         raise FlowError(f"{' and '.join(names)} not set")
-    settings = dict(os.environ)
+    # A parent make's job flags would run the stock flow's steps side by side,
+    # which its Makefile does not support, so they are dropped.
+    settings = {name: value for name, value in os.environ.items()
+                if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     settings["TMPDIR"] = "/tmp"
     settings["DUCQ4_SDC"] = str(SDC)
     return settings

@@ -263,3 +263,17 @@ def test_missing_or_garbled_route_report_fails(report, metrics):
 def test_missing_or_garbled_final_metric_fails(metrics):
     with pytest.raises(FlowError):
         final_metric(metrics, "finish__design__core__area")
+
+
+def test_parent_make_flags_kept_from_the_stock_flow(monkeypatch):
+    import flow
+    monkeypatch.setenv("FLOW_HOME", "/flow")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    settings = flow.environment()
+    assert "MAKEFLAGS" not in settings and "MAKELEVEL" not in settings
+    assert settings["FLOW_HOME"] == "/flow"
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(FlowError):
+        flow.environment()
