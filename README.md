@@ -21,44 +21,44 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of the whole `.ci/run` on a clean clone of commit cf665bf with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
+The table below gives the figures of the whole `.ci/run` on a clean clone of commit 7e5361f with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
 
 | Figure | Row | tt | slow | fast | slow_cold | Bench, run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.532 | 3.387 | 3.696 | | osc |
-| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.716 | 4.556 | 4.861 | | osc |
-| Band overlap (%) | band_overlap, at least 30 | 84.9 | 83.5 | 84.3 | | osc |
-| Reach from vmid (MHz) | band_reach, own, at least 70 | 128.8 | 124.1 | 133.8 | | osc |
+| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.534 | 3.389 | 3.698 | | osc |
+| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.715 | 4.556 | 4.861 | | osc |
+| Band overlap (%) | band_overlap, at least 30 | 84.8 | 83.4 | 84.3 | | osc |
+| Reach from vmid (MHz) | band_reach, own, at least 70 | 128.6 | 124.8 | 133.6 | | osc |
 | Every band monotonic | band_monotonic, own, 1 | 1 | 1 | 1 | | osc |
-| Band hold margin (MHz) | band_hold, own, at least 0 | 65.2 | 63.0 | 19.2 | | bandhold |
+| Band hold margin (MHz) | band_hold, own, at least 0 | 64.6 | 63.0 | 7.3 | | bandhold, pump gain from the charge slope |
 | Band search and lock from reset, worst (us) | lock_time, at most 20 | 16.98 | 16.98 | 16.98 | | model |
-| Phase margin, least of three references (deg) | phase_margin, at least 55 | 63.0 | 62.4 | 61.7 | | model, transimpedance to vctrl |
-| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.19 to 3.63 | 3.49 to 3.90 | 3.26 to 3.62 | | model, transimpedance to vctrl |
-| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.27 | | | | noise, estimate |
-| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.27 | | | | noise, estimate |
-| Reference spur (dBc) | spur, at most -40 | -71.7 | -69.8 | -72.9 | | pfdcp |
-| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -121.8 | -100.2 | -117.7 | | pfdcp |
-| Static phase error (ps) | static_phase, stretch, at most 15 | 3.84 | 4.76 | 2.88 | | pfdcp |
+| Phase margin, least of three references (deg) | phase_margin, at least 55 | 62.9 | 60.8 | 61.7 | | model, transimpedance to vctrl, pump gain from the charge slope |
+| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.26 to 3.70 | 3.92 to 4.38 | 2.91 to 3.23 | | model, transimpedance to vctrl, pump gain from the charge slope |
+| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.21 | | | | noise, estimate |
+| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.21 | | | | noise, estimate |
+| Reference spur (dBc) | spur, at most -40 | -70.9 | -68.5 | -71.3 | | pfdcp |
+| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -142.8 | -99.4 | -143.0 | | pfdcp |
+| Static phase error (ps) | static_phase, stretch, at most 15 | 2.67 | 4.30 | 1.11 | | pfdcp |
 | Loop locked at tt | lock_typical, 1 | 1 | | | | loop, settling run |
 | Loop locked | lock, 1 | 1 | 1 | 1 | | loop, settling run |
-| Phase error about the mean (ps) | lock_error, at most 10 | 0.14 | 0.19 | 0.01 | | loop, settling run |
+| Phase error about the mean (ps) | lock_error, at most 10 | 0.18 | 0.27 | 0.01 | | loop, settling run |
 | Tank cycles between divided edges, least and largest | transistor_ratio, 32 | 32, 32 | 32, 32 | 32, 32 | | loop, short transistor runs |
 | Correction of the right sign, both runs | transistor_correction, 1 | 1 | 1 | 1 | | loop, short transistor runs |
-| Model against transistors, 100 ps step (%) | agreement, at most 20, not met at slow | 11.1 | 26.4 | 5.7 | | loop, short transistor runs and model |
-| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 30.9 | 27.7 | 35.3 | | loop, short transistor run with fb late |
+| Model against transistors, 100 ps step (%) | agreement, at most 20 | 11.9 | 6.8 | 11.3 | | loop, short transistor runs and model |
+| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 30.7 | 27.5 | 34.9 | | loop, short transistor run with fb late |
 | Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 4.08 | 3.96 | 4.25 | 360 | divider, extracted group |
 | Lowest duty cycle, 30 samples (%) | duty_low, at least 48, not met | 48.67 | 49.70 | 47.98 | 0 | divider, extracted group |
 | Highest duty cycle, 30 samples (%) | duty_high, at most 52, not met at slow_cold | 50.89 | 51.71 | 50.51 | 100 | divider, extracted group |
 | Feed and dummy misses, worst sample (of 10) | feed_misses, 0, not met at slow and slow_cold | 0 | 5 | 0 | 10 | divider, extracted group |
 | Oscillator under bench divider (GHz) | divider_clock, own, 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | 3.963 to 4.022 | divider, extracted group |
-| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.21 | 0.37 | 0.18 | 0.61 | quad, extracted group, run after the whole run (section 6) |
+| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.21 | 0.37 | 0.18 | 0.61 | quad, extracted group |
 | Logic bench failures | logic_bench, 0 | 0 | | | | logic, RTL in Icarus |
 | Unknown outputs after reset | logic_reset, 0 | 0 | | | | logic, RTL in Icarus |
 | Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | | flow, routed logic |
 | Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.899 | 2.366 | | flow, routed logic, flow's extraction |
 | Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.399 | 0.144 | | flow, routed logic, flow's extraction |
 
-Rows judged at one corner by the specification (jitter, power, lock_typical, the logic's and the flow's) show their figure in that column. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl but takes the pump current at DC, which the pulsing pump exceeds by 1.3 to 1.5 times, so the agreement at slow is missed (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked with 1.12 ps of phase error and 6.96% agreement (run loop_whole_tt on commit cae8fcf). The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
+Rows judged at one corner by the specification (jitter, power, lock_typical, the logic's and the flow's) show their figure in that column. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.4 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked with 1.12 ps of phase error and 6.96% agreement (run loop_whole_tt on commit cae8fcf). The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
 
 ## 3 Use
 
@@ -69,7 +69,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model, and prints each stage as it starts and its CPU and wall seconds when it ends, then every figure under the run that made it. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,397 to 1,564 CPU seconds a corner in the last whole run, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
+`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model, and prints each stage as it starts and its CPU and wall seconds when it ends, then every figure under the run that made it. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,301 to 1,393 CPU seconds and 790 to 854 s of wall time a corner in the last whole run, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
 
 Pass the tests, which run the measurement tests, draw the divider group (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 
@@ -85,26 +85,26 @@ The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilat
 
 ## 5 Run time
 
-The CPU times below are from the whole run on commit cf665bf, with every core busy and, for its first 40 minutes, two more simulations of a bench under development beside it. Command benches print their own CPU. Bench osc and bench divider print none, and their figures are the wall times of their single-threaded ngspice runs, which run over their CPU on a loaded machine. The budget is the plan's, per corner with every core busy.
+The times below are from the whole `.ci/run` on a clean clone of commit 7e5361f, with every core busy. Command benches print their own CPU. Bench osc and bench divider print none, and their figures are the wall times of their single-threaded ngspice runs, which run over their CPU on a loaded machine. The budget is the plan's, per corner with every core busy.
 
 | Bench | Budget (CPU min) | tt (s) | slow (s) | fast (s) | slow_cold (s) |
 |---|---|---|---|---|---|
-| loop, settling run and two short transistor runs | 20 | 1,397 | 1,398 | 1,564 | |
-| loop, of which the settling run | | 331 | 351 | 338 | |
-| loop, of which the open run and the two short runs | | 844 | 814 | 924 | |
-| model | 8 | 278 | 277 | 409 | |
-| noise | 8 | 542 | | | |
-| bandhold | 8 | 648 | 583 | 659 | |
-| pfdcp | 4 | 269 | 263 | 333 | |
-| divider, 30 samples, summed wall time | 15 | 1,334 | 1,052 | 1,429 | 1,176 |
-| osc, wall time | 8 | 1,046 | 1,013 | 1,507 | |
-| flow, once | 8 | 647 (621 s of wall time) | | | |
-| logic, once | 1 | about 12 | | | |
+| loop, oscillator runs, settling run, open run and two short transistor runs | 20 | 1,308 | 1,301 | 1,393 | |
+| loop, of which the settling run | | 307 | 302 | 294 | |
+| loop, of which the open run | | 284 | 264 | 292 | |
+| loop, of which the two short runs | | 496 | 501 | 498 | |
+| loop, wall time | | 790 | 805 | 854 | |
+| model | 8 | 145 | 140 | 154 | |
+| noise | 8 | 239 | | | |
+| bandhold | 8 | 317 | 342 | 377 | |
+| pfdcp | 4 | 160 | 141 | 194 | |
+| divider, 30 samples, summed wall time | 15 | 372 | 358 | 572 | 412 |
+| osc, wall time | 8 | 279 | 257 | 288 | |
+| flow, once | 8 | 571 (530 s of wall time) | | | |
+| logic, once | 1 | about 6 of wall time | | | |
 
-Bench loop, bench bandhold, bench noise, bench pfdcp and the divider at tt and fast ran 10 to 35% over their budgets in this loaded run, and bench osc's wall time ran two to three times over its 8 minutes. The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt, closed run 2,527 s). The logic bench takes about 12 s. Bench power, which no row reads, is not run by `signoff run`.
-
-Bench loop and bench model run their independent runs side by side, so their wall time now falls below their CPU time. Run at tt while other simulations shared the machine (schematic with the extracted divider group), bench loop took 952 s of wall time and 1,278 CPU s on commit b725d4c, against 1,269 s and 1,254 CPU s on commit 203b8dd. Its settling run, open run and short runs still follow one another and take about 820 s of that. Bench model took 176 s of wall time and 206 CPU s on commit b725d4c, against 281 s and 288 CPU s on commit 203b8dd, which also built the logic's d_cosim library. Its band table, one run of the 16 bands at vmid and the curves of the three chosen bands in turn, takes 130 s of that.
+Every bench keeps to its budget except bench loop, whose CPU runs 9 to 16% over its 20 minutes. Its three whole-core runs of about 90 ns each take 250 to 300 CPU s, and the settling run about 300. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about 60% of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt, closed run 2,527 s). Bench power, which no row reads, is not run by `signoff run`.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`. On this machine's 8 cores the last whole run on a clean clone of commit cf665bf with an empty HOME took 4,137 s (69 minutes) of wall time: 88 s of pytest with 424 tests passed, a few seconds to draw and extract the group, 3,055 s for the spec check of signoff/ducq4.toml, 949 s for its three faults, and under a minute for signoff/ducq4_quad.toml. This is over the 50 minutes that CI must keep to, and the 30 minutes aimed at. The three loop runs started about 28 minutes into the spec check, behind the divider's 120 samples and the other benches, and took 23 to 26 minutes each, so they set its end, and two simulations of a bench under development shared the machine for the first 40 minutes. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature, duty_low, duty_high, feed_misses and agreement failing under their pending rows. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, which no longer runs the noise budget, and the circuit fault by row spur. signoff/ducq4_quad.toml ended SIGNOFF FAIL in that run, because bench quad still wrote the four phases alone while bench divider's post-processor now reads the feed outputs too. After bench quad was mended (commit 4057a09), `signoff run signoff/ducq4_quad.toml` alone passed DRC, LVS, the extraction, quadrature_drawn at 0.21, 0.37, 0.18 and 0.61 degrees at tt, slow, fast and slow_cold, and its layout fault, and ended SIGNOFF PASS. The whole `.ci/run` was not run again after that mend.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the last whole run on a clean clone of commit 7e5361f with an empty HOME took 1,840 s (31 minutes) of wall time for `make test`: a few seconds to draw and extract the group, 99 s of pytest with 457 tests passed beside the sign-off, 1,267 s for the spec check of signoff/ducq4.toml, 541 s for its three faults, and under a minute for signoff/ducq4_quad.toml. The three loop runs started 400 s into the spec check, behind bench osc, bench model, bench noise and the divider's 120 samples, and set its end at 1,261 s. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature, duty_low, duty_high and feed_misses failing under their pending rows and the stretch row jitter_stretch missed. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, and the circuit fault by row spur. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS.

@@ -347,7 +347,7 @@ The table below gives the areas from Magic's bounding boxes.
 
 The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37, 0.18 and 0.61 degrees of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` on commit 4057a09). Its feed buffer and dummy give no logic edge at slow_cold there either.
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with a divide-by-16, and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row, and says which outputs stayed still. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit cf665bf.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row, and says which outputs stayed still. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit cf665bf, with a divide-by-16 on each feed buffer. The whole `.ci/run` on commit 7e5361f, with the 5.7 fF in its place, gave the same worst figures to 0.01 degree and 0.01%.
 
 | Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma | slow_cold worst |
 |---|---|---|---|---|---|
