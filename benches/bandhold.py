@@ -1066,9 +1066,7 @@ def main():
     # The pulsing pump's charge slope is measured at the corner's own
     # condition and taken to follow the reference current elsewhere.
     with spice.stage("bandhold", "pump gain"):
-        deck = model.detector_deck(corner, REFERENCE, model.slope_analysis(corner, REFERENCE),
-                                   model.PUMP_LAG)
-        lines, _ = ngspice(corner, "pump_gain", deck)
+        lines, _ = ngspice(corner, "pump_gain", model.slope_deck(corner, REFERENCE))
         gain_per_icp = parse_value(lines, "pump_gain") / own.icp
         for condition in conditions:
             condition.close(gain_per_icp)

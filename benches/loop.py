@@ -59,12 +59,12 @@ SHORT_CYCLES  = 10
 SHORT_RELEASE = 6e-9
 SHORT_OPEN    = 13e-9
 SHORT_MARGIN  = 0.5e-9
-
-# 0.1 mV moves the tank about 50 kHz, under 1 ps over the open run.
-OPEN_TOLERANCE = 0.1e-3
 CHARGE_CYCLES = (2, 5)
 POWER_CYCLES  = 5
 MODEL_ENABLE  = 20e-9
+
+# 0.1 mV moves the tank about 50 kHz, under 1 ps over the open run.
+OPEN_TOLERANCE = 0.1e-3
 
 # whole transistor loop: closes at the first divided edge after CLOSE. Slow
 # settles slowest and gets the longest run.

@@ -323,10 +323,15 @@ def slope_analysis(corner, reference=125e6, lag=PUMP_LAG):
         'echo "pump_gain $&gain" >> results.txt'])
 
 
+def slope_deck(corner, reference=125e6, lag=PUMP_LAG):
+    """The detector deck with fb lag late, then lag early, printing pump_gain."""
+    return detector_deck(corner, reference, slope_analysis(corner, reference, lag), lag)
+
+
 def charge_slope(corner, reference=125e6, lag=PUMP_LAG):
     """Mean of the up and down pump gains, from fb late and fb early alone."""
-    deck = detector_deck(corner, reference, slope_analysis(corner, reference, lag), lag)
-    gain = printed(ngspice(corner, "pump_gain", deck), ["pump_gain"])["pump_gain"]
+    gain = printed(ngspice(corner, "pump_gain", slope_deck(corner, reference, lag)),
+                   ["pump_gain"])["pump_gain"]
     if not 0 < gain < 2e-3:
         raise ValueError(f"pump gain unreadable: {gain:.3g} A")
     return gain
