@@ -107,4 +107,4 @@ Every bench keeps to its budget except bench loop, whose CPU runs 9 to 16% over 
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the last whole run on a clean clone of commit 7e5361f with an empty HOME took 1,840 s (31 minutes) of wall time for `make test`: a few seconds to draw and extract the group, 99 s of pytest with 457 tests passed beside the sign-off, 1,267 s for the spec check of signoff/ducq4.toml, 541 s for its three faults, and under a minute for signoff/ducq4_quad.toml. The three loop runs started 400 s into the spec check, behind bench osc, bench model, bench noise and the divider's 120 samples, and set its end at 1,261 s. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature, duty_low, duty_high and feed_misses failing under their pending rows and the stretch row jitter_stretch missed. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, and the circuit fault by row spur. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the last whole run on a clean clone of commit 7e5361f with an empty HOME took 1,840 s (31 minutes) of wall time for `make test`: a few seconds to draw and extract the group, 99 s of pytest with 457 tests passed beside the sign-off, 1,267 s for the spec check of signoff/ducq4.toml, 541 s for its three faults, and under a minute for signoff/ducq4_quad.toml. The three loop runs started 400 s into the spec check, behind bench osc, bench model, bench noise and the divider's 120 samples, and set its end at 1,261 s. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature, duty_low, duty_high and feed_misses failing under their pending rows and the stretch row jitter_stretch missed. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, and the circuit fault by row spur. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS. A second whole run on a clean clone of commit 3145961, which changes no deck, gave the same figures in 2,610 s (44 minutes): 1,672 s for the spec check and 884 s for the faults, the circuit fault's pfdcp run at fast taking the longest, on a machine whose speed varies between runs.
