@@ -15,6 +15,7 @@ from measure import crossings, read_columns
 CYCLES  = 5
 COLUMNS = ("supply", "clock", "clk_i", "clk_q", "clk_ib", "clk_qb", "fbclk", "dummyclk")
 PHASES  = COLUMNS[2:6]
+SPACINGS = (("i", "q"), ("q", "ib"), ("ib", "qb"), ("qb", "i"))
 FEEDS   = COLUMNS[6:]
 DATA    = "phases.txt"
 
@@ -33,6 +34,8 @@ class PhaseFigures:
     f_clock:      float
     edge:         float
     start:        float
+    spacings:     tuple
+    duties:       tuple
 
 
 @dataclass(frozen=True)
@@ -129,7 +132,10 @@ def phase_figures(time, waves, cycles=CYCLES):
     edge = max(_edge_times(time, waves["clk_i"], low, high, centres_r, "rise"),
                _edge_times(time, waves["clk_i"], low, high, centres_f, "fall"))
 
-    return PhaseFigures(quad_err, min(duties), max(duties), f_clock, edge, table[0, 0])
+    means = np.array(duties).reshape(len(PHASES), cycles).mean(axis=1)
+    return PhaseFigures(quad_err, min(duties), max(duties), f_clock, edge, table[0, 0],
+                        tuple(float(value) for value in spacing.mean(axis=0)),
+                        tuple(float(value) for value in means))
 
 
 # feed and dummy outputs
@@ -253,6 +259,12 @@ def sample_figures(waves, cycles=CYCLES):
                    "duty_max_pct": phases.duty_max_pct,
                    "f_osc_ghz":    phases.f_clock / 1e9,
                    "edge_ps":      phases.edge * 1e12}
+        # each spacing and duty cycle over the measured periods, for the
+        # spread over samples
+        for (name, following), value in zip(SPACINGS, phases.spacings):
+            figures[f"spacing_{name}_{following}_deg"] = value
+        for name, value in zip(PHASES, phases.duties):
+            figures[f"duty_{name[4:]}_pct"] = value
     else:
         silent = [name for name in PHASES
                   if not toggles(time, waves[name], supply, start, stop)]

@@ -90,6 +90,13 @@ def test_short_spacing_counts_as_much_as_a_long_one():
     assert figures.quad_err_deg == pytest.approx(3, abs=1e-3)
 
 
+def test_each_spacing_and_duty_is_read_on_its_own_phases():
+    data    = waves(delays=(0, 92, 180, 271), duties=(0.5, 0.52, 0.49, 0.5))
+    figures = phase_figures(data["time"], data)
+    assert figures.spacings == pytest.approx((92, 88, 91, 89), abs=1e-3)
+    assert figures.duties   == pytest.approx((50, 52, 49, 50), abs=1e-3)
+
+
 @pytest.mark.parametrize("duties", [(0.5, 0.25, 0.5, 0.52), (0.52, 0.5, 0.25, 0.5)])
 def test_duty_reads_each_phase(duties):
     data    = waves(duties=duties)
