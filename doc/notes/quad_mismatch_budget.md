@@ -1,0 +1,57 @@
+# Quadrature path mismatch budget
+
+The phase spacing of the drawn group missed row quadrature by about 1 degree after six resizings made without a budget. This note gives the budget of the group as drawn on commit 75d0127, the stage-by-stage plan that came from it, and what closing the budget would take.
+
+## 1 Method
+
+Bench budget (benches/budget.py, `signoff sim benches/blocks.toml budget --corner CORNER`) runs the group's merged-finger extraction from the clean 4.0 GHz clock of bench quad (0.3 V a side through 100 Ohm), with 50 uA into a w=4, l=0.5 diode on vbn_div and on vbn_buf, the four phases into 100 fF and the feed outputs into 8 fF. Each transistor is moved in turn by one sigma of its threshold and, in a run of its own, by one sigma of its current factor. Each run is 16 ns long, and the rising and falling edge of every phase and the latch crossings are averaged over the last four periods. A shift is the difference from the nominal run. The shifts of the four adjacent spacings (rising edges, as row quadrature reads them) and of the four duty cycles are summed by root sum of squares over the devices of each stage and over the whole group.
+
+The threshold sigma is the mismatch term of the kit's own delvto expression in the library that the sign-off samples draw from (libs.tech/combined), evaluated for each extracted device. For nfet_01v8 that term carries the kit's geometry factor, which is taken at the width of one finger. The group's fingers are 2 um wide at l=0.15, where the factor is 1.83, so an nfet's threshold sigma on the extraction is 1.83 times the plain area law (4.58 mV for 12 um of width, against 2.50 mV). The schematic, written with total widths, gets a factor of 1.44 for the same device, which is part of the 1.3 to 1.5 times that the extraction was found to add. That library draws no current-factor mismatch, so the current factor is moved through the mobility by the toxe slope of the kit's reference models (0.34% um for nfets, 0.44% um for pfets) and reported apart. It adds under 2% to every sum, and the figures below are thresholds only, as the samples draw them.
+
+Power is the mean current from vdd into every device with a terminal on it, times the supply, in the nominal run. The stages add up to the group's supply current within 1%.
+
+## 2 Budget of the group as drawn
+
+The table below gives runs budget_tt and budget_slow_cold (extraction of the layout of commit 75d0127, bench code of commit 70ad4ae). The spacing column is the largest of the four adjacent spacings' sigmas that the stage causes, the edge column the largest sigma of a rising output edge, and the duty column the largest of the four duty sigmas. The phase buffers are alike, so the I buffer stands for all four.
+
+| Stage | Spacing, tt (deg) | Edge, tt (ps) | Duty, tt (%) | Power, tt (mW) | Spacing, slow_cold (deg) | Edge, slow_cold (ps) | Duty, slow_cold (%) | Power, slow_cold (mW) |
+|---|---|---|---|---|---|---|---|---|
+| Divider master latch | 0.808 | 1.129 | 0.043 | 2.77 | 1.184 | 1.643 | 0.168 | 2.17 |
+| Divider slave latch | 0.816 | 1.133 | 0.043 | 2.77 | 1.188 | 1.650 | 0.167 | 2.17 |
+| Buffer input stage | 0.287 | 0.496 | 0.064 | 0.70 | 1.353 | 2.276 | 0.175 | 0.63 |
+| Buffer slicers | 0.556 | 0.778 | 0.140 | 0.90 | 1.340 | 1.885 | 0.276 | 0.41 |
+| Buffer second stage | 0.435 | 0.608 | 0.156 | 1.12 | 0.851 | 1.187 | 0.316 | 0.85 |
+| Buffer cross-coupled pair | 0.066 | 0.093 | 0.050 | 0.18 | 0.113 | 0.158 | 0.073 | 0.18 |
+| Buffer output driver | 0.153 | 0.213 | 0.080 | 0.85 | 0.309 | 0.426 | 0.128 | 0.74 |
+| Feed buffer input stage | 0.023 | 0.031 | 0.004 | 0.25 | 0.105 | 0.101 | 0.008 | 0.22 |
+
+The sums against the plan's targets follow.
+
+| Figure | tt | slow_cold | Target |
+|---|---|---|---|
+| Divider's share of a spacing (deg) | 1.15 | 1.68 | 0.45 |
+| One buffer's share of a spacing (deg) | 0.78 | 2.11 | 0.42 |
+| Spacing sigma of the group (deg) | 1.62 | 3.46 | 0.75 |
+| Duty sigma of a phase (%) | 0.25 | 0.51 | 0.4 |
+| Group power (mW) | 21.2 | 16.3 | |
+| Nominal spacing error (deg) | 0.21 | 0.60 | |
+
+At tt the sum is consistent with the 30-sample runs of bench divider, whose worst spacing error of 4.08 degrees is 2.5 times 1.62. Four devices set most of the divider's share: the clock pairs of both latches, 0.53 to 0.57 degree each, ahead of the triode loads at 0.24 degree each. In each buffer the rising output edge comes from half A alone, through its slicer pfet (0.41 degree), second-stage nfet (0.43), slicer nfet (0.35) and the input pair (0.26 each). Half B and the cross-coupled pair contribute little, so the two halves do not average each other's mismatch. At slow_cold every edge is slower and the buffer's share grows 2.7 times, mostly in its input stage, where the triode loads are 40% weaker than at tt.
+
+## 3 Plan
+
+The spacing budget cannot be closed by this topology inside the power row (section 4), so the rebuild takes the cuts that cost no power and the functional repairs, and records what is left.
+
+| Stage | Change | Measured on the extraction at tt, by netlist edit |
+|---|---|---|
+| Divider clock pairs | twice the area, 24 um in 4 um fingers | divider's share 1.15 to 0.77 deg |
+| Buffer input stage | res_high_po loads, tail from the pump reference (vmid / Rref) | buffer's share 0.78 to 0.73 deg |
+| Buffer slicers and second stage | coupling cap 50 to 98 fF, nfets in 4 um fingers | buffer's share 0.73 to 0.60 deg |
+| Buffer driver | nfet 9 to 9.5 um, duty centred between slow and fast | duty means 49.5, 51.0, 48.9 and 49.0% at tt, slow, fast and slow_cold |
+| Feed buffer | res_high_po loads, slicer doubled and on ap, a second stage | toggles at slow_cold |
+
+The tail reference and res_high_po loads are the bias that holds each buffer's swing: the swing is the tail current times a load of the same resistor as Rref, so it follows vmid alone, and the load's time constant does not grow at the cold corner as a triode pfet's does. The divider keeps its triode loads and constant-gm reference, on which it divides at slow_cold. With the changes above the estimate at tt is a spacing sigma of 1.15 degrees (0.77 and twice 0.60 summed), against 1.62.
+
+## 4 What closing would take
+
+At a fixed edge slope a sigma falls as the square root of the area, and at a fixed area it falls with the slope, which the current sets. The tt figures after the plan need a cut of 1.7 in the divider and 1.4 in each buffer. By area alone that is 2.9 times the divider's clock pairs and loads (the 72 fF coupling then passes less of the clock to the larger gates, so the cut does not come out in full: twice the clock pairs' area gave 1.49 of the 1.63 expected) and 2.0 times the buffer's input pair, slicers and second stage, whose gate load slows the edges that set the sensitivity. By current alone it is 1.4 times each buffer's 3.7 mW (about 6 mW more for the four) and 1.7 times the divider's 5.5 mW (about 4 mW more), about 10 mW in all against the 5 mW left under 36 mW at tt. At slow_cold the sigma is 2.1 times that at tt and needs a cut of 4.6 from the drawn group. No resizing of this topology closes the budget at slow_cold inside the power row, so row quadrature stays pending with its best figure.
