@@ -35,7 +35,12 @@ xmpd    vbn_div     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8
 xmnd    vbn_div     vbn_div     vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * buffer reference
-xmpb    vbn_buf     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+* Taken from the pump reference, vmid / Rref, so that the buffers' tails
+* times their res_high_po loads follow vmid alone and the input stages keep
+* their swing and bandwidth at every corner. The constant-gm current fell to
+* 34 uA at ss, -40 C and 1.71 V, where the triode-loaded buffers stopped.
+* At 2.38 times icp it gives 49.2 uA at tt, as the constant-gm mirror did.
+xmpb    vbn_buf     amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=19.5  l=1     nf=4  ad=5.655 as=5.655 pd=25.45  ps=25.45
 xmnb    vbn_buf     vbn_buf     vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * oscillator reference

@@ -25,10 +25,12 @@ xrbn   ckn     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=2
 * 1.05 V of swing at tt. The drawn group adds about 42 fF of wire to each
 * output, so the latches are sized to free-run near 2 GHz on the extraction,
 * where the least input is needed at 4 GHz. Data and hold pairs are wide for
-* headroom.
+* headroom. The clock pairs set the largest share of the phase spacing's
+* mismatch, so they have twice the area in 4 um fingers, because the kit's
+* threshold mismatch grows on narrow fingers.
 xmt1   tm      vbn_div vss     vss     sky130_fd_pr__nfet_01v8     w=144     l=0.5     nf=12     ad=20.88  as=20.88  pd=147.48 ps=147.48
-xmc1   sm      ckp     tm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
-xmc2   hm      ckn     tm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
+xmc1   sm      ckp     tm      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
+xmc2   hm      ckn     tm      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
 xmd1   in      qn      sm      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xmd2   ip      qp      sm      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xmh1   in      ip      hm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
@@ -38,8 +40,8 @@ xml2   ip      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=8.8     l=0
 
 * slave latch, tracks while ckn is high
 xst1   ts      vbn_div vss     vss     sky130_fd_pr__nfet_01v8     w=144     l=0.5     nf=12     ad=20.88  as=20.88  pd=147.48 ps=147.48
-xsc1   ss      ckn     ts      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
-xsc2   hs      ckp     ts      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
+xsc1   ss      ckn     ts      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
+xsc2   hs      ckp     ts      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
 xsd1   qn      ip      ss      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xsd2   qp      in      ss      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xsh1   qn      qp      hs      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
