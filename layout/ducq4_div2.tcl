@@ -71,10 +71,12 @@ proc place {def x y {orient ""}} {
 # ------------------------------------------------------------------------------
 
 # Everything above the tails sits rise higher for the 12 um tail fingers, and
-# everything above the clock rows a further 0.3 um, to make room for the
-# clock shield.
+# everything above the clock rows a further 0.3 um for the clock shield and
+# grow for the 4 um clock fingers.
 set rise  4.0
-set lift  [expr {0.3 + $rise}]
+set fc    4.0
+set grow  [expr {$fc - 2.0}]
+set lift  [expr {0.3 + $rise + $grow}]
 set W     30.4
 set H     [expr {43.8 + $lift}]
 set xc    15.2
@@ -101,6 +103,8 @@ proc mx {x} {expr {2*$::xc - $x}}
 
 set nfin  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
 set ndum  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+set nfin4 [device sky130_fd_pr__nfet_01v8 w $fc l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
+set ndum4 [device sky130_fd_pr__nfet_01v8 w $fc l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
 set pfin  [device sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
 set pdum  [device sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
 set tail  [device sky130_fd_pr__nfet_01v8 w 12 l 0.5 nf 24 guard 0 topc 1 botc 0 viagate 0]
@@ -115,24 +119,30 @@ set cap10 [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 # ------------------------------------------------------------------------------
 # Pairs of fingers share a drain and alternate A B B A, so both devices of a
 # row have one centroid. A gates are strapped above the row, B gates below.
-# Regions: even ones are the common source, odd ones a pair's drain.
+# Regions: even ones are the common source, odd ones a pair's drain. Rows of
+# 4 um fingers (fw 4) take their own device cells.
 
-proc pair_row {x0 y0 pairs straps {dummy tap}} {
-    global nfin ndum pitch
+proc pair_row {x0 y0 pairs straps {dummy tap} {fw 2}} {
+    global pitch
+    if {$fw == 2} {
+        set fin $::nfin; set dum $::ndum
+    } else {
+        set fin $::nfin4; set dum $::ndum4
+    }
     set pat {A B B A}
     set xe [expr {$x0 + 2*$pairs*$pitch}]
     for {set i 0} {$i < 2*$pairs} {incr i} {
-        place $nfin [expr {$x0 + ($i+0.5)*$pitch}] [expr {$y0 + 1.0}]
+        place $fin [expr {$x0 + ($i+0.5)*$pitch}] [expr {$y0 + $fw/2.0}]
     }
 
     # gate pads, one a pair
     for {set p 0} {$p < $pairs} {incr p} {
         set xd [expr {$x0 + (2*$p+1)*$pitch}]
         if {[lindex $pat [expr {$p % 4}]] eq "A"} {
-            rect poly [expr {$xd-0.295}] [expr {$y0+2.08}] [expr {$xd+0.295}] [expr {$y0+2.46}]
-            rect li   [expr {$xd-0.165}] [expr {$y0+2.21}] [expr {$xd+0.165}] [expr {$y0+2.38}]
-            rect pc   [expr {$xd-0.085}] [expr {$y0+2.21}] [expr {$xd+0.085}] [expr {$y0+2.38}]
-            mcon $xd [expr {$y0+2.295}]
+            rect poly [expr {$xd-0.295}] [expr {$y0+$fw+0.08}] [expr {$xd+0.295}] [expr {$y0+$fw+0.46}]
+            rect li   [expr {$xd-0.165}] [expr {$y0+$fw+0.21}] [expr {$xd+0.165}] [expr {$y0+$fw+0.38}]
+            rect pc   [expr {$xd-0.085}] [expr {$y0+$fw+0.21}] [expr {$xd+0.085}] [expr {$y0+$fw+0.38}]
+            mcon $xd [expr {$y0+$fw+0.295}]
         } else {
             rect poly [expr {$xd-0.295}] [expr {$y0-0.46}] [expr {$xd+0.295}] [expr {$y0-0.08}]
             rect li   [expr {$xd-0.165}] [expr {$y0-0.38}] [expr {$xd+0.165}] [expr {$y0-0.21}]
@@ -160,28 +170,28 @@ proc pair_row {x0 y0 pairs straps {dummy tap}} {
     # end dummies with their own substrate ties
     foreach side {-1 1} edge [list $x0 $xe] {
         set xg [expr {$edge + $side*0.78}]
-        place $ndum $xg [expr {$y0 + 1.155}]
+        place $dum $xg [expr {$y0 + $fw/2.0 + 0.155}]
         set xa [expr {$edge + $side*0.475}]
         set xb [expr {$edge + $side*1.75}]
-        rect li [expr {min($xa,$xb)}] [expr {$y0+0.3}] [expr {max($xa,$xb)}] [expr {$y0+2.36}]
+        rect li [expr {min($xa,$xb)}] [expr {$y0+0.3}] [expr {max($xa,$xb)}] [expr {$y0+$fw+0.36}]
         if {$dummy eq "tap"} {
             set xt1 [expr {$edge + $side*1.415}]
             set xt2 [expr {$edge + $side*1.915}]
-            rect psd [expr {min($xt1,$xt2)}] [expr {$y0+0.2}] [expr {max($xt1,$xt2)}] [expr {$y0+1.8}]
+            rect psd [expr {min($xt1,$xt2)}] [expr {$y0+0.2}] [expr {max($xt1,$xt2)}] [expr {$y0+$fw-0.2}]
             set xt [expr {$edge + $side*1.665}]
-            rect psc [expr {$xt-0.085}] [expr {$y0+0.4}] [expr {$xt+0.085}] [expr {$y0+1.6}]
+            rect psc [expr {$xt-0.085}] [expr {$y0+0.4}] [expr {$xt+0.085}] [expr {$y0+$fw-0.4}]
         } else {
-            rect li [expr {min($xa,$xb)}] [expr {$y0+2.0}] [expr {max($xa,$xb)}] [expr {$y0+$dummy}]
+            rect li [expr {min($xa,$xb)}] [expr {$y0+$fw}] [expr {max($xa,$xb)}] [expr {$y0+$dummy}]
         }
     }
 }
 
 # Gate bars: top bar over A pads, bottom bar under B pads, each run to x.
-proc bars {x0 y0 pairs xtop xbot} {
+proc bars {x0 y0 pairs xtop xbot {fw 2}} {
     global pitch
     set x1 [expr {$x0 + $pitch - 0.3}]
     set x2 [expr {$x0 + (2*$pairs-1)*$pitch + 0.3}]
-    rect m1 [expr {min($x1,$xtop-0.2)}] [expr {$y0+2.15}] [expr {max($x2,$xtop+0.2)}] [expr {$y0+2.44}]
+    rect m1 [expr {min($x1,$xtop-0.2)}] [expr {$y0+$fw+0.15}] [expr {max($x2,$xtop+0.2)}] [expr {$y0+$fw+0.44}]
     rect m1 [expr {min($x1,$xbot-0.2)}] [expr {$y0-0.44}] [expr {max($x2,$xbot+0.2)}] [expr {$y0-0.15}]
 }
 
@@ -292,10 +302,10 @@ set dse [expr {$xds + 16*$pitch}]
 # slave A = xsc1 (ss, top), B = xsc2 (hs, middle)
 # The gate bars cross at the centre, so ckp runs above the master row and
 # below the slave row, and each clock lies beside the data bar of one latch.
-pair_row $xcl $yc 6 [list 1.65 1.0 [expr {$xcl-0.2}] [expr {$ce+0.2}] [expr {$xcl-0.2}] [expr {$ce+0.2}] 4.55 [expr {$ce+0.2}]]
-pair_row $xcs $yc 6 [list 1.65 1.0 [expr {$xcs-0.2}] [expr {$cse+0.2}] [expr {$xcs-0.2}] [expr {$cse+0.2}] [expr {$xcs-0.2}] [mx 4.55]]
-bars $xcl $yc 6 14.805 15.495
-bars $xcs $yc 6 15.695 16.05
+pair_row $xcl $yc 6 [list 1.65 1.0 [expr {$xcl-0.2}] [expr {$ce+0.2}] [expr {$xcl-0.2}] [expr {$ce+0.2}] 4.55 [expr {$ce+0.2}]] tap $fc
+pair_row $xcs $yc 6 [list 1.65 1.0 [expr {$xcs-0.2}] [expr {$cse+0.2}] [expr {$xcs-0.2}] [expr {$cse+0.2}] [expr {$xcs-0.2}] [mx 4.55]] tap $fc
+bars $xcl $yc 6 14.805 15.495 $fc
+bars $xcs $yc 6 15.695 16.05 $fc
 
 # data pairs: master A = xmd1 (in, top), B = xmd2 (ip, middle)
 # Each row puts the other output next to its source strap (ip here, in in
@@ -316,7 +326,7 @@ bars $xcs $yh 6 [mx 13.54] [mx 4.2]
 # The top clock bar of each latch faces one data gate bar only (qp in the
 # master, in in the slave), which skews both latches the same way. A vss
 # line between the rows removes that coupling.
-set yshield [expr {($yc + 2.44 + $yd - 0.44) / 2}]
+set yshield [expr {($yc + $fc + 0.44 + $yd - 0.44) / 2}]
 hline m1 $yshield 2.6 27.8 0.26
 foreach x {2.9 27.5} {via1 $x $yshield h}
 
@@ -429,10 +439,10 @@ vline m2 $xckn $ycl [expr {$ytail-0.25}] 0.2
 via1 $xckp [expr {$ytail-0.25}]
 via1 $xckn [expr {$ytail-0.25}]
 vline m1 $xckp [expr {$ytail-0.25}] [expr {$ttop+0.95}] 0.2
-vline m1 $xckn [expr {$ytail-0.25}] [expr {$yc+2.44}] 0.2
+vline m1 $xckn [expr {$ytail-0.25}] [expr {$yc+$fc+0.44}] 0.2
 via1 $xckp [expr {$ttop+0.95}]
-vline m2 $xckp [expr {$ttop+0.95}] [expr {$yc+2.295}]
-via1 $xckp [expr {$yc+2.295}] h
+vline m2 $xckp [expr {$ttop+0.95}] [expr {$yc+$fc+0.295}]
+via1 $xckp [expr {$yc+$fc+0.295}] h
 hline m2 [expr {$yc-0.295}] $xckp 16.05 0.26
 via1 16.05 [expr {$yc-0.295}] h
 
