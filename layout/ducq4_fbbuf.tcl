@@ -66,20 +66,22 @@ proc pin {name index layer x0 y0 x1 y1} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set width  19.3
 set height 11.8
 set top    [expr {$height - 1.0}]
 
-set xinv2  1.2
-set xinv1  2.5
+set xinv3  1.2
+set xinv2  2.5
+set xinv1  3.8
 set yn     2.4
 set yp     8.0
-set xres   7.4
+set xres   8.7
 set yres   5.7
-set xeast  14.9
+set xload  14.6
+set xeast  21.0
+set width  [expr {$xeast + 4.4}]
 set ytail  2.8
 set ypair  7.1
-set yload  8.9
+set yan    8.4
 set pitch  1.2
 
 set nfet sky130_fd_pr__nfet_01v8
@@ -93,45 +95,58 @@ set mos  {l 0.15 nf 1 guard 0 full_metal 1}
 rect metal1 0 0 $width 1.0
 rect metal1 0 $top $width $height
 tapstrip psd psc 0.3 [expr {$width - 0.3}] 0.4
-rect nwell 0 5.5 3.4 $height
-rect nwell [expr {$xeast - 3.6}] 7.94 $width $height
-tapstrip nsd nsc 0.3 3.1 11.3
-tapstrip nsd nsc [expr {$xeast - 3.4}] [expr {$xeast + 3.4}] 11.3
+rect nwell 0 5.5 4.7 $height
+tapstrip nsd nsc 0.3 4.4 11.3
 
 # ------------------------------------------------------------------------------
-# Slicer and output driver
+# Slicer, second stage and output driver
 # ------------------------------------------------------------------------------
 
+place xn3 $nfet ndiff $xinv3 $yn w 1.6 {*}$mos botc 0
+place xp3 $pfet pdiff $xinv3 $yp w 3.6 {*}$mos topc 0
 place xn2 $nfet ndiff $xinv2 $yn w 1.6 {*}$mos botc 0
 place xp2 $pfet pdiff $xinv2 $yp w 3.6 {*}$mos topc 0
-place xn1 $nfet ndiff $xinv1 $yn w 0.7 {*}$mos botc 0
-place xp1 $pfet pdiff $xinv1 $yp w 1.6 {*}$mos topc 0
+place xn1 $nfet ndiff $xinv1 $yn w 1.4 {*}$mos botc 0
+place xp1 $pfet pdiff $xinv1 $yp w 3.2 {*}$mos topc 0
 
 # sources to the rails
-foreach x [list [expr {$xinv2 + 0.22}] [expr {$xinv1 + 0.22}]] {
+foreach x [list $xinv3 $xinv2 $xinv1] {
+    set x [expr {$x + 0.22}]
     rect metal1 [expr {$x - 0.115}] 0.5 [expr {$x + 0.115}] $yn
     rect metal1 [expr {$x - 0.115}] $yp [expr {$x + 0.115}] $height
 }
 
-# gates
-rect metal1 [expr {$xinv2 - 0.145}] [expr {$yn + 0.96}] [expr {$xinv2 + 0.145}] [expr {$yp - 2.005}]
-rect metal1 [expr {$xinv1 - 0.145}] [expr {$yn + 0.51}] [expr {$xinv1 + 0.145}] [expr {$yp - 1.005}]
+# gates, from the nfet's top contact to the pfet's bottom one
+foreach x [list $xinv3 $xinv2 $xinv1] wn {1.6 1.6 1.4} wp {3.6 3.6 3.2} {
+    set y0 [expr {$yn + $wn / 2 + 0.16}]
+    set y1 [expr {$yp - $wp / 2 - 0.205}]
+    rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
+}
 
 # out, drains of the driver
-set xout [expr {$xinv2 - 0.22}]
+set xout [expr {$xinv3 - 0.22}]
 via1 $xout $yn
 via1 $xout $yp
 rect metal2 [expr {$xout - 0.13}] $yn [expr {$xout + 0.13}] $yp
 rect metal2 0 4.9 $xout 5.5
 
-# y, drains of the slicer to the driver gate and the resistor
+# z, drains of the second stage to the driver gate
+set xz [expr {$xinv2 - 0.22}]
+via1 $xz $yn
+via1 $xz $yp
+rect metal2 [expr {$xz - 0.13}] $yn [expr {$xz + 0.13}] $yp
+rect metal1 $xinv3 4.175 [expr {$xinv3 + 0.68}] 4.425
+via1 [expr {$xinv3 + 0.55}] 4.3
+rect metal2 [expr {$xinv3 + 0.55}] 4.17 $xz 4.43
+
+# y, drains of the slicer to the second stage gate and the resistor
 set xy [expr {$xinv1 - 0.22}]
 via1 $xy $yn
 via1 $xy $yp
 rect metal2 [expr {$xy - 0.13}] $yn [expr {$xy + 0.13}] 10.1
-rect metal1 $xinv2 4.175 1.88 4.425
-via1 1.75 4.3
-rect metal2 1.75 4.17 $xy 4.43
+rect metal1 $xinv2 4.175 [expr {$xinv2 + 0.68}] 4.425
+via1 [expr {$xinv2 + 0.55}] 4.3
+rect metal2 [expr {$xinv2 + 0.55}] 4.17 $xy 4.43
 
 # ------------------------------------------------------------------------------
 # Feedback resistor and coupling capacitor
@@ -175,12 +190,10 @@ rect metal3 [expr {$xseg7 - 0.25}] 5.75 [expr {$xseg7 + 0.25}] 6.25
 
 place xmt $nfet ndiff $xeast $ytail w 3 l 0.5 nf 4 guard 0 full_metal 1 botc 0
 
-# pair and loads, dummy A B B A dummy
-set kinds {dummy a b b a dummy}
+# pair, dummy A B B A dummy
 for {set i 0} {$i < 6} {incr i} {
     set x [expr {$xeast + ($i - 2.5) * $pitch}]
     place xmp$i $nfet ndiff $x $ypair w 1 {*}$mos topc 0
-    place xml$i $pfet pdiff $x $yload w 0.6 {*}$mos botc 0
 }
 
 # tail sources to vss, gate strap to vbn_buf
@@ -203,22 +216,17 @@ rect metal2 [expr {$xeast - 1.74}] $ytail [expr {$xeast - 0.66}] $ysrc
 foreach dx {-1.58 -0.82 0.82 1.58} {via1 [expr {$xeast + $dx}] $ysrc}
 rect metal2 [expr {$xeast - 1.74}] [expr {$ysrc - 0.13}] [expr {$xeast + 1.74}] [expr {$ysrc + 0.13}]
 
-# drains of the pair up to the loads
-foreach dx {-2.02 -0.38 0.38 2.02} {
-    set x [expr {$xeast + $dx}]
-    rect metal1 [expr {$x - 0.115}] $ypair [expr {$x + 0.115}] $yload
-}
+# ap, outer drains, on metal2
 set yap [expr {$ypair + 0.25}]
 foreach dx {-2.02 2.02} {via1 [expr {$xeast + $dx}] $yap}
-rect metal2 [expr {$xeast - 2.18}] [expr {$yap - 0.13}] [expr {$xeast + 2.18}] [expr {$yap + 0.13}]
-set yan 8.125
-rect metal1 [expr {$xeast - 0.495}] [expr {$yan - 0.16}] [expr {$xeast + 0.495}] [expr {$yan + 0.16}]
-via1 $xeast $yan
-via234 $xeast $yan
-# over the bottom plate strip of the capacitor into its top plate
-rect metal4 [expr {$xeast - 0.25}] $yan [expr {$xeast + 0.25}] 9.45
-rect metal4 [expr {$xres + 0.6}] 9.05 [expr {$xeast + 0.25}] 9.45
-rect metal4 [expr {$xres + 0.6}] 7.8 [expr {$xres + 1.0}] 9.45
+rect metal2 [expr {$xload + 0.585}] [expr {$yap - 0.13}] [expr {$xeast + 2.18}] [expr {$yap + 0.13}]
+
+# an, inner drains, on metal1 over the pair
+foreach dx {-0.38 0.38} {
+    set x [expr {$xeast + $dx}]
+    rect metal1 [expr {$x - 0.115}] $ypair [expr {$x + 0.115}] $yan
+}
+rect metal1 [expr {$xload + 1.755}] [expr {$yan - 0.16}] [expr {$xeast + 0.495}] [expr {$yan + 0.16}]
 
 # gates of the pair, inn inside and inp outside
 set ypad [expr {$ypair - 0.775}]
@@ -238,26 +246,40 @@ rect metal2 [expr {$xeast + 1.8}] [expr {$yinp - 0.13}] [expr {$xeast + 2.73}] [
 rect metal2 [expr {$xeast + 2.47}] $yinp [expr {$xeast + 2.73}] 7.5
 rect metal2 [expr {$xeast + 2.47}] 6.9 $width 7.5
 
-# load sources to vdd, load gates to vss
-set yvdd $yload
-foreach dx {-1.58 -0.82 0.82 1.58} {via1 [expr {$xeast + $dx}] $yvdd}
-rect metal2 [expr {$xeast - 1.74}] [expr {$yvdd - 0.13}] [expr {$xeast + 1.74}] [expr {$yvdd + 0.13}]
-rect metal2 [expr {$xeast - 0.13}] $yvdd [expr {$xeast + 0.13}] 11.3
-via1 $xeast 11.3
-set ylg [expr {$yload + 0.62}]
-rect metal1 [expr {$xeast - 1.945}] [expr {$ylg - 0.115}] [expr {$xeast + 1.945}] [expr {$ylg + 0.115}]
-via1 [expr {$xeast - 1.8}] $ylg
-set xvss [expr {$xeast - 3.9}]
-rect metal2 $xvss [expr {$ylg - 0.13}] [expr {$xeast - 1.8}] [expr {$ylg + 0.13}]
-rect metal2 [expr {$xvss - 0.13}] 0.5 [expr {$xvss + 0.13}] $ylg
-via1 $xvss 0.5
-
-# dummies tied to their rails
+# dummies tied to vss
 foreach i {0 5} {
     set x [expr {$xeast + ($i - 2.5) * $pitch}]
     rect metal1 [expr {$x - 0.335}] 0.5 [expr {$x + 0.335}] [expr {$ypair - 0.5}]
-    rect metal1 [expr {$x - 0.335}] [expr {$yload + 0.3}] [expr {$x + 0.335}] $height
 }
+
+# ------------------------------------------------------------------------------
+# Loads
+# ------------------------------------------------------------------------------
+# Two segments each, A B B A with A the an load. Both loads take vdd at
+# their first segment's top and are linked at the bottom, A in metal2 over
+# B's metal1 link.
+
+place xrl sky130_fd_pr__res_high_po_0p69 ppolyres $xload $yres w 0.69 l 4.45 nx 4 guard 0
+set loads {}
+for {set i 0} {$i < 4} {incr i} {lappend loads [expr {$xload + ($i - 1.5) * 1.17}]}
+lassign $loads xa1 xb1 xb2 xa2
+set lhigh [expr {$yres + 3.3}]
+set llow  [expr {$yres - 3.3}]
+
+foreach x [list $xa1 $xb1] {
+    rect metal1 [expr {$x - 0.295}] $lhigh [expr {$x + 0.295}] $height
+}
+rect metal1 $xb1 [expr {$llow - 0.15}] $xb2 [expr {$llow + 0.15}]
+foreach x [list $xa1 $xa2] {via1 $x $llow}
+rect metal2 $xa1 [expr {$llow - 0.13}] $xa2 [expr {$llow + 0.13}]
+
+# ap to the top plate of the coupling capacitor
+set ycap 9.25
+via1 $xb2 8.3
+rect metal2 [expr {$xb2 - 0.13}] $yap [expr {$xb2 + 0.13}] $ycap
+via234 $xb2 $ycap
+rect metal4 [expr {$xres + 0.6}] [expr {$ycap - 0.2}] $xb2 [expr {$ycap + 0.2}]
+rect metal4 [expr {$xres + 0.6}] 7.8 [expr {$xres + 1.0}] [expr {$ycap + 0.2}]
 
 # ------------------------------------------------------------------------------
 # Ports
