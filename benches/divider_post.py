@@ -292,6 +292,37 @@ def sample_figures(waves, cycles=CYCLES):
     return figures, messages
 
 
+# spread over samples
+
+SPREAD_NAMES = ([f"spacing_{name}_{following}_deg" for name, following in SPACINGS] +
+                [f"duty_{name[4:]}_pct" for name in PHASES])
+
+
+def sample_spread(samples):
+    """Mean, sigma and worst of the spacing errors and duty cycles over the
+    samples' printed figures. A sample whose phases gave no figures is
+    counted apart; one with some of them only is an error."""
+    errors, duties, still = [], [], 0
+    for number, figures in enumerate(samples, 1):
+        found = [name for name in SPREAD_NAMES if name in figures]
+        if not found:
+            still += 1
+            continue
+        if len(found) != len(SPREAD_NAMES):
+            missing = sorted(set(SPREAD_NAMES) - set(found))
+            raise ValueError(f"sample {number} lacks {', '.join(missing)}")
+        errors += [figures[name] - 90 for name in SPREAD_NAMES[:4]]
+        duties += [figures[name] for name in SPREAD_NAMES[4:]]
+    if not errors:
+        raise ValueError(f"none of the {len(samples)} samples gave phase figures")
+    errors, duties = np.array(errors), np.array(duties)
+    return {"samples": len(samples) - still, "still": still,
+            "spacing_mean": float(errors.mean()), "spacing_sigma": float(errors.std(ddof=1)),
+            "spacing_worst": float(np.max(np.abs(errors))),
+            "duty_mean": float(duties.mean()), "duty_sigma": float(duties.std(ddof=1)),
+            "duty_low": float(duties.min()), "duty_high": float(duties.max())}
+
+
 def main():
     try:
         folder = os.environ.get("SIGNOFF_DIR")

@@ -15,7 +15,8 @@ ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "divider_post.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
-from divider_post import COLUMNS, feed_count, phase_figures, sample_figures, tank_ticks, window_start
+from divider_post import (COLUMNS, SPREAD_NAMES, feed_count, phase_figures, sample_figures,
+                          sample_spread, tank_ticks, window_start)
 
 SUPPLY = 1.8
 F_OUT  = 2.0e9
@@ -397,3 +398,39 @@ def test_script_fails_on_a_missing_column(tmp_path):
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert not figures
+
+
+# spread over samples
+
+def printed(spacings, duties):
+    return dict(zip(SPREAD_NAMES, list(spacings) + list(duties)))
+
+
+def test_spread_of_known_samples():
+    samples = [printed((91, 89, 90, 90), (50, 51, 49, 50)),
+               printed((90, 90, 87, 93), (50, 50, 50, 52)),
+               {"quad_err_deg": 360}]
+    spread = sample_spread(samples)
+    errors = np.array([1, -1, 0, 0, 0, 0, -3, 3])
+    assert spread["samples"] == 2 and spread["still"] == 1
+    assert spread["spacing_mean"] == pytest.approx(0)
+    assert spread["spacing_sigma"] == pytest.approx(errors.std(ddof=1))
+    assert spread["spacing_worst"] == pytest.approx(3)
+    assert spread["duty_mean"] == pytest.approx(50.25)
+    assert (spread["duty_low"], spread["duty_high"]) == (49, 52)
+
+
+def test_spread_takes_the_worst_in_either_order():
+    early = printed((86, 94, 90, 90), (50,) * 4)
+    late  = printed((92, 88, 90, 90), (50,) * 4)
+    assert sample_spread([early, late])["spacing_worst"] == pytest.approx(4)
+    assert sample_spread([late, early])["spacing_worst"] == pytest.approx(4)
+
+
+def test_spread_of_a_partial_sample_fails():
+    partial = printed((90, 90, 90, 90), (50,) * 4)
+    del partial["duty_q_pct"]
+    with pytest.raises(ValueError, match="duty_q_pct"):
+        sample_spread([partial])
+    with pytest.raises(ValueError, match="none"):
+        sample_spread([{"quad_err_deg": 360}])
