@@ -28,7 +28,12 @@ set vss_top   1.2
 set vdd_bot   16.2
 
 # output driver nfet finger width, also drawn in the dummy gate load
-set driver_wn 2.25
+# The generator centres a finger on the 5 nm grid, so it draws 2.375 um as
+# 2.38 um, and the 9.52 um driver is kept within LVS's 1% of 9.5 um.
+set driver_wn 2.38
+
+# slicer and second stage nfet finger width, in two fingers
+set stage_wn  4.0
 
 # channel tracks on metal2, as {bottom top}
 set track_inn  {4.75 5.05}
@@ -42,15 +47,16 @@ set pin_inn    {6.9 7.5}
 set track_tail {1.4 1.7}
 set track_vbn  {0.45 0.75}
 set link_y     {15.1 15.4}
+set drain_link {7.85 8.15}
 
 # columns, as distances from the axis
 set d_in_b     0.6
 set d_in_a     1.8
-set d_load_vss 2.5
+set d_load     2.8
 set d_dummy    3.2
 set d_tail     5.9
 set d_res      5.6
-set d_cap      5.07
+set d_cap      5.2
 set d_inv1     10.3
 set d_inv2     13.1
 set d_cross    15.1
@@ -239,6 +245,30 @@ proc inverter {n p s d wn wp nf dg {gate_top 0} {drains joined}} {
     return $result
 }
 
+# inverter with a two-finger nfet under a four-finger pfet
+# The nfet drain lies under a pfet source, so the drains meet on a metal1
+# link between the rows. Returns the nfet drain, then the pfet drains.
+proc stage {n p s d wn wp dg {gate_top 0}} {
+    set yn $::nbottom
+    set yp $::pbottom
+    lassign $::drain_link l1 l2
+    set sn [mos $n nfet $s $d $yn $wn 0.15 2]
+    set sp [mos $p pfet $s $d $yp $wp 0.15 4]
+
+    foreach i {0 2} {column $s [lindex $sn $i] 0.6 $yn}
+    foreach i {0 2 4} {column $s [lindex $sp $i] [expr {$yp + $wp}] 16.8}
+
+    set drain [lindex $sn 1]
+    column $s $drain $yn $l2
+    foreach i {1 3} {column $s [lindex $sp $i] $l1 $yp}
+    hrect metal1 $s [expr {[lindex $sp 1] - 0.115}] $l1 [expr {[lindex $sp 3] + 0.115}] $l2
+
+    set y1 [gate nfet $s $d $yn $wn 0.15 2 $dg]
+    set y2 [gate pfet $s $d $yp $wp 0.15 4 $dg]
+    column $s $dg $y1 [expr {max($y2, $gate_top)}]
+    return [list $drain [lindex $sp 1] [lindex $sp 3]]
+}
+
 # ------------------------------------------------------------------------------
 # Rails and taps
 # ------------------------------------------------------------------------------
@@ -249,10 +279,10 @@ rect locali 0.3 0.42 [expr {$width - 0.3}] 0.78
 rect psc    0.45 0.515 [expr {$width - 0.45}] 0.685
 rect mcon   0.45 0.515 [expr {$width - 0.45}] 0.685
 
-# The high-po resistors sit on the substrate, so the well is cut around them.
+# The high-po loads and feedback resistors sit on the substrate, so the well
+# is left out of the middle of the row.
 rect metal1 0 $vdd_bot $width $height
-foreach {x1 x2} [list 0 [expr {$axis - 8.7}] [expr {$axis - 3.85}] [expr {$axis + 3.85}] \
-        [expr {$axis + 8.7}] $width] {
+foreach {x1 x2} [list 0 [expr {$axis - 8.7}] [expr {$axis + 8.7}] $width] {
     rect nwell  $x1 8.4 $x2 $height
     rect nsd    [expr {$x1 + 0.35}] 16.5 [expr {$x2 - 0.35}] 17.1
     rect locali [expr {$x1 + 0.35}] 16.62 [expr {$x2 - 0.35}] 16.98
@@ -265,19 +295,21 @@ foreach {x1 x2} [list 0 [expr {$axis - 8.7}] [expr {$axis - 3.85}] [expr {$axis 
 # ------------------------------------------------------------------------------
 
 # Each input device is split into two single fingers, placed A B | B A across
-# the axis, with dummies at both ends of the row.
-foreach s {1 -1} side {a b} {
-    foreach d [list $d_in_b $d_in_a] tag {2 1} track [list $track_inn $track_inp] \
-            out [list $track_an $track_ap] {
-        lassign [mos xm$tag$side nfet $s $d $nbottom 2 0.15 1] inner outer
-        lassign [mos xml$tag$side pfet $s $d $pbottom 1.6 0.15 1] pinner pouter
+# the axis, with dummies at both ends of the row. The load of ap is in the
+# a half and the load of an is its mirror image.
+set load [generate sky130_fd_pr__res_high_po_0p69 xrl w 0.69 l 2.6 guard 0]
+set y_load 12.4
 
-        # tail, drain and load supply
+foreach s {1 -1} side {a b} tag {1 2} {
+    foreach d [list $d_in_b $d_in_a] name {2 1} track [list $track_inn $track_inp] \
+            out [list $track_an $track_ap] {
+        lassign [mos xm$name$side nfet $s $d $nbottom 2 0.15 1] inner outer
+
+        # tail and drain
         column $s $inner 1.36 $nbottom
         via1 [xpos $s $inner] [mid $track_tail]
-        column $s $outer $nbottom $pbottom
+        column $s $outer $nbottom [mid $out]
         via1 [xpos $s $outer] [mid $out]
-        column $s $pinner [expr {$pbottom + 1.6}] 16.8
 
         # input gate, taken up over the tail strip
         set ytop [expr {$nbottom + 2}]
@@ -288,13 +320,14 @@ foreach s {1 -1} side {a b} {
         via1 [xpos $s $inner] [mid $track]
     }
 
-    # load gates to vss
-    hrect locali $s 0.4 [expr {$pbottom - 0.405}] [expr {$d_load_vss + 0.085}] [expr {$pbottom - 0.19}]
-    mcon [xpos $s $d_load_vss] [expr {$pbottom - 0.2975}]
-    column $s $d_load_vss $vss_top [expr {$pbottom - 0.2975 + 0.145}]
+    # load resistor from vdd down to its own drain track
+    set drain [expr {$side eq "a" ? $track_ap : $track_an}]
+    place xrl$tag $load [xpos $s $d_load] $y_load
+    column $s $d_load [mid $drain] [expr {$y_load - 3.2}]
+    via1 [xpos $s $d_load] [mid $drain]
+    column $s $d_load [expr {$y_load + 3.2}] $vdd_bot
 
     dummy xdn$side nfet $s $d_dummy 2
-    dummy xdp$side pfet $s $d_dummy 1.6
 
     # tail source, half of it on each side
     set sd [mos xmt$side nfet $s $d_tail $nbottom 4 0.5 4]
@@ -327,9 +360,9 @@ hrect metal2 -1 [expr {$d_jog - 0.15}] [expr {[mid $pin_inn] - 0.15}] $axis [exp
 # ------------------------------------------------------------------------------
 
 set resistor [generate sky130_fd_pr__res_high_po_0p35 xrf w 0.35 l 4 nx 3 guard 0]
-set capacitor [generate sky130_fd_pr__cap_mim_m3_1 xcc w 5 l 5]
+set capacitor [generate sky130_fd_pr__cap_mim_m3_1 xcc w 7 l 7]
 set y_res 11.3
-set y_cap 12.9
+set y_cap 12.6
 
 foreach s {1 -1} side {a b} {
     set own   [expr {$side eq "a" ? $track_za : $track_zb}]
@@ -351,18 +384,17 @@ foreach s {1 -1} side {a b} {
     set d_top [expr {$d_cap - 1.0}]
     via2 [xpos $s $d_top] [mid $input]
     via3 [xpos $s $d_top] [mid $input]
-    hrect metal4 $s [expr {$d_top - 0.2}] [mid $input] [expr {$d_top + 0.2}] [expr {$y_cap - 2.0}]
+    hrect metal4 $s [expr {$d_top - 0.2}] [mid $input] [expr {$d_top + 0.2}] [expr {$y_cap - 3.0}]
 
     # first inverter, input at the resistor and the bottom plate
-    # The via2 to the bottom plate must clear the cap's top plate, so the
-    # plate is reached just beyond its outer edge.
+    # A via2 must stay 0.1 um clear of the top plate, so the bottom plate is
+    # reached on its outer margin, beside the plate's via3 column.
     set dg1 [expr {$d_inv1 - 1.4}]
     set y_x 14.3
-    lassign [inverter xn1$side xp1$side $s $d_inv1 2 4 4 $dg1 $y_x] ya ya2
+    lassign [stage xn1$side xp1$side $s $d_inv1 $stage_wn 4 $dg1 $y_x] yn ya
     hrect metal1 $s [expr {[lindex $seg 2] - 0.125}] 8.0 $dg1 8.3
     via1 [xpos $s $dg1] $y_x
     via2 [xpos $s $dg1] $y_x
-    hrect metal3 $s [expr {$d_cap + 3.3}] [expr {$y_x - 0.25}] $dg1 [expr {$y_x + 0.25}]
 
     # slicer output back to the resistor
     column $s $ya $pbottom [lindex $link_y 1]
@@ -373,10 +405,9 @@ foreach s {1 -1} side {a b} {
 
     # second stage
     set dg2 [expr {$d_inv2 - 1.35}]
-    lassign [inverter xn2$side xp2$side $s $d_inv2 2 4 4 $dg2] z z2
-    hrect metal1 $s [expr {$ya - 0.115}] 4.95 $dg2 5.25
+    lassign [stage xn2$side xp2$side $s $d_inv2 $stage_wn 4 $dg2] z
+    hrect metal1 $s [expr {$ya - 0.115}] [lindex $drain_link 0] $dg2 [lindex $drain_link 1]
     via1 [xpos $s $z] [mid $own]
-    via1 [xpos $s $z2] [mid $own]
 
     # cross-coupled inverter, driving the other half
     set dgk [expr {$d_cross - 0.65}]
