@@ -65,11 +65,11 @@ xpkb   za      zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=0
 * slow_cold, centred between slow and fast.
 * Finger counts were chosen among those that pass the kit's parameter check at
 * every corner. A 6 um nfet at l=0.15 in 2 or 3 fingers does not.
-xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=9.5     l=0.15    nf=4      ad=1.5675 as=2.2563 pd=10.69  ps=16.09
+xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=9.52    l=0.15    nf=4      ad=1.5708 as=2.2610 pd=10.71  ps=16.12
 xp3    out     za      vdd     vdd     sky130_fd_pr__pfet_01v8     w=18      l=0.15    nf=4      ad=2.97   as=4.275  pd=19.32  ps=28.9
 
 * dummy gate load on zb, matching the output driver
-xn3d   vss     zb      vss     vss     sky130_fd_pr__nfet_01v8     w=9.5     l=0.15    nf=4      ad=1.5675 as=2.2563 pd=10.69  ps=16.09
+xn3d   vss     zb      vss     vss     sky130_fd_pr__nfet_01v8     w=9.52    l=0.15    nf=4      ad=1.5708 as=2.2610 pd=10.71  ps=16.12
 xp3d   vdd     zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=18      l=0.15    nf=4      ad=2.97   as=4.275  pd=19.32  ps=28.9
 
 .ends
