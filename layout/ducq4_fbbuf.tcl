@@ -273,12 +273,16 @@ rect metal1 $xb1 [expr {$llow - 0.15}] $xb2 [expr {$llow + 0.15}]
 foreach x [list $xa1 $xa2] {via1 $x $llow}
 rect metal2 $xa1 [expr {$llow - 0.13}] $xa2 [expr {$llow + 0.13}]
 
-# ap to the top plate of the coupling capacitor
-set ycap 9.25
+# ap up to its load
 via1 $xb2 8.3
-rect metal2 [expr {$xb2 - 0.13}] $yap [expr {$xb2 + 0.13}] $ycap
-via234 $xb2 $ycap
-rect metal4 [expr {$xres + 0.6}] [expr {$ycap - 0.2}] $xb2 [expr {$ycap + 0.2}]
+rect metal2 [expr {$xb2 - 0.13}] $yap [expr {$xb2 + 0.13}] 8.3
+
+# an to the top plate of the coupling capacitor
+set ycap 9.25
+via1 $xa2 8.75
+rect metal2 [expr {$xa2 - 0.13}] 8.75 [expr {$xa2 + 0.13}] $ycap
+via234 $xa2 $ycap
+rect metal4 [expr {$xres + 0.6}] [expr {$ycap - 0.2}] $xa2 [expr {$ycap + 0.2}]
 rect metal4 [expr {$xres + 0.6}] 7.8 [expr {$xres + 1.0}] [expr {$ycap + 0.2}]
 
 # ------------------------------------------------------------------------------
