@@ -7,7 +7,7 @@ CONFIG  := signoff/ducq4.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: test pytest signoff layout osc loop loop-whole model noise bandhold divider logic flow model-build sweeps blocks crossings clean
+.PHONY: test pytest signoff layout osc loop loop-whole model noise bandhold divider budget logic flow model-build sweeps blocks crossings clean
 
 # tests and sign-off
 # The tests run beside the sign-off, which draws on every core for most of an
@@ -57,6 +57,10 @@ bandhold: layout
 
 divider: layout
 	signoff sim $(CONFIG) divider --corner $(CORNER) --samples 30
+
+# one-sigma mismatch sensitivities of the drawn group, outside CI
+budget: layout
+	signoff sim benches/blocks.toml budget --corner $(CORNER)
 
 # whole transistor loop, 110 to 118 reference cycles, outside CI
 loop-whole: layout

@@ -27,11 +27,10 @@ PERIOD  = 500e-12
 CYCLES  = 4
 WORKERS = 4
 
-# stimulus as in bench quad
+# stimulus as in bench quad, with the bias of the core
 CLOCK     = 4e9
 AMPLITUDE = 0.3
 SOURCE    = 100
-REFERENCE = 50e-6
 
 # The threshold's sigma is the kit's own mismatch term of delvto, as the
 # library of the sign-off samples writes it. That library draws no other
@@ -331,10 +330,8 @@ def _instance(device):
 def _deck(corner):
     return "\n".join([
         f"vdd     vdd      0         {corner.vdd}",
-        f"ibdiv   vdd      vbn_div   {REFERENCE}",
-        "xmbdiv  vbn_div  vbn_div   0  0  sky130_fd_pr__nfet_01v8  w=4  l=0.5",
-        f"ibbuf   vdd      vbn_buf   {REFERENCE}",
-        "xmbbuf  vbn_buf  vbn_buf   0  0  sky130_fd_pr__nfet_01v8  w=4  l=0.5",
+        "xbias   vdd      0         vbp  vbn_div  vbn_buf  vvar  vmid  icp  ducq4_bias",
+        "xicp    icp      icp       0    0  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2",
         f"vinp    sp       0         sin(0 {AMPLITUDE} {CLOCK} 0 0 0)",
         f"vinn    sn       0         sin(0 {AMPLITUDE} {CLOCK} 0 0 180)",
         f"rsp     sp       lp        {SOURCE}",
@@ -379,8 +376,8 @@ def _perturbed(corner, label, trials):
 
 
 def _power(corner, devices):
-    """Mean current from vdd into every device with a terminal on it, and the
-    group's whole supply current."""
+    """Mean current from vdd into every device of the group with a terminal
+    on it, and the whole supply current, the bias's included."""
     on_supply = [device for device in devices if "vdd" in (device.drain, device.source)]
     probes = {"supply": "i(vdd)"}
     probes.update({device.name: _instance(device) + "[id]" for device in on_supply})
@@ -480,7 +477,8 @@ def write_table(corner, base, base_spacing, base_duty, rows, stages, pairs, curr
               + ", ".join(f"{key} {value:.3f}" for key, value in spacing_both.items()),
               "whole group duty sigma, threshold (%): "
               + ", ".join(f"{key} {value:.3f}" for key, value in duty_sigma.items()),
-              f"group supply power (mW): {1e3 * corner.vdd * supply:.3f}", "",
+              f"group power, its devices summed (mW): {1e3 * corner.vdd * sum(currents.values()):.3f}",
+              f"supply power with the bias (mW): {1e3 * corner.vdd * supply:.3f}", "",
               "device | parameter | spacing shifts (ps) | duty shifts (%) | edge shifts (ps)"]
     for device, parameter, edge_shifts, spacing, duty in sorted(rows):
         lines.append(f"{device} | {parameter} | "
@@ -493,7 +491,7 @@ def write_table(corner, base, base_spacing, base_duty, rows, stages, pairs, curr
     spice.report("spacing_sigma_deg", max(spacing_sigma.values()))
     spice.report("spacing_sigma_both_deg", max(spacing_both.values()))
     spice.report("duty_sigma_pct", max(duty_sigma.values()))
-    spice.report("power_mw", 1e3 * corner.vdd * supply)
+    spice.report("power_mw", 1e3 * corner.vdd * sum(currents.values()))
 
 
 if __name__ == "__main__":

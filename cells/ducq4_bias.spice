@@ -31,7 +31,10 @@ xmsa2   kick        ref_top     vss         vss  sky130_fd_pr__nfet_01v8     w=1
 xmsa3   amp_out     kick        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42  l=4     nf=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 * divider reference
-xmpd    vbn_div     pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5   nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+* From the pump reference as the buffers' is. The constant-gm current fell to
+* 34 uA at ss, -40 C and 1.71 V, where the divider's slow edges spread the
+* phases by up to 9 degrees over mismatch samples.
+xmpd    vbn_div     amp_out     vdd         vdd  sky130_fd_pr__pfet_01v8     w=19.5  l=1     nf=4  ad=5.655 as=5.655 pd=25.45  ps=25.45
 xmnd    vbn_div     vbn_div     vss         vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * buffer reference
