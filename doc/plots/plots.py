@@ -2,11 +2,13 @@
 # plots.py        datasheet plots from bench run folders
 # ==============================================================================
 # Writes tuning.png from the osc bench's tables, lock_tt.png from the loop
-# bench's whole transistor run (bench loop_whole) and its model step, and
-# startup_tt.png from a cold start of bench model. The PNG files in this
-# folder are made by this script; each option redraws its own plot.
+# bench's whole transistor run (bench loop_whole) and its model step,
+# startup_tt.png from a cold start of bench model, and quad_spread.png from
+# bench divider's mismatch samples, whose table it prints. The PNG files in
+# this folder are made by this script; each option redraws its own plot.
 #
 #   python3 doc/plots/plots.py [--osc DIR [DIR ...]] [--loop DIR] [--model DIR]
+#                              [--divider DIR]
 
 import argparse
 import sys
@@ -20,8 +22,11 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent / "benches"))
 sys.path.insert(0, str(HERE.parent.parent / "model"))
+import divider_post
 import loopmodel
 import measure
+
+CORNERS = ("tt", "slow", "fast", "slow_cold")
 
 
 def read_table(folder):
@@ -95,20 +100,64 @@ def startup(folder):
     figure.savefig(HERE / "startup_tt.png", dpi=90)
 
 
+def printed_figures(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in divider_post.SPREAD_NAMES + ["quad_err_deg"]:
+            figures[name.strip()] = float(value.split()[0])
+    return figures
+
+
+def spread(folder):
+    """Spacing errors and duty cycles of every sample at each corner of a run
+    of bench divider (signoff sim ... divider --samples 30)."""
+    runs = Path(folder) / "spec" / "divider"
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3))
+    print("| Corner | Samples | Spacing error mean (deg) | Sigma (deg) | Worst (deg) | "
+          "Duty mean (%) | Sigma (%) | Lowest (%) | Highest (%) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        logs = sorted(runs.glob(f"{corner}_sample_*/post.log"))
+        if not logs:
+            raise SystemExit(f"plots: no samples of corner {corner} under {runs}")
+        samples = [printed_figures(log) for log in logs]
+        figures = divider_post.sample_spread(samples)
+        print(f"| {corner} | {figures['samples']} of {len(samples)} | {figures['spacing_mean']:.2f} | "
+              f"{figures['spacing_sigma']:.2f} | {figures['spacing_worst']:.2f} | "
+              f"{figures['duty_mean']:.2f} | {figures['duty_sigma']:.2f} | "
+              f"{figures['duty_low']:.2f} | {figures['duty_high']:.2f} |")
+        errors = [sample[f"spacing_{a}_{b}_deg"] - 90 for sample in samples if len(sample) > 1
+                  for a, b in divider_post.SPACINGS]
+        duties = [sample[f"duty_{name[4:]}_pct"] for sample in samples if len(sample) > 1
+                  for name in divider_post.PHASES]
+        left.hist(errors, bins=24, histtype="step", label=corner)
+        right.hist(duties, bins=24, histtype="step", label=corner)
+    left.set_xlabel("spacing less 90 degrees")
+    right.set_xlabel("duty cycle (%)")
+    left.set_ylabel("spacings or phases")
+    right.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "quad_spread.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--osc", nargs="+")
     parser.add_argument("--loop")
     parser.add_argument("--model")
+    parser.add_argument("--divider")
     arguments = parser.parse_args()
-    if not (arguments.osc or arguments.loop or arguments.model):
-        parser.error("name at least one of --osc, --loop and --model")
+    if not (arguments.osc or arguments.loop or arguments.model or arguments.divider):
+        parser.error("name at least one of --osc, --loop, --model and --divider")
     if arguments.osc:
         tuning(arguments.osc)
     if arguments.loop:
         lock(arguments.loop)
     if arguments.model:
         startup(arguments.model)
+    if arguments.divider:
+        spread(arguments.divider)
 
 
 if __name__ == "__main__":

@@ -55,3 +55,19 @@ The tail reference and res_high_po loads are the bias that holds each buffer's s
 ## 4 What closing would take
 
 At a fixed edge slope a sigma falls as the square root of the area, and at a fixed area it falls with the slope, which the current sets. The tt figures after the plan need a cut of 1.7 in the divider and 1.4 in each buffer. By area alone that is 2.9 times the divider's clock pairs and loads (the 72 fF coupling then passes less of the clock to the larger gates, so the cut does not come out in full: twice the clock pairs' area gave 1.49 of the 1.63 expected) and 2.0 times the buffer's input pair, slicers and second stage, whose gate load slows the edges that set the sensitivity. By current alone it is 1.4 times each buffer's 3.7 mW (about 6 mW more for the four) and 1.7 times the divider's 5.5 mW (about 4 mW more), about 10 mW in all against the 5 mW left under 36 mW at tt. At slow_cold the sigma is 2.1 times that at tt and needs a cut of 4.6 from the drawn group. No resizing of this topology closes the budget at slow_cold inside the power row, so row quadrature stays pending with its best figure.
+
+## 5 Attempts beyond the plan
+
+Each attempt below was judged at tt by netlist edits of the extraction of commit 75d0127 with the plan's buffer changes (scratch decks of bench budget's stand-in bias and clean clock). The buffer's share is that of the I buffer, the power that of the whole group, and the duty means are over the four phases at tt, slow, fast and slow_cold with the references that the bias gives at each corner.
+
+| Attempt | Buffer's share (deg) | Group power (mW) | Duty means (%) |
+|---|---|---|---|
+| As drawn before, triode loads | 0.78 | 21.06 | 49.8, 51.4, 48.6, 50.7 |
+| Plan with a 9 um driver nfet | 0.60 | 21.28 | 49.8, 51.5, 49.2, 49.5 |
+| Plan | not run | not run | 49.5, 51.0, 48.9, 49.0 |
+| Plan, input stages at 10 x 50 uA, loads 1.4 kOhm | 0.59 | 21.94 | 49.2, 50.8, 48.7, 49.1 |
+| Plan with a 9 um driver nfet, slicers and second stages at twice the width | 0.48 | 25.31 | 49.7, 51.3, 48.8, 49.0 |
+| Plan with a 9 um driver nfet, half A's slicer and second stage at twice the width | 0.50 | 23.31 | 49.7, 51.4, 48.7, 48.6 |
+| Plan, slicers and second stages at l=0.3 and twice the width | no edges | | no edges at any corner |
+
+More tail current buys almost nothing, because the slicers' and second stages' own edges, not the input stage's, set the slope at the devices that matter. Twice the slicer and second-stage width cuts the buffer's share by 1.25, for about 1 mW a buffer from their class-A and crowbar current, which the path cannot return. Doubling half A alone costs half as much but widens the duty spread over corners to 2.8%. Longer slicers no longer pass 2 GHz. None of the attempts moves the duty spread between slow and fast below 2.1%, which is the driver's pull-up against pull-down moving with the corner (doc/notes/phbuf_halves_not_closed.md).
