@@ -71,3 +71,20 @@ Each attempt below was judged at tt by netlist edits of the extraction of commit
 | Plan, slicers and second stages at l=0.3 and twice the width | no edges | | no edges at any corner |
 
 More tail current buys almost nothing, because the slicers' and second stages' own edges, not the input stage's, set the slope at the devices that matter. Twice the slicer and second-stage width cuts the buffer's share by 1.25, for about 1 mW a buffer from their class-A and crowbar current, which the path cannot return. Doubling half A alone costs half as much but widens the duty spread over corners to 2.8%. Longer slicers no longer pass 2 GHz. None of the attempts moves the duty spread between slow and fast below 2.1%, which is the driver's pull-up against pull-down moving with the corner (doc/notes/phbuf_halves_not_closed.md).
+
+## 6 Rebuild as drawn
+
+The changes of section 3 were drawn, with two more found on the way. The feed buffer's coupling cap moved from ap to an, because on ap it loaded the latch's positive output through the pair and put Ib and Qb 0.85 degree late at slow_cold in the group alone (quadrature_drawn 1.02 degrees, 0.71 after). Its slicer went to four times the area, because at 1.4/3.2 um its own mismatch kept the feed output or its dummy from the logic low in 7 of 30 slow_cold samples. The divider's tails were given the pump reference as well, which raises them from 34 to 42 uA at slow_cold and lowers them from 51 to 39 uA at slow.
+
+Bench divider on the extraction with 30 samples gave the spread below (runs div30b_CORNER on the cells of commit 5d7cf94, before the feed buffer's larger slicer, which moves no phase figure at slow_cold). The spacing error is each adjacent spacing, averaged over the five measured periods, less 90 degrees.
+
+| Corner | Spacing sigma (deg) | Worst spacing error (deg) | Duty mean (%) | Duty sigma (%) | Duty range (%) |
+|---|---|---|---|---|---|
+| tt | 0.97 | 3.17 | 49.55 | 0.24 | 48.97 to 50.12 |
+| slow | 1.11 | 3.39 | 51.20 | 0.31 | 50.47 to 51.94 |
+| fast | 0.73 | 2.08 | 48.93 | 0.19 | 48.42 to 49.47 |
+| slow_cold | 3.45 | 8.41 | 51.13 | 0.81 | 49.07 to 53.02 |
+
+Before the rebuild the same bench gave a spacing sigma of 1.26 to 1.55 degrees at tt, slow and fast, and no phases at slow_cold in 25 samples. Rows duty_low and feed_misses are now met at all four corners, and duty_high at all but slow_cold. Quadrature misses by one sample of 30 at tt (3.18 degrees) and at slow (3.40 degrees), and by 24 samples at slow_cold, where the measured sigma of 3.45 degrees is what the budget of section 2 gave. Every edge is slower at slow_cold, where the triode loads of the divider are weakest; the previous extraction's latches free-ran at 1.32 to 1.63 GHz there (doc/notes/div2_extracted_rate.md), far from the 2 GHz that the tank pulls them to.
+
+From a clean 4.0 GHz clock on the core's bias at slow_cold (42 uA on both references), the drawn group divides and every phase and both feed outputs toggle down to 0.1 V a side, 0.2 V peak differential, and stop at 0.07 V. The tank gives 0.46 V peak differential there in bench divider. The duty cycle of that deck moves with the clock's amplitude, from 49.5% at 0.1 V a side to 51.3% at 0.3 V.
