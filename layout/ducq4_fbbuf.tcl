@@ -48,6 +48,12 @@ proc place {name device layer x y args} {
     select clear
 }
 
+proc mcon {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 proc tapstrip {diff contact x0 x1 yc} {
     rect $diff    $x0 [expr {$yc - 0.2}] $x1 [expr {$yc + 0.2}]
     rect $contact [expr {$x0 + 0.15}] [expr {$yc - 0.085}] [expr {$x1 - 0.15}] [expr {$yc + 0.085}]
@@ -71,13 +77,15 @@ set top    [expr {$height - 1.0}]
 
 set xinv3  1.2
 set xinv2  2.5
-set xinv1  3.8
+set xinv1  4.6
+set xgate  [expr {$xinv1 + 1.4}]
+set xwell  [expr {$xinv1 + 1.5}]
 set yn     2.4
 set yp     8.0
-set xres   8.7
+set xres   10.1
 set yres   5.7
-set xload  14.6
-set xeast  21.0
+set xload  16.0
+set xeast  22.4
 set width  [expr {$xeast + 4.4}]
 set ytail  2.8
 set ypair  7.1
@@ -87,6 +95,9 @@ set pitch  1.2
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set mos  {l 0.15 nf 1 guard 0 full_metal 1}
+set wn1  1.4
+set wp1  3.2
+set nf1  4
 
 # ------------------------------------------------------------------------------
 # Rails and taps
@@ -95,8 +106,8 @@ set mos  {l 0.15 nf 1 guard 0 full_metal 1}
 rect metal1 0 0 $width 1.0
 rect metal1 0 $top $width $height
 tapstrip psd psc 0.3 [expr {$width - 0.3}] 0.4
-rect nwell 0 5.5 4.7 $height
-tapstrip nsd nsc 0.3 4.4 11.3
+rect nwell 0 5.5 $xwell $height
+tapstrip nsd nsc 0.3 [expr {$xwell - 0.3}] 11.3
 
 # ------------------------------------------------------------------------------
 # Slicer, second stage and output driver
@@ -106,18 +117,16 @@ place xn3 $nfet ndiff $xinv3 $yn w 1.6 {*}$mos botc 0
 place xp3 $pfet pdiff $xinv3 $yp w 3.6 {*}$mos topc 0
 place xn2 $nfet ndiff $xinv2 $yn w 1.6 {*}$mos botc 0
 place xp2 $pfet pdiff $xinv2 $yp w 3.6 {*}$mos topc 0
-place xn1 $nfet ndiff $xinv1 $yn w 1.4 {*}$mos botc 0
-place xp1 $pfet pdiff $xinv1 $yp w 3.2 {*}$mos topc 0
 
 # sources to the rails
-foreach x [list $xinv3 $xinv2 $xinv1] {
+foreach x [list $xinv3 $xinv2] {
     set x [expr {$x + 0.22}]
     rect metal1 [expr {$x - 0.115}] 0.5 [expr {$x + 0.115}] $yn
     rect metal1 [expr {$x - 0.115}] $yp [expr {$x + 0.115}] $height
 }
 
 # gates, from the nfet's top contact to the pfet's bottom one
-foreach x [list $xinv3 $xinv2 $xinv1] wn {1.6 1.6 1.4} wp {3.6 3.6 3.2} {
+foreach x [list $xinv3 $xinv2] wn {1.6 1.6} wp {3.6 3.6} {
     set y0 [expr {$yn + $wn / 2 + 0.16}]
     set y1 [expr {$yp - $wp / 2 - 0.205}]
     rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
@@ -139,14 +148,52 @@ rect metal1 $xinv3 4.175 [expr {$xinv3 + 0.68}] 4.425
 via1 [expr {$xinv3 + 0.55}] 4.3
 rect metal2 [expr {$xinv3 + 0.55}] 4.17 $xz 4.43
 
-# y, drains of the slicer to the second stage gate and the resistor
-set xy [expr {$xinv1 - 0.22}]
-via1 $xy $yn
-via1 $xy $yp
-rect metal2 [expr {$xy - 0.13}] $yn [expr {$xy + 0.13}] 10.1
+# slicer, S D S D S in each row
+# At l = 0.15 um the generator alternates the fingers' gate heads between
+# top and bottom, so both rows are strapped in li and tied beside the device
+# at xgate, where the gate leaves in metal1.
+foreach {name device diff y w} [list xn1 $nfet ndiff $yn $wn1 xp1 $pfet pdiff $yp $wp1] {
+    place $name $device $diff $xinv1 $y w $w l 0.15 nf $nf1 guard 0 full_metal 1 \
+        topc 1 botc 1 viagate 0
+    set low  [expr {$y - $w / 2}]
+    set high [expr {$y + $w / 2}]
+    set lower [list [expr {$low - 0.405}] [expr {$low - 0.19}]]
+    set upper [list [expr {$high + 0.19}] [expr {$high + 0.405}]]
+    set west [expr {$xinv1 - ($nf1 / 2.0 - 0.5) * 0.48 - 0.2}]
+    foreach row [list $lower $upper] {
+        rect locali $west [lindex $row 0] [expr {$xgate + 0.085}] [lindex $row 1]
+    }
+    rect locali [expr {$xgate - 0.085}] [lindex $lower 0] [expr {$xgate + 0.085}] [lindex $upper 1]
+    set near [expr {$diff eq "ndiff" ? $upper : $lower}]
+    set ygate($name) [expr {([lindex $near 0] + [lindex $near 1]) / 2}]
+    mcon $xgate $ygate($name)
+}
+rect metal1 [expr {$xgate - 0.115}] $ygate(xn1) [expr {$xgate + 0.115}] $ygate(xp1)
+
+# sources to the rails, drains joined between the rows
+set sources {}
+set drains {}
+for {set i 0} {$i <= $nf1} {incr i} {
+    set x [expr {$xinv1 + ($i - $nf1 / 2.0) * 0.48}]
+    if {$i % 2 == 0} {lappend sources $x} else {lappend drains $x}
+}
+foreach x $sources {
+    rect metal1 [expr {$x - 0.115}] 0.5 [expr {$x + 0.115}] $yn
+    rect metal1 [expr {$x - 0.115}] $yp [expr {$x + 0.115}] $height
+}
+foreach x $drains {
+    rect metal1 [expr {$x - 0.115}] $yn [expr {$x + 0.115}] $yp
+}
+set drain_west [lindex $drains 0]
+set drain_east [lindex $drains end]
+rect metal1 [expr {$drain_west - 0.115}] 4.15 [expr {$drain_east + 0.115}] 4.45
+
+# y to the second stage gate, and up the east drain to the resistor
 rect metal1 $xinv2 4.175 [expr {$xinv2 + 0.68}] 4.425
 via1 [expr {$xinv2 + 0.55}] 4.3
-rect metal2 [expr {$xinv2 + 0.55}] 4.17 $xy 4.43
+via1 $drain_west 4.3
+rect metal2 [expr {$xinv2 + 0.55}] 4.17 $drain_west 4.43
+rect metal1 [expr {$drain_east - 0.115}] $yp [expr {$drain_east + 0.115}] 10.16
 
 # ------------------------------------------------------------------------------
 # Feedback resistor and coupling capacitor
@@ -169,14 +216,14 @@ foreach {a b} {1 2 3 4 5 6} {
 # y at the west end
 set xseg0 [lindex $segments 0]
 via1 $xseg0 $rtop
-rect metal2 [expr {$xy - 0.13}] [expr {$rtop - 0.13}] $xseg0 [expr {$rtop + 0.13}]
+via1 $drain_east $rtop
+rect metal2 $drain_east [expr {$rtop - 0.13}] $xseg0 [expr {$rtop + 0.13}]
 
 # x at the east end, to the slicer gates and the bottom plate
 set xseg7 [lindex $segments 7]
 via1 $xseg7 $rtop
-rect metal1 $xinv1 4.875 [expr {$xinv1 + 0.58}] 5.125
-via1 [expr {$xinv1 + 0.45}] 5.0
-rect metal2 [expr {$xinv1 + 0.45}] 4.87 $xseg7 5.13
+via1 $xgate 5.0
+rect metal2 $xgate 4.87 $xseg7 5.13
 rect metal2 [expr {$xseg7 - 0.13}] 4.87 [expr {$xseg7 + 0.13}] $rtop
 
 place xcc sky130_fd_pr__cap_mim_m3_1 mimcap [expr {$xres - 0.5}] 5.9 w 5 l 5 bconnect 0
