@@ -271,9 +271,9 @@ Review of the second release
 The second release was read again against its own whole CI run, netlists, benches, notes and
 pending list, with a hand calculation of the linear loop from the filter as built, a logic bench
 written apart from the project's, and one reviewer with no part in the plan working the cases by
-hand. Entries 29, 30, 32 and 36 are repaired by later parts of the work (the quadrature path and the
-drawn oscillator), and their cases stand in signoff/pending until then. Entry 40 was found by the
-short transistor runs of this release and is repaired by the model's pump gain.
+hand. Entries 29, 30 and 36 were taken up by the rebuild of the quadrature path, and entry 32 is
+left to the drawn oscillator; what is still unmet stands in signoff/pending. Entry 40 was found by
+the short transistor runs of this release and is repaired by the model's pump gain.
 
 .. list-table::
    :header-rows: 1
@@ -298,17 +298,23 @@ short transistor runs of this release and is repaired by the model's pump gain.
      - At ss, -40 C and 1.71 V the bias gives the phase buffers 34 uA instead of 50 uA, so they and
        the feed buffer do not toggle inside the specified range, and no row held the case.
      - serious
-     - A fourth corner, slow_cold, judges the divider rows. The bias that holds each CML stage's
-       swing is the repair of the quadrature path, a later part of the work; until then the rows
-       that fail there stand in signoff/pending (note fbbuf_slow_cold_no_edges).
+     - A fourth corner, slow_cold, judges the divider rows. The tails of the divider and the
+       buffers mirror the pump reference, vmid / Rref, and the buffers' input stages have
+       res_high_po loads like Rref, so their swing follows vmid and their loads' time constant
+       holds at the cold corner; the feed buffer has a second stage and four times the slicer area.
+       Every phase and feed output toggles at slow_cold in every sample; quadrature and duty_high
+       are still missed there (note quad_mismatch_budget).
      - bench divider at slow_cold, rows quadrature, duty_low, duty_high and feed_misses
    * - 30
      - Quadrature missed by about 1 degree and duty_low by 0.02% after six resizings made without a
        budget; the spacing sigma on the extraction is 1.26 to 1.55 degrees against about 0.75
        needed.
      - serious
-     - A mismatch budget per stage, with its power, before the path is rebuilt and redrawn. Later
-       part of the work.
+     - A mismatch budget per stage, with its power, made before the path was rebuilt and redrawn
+       (note quad_mismatch_budget, bench budget). The rebuild took the cuts that cost no power and
+       brought the spacing sigma to 0.97, 1.11 and 0.73 degrees at tt, slow and fast; quadrature
+       still misses by one sample of 30 at tt and slow, and the budget shows no resizing of the
+       topology that closes it inside the power row.
      - bench divider at four corners
    * - 31
      - CTRL bit 0 written alone during the search or in lock did nothing until a recalibration was
@@ -356,7 +362,8 @@ short transistor runs of this release and is repaired by the model's pump gain.
        against 5.1 mW left under 36 mW.
      - serious
      - The sensitivity table is made on the extracted group with its nominal error and a power line
-       per stage. Later part of the work.
+       per stage. Part of the extraction's excess is the kit's threshold mismatch on 2 um nfet
+       fingers, 1.83 times the area law; the rebuild draws the edge-setting nfets in 4 um fingers.
      - bench divider; the budget note
    * - 37
      - The feed buffer has the phase buffers' current per load and nothing read fb at slow_cold,

@@ -332,7 +332,7 @@ The divider, phase buffer and feed buffer figures above are from the schematic l
 
 The divide-by-2, its four phase buffers and its two feed buffers are drawn as one cell, ducq4_quad, from the kit's device generators in Magic. Each leaf is drawn by its own script in layout/, and layout/ducq4_quad.tcl places the leaves and wires them by coordinates. The divider sits in the middle with the master latch (I) in its west half and the slave latch (Q) in its east half. The phase buffers for I and Ib and the feed buffer form the west column, and the east column is its mirror image with the Q, Qb and dummy buffers, so every latch output sees the same buffers and the same wire. Three metal3 lines run in each channel between the divider and a column, the latch's two outputs with the buffers' bias line between them. Supplies come in on metal3 straps in the outer channels and rails along the north and south edges. `make layout` writes the cells under build/layout, and doc/plots/layout_quad.png shows the group.
 
-The divider's latches were sized on the schematic to free-run near 2 GHz, where they need the least input at 4 GHz. The extraction puts about 42 fF of wire on each latch output, about half of it inside the divider and the rest on the lines to the buffers, which halved that rate (1.07 GHz at tt). The divider then failed to divide a 4.0 GHz tank at ss and 1.71 V below 125 C, and fell into a wrong mode in 3 of 30 mismatch samples at slow. Its tails were raised from 24 to 36 times the 50 uA reference and its triode loads widened from 5 to 8.8 um, which puts the extracted latches at 2.07, 1.90 and 2.34 GHz free-running at tt, slow and fast (doc/notes/div2_extracted_rate.md).
+The divider's latches were sized on the schematic to free-run near 2 GHz, where they need the least input at 4 GHz. The extraction puts about 42 fF of wire on each latch output, about half of it inside the divider and the rest on the lines to the buffers, which halved that rate (1.07 GHz at tt). The divider then failed to divide a 4.0 GHz tank at ss and 1.71 V below 125 C, and fell into a wrong mode in 3 of 30 mismatch samples at slow. Its tails were raised from 24 to 36 times the 50 uA reference and its triode loads widened from 5 to 8.8 um, which puts the extracted latches at 2.07, 1.90 and 2.34 GHz free-running at tt, slow and fast (doc/notes/div2_extracted_rate.md). The clock pairs were later given twice the area in 4 um fingers against mismatch (section 10.2).
 
 The matched devices are drawn in interdigitated or common-centroid rows with dummies at the row ends. Both latches share one common-centroid tail row, and the phase buffer's two halves are mirror images about its centre. A first extraction put the divider's Q output 1.2 degrees early inside the group, from couplings that differed between the two outputs of one latch. Metal1 and metal3 shields and a reordered channel brought the group alone to within 0.21 degree of quadrature (doc/notes/quad_group_output_balance.md).
 
@@ -341,9 +341,9 @@ The table below gives the areas from Magic's bounding boxes.
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | ducq4_quad | 140.4 | 60.2 | 8452 |
-| ducq4_div2 | 30.4 | 48.1 | 1462 |
+| ducq4_div2 | 30.4 | 50.1 | 1523 |
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
-| ducq4_fbbuf, each | 19.3 | 11.8 | 228 |
+| ducq4_fbbuf, each | 26.8 | 11.8 | 316 |
 
 The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37, 0.18 and 0.61 degrees of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` on commit 4057a09). Its feed buffer and dummy give no logic edge at slow_cold there either.
 
