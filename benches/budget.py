@@ -375,12 +375,33 @@ def _perturbed(corner, label, trials):
     return {name: str(folder / f"{name}.txt") for name, *_ in trials}
 
 
-def _power(corner, devices):
+def supply_loads(text):
+    """Resistors of the group's extraction with a terminal on vdd, by
+    instance name, with the net at their other end."""
+    loads = {}
+    for line in subcircuits(text)[GROUP][1]:
+        fields = line.split()
+        if fields[0][0] in "xX" and len(fields) > 4 and "res_high_po" in fields[4]:
+            ends = fields[1:3]
+            if "vdd" in ends and ends != ["vdd", "vdd"]:
+                loads[fields[0]] = ends[1] if ends[0] == "vdd" else ends[0]
+    return loads
+
+
+def _power(corner, devices, loads):
     """Mean current from vdd into every device of the group with a terminal
-    on it, and the whole supply current, the bias's included."""
+    on it, and the whole supply current, the bias's included. A load
+    resistor's current is counted with the transistor whose drain it feeds."""
     on_supply = [device for device in devices if "vdd" in (device.drain, device.source)]
     probes = {"supply": "i(vdd)"}
     probes.update({device.name: _instance(device) + "[id]" for device in on_supply})
+    # A resistor that feeds no transistor, such as the divider's clock bias
+    # string, is summed with the group but in no stage.
+    fed = {}
+    for name, net in loads.items():
+        drains = [device.name for device in devices if net in (device.drain, device.source)]
+        fed[name] = drains[0] if drains else name
+        probes[name] = f"@r.xquad.{name.lower()}.x0.rbody[i]"
     lines = [".control", "set num_threads=1", "save " + " ".join(probes.values()), TRAN,
              "wrdata power.txt " + " ".join(probes.values()), ".endc"]
     folder = spice.ngspice(corner, "power", _deck(corner) + "\n" + "\n".join(lines))
@@ -388,6 +409,8 @@ def _power(corner, devices):
     # The model reports id in its own source-drain orientation, so only the
     # size of the mean is kept.
     currents = {device.name: abs(float(np.mean(waves[device.name]))) for device in on_supply}
+    for name, device in fed.items():
+        currents[device] = currents.get(device, 0.0) + abs(float(np.mean(waves[name])))
     return currents, -float(np.mean(waves["supply"]))
 
 
@@ -413,7 +436,7 @@ def main():
     share = [trials[k::WORKERS] for k in range(WORKERS)]
     tasks = {f"worker{k}": (_perturbed, f"worker{k}", part) for k, part in enumerate(share)}
     tasks["nominal"] = (_perturbed, "nominal", [("nominal", None, None, None)])
-    tasks["power"] = (_power, extracted)
+    tasks["power"] = (_power, extracted, supply_loads(corner.netlist.read_text()))
     results = spice.side_by_side(corner, tasks, workers=WORKERS + 2)
 
     base = _edges_of(results["nominal"]["nominal"], corner.vdd)

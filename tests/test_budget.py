@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from budget import (PERIOD, PHASES, Device, edges, extracted_devices, figures_of, kit_mismatch,
-                    match, root_sum_square, sigmas, stage_labels)
+                    match, root_sum_square, sigmas, stage_labels, supply_loads)
 
 SUPPLY = 1.8
 STEP   = 0.5e-12
@@ -164,3 +164,13 @@ def test_stage_labels_take_the_first_line_of_each_block():
             "* input stage\n* The tail carries more.\nxmt t b vss vss n\n\n"
             "* output driver, sized for the load\nxn3 out z vss vss n\n")
     assert stage_labels(text) == {"xmt": "input stage", "xn3": "output driver"}
+
+
+def test_supply_loads_are_the_resistors_on_vdd():
+    text = (".subckt ducq4_quad vdd vss a\n"
+            "X1 vdd ap vss sky130_fd_pr__res_high_po_0p69 l=2.6\n"
+            "X2 an vdd vss sky130_fd_pr__res_high_po_0p69 l=2.6\n"
+            "X3 ap x vss sky130_fd_pr__res_high_po_0p35 l=4\n"
+            "X4 ap vdd sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n"
+            ".ends\n")
+    assert supply_loads(text) == {"X1": "ap", "X2": "an"}
