@@ -114,16 +114,18 @@ def spread(folder):
     of bench divider (signoff sim ... divider --samples 30)."""
     runs = Path(folder) / "spec" / "divider"
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3))
-    print("| Corner | Samples | Spacing error mean (deg) | Sigma (deg) | Worst (deg) | "
+    # The four spacings of a sample add up to 360 degrees, so their errors'
+    # mean is zero and is not printed.
+    print("| Corner | Samples | Spacing error sigma (deg) | Worst (deg) | "
           "Duty mean (%) | Sigma (%) | Lowest (%) | Highest (%) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         logs = sorted(runs.glob(f"{corner}_sample_*/post.log"))
         if not logs:
             raise SystemExit(f"plots: no samples of corner {corner} under {runs}")
         samples = [printed_figures(log) for log in logs]
         figures = divider_post.sample_spread(samples)
-        print(f"| {corner} | {figures['samples']} of {len(samples)} | {figures['spacing_mean']:.2f} | "
+        print(f"| {corner} | {figures['samples']} of {len(samples)} | "
               f"{figures['spacing_sigma']:.2f} | {figures['spacing_worst']:.2f} | "
               f"{figures['duty_mean']:.2f} | {figures['duty_sigma']:.2f} | "
               f"{figures['duty_low']:.2f} | {figures['duty_high']:.2f} |")
