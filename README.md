@@ -2,7 +2,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 in a PMOS cross-coupled LC oscillator, and a CML divide-by-2 turns the oscillator into four quadrature phases at 2.0 GHz for the samplers of 8 Gb/s serial-link lanes. The oscillator has 16 bands, chosen at power-up with the loop open and the control voltage held at mid-rail, so that the loop always closes near the middle of its tuning window.
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks at the typical, slow and fast corners in a settling run whose oscillator and dividers are fitted stand-ins, and ten reference cycles on transistors alone, started in lock with a phase step either way, show the right count and a correction of the right sign. The whole transistor loop is a make target outside CI. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The detector and pump bench gives the reference spur and the static phase error, a noise budget built from the oscillator's impulse sensitivity and device noise gives the integrated jitter as an estimate, and the logic goes through the stock OpenROAD flow with its slack timed at slow and fast. The divider's quadrature row and its lowest duty cycle are not met under mismatch, the phase and feed buffers stop at ss, -40 C and 1.71 V, and the model's pump gain falls short of the transistors' at slow. signoff/pending lists these with their best figures and the open items found on the way.
+Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks at the typical, slow and fast corners in a settling run whose oscillator and dividers are fitted stand-ins, and ten reference cycles on transistors alone, started in lock with a phase step either way, show the right count and a correction of the right sign. The whole transistor loop is a make target outside CI. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The detector and pump bench gives the reference spur and the static phase error, a noise budget built from the oscillator's impulse sensitivity and device noise gives the integrated jitter as an estimate, and the logic goes through the stock OpenROAD flow with its slack timed at slow and fast. The quadrature path was rebuilt to a mismatch budget: every phase and feed output now toggles at ss, -40 C and 1.71 V, and the lowest duty cycle and the feed outputs' counts are met at every corner, but the quadrature row is missed by one mismatch sample of 30 at tt and at slow and widely at that cold corner, where the highest duty cycle is also missed. signoff/pending lists these with their best figures and the open items found on the way.
 
 ## 1 Block diagram
 
@@ -21,37 +21,37 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of the whole `.ci/run` on a clean clone of commit 7e5361f with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
+The table below gives the figures of the whole `.ci/run` on a clean clone of commit 1a12424 with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
 
 | Figure | Row | tt | slow | fast | slow_cold | Bench, run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.534 | 3.389 | 3.698 | | osc |
-| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.715 | 4.556 | 4.861 | | osc |
+| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.527 | 3.382 | 3.691 | | osc |
+| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.700 | 4.541 | 4.845 | | osc |
 | Band overlap (%) | band_overlap, at least 30 | 84.8 | 83.4 | 84.3 | | osc |
-| Reach from vmid (MHz) | band_reach, own, at least 70 | 128.6 | 124.8 | 133.6 | | osc |
+| Reach from vmid (MHz) | band_reach, own, at least 70 | 127.7 | 123.9 | 132.8 | | osc |
 | Every band monotonic | band_monotonic, own, 1 | 1 | 1 | 1 | | osc |
-| Band hold margin (MHz) | band_hold, own, at least 0 | 64.6 | 63.0 | 7.3 | | bandhold, pump gain from the charge slope |
+| Band hold margin (MHz) | band_hold, own, at least 0 | 66.1 | 62.9 | 9.0 | | bandhold, pump gain from the charge slope |
 | Band search and lock from reset, worst (us) | lock_time, at most 20 | 16.98 | 16.98 | 16.98 | | model |
-| Phase margin, least of three references (deg) | phase_margin, at least 55 | 62.9 | 60.8 | 61.7 | | model, transimpedance to vctrl, pump gain from the charge slope |
-| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.26 to 3.70 | 3.92 to 4.38 | 2.91 to 3.23 | | model, transimpedance to vctrl, pump gain from the charge slope |
+| Phase margin, least of three references (deg) | phase_margin, at least 55 | 62.8 | 61.0 | 61.8 | | model, transimpedance to vctrl, pump gain from the charge slope |
+| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.25 to 3.72 | 3.93 to 4.39 | 2.88 to 3.18 | | model, transimpedance to vctrl, pump gain from the charge slope |
 | Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.21 | | | | noise, estimate |
 | Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.21 | | | | noise, estimate |
-| Reference spur (dBc) | spur, at most -40 | -70.9 | -68.5 | -71.3 | | pfdcp |
-| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -142.8 | -99.4 | -143.0 | | pfdcp |
+| Reference spur (dBc) | spur, at most -40 | -71.0 | -68.6 | -71.3 | | pfdcp |
+| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -142.9 | -99.5 | -143.0 | | pfdcp |
 | Static phase error (ps) | static_phase, stretch, at most 15 | 2.67 | 4.30 | 1.11 | | pfdcp |
 | Loop locked at tt | lock_typical, 1 | 1 | | | | loop, settling run |
 | Loop locked | lock, 1 | 1 | 1 | 1 | | loop, settling run |
-| Phase error about the mean (ps) | lock_error, at most 10 | 0.18 | 0.27 | 0.01 | | loop, settling run |
+| Phase error about the mean (ps) | lock_error, at most 10 | 0.19 | 0.26 | 0.01 | | loop, settling run |
 | Tank cycles between divided edges, least and largest | transistor_ratio, 32 | 32, 32 | 32, 32 | 32, 32 | | loop, short transistor runs |
 | Correction of the right sign, both runs | transistor_correction, 1 | 1 | 1 | 1 | | loop, short transistor runs |
-| Model against transistors, 100 ps step (%) | agreement, at most 20 | 11.9 | 6.8 | 11.3 | | loop, short transistor runs and model |
-| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 30.7 | 27.5 | 34.9 | | loop, short transistor run with fb late |
-| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 4.08 | 3.96 | 4.25 | 360 | divider, extracted group |
-| Lowest duty cycle, 30 samples (%) | duty_low, at least 48, not met | 48.67 | 49.70 | 47.98 | 0 | divider, extracted group |
-| Highest duty cycle, 30 samples (%) | duty_high, at most 52, not met at slow_cold | 50.89 | 51.71 | 50.51 | 100 | divider, extracted group |
-| Feed and dummy misses, worst sample (of 10) | feed_misses, 0, not met at slow and slow_cold | 0 | 5 | 0 | 10 | divider, extracted group |
-| Oscillator under bench divider (GHz) | divider_clock, own, 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | 3.963 to 4.022 | divider, extracted group |
-| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.21 | 0.37 | 0.18 | 0.61 | quad, extracted group |
+| Model against transistors, 100 ps step (%) | agreement, at most 20 | 9.9 | 7.7 | 10.4 | | loop, short transistor runs and model |
+| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 31.96 | 27.8 | 38.6 | | loop, short transistor run with fb late |
+| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 3.04 | 3.33 | 2.32 | 8.47 | divider, extracted group |
+| Lowest duty cycle, 30 samples (%) | duty_low, at least 48 | 49.03 | 50.45 | 48.54 | 48.73 | divider, extracted group |
+| Highest duty cycle, 30 samples (%) | duty_high, at most 52, not met at slow and slow_cold | 50.22 | 52.002 | 49.50 | 52.70 | divider, extracted group |
+| Feed and dummy misses, worst sample (of 10) | feed_misses, 0 | 0 | 0 | 0 | 0 | divider, extracted group |
+| Oscillator under bench divider (GHz) | divider_clock, own, 3.9 to 4.1 | 3.969 to 4.030 | 3.966 to 4.026 | 3.980 to 4.021 | 3.964 to 4.018 | divider, extracted group |
+| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.19 | 0.25 | 0.14 | 0.63 | quad, extracted group |
 | Logic bench failures | logic_bench, 0 | 0 | | | | logic, RTL in Icarus |
 | Unknown outputs after reset | logic_reset, 0 | 0 | | | | logic, RTL in Icarus |
 | Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | | flow, routed logic |
@@ -77,7 +77,7 @@ Pass the tests, which run the measurement tests, draw the divider group (`make l
 make test
 ```
 
-`make osc`, `make model`, `make bandhold` and `make divider` (30 mismatch samples) run a bench at one corner, and `make noise` runs the noise budget at tt. `make logic` runs the logic bench and reset test, `make flow` takes the logic through the stock OpenROAD flow (under $FLOW_HOME, with its own work folder) and times it, and `make sweeps` runs osc, loop and the whole transistor loop at all three corners. Any other bench of signoff/ducq4.toml runs with `signoff sim signoff/ducq4.toml BENCH --corner CORNER` (pfdcp, power). `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group with Magic and writes its netlist for simulation under build/layout, and the bench targets draw it first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from it.
+`make osc`, `make model`, `make bandhold` and `make divider` (30 mismatch samples) run a bench at one corner, and `make noise` runs the noise budget at tt. `make budget` moves every transistor of the drawn group's extraction by one sigma of the kit's mismatch in turn and prints the phase spacing's and duty cycle's sensitivities summed stage by stage, with each stage's power, at one corner (about 10 minutes on four workers). `make logic` runs the logic bench and reset test, `make flow` takes the logic through the stock OpenROAD flow (under $FLOW_HOME, with its own work folder) and times it, and `make sweeps` runs osc, loop and the whole transistor loop at all three corners. Any other bench of signoff/ducq4.toml runs with `signoff sim signoff/ducq4.toml BENCH --corner CORNER` (pfdcp, power). `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group with Magic and writes its netlist for simulation under build/layout, and the bench targets draw it first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from it.
 
 ## 4 Sign-off
 
@@ -85,26 +85,26 @@ The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilat
 
 ## 5 Run time
 
-The times below are from the whole `.ci/run` on a clean clone of commit 7e5361f, with every core busy. Command benches print their own CPU. Bench osc and bench divider print none, and their figures are the wall times of their single-threaded ngspice runs, which run over their CPU on a loaded machine. The budget is the plan's, per corner with every core busy.
+The times below are from the whole `.ci/run` on a clean clone of commit 1a12424, with every core busy. Command benches print their own CPU. Bench osc and bench divider print none, and their figures are the wall times of their single-threaded ngspice runs, which run over their CPU on a loaded machine. The budget is the plan's, per corner with every core busy.
 
 | Bench | Budget (CPU min) | tt (s) | slow (s) | fast (s) | slow_cold (s) |
 |---|---|---|---|---|---|
-| loop, oscillator runs, settling run, open run and two short transistor runs | 20 | 1,308 | 1,301 | 1,393 | |
-| loop, of which the settling run | | 307 | 302 | 294 | |
-| loop, of which the open run | | 284 | 264 | 292 | |
-| loop, of which the two short runs | | 496 | 501 | 498 | |
-| loop, wall time | | 790 | 805 | 854 | |
-| model | 8 | 145 | 140 | 154 | |
-| noise | 8 | 239 | | | |
-| bandhold | 8 | 317 | 342 | 377 | |
-| pfdcp | 4 | 160 | 141 | 194 | |
-| divider, 30 samples, summed wall time | 15 | 372 | 358 | 572 | 412 |
-| osc, wall time | 8 | 279 | 257 | 288 | |
-| flow, once | 8 | 571 (530 s of wall time) | | | |
-| logic, once | 1 | about 6 of wall time | | | |
+| loop, oscillator runs, settling run, open run and two short transistor runs | 20 | 1,661 | 1,613 | 1,824 | |
+| loop, of which the settling run | | 344 | 357 | 352 | |
+| loop, of which the open run | | 325 | 321 | 367 | |
+| loop, of which the two short runs | | 636 | 611 | 677 | |
+| loop, wall time | | 1,112 | 1,105 | 1,215 | |
+| model | 8 | 291 | 188 | 202 | |
+| noise | 8 | 317 | | | |
+| bandhold | 8 | 531 | 386 | 473 | |
+| pfdcp | 4 | 210 | 202 | 255 | |
+| divider, 30 samples, summed wall time | 15 | 487 | 481 | 809 | 531 |
+| osc, wall time | 8 | 396 | 381 | 423 | |
+| flow, once | 8 | 735 (766 s of wall time) | | | |
+| logic, once | 1 | about 13 of wall time | | | |
 
-Every bench keeps to its budget except bench loop, whose CPU runs 9 to 16% over its 20 minutes. Its three whole-core runs of about 90 ns each take 250 to 300 CPU s, and the settling run about 300. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about 60% of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt, closed run 2,527 s). Bench power, which no row reads, is not run by `signoff run`.
+Bench loop's CPU runs 34 to 52% over its 20 minutes, bench bandhold's 11% over its 8 at tt and bench pfdcp's 6% over its 4 at fast. The same benches took 9 to 16% less in the run on commit 7e5361f, and bench pfdcp and bench noise, which do not simulate the drawn group, took 30 to 45% more CPU here than there, so most of the rise is this machine's speed, which varies between runs. The rest is the rebuilt group, whose extraction holds 199 devices and 1,044 capacitors against 191 and 984, and which the whole-core runs of bench loop simulate: each now takes 300 to 370 CPU s against 250 to 300, and the settling run, which has no group, about 350. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about 67% of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt on commit cae8fcf, closed run 2,527 s) and was not rerun on the rebuilt group. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the last whole run on a clean clone of commit 7e5361f with an empty HOME took 1,840 s (31 minutes) of wall time for `make test`: a few seconds to draw and extract the group, 99 s of pytest with 457 tests passed beside the sign-off, 1,267 s for the spec check of signoff/ducq4.toml, 541 s for its three faults, and under a minute for signoff/ducq4_quad.toml. The three loop runs started 400 s into the spec check, behind bench osc, bench model, bench noise and the divider's 120 samples, and set its end at 1,261 s. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature, duty_low, duty_high and feed_misses failing under their pending rows and the stretch row jitter_stretch missed. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, and the circuit fault by row spur. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS. A second whole run on a clean clone of commit 3145961, which changes no deck, gave the same figures in 2,610 s (44 minutes): 1,672 s for the spec check and 884 s for the faults, the circuit fault's pfdcp run at fast taking the longest, on a machine whose speed varies between runs.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the last whole run on a clean clone of commit 1a12424 with an empty HOME took 2,674 s (45 minutes) of wall time for `make test`: a few seconds to draw and extract the group, 122 s of pytest with 472 tests passed beside the sign-off, 1,800 s for the spec check of signoff/ducq4.toml, 836 s for its three faults, and under a minute for signoff/ducq4_quad.toml. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature and duty_high failing under their pending rows and the stretch row jitter_stretch missed. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, and the circuit fault by row spur. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS. The run before it, on a clean clone of commit 0cb95ae, which differs only in bench budget's power sums, gave the same figures in 3,125 s (52 minutes, over the 50 that CI is held to): 2,304 s for the spec check and 780 s for the faults, with the benches' wall times up to 60% longer than in the later run on the same decks.
