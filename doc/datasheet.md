@@ -345,39 +345,71 @@ The table below gives the areas from Magic's bounding boxes.
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
 | ducq4_fbbuf, each | 26.8 | 11.8 | 316 |
 
-The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 191 devices. Before the divider's re-centring the merged netlist held 978 fF, against 981 fF in 545 devices in Magic's plain extraction. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.21, 0.37, 0.18 and 0.61 degrees of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` on commit 4057a09). Its feed buffer and dummy give no logic edge at slow_cold there either.
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 199 devices. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.25, 0.14 and 0.63 degrees of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` on commit 6833cac). The feed buffer's slicer takes an, so fbclk follows inn. On ap, its coupling cap loaded the latch's positive output through the pair and put Ib and Qb 0.85 degree late at slow_cold, 1.02 degrees in all.
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row, and says which outputs stayed still. The table below gives its figures over 30 mismatch samples at each corner, from the extracted layout in the whole `.ci/run` on a clean clone of commit cf665bf, with a divide-by-16 on each feed buffer. The whole `.ci/run` on commit 7e5361f, with the 5.7 fF in its place, gave the same worst figures to 0.01 degree and 0.01%.
+### 10.1 Bias and the cold corner
 
-| Figure | Limit | tt worst / mean / sigma | slow worst / mean / sigma | fast worst / mean / sigma | slow_cold worst |
+The tails of the divider, the phase buffers and the feed buffers mirror the pump reference, vmid / Rref, at 2.38 times icp. The buffers' input stages are loaded by res_high_po, the resistor of Rref, so their swing is the tail current times a like resistor and follows vmid alone, and their loads' time constant does not grow at the cold corner as a triode pfet's did (about 40% weaker at ss, -40 C and 1.71 V). The divider keeps its triode loads. The table below gives the reference current into one w=4, l=0.5 diode from bench bias (runs biasfin_CORNER on commit 0cb95ae, schematic), with the constant-gm mirror that it replaces (runs hdr_CORNER on commit 75d0127).
+
+| Corner | Pump-referenced (uA) | Constant-gm, before (uA) |
+|---|---|---|
+| tt | 49.2 | 49.4 |
+| slow | 39.1 | 50.9 |
+| fast | 61.7 | 49.2 |
+| slow_cold | 42.4 | 33.9 |
+
+A servo that holds a triode replica's drop was tried first (doc/notes/bias_replica_swing.md). It held the swing within 5.5% but left the cold current at 34 uA, because the triode load is already at its tt drop there, and the buffers still stopped. With the pump-referenced tails, the feed buffer's second stage and its slicer at four times the area, every phase and both feed outputs toggle at slow_cold in all 30 mismatch samples. From a clean 4.0 GHz clock on the core's bias at slow_cold (scratch decks of bench quad on the extraction of commit cc92bfd) the group divides and every output toggles down to 0.1 V a side (0.2 V peak differential), and stops at 0.07 V. In bench divider the tank swings about 0.46 V peak differential there.
+
+### 10.2 Phase spacing and duty cycle
+
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted layout, in the whole `.ci/run` on a clean clone of commit 0cb95ae.
+
+| Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| Quadrature error (deg) | at most 3 | 4.08 / 2.11 / 0.80 | 3.96 / 2.05 / 0.85 | 4.25 / 1.96 / 0.77 | 360, phases still in 25 samples |
-| Lowest duty cycle (%) | at least 48 | 48.67 / 49.48 / 0.40 | 49.70 / 50.38 / 0.31 | 47.98 / 48.92 / 0.46 | 0 |
-| Highest duty cycle (%) | at most 52 | 50.89 / 50.02 / 0.48 | 51.71 / 51.00 / 0.35 | 50.51 / 49.44 / 0.57 | 100 |
-| Feed and dummy misses (of 10) | 0 | 0 | 5 in one sample, 0 in 29 | 0 | 10 in every sample |
-| Oscillator (GHz) | 3.9 to 4.1 | 3.972 to 4.030 | 3.969 to 4.027 | 3.973 to 4.023 | 3.963 to 4.022 |
+| Quadrature error, worst (deg) | at most 3 | 3.04, 1 sample over | 3.33, 1 sample over | 2.32 | 8.47, 24 samples over |
+| Lowest duty cycle (%) | at least 48 | 49.03 | 50.45 | 48.54 | 48.73 |
+| Highest duty cycle (%) | at most 52 | 50.22 | 52.002, 1 sample over | 49.50 | 52.70, 8 samples over |
+| Feed and dummy misses, worst sample (of 10) | 0 | 0 | 0 | 0 | 0 |
+| Oscillator (GHz) | 3.9 to 4.1 | 3.969 to 4.030 | 3.966 to 4.026 | 3.980 to 4.021 | 3.964 to 4.018 |
 
-At ss, -40 C and 1.71 V (slow_cold) the bias gives the phase and feed buffers 34 uA instead of 50 uA. The divider still divides the tank, but the feed buffer and its dummy give no logic edge in any sample, with swings of 0.13 to 0.82 V, and the phase buffers stay still in 25 of 30 samples (doc/notes/fbbuf_slow_cold_no_edges.md). In the power-up search fb would then stay still and the search would end at 0000 with cal_fail. A bias that holds each CML stage's swing over the ranges is the repair, and the rows quadrature, duty_low, duty_high and feed_misses stand in signoff/pending until then. At slow one sample of 30 missed all 5 of fbclk's slots, because its feed buffer's output rose only to 1.31 V, short of 80% of the 1.71 V supply, while its dummy and the four phases toggled. The divide-by-16 may still count such an edge, but it is no logic edge by the bench's rule, and the same repair of the buffers' bias covers it.
+Every spacing and duty cycle of every sample is also printed, and the table below gives their spread (doc/plots/plots.py --divider, from the same run). The spacing error is each adjacent spacing, averaged over the five measured periods, less 90 degrees, so its worst is a little under the row's, which takes the worst period. doc/plots/quad_spread.png shows the histograms.
 
-The quadrature row and the lowest duty cycle are not met, after six recorded attempts. The first phase buffer spread its four delays by up to 30 ps in a sample, for a worst quadrature error of 19.5 degrees at tt on the schematic. The buffer was resized against mismatch (doc/notes/phbuf_mismatch_spread.md), which brought the extracted group to 4.47, 4.30 and 4.79 degrees, and the divider's re-centring on its extraction to the figures above (doc/notes/div2_extracted_rate.md). The divider's own latches still give up to 1.7 degrees in a sample, and the buffers' mean duty cycle moves by about 1.5% between fast and slow, more than mismatch moves it. signoff/pending lists the two rows with these figures.
+| Corner | Samples | Spacing error sigma (deg) | Worst (deg) | Duty mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 30 of 30 | 1.05 | 3.02 | 49.53 | 0.21 | 49.03 | 50.22 |
+| slow | 30 of 30 | 1.14 | 3.31 | 51.18 | 0.25 | 50.46 | 51.99 |
+| fast | 30 of 30 | 0.90 | 2.30 | 48.91 | 0.18 | 48.54 | 49.50 |
+| slow_cold | 30 of 30 | 3.17 | 8.43 | 51.10 | 0.67 | 48.75 | 52.67 |
+
+The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md). Bench budget (`make budget`, benches/budget.py) moves each transistor of the extraction in turn by one sigma of the kit's threshold mismatch, which for nfets carries the kit's geometry factor at the width of one finger (1.83 times the area law on the 2 um fingers that the group had), and sums the shifts of the adjacent spacings by root sum of squares. The table below sets its sums against the plan's targets and the sigmas that bench divider measured. The runs before the rebuild (budget_tt and budget_slow_cold, extraction of commit 75d0127) took 50 uA stand-in references, and those after it (budget3_tt and budget3_slow_cold, commit 1a12424) the core's bias. Group power is the mean current from vdd into the group's devices and load resistors at tt from the clean clock.
+
+| Figure | Target | Before, tt | After, tt | Measured after, tt | Before, slow_cold | After, slow_cold | Measured after, slow_cold |
+|---|---|---|---|---|---|---|---|
+| Divider's share of a spacing (deg) | 0.45 | 1.15 | 0.84 | | 1.68 | 0.99 | |
+| One buffer's share of a spacing (deg) | 0.42 | 0.78 | 0.60 | | 2.11 | 2.09 | |
+| Spacing sigma (deg) | 0.75 | 1.62 | 1.21 | 1.05 | 3.46 | 3.13 | 3.17 |
+| Duty sigma (%) | under 0.4 | 0.25 | 0.19 | 0.21 | 0.51 | 0.57 | 0.67 |
+| Group power (mW) | | 21.2 | 22.7 | | 16.3 | 16.4 | |
+
+The divider's clock pairs set most of the divider's share, and in each phase buffer the rising edge comes from one half alone, through its slicer, second stage and input pair. The rebuild took the cuts that cost no power: twice the clock pairs' area in 4 um fingers, res_high_po loads, a 98 fF slicer coupling and 4 um nfet fingers in the slicers and second stages. Twice the slicer and second-stage width would cut each buffer's share from 0.60 to 0.48 degree for 4 mW more, over the aim of 33 mW, and more tail current buys almost nothing. Rows duty_low and feed_misses are met at all four corners and duty_high at tt, slow and fast. Row quadrature misses by one sample of 30 at tt and at slow, and at slow_cold, where every edge is slower, the spacing sigma is 2.1 times that at tt and 24 samples exceed 3 degrees. The buffers' duty mean moves by 2.3% between slow and fast, most of it from the self-biased slicers, and the resizings of the second stage and driver that cancel it move the centre by as much (doc/notes/quad_mismatch_budget.md, section 5). signoff/pending lists quadrature and duty_high with these figures and the analysis of what closing them would take.
 
 ## 11 Power
 
-Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells of commit fc4b13e (runs build/check/power_tt, power_slow and power_fast), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it.
+Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells and layout of commit 1a12424 (runs power3_tt, power3_slow and power3_fast), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it.
 
 | Block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
 | Oscillator (vco) | 7.69 | 7.62 | 7.97 |
-| Divider group: divide-by-2, four phase buffers into 100 fF, two feed buffers | 20.91 | 17.83 | 24.91 |
-| Bias | 1.05 | 0.87 | 1.28 |
-| Pump | 0.80 | 0.64 | 1.03 |
-| Two divide-by-16 | 0.27 | 0.26 | 0.29 |
+| Divider group: divide-by-2, four phase buffers into 100 fF, two feed buffers | 22.20 | 18.12 | 28.53 |
+| Bias | 1.02 | 0.81 | 1.29 |
+| Pump | 0.57 | 0.46 | 0.73 |
+| Two divide-by-16 | 0.28 | 0.27 | 0.29 |
 | Detector | 0.04 | 0.04 | 0.05 |
-| Reference buffer and two tspc2 | 0.04 | 0.03 | 0.04 |
+| Reference buffer and two tspc2 | 0.04 | 0.04 | 0.04 |
 | Hold switch | 0.00 | 0.00 | 0.00 |
-| Total | 30.80 | 27.30 | 35.57 |
+| Total | 31.83 | 27.36 | 38.90 |
 
-The oscillator ran at 4.015, 3.885 and 4.176 GHz at tt, slow and fast in band 0111. The divider group takes two thirds of the power. After the resizing against mismatch each phase buffer draws about 3.4 mW at tt against the 1.6 mW of the plan, and the divider's re-centring on its extraction raised its own supply from 3.98 to 5.52 mW at tt (doc/notes/div2_extracted_rate.md). The specification's power row is judged by bench loop on the closed loop in lock at tt (section 4).
+The divider group takes 70% of the power. Inside it, bench budget at tt gives 6.10 mW for the divide-by-2 and 3.78 mW for each phase buffer, of which 0.94 mW is its class-A slicers and 1.13 mW its second stage (section 10.2). The rebuild raised the group from 20.91 to 22.20 mW at tt. By bench budget about 0.6 mW of the rise is in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.05 against 2.77 mW a latch), and about 0.7 mW in the feed buffers' second stage and larger slicer. The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 28.5 mW there and the whole core 38.9 mW. The specification's power row is judged by bench loop on the closed loop in lock at tt, 31.96 mW (section 4), against 36 mW.
 
 ## 12 Open items
 

@@ -64,7 +64,7 @@ Each attempt below was judged at tt by netlist edits of the extraction of commit
 |---|---|---|---|
 | As drawn before, triode loads | 0.78 | 21.06 | 49.8, 51.4, 48.6, 50.7 |
 | Plan with a 9 um driver nfet | 0.60 | 21.28 | 49.8, 51.5, 49.2, 49.5 |
-| Plan | not run | not run | 49.5, 51.0, 48.9, 49.0 |
+| Plan, as drawn, on the core's bias (run budget3_tt) | 0.60 | see section 6 | 49.5, 51.2, 48.9, 51.1 in bench divider |
 | Plan, input stages at 10 x 50 uA, loads 1.4 kOhm | 0.59 | 21.94 | 49.2, 50.8, 48.7, 49.1 |
 | Plan with a 9 um driver nfet, slicers and second stages at twice the width | 0.48 | 25.31 | 49.7, 51.3, 48.8, 49.0 |
 | Plan with a 9 um driver nfet, half A's slicer and second stage at twice the width | 0.50 | 23.31 | 49.7, 51.4, 48.7, 48.6 |
@@ -88,3 +88,15 @@ Bench divider on the extraction with 30 samples gave the spread below (runs div3
 Before the rebuild the same bench gave a spacing sigma of 1.26 to 1.55 degrees at tt, slow and fast, and no phases at slow_cold in 25 samples. Rows duty_low and feed_misses are now met at all four corners, and duty_high at all but slow_cold. Quadrature misses by one sample of 30 at tt (3.18 degrees) and at slow (3.40 degrees), and by 24 samples at slow_cold, where the measured sigma of 3.45 degrees is what the budget of section 2 gave. Every edge is slower at slow_cold, where the triode loads of the divider are weakest; the previous extraction's latches free-ran at 1.32 to 1.63 GHz there (doc/notes/div2_extracted_rate.md), far from the 2 GHz that the tank pulls them to.
 
 From a clean 4.0 GHz clock on the core's bias at slow_cold (42 uA on both references), the drawn group divides and every phase and both feed outputs toggle down to 0.1 V a side, 0.2 V peak differential, and stop at 0.07 V. The tank gives 0.46 V peak differential there in bench divider. The duty cycle of that deck moves with the clock's amplitude, from 49.5% at 0.1 V a side to 51.3% at 0.3 V.
+
+Bench budget on the redrawn group, on the core's bias, gives the sums below (runs budget3_tt and budget3_slow_cold on commit 1a12424), against the sigmas of the 30-sample runs in the whole `.ci/run` on that commit. The group's power includes its load resistors.
+
+| Figure | tt, budget | tt, measured | slow_cold, budget | slow_cold, measured |
+|---|---|---|---|---|
+| Divider's share of a spacing (deg) | 0.84 | | 0.99 | |
+| One buffer's share of a spacing (deg) | 0.60 | | 2.09 | |
+| Spacing sigma (deg) | 1.21 | 1.05 | 3.13 | 3.17 |
+| Duty sigma (%) | 0.19 | 0.21 | 0.57 | 0.67 |
+| Group power (mW) | 22.7 | | 16.4 | |
+
+Each phase buffer now draws 3.78 mW at tt (input stage 0.68, slicers 0.94, second stage 1.13, cross-coupled pair 0.18, driver 0.86) and the divider 6.10 mW. The divider's share is 0.84 degree against the 0.77 that the netlist edit of section 3 gave on the stand-in references, At slow_cold the buffer's share stays near 2.1 degrees: its input stage's part fell from 1.35 to 0.90 degree with the resistor loads, while the slicers' rose from 1.34 to 1.56 and the second stage's from 0.85 to 1.00 on the 42 uA that the bias gives there, against the 50 uA of the earlier run.
