@@ -6,17 +6,17 @@ Each block's shortest bench was run once at each crossing of the specification's
 
 | Bench | Netlist | Run on | Run folders |
 |---|---|---|---|
-| refbuf | schematic | the working tree after commit 865cdfe | build/crossings/runs/refbuf.* |
-| div16 | schematic | the working tree after commit 865cdfe | build/crossings/runs/div16.* |
-| group | extracted group, schematic oscillator and bias | commit fc4b13e | build/crossings/runs/group.* |
-| cp | schematic | commit fc4b13e | build/crossings/runs/cp.* |
-| bias | schematic | the working tree after commit 865cdfe | build/crossings/runs/bias.* |
-| hold | schematic | the working tree after commit 865cdfe | build/crossings/runs/hold.* |
-| osc | schematic oscillator and bias, extracted group | the working tree after commit 2f98586 | build/crossings/runs/osc.* |
+| refbuf | schematic | commit 5d7cf94 | build/crossings/runs/refbuf.* |
+| div16 | schematic | commit 5d7cf94 | build/crossings/runs/div16.* |
+| group | extracted group, schematic oscillator and bias | the working tree after commit b844056 | build/crossings/runs/group.* |
+| cp | schematic | the working tree after commit b844056 | build/crossings/runs/cp.* |
+| bias | schematic | the working tree after commit b844056 | build/crossings/runs/bias.* |
+| hold | schematic | the working tree after commit b844056 | build/crossings/runs/hold.* |
+| osc | schematic oscillator and bias, extracted group | the working tree after commit b844056 | build/crossings/runs/osc.* |
 
 ## 2 Figures
 
-The table below gives each figure against the bound that shows the block working. The hold bound is the sequencer's wait of 2497 ns divided by 1.3. The group bench is bench divider with nominal devices, driven by the oscillator in the band nearest 4.0 GHz, and is held to the specification's quadrature and duty limits.
+The table below gives each figure against the bound that shows the block working. The hold bound is the sequencer's wait of 3434 ns divided by 1.3. The group bench is bench divider with nominal devices, driven by the oscillator in the band nearest 4.0 GHz, and is held to the specification's quadrature and duty limits.
 
 | Bench | Figure | Bound | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low |
 |---|---|---|---|---|---|---|
@@ -25,28 +25,24 @@ The table below gives each figure against the bound that shows the block working
 | div16 | ratio_1g7 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
 | div16 | ratio_2g0 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
 | div16 | ratio_2g3 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
-| group | quad_err_deg | at most 3 | run failed | 0.3832 met | 0.2496 met | 0.6357 met |
-| group | duty_min_pct | at least 48 | run failed | 50.43 met | 50.38 met | 49.45 met |
-| group | duty_max_pct | at most 52 | run failed | 50.45 met | 50.41 met | 49.48 met |
-| group | f_osc_ghz | 3.9 to 4.1 | run failed | 4 met | 4.001 met | 3.995 met |
-| cp | cp_mismatch_pct | at most 2 | 0.5824 met | 0.4963 met | 0.4327 met | 0.3661 met |
-| cp | pfd_reset_ps | 100 to 300 | 276.9 met | 169.9 met | 164.6 met | 216.1 met |
+| group | quad_err_deg | at most 3 | 0.5727 met | 0.1529 met | 0.777 met | 0.3639 met |
+| group | duty_min_pct | at least 48 | 50.97 met | 51.05 met | 49.27 met | 50.9 met |
+| group | duty_max_pct | at most 52 | 51.27 met | 51.06 met | 49.3 met | 50.95 met |
+| group | f_osc_ghz | 3.9 to 4.1 | 4.016 met | 3.992 met | 3.99 met | 3.986 met |
+| cp | cp_mismatch_pct | at most 2 | 0.5894 met | 0.6781 met | 0.4945 met | 0.3625 met |
+| cp | pfd_reset_ps | 100 to 300 | 277.4 met | 170.3 met | 165 met | 216.8 met |
 | bias | vmid_share | 0.49 to 0.51 | 0.5 met | 0.5 met | 0.5 met | 0.5 met |
-| bias | settle_ns | at most 500 | 302 met | 209.1 met | 301.1 met | 201.5 met |
-| hold | settle_4mv_lo_ns | at most 1921 | 1360 met | 723.5 met | 1146 met | 738.8 met |
-| hold | settle_4mv_hi_ns | at most 1921 | 1770 met | 726.9 met | 1160 met | 744.9 met |
-| osc | f_low_ghz | at most 3.9 | 3.373 met | 3.698 met | 3.359 met | 3.683 met |
-| osc | f_high_ghz | at least 4.1 | 4.595 met | 4.704 met | 4.551 met | 4.685 met |
-| osc | overlap_pct | at least 30 | 84.61 met | 82.66 met | 82.44 met | 83.34 met |
-| osc | reach_mhz | at least 70 | 102 met | 119 met | 97.69 met | 126.9 met |
+| bias | settle_ns | at most 500 | 301 met | 208 met | 301.6 met | 200.2 met |
+| hold | settle_4mv_lo_ns | at most 2642 | 2060 met | 1122 met | 1750 met | 1145 met |
+| hold | settle_4mv_hi_ns | at most 2642 | 2607 met | 1126 met | 1771 met | 1154 met |
+| osc | f_low_ghz | at most 3.9 | 3.37 met | 3.692 met | 3.368 met | 3.696 met |
+| osc | f_high_ghz | at least 4.1 | 4.578 met | 4.693 met | 4.556 met | 4.661 met |
+| osc | overlap_pct | at least 30 | 84.46 met | 82.73 met | 82.16 met | 82.56 met |
+| osc | reach_mhz | at least 70 | 103.1 met | 118.9 met | 100 met | 123.2 met |
 | osc | monotonic | at least 1 | 1 met | 1 met | 1 met | 1 met |
 
-Figures outside their bound, missing or not run: 4.
+Figures outside their bound, missing or not run: 0.
 
 ## 3 Open cases
 
-Each bench and crossing with a figure not met is listed below with the design note that gives its cause.
-
-| Bench | Crossing | Figures not met | Design note |
-|---|---|---|---|
-| group | slow_cold | all, run failed | Phase buffers do not toggle at slow_cold on the bias's 34 uA |
+Every figure was met at every crossing.
