@@ -362,7 +362,7 @@ A servo that holds a triode replica's drop was tried first (doc/notes/bias_repli
 
 ### 10.2 Phase spacing and duty cycle
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted layout, in the whole `.ci/run` on a clean clone of commit 0cb95ae.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted layout, in the whole `.ci/run` on a clean clone of commit 1a12424 (the run on commit 0cb95ae gave the same figures).
 
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
