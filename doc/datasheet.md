@@ -391,7 +391,7 @@ The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md). B
 | Duty sigma (%) | under 0.4 | 0.25 | 0.19 | 0.21 | 0.51 | 0.57 | 0.67 |
 | Group power (mW) | | 21.2 | 22.7 | | 16.3 | 16.4 | |
 
-The divider's clock pairs set most of the divider's share, and in each phase buffer the rising edge comes from one half alone, through its slicer, second stage and input pair. The rebuild took the cuts that cost no power: twice the clock pairs' area in 4 um fingers, res_high_po loads, a 98 fF slicer coupling and 4 um nfet fingers in the slicers and second stages. Twice the slicer and second-stage width would cut each buffer's share from 0.60 to 0.48 degree for 4 mW more, over the aim of 33 mW, and more tail current buys almost nothing. Rows duty_low and feed_misses are met at all four corners and duty_high at tt, slow and fast. Row quadrature misses by one sample of 30 at tt and at slow, and at slow_cold, where every edge is slower, the spacing sigma is 2.1 times that at tt and 24 samples exceed 3 degrees. The buffers' duty mean moves by 2.3% between slow and fast, most of it from the self-biased slicers, and the resizings of the second stage and driver that cancel it move the centre by as much (doc/notes/quad_mismatch_budget.md, section 5). signoff/pending lists quadrature and duty_high with these figures and the analysis of what closing them would take.
+The divider's clock pairs set most of the divider's share, and in each phase buffer the rising edge comes from one half alone, through its slicer, second stage and input pair. The rebuild took the cuts that cost no power: twice the clock pairs' area in 4 um fingers, res_high_po loads, a 98 fF slicer coupling and 4 um nfet fingers in the slicers and second stages. Twice the slicer and second-stage width would cut each buffer's share from 0.60 to 0.48 degree for 4 mW more, over the aim of 33 mW, and more tail current buys almost nothing. Rows duty_low and feed_misses are met at all four corners and duty_high at tt and fast, and at slow in 29 of 30 samples (52.002% in the last). Row quadrature misses by one sample of 30 at tt and at slow, and at slow_cold, where every edge is slower, the spacing sigma is 2.1 times that at tt and 24 samples exceed 3 degrees. The buffers' duty mean moves by 2.3% between slow and fast, most of it from the self-biased slicers, and the resizings of the second stage and driver that cancel it move the centre by as much (doc/notes/quad_mismatch_budget.md, section 5). signoff/pending lists quadrature and duty_high with these figures and the analysis of what closing them would take.
 
 ## 11 Power
 

@@ -85,11 +85,13 @@ Bench divider on the extraction with 30 samples gave the spread below (runs div3
 | fast | 0.73 | 2.08 | 48.93 | 0.19 | 48.42 to 49.47 |
 | slow_cold | 3.45 | 8.41 | 51.13 | 0.81 | 49.07 to 53.02 |
 
-Before the rebuild the same bench gave a spacing sigma of 1.26 to 1.55 degrees at tt, slow and fast, and no phases at slow_cold in 25 samples. Rows duty_low and feed_misses are now met at all four corners, and duty_high at all but slow_cold. Quadrature misses by one sample of 30 at tt (3.18 degrees) and at slow (3.40 degrees), and by 24 samples at slow_cold, where the measured sigma of 3.45 degrees is what the budget of section 2 gave. Every edge is slower at slow_cold, where the triode loads of the divider are weakest; the previous extraction's latches free-ran at 1.32 to 1.63 GHz there (doc/notes/div2_extracted_rate.md), far from the 2 GHz that the tank pulls them to.
+Before the rebuild the same bench gave a spacing sigma of 1.26 to 1.55 degrees at tt, slow and fast, and no phases at slow_cold in 25 samples. In these runs duty_low is met at all four corners, duty_high at all but slow_cold, and feed_misses at all but slow_cold, where the larger slicer then brought it to 0 in every sample (run div30c_slow_cold). The whole `.ci/run` on commit 1a12424, with the larger slicer, meets duty_low and feed_misses at all four corners and duty_high at tt and fast, with 52.002% in one slow sample (section 7). Quadrature misses by one sample of 30 at tt (3.18 degrees) and at slow (3.40 degrees), and by 24 samples at slow_cold, where the measured sigma of 3.45 degrees is what the budget of section 2 gave. Every edge is slower at slow_cold, where the triode loads of the divider are weakest; the previous extraction's latches free-ran at 1.32 to 1.63 GHz there (doc/notes/div2_extracted_rate.md), far from the 2 GHz that the tank pulls them to.
 
 From a clean 4.0 GHz clock on the core's bias at slow_cold (42 uA on both references), the drawn group divides and every phase and both feed outputs toggle down to 0.1 V a side, 0.2 V peak differential, and stop at 0.07 V. The tank gives 0.46 V peak differential there in bench divider. The duty cycle of that deck moves with the clock's amplitude, from 49.5% at 0.1 V a side to 51.3% at 0.3 V.
 
-Bench budget on the redrawn group, on the core's bias, gives the sums below (runs budget3_tt and budget3_slow_cold on commit 1a12424), against the sigmas of the 30-sample runs in the whole `.ci/run` on that commit. The group's power includes its load resistors.
+## 7 Budget on the redrawn group
+
+The whole `.ci/run` on commit 1a12424 gives a worst spacing error of 3.04, 3.33, 2.32 and 8.47 degrees at tt, slow, fast and slow_cold, with 1, 1, 0 and 24 samples over 3 degrees, duty cycles of 49.03 to 50.22, 50.45 to 52.002, 48.54 to 49.50 and 48.73 to 52.70%, and no feed miss in any sample. Bench budget on the redrawn group, on the core's bias, gives the sums below (runs budget3_tt and budget3_slow_cold on commit 1a12424), against the sigmas of the 30-sample runs in the whole `.ci/run` on that commit. The group's power includes its load resistors.
 
 | Figure | tt, budget | tt, measured | slow_cold, budget | slow_cold, measured |
 |---|---|---|---|---|
