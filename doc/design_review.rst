@@ -312,7 +312,7 @@ the short transistor runs of this release and is repaired by the model's pump ga
      - serious
      - A mismatch budget per stage, with its power, made before the path was rebuilt and redrawn
        (note quad_mismatch_budget, bench budget). The rebuild took the cuts that cost no power and
-       brought the spacing sigma to 0.97, 1.11 and 0.73 degrees at tt, slow and fast; quadrature
+       brought the spacing sigma to 1.05, 1.14 and 0.90 degrees at tt, slow and fast; quadrature
        still misses by one sample of 30 at tt and slow, and the budget shows no resizing of the
        topology that closes it inside the power row.
      - bench divider at four corners
