@@ -120,9 +120,6 @@ def extracted_devices(text):
     for line in cells[GROUP][1]:
         fields = line.split()
         if fields[0][0] in "xX" and len(fields) > 5:
-            values = _parameters(fields[6:])
-            if "mult" not in values and "m" in values:
-                fields = fields + [f"mult={values['m']}"]
             device = _device(fields[0], fields[1:])
             if device is not None:
                 devices.append(device)
@@ -165,9 +162,6 @@ def schematic_devices(cells_folder=ROOT / "cells"):
             terminals = [wiring.get(net, f"{instance}.{net}") for net in parts[1:5]]
             device = _device(f"{instance}.{parts[0]}", terminals + parts[5:])
             if device is not None:
-                # schematic widths are totals, so mult stays 1
-                device = Device(device.name, device.kind, *terminals,
-                                float(_parameters(parts[6:])["w"]), device.length, 1)
                 devices.append(device)
                 stages[device.name] = (instance, cell, labels.get(parts[0], ""))
     return devices, stages
@@ -422,7 +416,8 @@ def _edges_of(path, supply):
 
 def main():
     corner = spice.Corner("budget")
-    extracted = extracted_devices(corner.netlist.read_text())
+    netlist = corner.netlist.read_text()
+    extracted = extracted_devices(netlist)
     schematic, stages = schematic_devices()
     pairs = match(extracted, schematic)
     mismatch = kit_mismatch()
@@ -436,16 +431,15 @@ def main():
     share = [trials[k::WORKERS] for k in range(WORKERS)]
     tasks = {f"worker{k}": (_perturbed, f"worker{k}", part) for k, part in enumerate(share)}
     tasks["nominal"] = (_perturbed, "nominal", [("nominal", None, None, None)])
-    tasks["power"] = (_power, extracted, supply_loads(corner.netlist.read_text()))
+    tasks["power"] = (_power, extracted, supply_loads(netlist))
     results = spice.side_by_side(corner, tasks, workers=WORKERS + 2)
 
     base = _edges_of(results["nominal"]["nominal"], corner.vdd)
     base_spacing, base_duty = figures_of(base)
     rows = []
-    for part in share:
+    for k, part in enumerate(share):
         for name, *_ in part:
-            files = results[f"worker{share.index(part)}"]
-            shifted = _edges_of(files[name], corner.vdd)
+            shifted = _edges_of(results[f"worker{k}"][name], corner.vdd)
             spacing, duty = figures_of(shifted)
             instance, parameter = name.rsplit("_", 1)
             rows.append((pairs[instance], parameter,

@@ -300,8 +300,9 @@ SPREAD_NAMES = ([f"spacing_{name}_{following}_deg" for name, following in SPACIN
 
 def sample_spread(samples):
     """Mean, sigma and worst of the spacing errors and duty cycles over the
-    samples' printed figures. A sample whose phases gave no figures is
-    counted apart; one with some of them only is an error."""
+    samples' printed figures, with the errors and duty cycles themselves. A
+    sample whose phases gave no figures is counted apart; one with some of
+    them only is an error."""
     errors, duties, still = [], [], 0
     for number, figures in enumerate(samples, 1):
         found = [name for name in SPREAD_NAMES if name in figures]
@@ -316,7 +317,7 @@ def sample_spread(samples):
     if not errors:
         raise ValueError(f"none of the {len(samples)} samples gave phase figures")
     errors, duties = np.array(errors), np.array(duties)
-    return {"samples": len(samples) - still, "still": still,
+    return {"samples": len(samples) - still, "still": still, "errors": errors, "duties": duties,
             "spacing_mean": float(errors.mean()), "spacing_sigma": float(errors.std(ddof=1)),
             "spacing_worst": float(np.max(np.abs(errors))),
             "duty_mean": float(duties.mean()), "duty_sigma": float(duties.std(ddof=1)),

@@ -129,12 +129,8 @@ def spread(folder):
               f"{figures['spacing_sigma']:.2f} | {figures['spacing_worst']:.2f} | "
               f"{figures['duty_mean']:.2f} | {figures['duty_sigma']:.2f} | "
               f"{figures['duty_low']:.2f} | {figures['duty_high']:.2f} |")
-        errors = [sample[f"spacing_{a}_{b}_deg"] - 90 for sample in samples if len(sample) > 1
-                  for a, b in divider_post.SPACINGS]
-        duties = [sample[f"duty_{name[4:]}_pct"] for sample in samples if len(sample) > 1
-                  for name in divider_post.PHASES]
-        left.hist(errors, bins=24, histtype="step", label=corner)
-        right.hist(duties, bins=24, histtype="step", label=corner)
+        left.hist(figures["errors"], bins=24, histtype="step", label=corner)
+        right.hist(figures["duties"], bins=24, histtype="step", label=corner)
     left.set_xlabel("spacing less 90 degrees")
     right.set_xlabel("duty cycle (%)")
     left.set_ylabel("spacings or phases")
