@@ -39,32 +39,46 @@ layout:
 	@(cd build/layout && $(MAGIC) ../../layout/ducq4_extract.tcl < /dev/null > ducq4_extract.log 2>&1)
 	@grep -q "^X" build/layout/ducq4_quad_sim.spice || { echo "no group netlist, see build/layout/ducq4_extract.log"; exit 1; }
 
+# command bench with its stages shown
+# signoff sim shows a command bench's output only when the bench ends, so the
+# run's command.log is followed on the terminal meanwhile. The last run's log is
+# removed first so that none of it is shown again, and tail is tied to the
+# recipe's shell so that an interrupted bench leaves none behind. The target
+# exits with signoff sim's own status.
+define sim_staged
+@log=build/signoff/$(basename $(notdir $(1))).sim.$(2)/spec/$(2)/$(3)/command.log; \
+rm -f $$log; echo "signoff sim $(1) $(2) --corner $(3)"; \
+tail --pid=$$$$ -s 0.2 -n +1 -F $$log 2>/dev/null & follower=$$!; \
+signoff sim $(1) $(2) --corner $(3); status=$$?; \
+sleep 1; kill $$follower; exit $$status
+endef
+
 # benches at one corner
 osc: layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 loop: layout
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(call sim_staged,$(CONFIG),loop,$(CORNER))
 
 model: layout
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(call sim_staged,$(CONFIG),model,$(CORNER))
 
 noise: layout
-	signoff sim $(CONFIG) noise --corner tt
+	$(call sim_staged,$(CONFIG),noise,tt)
 
 bandhold: layout
-	signoff sim $(CONFIG) bandhold --corner $(CORNER)
+	$(call sim_staged,$(CONFIG),bandhold,$(CORNER))
 
 divider: layout
 	signoff sim $(CONFIG) divider --corner $(CORNER) --samples 30
 
 # one-sigma mismatch sensitivities of the drawn group, outside CI
 budget: layout
-	signoff sim benches/blocks.toml budget --corner $(CORNER)
+	$(call sim_staged,benches/blocks.toml,budget,$(CORNER))
 
 # whole transistor loop, 110 to 118 reference cycles, outside CI
 loop-whole: layout
-	signoff sim benches/blocks.toml loop_whole --corner $(CORNER)
+	$(call sim_staged,benches/blocks.toml,loop_whole,$(CORNER))
 
 logic:
 	signoff sim $(CONFIG) logic
