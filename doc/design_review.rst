@@ -6,7 +6,8 @@ The plan was reviewed before design work by reading it against the specification
 cases by hand. A second reading of the plan added three cases, and a review of the first landing added
 entries 14 to 24. Entry 25 came from new cases of the logic bench, and entries 26 and 27 from the
 block benches at the crossings of the specification's ranges. Entries 28 to 39 come from a review
-of the second release. The table below keeps each fault with
+of the second release, entry 40 from its short transistor runs, and entries 41 to 49 from a fourth
+reading of the third release's quadrature path. The table below keeps each fault with
 its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where
 the part that carries the fix is not built yet, the entry says so and the case stands in
 signoff/pending.
@@ -403,3 +404,117 @@ the short transistor runs of this release and is repaired by the model's pump ga
        a lower pump current takes band_hold at fast towards the bandwidth row's 2 MHz floor (note
        loop_model_pump_charge).
      - bench loop, row agreement; bench model, rows bandwidth and phase_margin; bench bandhold
+
+Reading of the third release's quadrature path
+==============================================
+
+The third release's rebuilt group was read against the budget note and bench divider's samples,
+and the slicer's operating point was worked out at each corner from the kit's models (entries 41 to
+44). A reading of the changed plan, in which inverter chains, the divider's clock coupling by .ac
+and the kit's mismatch constants were computed, added entries 45 to 49, and the plan's quadrature
+path was rewritten on them. None of these fixes is built yet, rows quadrature and duty_high stand in
+signoff/pending, and no row or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 41
+     - At ss, -40 C and 1.71 V the kit's thresholds at the slicer's finger width are about 0.81 V for
+       nfet_01v8 and 0.91 V for pfet_01v8, 1.72 V together against the supply, so the self-biased
+       slicers run in weak inversion. An inverter of the slicer's size has 0.67 mS at its trip point
+       there, against 3.74 mS at tt and 2.74 mS at slow. The buffer's share of a spacing is 2.09
+       degrees against 0.60 at tt, the spacing sigma is 3.17 degrees, and 24 of 30 samples miss row
+       quadrature, with a worst of 8.47 degrees. The third release took this for slower edges and
+       judged the row out of reach by area and current.
+     - serious
+     - Trip-point slicers on low-threshold devices with their current limited, or a gain stage that
+       does not need the two thresholds to sum below the supply, budgeted at tt and slow_cold before
+       the redraw.
+     - bench budget at slow_cold (``make budget``); bench divider, row quadrature at slow_cold
+   * - 42
+     - The divider's share of a spacing is 0.84 degree at tt, over its target, and is set by its clock
+       pairs and triode loads. The clock pairs' offsets are divided by the clock's slope at their
+       gates, and the tank, 0.72 V peak differential at tt and 0.46 V at slow_cold, reaches those
+       gates through 72 fF with a gate-to-tank ratio of 0.51. Row quadrature is missed by one sample
+       at tt (3.04 degrees) and one at slow (3.33 degrees).
+     - serious
+     - A larger coupling with a second means, larger clock pairs and loads or more tank swing at
+       slow_cold. The gate amplitude is recorded against the tank's and the band rows are checked
+       again (entry 48).
+     - bench budget at tt and slow_cold (``make budget``); bench divider, row quadrature; bench osc,
+       rows coverage_high and band_overlap
+   * - 43
+     - Each phase's duty mean follows the corner, from 48.91% at fast to 51.18% at slow, so one slow
+       sample reads 52.002% and 8 slow_cold samples exceed the 52% of row duty_high, while the
+       mismatch sigma is only 0.2 to 0.7%.
+     - moderate
+     - The duty means are measured on the rebuilt path at four corners and then held, by output edges
+       taken from like transitions or by a continuous correction that settles inside bench divider's
+       window (entry 49).
+     - bench divider, rows duty_low and duty_high at tt, slow, fast and slow_cold
+   * - 44
+     - The whole transistor loop last ran on commit cae8fcf, before the pump was re-centred and the
+       group rebuilt, and its lock plot and the datasheet's sections cite runs of three commits. No
+       document shows the released design locking with every block on transistors.
+     - moderate
+     - At each release the whole transistor loop at tt is rerun on the release commit and its plot
+       redrawn, and every figure of the README and the datasheet is taken from one named run of that
+       commit.
+     - ``make loop-whole`` at tt; the README and the datasheet
+   * - 45
+     - Low-threshold slicers cost current at tt. Held at its trip point there, an lvt inverter of the
+       slicer's size draws 546 uA against 231 uA (9.2 against 16.2 mS/mA). Eight of them add about
+       4.5 mW and take the loop from 31.96 to 36.5 mW, over row power, and at equal power the lvt
+       inverter gives 2.1 mS at tt against 3.74 mS.
+     - serious
+     - Each low-threshold stage's current is limited, from the pump reference for example, and carried
+       in the group's power line at tt. The slicer is sized for its transconductance at slow_cold, and
+       the whole loop stays at or under 34 mW at tt.
+     - bench loop, row power; bench budget's power lines at tt (``make budget``)
+   * - 46
+     - On the stages driven from rail to rail, pfet_01v8_lvt at its least length of 0.35 um has 2.3
+       times the gate area, less drive per micron and a threshold mismatch constant of 10.9 against
+       5.9 mV um (5.5 against 3.4 for the nfets). In a chain of 8/16 um inverters with 10 fF of wire
+       it slows the rising edge from 54 to 29 mV/ps at tt and from 31 to 24 mV/ps at slow_cold. It
+       also raises the slicer's input capacitance from 28 to 47 fF, so the 98 fF coupling passes
+       0.68 of the signal against 0.78.
+     - serious
+     - Low-threshold devices only where a stage is biased at its trip point. The rail-driven stages
+       stay standard unless the budget shows otherwise, each judged by its edge slope into its real
+       load.
+     - bench budget at tt and slow_cold (``make budget``)
+   * - 47
+     - At slow_cold the buffer's CML input stage alone gives 0.90 degree, more than a whole buffer's
+       target, because its pair's offset is divided by the divider's output slope, which neither the
+       slicers nor the coupling change. With ideal CMOS stages and the divider on target the spacing
+       sigma there would still be about 1.3 degrees, near 3.8 degrees worst over 30 samples.
+     - serious
+     - The rebuild gives the input stage its own share of about 0.25 degree, through a larger pair, a
+       steeper divider output at slow_cold or both, and counts its larger gates as load on the
+       divider.
+     - bench budget at slow_cold (``make budget``)
+   * - 48
+     - The clock coupling alone cannot bring the divider to its share. By .ac at the divider's
+       operating point the gate-to-tank ratio is 0.51 at 72 fF, 0.67 at 144 fF, 0.80 at 288 fF and
+       0.94 at 1.15 pF, so the slope grows at most 1.97 times, and 1.32 times for a doubling, where
+       slow_cold needs 1.8. The four triode loads give 0.48 degree at tt, which no slope reduces,
+       against the 0.45 degree that the third release's split allowed.
+     - serious
+     - The split moves to 0.55 degree for the divider and 0.35 degree for each buffer, 0.74 degree in
+       all. The divider reaches its share with the coupling together with larger clock pairs and
+       loads or more tank swing at slow_cold.
+     - bench budget at tt and slow_cold (``make budget``); bench divider, row quadrature
+   * - 49
+     - The duty mean follows the clock's amplitude at the gates, 49.5% with 0.1 V a side and 51.3%
+       with 0.3 V at slow_cold. A larger coupling alone would move slow_cold's mean of 51.10% up by
+       about 0.7% at twice the coupling and towards 52% at four times.
+     - moderate
+     - The coupling is set first, the duty means are measured at four corners on that design, and only
+       then is the way to hold them chosen.
+     - bench divider, row duty_high at slow and slow_cold
