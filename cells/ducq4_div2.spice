@@ -13,10 +13,13 @@ xrcmb  vcm     vss     vss             sky130_fd_pr__res_high_po   w=0.35    l=5
 xccm   vcm     vss                     sky130_fd_pr__cap_mim_m3_1  w=10      l=10
 
 * clock coupling from the tank
-* The tank swings about ground, so the clock reaches the gates through 72 fF
-* and is biased at vcm through 20 kOhm, a corner far below 3.5 GHz.
-xccp   lp      ckp                     sky130_fd_pr__cap_mim_m3_1  w=6       l=6
-xccn   ln      ckn                     sky130_fd_pr__cap_mim_m3_1  w=6       l=6
+* The tank swings about ground, so the clock reaches the gates through 144 fF
+* and is biased at vcm through 20 kOhm, a corner far below 3.5 GHz. The
+* coupling was doubled with the clock pairs, so that their gates still see
+* about half of the tank's swing: 0.51 at tt and 0.53 at slow_cold, against
+* 0.48 with 72 fF on pairs of half the width.
+xccp   lp      ckp                     sky130_fd_pr__cap_mim_m3_1  w=8.5     l=8.5
+xccn   ln      ckn                     sky130_fd_pr__cap_mim_m3_1  w=8.5     l=8.5
 xrbp   ckp     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=21
 xrbn   ckn     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=21
 
@@ -26,11 +29,13 @@ xrbn   ckn     vcm     vss             sky130_fd_pr__res_high_po   w=0.35    l=2
 * output, so the latches are sized to free-run near 2 GHz on the extraction,
 * where the least input is needed at 4 GHz. Data and hold pairs are wide for
 * headroom. The clock pairs set the largest share of the phase spacing's
-* mismatch, so they have twice the area in 4 um fingers, because the kit's
-* threshold mismatch grows on narrow fingers.
+* mismatch, so they are 48 um in 8 um fingers, four times the first design's
+* area, because the kit's threshold mismatch grows on narrow fingers. With
+* the larger coupling they take the divider's share from 0.82 to 0.55 degree
+* at tt; the coupling alone gave 0.65.
 xmt1   tm      vbn_div vss     vss     sky130_fd_pr__nfet_01v8     w=144     l=0.5     nf=12     ad=20.88  as=20.88  pd=147.48 ps=147.48
-xmc1   sm      ckp     tm      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
-xmc2   hm      ckn     tm      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
+xmc1   sm      ckp     tm      vss     sky130_fd_pr__nfet_01v8     w=48      l=0.15    nf=6      ad=6.96   as=9.28   pd=50.32  ps=67.09
+xmc2   hm      ckn     tm      vss     sky130_fd_pr__nfet_01v8     w=48      l=0.15    nf=6      ad=6.96   as=9.28   pd=50.32  ps=67.09
 xmd1   in      qn      sm      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xmd2   ip      qp      sm      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xmh1   in      ip      hm      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03
@@ -40,8 +45,8 @@ xml2   ip      vss     vdd     vdd     sky130_fd_pr__pfet_01v8     w=8.8     l=0
 
 * slave latch, tracks while ckn is high
 xst1   ts      vbn_div vss     vss     sky130_fd_pr__nfet_01v8     w=144     l=0.5     nf=12     ad=20.88  as=20.88  pd=147.48 ps=147.48
-xsc1   ss      ckn     ts      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
-xsc2   hs      ckp     ts      vss     sky130_fd_pr__nfet_01v8     w=24      l=0.15    nf=6      ad=3.48   as=4.06   pd=25.74  ps=30.03
+xsc1   ss      ckn     ts      vss     sky130_fd_pr__nfet_01v8     w=48      l=0.15    nf=6      ad=6.96   as=9.28   pd=50.32  ps=67.09
+xsc2   hs      ckp     ts      vss     sky130_fd_pr__nfet_01v8     w=48      l=0.15    nf=6      ad=6.96   as=9.28   pd=50.32  ps=67.09
 xsd1   qn      ip      ss      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xsd2   qp      in      ss      vss     sky130_fd_pr__nfet_01v8     w=16      l=0.15    nf=8      ad=2.32   as=2.61   pd=18.32  ps=20.61
 xsh1   qn      qp      hs      vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=6      ad=1.74   as=2.03   pd=13.74  ps=16.03

@@ -22,22 +22,25 @@ xrl2   vdd     an      vss             sky130_fd_pr__res_high_po   w=0.69    l=2
 * Each slicer input is AC-coupled and held near its trip point by the feedback
 * resistor, so the slicing level does not follow the CML common mode. The
 * resistor only holds the mean of ya, so an offset of the slicer itself still
-* moves the duty cycle. The slicer is the largest mismatch term and is sized
-* to 8/16 um. Its nfet is drawn in 4 um fingers, because the kit's threshold
-* mismatch grows on narrow fingers, and the coupling cap is 98 fF so that the
-* cap divider passes more of ap's swing and slope to the slicer.
+* moves the duty cycle. The coupling cap is 98 fF so that the cap divider
+* passes more of ap's swing and slope to the slicer.
+* The slicers are low-threshold devices. At ss, -40 C and 1.71 V the standard
+* thresholds sum to more than the supply, and a standard slicer ran in weak
+* inversion there with a fifth of its trip-point gm at tt. The lvt pair keeps
+* about 0.45 V of overdrive at that corner. At 6/12 um, with the pfet at its
+* least length of 0.35 um, the two slicers draw about 0.4 mW more than the
+* standard 8/16 um pair at tt. At 8/16 um they cost 0.8 mW more, and at 4/8 um
+* they left the buffer's share of a spacing at slow_cold 20% higher.
 * The feedback resistor is about 11 kOhm, so the bias settles within about a
-* nanosecond of a start. At 37 kOhm with these slicers the halves were still
-* settling when the phases were measured, and the slow corner showed a skew
-* between them.
+* nanosecond of a start.
 xcca   ap      xa                      sky130_fd_pr__cap_mim_m3_1  w=7       l=7
 xrfa   ya      xa      vss             sky130_fd_pr__res_high_po   w=0.35    l=12
-xn1a   ya      xa      vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=0.15    nf=2      ad=1.16   as=2.32   pd=8.58   ps=17.16
-xp1a   ya      xa      vdd     vdd     sky130_fd_pr__pfet_01v8     w=16      l=0.15    nf=4      ad=2.64   as=3.8    pd=17.32  ps=25.9
+xn1a   ya      xa      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=6       l=0.15    nf=2      ad=0.87   as=1.74   pd=6.58   ps=13.16
+xp1a   ya      xa      vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=12      l=0.35    nf=2      ad=1.74   as=3.48   pd=12.58  ps=25.16
 xccb   an      xb                      sky130_fd_pr__cap_mim_m3_1  w=7       l=7
 xrfb   yb      xb      vss             sky130_fd_pr__res_high_po   w=0.35    l=12
-xn1b   yb      xb      vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=0.15    nf=2      ad=1.16   as=2.32   pd=8.58   ps=17.16
-xp1b   yb      xb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=16      l=0.15    nf=4      ad=2.64   as=3.8    pd=17.32  ps=25.9
+xn1b   yb      xb      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=6       l=0.15    nf=2      ad=0.87   as=1.74   pd=6.58   ps=13.16
+xp1b   yb      xb      vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=12      l=0.35    nf=2      ad=1.74   as=3.48   pd=12.58  ps=25.16
 
 * second stage
 * Sized to drive the output driver, 15 fF of wire and the cross-coupled pair
@@ -60,16 +63,15 @@ xpkb   za      zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=0
 
 * output driver
 * Sized for 20 to 80% edges under 60 ps into 100 fF at tt. The nfet width sets
-* the duty cycle, about 0.7% a micron. At 9.5 um the extracted group's phases
-* have a mean duty of 49.5% at tt, 51.0% at slow, 48.9% at fast and 49.0% at
-* slow_cold, centred between slow and fast.
+* the duty cycle, about 0.4% a micron. The low-threshold slicers hold the duty
+* within about 0.8% over the four corners, and at 11 um it is centred on 50%.
 * Finger counts were chosen among those that pass the kit's parameter check at
 * every corner. A 6 um nfet at l=0.15 in 2 or 3 fingers does not.
-xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=9.52    l=0.15    nf=4      ad=1.5708 as=2.2610 pd=10.71  ps=16.12
+xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=11      l=0.15    nf=4      ad=1.815  as=2.6125 pd=12.2   ps=18.3
 xp3    out     za      vdd     vdd     sky130_fd_pr__pfet_01v8     w=18      l=0.15    nf=4      ad=2.97   as=4.275  pd=19.32  ps=28.9
 
 * dummy gate load on zb, matching the output driver
-xn3d   vss     zb      vss     vss     sky130_fd_pr__nfet_01v8     w=9.52    l=0.15    nf=4      ad=1.5708 as=2.2610 pd=10.71  ps=16.12
+xn3d   vss     zb      vss     vss     sky130_fd_pr__nfet_01v8     w=11      l=0.15    nf=4      ad=1.815  as=2.6125 pd=12.2   ps=18.3
 xp3d   vdd     zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=18      l=0.15    nf=4      ad=2.97   as=4.275  pd=19.32  ps=28.9
 
 .ends
