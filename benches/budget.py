@@ -53,6 +53,11 @@ class Device:
     width: float
     length: float
     mult:  int
+    flavour: str = ""
+
+    @property
+    def model(self):
+        return f"{self.kind}_01v8{self.flavour}"
 
 
 # ------------------------------------------------------------------------------
@@ -81,8 +86,9 @@ def _parameters(fields):
 def _device(name, fields):
     model = fields[4]
     kind = "nfet" if "nfet_01v8" in model else "pfet" if "pfet_01v8" in model else None
-    if kind is None or "lvt" in model or "hvt" in model:
+    if kind is None or "hvt" in model:
         return None
+    flavour = "_lvt" if model.endswith("_lvt") else ""
     values = _parameters(fields[5:])
     try:
         width  = float(values["w"])
@@ -90,7 +96,7 @@ def _device(name, fields):
         mult   = int(float(values.get("mult", values.get("m", "1"))))
     except (KeyError, ValueError):
         raise ValueError(f"{name}: unreadable size in {' '.join(fields)}") from None
-    return Device(name, kind, *fields[:4], width * mult, length, mult)
+    return Device(name, kind, *fields[:4], width * mult, length, mult, flavour)
 
 
 def subcircuits(text):
@@ -184,7 +190,7 @@ def _refine(devices, named, rounds=12):
     for _ in range(rounds):
         for device in devices:
             channel = tuple(sorted((net_colour[device.drain], net_colour[device.source])))
-            colour[device.name] = _digest(device.kind, round(device.width, 3), device.length,
+            colour[device.name] = _digest(device.model, round(device.width, 3), device.length,
                                           net_colour[device.gate], net_colour[device.bulk], channel)
         attached = defaultdict(list)
         for device in devices:
@@ -221,53 +227,53 @@ def match(extracted, schematic, named=NAMED):
 # Mismatch and edges
 # ------------------------------------------------------------------------------
 
-def _kit_expression(text, kind, name):
-    block = re.search(rf"\.subckt\s+sky130_fd_pr__{kind}_01v8\s.*?(?=\n\.model|\n\.ends)", text, re.S)
+def _kit_expression(text, model, name):
+    block = re.search(rf"\.subckt\s+sky130_fd_pr__{model}\s.*?(?=\n\.model|\n\.ends)", text, re.S)
     if not block:
-        raise ValueError(f"no {kind}_01v8 subcircuit in the kit's models")
+        raise ValueError(f"no {model} subcircuit in the kit's models")
     found = re.search(rf"\+\s*{name}\s*=\s*\{{([^}}]*)\}}", block.group(0))
     if not found:
-        raise ValueError(f"no {name} in the kit's {kind}_01v8")
+        raise ValueError(f"no {name} in the kit's {model}")
     return found.group(1)
 
 
-def kit_mismatch(fets=KIT_FETS, slopes=KIT_SLOPE, oxide=KIT_OXIDE):
-    """kind -> (threshold sigma as a function of (l, w, mult) in V, current
+def kit_mismatch(fets=KIT_FETS, slopes=KIT_SLOPE, oxide=KIT_OXIDE, models=("nfet_01v8", "pfet_01v8")):
+    """model -> (threshold sigma as a function of (l, w, mult) in V, current
     factor slope in um). The threshold sigma evaluates the kit's delvto with
     every corner shift at zero and one sigma of its mismatch term."""
     fets, slopes, oxide = (Path(path).read_text() for path in (fets, slopes, oxide))
     values = {name: float(value) for name, value in
               re.findall(r"(sw_mm_\w+)\s*=\s*([-+.\deE]+)", slopes)}
     table = {}
-    for kind in ("nfet", "pfet"):
-        delvto = _kit_expression(fets, kind, "delvto")
+    for model in models:
+        delvto = _kit_expression(fets, model, "delvto")
         if "swx_vth" in delvto:
-            delvto = delvto.replace("swx_vth", f"({_kit_expression(fets, kind, 'swx_vth')})")
+            delvto = delvto.replace("swx_vth", f"({_kit_expression(fets, model, 'swx_vth')})")
         names = set(re.findall(r"[A-Za-z_]\w*", delvto)) - {"l", "w", "mult", "sqrt", "AGAUSS"}
         unknown = [name for name in names if name.startswith("sw_mm_") and name not in values]
         if unknown:
             raise ValueError(f"kit mismatch term {unknown[0]} has no value")
         fixed = {name: values.get(name, 0.0) if name.startswith("sw_") else 1.0 for name in names}
         if not any(name.startswith("sw_mm_") for name in names):
-            raise ValueError(f"the kit's {kind}_01v8 delvto has no mismatch term")
-        code = compile(delvto, f"{kind} delvto", "eval")
+            raise ValueError(f"the kit's {model} delvto has no mismatch term")
+        code = compile(delvto, f"{model} delvto", "eval")
 
         def threshold(length, width, mult, code=code, fixed=fixed):
             scope = dict(fixed, l=length, w=width, mult=mult, sqrt=math.sqrt,
                          AGAUSS=lambda mean, sigma, count: sigma)
             return eval(code, {"__builtins__": {}}, scope)
 
-        found = re.search(rf"sky130_fd_pr__{kind}_01v8__toxe_slope\s*=\s*(\S+)", oxide)
+        found = re.search(rf"sky130_fd_pr__{model}__toxe_slope\s*=\s*(\S+)", oxide)
         if not found:
-            raise ValueError(f"no {kind} toxe slope in the kit's reference models")
-        table[kind] = (threshold, float(found.group(1)))
+            raise ValueError(f"no {model} toxe slope in the kit's reference models")
+        table[model] = (threshold, float(found.group(1)))
     return table
 
 
 def sigmas(device, mismatch):
     """One sigma of threshold (V) and of current factor (fraction). The
     kit's geometry terms take the width of one finger."""
-    threshold, oxide = mismatch[device.kind]
+    threshold, oxide = mismatch[device.model]
     finger = device.width / device.mult
     return (threshold(device.length, finger, device.mult),
             oxide / math.sqrt(device.width * device.length))
@@ -317,8 +323,7 @@ def root_sum_square(shifts):
 # ------------------------------------------------------------------------------
 
 def _instance(device):
-    model = f"sky130_fd_pr__{device.kind}_01v8"
-    return f"@m.xquad.{device.name.lower()}.m{model}"
+    return f"@m.xquad.{device.name.lower()}.msky130_fd_pr__{device.model}"
 
 
 def _deck(corner):
@@ -420,7 +425,7 @@ def main():
     extracted = extracted_devices(netlist)
     schematic, stages = schematic_devices()
     pairs = match(extracted, schematic)
-    mismatch = kit_mismatch()
+    mismatch = kit_mismatch(models=sorted({device.model for device in extracted}))
 
     trials = []
     for device in extracted:

@@ -112,6 +112,41 @@ def test_kit_mismatch_and_sigmas(tmp_path):
     assert sigmas(pfet, mismatch) == pytest.approx((0.012, 0.006))
 
 
+LOW = """\
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
+Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w}
++ delvto = {swx_vth*(0.1/w+1)+sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.model nlowvt_model.1 nmos
+.ends
+"""
+
+
+def test_low_threshold_device_takes_its_own_mismatch(tmp_path):
+    mismatch = kit(tmp_path, fets=FETS + LOW,
+                   slopes=SLOPES + "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 8e-03 ;\n",
+                   oxide=OXIDE + "+ sky130_fd_pr__nfet_01v8_lvt__toxe_slope = 0.004\n")
+    files = [tmp_path / f"{name}.spice" for name in ("fets", "slopes", "oxide")]
+    mismatch.update(kit_mismatch(*files, models=("nfet_01v8_lvt",)))
+    standard = Device("x1", "nfet", "d", "g", "s", "b", 4.0, 1.0, 4)
+    low = Device("x2", "nfet", "d", "g", "s", "b", 4.0, 1.0, 4, "_lvt")
+    assert low.model == "nfet_01v8_lvt"
+    # no geometry factor on the lvt mismatch term, twice the constant
+    assert sigmas(low, mismatch) == pytest.approx((0.004, 0.002))
+    assert sigmas(standard, mismatch) == pytest.approx((0.002 * 1.5, 0.001))
+    with pytest.raises(ValueError, match="pfet_01v8_lvt"):
+        kit_mismatch(*files, models=("pfet_01v8_lvt",))
+
+
+def test_extraction_reads_low_threshold_devices():
+    text = (".subckt ducq4_quad vdd vss in out\n"
+            "X1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 M=2 mult=2\n"
+            "X2 out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 M=2 mult=2\n"
+            ".ends\n")
+    devices = extracted_devices(text)
+    assert [(device.name, device.model, device.width) for device in devices] == [("X1", "nfet_01v8_lvt", 6.0)]
+
+
 def test_kit_without_mismatch_value_fails(tmp_path):
     with pytest.raises(ValueError, match="sw_mm_vth0_sky130_fd_pr__pfet_01v8"):
         kit(tmp_path, slopes=SLOPES.splitlines()[0] + "\n")
