@@ -28,12 +28,18 @@ set vss_top   1.2
 set vdd_bot   16.2
 
 # output driver nfet finger width, also drawn in the dummy gate load
-# The generator centres a finger on the 5 nm grid, so it draws 2.375 um as
-# 2.38 um, and the 9.52 um driver is kept within LVS's 1% of 9.5 um.
-set driver_wn 2.38
+# The generator centres each finger on its origin, so a finger width of an odd
+# number of 5 nm steps is drawn 5 nm wider. The 2.75 um fingers of the 11 um
+# driver are drawn as asked.
+set driver_wn 2.75
 
-# slicer and second stage nfet finger width, in two fingers
+# second stage nfet finger width, in two fingers
 set stage_wn  4.0
+
+# slicer devices, low threshold, in two fingers each
+set slicer_wn 3.0
+set slicer_wp 6.0
+set slicer_lp 0.35
 
 # channel tracks on metal2, as {bottom top}
 set track_inn  {4.75 5.05}
@@ -157,8 +163,8 @@ proc strips {l nf} {
 }
 
 # place a transistor and return its strip distances, inner first
-proc mos {name kind s d ybottom w l nf} {
-    set def [generate sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf guard 0 \
+proc mos {name kind s d ybottom w l nf {flavour 01v8}} {
+    set def [generate sky130_fd_pr__${kind}_$flavour $name w $w l $l nf $nf guard 0 \
         full_metal 1 topc 1 botc 1 viagate 0]
     place $name $def [xpos $s $d] [expr {$ybottom + $w / 2.0}]
     set result {}
@@ -243,6 +249,33 @@ proc inverter {n p s d wn wp nf dg {gate_top 0} {drains joined}} {
     set y2 [gate pfet $s $d $yp $wp 0.15 $nf $dg]
     column $s $dg $y1 [expr {max($y2, $gate_top)}]
     return $result
+}
+
+# slicer inverter of low-threshold devices, two fingers in each row
+# Both drains lie on the middle strip, so one column joins them across the
+# channel and is returned. The lvtn that the generator draws around the gates
+# stands about 1.3 um from the nearest standard gate, well clear of the
+# 0.36 um of lvtn.3a.
+proc slicer {n p s d dg {gate_top 0}} {
+    set yn $::nbottom
+    set yp $::pbottom
+    set wn $::slicer_wn
+    set wp $::slicer_wp
+    set lp $::slicer_lp
+    set sn [mos $n nfet $s $d $yn $wn 0.15 2 01v8_lvt]
+    set sp [mos $p pfet $s $d $yp $wp $lp 2 01v8_lvt]
+
+    foreach i {0 2} {
+        column $s [lindex $sn $i] 0.6 $yn
+        column $s [lindex $sp $i] [expr {$yp + $wp}] 16.8
+    }
+    set drain [lindex $sn 1]
+    column $s $drain $yn $yp
+
+    set y1 [gate nfet $s $d $yn $wn 0.15 2 $dg]
+    set y2 [gate pfet $s $d $yp $wp $lp 2 $dg]
+    column $s $dg $y1 [expr {max($y2, $gate_top)}]
+    return $drain
 }
 
 # inverter with a two-finger nfet under a four-finger pfet
@@ -386,12 +419,12 @@ foreach s {1 -1} side {a b} {
     via3 [xpos $s $d_top] [mid $input]
     hrect metal4 $s [expr {$d_top - 0.2}] [mid $input] [expr {$d_top + 0.2}] [expr {$y_cap - 3.0}]
 
-    # first inverter, input at the resistor and the bottom plate
+    # slicer, input at the resistor and the bottom plate
     # A via2 must stay 0.1 um clear of the top plate, so the bottom plate is
     # reached on its outer margin, beside the plate's via3 column.
     set dg1 [expr {$d_inv1 - 1.4}]
     set y_x 14.3
-    lassign [stage xn1$side xp1$side $s $d_inv1 $stage_wn 4 $dg1 $y_x] yn ya
+    set ya [slicer xn1$side xp1$side $s $d_inv1 $dg1 $y_x]
     hrect metal1 $s [expr {[lindex $seg 2] - 0.125}] 8.0 $dg1 8.3
     via1 [xpos $s $dg1] $y_x
     via2 [xpos $s $dg1] $y_x
