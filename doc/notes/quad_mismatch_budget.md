@@ -102,3 +102,59 @@ The whole `.ci/run` on commit 1a12424 gives a worst spacing error of 3.04, 3.33,
 | Group power (mW) | 22.7 | | 16.4 | |
 
 Each phase buffer now draws 3.78 mW at tt (input stage 0.68, slicers 0.94, second stage 1.13, cross-coupled pair 0.18, driver 0.86) and the divider 6.10 mW. The divider's share is 0.84 degree against the 0.77 that the netlist edit of section 3 gave on the stand-in references, At slow_cold the buffer's share stays near 2.1 degrees: its input stage's part fell from 1.35 to 0.90 degree with the resistor loads, while the slicers' rose from 1.34 to 1.56 and the second stage's from 0.85 to 1.00 on the 42 uA that the bias gives there, against the 50 uA of the earlier run.
+
+## 8 Rebuild for slicer headroom and clock slope
+
+The budget of section 7 left each buffer at 0.60 degree at tt and 2.09 at slow_cold, and the divider at 0.84 and 0.99, against 0.35 and 0.55. At ss, -40 C and 1.71 V the standard thresholds at the slicer's finger width sum to about 1.72 V, so the self-biased slicers ran in weak inversion there. The candidates below were judged before anything was redrawn.
+
+### 8.1 Method
+
+Each candidate is a netlist edit of the drawn group's extraction (commit 3410d99). The leaves to be changed are taken out of the extraction and their candidate schematics put in their place, with each finger written as the extraction writes it (w of one finger, m and mult for the count) and each internal net carrying the wiring capacitance that the extraction gives the same net. The divider's outputs, the buffers' inputs and the wiring between them stay as extracted. Each device of the I buffer, or of the divider, is then moved by one sigma of its threshold as in bench budget, with the kit's own mismatch term for each model (nfet_01v8_lvt and pfet_01v8_lvt have a plain area law of 5.46 and 10.89 mV um), on the core's bias and the clean 4.0 GHz clock of bench budget. The duty means at slow and fast come from nominal runs of the same netlists. These runs were made by a scratch script that is not kept in the project. With the schematic buffers of section 7 put back in, it gives 0.64 and 2.44 degrees for a buffer at tt and slow_cold, and the unchanged divider 0.82 and 0.89, against bench budget's 0.60, 2.09, 0.84 and 0.99 on the drawn group, so it ranks the candidates on the same scale within about 15%.
+
+### 8.2 Candidates
+
+The table gives each candidate's share of a spacing at tt and slow_cold, the group's power at tt and the four phases' mean duty at tt, slow, fast and slow_cold. Power is the group's mean supply current from the clean clock, with the bias. The buffer candidates keep the divider as drawn, and the divider candidates keep the buffers of section 7.
+
+| Candidate | Buffer, tt (deg) | Buffer, slow_cold (deg) | Divider, tt (deg) | Divider, slow_cold (deg) | Power, tt (mW) | Duty means (%) |
+|---|---|---|---|---|---|---|
+| As drawn (schematic buffers) | 0.64 | 2.44 | 0.82 | 0.89 | 22.94 | 49.5, 51.2, 48.9, 51.1 |
+| lvt slicers 8/16 um, pfet at l=0.35 | 0.49 | 0.78 | | | 26.12 | 50.5, 51.1, 50.6, 50.8 |
+| lvt nfet 8 um, standard pfet 16 um | 0.53 | 1.50 | | | 23.91 | 47.6, 49.1, 47.9, |
+| lvt slicers 4/8 um | 0.63 | 1.05 | | | 23.09 | 50.1, 50.4, 50.3, 51.4 |
+| lvt slicers 6/12 um | 0.53 | 0.88 | | | 24.50 | 50.4, 50.9, 50.5, 51.0 |
+| lvt slicers 4/8 um, input pair 8 um | 0.60 | 1.04 | | | 23.12 | 50.2, 50.5, 50.3, 51.3 |
+| Divider schematic as drawn | | | 0.85 | 0.98 | 23.23 | 49.7, 51.2, 49.1, 51.5 |
+| Coupling 144 fF | | | 0.65 | 0.68 | 23.28 | 49.5, 51.2, 48.9, 51.7 |
+| Coupling 144 fF, clock pairs 48 um | | | 0.55 | 0.64 | 23.46 | 49.6, 51.3, 49.0, 52.4 |
+
+The gate-to-tank amplitude ratio of the clock coupling was read from the same transients, as the peak-to-peak differential swing at the clock gates against the tank's. It is 0.48 at tt and 0.50 at slow_cold with 72 fF on the 24 um pairs, 0.64 at tt with 144 fF on the same pairs, and 0.51 at tt and 0.53 at slow_cold with 144 fF on 48 um pairs, whose gates take most of what the larger coupling adds. The 48 um pairs' cut therefore comes from their area at the same slope.
+
+The low-threshold slicers keep about 0.45 V of overdrive at slow_cold and cut the buffer's share there by 2.8 times at 6/12 um. They also take most of the corner out of the duty cycle, because the duty that a self-biased slicer gives follows where its trip point sits against the middle of its output swing, which the lvt pair holds better. An lvt nfet with a standard pfet keeps the weak pfet at slow_cold and moves the duty by 2.4%. At 8/16 um the lvt slicers cost 0.8 mW a buffer, 3.2 mW for the four, against the 2 mW that the loop has under 34 mW at tt; at 4/8 um they leave slow_cold 20% worse than at 6/12 um. The larger input pair does not repay its load on the divider. The second stages and drivers stay on standard devices.
+
+### 8.3 Chosen design
+
+The design takes the 6/12 um lvt slicers, with the pfet at its least length of 0.35 um, the 144 fF coupling with 48 um clock pairs, in 8 um fingers so that the divider's rows keep their width, and an 11 um driver nfet that centres the duty. The table gives its netlist-edit figures.
+
+| Figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| One buffer's share of a spacing (deg) | 0.51 | | | 0.86 |
+| Divider's share of a spacing (deg) | 0.52 | | | 0.64 |
+| Spacing sigma, both summed (deg) | 0.89 | | | 1.38 |
+| Duty means of the four phases (%) | 49.60 to 49.65 | 50.02 to 50.05 | 49.83 to 49.88 | 50.34 to 50.47 |
+| Group power (mW) | 24.88 | | | 18.41 |
+
+Every duty mean lies within 49.5 to 50.5%, so no correction and no added stage is needed. The group's power at tt rises by 1.94 mW, which takes the loop to about 33.9 mW against the 34 mW aim. At slow_cold the buffer's share is still 2.5 times its 0.35 degree target, so row quadrature is not expected to close there.
+
+### 8.4 Attempts on the chosen design
+
+Three attempts by netlist edit of the chosen design aimed at the shares left at slow_cold, where the buffer's share is set by the lvt slicer pfet (0.50 degree), the second-stage nfet (0.38), the input pair (0.38), the slicer nfet (0.31) and the driver pfet (0.29), and the divider's by its four triode loads (0.39 to 0.41 each).
+
+| Attempt | Buffer, tt (deg) | Buffer, slow_cold (deg) | Divider, tt (deg) | Divider, slow_cold (deg) | Power, tt (mW) |
+|---|---|---|---|---|---|
+| Chosen design | 0.51 | 0.86 | 0.52 | 0.64 | 24.88 |
+| Second stages at twice the width | 0.52 | 0.80 | | | 26.00 |
+| Second stages at half the width | 0.69 | 0.95 | | | 24.29 |
+| lvt slicers at 10/0.25 and 17/0.5 um, twice the area | 0.55 | 0.97 | | | 24.59 |
+| Divider triode loads at 17.6/0.3 um, four times the area | | | 0.52 | 0.60 | 24.88 |
+
+None moves a share by more than 10% at slow_cold. A larger second stage loads the slicer's output by what its area saves, a smaller one slows the driver's input, longer slicers pass less of the coupled swing to their larger gates, and the divider's loads, four times larger, load its outputs as much. Closing slow_cold on this topology would need each of the buffer's five edge-setting devices at about six times its area at the same edge slopes, which the slopes do not survive, or, since at a fixed area a share falls with the edge slope that the current sets, about 2.5 times the current of the slicers and second stages, some 15 mW more for the four buffers at tt against the 2 mW left under the 34 mW aim.
