@@ -100,7 +100,7 @@ The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_
 | R1 | 5.4 kOhm | res_high_po, w 1.41 um |
 | C1 | 51 pF | 28 cap_mim_m3_1 plates of 30 x 30 um |
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
-| R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 190 MHz at tt and 120 MHz at fast with the oscillator's load on vctrl |
+| R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 126 MHz at tt and 121 MHz at fast with the oscillator's 1.1 to 1.3 pF on vctrl |
 
 The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load (runs model_tt and model_slow, and ducq4.sim.model at fast, `signoff sim signoff/ducq4.toml model` on commit 3047e8c). The lock time runs from reset and includes the 220-cycle settle wait.
 
