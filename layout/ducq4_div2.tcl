@@ -72,9 +72,9 @@ proc place {def x y {orient ""}} {
 
 # Everything above the tails sits rise higher for the 12 um tail fingers, and
 # everything above the clock rows a further 0.3 um for the clock shield and
-# grow for the 4 um clock fingers.
+# grow for the 8 um clock fingers.
 set rise  4.0
-set fc    4.0
+set fc    8.0
 set grow  [expr {$fc - 2.0}]
 set lift  [expr {0.3 + $rise + $grow}]
 set W     30.4
@@ -103,15 +103,15 @@ proc mx {x} {expr {2*$::xc - $x}}
 
 set nfin  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
 set ndum  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
-set nfin4 [device sky130_fd_pr__nfet_01v8 w $fc l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
-set ndum4 [device sky130_fd_pr__nfet_01v8 w $fc l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+set clockfin [device sky130_fd_pr__nfet_01v8 w $fc l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
+set clockdum [device sky130_fd_pr__nfet_01v8 w $fc l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
 set pfin  [device sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1 guard 0 topc 0 botc 0 viagate 0]
 set pdum  [device sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
 set tail  [device sky130_fd_pr__nfet_01v8 w 12 l 0.5 nf 24 guard 0 topc 1 botc 0 viagate 0]
 set tdum  [device sky130_fd_pr__nfet_01v8 w 12 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0]
 set res7  [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 7 nx 1 guard 0]
 set res75 [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 7.5 nx 1 guard 0]
-set cap6  [device sky130_fd_pr__cap_mim_m3_1 w 6 l 6]
+set clockcap [device sky130_fd_pr__cap_mim_m3_1 w 8.5 l 8.5]
 set cap10 [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 
 # ------------------------------------------------------------------------------
@@ -120,14 +120,14 @@ set cap10 [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 # Pairs of fingers share a drain and alternate A B B A, so both devices of a
 # row have one centroid. A gates are strapped above the row, B gates below.
 # Regions: even ones are the common source, odd ones a pair's drain. Rows of
-# 4 um fingers (fw 4) take their own device cells.
+# clock fingers (fw fc) take their own device cells.
 
 proc pair_row {x0 y0 pairs straps {dummy tap} {fw 2}} {
     global pitch
     if {$fw == 2} {
         set fin $::nfin; set dum $::ndum
     } else {
-        set fin $::nfin4; set dum $::ndum4
+        set fin $::clockfin; set dum $::clockdum
     }
     set pat {A B B A}
     set xe [expr {$x0 + 2*$pairs*$pitch}]
@@ -229,7 +229,7 @@ rect m1   2.5 [expr {$ymid-0.25}] [expr {$W-2.5}] [expr {$ymid+0.25}]
 
 # supply columns, vdd outside vss on both sides
 foreach x {2.9 27.5} {vline m2 $x 0.3 [expr {$ymid+0.3}] 0.8}
-foreach x {1.95 28.45} {vline m2 $x 3.2 [expr {$H-0.3}] 0.5}
+foreach x {1.95 28.45} {vline m2 $x 1.7 [expr {$H-0.3}] 0.5}
 foreach x {2.9 27.5} {
     foreach y [list 0.6 $ytap $ymid] {via1 $x $y h}
 }
@@ -456,10 +456,15 @@ mcon $xvbn [expr {$ttop+0.275}]
 # Clock coupling, common mode and bias resistors
 # ------------------------------------------------------------------------------
 
-set xcp 4.18
-place $cap6  $xcp $yres
-place $cap6  [mx $xcp] $yres h
-place $cap10 $xc $yres
+# Caps turn a quarter, which puts each bottom plate's via3 column along its
+# top edge and keeps the clock caps 8.9 um wide. Between the 8.5 um clock caps
+# there is no room for the decoupling cap within the 1.34 um capm.11 spacing,
+# so it sits over the middle of the tail row, its vss plate facing down.
+set xcp   4.65
+set ydec  20.8
+place $clockcap $xcp $yres 270
+place $clockcap [mx $xcp] $yres 270h
+place $cap10 $xc $ydec 270
 
 # resistor segments, each list from the end that is wired first
 set rbp  [list 4.1 4.93 5.76]
@@ -497,27 +502,36 @@ vline m2 9.8 0.7 1.52
 via2 9.8 0.7
 via3 9.8 0.7
 rect m3 9.5 0.4 10.1 1.0
-rect m4 9.5 0.4 10.1 4.0
 
-# vdd to the top of the divider
-via1 [lindex $rcmt 0] 3.5
-hline m2 3.5 3.6 [lindex $rcmt 0]
-via1 3.6 3.5 h
-hline m1 3.5 1.95 3.6 0.26
-via1 1.95 3.5 h
+# vcm climbs to the decoupling cap in metal4 on the centre line, where it
+# lies equally near both clock feeds.
+rect m4 9.5 0.4 [expr {$xc+0.2}] 1.0
+vline m4 $xc 0.4 [expr {$ydec-5.2}] 0.4
 
-# vss at the bottom of the divider and under the decoupling cap
+# vdd to the top of the divider, below the clock cap's plate
+via1 [lindex $rcmt 0] 2.0
+hline m2 2.0 3.6 [lindex $rcmt 0]
+via1 3.6 2.0 h
+hline m1 2.0 1.95 3.6 0.26
+via1 1.95 2.0 h
+
+# vss at the bottom of the divider
 set xv [lindex $rcmb end]
 via1 $xv 3.0
 vline m2 $xv 0.6 3.0
 via1 $xv 0.6 h
-rect m3 [expr {$xv-0.3}] 1.75 [expr {$xv+0.3}] [expr {$yres-5.0}]
-via2 $xv 2.0
+
+# decoupling cap plate to the tails' vss strap
+# Wings widen the plate to cover tail drains 5 to 19, four of tm and four of
+# ts, where the plate alone covers four of tm and two of ts.
+foreach x [list 9.6 [mx 9.6]] {
+    rect m3 [expr {$x-0.4}] [expr {$ydec-5.93}] [expr {$x+0.4}] [expr {$ydec+5.93}]
+    via2 $x [expr {$ytail+1.1}]
+}
 
 # clock nodes: coupling cap bottom plate, bias resistor and feed
 foreach side {1 -1} r [list [lindex $rbp end] [lindex $rbn end]] xf [list $xckp $xckn] {
     set xt [expr {$side > 0 ? 7.78 : [mx 7.78]}]
-    rect m3 [expr {$xt-0.33}] [expr {$yres+3.0}] [expr {$xt+0.33}] 12.8
     via2 $xt $ycl
     via1 $r $ycl
     hline m2 $ycl [expr {min($r,$xf)}] [expr {max($r,$xf)}]
@@ -525,11 +539,11 @@ foreach side {1 -1} r [list [lindex $rbp end] [lindex $rbn end]] xf [list $xckp 
 
 # tank inputs to the top plates
 foreach x [list 5.6 [mx 5.6]] {
-    vline m2 $x 0 1.9 0.4
-    via2 $x 1.7
-    via3 $x 1.7
-    rect m3 [expr {$x-0.3}] 1.4 [expr {$x+0.3}] 2.0
-    rect m4 [expr {$x-0.3}] 1.45 [expr {$x+0.3}] 5.2
+    vline m2 $x 0 1.0 0.4
+    via2 $x 0.7
+    via3 $x 0.7
+    rect m3 [expr {$x-0.3}] 0.4 [expr {$x+0.3}] 1.0
+    rect m4 [expr {$x-0.3}] 0.4 [expr {$x+0.3}] 5.2
 }
 
 # ------------------------------------------------------------------------------
