@@ -51,7 +51,7 @@ foreach cell {ducq4_phbuf ducq4_fbbuf} {
 set gap      2.0
 set outer    8.0
 set channel  6.0
-set south    6.0
+set south    8.0
 set north    4.0
 
 lassign $size(ducq4_div2)  div2_w div2_h
@@ -64,8 +64,17 @@ set west_edge [expr {$outer + $column_w}]
 set div2_x    [expr {$west_edge + $channel}]
 set east_edge [expr {$div2_x + $div2_w + $channel}]
 set width     [expr {$east_edge + $column_w + $outer}]
-set div2_y    [expr {$south + ($column_h - $div2_h) / 2.0}]
 set height    [expr {$south + $column_h + $north}]
+
+# lower y of each column slot
+set slot(0) $south
+set slot(1) [expr {$south + $fbbuf_h + $gap}]
+set slot(2) [expr {$slot(1) + $phbuf_h + $gap}]
+
+# The divider's in pin stays level with phase_i's inn pin, so each latch
+# output keeps its line length however tall the divider grows. The divider
+# then reaches below the column, and south keeps it clear of the vbn_buf bus.
+set div2_y [expr {$slot(2) + [lindex $at(ducq4_phbuf,inn) 1] - [lindex $at(div2,in) 1]}]
 
 # leaf cell, role and slot, counted from the south
 set column {
@@ -88,11 +97,6 @@ proc place {cell name x y {flip 0}} {
 }
 
 place ducq4_div2 xdiv2 $div2_x $div2_y
-
-# lower y of each column slot
-set slot(0) $south
-set slot(1) [expr {$south + $fbbuf_h + $gap}]
-set slot(2) [expr {$slot(1) + $phbuf_h + $gap}]
 
 set names(west,i)  xphase_i
 set names(west,ib) xphase_ib
