@@ -2,7 +2,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 in a PMOS cross-coupled LC oscillator, and a CML divide-by-2 turns the oscillator into four quadrature phases at 2.0 GHz for the samplers of 8 Gb/s serial-link lanes. The oscillator has 16 bands, chosen at power-up with the loop open and the control voltage held at mid-rail, so that the loop always closes near the middle of its tuning window.
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks at the typical, slow and fast corners in a settling run whose oscillator and dividers are fitted stand-ins, and ten reference cycles on transistors alone, started in lock with a phase step either way, show the right count and a correction of the right sign. The whole transistor loop is a make target outside CI. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The detector and pump bench gives the reference spur and the static phase error, a noise budget built from the oscillator's impulse sensitivity and device noise gives the integrated jitter as an estimate, and the logic goes through the stock OpenROAD flow with its slack timed at slow and fast. The quadrature path was rebuilt to a mismatch budget: every phase and feed output now toggles at ss, -40 C and 1.71 V, and the lowest duty cycle and the feed outputs' counts are met at every corner, but the quadrature row is missed by one mismatch sample of 30 at tt and at slow and widely at that cold corner, where the highest duty cycle is also missed. signoff/pending lists these with their best figures and the open items found on the way.
+Every analog block is a hand-written SPICE subcircuit of kit devices in cells/, and the control logic that searches the band and watches the lock is SystemVerilog in rtl/. The loop locks at the typical, slow and fast corners in a settling run whose oscillator and dividers are fitted stand-ins, and ten reference cycles on transistors alone, started in lock with a phase step either way, show the right count and a correction of the right sign. The whole transistor loop is a make target outside CI. A behavioural model of the whole loop (model/), fitted at each corner to block simulations made in the same run and running the logic itself, takes the loop from reset to lock. The divide-by-2 with its phase and feed buffers is drawn in Magic as one group, ducq4_quad (layout/), and every bench simulates its extraction. The detector and pump bench gives the reference spur and the static phase error, a noise budget built from the oscillator's impulse sensitivity and device noise gives the integrated jitter as an estimate, and the logic goes through the stock OpenROAD flow with its slack timed at slow and fast. The quadrature path was rebuilt for slicer headroom and clock slope. The phase buffers slice on low-threshold devices, which keep their overdrive where the standard thresholds sum to more than the supply, and the divider's clock pairs have four times their first area. The quadrature and duty rows are met at tt, slow and fast, and the duty rows and the feed outputs' counts at ss, -40 C and 1.71 V, where the quadrature row is still missed in 5 of 30 mismatch samples. signoff/pending lists that row with its best figure, and the open items found on the way.
 
 ## 1 Block diagram
 
