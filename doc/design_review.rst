@@ -412,8 +412,14 @@ The third release's rebuilt group was read against the budget note and bench div
 and the slicer's operating point was worked out at each corner from the kit's models (entries 41 to
 44). A reading of the changed plan, in which inverter chains, the divider's clock coupling by .ac
 and the kit's mismatch constants were computed, added entries 45 to 49, and the plan's quadrature
-path was rewritten on them. None of these fixes is built yet, rows quadrature and duty_high stand in
-signoff/pending, and no row or limit was eased.
+path was rewritten on them. The fourth release builds the fixes as follows, and no row or limit was
+eased. The slicers run on nfet_01v8_lvt and pfet_01v8_lvt at 6/12 um, which cost 0.4 mW a buffer at
+tt, and the rail-driven stages stay standard (41, 45, 46). The clock coupling is 144 fF and the
+clock pairs 48 um in 8 um fingers (42, 48), and the duty means are held by the low-threshold
+slicers and an 11 um driver nfet with no added stage (43, 49). The input pair stays at 4 um, because
+twice its width did not repay its load on the divider, so entry 47's share of about 0.25 degree is
+not reached at slow_cold. Row quadrature stands in signoff/pending at slow_cold alone, with the
+analysis of what closing it would take in the budget note.
 
 .. list-table::
    :header-rows: 1
