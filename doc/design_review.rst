@@ -418,8 +418,10 @@ tt, and the rail-driven stages stay standard (41, 45, 46). The clock coupling is
 clock pairs 48 um in 8 um fingers (42, 48), and the duty means are held by the low-threshold
 slicers and an 11 um driver nfet with no added stage (43, 49). The input pair stays at 4 um, because
 twice its width did not repay its load on the divider, so entry 47's share of about 0.25 degree is
-not reached at slow_cold. Row quadrature stands in signoff/pending at slow_cold alone, with the
-analysis of what closing it would take in the budget note.
+not reached at slow_cold. The whole transistor loop was run again at tt on the release's cells and
+layout, and the README and the datasheet take their figures from one whole run of CI (44). Row
+quadrature stands in signoff/pending at slow_cold alone, with the analysis of what closing it would
+take in the budget note.
 
 .. list-table::
    :header-rows: 1
