@@ -21,44 +21,44 @@ bias: constant-gm tails, vmid, varactor biases with a constant-gm share, icp = v
 
 ## 2 Results
 
-The table below gives the figures of the whole `.ci/run` on a clean clone of commit 1a12424 with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
+The table below gives the figures of the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, on this machine's 8 cores, for every row of the specification and every own row of the project at each corner where it is judged. Each row names its bench and run, and whether the figure comes from the schematic, the extracted layout, the model or the logic's flow. The divider, its phase buffers and its feed buffers are simulated from the drawn group's extraction in every analog bench, and the other blocks from their schematics. The divider rows are judged on the group as rebuilt for slicer headroom and clock slope, and they alone are judged at slow_cold (ss, 1.71 V, -40 C, passives high).
 
 | Figure | Row | tt | slow | fast | slow_cold | Bench, run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.527 | 3.382 | 3.691 | | osc |
-| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.700 | 4.541 | 4.845 | | osc |
-| Band overlap (%) | band_overlap, at least 30 | 84.8 | 83.4 | 84.3 | | osc |
-| Reach from vmid (MHz) | band_reach, own, at least 70 | 127.7 | 123.9 | 132.8 | | osc |
+| Lowest band frequency (GHz) | coverage_low, at most 3.90 | 3.503 | 3.360 | 3.663 | | osc |
+| Highest band frequency (GHz) | coverage_high, at least 4.10 | 4.647 | 4.493 | 4.789 | | osc |
+| Band overlap (%) | band_overlap, at least 30 | 84.8 | 83.7 | 84.3 | | osc |
+| Reach from vmid (MHz) | band_reach, own, at least 70 | 124.9 | 121.1 | 130.1 | | osc |
 | Every band monotonic | band_monotonic, own, 1 | 1 | 1 | 1 | | osc |
-| Band hold margin (MHz) | band_hold, own, at least 0 | 66.1 | 62.9 | 9.0 | | bandhold, pump gain from the charge slope |
+| Band hold margin (MHz) | band_hold, own, at least 0 | 66.8 | 59.7 | 9.4 | | bandhold, pump gain from the charge slope |
 | Band search and lock from reset, worst (us) | lock_time, at most 20 | 16.98 | 16.98 | 16.98 | | model |
-| Phase margin, least of three references (deg) | phase_margin, at least 55 | 62.8 | 61.0 | 61.8 | | model, transimpedance to vctrl, pump gain from the charge slope |
-| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.25 to 3.72 | 3.93 to 4.39 | 2.88 to 3.18 | | model, transimpedance to vctrl, pump gain from the charge slope |
-| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.21 | | | | noise, estimate |
-| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.21 | | | | noise, estimate |
-| Reference spur (dBc) | spur, at most -40 | -71.0 | -68.6 | -71.3 | | pfdcp |
-| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -142.9 | -99.5 | -143.0 | | pfdcp |
+| Phase margin, least of three references (deg) | phase_margin, at least 55 | 62.7 | 60.7 | 61.7 | | model, transimpedance to vctrl, pump gain from the charge slope |
+| Bandwidth over three references (MHz) | bandwidth, 2 to 5 | 3.25 to 3.71 | 3.90 to 4.34 | 2.92 to 3.25 | | model, transimpedance to vctrl, pump gain from the charge slope |
+| Integrated random jitter, 100 kHz to 62.5 MHz (ps) | jitter, at most 1.5 at tt | 1.20 | | | | noise, estimate |
+| Same, stretch (ps) | jitter_stretch, 1.0 at tt, stretch, not met | 1.20 | | | | noise, estimate |
+| Reference spur (dBc) | spur, at most -40 | -70.9 | -68.8 | -71.2 | | pfdcp |
+| Half-reference spur (dBc) | half_reference_spur, own, at most -40 | -142.8 | -99.7 | -142.9 | | pfdcp |
 | Static phase error (ps) | static_phase, stretch, at most 15 | 2.67 | 4.30 | 1.11 | | pfdcp |
 | Loop locked at tt | lock_typical, 1 | 1 | | | | loop, settling run |
 | Loop locked | lock, 1 | 1 | 1 | 1 | | loop, settling run |
-| Phase error about the mean (ps) | lock_error, at most 10 | 0.19 | 0.26 | 0.01 | | loop, settling run |
+| Phase error about the mean (ps) | lock_error, at most 10 | 0.18 | 0.28 | 0.002 | | loop, settling run |
 | Tank cycles between divided edges, least and largest | transistor_ratio, 32 | 32, 32 | 32, 32 | 32, 32 | | loop, short transistor runs |
 | Correction of the right sign, both runs | transistor_correction, 1 | 1 | 1 | 1 | | loop, short transistor runs |
-| Model against transistors, 100 ps step (%) | agreement, at most 20 | 9.9 | 7.7 | 10.4 | | loop, short transistor runs and model |
-| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 31.96 | 27.8 | 38.6 | | loop, short transistor run with fb late |
-| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met | 3.04 | 3.33 | 2.32 | 8.47 | divider, extracted group |
-| Lowest duty cycle, 30 samples (%) | duty_low, at least 48 | 49.03 | 50.45 | 48.54 | 48.73 | divider, extracted group |
-| Highest duty cycle, 30 samples (%) | duty_high, at most 52, not met at slow and slow_cold | 50.22 | 52.002 | 49.50 | 52.70 | divider, extracted group |
+| Model against transistors, 100 ps step (%) | agreement, at most 20 | 8.1 | 6.7 | 8.8 | | loop, short transistor runs and model |
+| Power, whole loop, four loaded phases (mW) | power, at most 36 at tt | 33.81 | 28.74 | 41.73 | | loop, short transistor run with fb late |
+| Quadrature error, worst of 30 samples (deg) | quadrature, at most 3, not met at slow_cold | 2.26 | 2.99 | 1.79 | 4.32 | divider, extracted group |
+| Lowest duty cycle, 30 samples (%) | duty_low, at least 48 | 49.00 | 49.32 | 49.22 | 49.75 | divider, extracted group |
+| Highest duty cycle, 30 samples (%) | duty_high, at most 52 | 49.98 | 50.59 | 50.07 | 51.52 | divider, extracted group |
 | Feed and dummy misses, worst sample (of 10) | feed_misses, 0 | 0 | 0 | 0 | 0 | divider, extracted group |
-| Oscillator under bench divider (GHz) | divider_clock, own, 3.9 to 4.1 | 3.969 to 4.030 | 3.966 to 4.026 | 3.980 to 4.021 | 3.964 to 4.018 | divider, extracted group |
-| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.19 | 0.25 | 0.14 | 0.63 | quad, extracted group |
+| Oscillator under bench divider (GHz) | divider_clock, own, 3.9 to 4.1 | 3.978 to 4.027 | 3.971 to 4.029 | 3.980 to 4.019 | 3.964 to 4.024 | divider, extracted group |
+| Group alone, quadrature error (deg) | quadrature_drawn, own, at most 1.0 | 0.11 | 0.39 | 0.31 | 0.44 | quad, extracted group |
 | Logic bench failures | logic_bench, 0 | 0 | | | | logic, RTL in Icarus |
 | Unknown outputs after reset | logic_reset, 0 | 0 | | | | logic, RTL in Icarus |
 | Routing, antenna and design-rule violations | flow_violations, 0 | 0 | | | | flow, routed logic |
 | Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.899 | 2.366 | | flow, routed logic, flow's extraction |
 | Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.399 | 0.144 | | flow, routed logic, flow's extraction |
 
-Rows judged at one corner by the specification (jitter, power, lock_typical, the logic's and the flow's) show their figure in that column. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.4 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked with 1.12 ps of phase error and 6.96% agreement (run loop_whole_tt on commit cae8fcf). The group's own row comes from `signoff run signoff/ducq4_quad.toml`. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
+Rows judged at one corner by the specification (jitter, lock_typical, the logic's and the flow's) show their figure in that column. Row power is judged at tt, and bench loop's figures at slow and fast are shown beside it. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.25 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked with 1.12 ps of phase error and 6.96% agreement (run loop_whole_tt on commit cae8fcf). The group's own row comes from signoff/ducq4_quad.toml in the same run. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
 
 ## 3 Use
 
@@ -69,7 +69,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model. Each stage is shown on the terminal as it starts and with its CPU and wall seconds when it ends, and every figure follows at the end under the run that made it. `signoff sim` keeps a command bench's output in the run's command.log (build/signoff/ducq4.sim.loop/spec/loop/CORNER/command.log) until the bench ends, so the make target follows that log while the bench runs, as `make model`, `make bandhold`, `make noise`, `make budget` and `make loop-whole` do. A bare `signoff sim` leaves the stages in that log. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,301 to 1,393 CPU seconds and 790 to 854 s of wall time a corner in the last whole run, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
+`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model. Each stage is shown on the terminal as it starts and with its CPU and wall seconds when it ends, and every figure follows at the end under the run that made it. `signoff sim` keeps a command bench's output in the run's command.log (build/signoff/ducq4.sim.loop/spec/loop/CORNER/command.log) until the bench ends, so the make target follows that log while the bench runs, as `make model`, `make bandhold`, `make noise`, `make budget` and `make loop-whole` do. A bare `signoff sim` leaves the stages in that log. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,504 to 1,678 CPU seconds and 1,034 to 1,126 s of wall time a corner in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
 
 Pass the tests, which run the measurement tests, draw the divider group (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 
@@ -85,26 +85,26 @@ The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilat
 
 ## 5 Run time
 
-The times below are from the whole `.ci/run` on a clean clone of commit 1a12424, with every core busy. Command benches print their own CPU. Bench osc and bench divider print none, and their figures are the wall times of their single-threaded ngspice runs, which run over their CPU on a loaded machine. The budget is the plan's, per corner with every core busy.
+The times below are from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, with every core busy. Command benches print their own CPU seconds at the end of their command.log (cpu_total_s or cpu_s), and bench loop's wall time is the sum of the wall seconds on its stage lines there. The flow prints its CPU and wall seconds. Bench osc and bench divider print none, and their figures are wall times read from each run folder, from the writing of run.log.cmd, which holds the ngspice command, to the last write of run.log. The logic bench's wall time was read the same way from its command.log. The budget is the plan's, per corner with every core busy.
 
 | Bench | Budget (CPU min) | tt (s) | slow (s) | fast (s) | slow_cold (s) |
 |---|---|---|---|---|---|
-| loop, oscillator runs, settling run, open run and two short transistor runs | 20 | 1,661 | 1,613 | 1,824 | |
-| loop, of which the settling run | | 344 | 357 | 352 | |
-| loop, of which the open run | | 325 | 321 | 367 | |
-| loop, of which the two short runs | | 636 | 611 | 677 | |
-| loop, wall time | | 1,112 | 1,105 | 1,215 | |
-| model | 8 | 291 | 188 | 202 | |
-| noise | 8 | 317 | | | |
-| bandhold | 8 | 531 | 386 | 473 | |
-| pfdcp | 4 | 210 | 202 | 255 | |
-| divider, 30 samples, summed wall time | 15 | 487 | 481 | 809 | 531 |
-| osc, wall time | 8 | 396 | 381 | 423 | |
-| flow, once | 8 | 735 (766 s of wall time) | | | |
-| logic, once | 1 | about 13 of wall time | | | |
+| loop, oscillator runs, settling run, open run and two short transistor runs | 20 | 1,558 | 1,504 | 1,678 | |
+| loop, of which the settling run | | 306 | 303 | 328 | |
+| loop, of which the open run | | 284 | 270 | 328 | |
+| loop, of which the short runs, fb late and early | | 331, 336 | 325, 329 | 338, 355 | |
+| loop, wall time | | 1,057 | 1,034 | 1,126 | |
+| model | 8 | 159 | 162 | 172 | |
+| noise | 8 | 261 | | | |
+| bandhold | 8 | 427 | 357 | 453 | |
+| pfdcp | 4 | 165 | 160 | 198 | |
+| divider, 30 samples, summed wall time | 15 | 474 | 432 | 766 | 503 |
+| osc, wall time | 8 | 332 | 334 | 376 | |
+| flow, once | 8 | 586 (646 s of wall time) | | | |
+| logic, once | 1 | about 10 of wall time | | | |
 
-Bench loop's CPU runs 34 to 52% over its 20 minutes, bench bandhold's 11% over its 8 at tt and bench pfdcp's 6% over its 4 at fast. The same benches took 9 to 16% less in the run on commit 7e5361f, and bench pfdcp and bench noise, which do not simulate the drawn group, took 30 to 45% more CPU here than there, so most of the rise is this machine's speed, which varies between runs. The rest is the rebuilt group, whose extraction holds 199 devices and 1,044 capacitors against 191 and 984, and which the whole-core runs of bench loop simulate: each now takes 300 to 370 CPU s against 250 to 300, and the settling run, which has no group, about 350. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about 67% of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt on commit cae8fcf, closed run 2,527 s) and was not rerun on the rebuilt group. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
+Bench loop's CPU runs 25 to 40% over its 20 minutes and the flow's 22% over its 8. Every other bench keeps within its budget, bench bandhold most narrowly at 453 CPU s at fast against 480. Each short run of bench loop simulates the whole core with the drawn group's extraction and takes 325 to 355 CPU s, and the settling run, which has no group, 303 to 328. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about two thirds of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt on commit cae8fcf, closed run 2,527 s) and was not rerun on the rebuilt group. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the last whole run on a clean clone of commit 1a12424 with an empty HOME took 2,674 s (45 minutes) of wall time for `make test`: a few seconds to draw and extract the group, 122 s of pytest with 472 tests passed beside the sign-off, 1,800 s for the spec check of signoff/ducq4.toml, 836 s for its three faults, and under a minute for signoff/ducq4_quad.toml. signoff/ducq4.toml ended SIGNOFF OPEN, with the rows quadrature and duty_high failing under their pending rows and the stretch row jitter_stretch missed. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin of bench model, and the circuit fault by row spur. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS. The run before it, on a clean clone of commit 0cb95ae, which differs only in bench budget's power sums, gave the same figures in 3,125 s (52 minutes, over the 50 that CI is held to): 2,304 s for the spec check and 780 s for the faults, with the benches' wall times up to 60% longer than in the later run on the same decks.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME took 2,356 s (39 minutes) of wall time for `make test`, within the 50 minutes that CI is held to. Drawing and extracting the group took a few seconds, and pytest passed 474 tests in 122 s beside the sign-off. The spec check of signoff/ducq4.toml took 1,652 s and its three faults 676 s, and signoff/ducq4_quad.toml took under half a minute. signoff/ducq4.toml ended SIGNOFF OPEN, with row quadrature failing under its pending row at 4.32 degrees at slow_cold and the stretch row jitter_stretch missed at 1.20 ps. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin at fast, and the circuit fault by row spur at fast. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS.

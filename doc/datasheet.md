@@ -4,7 +4,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. A 125 MHz reference is buffered and compared with the oscillator divided by 32 in a tristate NAND phase-frequency detector. A current-steering charge pump drives a third-order passive filter, whose output vctrl tunes a PMOS cross-coupled LC oscillator through varactors. A CML divide-by-2 makes the four 2.0 GHz phases, each buffered to CMOS into 100 fF, and a feed buffer on the I latch clocks a TSPC divide-by-16 that closes the loop. A second feed buffer on the Q latch, with its own divider, loads the Q latch as the I latch is loaded. The control logic holds the loop open at power-up, chooses one of 16 oscillator bands by counting, closes the loop and flags lock.
 
-The figures in this datasheet come from the whole `.ci/run` on a clean clone of commit fc4b13e with an empty HOME, on this machine's 8 cores, with ngspice and the kit's models, unless a table names another run. Each table names its bench and says whether its figures come from the schematic, from the extracted layout of the divider group, or from the behavioural model, which bench model fits to the block simulations at each corner in the same run. The divider group is drawn and every bench simulates its extraction, and the other analog blocks are simulated from their schematics with estimated wire loads. Noise and jitter figures are estimates (section 6).
+The figures in this datasheet come from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, on this machine's 8 cores, with ngspice and the kit's models, unless a table names another run. Each table names its bench and says whether its figures come from the schematic, from the extracted layout of the divider group, or from the behavioural model, which bench model fits to the block simulations at each corner in the same run. The divider group is drawn and every bench simulates its extraction, and the other analog blocks are simulated from their schematics with estimated wire loads. Noise and jitter figures are estimates (section 6).
 
 ## 2 Core ports
 
@@ -22,77 +22,77 @@ The analog core (benches/ducq4_core.spice) has the following ports. The logic of
 
 ## 3 Oscillator
 
-The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 GHz and its centre tap at vss, so the tank swings about ground. A 240 um PMOS pair with a 720 um PMOS tail (90 times the 50 uA bias diode) takes 4.4 mA. Each side carries three accumulation-mode pfet_01v8 varactors (70, 80 and 90 um at l = 0.5) coupled from the tank through cap_mim_m3_1 and biased near 0.90, 1.17 and 1.53 V at 1.8 V and 27 C. Their wells sit on vctrl, and the three bias points spread the C-V step over the control window, so every band tunes one way. Each gate bias is a res_high_po divider of vdd with 10 uA of the constant-gm current fed into its tap, so it rises with temperature (about 1.2, 1.4 and 0.3 mV/K) and follows the varactors' C-V step, which moves up in vctrl as the die cools. The bank is four binary pairs of 63 fF units with differential NMOS switches whose nodes are pulled to the inverted bit, so that no junction is forward biased on the negative swing.
+The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 GHz and its centre tap at vss, so the tank swings about ground. A 240 um PMOS pair with a 720 um PMOS tail (90 times the 50 uA bias diode) takes 4.28 mA at tt in bench osc. Each side carries three accumulation-mode pfet_01v8 varactors (70, 80 and 90 um at l = 0.5) coupled from the tank through cap_mim_m3_1 and biased near 0.90, 1.17 and 1.53 V at 1.8 V and 27 C. Their wells sit on vctrl, and the three bias points spread the C-V step over the control window, so every band tunes one way. Each gate bias is a res_high_po divider of vdd with 10 uA of the constant-gm current fed into its tap, so it rises with temperature (about 1.2, 1.4 and 0.3 mV/K) and follows the varactors' C-V step, which moves up in vctrl as the die cools. The bank is four binary pairs of 63 fF units with differential NMOS switches whose nodes are pulled to the inverted bit, so that no junction is forward biased on the negative swing.
 
 The gain is positive: vctrl up raises the frequency, so the pump's up output raises vctrl. Band code 0000 is the highest band.
 
-The band table below was measured by bench osc at each corner in the whole `.ci/run` on a clean clone of commit fc4b13e (schematic oscillator with the extracted divider group), biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
+The band table below was measured by bench osc at each corner in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (schematic oscillator with the extracted divider group), biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
 
 | Band | tt low | tt vmid | tt high | slow low | slow vmid | slow high | fast low | fast vmid | fast high |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 4.263 | 4.493 | 4.716 | 4.146 | 4.375 | 4.556 | 4.402 | 4.639 | 4.861 |
-| 0001 | 4.202 | 4.422 | 4.639 | 4.080 | 4.299 | 4.481 | 4.346 | 4.573 | 4.786 |
-| 0010 | 4.141 | 4.351 | 4.565 | 4.016 | 4.226 | 4.409 | 4.287 | 4.505 | 4.712 |
-| 0011 | 4.084 | 4.287 | 4.494 | 3.956 | 4.157 | 4.338 | 4.234 | 4.444 | 4.644 |
-| 0100 | 4.026 | 4.219 | 4.424 | 3.896 | 4.089 | 4.271 | 4.176 | 4.377 | 4.572 |
-| 0101 | 3.974 | 4.160 | 4.358 | 3.840 | 4.026 | 4.204 | 4.127 | 4.321 | 4.509 |
-| 0110 | 3.922 | 4.100 | 4.293 | 3.786 | 3.964 | 4.140 | 4.076 | 4.263 | 4.445 |
-| 0111 | 3.874 | 4.046 | 4.232 | 3.736 | 3.906 | 4.078 | 4.031 | 4.211 | 4.387 |
-| 1000 | 3.821 | 3.986 | 4.168 | 3.684 | 3.847 | 4.016 | 3.978 | 4.150 | 4.320 |
-| 1001 | 3.777 | 3.936 | 4.111 | 3.637 | 3.794 | 3.958 | 3.935 | 4.102 | 4.266 |
-| 1010 | 3.732 | 3.885 | 4.055 | 3.591 | 3.742 | 3.901 | 3.891 | 4.052 | 4.210 |
-| 1011 | 3.690 | 3.838 | 4.003 | 3.548 | 3.693 | 3.847 | 3.851 | 4.008 | 4.160 |
-| 1100 | 3.646 | 3.789 | 3.948 | 3.504 | 3.644 | 3.794 | 3.807 | 3.958 | 4.105 |
-| 1101 | 3.607 | 3.745 | 3.899 | 3.464 | 3.598 | 3.744 | 3.770 | 3.916 | 4.059 |
-| 1110 | 3.568 | 3.701 | 3.850 | 3.425 | 3.554 | 3.695 | 3.731 | 3.872 | 4.010 |
-| 1111 | 3.532 | 3.660 | 3.805 | 3.387 | 3.511 | 3.648 | 3.696 | 3.833 | 3.967 |
+| 0000 | 4.210 | 4.430 | 4.647 | 4.093 | 4.313 | 4.493 | 4.348 | 4.575 | 4.789 |
+| 0001 | 4.151 | 4.362 | 4.573 | 4.030 | 4.241 | 4.420 | 4.294 | 4.512 | 4.718 |
+| 0010 | 4.092 | 4.294 | 4.502 | 3.968 | 4.170 | 4.350 | 4.237 | 4.447 | 4.646 |
+| 0011 | 4.038 | 4.232 | 4.433 | 3.909 | 4.104 | 4.281 | 4.186 | 4.388 | 4.581 |
+| 0100 | 3.981 | 4.167 | 4.365 | 3.852 | 4.038 | 4.216 | 4.130 | 4.324 | 4.511 |
+| 0101 | 3.931 | 4.110 | 4.302 | 3.798 | 3.977 | 4.151 | 4.082 | 4.270 | 4.451 |
+| 0110 | 3.880 | 4.052 | 4.239 | 3.746 | 3.917 | 4.089 | 4.033 | 4.214 | 4.389 |
+| 0111 | 3.834 | 4.000 | 4.180 | 3.698 | 3.861 | 4.028 | 3.989 | 4.163 | 4.333 |
+| 1000 | 3.783 | 3.942 | 4.118 | 3.649 | 3.805 | 3.969 | 3.937 | 4.104 | 4.268 |
+| 1001 | 3.740 | 3.893 | 4.063 | 3.603 | 3.753 | 3.912 | 3.896 | 4.058 | 4.216 |
+| 1010 | 3.697 | 3.844 | 4.009 | 3.559 | 3.704 | 3.858 | 3.853 | 4.009 | 4.162 |
+| 1011 | 3.657 | 3.799 | 3.958 | 3.516 | 3.656 | 3.805 | 3.814 | 3.966 | 4.114 |
+| 1100 | 3.614 | 3.752 | 3.905 | 3.474 | 3.609 | 3.754 | 3.771 | 3.917 | 4.060 |
+| 1101 | 3.576 | 3.710 | 3.858 | 3.435 | 3.565 | 3.705 | 3.735 | 3.877 | 4.015 |
+| 1110 | 3.538 | 3.667 | 3.811 | 3.396 | 3.522 | 3.658 | 3.698 | 3.834 | 3.968 |
+| 1111 | 3.503 | 3.627 | 3.767 | 3.360 | 3.481 | 3.613 | 3.663 | 3.796 | 3.926 |
 
 The figures below come from the same runs. The gain is the slope between 0.85 and 1.075 V at the band that the search would choose there.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest band frequency, f_low_ghz (GHz) | 3.532 | 3.387 | 3.696 |
-| Highest band frequency, f_high_ghz (GHz) | 4.716 | 4.556 | 4.861 |
-| Reach from vmid, least of any band (MHz) | 128.8 | 124.1 | 133.8 |
-| Overlap of adjacent bands, least (%) | 84.9 | 83.5 | 84.3 |
-| Band nearest 4.0 GHz at vmid | 1000 | 0101 | 1011 |
-| Gain near vmid at that band (MHz/V) | 464 | 510 | 425 |
-| Capacitance on vctrl, large signal (pF) | 1.205 | 1.021 | 1.188 |
-| Swing, peak differential (V) | 0.741 | 0.702 | 0.784 |
-| Lowest tank node (V) | -0.366 | -0.351 | -0.389 |
-| Power (mW) | 7.71 | 7.63 | 7.99 |
+| Lowest band frequency, f_low_ghz (GHz) | 3.503 | 3.360 | 3.663 |
+| Highest band frequency, f_high_ghz (GHz) | 4.647 | 4.493 | 4.789 |
+| Reach from vmid, least of any band (MHz) | 124.9 | 121.1 | 130.1 |
+| Overlap of adjacent bands, least (%) | 84.8 | 83.7 | 84.3 |
+| Band nearest 4.0 GHz at vmid | 0111 | 0101 | 1010 |
+| Gain near vmid at that band (MHz/V) | 469 | 495 | 429 |
+| Capacitance on vctrl, large signal (pF) | 1.176 | 1.035 | 1.183 |
+| Swing, peak differential (V) | 0.731 | 0.691 | 0.770 |
+| Lowest tank node (V) | -0.361 | -0.345 | -0.382 |
+| Power (mW) | 7.70 | 7.63 | 7.99 |
 
-The tuning curves are plotted in doc/plots/tuning.png. In the whole core each band runs about 27 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. Probe runs of bench osc's deck with band 0111 at 0.9 V and tt gave 4.040 GHz with the bench's stiff control source and 4.013 GHz with R3 and C3 in place, which is the core's figure in bench loop and bench power (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
+The tuning curves of an earlier run's table are plotted in doc/plots/tuning.png. In the whole core each band runs about 26 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. In the same run bench loop, whose oscillator runs reach vctrl through the filter, found band 0111 at 3.974 GHz at vmid at tt, against 4.000 GHz in the table above. Probe runs of bench osc's deck on earlier cells gave 4.040 GHz for band 0111 at 0.9 V and tt with the bench's stiff control source and 4.013 GHz with R3 and C3 in place (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
 
 ### 3.1 Band hold
 
 A band chosen once at power-up must keep the loop in its rows while the die moves anywhere in -40 to 125 C and 1.71 to 1.89 V. Bench bandhold measures the bands that the search can choose at each of the nine conditions (-40, 27 and 125 C at 1.71, 1.80 and 1.89 V) at the corner's process, with the oscillator biased and loaded as in the core. A band chosen at one condition, with vctrl at that condition's vmid and the corner's worst search residual (half the largest in-range band step plus one count at 128.125 MHz), must then reach every target from 3.90 to 4.10 GHz at every other condition inside the control range where the linear loop, with the pump current and filter impedance measured there, keeps 2 to 5 MHz and 55 degrees. band_hold_mhz is the least margin over all pairs, bands and targets (the project's own row, at least 0).
 
-The bench finds each band's usable edges with about 100 to 120 oscillator points a corner rather than about 330. Each run starts from its condition's operating point with the band's switch nodes set, the 1.80 V conditions are taken from 1.71 and 1.89 V with an anchor band's bend, and the two bands likeliest to set the least margin are swept at every condition while any other band is swept only where its margin, predicted from the bands swept there, comes within 10 MHz of the least swept one. On the same cells the unchanged bench gave 65.34, 63.00 and 19.15 MHz at tt, slow and fast, within 0.13 MHz of the figures below.
+The bench finds each band's usable edges with about 100 to 130 oscillator points a corner rather than about 330. Each run starts from its condition's operating point with the band's switch nodes set, the 1.80 V conditions are taken from 1.71 and 1.89 V with an anchor band's bend, and the two bands likeliest to set the least margin are swept at every condition while any other band is swept only where its margin, predicted from the bands swept there, comes within 10 MHz of the least swept one. On the cells of commit cae8fcf the unchanged bench gave 65.34, 63.00 and 19.15 MHz at tt, slow and fast, and the reduced bench came within 0.13 MHz of them (doc/notes/bandhold_run_time.md).
 
-The table below is from bench bandhold (runs bandhold_tt and bandhold_slow on commit 4dbabb5, bandhold_fast on commit ee7fcb6, schematic with the extracted divider group), with the loop figures taken from the transimpedance to vctrl and the pump gain. The pump gain is measured at the corner's own condition and scaled to the others by the reference current icp.
+The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (schematic with the extracted divider group), with the loop figures taken from the transimpedance to vctrl and the pump gain. The pump gain is measured at the corner's own condition and scaled to the others by the reference current icp.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band_hold_mhz, least margin (MHz) | 64.6 | 63.0 | 7.3 |
-| Search residual (MHz) | 45.7 | 50.1 | 40.9 |
-| Least margin's band | 1011 | 0111 | 1011 |
+| band_hold_mhz, least margin (MHz) | 66.8 | 59.7 | 9.4 |
+| Search residual (MHz) | 44.7 | 48.6 | 40.2 |
+| Least margin's band | 1010 | 0111 | 1001 |
 | Chosen at (C, V) | 125, 1.71 | 125, 1.71 | -40, 1.89 |
 | Running at (C, V) | 125, 1.80 | -40, 1.89 | 125, 1.89 |
-| Usable control there (V) | 0.548 to 1.212 | 0.594 to 1.300 | 0.641 to 1.171 |
-| Lowest held control (V) | 0.677 | 0.652 | 0.693 |
-| Gain, bandwidth and margin there | 429 MHz/V, 3.07 MHz, 64.9 deg | 437 MHz/V, 3.52 MHz, 64.0 deg | 382 MHz/V, 2.54 MHz, 62.3 deg |
-| Highest held control (V) | 1.121 | 1.138 | 1.146 |
-| Gain, bandwidth and margin there | 384 MHz/V, 3.05 MHz, 64.2 deg | 407 MHz/V, 3.62 MHz, 63.2 deg | 288 MHz/V, 2.14 MHz, 61.9 deg |
-| Oscillator points, CPU of the bench (s) | 99, 547 | 101, 557 | 119, 649 |
+| Usable control there (V) | 0.546 to 1.214 | 0.605 to 1.300 | 0.632 to 1.177 |
+| Lowest held control (V) | 0.680 | 0.647 | 0.698 |
+| Gain, bandwidth and margin there | 430 MHz/V, 3.08 MHz, 64.9 deg | 435 MHz/V, 3.50 MHz, 64.1 deg | 374 MHz/V, 2.48 MHz, 62.1 deg |
+| Highest held control (V) | 1.119 | 1.140 | 1.144 |
+| Gain, bandwidth and margin there | 385 MHz/V, 3.06 MHz, 64.2 deg | 390 MHz/V, 3.48 MHz, 63.6 deg | 289 MHz/V, 2.15 MHz, 61.9 deg |
+| Oscillator points, CPU of the bench (s) | 130, 427 | 98, 357 | 126, 453 |
 
-The fast margin fell from 19.2 to 7.3 MHz when the loop was re-centred on the pump gain, because the lower pump current brings the bandwidth at fast's lowest held gain to 2.14 MHz, near the row's 2 MHz floor. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
+The least margin is at fast, 9.4 MHz, where the bandwidth at the lowest held gain is 2.15 MHz, near the row's 2 MHz floor. It fell from 19.2 MHz when the loop was re-centred on the pump gain, whose lower current brought that bandwidth down. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
 
 Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
 
 ## 4 Loop
 
-The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The pump gain is the net charge a reference cycle for each second of phase error, with the detector pulsing into the filter, from runs with fb 20 ps late and 20 ps early. It is 1.4 to 1.6 times the DC current, because each pulse delivers more than the DC current times its width. The loop gain is the pump gain times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the oscillator's own 1.1 to 1.3 pF on vctrl, which takes about 3 degrees at the crossover. The loop is centred so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees, except at the top of the reference range at slow, which crosses over at 4.38 MHz. A lower pump current would bring it inside, but would take band_hold at fast, 7.3 MHz, towards the bandwidth row's 2 MHz floor. C1 of 51 pF sets the zero near 0.58 MHz, and R3 of 0.9 kOhm puts the third pole near 120 MHz at fast (doc/notes/model_fast_margin_third_pole.md).
+The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The pump gain is the net charge a reference cycle for each second of phase error, with the detector pulsing into the filter, from runs with fb 20 ps late and 20 ps early. It is 1.25 to 1.6 times the DC current, because each pulse delivers more than the DC current times its width. The loop gain is the pump gain times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the oscillator's own 1.1 to 1.3 pF on vctrl, which takes about 3 degrees at the crossover. The loop is centred so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees, except at the top of the reference range at slow, which crosses over at 4.34 MHz. A lower pump current would bring it inside, but would take band_hold at fast, 9.4 MHz, towards the bandwidth row's 2 MHz floor. C1 of 51 pF sets the zero near 0.58 MHz, and R3 of 0.9 kOhm puts the third pole near 120 MHz at fast (doc/notes/model_fast_margin_third_pole.md).
 
 | Part | Value at tt | Note |
 |---|---|---|
@@ -102,19 +102,19 @@ The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
 | R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 126 MHz at tt and 121 MHz at fast with the oscillator's 1.1 to 1.3 pF on vctrl |
 
-The bandwidth and phase margin below come from the model (bench model) at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load (runs model_tt and model_slow, and ducq4.sim.model at fast, `signoff sim signoff/ducq4.toml model` on commit 3047e8c). The lock time runs from reset and includes the 220-cycle settle wait.
+The bandwidth and phase margin below come from the model, in bench model of the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. They are taken at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load. The lock time runs from reset and includes the 220-cycle settle wait.
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 121.875 | 1010 | 0.937 | 424 | 3.26 | 63.8 | 16.98 |
-| tt | 125.000 | 1000 | 0.932 | 457 | 3.49 | 63.4 | 16.56 |
-| tt | 128.125 | 0110 | 0.902 | 488 | 3.70 | 62.9 | 16.15 |
-| slow | 121.875 | 0111 | 0.843 | 495 | 3.92 | 61.9 | 16.98 |
-| slow | 125.000 | 0101 | 0.806 | 528 | 4.15 | 60.8 | 16.56 |
-| slow | 128.125 | 0100 | 0.875 | 557 | 4.38 | 60.8 | 16.15 |
-| fast | 121.875 | 1101 | 0.904 | 412 | 2.91 | 61.7 | 16.98 |
-| fast | 125.000 | 1011 | 0.925 | 434 | 3.05 | 62.0 | 16.56 |
-| fast | 128.125 | 1001 | 0.938 | 461 | 3.23 | 62.2 | 16.15 |
+| tt | 121.875 | 1001 | 0.919 | 424 | 3.25 | 63.7 | 16.98 |
+| tt | 125.000 | 0111 | 0.904 | 456 | 3.48 | 63.3 | 16.56 |
+| tt | 128.125 | 0101 | 0.884 | 489 | 3.71 | 62.7 | 16.15 |
+| slow | 121.875 | 0110 | 0.821 | 493 | 3.90 | 61.8 | 16.98 |
+| slow | 125.000 | 0101 | 0.900 | 526 | 4.17 | 61.7 | 16.56 |
+| slow | 128.125 | 0011 | 0.849 | 552 | 4.34 | 60.7 | 16.15 |
+| fast | 121.875 | 1100 | 0.903 | 414 | 2.92 | 61.7 | 16.98 |
+| fast | 125.000 | 1010 | 0.923 | 437 | 3.07 | 62.0 | 16.56 |
+| fast | 128.125 | 1000 | 0.937 | 464 | 3.25 | 62.2 | 16.15 |
 
 The pump gains are 301 / 281 uA up / down at tt, 266 / 262 at slow and 324 / 331 at fast, from DC currents of 208, 167 and 260 uA. Before the model took its gain from the charge slope, it used the DC currents, and the loop, centred on them with a 1.43 times shorter Rref, would have crossed over at up to 5.8 MHz at slow with 54.9 degrees (doc/notes/loop_model_pump_charge.md).
 
@@ -126,28 +126,28 @@ The settling run has the detector, pump, filter, hold switch, reference buffer, 
 
 The two short runs have every block on transistors with the drawn group's extraction and four phases into 100 fF. Each starts from the settling run's final band and control voltage, with the filter preset to it and fb 100 ps late or 100 ps early, and runs ten reference cycles after the loop closes. The pump current is read through a 0 V ammeter between the pump and cpout in the bench's own copy of the core. An open run of the same length times the closing and gives the oscillator's own drift. It starts from the control voltage for 4.0 GHz and runs beside the settling run, which ends within 0.1 mV of that voltage, and it runs again from the settling run's end if that lies further away. The model is started in the same band, control voltage and phase error, with its curve moved to the open run's frequency, and the agreement is the larger difference of the phase records over cycles 1 to 10, as a share of the 100 ps step.
 
-The table below gives the figures of bench loop (runs loop_tt and loop_slow on commit 3047e8c, and loop_fast on commit 4dbabb5, about half the cores busy), each with its run. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
+The table below gives the figures of bench loop in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, each with the run inside the bench that made it. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
-| Band chosen at vmid | oscillator runs | 0111 | 0101 | 1010 |
-| Band at vmid (GHz) | oscillator runs | 4.0169 | 4.0079 | 4.0205 |
-| Control for 4.0 GHz (V) | oscillator runs | 0.867 | 0.844 | 0.903 |
-| Delay from the tank to fb (ps) | oscillator runs | 805 | 1087 | 608 |
+| Band chosen at vmid | oscillator runs | 0111 | 0100 | 1010 |
+| Band at vmid (GHz) | oscillator runs | 3.9741 | 4.0239 | 3.9811 |
+| Control for 4.0 GHz (V) | oscillator runs | 0.957 | 0.815 | 0.990 |
+| Delay from the tank to fb (ps) | oscillator runs | 832 | 1135 | 634 |
 | Locked (row lock) | settling run | 1 | 1 | 1 |
-| Phase error about the mean (ps, row lock_error) | settling run | 0.18 | 0.27 | 0.01 |
-| Drift of the mean over the last 40 cycles (ps) | settling run | 0.14 | 0.23 | 0.01 |
-| Static offset, divided minus reference (ps) | settling run | -3.44 | 2.55 | -4.52 |
+| Phase error about the mean (ps, row lock_error) | settling run | 0.18 | 0.28 | 0.002 |
+| Drift of the mean over the last 40 cycles (ps) | settling run | 0.15 | 0.24 | 0.001 |
+| Static offset, divided minus reference (ps) | settling run | -8.30 | 3.42 | -7.53 |
 | Tank cycles between divided edges, least and largest (row transistor_ratio) | short runs | 32, 32 | 32, 32 | 32, 32 |
-| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 87.8, -68.2 | 84.5, -59.9 | 94.9, -82.4 |
-| vctrl moved by cycle 5, fb late and early (mV) | short runs | 14.2, -12.0 | 15.7, -11.9 | 13.3, -12.3 |
+| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 94.3, -65.9 | 85.0, -58.8 | 97.5, -81.1 |
+| vctrl moved by cycle 5, fb late and early (mV) | short runs | 15.2, -11.2 | 16.0, -11.8 | 13.7, -12.4 |
 | Correction of the right sign (row transistor_correction) | short runs | 1 | 1 | 1 |
-| Oscillator's open-loop drift over the same length (ps) | open run | 37.1 | 45.6 | 36.7 |
-| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 11.9, 7.2 | 3.0, 6.9 | 11.3, 7.3 |
-| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 30.65 | 27.49 | 34.91 |
-| CPU of the whole bench (s) | | 1,297 | 1,320 | 1,563 |
+| Oscillator's open-loop drift over the same length (ps) | open run | 42.7 | 53.4 | 25.5 |
+| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 7.6, 8.1 | 5.5, 6.7 | 6.0, 8.8 |
+| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 33.81 | 28.74 | 41.73 |
+| CPU of the whole bench (s) | | 1,558 | 1,504 | 1,678 |
 
-The agreement at slow was 26.4% while the model took its pump gain from DC currents (doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 2 to 2.5 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
+The agreement at slow was 26.4% while the model took its pump gain from DC currents (doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 1.4 to 3.0 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
 
 The whole transistor loop is kept outside CI as `make loop-whole` (bench loop_whole of benches/blocks.toml). It closes every block on transistors, with the drawn group's extraction, from a 300 ps step for 110 reference cycles at tt, and compares the model over cycles 5 to 40. Its one run at tt with the 51 pF filter (run loop_whole_tt, `signoff sim signoff/ducq4.toml loop --corner tt` on commit cae8fcf, whose bench loop was then the whole loop) locked, with 1.12 ps of phase error about the mean, 1.44 ps of drift over the last 40 cycles, a static offset of -3.13 ps, agreement with the model of 6.96% of the step and 30.9 mW. Its closed run took 2,527 CPU seconds. doc/plots/lock_tt.png shows the phase and the cycle mean of vctrl from that run, with the model's step response beside it. A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
@@ -157,21 +157,21 @@ The detector is a tristate NAND phase-frequency detector whose reset pulse lasts
 
 Bench pfdcp (benches/pfdcp.py) runs the detector and pump on transistors into ducq4_lf, with the oscillator's measured capacitance on vctrl. ref comes through ducq4_refbuf from a 50 Ohm source with 200 ps edges, fb from ducq4_div16 clocked at 2 GHz, and both logic dividers are attached. The bench finds the offset at which the net charge a cycle is zero, which is where the loop settles, and takes the ripple on vctrl there over 12 reference cycles. Each spur is the estimate 20 log10(Kvco A / 2f) of narrow-band FM for a ripple of amplitude A at the offset f, with Kvco measured at vmid plus and minus 25 mV in the band that the search chooses. The figures below are from the schematic with the extracted divider group.
 
-The figures of bench pfdcp below are from runs pfdcp_tt, pfdcp_slow and pfdcp_fast on commit 3047e8c.
+The figures of bench pfdcp below are from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band chosen, its frequency at vmid (GHz) | 1000, 3.984 | 0101, 4.025 | 1011, 4.008 |
-| Oscillator gain there (MHz/V) | 452.3 | 550.7 | 441.0 |
+| Band chosen, its frequency at vmid (GHz) | 0111, 3.997 | 0101, 3.976 | 1010, 4.009 |
+| Oscillator gain there (MHz/V) | 454.3 | 532.5 | 443.8 |
 | Oscillator capacitance on vctrl (pF) | 1.215 | 1.134 | 1.265 |
-| Ripple on vctrl at the reference (uV) | 158.6 | 170.2 | 148.7 |
-| Reference spur, spur_dbc (dBc) | -70.8 | -68.5 | -71.6 |
-| Ripple on vctrl at half the reference (uV) | 0.02 | 2.41 | 0.08 |
-| Half-reference spur, half_spur_dbc (dBc) | -141.7 | -99.5 | -131.0 |
-| Static phase error, static_phase_ps (ps) | 2.69 | 4.30 | 1.04 |
-| CPU (s) | 250 | 216 | 303 |
+| Ripple on vctrl at the reference (uV) | 157.6 | 170.2 | 155.1 |
+| Reference spur, spur_dbc (dBc) | -70.9 | -68.8 | -71.2 |
+| Ripple on vctrl at half the reference (uV) | 0.02 | 2.43 | 0.02 |
+| Half-reference spur, half_spur_dbc (dBc) | -142.8 | -99.7 | -142.9 |
+| Static phase error, static_phase_ps (ps) | 2.67 | 4.30 | 1.11 |
+| CPU (s) | 165 | 160 | 198 |
 
-The spur row (at most -40 dBc) is judged at every corner, with slow the corner that the specification names, and the project's own row holds the half-reference spur to the same -40 dBc. Before the repairs of this release the same bench gave a static offset of -23.98 ps and a half-reference spur of -69.1 dBc at tt (run before6_all_tt, schematic). The planted circuit fault (tests/faults/circuit_dump_tail.patch) puts the dump follower's tail on cpout, and the loop then holds the filter only with fb about 0.5 ns late, which gives a spur near -30 dBc.
+The spur row (at most -40 dBc) is judged at every corner, with slow the corner that the specification names, and the project's own row holds the half-reference spur to the same -40 dBc. Before the repairs of this release the same bench gave a static offset of -23.98 ps and a half-reference spur of -69.1 dBc at tt (run before6_all_tt, schematic). The planted circuit fault (tests/faults/circuit_dump_tail.patch) puts the dump follower's tail on cpout, and the loop then holds the filter only with fb about 0.5 ns late, which gave spurs of -32.7 to -30.1 dBc over the three corners in the same run.
 
 Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscillator on vctrl. Its figures below are from the schematic (`make blocks`, runs cp_tt2, cp_slow and cp_fast, and cp_slow_cold at ss, -40 C and 1.71 V), with the 1.43 times shorter Rref of the earlier release. At tt with today's Rref (run blk_cp on commit ee7fcb6) it gives 207.7 / 207.7 uA, 0.04% of mismatch and 0.0016 fC a cycle at zero phase error.
 
@@ -188,33 +188,33 @@ The integrated random jitter is an estimate from simulated sensitivities and dev
 
 The oscillator's impulse sensitivity function is measured on the oscillator with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The bias block's low-frequency noise reaches the oscillator through vbp_vco and vvar and is taken through the frequency pushing of those lines, measured with offsets of 5 mV either way. The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are counted at the 0.1 ps of the plan and are not simulated.
 
-The budget below is from bench noise at tt (run noise_tt, `signoff sim signoff/ducq4.toml noise` on commit 4dbabb5, schematic with the extracted divider group, estimate), in band 1000 at 0.932 V with 457 MHz/V.
+The budget below is from bench noise at tt in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (schematic with the extracted divider group, estimate), in band 0111 at 0.904 V with 456 MHz/V.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Oscillator, total | 1.00 |
-| Varactor bias (vvar and taps) | 1.00 |
-| Bias block through vbp_vco | 0.08 |
+| Oscillator, total | 0.99 |
+| Varactor bias (vvar and taps) | 0.99 |
+| Bias block through vbp_vco | 0.02 |
 | Pair, tail, tank and varactors | 0.04, 0.04, 0.03, 0.02 |
 | Pump | 0.64 |
 | Filter (R1 and R3) | 0.13 |
 | Reference floor of -150 dBc/Hz | 0.15 |
 | Dividers and buffers (planned, not simulated) | 0.10 |
-| Total, root sum of squares | 1.21 |
+| Total, root sum of squares | 1.20 |
 
-The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The oscillator's share comes from the bias core's flicker on vvar (257 nV/rtHz at 1 MHz against 241 MHz/V of pushing, doc/notes/noise_vvar_flicker.md), and the pump's mostly from flicker of its current sources. The figures behind the budget, from the same run, are below.
+The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The oscillator's share comes from the bias core's flicker on vvar (257 nV/rtHz at 1 MHz in doc/notes/noise_vvar_flicker.md, against 239 MHz/V of pushing in this run), and the pump's mostly from flicker of its current sources. The figures behind the budget, from the same run, are below.
 
 | Figure | Value |
 |---|---|
 | ISF rms, mean | 0.801, 0.0007 |
-| Doubled kicks against the fitted ISF (% of peak) | 0.34 |
-| Free-running oscillator at 1 MHz (dBc/Hz) | -87.0 |
-| Pushing from vbp_vco, vvar (MHz/V) | -21.4, -241 |
-| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 66.7 |
-| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -96.6, -97.0, -117.7 |
-| CPU of the budget, of bench noise (s) | 382, 470 |
+| Doubled kicks against the fitted ISF (% of peak) | 0.41 |
+| Free-running oscillator at 1 MHz (dBc/Hz) | -87.1 |
+| Pushing from vbp_vco, vvar (MHz/V) | -5.5, -239 |
+| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 66.6 |
+| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -96.6, -97.0, -117.8 |
+| CPU of the budget, of bench noise (s) | 213, 261 |
 
-The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run. The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's share fell from 0.76 to 0.64 ps with the 0.7 times smaller pump current.
+The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from an earlier run of the same bench (run noise_tt on commit 4dbabb5). The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's share fell from 0.76 to 0.64 ps with the 0.7 times smaller pump current.
 
 ## 7 Logic
 
@@ -252,7 +252,7 @@ STATUS and BAND describe what is driven to the core. BAND reads the band word at
 
 After closing, the lock detector keeps the running total of (count minus 256) over abutting windows. lock rises when the total has stayed within one count over two windows. lol rises, and lock falls, when one window is off by two counts or more or the total leaves two counts. The total then restarts at each window boundary until a window is within one count. Lock rises again after four good windows, not two, and lol clears with it, so a loop that slips half a count a window (7.8 MHz at the oscillator) or more keeps lol high. A watchdog in the clk_fbh domain raises lol and forces lock low within 16 clk_fbh cycles (about 0.3 us in the logic bench) when clk_logic stops, and lock requalifies over four windows once it runs again. A recalibrate write, or a rising lol with CTRL bit 2 set, restarts the sequence from the settle wait.
 
-The timing below is from the logic bench's searches from reset with the 220-cycle wait (cases search_tt_121.875, search_tt_125 and search_tt_128.125 of `signoff sim signoff/ducq4.toml logic`, behavioural loop). The sequence is counted in clk_logic cycles, so the slow and fast cases give the same times.
+The timing below is from the logic bench's searches from reset with the 220-cycle wait (cases search_tt_121.875, search_tt_125 and search_tt_128.125 of bench logic in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, behavioural loop). The sequence is counted in clk_logic cycles, so the slow and fast cases give the same times.
 
 | Event (us from reset) | 121.875 MHz | 125 MHz | 128.125 MHz |
 |---|---|---|---|
@@ -262,24 +262,24 @@ The timing below is from the logic bench's searches from reset with the 220-cycl
 
 In the model's cold starts at slow and fast with the earlier 160-cycle wait (bench model), the phase error was within 10 ps of its final value before lock rose, so the lock time is the flag's. The wait does not change the time from closing to lock. When every trial bit is rejected the fifth window adds 138 cycles (case all_bits_rejected locks at 16.76 us at 140 MHz), which would bring lock to about 19.2 us at 121.875 MHz. The logic bench's loop pulls the frequency but keeps no phase, so a band that closes more than about 92 MHz from the target at 125 MHz loses a count or more in its first window and can read two counts out there. lol then rises at that window and lock four windows later. Case cal_fail_below_1111 (band 1111 closing 118 MHz above a 3.55 GHz target) locks at 18.64 us in the bench as run and at 25.57 us when fb starts 3.3 ns behind the reference instead of 1.3 ns.
 
-The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with the band tables of section 3 and checks 35 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override with a recalibration, the override set alone during the search and in lock, a new BAND_OVR under it, the override cleared alone in lock, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. The override cases read STATUS and BAND throughout and compare every read with the core's band, hold and en, and a monitor checks in every case that the band never changes in closed loop. Every case starts its clocks from low at one fixed phase, so no case depends on where the one before it ended, and tests/test_logic.py runs the bench again at a second phase, where a near tie and the marginal first windows go the other way. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
+The logic bench (tb/ducq4_ctrl_tb.sv) closes the search and lock loops around a behavioural loop with band tables typed from an earlier run of bench osc (tests/cases/band_table.txt) and checks 35 cases: searches at the three reference frequencies and at band midpoints, every trial bit rejected, calibration that can't succeed at either end, the override with a recalibration, the override set alone during the search and in lock, a new BAND_OVR under it, the override cleared alone in lock, recalibration while locked, reset in the middle of the search, a loop railed 10 MHz short, a reference stopped for 1 us, a frozen band drifting until it slips, register writes at 100 MHz at both reference ends, count-window timing read through STATUS, exact ties and near ties in a band table of whole counts, a band railed exactly one count a window either side, and a reference stop long enough to wrap the counter. The override cases read STATUS and BAND throughout and compare every read with the core's band, hold and en, and a monitor checks in every case that the band never changes in closed loop. Every case starts its clocks from low at one fixed phase, so no case depends on where the one before it ended, and tests/test_logic.py runs the bench again at a second phase, where a near tie and the marginal first windows go the other way. Four bugs planted in copies of the RTL (tests/cases/mutants/) are each caught by one of these cases (tests/test_logic.py). The reset test (tb/ducq4_reset_tb.sv) checks every output for unknown bits after reset in Icarus.
 
 ### 7.2 Implementation
 
-The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd (flow/flow.py with flow/config.mk and flow/ducq4_ctrl.sdc, `make flow`), repaired at the slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95, the kit's nearest to the specification's corners). clk_logic is constrained at 15.61 ns (128.125 MHz halved), clk_fbh at 13.0 ns (the top band's 4.861 GHz at fast over 64 is 13.17 ns) and reg_clk at 10 ns. Every crossing between the three clocks passes two flops and is bounded at 5 ns with its hold check removed. After the flow the script times the routed design once per corner, with only that corner's Liberty loaded, the flow's own extraction and derates of 5% early and late on cells and nets.
+The logic is placed and routed by the stock OpenROAD flow scripts on sky130hd (flow/flow.py with flow/config.mk and flow/ducq4_ctrl.sdc, `make flow`), repaired at the slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95, the kit's nearest to the specification's corners). clk_logic is constrained at 15.61 ns (128.125 MHz halved), clk_fbh at 13.0 ns (the top band's 4.789 GHz at fast over 64 is 13.36 ns) and reg_clk at 10 ns. Every crossing between the three clocks passes two flops and is bounded at 5 ns with its hold check removed. After the flow the script times the routed design once per corner, with only that corner's Liberty loaded, the flow's own extraction and derates of 5% early and late on cells and nets.
 
-The figures below are from bench flow in the whole `.ci/run` on a clean clone of commit fc4b13e (routed layout of the logic, with the flow's own extraction). The flow took 333 s of wall time and 461 CPU s.
+The figures below are from bench flow in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (routed layout of the logic, with the flow's own extraction). The flow took 646 s of wall time and 586 CPU s.
 
 | Figure | Value |
 |---|---|
 | Routing, antenna and design-rule violations | 0 |
-| Worst setup slack, slow (ns) | 0.966 |
-| Worst hold slack, slow (ns) | 0.375 |
-| Worst setup slack, fast (ns) | 2.388 |
-| Worst hold slack, fast (ns) | 0.146 |
-| Standard cells, without taps | 1,176 |
-| Cell area (um2) | 13,041 |
-| Core area (um2), utilisation | 27,858, 46.8% |
+| Worst setup slack, slow (ns) | 0.899 |
+| Worst hold slack, slow (ns) | 0.399 |
+| Worst setup slack, fast (ns) | 2.366 |
+| Worst hold slack, fast (ns) | 0.144 |
+| Standard cells, without taps | 1,232 |
+| Cell area (um2) | 13,523 |
+| Core area (um2), utilisation | 28,858, 46.9% |
 
 The flow's extraction is taken at nominal RC for both corners, where sign-off practice takes maximum RC at slow and minimum at fast, about 11% either way. The GDS of the logic is not checked by a DRC deck or by LVS here, because the flow's `make lvs` fails as installed.
 
@@ -288,13 +288,13 @@ The flow's extraction is taken at nominal RC for both corners, where sign-off pr
 The behavioural model (model/) is an ngspice deck that runs the whole loop from reset through the band search to lock in about 10 CPU seconds for 24 us. Bench model (benches/model.py) measures every block that it needs at the corner, fits the model and runs it. Its figures are from the model, fitted to the schematic.
 
 - The oscillator's band table is measured by bench model itself, with the oscillator, its bias and the drawn group as in bench osc. Every band is taken at vmid for the search, and each band that the search chooses at 3.9, 4.0 and 4.1 GHz gets points 0.1 V apart out from vmid until they hold its target, 22 points a corner against 80 for bench osc's whole table. A B-source picks the selected band's frequency against vctrl, flat beyond the end points, and a Verilog-A block (model/ducq4_osc.va, compiled by OpenVAF) integrates it into the divided phase. OpenVAF has no array parameters, so the tables cannot live in the Verilog-A block itself.
-- The detector and pump are an averaged characteristic. The phase error is a node of its own that integrates the reference frequency less the divided frequency, is held at its start value while en is low, and is clamped to one cycle either way. The pump current is the measured up or down pump gain times the phase error, plus the measured net charge a cycle and the idle leakage. The gains are the net charge a cycle per second of phase error with the detector and pump pulsing into the filter, fb 20 ps late and 20 ps early, since the DC currents fall 1.4 to 1.6 times short of them. It fades out within 0.1 V of either rail, as the pump's transistors do.
+- The detector and pump are an averaged characteristic. The phase error is a node of its own that integrates the reference frequency less the divided frequency, is held at its start value while en is low, and is clamped to one cycle either way. The pump current is the measured up or down pump gain times the phase error, plus the measured net charge a cycle and the idle leakage. The gains are the net charge a cycle per second of phase error with the detector and pump pulsing into the filter, fb 20 ps late and 20 ps early, since the DC currents fall 1.25 to 1.6 times short of them. It fades out within 0.1 V of either rail, as the pump's transistors do.
 - The filter is ducq4_lf itself (the kit's res_high_po and cap_mim_m3_1 at the corner), with the oscillator's measured capacitance on vctrl. The hold switch is its measured on-resistance to the measured vmid and its source resistance.
 - The logic is rtl/, compiled by Verilator through `ngspice vlnggen` into d_cosim, with clk_logic and clk_fbh made from the model's reference and divided phase.
 
 The bandwidth and phase margin come from the linear loop (model/linear.py) at the control voltage where each cold start locked, with the oscillator's gain there from the band table and the transimpedance from cpout to vctrl measured by an .ac run with the pump, hold switch and oscillator attached. The detector's sampling is counted as a delay of half a reference period.
 
-The fit and the other figures of bench model at each corner are below (runs model_tt and model_slow, and ducq4.sim.model at fast, on commit 3047e8c). Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
+The fit and the other figures of bench model at each corner are below, from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. Each cold start runs 24 us, and a lock run from a start phase of 0.9 cycle either way follows each at 125 MHz. The detector forgets the cycles slipped during the open search, so the start phase costs nothing at the flag.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -305,7 +305,7 @@ The fit and the other figures of bench model at each corner are below (runs mode
 | Oscillator's capacitance on vctrl at 3 MHz (pF) | 1.215 | 1.134 | 1.265 |
 | Lock from 0.9 cycle ahead (us) | 16.56 | 16.56 | 16.56 |
 | Lock from 0.9 cycle behind (us) | 16.56 | 16.56 | 16.56 |
-| CPU of the whole bench (s) | 285 | 281 | 345 |
+| CPU of the whole bench (s) | 159 | 162 | 172 |
 
 The agreement with the transistors is given in section 4.1. The model's static offset is the net charge over the pump gain, while the transistor loop's offset also holds the detector's response to unequal input edges, which the model does not see (section 5). doc/plots/lock_tt.png shows the model's step beside the whole transistor loop at tt, and doc/plots/startup_tt.png a cold start at 125 MHz from an earlier release's run.
 
@@ -413,9 +413,13 @@ The divider group takes 70% of the power. Inside it, bench budget at tt gives 6.
 
 ## 12 Open items
 
-Four rows of the specification are not met, and signoff/pending lists each with its best figure and the run that showed it. Under mismatch the drawn divider group's worst quadrature error is 4.08, 3.96 and 4.25 degrees at tt, slow and fast against 3 degrees, and one fast sample of 30 has a lowest duty cycle of 47.98% against 48% (section 10). At slow_cold the phase buffers stay still in 25 of 30 samples and the feed buffer and its dummy give no logic edge in any, so quadrature, both duty rows and feed_misses fail there, and one slow sample's feed buffer reaches only 77% of the supply. The stretch row on jitter is missed at 1.21 ps against 1.0 ps, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
+One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error at ss, -40 C and 1.71 V is 4.32 degrees against 3, with 5 of 30 samples over, while tt, slow and fast give 2.26, 2.99 and 1.79 degrees in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. Both duty rows and feed_misses are met at all four corners. Closing the row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt (doc/notes/quad_mismatch_budget.md, sections 8.3 and 8.4). The stretch row jitter_stretch is missed at 1.20 ps against 1.0 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
 
-- The top of the reference range at slow crosses over at 4.38 MHz, above the plan's 4.2 MHz, and band_hold at fast holds 7.3 MHz of margin (section 4).
-- The jitter budget counts the dividers and buffers at the plan's 0.1 ps without simulating them, and the bias core's flicker on vvar sets most of the oscillator's share.
+The following items remain open:
+
+- The top of the reference range at slow crosses over at 4.34 MHz, above the plan's 4.2 MHz, and band_hold at fast holds 9.4 MHz of margin (section 4).
+- The jitter budget counts the dividers and buffers at the plan's 0.1 ps without simulating them, bounds each varactor tap's own noise by the oscillator gain less vvar's share, and adds the bias paths through vbp_vco and vvar as powers although they share devices.
+- The bias core's flicker on vvar sets most of the oscillator's share. Ten 30 x 30 um plates on vvar gave about 0.9 ps in all in a copy of the bias cell (run vvarfix, noise only, estimate), but they slow vvar's settling to about 1 us, which has not been checked against the start-up wait and bench hold.
+- The kit's models give a transistor written as its total width with nf a different current and threshold mismatch than the same fingers written as w=finger with m, the form of the group's extraction. The blocks still simulated from their schematics use nf, so their figures may move when they are drawn (doc/notes/phbuf_halves_not_closed.md, section 1).
 - Bench osc, the model's band table and bench bandhold drive vctrl from an ideal source, so their bands sit about 26 MHz above the core's at tt.
 - The search's chosen band reaches the core on the same clk_logic edge that closes the loop, not one edge earlier.
