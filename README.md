@@ -58,7 +58,7 @@ The table below gives the figures of the whole `.ci/run` on a clean clone of com
 | Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.899 | 2.366 | | flow, routed logic, flow's extraction |
 | Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.399 | 0.144 | | flow, routed logic, flow's extraction |
 
-Rows judged at one corner by the specification (jitter, lock_typical, the logic's and the flow's) show their figure in that column. Row power is judged at tt, and bench loop's figures at slow and fast are shown beside it. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.25 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked with 1.12 ps of phase error and 6.96% agreement (run loop_whole_tt on commit cae8fcf). The group's own row comes from signoff/ducq4_quad.toml in the same run. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
+Rows judged at one corner by the specification (jitter, lock_typical, the logic's and the flow's) show their figure in that column. Row power is judged at tt, and bench loop's figures at slow and fast are shown beside it. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.25 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked on the release's cells and layout with 1.82 ps of phase error and 33.81 mW, and its agreement with the model over a 300 ps step is 25.3% (run loop_whole_tt on commit cdf266f, datasheet section 4.1). The group's own row comes from signoff/ducq4_quad.toml in the same run. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
 
 ## 3 Use
 
@@ -69,7 +69,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model. Each stage is shown on the terminal as it starts and with its CPU and wall seconds when it ends, and every figure follows at the end under the run that made it. `signoff sim` keeps a command bench's output in the run's command.log (build/signoff/ducq4.sim.loop/spec/loop/CORNER/command.log) until the bench ends, so the make target follows that log while the bench runs, as `make model`, `make bandhold`, `make noise`, `make budget` and `make loop-whole` do. A bare `signoff sim` leaves the stages in that log. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,504 to 1,678 CPU seconds and 1,034 to 1,126 s of wall time a corner in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,285 CPU seconds at tt in its last run (loop_whole_tt) and stays outside CI.
+`make loop` draws the divider group and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model. Each stage is shown on the terminal as it starts and with its CPU and wall seconds when it ends, and every figure follows at the end under the run that made it. `signoff sim` keeps a command bench's output in the run's command.log (build/signoff/ducq4.sim.loop/spec/loop/CORNER/command.log) until the bench ends, so the make target follows that log while the bench runs, as `make model`, `make bandhold`, `make noise`, `make budget` and `make loop-whole` do. A bare `signoff sim` leaves the stages in that log. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,504 to 1,678 CPU seconds and 1,034 to 1,126 s of wall time a corner in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,096 CPU seconds at tt in its last run (loop_whole_tt on commit cdf266f) and stays outside CI.
 
 Pass the tests, which run the measurement tests, draw the divider group (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 
@@ -103,7 +103,7 @@ The times below are from the whole `.ci/run` on a clean clone of commit 975c9ad 
 | flow, once | 8 | 586 (646 s of wall time) | | | |
 | logic, once | 1 | about 10 of wall time | | | |
 
-Bench loop's CPU runs 25 to 40% over its 20 minutes and the flow's 22% over its 8. Every other bench keeps within its budget, bench bandhold most narrowly at 453 CPU s at fast against 480. Each short run of bench loop simulates the whole core with the drawn group's extraction and takes 325 to 355 CPU s, and the settling run, which has no group, 303 to 328. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about two thirds of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,285 CPU seconds at tt (run loop_whole_tt on commit cae8fcf, closed run 2,527 s) and was not rerun on the rebuilt group. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
+Bench loop's CPU runs 25 to 40% over its 20 minutes and the flow's 22% over its 8. Every other bench keeps within its budget, bench bandhold most narrowly at 453 CPU s at fast against 480. Each short run of bench loop simulates the whole core with the drawn group's extraction and takes 325 to 355 CPU s, and the settling run, which has no group, 303 to 328. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice, so its wall time is about two thirds of its CPU. Bench model runs its five cold starts the same way. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,096 CPU seconds at tt (run loop_whole_tt on commit cdf266f, closed run 2,364 s), with the whole run of CI beside it for most of that time. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
 
 ## 6 Continuous integration
 
