@@ -149,7 +149,7 @@ The table below gives the figures of bench loop in the whole `.ci/run` on a clea
 
 The agreement at slow was 26.4% while the model took its pump gain from DC currents (doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 1.4 to 3.0 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
 
-The whole transistor loop is kept outside CI as `make loop-whole` (bench loop_whole of benches/blocks.toml). It closes every block on transistors, with the drawn group's extraction, from a 300 ps step for 110 reference cycles at tt, and compares the model over cycles 5 to 40. Its one run at tt with the 51 pF filter (run loop_whole_tt, `signoff sim signoff/ducq4.toml loop --corner tt` on commit cae8fcf, whose bench loop was then the whole loop) locked, with 1.12 ps of phase error about the mean, 1.44 ps of drift over the last 40 cycles, a static offset of -3.13 ps, agreement with the model of 6.96% of the step and 30.9 mW. Its closed run took 2,527 CPU seconds. doc/plots/lock_tt.png shows the phase and the cycle mean of vctrl from that run, with the model's step response beside it. A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
+The whole transistor loop is kept outside CI as `make loop-whole` (bench loop_whole of benches/blocks.toml). It closes every block on transistors, with the drawn group's extraction, from a 300 ps step for 110 reference cycles at tt, and compares the model over cycles 5 to 40. Its run at tt on the release's cells and layout (run loop_whole_tt, `make loop-whole` on commit cdf266f) chose band 0110 and locked, with 1.82 ps of phase error about the mean, 1.44 ps of drift over the last 40 cycles, a static offset of -0.53 ps and 33.81 mW. Its agreement with the model is 25.3% of the step, against 6.96% on commit cae8fcf, most likely because the model's pump gain, taken from the charge at 20 ps of error, is about 1.5 times the gain that the pump shows at hundreds of picoseconds (doc/notes/loop_whole_large_step_agreement.md). The run took 3,096 CPU seconds, 2,364 of them in the closed run. doc/plots/lock_tt.png shows the phase and the cycle mean of vctrl from that run, with the model's step response beside it. A ripple of about 145 mV peak to peak at 8 GHz, the tank's second harmonic, rides on vctrl at the oscillator.
 
 ## 5 Detector and pump
 
@@ -332,20 +332,22 @@ The divider, phase buffer and feed buffer figures above are from the schematic l
 
 The divide-by-2, its four phase buffers and its two feed buffers are drawn as one cell, ducq4_quad, from the kit's device generators in Magic. Each leaf is drawn by its own script in layout/, and layout/ducq4_quad.tcl places the leaves and wires them by coordinates. The divider sits in the middle with the master latch (I) in its west half and the slave latch (Q) in its east half. The phase buffers for I and Ib and the feed buffer form the west column, and the east column is its mirror image with the Q, Qb and dummy buffers, so every latch output sees the same buffers and the same wire. Three metal3 lines run in each channel between the divider and a column, the latch's two outputs with the buffers' bias line between them. Supplies come in on metal3 straps in the outer channels and rails along the north and south edges. `make layout` writes the cells under build/layout, and doc/plots/layout_quad.png shows the group.
 
-The divider's latches were sized on the schematic to free-run near 2 GHz, where they need the least input at 4 GHz. The extraction puts about 42 fF of wire on each latch output, about half of it inside the divider and the rest on the lines to the buffers, which halved that rate (1.07 GHz at tt). The divider then failed to divide a 4.0 GHz tank at ss and 1.71 V below 125 C, and fell into a wrong mode in 3 of 30 mismatch samples at slow. Its tails were raised from 24 to 36 times the 50 uA reference and its triode loads widened from 5 to 8.8 um, which puts the extracted latches at 2.07, 1.90 and 2.34 GHz free-running at tt, slow and fast (doc/notes/div2_extracted_rate.md). The clock pairs were later given twice the area in 4 um fingers against mismatch (section 10.2).
+The divider's latches free-run near 2 GHz on the extraction, where they need the least input at 4 GHz: 36 times the 50 uA reference in each tail and 8.8 um triode loads (doc/notes/div2_extracted_rate.md). Its four clock pairs are 48 um in 8 um fingers, four times their first area, because their offsets set most of the divider's share of a spacing, and the tank reaches them through 144 fF, which passes 0.51 of the tank's swing to their gates at tt and 0.53 at slow_cold (0.48 with 72 fF on pairs of half the width). The 8.5 um clock caps stand turned a quarter at the leaf's edges, and the decoupling cap of the clock bias sits over the tail row.
 
-The matched devices are drawn in interdigitated or common-centroid rows with dummies at the row ends. Both latches share one common-centroid tail row, and the phase buffer's two halves are mirror images about its centre. A first extraction put the divider's Q output 1.2 degrees early inside the group, from couplings that differed between the two outputs of one latch. Metal1 and metal3 shields and a reordered channel brought the group alone to within 0.21 degree of quadrature (doc/notes/quad_group_output_balance.md).
+Each phase buffer has a CML input stage with res_high_po loads, two self-biased slicers on low-threshold devices (nfet_01v8_lvt and pfet_01v8_lvt at 6/12 um, the pfet at its least length of 0.35 um), two second-stage inverters with a weak cross-coupled pair between them, and an output driver of 11/18 um with a like dummy gate load on the other half. The standard thresholds sum to about 1.72 V at ss and -40 C, above the 1.71 V supply, so standard slicers ran in weak inversion there, while the low-threshold pair keeps about 0.45 V of overdrive (doc/notes/phbuf_slicer_headroom_cold.md). The second stages and drivers, driven from rail to rail, stay on standard devices.
+
+The matched devices are drawn in interdigitated or common-centroid rows with dummies at the row ends. Both latches share one common-centroid tail row, and the phase buffer's two halves are mirror images about its centre. Metal1 and metal3 shields and a reordered channel keep the couplings of a latch's two outputs equal (doc/notes/quad_group_output_balance.md).
 
 The table below gives the areas from Magic's bounding boxes.
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| ducq4_quad | 140.4 | 60.2 | 8452 |
-| ducq4_div2 | 30.4 | 50.1 | 1523 |
+| ducq4_quad | 140.4 | 62.2 | 8733 |
+| ducq4_div2 | 30.4 | 54.1 | 1645 |
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
 | ducq4_fbbuf, each | 26.8 | 11.8 | 316 |
 
-The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device and carries their count into the kit's mismatch formula. It holds 999 fF of wiring in 199 devices. The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.19, 0.25, 0.14 and 0.63 degrees of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` on commit 6833cac). The feed buffer's slicer takes an, so fbclk follows inn. On ap, its coupling cap loaded the latch's positive output through the pair and put Ib and Qb 0.85 degree late at slow_cold, 1.02 degrees in all.
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device, carries their count into the kit's mismatch formula, and gives each merged device the junction areas and perimeters of its fingers from an unmerged netlist. Magic's merge keeps one finger's areas times the count, which put unequal junctions on mirror nets such as the two latches' tails and moved quadrature_drawn from 0.11 to 0.39 degree at tt (doc/notes/quad_extract_merged_junction_areas.md). The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.11, 0.39, 0.31 and 0.44 degree of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` in the whole `.ci/run` on commit 975c9ad). The feed buffer's slicer takes an, so fbclk follows inn.
 
 ### 10.1 Bias and the cold corner
 
@@ -358,58 +360,60 @@ The tails of the divider, the phase buffers and the feed buffers mirror the pump
 | fast | 61.7 | 49.2 |
 | slow_cold | 42.4 | 33.9 |
 
-A servo that holds a triode replica's drop was tried first (doc/notes/bias_replica_swing.md). It held the swing within 5.5% but left the cold current at 34 uA, because the triode load is already at its tt drop there, and the buffers still stopped. With the pump-referenced tails, the feed buffer's second stage and its slicer at four times the area, every phase and both feed outputs toggle at slow_cold in all 30 mismatch samples. From a clean 4.0 GHz clock on the core's bias at slow_cold (scratch decks of bench quad on the extraction of commit cc92bfd) the group divides and every output toggles down to 0.1 V a side (0.2 V peak differential), and stops at 0.07 V. In bench divider the tank swings about 0.46 V peak differential there.
+A servo that holds a triode replica's drop was tried first (doc/notes/bias_replica_swing.md). It held the swing within 5.5% but left the cold current at 34 uA, because the triode load is already at its tt drop there, and the buffers still stopped. With the pump-referenced tails, the feed buffer's second stage and its slicer at four times the area, every phase and both feed outputs toggle at slow_cold in all 30 mismatch samples. From a clean 4.0 GHz clock on the core's bias at slow_cold (scratch decks with bench budget's clock on the extraction of commit cdf266f), the rebuilt group divides, with every phase and both feed outputs at the tank's half rate, down to 0.1 V a side (0.2 V peak differential), and at 0.085 V its outputs no longer follow the tank. In bench divider the tank swings about 0.46 V peak differential there.
 
 ### 10.2 Phase spacing and duty cycle
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted layout, in the whole `.ci/run` on a clean clone of commit 1a12424 (the run on commit 0cb95ae gave the same figures).
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted layout, in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME.
 
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| Quadrature error, worst (deg) | at most 3 | 3.04, 1 sample over | 3.33, 1 sample over | 2.32 | 8.47, 24 samples over |
-| Lowest duty cycle (%) | at least 48 | 49.03 | 50.45 | 48.54 | 48.73 |
-| Highest duty cycle (%) | at most 52 | 50.22 | 52.002, 1 sample over | 49.50 | 52.70, 8 samples over |
+| Quadrature error, worst (deg) | at most 3 | 2.26 | 2.99 | 1.79 | 4.32, 5 samples over |
+| Lowest duty cycle (%) | at least 48 | 49.00 | 49.32 | 49.22 | 49.75 |
+| Highest duty cycle (%) | at most 52 | 49.98 | 50.59 | 50.07 | 51.52 |
 | Feed and dummy misses, worst sample (of 10) | 0 | 0 | 0 | 0 | 0 |
-| Oscillator (GHz) | 3.9 to 4.1 | 3.969 to 4.030 | 3.966 to 4.026 | 3.980 to 4.021 | 3.964 to 4.018 |
+| Oscillator (GHz) | 3.9 to 4.1 | 3.978 to 4.027 | 3.971 to 4.029 | 3.980 to 4.019 | 3.964 to 4.024 |
 
 Every spacing and duty cycle of every sample is also printed, and the table below gives their spread (doc/plots/plots.py --divider, from the same run). The spacing error is each adjacent spacing, averaged over the five measured periods, less 90 degrees, so its worst is a little under the row's, which takes the worst period. doc/plots/quad_spread.png shows the histograms.
 
 | Corner | Samples | Spacing error sigma (deg) | Worst (deg) | Duty mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 30 of 30 | 1.05 | 3.02 | 49.53 | 0.21 | 49.03 | 50.22 |
-| slow | 30 of 30 | 1.14 | 3.31 | 51.18 | 0.25 | 50.46 | 51.99 |
-| fast | 30 of 30 | 0.90 | 2.30 | 48.91 | 0.18 | 48.54 | 49.50 |
-| slow_cold | 30 of 30 | 3.17 | 8.43 | 51.10 | 0.67 | 48.75 | 52.67 |
+| tt | 30 of 30 | 0.76 | 2.25 | 49.38 | 0.20 | 49.00 | 49.97 |
+| slow | 30 of 30 | 0.98 | 2.99 | 49.93 | 0.27 | 49.33 | 50.57 |
+| fast | 30 of 30 | 0.66 | 1.79 | 49.53 | 0.17 | 49.22 | 50.06 |
+| slow_cold | 30 of 30 | 1.51 | 4.27 | 50.65 | 0.40 | 49.76 | 51.50 |
 
-The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md). Bench budget (`make budget`, benches/budget.py) moves each transistor of the extraction in turn by one sigma of the kit's threshold mismatch, which for nfets carries the kit's geometry factor at the width of one finger (1.83 times the area law on the 2 um fingers that the group had), and sums the shifts of the adjacent spacings by root sum of squares. The table below sets its sums against the plan's targets and the sigmas that bench divider measured. The runs before the rebuild (budget_tt and budget_slow_cold, extraction of commit 75d0127) took 50 uA stand-in references, and those after it (budget3_tt and budget3_slow_cold, commit 1a12424) the core's bias. Group power is the mean current from vdd into the group's devices and load resistors at tt from the clean clock.
+A larger draw was run once outside CI with 100 samples at tt and slow_cold (`signoff sim signoff/ducq4.toml divider --samples 100`, runs div100_tt and div100_slow_cold on commit cdf266f, whose cells and layout are those of the run above). It gives a spacing sigma of 0.94 and 1.60 degrees, a worst quadrature error of 3.27 and 5.10 degrees with 3 and 19 samples of 100 over 3 degrees, and duty cycles of 48.72 to 50.00% and 49.60 to 51.84%. The 30 samples of CI drew a sigma at tt below the budget's, so the row's margin at tt and slow is smaller than their worst figures suggest.
 
-| Figure | Target | Before, tt | After, tt | Measured after, tt | Before, slow_cold | After, slow_cold | Measured after, slow_cold |
+The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md, section 8). Bench budget (`make budget`, benches/budget.py) moves each transistor of the extraction in turn by one sigma of the kit's threshold mismatch, with each model's own mismatch term, and sums the shifts of the adjacent spacings by root sum of squares stage by stage with each stage's power. The table below sets its sums on the drawn group (runs budget4_tt and budget4_slow_cold on commit cdf266f, the core's bias) against the targets and the sigmas of the run above, with the third release's for comparison (runs budget3_tt and budget3_slow_cold on commit 1a12424).
+
+| Figure | Target | Third release, tt | Now, tt | Measured now, tt | Third release, slow_cold | Now, slow_cold | Measured now, slow_cold |
 |---|---|---|---|---|---|---|---|
-| Divider's share of a spacing (deg) | 0.45 | 1.15 | 0.84 | | 1.68 | 0.99 | |
-| One buffer's share of a spacing (deg) | 0.42 | 0.78 | 0.60 | | 2.11 | 2.09 | |
-| Spacing sigma (deg) | 0.75 | 1.62 | 1.21 | 1.05 | 3.46 | 3.13 | 3.17 |
-| Duty sigma (%) | under 0.4 | 0.25 | 0.19 | 0.21 | 0.51 | 0.57 | 0.67 |
-| Group power (mW) | | 21.2 | 22.7 | | 16.3 | 16.4 | |
+| Divider's share of a spacing (deg) | 0.55 | 0.84 | 0.55 | | 0.99 | 0.94 | |
+| One buffer's share of a spacing (deg) | 0.35 | 0.60 | 0.48 | | 2.09 | 0.85 | |
+| Spacing sigma (deg) | 0.75 | 1.21 | 0.90 | 0.76 | 3.13 | 1.43 | 1.51 |
+| Duty sigma (%) | under 0.4 | 0.19 | 0.21 | 0.20 | 0.57 | 0.32 | 0.40 |
+| Group power (mW) | | 22.7 | 24.6 | | 16.4 | 18.1 | |
 
-The divider's clock pairs set most of the divider's share, and in each phase buffer the rising edge comes from one half alone, through its slicer, second stage and input pair. The rebuild took the cuts that cost no power: twice the clock pairs' area in 4 um fingers, res_high_po loads, a 98 fF slicer coupling and 4 um nfet fingers in the slicers and second stages. Twice the slicer and second-stage width would cut each buffer's share from 0.60 to 0.48 degree for 4 mW more, over the aim of 33 mW, and more tail current buys almost nothing. Rows duty_low and feed_misses are met at all four corners and duty_high at tt and fast, and at slow in 29 of 30 samples (52.002% in the last). Row quadrature misses by one sample of 30 at tt and at slow, and at slow_cold, where every edge is slower, the spacing sigma is 2.1 times that at tt and 24 samples exceed 3 degrees. The buffers' duty mean moves by 2.3% between slow and fast, most of it from the self-biased slicers, and the resizings of the second stage and driver that cancel it move the centre by as much (doc/notes/quad_mismatch_budget.md, section 5). signoff/pending lists quadrature and duty_high with these figures and the analysis of what closing them would take.
+The slicers now run on nfet_01v8_lvt and pfet_01v8_lvt, which keep their overdrive at slow_cold, and the divider's clock pairs have four times their first area with 144 fF of coupling. The spacing sigma at slow_cold fell from 3.17 to 1.51 degrees and duty_high is met at every corner, with every duty mean within 49.38 to 50.65% and no correction stage. Row quadrature is met at tt, slow and fast and missed at slow_cold in 5 of 30 samples, where each buffer's share is still 2.4 times its target, set by the lvt slicers, the second stage and the input pair, and the divider's share of 0.94 degree by its four triode loads. Three attempts on the chosen design by netlist edit moved no share at slow_cold by more than 10% (doc/notes/quad_mismatch_budget.md, section 8.4), and signoff/pending lists the row with this analysis.
 
 ## 11 Power
 
-Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells and layout of commit 1a12424 (runs power3_tt, power3_slow and power3_fast), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it.
+Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells and layout of commit cdf266f, those of the release (runs power4_tt, power4_slow, power4_fast and power4_slow_cold), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it.
 
-| Block | tt (mW) | slow (mW) | fast (mW) |
-|---|---|---|---|
-| Oscillator (vco) | 7.69 | 7.62 | 7.97 |
-| Divider group: divide-by-2, four phase buffers into 100 fF, two feed buffers | 22.20 | 18.12 | 28.53 |
-| Bias | 1.02 | 0.81 | 1.29 |
-| Pump | 0.57 | 0.46 | 0.73 |
-| Two divide-by-16 | 0.28 | 0.27 | 0.29 |
-| Detector | 0.04 | 0.04 | 0.05 |
-| Reference buffer and two tspc2 | 0.04 | 0.04 | 0.04 |
-| Hold switch | 0.00 | 0.00 | 0.00 |
-| Total | 31.83 | 27.36 | 38.90 |
+| Block | tt (mW) | slow (mW) | fast (mW) | slow_cold (mW) |
+|---|---|---|---|---|
+| Oscillator (vco) | 7.69 | 7.62 | 7.97 | 4.87 |
+| Divider group: divide-by-2, four phase buffers into 100 fF, two feed buffers | 23.97 | 19.02 | 31.59 | 17.45 |
+| Bias | 1.02 | 0.81 | 1.29 | 0.80 |
+| Pump | 0.57 | 0.46 | 0.73 | 0.45 |
+| Two divide-by-16 | 0.28 | 0.27 | 0.29 | 0.25 |
+| Detector | 0.04 | 0.04 | 0.05 | 0.04 |
+| Reference buffer and two tspc2 | 0.03 | 0.04 | 0.04 | 0.03 |
+| Hold switch | 0.00 | 0.00 | 0.00 | 0.00 |
+| Total | 33.60 | 28.25 | 41.95 | 23.89 |
 
-The divider group takes 70% of the power. Inside it, bench budget at tt gives 6.10 mW for the divide-by-2 and 3.78 mW for each phase buffer, of which 0.94 mW is its class-A slicers and 1.13 mW its second stage (section 10.2). The rebuild raised the group from 20.91 to 22.20 mW at tt. By bench budget about 0.6 mW of the rise is in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.05 against 2.77 mW a latch), and about 0.7 mW in the feed buffers' second stage and larger slicer. The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 28.5 mW there and the whole core 38.9 mW. The specification's power row is judged by bench loop on the closed loop in lock at tt, 31.96 mW (section 4), against 36 mW.
+The divider group takes 71% of the power at tt. Inside it, bench budget at tt gives 6.32 mW for the divide-by-2 and 4.19 mW for each phase buffer, of which 1.32 mW is its two low-threshold slicers and 1.12 mW its second stage (run budget4_tt, section 10.2). The rebuild raised the group from 22.20 to 23.97 mW at tt, about 1.5 mW of it in the low-threshold slicers, which draw more current at their trip point than the standard ones, and 0.2 mW in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.16 against 3.05 mW a latch). The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 31.6 mW there and the whole core 42.0 mW. The oscillator's tail follows the constant-gm bias and falls at slow_cold. The specification's power row is judged by bench loop on the closed loop in lock at tt, 33.81 mW in the whole `.ci/run` on commit 975c9ad (section 4.1), against 36 mW and within the 34 mW that the plan allows the loop.
 
 ## 12 Open items
 

@@ -158,3 +158,23 @@ Three attempts by netlist edit of the chosen design aimed at the shares left at 
 | Divider triode loads at 17.6/0.3 um, four times the area | | | 0.52 | 0.60 | 24.88 |
 
 None moves a share by more than 10% at slow_cold. A larger second stage loads the slicer's output by what its area saves, a smaller one slows the driver's input, longer slicers pass less of the coupled swing to their larger gates, and the divider's loads, four times larger, load its outputs as much. Closing slow_cold on this topology would need each of the buffer's five edge-setting devices at about six times its area at the same edge slopes, which the slopes do not survive, or, since at a fixed area a share falls with the edge slope that the current sets, about 2.5 times the current of the slicers and second stages, some 15 mW more for the four buffers at tt against the 2 mW left under the 34 mW aim.
+
+### 8.5 The drawn rebuild
+
+The changed leaves were redrawn by their scripts. The phase buffer keeps its footprint, and the divider grew from 50.1 to 54.1 um in height for the 8 um clock fingers, with the 8.5 um caps turned a quarter at its edges. The group's extraction then showed that merging parallel fingers kept only one finger's junction areas, which put unequal areas on mirror nets (doc/notes/quad_extract_merged_junction_areas.md); with that mended, quadrature_drawn is 0.11 degree at tt.
+
+Bench budget on the drawn group (runs budget4_tt and budget4_slow_cold, commit cdf266f, the core's bias) gives the sums below, against the measured sigmas of bench divider's 30 samples (runs div2_CORNER, commit cdf266f) and of 100 samples (runs div100_tt and div100_slow_cold, same commit).
+
+| Figure | Target | tt, budget | tt, 30 samples | tt, 100 samples | slow_cold, budget | slow_cold, 30 samples | slow_cold, 100 samples |
+|---|---|---|---|---|---|---|---|
+| Divider's share of a spacing (deg) | 0.55 | 0.55 | | | 0.94 | | |
+| One buffer's share of a spacing (deg) | 0.35 | 0.48 | | | 0.85 | | |
+| Spacing sigma (deg) | 0.75 | 0.90 | 0.76 | 0.94 | 1.43 | 1.51 | 1.60 |
+| Worst spacing error (deg) | | | 2.25 | 3.26 | | 4.27 | 5.07 |
+| Duty sigma (%) | under 0.4 | 0.21 | 0.20 | 0.22 | 0.32 | 0.40 | 0.42 |
+| Duty mean (%) | 49.5 to 50.5 | 49.5 | 49.38 | 49.41 | 50.6 to 50.7 | 50.65 | 50.71 |
+| Group power (mW) | | 24.57 | | | 18.13 | | |
+
+At tt the buffer's share is 0.48 degree: second stage 0.31, input stage 0.21 to 0.24, slicers 0.23, driver 0.15 and cross-coupled pair 0.05, each the largest over the four buffers. Each phase buffer draws 4.19 mW (input stage 0.68, slicers 1.32, second stage 1.12, cross-coupled pair 0.20, driver 0.87) and the divide-by-2 6.32 mW. At slow_cold the buffer's share is 0.85 degree (slicers 0.55, input stage up to 0.41, second stage 0.39, driver 0.30), and the divider's 0.94 degree is set by its four triode loads at 0.45 to 0.47 each, where the netlist edit of section 8.3 gave 0.64. The loads at four times their area moved that share only from 0.64 to 0.60 in the netlist edit of section 8.4, because their own capacitance slows the latch outputs by what their area saves, so a divider on target at slow_cold needs more swing from the tank there or loads that do not weaken at the cold corner, such as the buffers' res_high_po. The input stage's share of up to 0.41 degree differs between the I and Ib buffers, because the budget's device matching cannot tell the two buffers' input pairs apart across their coupling caps; the sum of both is what the spacing sees. The 30 samples of CI drew a sigma at tt below the budget's, and 100 samples show it: the worst spacing error grows from 2.25 to 3.26 degrees, and 3 of 100 samples miss row quadrature at tt, as 19 of 100 do at slow_cold. The lowest duty cycle over 100 samples is 48.72% at tt and the highest 51.84% at slow_cold.
+
+The sign-off samples draw the kit's threshold mismatch for the low-threshold devices as for the others: the same library's delvto of nfet_01v8_lvt and pfet_01v8_lvt carries its own AGAUSS term, and in two samples of the tt header an lvt slicer nfet of the extraction took +14.5 and +2.3 mV, and an lvt slicer pfet -8.1 and -9.8 mV, against sigmas of 5.8 and 5.3 mV.
