@@ -6,13 +6,13 @@ Each block's shortest bench was run once at each crossing of the specification's
 
 | Bench | Netlist | Run on | Run folders |
 |---|---|---|---|
-| refbuf | schematic | commit 5d7cf94 | build/crossings/runs/refbuf.* |
-| div16 | schematic | commit 5d7cf94 | build/crossings/runs/div16.* |
-| group | extracted group, schematic oscillator and bias | the working tree after commit b844056 | build/crossings/runs/group.* |
-| cp | schematic | the working tree after commit b844056 | build/crossings/runs/cp.* |
-| bias | schematic | the working tree after commit b844056 | build/crossings/runs/bias.* |
-| hold | schematic | the working tree after commit b844056 | build/crossings/runs/hold.* |
-| osc | schematic oscillator and bias, extracted group | the working tree after commit b844056 | build/crossings/runs/osc.* |
+| refbuf | schematic | the working tree after commit 975c9ad | build/crossings/runs/refbuf.* |
+| div16 | schematic | the working tree after commit 975c9ad | build/crossings/runs/div16.* |
+| group | extracted group, schematic oscillator and bias | the working tree after commit 975c9ad | build/crossings/runs/group.* |
+| cp | schematic | the working tree after commit 975c9ad | build/crossings/runs/cp.* |
+| bias | schematic | the working tree after commit 975c9ad | build/crossings/runs/bias.* |
+| hold | schematic | the working tree after commit 975c9ad | build/crossings/runs/hold.* |
+| osc | schematic oscillator and bias, extracted group | the working tree after commit 975c9ad | build/crossings/runs/osc.* |
 
 ## 2 Figures
 
@@ -25,20 +25,20 @@ The table below gives each figure against the bound that shows the block working
 | div16 | ratio_1g7 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
 | div16 | ratio_2g0 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
 | div16 | ratio_2g3 | 15.9 to 16.1 | 16 met | 16 met | 16 met | 16 met |
-| group | quad_err_deg | at most 3 | 0.5727 met | 0.1529 met | 0.777 met | 0.3639 met |
-| group | duty_min_pct | at least 48 | 50.97 met | 51.05 met | 49.27 met | 50.9 met |
-| group | duty_max_pct | at most 52 | 51.27 met | 51.06 met | 49.3 met | 50.95 met |
-| group | f_osc_ghz | 3.9 to 4.1 | 4.016 met | 3.992 met | 3.99 met | 3.986 met |
+| group | quad_err_deg | at most 3 | 0.6161 met | 0.1845 met | 1.376 met | 0.3889 met |
+| group | duty_min_pct | at least 48 | 50.62 met | 48.68 met | 49.98 met | 49.72 met |
+| group | duty_max_pct | at most 52 | 50.77 met | 48.7 met | 50.02 met | 49.77 met |
+| group | f_osc_ghz | 3.9 to 4.1 | 3.975 met | 4.002 met | 4.013 met | 3.994 met |
 | cp | cp_mismatch_pct | at most 2 | 0.5894 met | 0.6781 met | 0.4945 met | 0.3625 met |
 | cp | pfd_reset_ps | 100 to 300 | 277.4 met | 170.3 met | 165 met | 216.8 met |
 | bias | vmid_share | 0.49 to 0.51 | 0.5 met | 0.5 met | 0.5 met | 0.5 met |
 | bias | settle_ns | at most 500 | 301 met | 208 met | 301.6 met | 200.2 met |
 | hold | settle_4mv_lo_ns | at most 2642 | 2060 met | 1122 met | 1750 met | 1145 met |
 | hold | settle_4mv_hi_ns | at most 2642 | 2607 met | 1126 met | 1771 met | 1154 met |
-| osc | f_low_ghz | at most 3.9 | 3.37 met | 3.692 met | 3.368 met | 3.696 met |
-| osc | f_high_ghz | at least 4.1 | 4.578 met | 4.693 met | 4.556 met | 4.661 met |
-| osc | overlap_pct | at least 30 | 84.46 met | 82.73 met | 82.16 met | 82.56 met |
-| osc | reach_mhz | at least 70 | 103.1 met | 118.9 met | 100 met | 123.2 met |
+| osc | f_low_ghz | at most 3.9 | 3.347 met | 3.666 met | 3.345 met | 3.67 met |
+| osc | f_high_ghz | at least 4.1 | 4.519 met | 4.647 met | 4.501 met | 4.614 met |
+| osc | overlap_pct | at least 30 | 84.45 met | 83 met | 82.15 met | 82.9 met |
+| osc | reach_mhz | at least 70 | 99.92 met | 118 met | 97.78 met | 121.9 met |
 | osc | monotonic | at least 1 | 1 met | 1 met | 1 met | 1 met |
 
 Figures outside their bound, missing or not run: 0.

@@ -417,7 +417,7 @@ The divider group takes 71% of the power at tt. Inside it, bench budget at tt gi
 
 ## 12 Open items
 
-One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error at ss, -40 C and 1.71 V is 4.32 degrees against 3, with 5 of 30 samples over, while tt, slow and fast give 2.26, 2.99 and 1.79 degrees in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. Both duty rows and feed_misses are met at all four corners. Closing the row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt (doc/notes/quad_mismatch_budget.md, sections 8.3 and 8.4). The stretch row jitter_stretch is missed at 1.20 ps against 1.0 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
+One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error at ss, -40 C and 1.71 V is 4.32 degrees against 3, with 5 of 30 samples over, while tt, slow and fast give 2.26, 2.99 and 1.79 degrees in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. Both duty rows and feed_misses are met at all four corners. Closing the row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt, and the divider's share at slow_cold is set by its triode loads (doc/notes/quad_mismatch_budget.md, sections 8.3 to 8.5). The stretch row jitter_stretch is missed at 1.20 ps against 1.0 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 The following items remain open:
 
@@ -427,3 +427,4 @@ The following items remain open:
 - The kit's models give a transistor written as its total width with nf a different current and threshold mismatch than the same fingers written as w=finger with m, the form of the group's extraction. The blocks still simulated from their schematics use nf, so their figures may move when they are drawn (doc/notes/phbuf_halves_not_closed.md, section 1).
 - Bench osc, the model's band table and bench bandhold drive vctrl from an ideal source, so their bands sit about 26 MHz above the core's at tt.
 - The search's chosen band reaches the core on the same clk_logic edge that closes the loop, not one edge earlier.
+- At the crossing of ff, 1.71 V and 125 C the group's duty cycle without mismatch is 48.7%, 0.7% above the floor of row duty_low, and no mismatch run is made there (doc/crossings.md).
