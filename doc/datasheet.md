@@ -62,7 +62,7 @@ The figures below come from the same runs. The gain is the slope between 0.85 an
 | Lowest tank node (V) | -0.361 | -0.345 | -0.382 |
 | Power (mW) | 7.70 | 7.63 | 7.99 |
 
-The tuning curves of an earlier run's table are plotted in doc/plots/tuning.png. In the whole core each band runs about 26 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. In the same run bench loop, whose oscillator runs reach vctrl through the filter, found band 0111 at 3.974 GHz at vmid at tt, against 4.000 GHz in the table above. Probe runs of bench osc's deck on earlier cells gave 4.040 GHz for band 0111 at 0.9 V and tt with the bench's stiff control source and 4.013 GHz with R3 and C3 in place (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
+The tuning curves of the same runs are plotted in doc/plots/tuning.png. In the whole core each band runs about 26 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. In the same run bench loop, whose oscillator runs reach vctrl through the filter, found band 0111 at 3.974 GHz at vmid at tt, against 4.000 GHz in the table above. Probe runs of bench osc's deck on earlier cells gave 4.040 GHz for band 0111 at 0.9 V and tt with the bench's stiff control source and 4.013 GHz with R3 and C3 in place (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
 
 ### 3.1 Band hold
 
