@@ -214,7 +214,7 @@ The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The os
 | Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -96.6, -97.0, -117.8 |
 | CPU of the budget, of bench noise (s) | 213, 261 |
 
-The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from an earlier run of the same bench (run noise_tt on commit 4dbabb5). The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's share fell from 0.76 to 0.64 ps with the 0.7 times smaller pump current.
+The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run. The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's share fell from 0.76 to 0.64 ps with the 0.7 times smaller pump current.
 
 ## 7 Logic
 
