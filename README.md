@@ -107,4 +107,4 @@ Bench loop's CPU runs 25 to 40% over its 20 minutes and the flow's 22% over its 
 
 ## 6 Continuous integration
 
-`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME took 2,356 s (39 minutes) of wall time for `make test`, within the 50 minutes that CI is held to. Drawing and extracting the group took a few seconds, and pytest passed 474 tests in 122 s beside the sign-off. The spec check of signoff/ducq4.toml took 1,652 s and its three faults 676 s, and signoff/ducq4_quad.toml took under half a minute. signoff/ducq4.toml ended SIGNOFF OPEN, with row quadrature failing under its pending row at 4.32 degrees at slow_cold and the stretch row jitter_stretch missed at 1.20 ps. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin at fast, and the circuit fault by row spur at fast. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS.
+`.ci/run` installs what the tests use, prints signoff/pending, and runs `make test`, which draws the group and then runs pytest beside the sign-off. On this machine's 8 cores the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME took 2,356 s (39 minutes) of wall time for `make test`, within the 50 minutes that CI is held to. Drawing and extracting the group took a few seconds, and pytest passed 474 tests in 122 s beside the sign-off. The spec check of signoff/ducq4.toml took 1,652 s and its three faults 676 s, and signoff/ducq4_quad.toml took under half a minute. signoff/ducq4.toml ended SIGNOFF OPEN, with row quadrature failing under its pending row at 4.32 degrees at slow_cold and the stretch row jitter_stretch missed at 1.20 ps. All three of its faults were caught: the logic fault by row logic_bench, the model fault by row phase_margin at fast, and the circuit fault by row spur at fast. signoff/ducq4_quad.toml passed DRC, LVS, the extraction, quadrature_drawn and its layout fault, and ended SIGNOFF PASS. A second whole `.ci/run` on a clean clone of commit 929c56b, which changes only documents, pending text and plots, ran with nothing else on the machine and took 1,704 s of wall time, with the same verdicts and figures within the sixth digit.
