@@ -94,13 +94,13 @@ SLOPES = "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 4e-03 ;\n+ sw_mm_vth0_sky130_fd
 OXIDE  = "+ sky130_fd_pr__nfet_01v8__toxe_slope = 0.002\n+ sky130_fd_pr__pfet_01v8__toxe_slope = 0.003\n"
 
 
-def kit(tmp_path, fets=FETS, slopes=SLOPES, oxide=OXIDE):
+def kit(tmp_path, fets=FETS, slopes=SLOPES, oxide=OXIDE, models=("nfet_01v8", "pfet_01v8")):
     paths = []
     for name, text in (("fets", fets), ("slopes", slopes), ("oxide", oxide)):
         path = tmp_path / f"{name}.spice"
         path.write_text(text)
         paths.append(path)
-    return kit_mismatch(*paths)
+    return kit_mismatch(*paths, models=models)
 
 
 def test_kit_mismatch_and_sigmas(tmp_path):
@@ -123,11 +123,10 @@ Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w}
 
 
 def test_low_threshold_device_takes_its_own_mismatch(tmp_path):
-    mismatch = kit(tmp_path, fets=FETS + LOW,
-                   slopes=SLOPES + "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 8e-03 ;\n",
-                   oxide=OXIDE + "+ sky130_fd_pr__nfet_01v8_lvt__toxe_slope = 0.004\n")
-    files = [tmp_path / f"{name}.spice" for name in ("fets", "slopes", "oxide")]
-    mismatch.update(kit_mismatch(*files, models=("nfet_01v8_lvt",)))
+    files = dict(fets=FETS + LOW,
+                 slopes=SLOPES + "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 8e-03 ;\n",
+                 oxide=OXIDE + "+ sky130_fd_pr__nfet_01v8_lvt__toxe_slope = 0.004\n")
+    mismatch = kit(tmp_path, **files, models=("nfet_01v8", "nfet_01v8_lvt"))
     standard = Device("x1", "nfet", "d", "g", "s", "b", 4.0, 1.0, 4)
     low = Device("x2", "nfet", "d", "g", "s", "b", 4.0, 1.0, 4, "_lvt")
     assert low.model == "nfet_01v8_lvt"
@@ -135,7 +134,7 @@ def test_low_threshold_device_takes_its_own_mismatch(tmp_path):
     assert sigmas(low, mismatch) == pytest.approx((0.004, 0.002))
     assert sigmas(standard, mismatch) == pytest.approx((0.002 * 1.5, 0.001))
     with pytest.raises(ValueError, match="pfet_01v8_lvt"):
-        kit_mismatch(*files, models=("pfet_01v8_lvt",))
+        kit(tmp_path, **files, models=("pfet_01v8_lvt",))
 
 
 def test_extraction_reads_low_threshold_devices():
