@@ -308,7 +308,7 @@ vicp    icp    icpd   0
 xicp    icpd   icpd   0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
 
 * oscillator, coil and load
-xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp 0  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
 xquad   vdd    0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
 +       outfb  outdm  ducq4_quad

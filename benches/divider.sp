@@ -25,7 +25,7 @@ vb2     band2  0      0
 vb3     band3  0      {vdd}
 
 * oscillator, coil and differential probe
-xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp 0  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
 ediff   vd     0      lp     ln     1
 

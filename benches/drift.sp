@@ -31,7 +31,7 @@ vb2     band2  0      0
 vb3     band3  0      0
 
 * oscillator and coil
-xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp 0  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
 
 * divider, buffers and divide-by-16 as the load

@@ -16,7 +16,7 @@ xhold     vdd vss hold cpout vmid                            ducq4_hold
 xbias     vdd vss vbp_vco vbn_div vbn_buf vvar vmid icp      ducq4_bias
 
 * oscillator
-xvco      vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco  ducq4_vco
+xvco      vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco hold  ducq4_vco
 xcoil     lp ln vss                                          ducq4_coil
 
 * quadrature divider, phase and feed buffers

@@ -196,7 +196,7 @@ xlf     cpout  vctrl  0      ducq4_lf
 {bits}
 
 * oscillator, drawn group and dividers
-xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp 0  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
 xquad   vdd    0      lp     ln     vbndiv vbnbuf clk_i  clk_q  clk_ib clk_qb
 +       fbclk  dummyclk  ducq4_quad
@@ -309,7 +309,7 @@ def control_load(corner, band, vctrl):
         bits,
         "xbias vdd 0 vbp vbn_div vbn_buf vvar vmid icp ducq4_bias",
         "xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2",
-        "xvco vdd 0 vctrl vvar b0 b1 b2 b3 lp ln vbp ducq4_vco",
+        "xvco vdd 0 vctrl vvar b0 b1 b2 b3 lp ln vbp 0 ducq4_vco",
         "xcoil lp ln 0 ducq4_coil",
         ".control",
         "set num_threads=1",

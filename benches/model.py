@@ -367,7 +367,7 @@ vdnb   dnb    0      {vdd}
 xcp    vdd    0      up upb dn dnb cpo icp  ducq4_cp
 xhold  vdd    0      0 cpo vmid  ducq4_hold
 xlf    cpo    vctrl  0  ducq4_lf
-xvco   vdd    0      vctrl vvar {bits} lp ln vbp  ducq4_vco
+xvco   vdd    0      vctrl vvar {bits} lp ln vbp 0  ducq4_vco
 xcoil  lp     ln     0  ducq4_coil
 
 * The inductor sets cpout's operating point and is open at loop frequencies.
@@ -381,7 +381,7 @@ iac    0      cpo    dc 0 ac 1
 xbias2 vdd    0      vbp2 vbn_div2 vbn_buf2 vvar2 vmid2 icp2  ducq4_bias
 xicp2  icp2   icp2   0  0  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
 vctl2  vctl2  0      dc {vctrl} ac 1
-xvco2  vdd    0      vctl2 vvar2 {bits} lp2 ln2 vbp2  ducq4_vco
+xvco2  vdd    0      vctl2 vvar2 {bits} lp2 ln2 vbp2 0  ducq4_vco
 xcoil2 lp2    ln2    0  ducq4_coil
 
 .control

@@ -171,7 +171,7 @@ xbias   vddb   0      vbp    vbndiv vbnbuf vvar   vmid   icp    ducq4_bias
 xicp    icp    icp    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
 vctrl   vctrl  0      {vctrl}
 {bits}
-xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp  ducq4_vco
+xvco    vdd    0      vctrl  vvar   band0  band1  band2  band3  lp  ln  vbp 0  ducq4_vco
 xcoil   lp     ln     0      ducq4_coil
 xquad   vddl   0      lp     ln     vbndiv vbnbuf outi   outq   outib  outqb
 +       outfb  outdm  ducq4_quad
@@ -217,7 +217,7 @@ vdd    vdd    0      {vdd}
 xbias  vdd    0      vbp vbn_div vbn_buf vvar vmid icp  ducq4_bias
 xicp   icp    icp    0  0  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
 vctl   vctl   0      dc {corner.vmid} ac 1
-xvco   vdd    0      vctl vvar band0 band1 band2 band3 lp ln vbp  ducq4_vco
+xvco   vdd    0      vctl vvar band0 band1 band2 band3 lp ln vbp 0  ducq4_vco
 xcoil  lp     ln     0  ducq4_coil
 .control
 set num_threads=1

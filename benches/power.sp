@@ -54,7 +54,7 @@ xcp     vdd_cp     0 up upb dn dnb cpout icp               ducq4_cp
 xlf     cpout vctrl 0                                      ducq4_lf
 xhold   vdd_hold   0 hold cpout vmid                       ducq4_hold
 xbias   vdd_bias   0 vbp_vco vbn_div vbn_buf vvar vmid icp ducq4_bias
-xvco    vdd_vco    0 vctrl vvar band0 band1 band2 band3 lp ln vbp_vco  ducq4_vco
+xvco    vdd_vco    0 vctrl vvar band0 band1 band2 band3 lp ln vbp_vco 0  ducq4_vco
 xcoil   lp ln 0                                            ducq4_coil
 xquad   vdd_quad   0 lp ln vbn_div vbn_buf clk_i clk_q clk_ib clk_qb
 +       fbclk dummyclk                                     ducq4_quad

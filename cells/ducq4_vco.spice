@@ -2,11 +2,11 @@
 * ducq4_vco.spice        PMOS cross-coupled LC oscillator core
 * ==============================================================================
 
-.subckt ducq4_vco vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco
+.subckt ducq4_vco vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco hold
 
 * tail
 * 90 times the 50 uA bias diode, about 4.4 mA and 8 mW at tt.
-xmtail  tail    vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=720    l=0.5   nf=72  ad=208.8   as=208.8   pd=1481.76  ps=1481.76
+xmtail  tail    vbp_f   vdd     vdd     sky130_fd_pr__pfet_01v8     w=720    l=0.5   nf=72  ad=208.8   as=208.8   pd=1481.76  ps=1481.76
 
 * cross-coupled pair
 * Wide for a low overdrive, which gives a start-up loop gain above 2 at slow.
@@ -26,8 +26,38 @@ xrlob   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=1
 xmihi   vvar_hi vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78
 xrhit   vdd     vvar_hi vss             sky130_fd_pr__res_high_po   w=0.69   l=56.27
 xrhib   vvar_hi vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=161.27
-xcdhi   vvar_hi vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=10
-xcdlo   vvar_lo vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=10
+
+* bias filters
+* The bias core's flicker reaches the tank through the tail, through vvar and
+* through the taps' current shares, which push the oscillator by about 165,
+* 240 and up to 220 MHz/V. Each of the four lines is filtered by 2 MOhm and
+* 3 pF, a pole near 27 kHz, far under the loop's 2 to 5 MHz. The tap sources
+* take vbp_vco ahead of the tail's filter, so each path has one filter.
+* The filters would take about 40 us to settle, so hold shorts each resistor:
+* the lines then settle with their sources in the start-up wait, and the
+* filters take over as the loop closes with no step, since no dc current flows.
+xrtg    vbp_vco vbp_f   vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
+xrfm    vvar    vvar_f  vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
+xrflo   vvar_lo vlo_f   vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
+xrfhi   vvar_hi vhi_f   vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
+xctg    vbp_f   vdd                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=38.73
+xcfm    vvar_f  vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=38.73
+xcflo   vlo_f   vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=38.73
+xcfhi   vhi_f   vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=38.73
+
+* filter bypass
+* Transmission gates, since the lines sit from 0.85 to 1.45 V where at ss and
+* -40 C one device alone is nearly off. The lvt nfet carries the low tap.
+xmhn    holdb   hold    vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmhp    holdb   hold    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbtn   vbp_vco hold    vbp_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmbtp   vbp_vco holdb   vbp_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbmn   vvar    hold    vvar_f  vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmbmp   vvar    holdb   vvar_f  vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbln   vvar_lo hold    vlo_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmblp   vvar_lo holdb   vlo_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbhn   vvar_hi hold    vhi_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
+xmbhp   vvar_hi holdb   vhi_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 
 * varactors
 * Three groups a side, with gates near 0.90, 1.17 and 1.53 V at 1.8 V, put
@@ -42,9 +72,9 @@ xcdlo   vvar_lo vss                     sky130_fd_pr__cap_mim_m3_1  w=10     l=1
 xccpl   lp      gp_lo                   sky130_fd_pr__cap_mim_m3_1  w=20.58  l=20.58
 xccpm   lp      gp_mid                  sky130_fd_pr__cap_mim_m3_1  w=22     l=22
 xccph   lp      gp_hi                   sky130_fd_pr__cap_mim_m3_1  w=23.33  l=23.33
-xrvpl   gp_lo   vvar_lo vss             sky130_fd_pr__res_high_po   w=1      l=18
-xrvpm   gp_mid  vvar    vss             sky130_fd_pr__res_high_po   w=1      l=18
-xrvph   gp_hi   vvar_hi vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvpl   gp_lo   vlo_f   vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvpm   gp_mid  vvar_f  vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvph   gp_hi   vhi_f   vss             sky130_fd_pr__res_high_po   w=1      l=18
 xmvpl   vctrl   gp_lo   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=70     l=0.5   nf=14  ad=20.3    as=20.3    pd=148.12   ps=148.12
 xmvpm   vctrl   gp_mid  vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=80     l=0.5   nf=16  ad=23.2    as=23.2    pd=169.28   ps=169.28
 xmvph   vctrl   gp_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0.5   nf=18  ad=26.1    as=26.1    pd=190.44   ps=190.44
@@ -53,9 +83,9 @@ xmvph   vctrl   gp_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0
 xccnl   ln      gn_lo                   sky130_fd_pr__cap_mim_m3_1  w=20.58  l=20.58
 xccnm   ln      gn_mid                  sky130_fd_pr__cap_mim_m3_1  w=22     l=22
 xccnh   ln      gn_hi                   sky130_fd_pr__cap_mim_m3_1  w=23.33  l=23.33
-xrvnl   gn_lo   vvar_lo vss             sky130_fd_pr__res_high_po   w=1      l=18
-xrvnm   gn_mid  vvar    vss             sky130_fd_pr__res_high_po   w=1      l=18
-xrvnh   gn_hi   vvar_hi vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvnl   gn_lo   vlo_f   vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvnm   gn_mid  vvar_f  vss             sky130_fd_pr__res_high_po   w=1      l=18
+xrvnh   gn_hi   vhi_f   vss             sky130_fd_pr__res_high_po   w=1      l=18
 xmvnl   vctrl   gn_lo   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=70     l=0.5   nf=14  ad=20.3    as=20.3    pd=148.12   ps=148.12
 xmvnm   vctrl   gn_mid  vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=80     l=0.5   nf=16  ad=23.2    as=23.2    pd=169.28   ps=169.28
 xmvnh   vctrl   gn_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0.5   nf=18  ad=26.1    as=26.1    pd=190.44   ps=190.44

@@ -41,12 +41,13 @@ HARMONICS        = 3
 LINEARITY_LIMIT  = 0.1
 INSTANTS         = 12
 
-# Bias noise reaches the tank through the tail and through the varactor taps,
-# whose effects on frequency nearly cancel, and through vvar. Its low-frequency
-# part is taken from the frequency pushing of those lines, measured with
-# offsets of plus and minus PUSH in short transients, because held-node
-# currents miss the taps. One-sided offsets read the small vbp_vco figure
-# twice too high.
+# Bias noise reaches the tank through the tail, through vvar and through the
+# varactor taps, each behind its own filter. Its low-frequency part is taken
+# from the frequency pushing of vbp_vco and vvar, measured with offsets of plus
+# and minus PUSH in short transients, because held-node currents miss the
+# varactors. The filtered taps are held at their unpushed voltages, so the
+# vbp_vco figure is the tail's alone, the whole of it above the filters' pole.
+# One-sided offsets read a small pushing figure twice too high.
 PUSH             = 5e-3
 PUSH_STOP        = 6e-9
 PUSH_COUNT_FROM  = 3e-9
@@ -332,15 +333,15 @@ GROUPS = (
                    "xvco.xmi2", "xvco.xmi3")),
     ("pair",      ("xvco.xmpp", "xvco.xmpn")),
     ("tail",      ("xvco.xmtail",)),
-    ("bias",      ("xbias.", "xicp")),
-    ("varbias",   ("xvco.xrv", "xvco.xmilo", "xvco.xmihi", "xvco.xrlo", "xvco.xrhi")),
+    ("bias",      ("xbias.", "xicp", "xvco.xrtg", "xvco.xmbt")),
+    ("varbias",   ("xvco.xrv", "xvco.xmilo", "xvco.xmihi", "xvco.xrlo", "xvco.xrhi",
+                   "xvco.xrf", "xvco.xmb", "xvco.xmh")),
     ("varactors", ("xvco.xmv",)),
 )
 
 # Noise that reaches the tank through the tail changes sign with the pair's
 # steering, so its sign at each instant comes from an AC probe on vbp_vco.
 STEERED = ("tail",)
-TAPS    = {"lo": ("xvco.xmilo", "xvco.xrlo"), "hi": ("xvco.xmihi", "xvco.xrhi")}
 
 
 def group_of(device):
@@ -363,7 +364,7 @@ vctrl  vctrl  0      {vctrl}
 {words}
 vprobe vbpt   vbp    dc {vbp_offset} ac 1
 vvprob vvart  vvar   dc {vvar_offset}
-xvco   vdd    0      vctrl  vvart  band0  band1  band2  band3  lp  ln  vbpt  ducq4_vco
+xvco   vdd    0      vctrl  vvart  band0  band1  band2  band3  lp  ln  vbpt 0  ducq4_vco
 xcoil  lp     ln     0      ducq4_coil"""
 
 
@@ -386,13 +387,22 @@ cdivdm outdm  0      {DIVIDER_INPUT}
 
 def pushing(corner, band, vctrl):
     """Frequency change per volt on the tail bias line (vbp_vco) and on the
-    varactor bias line (vvar), from a transient at each offset."""
+    varactor bias line (vvar), from a transient at each offset, with the
+    filtered taps held at their unpushed voltages."""
+    body = oscillator_parts(corner, band, vctrl) + LOADS + f"""
+.control
+set num_threads=1
+op
+""" + "\n".join(f'let tap = v({NODES[tap]})\necho "tap_{tap} = $&tap"' for tap in TAPS) + "\n.endc"
+    taps = printed(ngspice(corner, "noise_push_taps", body), [f"tap_{tap}" for tap in TAPS])
+    held = " ".join(f"v({NODES[tap]})={taps[f'tap_{tap}']:.6f}" for tap in TAPS)
+
     runs = {"vbp_up": (PUSH, 0.0), "vbp_down": (-PUSH, 0.0),
             "vvar_up": (0.0, PUSH), "vvar_down": (0.0, -PUSH)}
     frequency = {}
     for name, (vbp_offset, vvar_offset) in runs.items():
         body = oscillator_parts(corner, band, vctrl, vbp_offset, vvar_offset) + LOADS + f"""
-.ic v(lp)=0.05 v(ln)=-0.05
+.ic v(lp)=0.05 v(ln)=-0.05 {held}
 
 .control
 set num_threads=1
@@ -508,7 +518,8 @@ def isf_from_runs(plus, minus, kicks, charges):
     }
 
 
-NODES = {"vvar": "vvar", "lo": "xvco.vvar_lo", "hi": "xvco.vvar_hi"}
+NODES = {"vbp": "xvco.vbp_f", "vvar": "xvco.vvar_f", "lo": "xvco.vlo_f", "hi": "xvco.vhi_f"}
+TAPS  = ("lo", "hi")
 
 
 def held_noise(corner, band, vctrl, lp, ln, frequency):
@@ -593,21 +604,15 @@ def oscillator_noise(corner, band, vctrl, kvco):
             gamma, signs, [white[k].get(device, 0.0) for k in range(steer.size)],
             slow, offsets, isf["q_max"])
 
-    # Bias noise on vbp_vco, referred from the tank current at the instant of
-    # strongest steering.
-    peak = int(np.argmax(np.abs(steer)))
-    vbp = sum(density for device, density in low[peak].items()
-              if group_of(device) == "bias") / steer[peak] ** 2
-    spectra["bias"] += (push["vbp"] / offsets) ** 2 * vbp / 2
-
-    # The taps' own devices move their varactor groups, each bounded by the
-    # oscillator gain less the share that vvar's group takes. Paths that share
-    # a bias device are added as powers, which ignores their correlation.
+    # Bias noise on the tail's filtered gate, and every device's noise on the
+    # filtered vvar and taps. The taps move their varactor groups, each bounded
+    # by the oscillator gain less the share that vvar's group takes. Paths that
+    # share a bias device are added as powers, which ignores their correlation.
     side = max(abs(kvco) - abs(push["vvar"]), 0.0)
-    vvar = sum(nodes["vvar"].values())
-    taps = sum(density for node, prefixes in TAPS.items()
-               for device, density in nodes[node].items() if device.startswith(prefixes))
-    spectra["varbias"] += ((push["vvar"] / offsets) ** 2 * vvar + (side / offsets) ** 2 * taps) / 2
+    total = {node: sum(densities.values()) for node, densities in nodes.items()}
+    spectra["bias"] += (push["vbp"] / offsets) ** 2 * total["vbp"] / 2
+    spectra["varbias"] += ((push["vvar"] / offsets) ** 2 * total["vvar"]
+                           + (side / offsets) ** 2 * sum(total[tap] for tap in TAPS)) / 2
 
     isf.update({"push_vbp": push["vbp"], "push_vvar": push["vvar"], "push_side": side})
     return offsets, spectra, isf
