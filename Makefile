@@ -103,7 +103,7 @@ clean:
 	rm -rf build
 
 # block benches and the loop ladder
-BLOCKS := refbuf div16 div2 cp bias hold drift ladder
+BLOCKS := refbuf div16 div2 cp bias hold drift varbias ladder
 
 blocks:
 	for bench in $(BLOCKS); do \
