@@ -29,6 +29,8 @@ CRITERIA = {
     "cp":     [("cp_mismatch_pct", None, 2), ("pfd_reset_ps", 100, 300)],
     "bias":   [("vmid_share", 0.49, 0.51), ("settle_ns", None, 500)],
     "hold":   [("settle_4mv_lo_ns", None, SETTLE_BOUND_NS), ("settle_4mv_hi_ns", None, SETTLE_BOUND_NS)],
+    "varbias": [(f"settle_5mv_{line}_ns", None, SETTLE_BOUND_NS)
+                for line in ("tail_gate", "vvar_filtered", "low_tap", "high_tap")],
     "osc":    [("f_low_ghz", None, 3.90), ("f_high_ghz", 4.10, None), ("overlap_pct", 30, None),
                ("reach_mhz", 70, None), ("monotonic", 1, None)],
 }

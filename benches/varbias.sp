@@ -11,10 +11,10 @@ ducq4 oscillator bias lines settling under hold and at release
 .options method=trap
 
 * supply ramp and hold
-* hold is asserted through the ramp, as from reset, and released at 2.5 us,
-* where the sequencer's wait of 1.76 us has long passed.
+* hold is asserted through the ramp, as from reset, and released at 4 us,
+* after the sequencer's settle wait of 3.43 us at the fastest reference.
 vdd     vdd     0       pwl(0 0 10n 0 60n {vdd})
-vhold   hold    0       pwl(0 0 10n 0 60n {vdd} 2.5u {vdd} 2.5001u 0)
+vhold   hold    0       pwl(0 0 10n 0 60n {vdd} 4u {vdd} 4.0001u 0)
 
 * bias and its pump load
 xbias   vdd     0       vbp_vco  vbn_div  vbn_buf  vvar  vmid  icp  ducq4_bias
@@ -34,28 +34,71 @@ xcoil   lp      ln      0      ducq4_coil
 .control
 set num_threads=1
 
-tran 1n 3u 0 1n
+tran 1n 4.5u 0 1n
 
 * settling from the start of the ramp, to 5 mV and to 1 mV of the value
 * just before release
-let before = 2.45u
-foreach line vbp_vco vvar xvco.vbp_f xvco.vvar_f xvco.vlo_f xvco.vhi_f
-  meas tran final find v($line) at=2.45u
-  let late5 = vecmax(time * (time lt before) * (abs(v($line) - final) gt 0.005))
-  let late1 = vecmax(time * (time lt before) * (abs(v($line) - final) gt 0.001))
-  let settle5_ns = (late5 - 10n) * 1e9
-  let settle1_ns = (late1 - 10n) * 1e9
-  echo "settle_5mv_ns_$line = $&settle5_ns"
-  echo "settle_1mv_ns_$line = $&settle1_ns"
-end
+meas tran final_vbp_vco find v(vbp_vco) at=3.95u
+let late5 = vecmax(time * (time lt 3.95u) * (abs(v(vbp_vco) - final_vbp_vco) gt 0.005))
+let late1 = vecmax(time * (time lt 3.95u) * (abs(v(vbp_vco) - final_vbp_vco) gt 0.001))
+let settle_5mv_vbp_vco_ns = (late5 - 10n) * 1e9
+let settle_1mv_vbp_vco_ns = (late1 - 10n) * 1e9
+echo "settle_5mv_vbp_vco_ns = $&settle_5mv_vbp_vco_ns"
+echo "settle_1mv_vbp_vco_ns = $&settle_1mv_vbp_vco_ns"
+
+meas tran final_vvar find v(vvar) at=3.95u
+let late5 = vecmax(time * (time lt 3.95u) * (abs(v(vvar) - final_vvar) gt 0.005))
+let late1 = vecmax(time * (time lt 3.95u) * (abs(v(vvar) - final_vvar) gt 0.001))
+let settle_5mv_vvar_ns = (late5 - 10n) * 1e9
+let settle_1mv_vvar_ns = (late1 - 10n) * 1e9
+echo "settle_5mv_vvar_ns = $&settle_5mv_vvar_ns"
+echo "settle_1mv_vvar_ns = $&settle_1mv_vvar_ns"
+
+meas tran final_tail_gate find v(xvco.vbp_f) at=3.95u
+let late5 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vbp_f) - final_tail_gate) gt 0.005))
+let late1 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vbp_f) - final_tail_gate) gt 0.001))
+let settle_5mv_tail_gate_ns = (late5 - 10n) * 1e9
+let settle_1mv_tail_gate_ns = (late1 - 10n) * 1e9
+echo "settle_5mv_tail_gate_ns = $&settle_5mv_tail_gate_ns"
+echo "settle_1mv_tail_gate_ns = $&settle_1mv_tail_gate_ns"
+
+meas tran final_vvar_filtered find v(xvco.vvar_f) at=3.95u
+let late5 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vvar_f) - final_vvar_filtered) gt 0.005))
+let late1 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vvar_f) - final_vvar_filtered) gt 0.001))
+let settle_5mv_vvar_filtered_ns = (late5 - 10n) * 1e9
+let settle_1mv_vvar_filtered_ns = (late1 - 10n) * 1e9
+echo "settle_5mv_vvar_filtered_ns = $&settle_5mv_vvar_filtered_ns"
+echo "settle_1mv_vvar_filtered_ns = $&settle_1mv_vvar_filtered_ns"
+
+meas tran final_low_tap find v(xvco.vlo_f) at=3.95u
+let late5 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vlo_f) - final_low_tap) gt 0.005))
+let late1 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vlo_f) - final_low_tap) gt 0.001))
+let settle_5mv_low_tap_ns = (late5 - 10n) * 1e9
+let settle_1mv_low_tap_ns = (late1 - 10n) * 1e9
+echo "settle_5mv_low_tap_ns = $&settle_5mv_low_tap_ns"
+echo "settle_1mv_low_tap_ns = $&settle_1mv_low_tap_ns"
+
+meas tran final_high_tap find v(xvco.vhi_f) at=3.95u
+let late5 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vhi_f) - final_high_tap) gt 0.005))
+let late1 = vecmax(time * (time lt 3.95u) * (abs(v(xvco.vhi_f) - final_high_tap) gt 0.001))
+let settle_5mv_high_tap_ns = (late5 - 10n) * 1e9
+let settle_1mv_high_tap_ns = (late1 - 10n) * 1e9
+echo "settle_5mv_high_tap_ns = $&settle_5mv_high_tap_ns"
+echo "settle_1mv_high_tap_ns = $&settle_1mv_high_tap_ns"
 
 * step at release, 400 ns on
-foreach line xvco.vbp_f xvco.vvar_f xvco.vlo_f xvco.vhi_f
-  meas tran held find v($line) at=2.45u
-  meas tran after find v($line) at=2.9u
-  let step_uv = (after - held) * 1e6
-  echo "release_step_uv_$line = $&step_uv"
-end
+meas tran after_tail_gate find v(xvco.vbp_f) at=4.4u
+let release_tail_gate_uv = (after_tail_gate - final_tail_gate) * 1e6
+echo "release_step_tail_gate_uv = $&release_tail_gate_uv"
+meas tran after_vvar_filtered find v(xvco.vvar_f) at=4.4u
+let release_vvar_filtered_uv = (after_vvar_filtered - final_vvar_filtered) * 1e6
+echo "release_step_vvar_filtered_uv = $&release_vvar_filtered_uv"
+meas tran after_low_tap find v(xvco.vlo_f) at=4.4u
+let release_low_tap_uv = (after_low_tap - final_low_tap) * 1e6
+echo "release_step_low_tap_uv = $&release_low_tap_uv"
+meas tran after_high_tap find v(xvco.vhi_f) at=4.4u
+let release_high_tap_uv = (after_high_tap - final_high_tap) * 1e6
+echo "release_step_high_tap_uv = $&release_high_tap_uv"
 .endc
 
 .end

@@ -48,18 +48,20 @@ xcflo   vlo_f   vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=3
 xcfhi   vhi_f   vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=38.73
 
 * filter bypass
-* Transmission gates, since the lines sit from 0.85 to 1.45 V where at ss and
-* -40 C one device alone is nearly off. The lvt nfet carries the low tap.
+* Transmission gates of low-threshold devices, since the lines sit from 0.85
+* to 1.45 V, where at ss and -40 C the standard devices' thresholds with body
+* effect leave vvar's gate nearly off. With standard pfets vvar's filtered line
+* took 2.7 us to settle there.
 xmhn    holdb   hold    vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
 xmhp    holdb   hold    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbtn   vbp_vco hold    vbp_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmbtp   vbp_vco holdb   vbp_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbtp   vbp_vco holdb   vbp_f   vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbmn   vvar    hold    vvar_f  vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmbmp   vvar    holdb   vvar_f  vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbmp   vvar    holdb   vvar_f  vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbln   vvar_lo hold    vlo_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmblp   vvar_lo holdb   vlo_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmblp   vvar_lo holdb   vlo_f   vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbhn   vvar_hi hold    vhi_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmbhp   vvar_hi holdb   vhi_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbhp   vvar_hi holdb   vhi_f   vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 
 * varactors
 * Three groups a side, with gates near 0.90, 1.17 and 1.53 V at 1.8 V, put

@@ -4,11 +4,13 @@
 # Writes tuning.png from the osc bench's tables, lock_tt.png from the loop
 # bench's whole transistor run (bench loop_whole) and its model step,
 # startup_tt.png from a cold start of bench model, and quad_spread.png from
-# bench divider's mismatch samples, whose table it prints. The PNG files in
-# this folder are made by this script; each option redraws its own plot.
+# bench divider's mismatch samples, whose table it prints. --shift prints the
+# table of each band's frequency at vmid from pairs of osc runs, the schematic
+# first. The PNG files in this folder are made by this script; each option
+# redraws its own plot.
 #
 #   python3 doc/plots/plots.py [--osc DIR [DIR ...]] [--loop DIR] [--model DIR]
-#                              [--divider DIR]
+#                              [--divider DIR] [--shift DIR DIR [DIR DIR ...]]
 
 import argparse
 import sys
@@ -139,15 +141,46 @@ def spread(folder):
     figure.savefig(HERE / "quad_spread.png", dpi=90)
 
 
+def at_vmid(folder, vmid):
+    rows = read_table(folder)
+    return [measure._band(band, [(v, f) for _, v, f in rows[rows[:, 0] == band]], vmid).at_vmid
+            for band in range(16)]
+
+
+def shift(folders, vdd=1.8):
+    """Band frequencies at vmid, schematic against extraction, corner by
+    corner; each pair of folders is one corner's two osc runs."""
+    if len(folders) % 2:
+        raise SystemExit("plots: --shift takes pairs of folders, the schematic first")
+    pairs = list(zip(folders[::2], folders[1::2]))
+    supplies = {"tt": 1.80, "slow": 1.71, "fast": 1.89, "slow_cold": 1.71}
+    columns = []
+    for schematic, extracted in pairs:
+        corner = Path(extracted).name
+        if corner not in supplies or Path(schematic).name != corner:
+            raise SystemExit(f"plots: {schematic} and {extracted} are not one corner's runs")
+        vmid = supplies[corner] / 2
+        columns.append((corner, at_vmid(schematic, vmid), at_vmid(extracted, vmid)))
+    print("| Band | " + " | ".join(f"{corner} schematic (GHz) | {corner} extracted (GHz) | "
+                                    f"{corner} shift (MHz)" for corner, _, _ in columns) + " |")
+    print("|---" * (1 + 3 * len(columns)) + "|")
+    for band in range(16):
+        cells = [f"{a[band] / 1e9:.3f} | {b[band] / 1e9:.3f} | {(b[band] - a[band]) / 1e6:+.0f}"
+                 for _, a, b in columns]
+        print(f"| {band:04b} | " + " | ".join(cells) + " |")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--osc", nargs="+")
     parser.add_argument("--loop")
     parser.add_argument("--model")
     parser.add_argument("--divider")
+    parser.add_argument("--shift", nargs="+")
     arguments = parser.parse_args()
-    if not (arguments.osc or arguments.loop or arguments.model or arguments.divider):
-        parser.error("name at least one of --osc, --loop, --model and --divider")
+    if not (arguments.osc or arguments.loop or arguments.model or arguments.divider
+            or arguments.shift):
+        parser.error("name at least one of --osc, --loop, --model, --divider and --shift")
     if arguments.osc:
         tuning(arguments.osc)
     if arguments.loop:
@@ -156,6 +189,8 @@ def main():
         startup(arguments.model)
     if arguments.divider:
         spread(arguments.divider)
+    if arguments.shift:
+        shift(arguments.shift)
 
 
 if __name__ == "__main__":
