@@ -10,8 +10,9 @@ Each block's shortest bench was run once at each crossing of the specification's
 | div16 | schematic | the working tree after commit 975c9ad | build/crossings/runs/div16.* |
 | group | extracted group, schematic oscillator and bias | the working tree after commit 975c9ad | build/crossings/runs/group.* |
 | cp | schematic | the working tree after commit 975c9ad | build/crossings/runs/cp.* |
-| bias | schematic | the working tree after commit 975c9ad | build/crossings/runs/bias.* |
+| bias | schematic | the working tree after commit 5059300 | build/crossings/runs/bias.* |
 | hold | schematic | the working tree after commit 975c9ad | build/crossings/runs/hold.* |
+| varbias | schematic | the working tree after commit 763ec15 | build/crossings/runs/varbias.* |
 | osc | schematic oscillator and bias, extracted group | the working tree after commit 975c9ad | build/crossings/runs/osc.* |
 
 ## 2 Figures
@@ -32,9 +33,13 @@ The table below gives each figure against the bound that shows the block working
 | cp | cp_mismatch_pct | at most 2 | 0.5894 met | 0.6781 met | 0.4945 met | 0.3625 met |
 | cp | pfd_reset_ps | 100 to 300 | 277.4 met | 170.3 met | 165 met | 216.8 met |
 | bias | vmid_share | 0.49 to 0.51 | 0.5 met | 0.5 met | 0.5 met | 0.5 met |
-| bias | settle_ns | at most 500 | 301 met | 208 met | 301.6 met | 200.2 met |
+| bias | settle_ns | at most 500 | 219 met | 164 met | 166.6 met | 189.3 met |
 | hold | settle_4mv_lo_ns | at most 2642 | 2060 met | 1122 met | 1750 met | 1145 met |
 | hold | settle_4mv_hi_ns | at most 2642 | 2607 met | 1126 met | 1771 met | 1154 met |
+| varbias | settle_5mv_tail_gate_ns | at most 2642 | 277.1 met | 177.9 met | 265.4 met | 198.7 met |
+| varbias | settle_5mv_vvar_filtered_ns | at most 2642 | 744.1 met | 1663 met | 600.4 met | 1250 met |
+| varbias | settle_5mv_low_tap_ns | at most 2642 | 569.1 met | 364.9 met | 510.4 met | 423.7 met |
+| varbias | settle_5mv_high_tap_ns | at most 2642 | 992.1 met | 550.9 met | 977.4 met | 555.7 met |
 | osc | f_low_ghz | at most 3.9 | 3.347 met | 3.666 met | 3.345 met | 3.67 met |
 | osc | f_high_ghz | at least 4.1 | 4.519 met | 4.647 met | 4.501 met | 4.614 met |
 | osc | overlap_pct | at least 30 | 84.45 met | 83 met | 82.15 met | 82.9 met |
