@@ -20,7 +20,6 @@ CARRIER          = 4.0e9
 RATIO            = 32
 BAND             = (100e3, 62.5e6)
 REFERENCE_FLOOR  = -150.0
-DIVIDER_BUDGET   = 0.1e-12
 COIL             = 1.5e-9
 
 # Kicks are 6 ps triangles of 5 fC, under 1% of q_max. Two runs take the same
@@ -84,15 +83,8 @@ def jitter(freqs, ssb_dbc, low=BAND[0], high=BAND[1], carrier=CARRIER):
         raise ValueError(f"the spectrum spans {freqs[0]:.3g} to {freqs[-1]:.3g} Hz, "
                          f"not {low:.3g} to {high:.3g} Hz")
 
-    grid = np.unique(np.concatenate([[low, high], freqs[(freqs > low) & (freqs < high)]]))
-    power = 10 ** (np.interp(np.log(grid), np.log(freqs), level) / 10)
-    f1, f2, p1 = grid[:-1], grid[1:], power[:-1]
-    slope = np.log(power[1:] / p1) / np.log(f2 / f1)
-    flat = np.abs(slope + 1) < 1e-9
-    ratio = np.where(flat, 1.0, slope + 1)
-    area = np.where(flat, p1 * f1 * np.log(f2 / f1),
-                    p1 * f1 / ratio * ((f2 / f1) ** ratio - 1))
-    return float(np.sqrt(2 * np.sum(area)) / (2 * np.pi * carrier))
+    return float(np.sqrt(2 * band_area(freqs, 10 ** (level / 10), low, high))
+                 / (2 * np.pi * carrier))
 
 
 def closed_loop(gain, ratio=RATIO):
@@ -720,13 +712,417 @@ write filter.raw all
     return vectors["frequency"], parts
 
 # ------------------------------------------------------------------------------
+# Dividers and buffers
+# ------------------------------------------------------------------------------
+
+# Each edge-setting stage is taken at its crossing. One transient of the
+# loaded oscillator and the extracted group gives the crossings. The group's
+# inner nodes are unnamed in the extraction, so schematic copies driven by
+# ideal copies of the tank and of the extracted latch outputs give the inner
+# stages' crossings, and a schematic divide-by-16 on a copy of the extracted
+# fbclk gives its own. Slopes are read on the extraction wherever it names the
+# node. Each stage is then held in an open copy of its cell, its inputs at
+# their crossing voltages and its outputs forced to the crossing by the current
+# that charges them there, and a .noise of its output gives its voltage noise.
+#
+# The held point integrates noise over the node's own time constant rather
+# than over the edge, so it reads high for a fast edge. On one phase buffer
+# driven by a 2 GHz sine, with seeded white noise currents at its stage
+# outputs, it read 16 to 17% above the edge-time sigma of a transient over 200
+# edges (a scratch run, not kept). The copies carry no wire capacitance,
+# stages are added as powers, and the bias lines are held noiseless.
+EDGE_STOP        = 13e-9
+EDGE_SETTLE      = 4e-9
+EDGE_MARGIN      = 0.5e-9
+EDGE_OFFSETS     = "dec 10 10k 100g"
+EDGE_POINTS      = 71
+TAIL_LIMIT       = 0.05
+FORCE_TOLERANCE  = 2e-3
+
+# The drawn group adds about 42 fF of wire to each latch output, and two phase
+# buffers and a feed buffer add about 18 fF of gates.
+LATCH_LOAD       = "60f"
+PHASE_LOAD       = "100f"
+FB_LOAD          = "6f"
+
+# Stage, path, copy, output nodes, held inputs and the edges that matter.
+# The divide-by-16 chain is the one that sets a rising fb edge.
+STAGES = (
+    ("latch_master",  "latch",  "div2",  ("ip", "in"), ("ckp", "ckn", "qp", "qn"), ("rise", "fall")),
+    ("latch_slave",   "slave",  "div2",  ("qp", "qn"), ("ckp", "ckn", "ip", "in"), ("rise", "fall")),
+    ("phase_pair",    "phase",  "phase", ("ap",),      ("inp", "inn"),             ("rise", "fall")),
+    ("phase_slicer",  "phase",  "phase", ("ya",),      ("xa",),                    ("rise", "fall")),
+    ("phase_second",  "phase",  "phase", ("za",),      ("ya", "zb"),               ("rise", "fall")),
+    ("phase_driver",  "phase",  "phase", ("out",),     ("za",),                    ("rise", "fall")),
+    ("feed_pair",     "feed",   "feed",  ("an",),      ("inp", "inn"),             ("rise", "fall")),
+    ("feed_slicer",   "feed",   "feed",  ("y",),       ("x",),                     ("rise", "fall")),
+    ("feed_second",   "feed",   "feed",  ("z",),       ("y",),                     ("rise", "fall")),
+    ("feed_driver",   "feed",   "feed",  ("out",),     ("z",),                     ("rise", "fall")),
+    ("count_b1",      "feed",   "count", ("b1",),      ("a1", "clk"),              ("fall",)),
+    ("count_q1",      "feed",   "count", ("q1",),      ("b1", "clk"),              ("rise",)),
+    ("count_b2",      "feed",   "count", ("b2",),      ("a2", "q1"),               ("fall",)),
+    ("count_q2",      "feed",   "count", ("q2",),      ("b2", "q1"),               ("rise",)),
+    ("count_b3",      "feed",   "count", ("b3",),      ("a3", "q2"),               ("fall",)),
+    ("count_q3",      "feed",   "count", ("q3",),      ("b3", "q2"),               ("rise",)),
+    ("count_b4",      "feed",   "count", ("b4",),      ("a4", "q3"),               ("fall",)),
+    ("count_q4",      "feed",   "count", ("q4",),      ("b4", "q3"),               ("rise",)),
+    ("count_o5",      "feed",   "count", ("o5",),      ("q4",),                    ("fall",)),
+    ("count_out",     "feed",   "count", ("out",),     ("o5",),                    ("rise",)),
+)
+
+# Copy, cell, transient instance, ports in order, loads on ports, and the
+# extracted vector that gives a named output's slope.
+COPIES = {
+    "div2":  ("ducq4_div2",  "xd2",  ("vdd", "vss", "lp", "ln", "ip", "in", "qp", "qn", "vbn_div"),
+              {"ip": LATCH_LOAD, "in": LATCH_LOAD, "qp": LATCH_LOAD, "qn": LATCH_LOAD},
+              {"ip": "xquad.ip", "in": "xquad.in", "qp": "xquad.qp", "qn": "xquad.qn"}),
+    "phase": ("ducq4_phbuf", "xph",  ("vdd", "vss", "inp", "inn", "out", "vbn_buf"),
+              {"out": PHASE_LOAD}, {"out": "outi"}),
+    "feed":  ("ducq4_fbbuf", "xfd",  ("vdd", "vss", "inp", "inn", "out", "vbn_buf"),
+              {"out": DIVIDER_INPUT}, {"out": "outfb"}),
+    "count": ("ducq4_div16", "xcnt", ("vdd", "vss", "clk", "out"),
+              {"out": FB_LOAD}, {"clk": "outfb"}),
+}
+
+# Inputs of each copy. Those that a stage does not hold are still held at
+# their crossing voltages, because a gate or a coupling cap left open makes the
+# operating point singular.
+COPY_INPUTS = {"div2": ("lp", "ln"), "phase": ("inp", "inn"), "feed": ("inp", "inn"),
+               "count": ("clk",)}
+
+# Edges a second that sample each path.
+PATH_RATES = {"latch": CARRIER / 2, "slave": CARRIER / 2, "phase": CARRIER / 2,
+              "feed": CARRIER / RATIO}
+
+
+def open_cell(netlist_text, cell, nodes, name=None):
+    """Copy of a subcircuit from a netlist with inner nodes added to its ports,
+    so that a bench can hold them."""
+    lines = netlist_text.splitlines()
+    start = next((k for k, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise ValueError(f"{cell} is not in the netlist")
+    header = [lines[start]]
+    k = start + 1
+    while k < len(lines) and lines[k].startswith("+"):
+        header.append(lines[k][1:])
+        k += 1
+    body = []
+    while k < len(lines) and not lines[k].lower().startswith(".ends"):
+        body.append(lines[k])
+        k += 1
+    if k == len(lines):
+        raise ValueError(f"{cell} has no .ends")
+    ports = " ".join(header).split()[2:]
+    used = {field for line in body if line[:1].lower() in "xmrc" for field in line.split()[1:]}
+    for node in nodes:
+        if node in ports:
+            raise ValueError(f"{cell}: {node} is already a port")
+        if node not in used:
+            raise ValueError(f"{cell}: no node {node}")
+    name = name or f"{cell}_open"
+    text = "\n".join([f".subckt {name} {' '.join(ports + list(nodes))}"] + body + [f".ends {name}"])
+    return text, ports + list(nodes)
+
+
+def edge_slopes(time, value, level, edge):
+    """Crossing times of value through level on one edge and the slope there
+    in V/s, from the samples either side."""
+    time, value = measure._waveform(time, value, "value")
+    level = measure._number(level, "level")
+    times = measure.crossings(time, value, level, edge)
+    index = np.searchsorted(time, times, side="right") - 1
+    index = np.clip(index, 0, time.size - 2)
+    slopes = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    if np.any(slopes == 0) or not np.all(np.isfinite(slopes)):
+        raise ValueError("a crossing has no slope")
+    return times, slopes
+
+
+def last_before(times, limit, name):
+    times = np.asarray(times, dtype=float)
+    earlier = times[times < limit]
+    if earlier.size == 0:
+        raise ValueError(f"{name}: no crossing before {limit * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def band_area(freqs, density, low=None, high=None):
+    """Integral of a positive density over low to high with power-law segments."""
+    freqs = _rising(freqs, "freqs")
+    density = measure._series(density, "density", least=2)
+    if density.size != freqs.size or np.any(density <= 0):
+        raise ValueError("a density must be positive and match its freqs")
+    low = freqs[0] if low is None else low
+    high = freqs[-1] if high is None else high
+    if not freqs[0] <= low < high <= freqs[-1]:
+        raise ValueError("the band lies outside the spectrum")
+    grid = np.unique(np.concatenate([[low, high], freqs[(freqs > low) & (freqs < high)]]))
+    power = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(density)))
+    f1, f2, p1 = grid[:-1], grid[1:], power[:-1]
+    slope = np.log(power[1:] / p1) / np.log(f2 / f1)
+    flat = np.abs(slope + 1) < 1e-9
+    ratio = np.where(flat, 1.0, slope + 1)
+    return float(np.sum(np.where(flat, p1 * f1 * np.log(f2 / f1),
+                                 p1 * f1 / ratio * ((f2 / f1) ** ratio - 1))))
+
+
+def edge_time_noise(freqs, density, slope, rate, grid=SPECTRUM):
+    """One-sided density of an edge's time noise (s^2/Hz) on grid and its
+    variance per edge (s^2), from the output voltage noise held at the
+    crossing, the slope there and the rate of the edges that sample it.
+
+    Noise below half the rate enters as it is. The rest, with the roll-off
+    beyond the last point taken as 1/f^2, folds evenly into the band below
+    half the rate."""
+    freqs = _rising(freqs, "freqs")
+    slope = abs(measure._number(slope, "slope"))
+    rate = measure._number(rate, "rate")
+    if slope == 0 or rate <= 0:
+        raise ValueError("slope and rate must be non-zero")
+    if grid[-1] > rate / 2 * (1 + 1e-9) or freqs[-1] < rate:
+        raise ValueError("the spectrum must reach past the rate, the grid stay under half of it")
+    tail = density[-1] * freqs[-1]
+    above = band_area(freqs, density, rate / 2) + tail
+    if tail > TAIL_LIMIT * above:
+        raise ValueError(f"the noise still holds {tail / above:.0%} of its power at "
+                         f"{freqs[-1]:.3g} Hz")
+    variance = (band_area(freqs, density) + tail) / slope ** 2
+    spectrum = (on_grid(freqs, density, grid) + above / (rate / 2)) / slope ** 2
+    return spectrum, variance
+
+
+def worst_edge(spectra):
+    """Edge whose time noise integrates to the most over the band, from a
+    mapping of edge to (spectrum, variance)."""
+    if not spectra:
+        raise ValueError("no edges to choose from")
+    areas = {edge: band_area(SPECTRUM, values[0]) for edge, values in spectra.items()}
+    return max(areas, key=areas.get)
+
+
+def port_net(port, prefix):
+    """Net of a copy's port: supplies and bias lines are shared, the rest
+    take the copy's prefix."""
+    shared = {"vdd": "vdd", "vss": "0", "vbn_div": "vbndiv", "vbn_buf": "vbnbuf"}
+    return shared.get(port, f"{prefix}_{port}")
+
+
+def edge_probes():
+    """Transient vectors by name: every stage's outputs and held inputs in its
+    copy, and the extracted vectors that give named slopes."""
+    probes = {}
+    for copy, (_, instance, ports, _, named) in COPIES.items():
+        nodes = set()
+        for _, _, owner, outputs, held, _ in STAGES:
+            if owner == copy:
+                nodes.update(outputs + held)
+        nodes.update(COPY_INPUTS[copy])
+        for node in sorted(nodes):
+            probes[f"{copy}.{node}"] = (f"v({copy}_{node})" if node in ports
+                                        else f"v({instance}.{node})")
+        for node, vector in named.items():
+            probes[f"named.{copy}.{node}"] = f"v({vector})"
+    probes["vbn_div"] = "v(vbndiv)"
+    probes["vbn_buf"] = "v(vbnbuf)"
+    return probes
+
+
+def edge_run(corner, band, vctrl):
+    """Transient of the loaded oscillator and extracted group with the copies."""
+    lines = []
+    for copy, (cell, instance, ports, loads, _) in COPIES.items():
+        nets = [port_net(port, copy) for port in ports]
+        lines.append(f"{instance:6} {' '.join(nets)}  {cell}")
+        lines += [f"c{copy}_{port}  {copy}_{port}  0  {load}" for port, load in loads.items()]
+
+    # ideal copies of the tank, the extracted latch outputs and fbclk
+    sources = {"div2_lp": "lp", "div2_ln": "ln",
+               "phase_inp": "xquad.ip", "phase_inn": "xquad.in",
+               "feed_inp": "xquad.ip", "feed_inn": "xquad.in", "count_clk": "outfb"}
+    lines += [f"e{net}  {net}  0  {node}  0  1" for net, node in sources.items()]
+    probes = edge_probes()
+    body = oscillator_parts(corner, band, vctrl) + LOADS + "\n* copies\n" + "\n".join(lines) + f"""
+
+.ic v(lp)=0.05 v(ln)=-0.05
+
+.control
+set num_threads=1
+tran {STEP} {EDGE_STOP} 0 {STEP}
+wrdata out.txt {' '.join(probes.values())}
+.endc"""
+    folder = ngspice(corner, "noise_divider_edges", body)
+    return measure.read_columns(folder / "out.txt", list(probes))
+
+
+def stage_crossings(data):
+    """Crossing of each stage and edge: its time, slope and the voltages of
+    its held inputs and outputs there."""
+    missing = [name for name in ["time"] + list(edge_probes()) if name not in data]
+    if missing:
+        raise ValueError(f"the edge run lacks {', '.join(missing[:3])}")
+    time = data["time"]
+    steady = time > EDGE_SETTLE
+    found, anchors = {}, {}
+
+    def waveform(copy, outputs, named=False):
+        prefix = f"named.{copy}." if named else f"{copy}."
+        values = [data[prefix + node] for node in outputs]
+        return values[0] - values[1] if len(values) == 2 else values[0]
+
+    # The divide-by-16 chain runs backwards from its last rising output edge.
+    for stage, path, copy, outputs, held, edges in reversed(STAGES):
+        named = all(f"named.{copy}.{node}" in data for node in outputs)
+        value = waveform(copy, outputs)
+        level = 0.0 if len(outputs) == 2 else (value[steady].max() + value[steady].min()) / 2
+        limit = anchors.get(copy, time[-1] - EDGE_MARGIN)
+        for edge in edges:
+            times, _ = edge_slopes(time, value, level, edge)
+            when = last_before(times[times > EDGE_SETTLE], limit, f"{stage} {edge}")
+            if named:
+                reading = waveform(copy, outputs, named=True)
+                named_level = 0.0 if len(outputs) == 2 else \
+                    (reading[steady].max() + reading[steady].min()) / 2
+                named_times, named_slopes = edge_slopes(time, reading, named_level, edge)
+                slope = named_slopes[np.argmin(np.abs(named_times - when))]
+            else:
+                slope = edge_slopes(time, value, level, edge)[1][np.argmin(np.abs(times - when))]
+            voltages = {node: float(np.interp(when, time, data[f"{copy}.{node}"]))
+                        for node in dict.fromkeys(outputs + held + COPY_INPUTS[copy])}
+            found[(stage, edge)] = {"time": when, "slope": float(slope), "voltages": voltages}
+            if copy == "count":
+                anchors[copy] = when
+    bias = {name: float(np.interp(time[-1] - EDGE_MARGIN, time, data[name]))
+            for name in ("vbn_div", "vbn_buf")}
+    return found, bias
+
+
+def held_stage_deck(corner, crossings, bias, keys, currents=None):
+    """Stages at their edges in one deck, each in its own open copy of its cell
+    with its inputs held. Outputs are held by voltage sources or, given the
+    currents that those sources carried, forced by those currents."""
+    text = Path(corner.netlist).read_text()
+    order = [entry[0] for entry in STAGES]
+    inner = {copy: tuple(sorted({node for _, _, owner, outputs, held, _ in STAGES if owner == copy
+                                 for node in outputs + held if node not in ports}))
+             for copy, (_, _, ports, _, _) in COPIES.items()}
+    copies = sorted({STAGES[order.index(stage)][2] for stage, _ in keys.values()})
+    cells = [open_cell(text, COPIES[copy][0], inner[copy])[0] for copy in copies]
+
+    lines = []
+    for k, key in keys.items():
+        _, _, copy, outputs, held, _ = STAGES[order.index(key[0])]
+        cell, _, ports, loads, _ = COPIES[copy]
+        nets = [port_net(port, f"s{k}") for port in ports + inner[copy]]
+        lines.append(f"xs{k}  {' '.join(nets)}  {cell}_open")
+        lines += [f"cs{k}_{port}  s{k}_{port}  0  {load}" for port, load in loads.items()]
+        voltages = crossings[key]["voltages"]
+        inputs = tuple(node for node in COPY_INPUTS[copy] if node not in held + outputs)
+        lines += [f"vs{k}_{node}  s{k}_{node}  0  {voltages[node]:.6f}" for node in held + inputs]
+        for node in outputs:
+            if currents is None:
+                lines.append(f"vs{k}_{node}  s{k}_{node}  0  {voltages[node]:.6f}")
+            else:
+                lines.append(f"is{k}_{node}  s{k}_{node}  0  {currents[(k, node)]:.6e}")
+                lines.append(f".nodeset v(s{k}_{node})={voltages[node]:.6f}")
+    return "\n".join(cells) + f"""
+
+vdd    vdd    0      {corner.vdd}
+vbd    vbndiv 0      {bias['vbn_div']:.6f}
+vbb    vbnbuf 0      {bias['vbn_buf']:.6f}
+vnin   nin    0      dc 0 ac 1
+rnin   nin    0      1k noisy=0
+""" + "\n".join(lines)
+
+
+def held_stage_noise(corner, crossings, bias):
+    """Output voltage noise of each stage at each edge, device by device, with
+    its inputs held at the crossing and its outputs forced there by the
+    currents that charge their capacitance at that instant."""
+    order = [entry[0] for entry in STAGES]
+    keys = dict(enumerate(sorted(crossings, key=lambda key: (order.index(key[0]), key[1]))))
+    outputs = {k: STAGES[order.index(key[0])][3] for k, key in keys.items()}
+
+    # currents into the outputs held at their crossings, every stage at once
+    names = [f"i_{k}_{node}" for k, nodes in outputs.items() for node in nodes]
+    prints = []
+    for k, nodes in outputs.items():
+        for node in nodes:
+            prints += [f"let i_{k}_{node} = i(vs{k}_{node})", f'echo "i_{k}_{node} = $&i_{k}_{node}"']
+    body = held_stage_deck(corner, crossings, bias, keys) + \
+        "\n\n.control\nset num_threads=1\nop\n" + "\n".join(prints) + "\n.endc"
+    read = printed(ngspice(corner, "noise_divider_hold", body), names)
+    currents = {(k, node): read[f"i_{k}_{node}"] for k, nodes in outputs.items() for node in nodes}
+
+    # Each stage gets a deck of its own. A noise plot holds every device of
+    # its deck, and with all thirty stages in one deck each plot took 17 MB.
+    results = {}
+    for k, key in keys.items():
+        nodes = outputs[k]
+        target = f"v(s{k}_{nodes[0]}, s{k}_{nodes[1]})" if len(nodes) == 2 else f"v(s{k}_{nodes[0]})"
+        lines = ["op"]
+        lines += [f'let v_{node} = v(s{k}_{node})\necho "v_{node} = $&v_{node}"' for node in nodes]
+        lines += [f"noise {target} vnin {EDGE_OFFSETS} 1", "setplot noise1", "write stage.raw all"]
+        body = held_stage_deck(corner, crossings, bias, {k: key}, currents) + \
+            "\n\n.control\nset num_threads=1\nset filetype=ascii\n" + "\n".join(lines) + "\n.endc"
+        folder = ngspice(corner, f"noise_divider_{key[0]}_{key[1]}", body)
+        forced = printed(folder, [f"v_{node}" for node in nodes])
+        for node in nodes:
+            target_voltage = crossings[key]["voltages"][node]
+            if abs(forced[f"v_{node}"] - target_voltage) > FORCE_TOLERANCE:
+                raise ValueError(f"{key[0]} {key[1]}: {node} settled at {forced[f'v_{node}']:.4f} V, "
+                                 f"not at its crossing, {target_voltage:.4f} V")
+        vectors = read_raw(folder / "stage.raw", points=EDGE_POINTS)
+        devices = {name[len(f"xs{k}."):]: density for name, density in device_noise(vectors).items()
+                   if name.startswith(f"xs{k}.")}
+        if not devices:
+            raise ValueError(f"{key[0]} {key[1]}: no device noise at its output")
+        results[key] = (vectors["frequency"], devices)
+    return results
+
+
+def divider_noise(corner, band, vctrl):
+    """Time noise of each divider path on SPECTRUM (s^2/Hz) and the figures
+    behind it, each stage at its worse edge."""
+    with stage(corner.bench, "divider edges"):
+        crossings, bias = stage_crossings(edge_run(corner, band, vctrl))
+    with stage(corner.bench, "divider held stages"):
+        held = held_stage_noise(corner, crossings, bias)
+
+    paths = {path: np.zeros(SPECTRUM.size) for path in PATH_RATES}
+    stages = {}
+    for name, path, _, _, _, edges in STAGES:
+        spectra = {}
+        for edge in edges:
+            freqs, devices = held[(name, edge)]
+            density = sum(devices.values())
+            spectra[edge] = edge_time_noise(freqs, density, crossings[(name, edge)]["slope"],
+                                            PATH_RATES[path])
+        edge = worst_edge(spectra)
+        paths[path] += spectra[edge][0]
+        freqs, devices = held[(name, edge)]
+        loudest = max(devices, key=lambda device: np.trapezoid(devices[device], freqs))
+        stages[name] = {"edge":            edge,
+                        "sigma_fs":        float(np.sqrt(spectra[edge][1]) * 1e15),
+                        "slope_v_per_ps":  crossings[(name, edge)]["slope"] * 1e-12,
+                        "loudest":         loudest}
+    return paths, stages
+
+# ------------------------------------------------------------------------------
 # Budget
 # ------------------------------------------------------------------------------
 
 def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CARRIER / RATIO):
     """Output phase noise of each source through the locked loop, the jitter of
     each over the band, and the figures behind them. Every figure is an
-    estimate from device noise and simulated sensitivities."""
+    estimate from device noise and simulated sensitivities.
+
+    The master latch's noise reaches the I outputs as the oscillator's does,
+    because the feedback carries the same edges. The slave latch reaches the Q
+    outputs and the phase buffers reach every output outside the loop. The
+    feed buffer and the divide-by-16 reach the output as the reference does.
+    The latch figure is that of the worse output."""
     start = cpu_seconds()
     gain = linear.open_loop(freqs, impedance, icp, kvco, RATIO, reference)
     to_output, high_pass = closed_loop(gain_on_grid(freqs, gain, SPECTRUM))
@@ -749,20 +1145,31 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
         ssb[f"filter_{name}"] = vco_phase / 2 * np.abs(high_pass) ** 2
     ssb["reference"] = 10 ** (REFERENCE_FLOOR / 10) * np.abs(to_output) ** 2
 
+    # dividers and buffers, at the worse of the I and Q outputs
+    start_divider = cpu_seconds()
+    divider, stages = divider_noise(corner, band, vctrl)
+    to_phase = (2 * np.pi * CARRIER) ** 2 / 2
+    latch = {"i": divider["latch"] * to_phase * np.abs(high_pass) ** 2,
+             "q": divider["slave"] * to_phase}
+    output = worst_edge({name: (value, None) for name, value in latch.items()})
+    ssb["divider_latch"] = latch[output]
+    ssb["divider_phase_buffer"] = divider["phase"] * to_phase
+    ssb["divider_feed"] = divider["feed"] * to_phase * np.abs(to_output / RATIO) ** 2
+    cpu_divider = cpu_seconds() - start_divider
+
     shares = {
         "osc":       sum(value for name, value in ssb.items() if name.startswith("osc_")),
         "pump":      ssb["pump"],
         "filter":    ssb["filter_r1"] + ssb["filter_r3"],
         "reference": ssb["reference"],
+        "divider":   sum(value for name, value in ssb.items() if name.startswith("divider_")),
     }
     figures = {f"jitter_{name}_ps": jitter(SPECTRUM, dbc(value)) * 1e12
                for name, value in shares.items()}
     for name, value in ssb.items():
-        if name.startswith("osc_"):
+        if name.startswith(("osc_", "divider_")):
             figures[f"jitter_{name}_ps"] = jitter(SPECTRUM, dbc(value)) * 1e12
-    figures["jitter_divider_budget_ps"] = DIVIDER_BUDGET * 1e12
-    total = np.sqrt(sum(figures[f"jitter_{name}_ps"] ** 2 for name in shares)
-                    + figures["jitter_divider_budget_ps"] ** 2)
+    total = np.sqrt(sum(figures[f"jitter_{name}_ps"] ** 2 for name in shares))
 
     free_total = sum(free.values())
     figures.update({
@@ -779,6 +1186,8 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
                                                           pump_density))) * 1e12,
         "pump_rout_mohm":         rout / 1e6,
         "reset_width_ps":         width * 1e12,
+        "divider_edge_worst_fs":  max(value["sigma_fs"] for value in stages.values()),
+        "cpu_divider_s":          cpu_divider,
     })
 
     record = {
@@ -794,11 +1203,15 @@ def budget(corner, band, vctrl, kvco, freqs, impedance, icp, load, reference=CAR
         "ssb":        {name: dbc(value).tolist() for name, value in ssb.items()},
         "isf_phases": isf["phases"].tolist(),
         "isf_values": isf["values"].tolist(),
+        "dividers":   stages,
+        "divider_latch_output": output,
         "figures":    figures,
     }
     (Path(corner.folder) / "noise_budget.json").write_text(json.dumps(record, indent=1))
     print("noise budget: every jitter figure is an estimate from simulated sensitivities and "
-          "device noise; jitter_divider_budget_ps is the planned 0.1 ps, not simulated",
+          "device noise. The divider figures hold each stage at its crossing in a schematic "
+          "copy, which reads high for fast edges, take slopes from the extraction where it "
+          "names the node, add stages as powers and hold the bias lines noiseless",
           file=sys.stderr)
     figures["cpu_noise_s"] = cpu_seconds() - start
     return figures

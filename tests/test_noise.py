@@ -259,3 +259,188 @@ def test_device_noise_rejects_bad_contributions(name, value):
 def test_unknown_device_has_no_group():
     with pytest.raises(ValueError):
         noise.group_of("xquad.xdiv.xm1")
+
+# ------------------------------------------------------------------------------
+# Dividers and buffers
+# ------------------------------------------------------------------------------
+
+def ramp_train(rise=10e9, fall=25e9, low=0.2, high=1.6, period=500e-12, step=0.5e-12):
+    """Trapezoid with unequal edge slopes, in V/s, starting low."""
+    time = np.arange(0, 4 * period, step)
+    phase = time % period
+    rising = low + rise * phase
+    falling = high - fall * (phase - period / 2)
+    value = np.clip(np.where(phase < period / 2, rising, falling), low, high)
+    return time, value
+
+
+def test_edge_slopes_tell_the_edges_apart():
+    time, value = ramp_train()
+    # rising crossings of 0.9 V at 70 ps a period, falling at 250 + 28 ps
+    times, slopes = noise.edge_slopes(time, value, 0.9, "rise")
+    assert times == pytest.approx(70e-12 + 500e-12 * np.arange(4), abs=1e-15)
+    assert slopes == pytest.approx(np.full(4, 10e9), rel=1e-9)
+    times, slopes = noise.edge_slopes(time, value, 0.9, "fall")
+    assert times[0] == pytest.approx(278e-12, abs=1e-15)
+    assert slopes == pytest.approx(np.full(times.size, -25e9), rel=1e-9)
+
+
+def test_edge_slopes_reject_garbled_waveform():
+    time, value = ramp_train()
+    with pytest.raises(ValueError):
+        noise.edge_slopes(time, value[:-1], 0.9, "rise")
+    with pytest.raises(ValueError):
+        noise.edge_slopes(time, value, 0.9, "up")
+    with pytest.raises(ValueError):
+        noise.edge_slopes(time, np.where(time > 1e-9, np.nan, value), 0.9, "rise")
+
+
+def test_last_crossing_before_a_limit():
+    assert noise.last_before([1e-9, 2e-9, 3e-9], 2.5e-9, "b1") == 2e-9
+    with pytest.raises(ValueError):
+        noise.last_before([1e-9, 2e-9], 0.5e-9, "b1")
+
+
+def test_band_area_of_power_laws():
+    freqs = np.geomspace(1e3, 1e9, 61)
+    assert noise.band_area(freqs, np.full(61, 2e-15), 1e4, 1e6) == pytest.approx(2e-15 * 0.99e6)
+    assert noise.band_area(freqs, 1e-12 * 1e3 / freqs, 1e4, 1e6) == \
+        pytest.approx(1e-9 * np.log(100), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.band_area(freqs, np.full(61, 2e-15), 1e2, 1e6)
+    with pytest.raises(ValueError):
+        noise.band_area(freqs, -np.full(61, 2e-15))
+
+
+LORENTZ = np.geomspace(10e3, 100e9, 71)
+
+
+def lorentzian(white=1e-15, pole=1e9):
+    return white / (1 + (LORENTZ / pole) ** 2)
+
+
+def test_edge_time_noise_of_a_single_pole():
+    # W / (1 + (f/fp)^2) integrates to W fp pi / 2, and pi / 4 of that lies
+    # above fp. Sampled at 2e9 edges a second, the part above 1 GHz folds
+    # into 0 to 1 GHz: S_t = (W + W pi / 4) / slope^2 well below the pole.
+    spectrum, variance = noise.edge_time_noise(LORENTZ, lorentzian(), -1e10, 2e9)
+    assert variance == pytest.approx(1e-15 * 1e9 * np.pi / 2 / 1e20, rel=0.01)
+    assert spectrum[0] == pytest.approx(1e-15 * (1 + np.pi / 4) / 1e20, rel=0.01)
+    assert spectrum[-1] == pytest.approx((lorentzian()[0] / (1 + (62.5e6 / 1e9) ** 2)
+                                          + 1e-15 * np.pi / 4) / 1e20, rel=0.01)
+
+    # sampled eight times as seldom, the same fold gives a density 16 times
+    # larger, less what now stays below half the rate
+    slow = noise.edge_time_noise(LORENTZ, lorentzian(), 1e10, 125e6)[0]
+    above = 1e-15 * 1e9 * (np.pi / 2 - np.arctan(62.5e6 / 1e9))
+    assert slow[0] == pytest.approx((1e-15 + above / 62.5e6) / 1e20, rel=0.01)
+
+
+def test_edge_time_noise_rejects_short_or_garbled_spectrum():
+    with pytest.raises(ValueError):
+        noise.edge_time_noise(LORENTZ, np.full(71, 1e-15), 1e10, 2e9)
+    with pytest.raises(ValueError):
+        noise.edge_time_noise(LORENTZ[:40], lorentzian()[:40], 1e10, 2e9)
+    with pytest.raises(ValueError):
+        noise.edge_time_noise(LORENTZ, lorentzian(), 0.0, 2e9)
+    with pytest.raises(ValueError):
+        noise.edge_time_noise(LORENTZ, lorentzian(), 1e10, 100e6)
+    garbled = lorentzian()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        noise.edge_time_noise(LORENTZ, garbled, 1e10, 2e9)
+
+
+def test_worst_edge_in_both_orders():
+    louder, quieter = np.full(noise.SPECTRUM.size, 2e-34), np.full(noise.SPECTRUM.size, 1e-34)
+    assert noise.worst_edge({"rise": (louder, 0), "fall": (quieter, 0)}) == "rise"
+    assert noise.worst_edge({"rise": (quieter, 0), "fall": (louder, 0)}) == "fall"
+    with pytest.raises(ValueError):
+        noise.worst_edge({})
+
+
+CELL = """* header
+.subckt buf vdd vss in
++ out
+xm1  mid  in   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
+xm2  out  mid  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
+.ends buf
+"""
+
+
+def test_open_cell_adds_inner_nodes_to_its_ports():
+    text, ports = noise.open_cell(CELL, "buf", ("mid",))
+    assert ports == ["vdd", "vss", "in", "out", "mid"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt buf_open vdd vss in out mid"
+    assert lines[-1] == ".ends buf_open" and len(lines) == 4
+
+
+@pytest.mark.parametrize("cell, nodes", [
+    ("inv", ("mid",)),
+    ("buf", ("nowhere",)),
+    ("buf", ("out",)),
+])
+def test_open_cell_rejects_unknown_cell_or_node(cell, nodes):
+    with pytest.raises(ValueError):
+        noise.open_cell(CELL, cell, nodes)
+
+
+def test_open_cell_needs_its_end():
+    with pytest.raises(ValueError):
+        noise.open_cell(CELL.replace(".ends buf\n", ""), "buf", ("mid",))
+
+
+def edge_record(named_rise=20e9):
+    """Every probe of the edge run as the trapezoid, each node a little later
+    than the one before it; differential pairs as complements, and the
+    extracted vectors with a steeper rising edge."""
+    _, base = ramp_train(step=1e-12)
+    time = np.arange(0, noise.EDGE_STOP, 1e-12)
+    data = {"time": time}
+    for k, (name, _) in enumerate(noise.edge_probes().items()):
+        shifted = np.interp((time - 7e-12 * k) % 500e-12, np.arange(base.size) * 1e-12, base)
+        data[name] = 1.8 - shifted if name.endswith((".in", ".qn", ".inn")) else shifted
+    rise = named_rise * ((time % 500e-12))
+    data["named.phase.out"] = np.clip(np.where(time % 500e-12 < 250e-12, 0.2 + rise,
+                                               1.6 - 25e9 * (time % 500e-12 - 250e-12)), 0.2, 1.6)
+    return data
+
+
+def test_stage_crossings_follow_the_count_chain_back():
+    data = edge_record()
+    found, bias = noise.stage_crossings(data)
+    time = data["time"]
+
+    # the rising fb edge, then each stage's last edge before the next one's
+    limit = time[-1] - noise.EDGE_MARGIN
+    for name in ("out", "o5", "q4", "b4", "q3", "b3", "q2", "b2", "q1", "b1"):
+        stage = f"count_{name}"
+        edge = next(entry[5][0] for entry in noise.STAGES if entry[0] == stage)
+        value = data[f"count.{name}"]
+        times = noise.measure.crossings(time, value, 0.9, edge)
+        expected = times[times < limit][-1]
+        assert found[(stage, edge)]["time"] == pytest.approx(expected, abs=1e-15)
+        limit = expected
+
+    # named slope from the extracted vector, held inputs interpolated
+    driver = found[("phase_driver", "rise")]
+    assert driver["slope"] == pytest.approx(20e9, rel=1e-6)
+    assert found[("phase_driver", "fall")]["slope"] == pytest.approx(-25e9, rel=1e-6)
+    assert found[("phase_slicer", "rise")]["slope"] == pytest.approx(10e9, rel=1e-6)
+    assert driver["voltages"]["za"] == pytest.approx(
+        np.interp(driver["time"], time, data["phase.za"]), abs=1e-9)
+    master = found[("latch_master", "rise")]
+    assert master["voltages"]["ip"] == pytest.approx(master["voltages"]["in"], abs=1e-3)
+    assert set(bias) == {"vbn_div", "vbn_buf"}
+
+
+def test_stage_crossings_reject_missing_or_flat_probe():
+    data = edge_record()
+    del data["count.o5"]
+    with pytest.raises(ValueError):
+        noise.stage_crossings(data)
+    data = edge_record()
+    data["count.q3"] = np.full(data["time"].size, 0.9)
+    with pytest.raises(ValueError):
+        noise.stage_crossings(data)

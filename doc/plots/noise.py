@@ -20,6 +20,7 @@ CURVES = (
     ("R1",         "filter_r1", "C2"),
     ("R3",         "filter_r3", "C4"),
     ("reference",  "reference", "C3"),
+    ("dividers",   "divider_",  "C5"),
 )
 
 
