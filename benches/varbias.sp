@@ -11,18 +11,19 @@ ducq4 oscillator bias lines settling under hold and at release
 .options method=trap
 
 * supply ramp and hold
-* hold is asserted through the ramp, as from reset, and released at 4 us,
-* after the sequencer's settle wait of 3.43 us at the fastest reference.
+* hold is asserted through the ramp, as from reset. The sequencer's settle
+* wait is 3.43 us at the fastest reference.
 vdd     vdd     0       pwl(0 0 10n 0 60n {vdd})
-vhold   hold    0       pwl(0 0 10n 0 60n {vdd} 4u {vdd} 4.0001u 0)
+vhold   hold    0       pwl(0 0 10n 0 60n {vdd})
 
 * bias and its pump load
 xbias   vdd     0       vbp_vco  vbn_div  vbn_buf  vvar  vmid  icp  ducq4_bias
 xcp     icp     icp     0        0        sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * oscillator at vmid in band 1000
-* The tank is started symmetric and stays balanced, so the run resolves the
-* bias lines and not 4 GHz cycles.
+* 20 Ohm across the tank keeps it from starting in the settling run, so that
+* the run resolves the bias lines and not 4 GHz cycles. The release run takes
+* it away and starts the tank with a kick.
 vctrl   vctrl   0       pwl(0 0 10n 0 60n {vdd/2})
 vb0     band0   0       0
 vb1     band1   0       0
@@ -30,11 +31,15 @@ vb2     band2   0       0
 vb3     band3   0       pwl(0 0 10n 0 60n {vdd})
 xvco    vdd     0       vctrl  vvar  band0  band1  band2  band3  lp  ln  vbp_vco  hold  ducq4_vco
 xcoil   lp      ln      0      ducq4_coil
+rquiet  lp      ln      20
+ikick   ln      lp      pwl(0 0 1n 0)
 
 .control
 set num_threads=1
 
-tran 1n 4.5u 0 1n
+tran 1n 4u 0 1n
+meas tran final_supply find v(vdd) at=3.95u
+meas tran final_control find v(vctrl) at=3.95u
 
 * settling from the start of the ramp, to 5 mV and to 1 mV of the value
 * just before release
@@ -86,18 +91,33 @@ let settle_1mv_high_tap_ns = (late1 - 10n) * 1e9
 echo "settle_5mv_high_tap_ns = $&settle_5mv_high_tap_ns"
 echo "settle_1mv_high_tap_ns = $&settle_1mv_high_tap_ns"
 
-* step at release, 400 ns on
-meas tran after_tail_gate find v(xvco.vbp_f) at=4.4u
-let release_tail_gate_uv = (after_tail_gate - final_tail_gate) * 1e6
+* release from the settled state
+* The tank runs and hold falls at 20 ns. The step is each filtered line's
+* offset from its source 100 ns after release less its offset just before, at
+* 1 ps steps, because at the benches' 5 ps the trap rule's charge error drifts
+* a 2 MOhm line by about 10 mV/us.
+alter rquiet = 1e12
+alter @ikick[pwl] = [ 0 0 1n 0 1.003n 5m 1.006n 0 ]
+alter @vdd[pwl] = [ 0 $&final_supply 1 $&final_supply ]
+alter @vhold[pwl] = [ 0 $&final_supply 20n $&final_supply 20.1n 0 ]
+alter @vctrl[pwl] = [ 0 $&final_control 1 $&final_control ]
+alter @vb3[pwl] = [ 0 $&final_supply 1 $&final_supply ]
+tran 1p 125n 0 1p
+meas tran before_tail_gate find v(xvco.vbp_f,vbp_vco) at=19n
+meas tran after_tail_gate find v(xvco.vbp_f,vbp_vco) at=120n
+let release_tail_gate_uv = (after_tail_gate - before_tail_gate) * 1e6
 echo "release_step_tail_gate_uv = $&release_tail_gate_uv"
-meas tran after_vvar_filtered find v(xvco.vvar_f) at=4.4u
-let release_vvar_filtered_uv = (after_vvar_filtered - final_vvar_filtered) * 1e6
+meas tran before_vvar_filtered find v(xvco.vvar_f,vvar) at=19n
+meas tran after_vvar_filtered find v(xvco.vvar_f,vvar) at=120n
+let release_vvar_filtered_uv = (after_vvar_filtered - before_vvar_filtered) * 1e6
 echo "release_step_vvar_filtered_uv = $&release_vvar_filtered_uv"
-meas tran after_low_tap find v(xvco.vlo_f) at=4.4u
-let release_low_tap_uv = (after_low_tap - final_low_tap) * 1e6
+meas tran before_low_tap find v(xvco.vlo_f,xvco.vvar_lo) at=19n
+meas tran after_low_tap find v(xvco.vlo_f,xvco.vvar_lo) at=120n
+let release_low_tap_uv = (after_low_tap - before_low_tap) * 1e6
 echo "release_step_low_tap_uv = $&release_low_tap_uv"
-meas tran after_high_tap find v(xvco.vhi_f) at=4.4u
-let release_high_tap_uv = (after_high_tap - final_high_tap) * 1e6
+meas tran before_high_tap find v(xvco.vhi_f,xvco.vvar_hi) at=19n
+meas tran after_high_tap find v(xvco.vhi_f,xvco.vvar_hi) at=120n
+let release_high_tap_uv = (after_high_tap - before_high_tap) * 1e6
 echo "release_step_high_tap_uv = $&release_high_tap_uv"
 .endc
 

@@ -22,7 +22,7 @@ xmpn    ln      lp      tail    vdd     sky130_fd_pr__pfet_01v8     w=240    l=0
 * small share, 10 uA at tt. The low tap takes 40 uA into a quarter of the
 * first design's 84 kOhm, so that behind its filter's 3 pF it settles within
 * the start-up wait at slow.
-xmilo   vvar_lo vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=6.4    l=0.5   nf=4   ad=1.86    as=1.86    pd=15.12    ps=15.12
+xmilo   vvar_lo vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78     m=4
 xrlot   vdd     vvar_lo vss             sky130_fd_pr__res_high_po   w=0.69   l=84.24
 xrlob   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=27.09
 xmihi   vvar_hi vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78
