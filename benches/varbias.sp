@@ -92,10 +92,10 @@ echo "settle_5mv_high_tap_ns = $&settle_5mv_high_tap_ns"
 echo "settle_1mv_high_tap_ns = $&settle_1mv_high_tap_ns"
 
 * release from the settled state
-* The tank runs and hold falls at 20 ns. The step is each filtered line's
-* offset from its source 100 ns after release less its offset just before, at
-* 1 ps steps, because at the benches' 5 ps the trap rule's charge error drifts
-* a 2 MOhm line by about 10 mV/us.
+* The tank runs and hold falls at 20 ns. The step is each filtered line's mean
+* offset from its source 80 to 100 ns after release less its mean offset over
+* the 5 ns before. The run takes 1 ps steps, because at the benches' 5 ps the
+* trap rule's charge error drifts a 2 MOhm line by about 10 mV/us.
 alter rquiet = 1e12
 alter @ikick[pwl] = [ 0 0 1n 0 1.003n 5m 1.006n 0 ]
 alter @vdd[pwl] = [ 0 $&final_supply 1 $&final_supply ]
@@ -103,20 +103,24 @@ alter @vhold[pwl] = [ 0 $&final_supply 20n $&final_supply 20.1n 0 ]
 alter @vctrl[pwl] = [ 0 $&final_control 1 $&final_control ]
 alter @vb3[pwl] = [ 0 $&final_supply 1 $&final_supply ]
 tran 1p 125n 0 1p
-meas tran before_tail_gate find v(xvco.vbp_f,vbp_vco) at=19n
-meas tran after_tail_gate find v(xvco.vbp_f,vbp_vco) at=120n
+let offset_tail_gate = v(xvco.vbp_f) - v(vbp_vco)
+meas tran before_tail_gate avg offset_tail_gate from=15n to=19.9n
+meas tran after_tail_gate avg offset_tail_gate from=100n to=120n
 let release_tail_gate_uv = (after_tail_gate - before_tail_gate) * 1e6
 echo "release_step_tail_gate_uv = $&release_tail_gate_uv"
-meas tran before_vvar_filtered find v(xvco.vvar_f,vvar) at=19n
-meas tran after_vvar_filtered find v(xvco.vvar_f,vvar) at=120n
+let offset_vvar_filtered = v(xvco.vvar_f) - v(vvar)
+meas tran before_vvar_filtered avg offset_vvar_filtered from=15n to=19.9n
+meas tran after_vvar_filtered avg offset_vvar_filtered from=100n to=120n
 let release_vvar_filtered_uv = (after_vvar_filtered - before_vvar_filtered) * 1e6
 echo "release_step_vvar_filtered_uv = $&release_vvar_filtered_uv"
-meas tran before_low_tap find v(xvco.vlo_f,xvco.vvar_lo) at=19n
-meas tran after_low_tap find v(xvco.vlo_f,xvco.vvar_lo) at=120n
+let offset_low_tap = v(xvco.vlo_f) - v(xvco.vvar_lo)
+meas tran before_low_tap avg offset_low_tap from=15n to=19.9n
+meas tran after_low_tap avg offset_low_tap from=100n to=120n
 let release_low_tap_uv = (after_low_tap - before_low_tap) * 1e6
 echo "release_step_low_tap_uv = $&release_low_tap_uv"
-meas tran before_high_tap find v(xvco.vhi_f,xvco.vvar_hi) at=19n
-meas tran after_high_tap find v(xvco.vhi_f,xvco.vvar_hi) at=120n
+let offset_high_tap = v(xvco.vhi_f) - v(xvco.vvar_hi)
+meas tran before_high_tap avg offset_high_tap from=15n to=19.9n
+meas tran after_high_tap avg offset_high_tap from=100n to=120n
 let release_high_tap_uv = (after_high_tap - before_high_tap) * 1e6
 echo "release_step_high_tap_uv = $&release_high_tap_uv"
 .endc

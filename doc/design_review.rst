@@ -7,7 +7,8 @@ cases by hand. A second reading of the plan added three cases, and a review of t
 entries 14 to 24. Entry 25 came from new cases of the logic bench, and entries 26 and 27 from the
 block benches at the crossings of the specification's ranges. Entries 28 to 39 come from a review
 of the second release, entry 40 from its short transistor runs, and entries 41 to 49 from a fourth
-reading of the third release's quadrature path. The table below keeps each fault with
+reading of the third release's quadrature path, and entries 50 to 53 from a review of the
+oscillator's bias filters. The table below keeps each fault with
 its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where
 the part that carries the fix is not built yet, the entry says so and the case stands in
 signoff/pending.
@@ -526,3 +527,48 @@ take in the budget note.
      - The coupling is set first, the duty means are measured at four corners on that design, and only
        then is the way to hold them chosen.
      - bench divider, row duty_high at slow and slow_cold
+
+Review of the oscillator's bias filters
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - With hold low, the trap rule's charge error at the benches' 5 ps step feeds about 40 nA into
+       each filtered varactor line at tt, which the 2 MOhm filter turns into a drift of 12.3 mV/us
+       on vvar's line and 9.5 mV/us on the low tap (1.4 and 1.0 mV/us at 2 ps). The drift is
+       numerical, since no dc path reaches those nodes, but it moves the oscillator by about
+       -4 MHz/us in a long transistor run.
+     - moderate
+     - The benches keep their step. Bench loop's short transistor runs last about 100 ns, a drift
+       of about 1 mV. The release is measured at 1 ps, and the whole transistor loop outside CI
+       states the drift (doc/notes/varbias_trap_charge_drift.md).
+     - block bench varbias (release at 1 ps); bench loop, row agreement
+   * - 51
+     - Bench varbias's tank started by itself at about 1.8 us, so its release step recorded the
+       tank's start-up and read 1.8 mV in one run and 5.1 mV in a rerun.
+     - minor
+     - The settling run holds the tank quiet with 20 Ohm across it, and the release run starts
+       from the settled state with the tank kicked, at 1 ps steps, and takes mean offsets.
+     - block bench varbias at tt, slow and fast; doc/crossings.md
+   * - 52
+     - The quartered vvar and low-tap sources, written as one device of four fingers (nf=4), moved
+       vvar by +6.4 mV at tt and +42.7 mV at ss, 125 C, and its slope from 1.17 to 1.49 mV/K,
+       about -10 MHz at 125 C.
+     - minor
+     - Each share is written as four devices of the first design's size (m=4), which keeps vvar
+       and the low tap within 1 mV of the first design from -40 to 125 C.
+     - operating points at -40, 27 and 125 C; bench bandhold, row band_hold
+   * - 53
+     - The larger shares draw 0.18 mW more at tt, which brings the loop to about 33.99 mW against
+       the 34 mW that the plan allows it.
+     - minor
+     - Measured by bench loop in CI against the specification's 36 mW.
+     - bench loop, row power
