@@ -10,9 +10,9 @@ Each block's shortest bench was run once at each crossing of the specification's
 | div16 | schematic | the working tree after commit 975c9ad | build/crossings/runs/div16.* |
 | group | extracted group, schematic oscillator and bias | the working tree after commit 975c9ad | build/crossings/runs/group.* |
 | cp | schematic | the working tree after commit 975c9ad | build/crossings/runs/cp.* |
-| bias | schematic | the working tree after commit 5059300 | build/crossings/runs/bias.* |
+| bias | schematic | the working tree after commit 1c41b77 | build/crossings/runs/bias.* |
 | hold | schematic | the working tree after commit 975c9ad | build/crossings/runs/hold.* |
-| varbias | schematic | the working tree after commit 763ec15 | build/crossings/runs/varbias.* |
+| varbias | schematic | the working tree after commit 1c41b77 | build/crossings/runs/varbias.* |
 | osc | schematic oscillator and bias, extracted group | the working tree after commit 975c9ad | build/crossings/runs/osc.* |
 
 ## 2 Figures
@@ -36,10 +36,10 @@ The table below gives each figure against the bound that shows the block working
 | bias | settle_ns | at most 500 | 219 met | 164 met | 166.6 met | 189.3 met |
 | hold | settle_4mv_lo_ns | at most 2642 | 2060 met | 1122 met | 1750 met | 1145 met |
 | hold | settle_4mv_hi_ns | at most 2642 | 2607 met | 1126 met | 1771 met | 1154 met |
-| varbias | settle_5mv_tail_gate_ns | at most 2642 | 277.1 met | 177.9 met | 265.4 met | 198.7 met |
-| varbias | settle_5mv_vvar_filtered_ns | at most 2642 | 744.1 met | 1663 met | 600.4 met | 1250 met |
-| varbias | settle_5mv_low_tap_ns | at most 2642 | 569.1 met | 364.9 met | 510.4 met | 423.7 met |
-| varbias | settle_5mv_high_tap_ns | at most 2642 | 992.1 met | 550.9 met | 977.4 met | 555.7 met |
+| varbias | settle_5mv_tail_gate_ns | at most 2642 | 278.3 met | 180.7 met | 264.6 met | 198.4 met |
+| varbias | settle_5mv_vvar_filtered_ns | at most 2642 | 733.3 met | 423.7 met | 600.6 met | 427.4 met |
+| varbias | settle_5mv_low_tap_ns | at most 2642 | 558.3 met | 364.7 met | 509.6 met | 421.4 met |
+| varbias | settle_5mv_high_tap_ns | at most 2642 | 991.3 met | 546.7 met | 977.6 met | 553.4 met |
 | osc | f_low_ghz | at most 3.9 | 3.347 met | 3.666 met | 3.345 met | 3.67 met |
 | osc | f_high_ghz | at least 4.1 | 4.519 met | 4.647 met | 4.501 met | 4.614 met |
 | osc | overlap_pct | at least 30 | 84.45 met | 83 met | 82.15 met | 82.9 met |
