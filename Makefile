@@ -24,20 +24,23 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# drawn group, leaves first, and its netlist for simulation, under build/layout
+# drawn blocks, subcells first, and their netlists for simulation, under build/layout
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES  := ducq4_div2 ducq4_phbuf ducq4_fbbuf
+LEAVES  := ducq4_div2 ducq4_phbuf ducq4_fbbuf ducq4_vco_bank ducq4_vco_bias
+DRAWN   := ducq4_quad ducq4_vco
 
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	@for cell in $(LEAVES) ducq4_quad; do \
+	@for cell in $(LEAVES) $(DRAWN); do \
 	  echo "== magic layout/$$cell.tcl"; \
 	  (cd build/layout && $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) || exit 1; \
 	  test -s build/layout/$$cell.mag || { echo "no $$cell.mag, see build/layout/$$cell.log"; exit 1; }; \
 	done
-	@echo "== magic layout/ducq4_extract.tcl"
-	@(cd build/layout && $(MAGIC) ../../layout/ducq4_extract.tcl < /dev/null > ducq4_extract.log 2>&1)
-	@grep -q "^X" build/layout/ducq4_quad_sim.spice || { echo "no group netlist, see build/layout/ducq4_extract.log"; exit 1; }
+	@for cell in $(DRAWN); do \
+	  echo "== magic layout/ducq4_extract.tcl $$cell"; \
+	  (cd build/layout && CELL=$$cell $(MAGIC) ../../layout/ducq4_extract.tcl < /dev/null > $${cell}_extract.log 2>&1); \
+	  grep -q "^X" build/layout/$${cell}_sim.spice || { echo "no $$cell netlist, see build/layout/$${cell}_extract.log"; exit 1; }; \
+	done
 
 # command bench with its stages shown
 # signoff sim shows a command bench's output only when the bench ends, so the

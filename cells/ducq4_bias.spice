@@ -58,12 +58,14 @@ xrm2    vmid        vss         vss              sky130_fd_pr__res_high_po   w=2
 xcm     vmid        vss                          sky130_fd_pr__cap_mim_m3_1  w=30    l=30
 
 * varactor gate bias
-* A divider of vdd with 10 uA of the constant-gm current fed into it. The
+* A divider of vdd with 40 uA of the constant-gm current fed into it. The
 * current rises with temperature and lifts vvar by about 1.4 mV/K, which
-* holds the varactors' C-V step in place in vctrl.
-xmpvv   vvar        pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5   nf=1  ad=0.46  as=0.46  pd=3.78   ps=3.78
-xrv1    vdd         vvar        vss              sky130_fd_pr__res_high_po   w=0.69  l=301.29
-xrv2    vvar        vss         vss              sky130_fd_pr__res_high_po   w=0.69  l=162.09
+* holds the varactors' C-V step in place in vctrl. The oscillator filters
+* this line behind 3 pF, so its source is a quarter of the first design's
+* 50 kOhm to settle within the start-up wait.
+xmpvv   vvar        pbias       vdd         vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5   nf=1  ad=0.46  as=0.46  pd=3.78   ps=3.78   m=4
+xrv1    vdd         vvar        vss              sky130_fd_pr__res_high_po   w=0.69  l=74.49
+xrv2    vvar        vss         vss              sky130_fd_pr__res_high_po   w=0.69  l=39.69
 xcv     vvar        vss                          sky130_fd_pr__cap_mim_m3_1  w=20    l=20
 
 * reference amplifier

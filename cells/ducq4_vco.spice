@@ -19,10 +19,12 @@ xmpn    ln      lp      tail    vdd     sky130_fd_pr__pfet_01v8     w=240    l=0
 * fed into it. That current rises with temperature and lifts the low tap by
 * about 1.2 mV/K, which holds the varactors' C-V step in place in vctrl. The
 * high tap at 1.53 V leaves its source too little headroom for more than a
-* small share. Each source takes 10 uA at tt.
-xmilo   vvar_lo vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78
-xrlot   vdd     vvar_lo vss             sky130_fd_pr__res_high_po   w=0.69   l=340.3
-xrlob   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=111.71
+* small share, 10 uA at tt. The low tap takes 40 uA into a quarter of the
+* first design's 84 kOhm, so that behind its filter's 3 pF it settles within
+* the start-up wait at slow.
+xmilo   vvar_lo vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78     m=4
+xrlot   vdd     vvar_lo vss             sky130_fd_pr__res_high_po   w=0.69   l=84.24
+xrlob   vvar_lo vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=27.09
 xmihi   vvar_hi vbp_vco vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.6    l=0.5   nf=1   ad=0.46    as=0.46    pd=3.78     ps=3.78
 xrhit   vdd     vvar_hi vss             sky130_fd_pr__res_high_po   w=0.69   l=56.27
 xrhib   vvar_hi vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=161.27
@@ -46,18 +48,20 @@ xcflo   vlo_f   vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=3
 xcfhi   vhi_f   vss                     sky130_fd_pr__cap_mim_m3_1  w=38.73  l=38.73
 
 * filter bypass
-* Transmission gates, since the lines sit from 0.85 to 1.45 V where at ss and
-* -40 C one device alone is nearly off. The lvt nfet carries the low tap.
+* Transmission gates of low-threshold devices, since the lines sit from 0.85
+* to 1.45 V, where at ss and -40 C the standard devices' thresholds with body
+* effect leave vvar's gate nearly off. With standard pfets vvar's filtered line
+* took 2.7 us to settle there.
 xmhn    holdb   hold    vss     vss     sky130_fd_pr__nfet_01v8     w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
 xmhp    holdb   hold    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbtn   vbp_vco hold    vbp_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmbtp   vbp_vco holdb   vbp_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbtp   vbp_vco holdb   vbp_f   vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbmn   vvar    hold    vvar_f  vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmbmp   vvar    holdb   vvar_f  vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbmp   vvar    holdb   vvar_f  vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbln   vvar_lo hold    vlo_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmblp   vvar_lo holdb   vlo_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmblp   vvar_lo holdb   vlo_f   vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 xmbhn   vvar_hi hold    vhi_f   vss     sky130_fd_pr__nfet_01v8_lvt w=1      l=0.15  nf=1   ad=0.29    as=0.29    pd=2.58     ps=2.58
-xmbhp   vvar_hi holdb   vhi_f   vdd     sky130_fd_pr__pfet_01v8     w=2      l=0.15  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
+xmbhp   vvar_hi holdb   vhi_f   vdd     sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35  nf=1   ad=0.58    as=0.58    pd=4.58     ps=4.58
 
 * varactors
 * Three groups a side, with gates near 0.90, 1.17 and 1.53 V at 1.8 V, put
@@ -93,11 +97,6 @@ xmvnh   vctrl   gn_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0
 * fixed tank capacitance
 * Centres code 1000 at 4.0 GHz at vmid with the divider as load.
 xcfix   lp      ln                      sky130_fd_pr__cap_mim_m3_1  w=11.9   l=11.9
-
-* tank wiring
-* Estimated wire loads of 15 fF a side.
-xcwp    lp      vss                     sky130_fd_pr__cap_mim_m3_1  w=2.59   l=2.59
-xcwn    ln      vss                     sky130_fd_pr__cap_mim_m3_1  w=2.59   l=2.59
 
 * band bank
 * The unit is 63 fF a side for a step of about 60 MHz at 4 GHz. An open switch

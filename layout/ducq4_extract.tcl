@@ -1,17 +1,23 @@
 # ==============================================================================
-# ducq4_extract.tcl        group netlist for simulation, fingers merged
+# ducq4_extract.tcl        drawn block netlist for simulation, fingers merged
 # ==============================================================================
 
-# The group's fingers are drawn one by one, so a plain extraction holds about
-# 380 transistors and slows the closed loop several times over the schematic.
+# The fingers are drawn one by one, so a plain extraction of the divider group
+# holds about 380 transistors and slows the closed loop several times over the
+# schematic.
 # Fingers in parallel are merged into one device with m, and mult carries the
 # count into the kit's mismatch formula, so a merged device keeps the sigma of
 # its fingers averaged. Dummies with every terminal on one net are dropped.
 
-load ducq4_quad
+# The block comes from the environment (make layout sets it), for example
+# CELL=ducq4_vco, and is written to build/layout/CELL_sim.spice.
+if {![info exists env(CELL)]} {error "ducq4_extract: set CELL to the block to extract"}
+set cell $env(CELL)
+
+load $cell
 select top cell
-flatten ducq4_quad_flat
-load ducq4_quad_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 extract do local
@@ -21,9 +27,9 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o ducq4_quad_fingers.spice
+ext2spice -o ${cell}_fingers.spice
 ext2spice merge conservative
-ext2spice -o ducq4_quad_flat.spice
+ext2spice -o ${cell}_flat.spice
 
 proc spice_lines {path} {
     set source [open $path r]
@@ -60,7 +66,7 @@ proc parallel_key {fields values} {
 # shared strip, so a net's junction depended on which finger was kept, and
 # mirror nets such as tm and ts parted by 7 um2. A merged device takes instead
 # its fingers' sums on each net from the unmerged netlist, spread over m.
-foreach line [spice_lines ducq4_quad_fingers.spice] {
+foreach line [spice_lines ${cell}_fingers.spice] {
     set fields [regexp -all -inline {\S+} $line]
     if {![is_transistor $fields]} continue
     set values [parameters $fields]
@@ -75,19 +81,19 @@ foreach line [spice_lines ducq4_quad_fingers.spice] {
     }
 }
 
-# netlist as the group
-set lines [spice_lines ducq4_quad_flat.spice]
+# netlist as the block
+set lines [spice_lines ${cell}_flat.spice]
 
 # A transistor line that ext2spice wrapped would lose its m or leave a
 # dropped dummy's tail behind, so it stops the script.
-set sink [open ducq4_quad_sim.spice w]
-puts $sink "* ducq4_quad, extracted from build/layout by layout/ducq4_extract.tcl"
+set sink [open ${cell}_sim.spice w]
+puts $sink "* $cell, extracted from build/layout by layout/ducq4_extract.tcl"
 set transistor 0
 foreach line $lines {
     if {$transistor && [string match +* $line]} {
         error "ducq4_extract: a transistor line continues: $line"
     }
-    set line [string map {ducq4_quad_flat ducq4_quad} $line]
+    set line [string map [list ${cell}_flat $cell] $line]
     set fields [regexp -all -inline {\S+} $line]
     set transistor [is_transistor $fields]
     if {$transistor} {

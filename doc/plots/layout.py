@@ -1,11 +1,11 @@
 # ==============================================================================
-# layout.py        picture of the drawn group
+# layout.py        picture of a drawn block
 # ==============================================================================
-# Writes layout_quad.png from build/layout (make layout first). Magic writes
-# the group's GDS under build/plots, and KLayout draws it with the kit's
-# layer colours. The PNG in this folder is made by this script.
+# Writes the block's PNG in this folder from build/layout (make layout first).
+# Magic writes the block's GDS under build/plots, and KLayout draws it with the
+# kit's layer colours. The PNGs in this folder are made by this script.
 #
-#   $PYTHON_EXE doc/plots/layout.py
+#   $PYTHON_EXE doc/plots/layout.py [ducq4_quad | ducq4_vco]
 
 import os
 import subprocess
@@ -19,14 +19,20 @@ LAYOUT = ROOT / "build" / "layout"
 OUT    = ROOT / "build" / "plots"
 KIT    = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
 
+# cell: picture, width and height in pixels
+PICTURES = {
+    "ducq4_quad": ("layout_quad.png", 1000, 460),
+    "ducq4_vco":  ("vco_layout.png",   640, 620),
+}
 
-def write_gds():
-    if not (LAYOUT / "ducq4_quad.mag").exists():
-        sys.exit("layout: build/layout/ducq4_quad.mag is missing, run make layout")
+
+def write_gds(cell):
+    if not (LAYOUT / f"{cell}.mag").exists():
+        sys.exit(f"layout: build/layout/{cell}.mag is missing, run make layout")
     OUT.mkdir(parents=True, exist_ok=True)
-    gds = OUT / "ducq4_quad.gds"
+    gds = OUT / f"{cell}.gds"
     script = OUT / "gds.tcl"
-    script.write_text(f"load ducq4_quad\ngds write {gds}\nquit -noprompt\n")
+    script.write_text(f"load {cell}\ngds write {gds}\nquit -noprompt\n")
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                     str(KIT / "magic" / "sky130A.magicrc"), str(script)],
                    cwd=LAYOUT, stdin=subprocess.DEVNULL, capture_output=True, check=True)
@@ -36,12 +42,16 @@ def write_gds():
 
 
 def main():
+    cell = sys.argv[1] if len(sys.argv) > 1 else "ducq4_quad"
+    if cell not in PICTURES:
+        sys.exit(f"layout: no picture for {cell}, one of {', '.join(PICTURES)}")
+    name, width, height = PICTURES[cell]
     view = lay.LayoutView()
-    view.load_layout(str(write_gds()), True)
+    view.load_layout(str(write_gds(cell)), True)
     view.load_layer_props(str(KIT / "klayout" / "tech" / "sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(Path(__file__).resolve().parent / "layout_quad.png"), 1000, 460)
+    view.save_image(str(Path(__file__).resolve().parent / name), width, height)
 
 
 if __name__ == "__main__":

@@ -77,7 +77,7 @@ Pass the tests, which run the measurement tests, draw the divider group (`make l
 make test
 ```
 
-`make osc`, `make model`, `make bandhold` and `make divider` (30 mismatch samples) run a bench at one corner, and `make noise` runs the noise budget at tt. `make budget` moves every transistor of the drawn group's extraction by one sigma of the kit's mismatch in turn and prints the phase spacing's and duty cycle's sensitivities summed stage by stage, with each stage's power, at one corner (about 10 minutes on four workers). `make logic` runs the logic bench and reset test, `make flow` takes the logic through the stock OpenROAD flow (under $FLOW_HOME, with its own work folder) and times it, and `make sweeps` runs osc, loop and the whole transistor loop at all three corners. Any other bench of signoff/ducq4.toml runs with `signoff sim signoff/ducq4.toml BENCH --corner CORNER` (pfdcp, power). `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group with Magic and writes its netlist for simulation under build/layout, and the bench targets draw it first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from it.
+`make osc`, `make model`, `make bandhold` and `make divider` (30 mismatch samples) run a bench at one corner, and `make noise` runs the noise budget at tt. `make budget` moves every transistor of the drawn group's extraction by one sigma of the kit's mismatch in turn and prints the phase spacing's and duty cycle's sensitivities summed stage by stage, with each stage's power, at one corner (about 10 minutes on four workers). `make logic` runs the logic bench and reset test, `make flow` takes the logic through the stock OpenROAD flow (under $FLOW_HOME, with its own work folder) and times it, and `make sweeps` runs osc, loop and the whole transistor loop at all three corners. Any other bench of signoff/ducq4.toml runs with `signoff sim signoff/ducq4.toml BENCH --corner CORNER` (pfdcp, power). `make blocks` runs each block's own bench, the drift bench and the loop ladder (blocks closed one group at a time on transistors, with the oscillator and dividers behavioural) at one corner, and `make crossings` runs each block's bench at the four crossings of the ranges and writes doc/crossings.md. `make model-build` builds the model's Verilog-A oscillator and the logic's d_cosim library under build/model. `make layout` draws the divider group and the oscillator with Magic and writes their netlists for simulation under build/layout, and the bench targets draw them first. `$PYTHON_EXE doc/plots/layout.py` redraws doc/plots/layout_quad.png from them, and `$PYTHON_EXE doc/plots/layout.py ducq4_vco` draws doc/plots/vco_layout.png.
 
 ## 4 Sign-off
 
