@@ -98,11 +98,6 @@ xmvnh   vctrl   gn_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0
 * Centres code 1000 at 4.0 GHz at vmid with the divider as load.
 xcfix   lp      ln                      sky130_fd_pr__cap_mim_m3_1  w=11.9   l=11.9
 
-* tank wiring
-* Estimated wire loads of 15 fF a side.
-xcwp    lp      vss                     sky130_fd_pr__cap_mim_m3_1  w=2.59   l=2.59
-xcwn    ln      vss                     sky130_fd_pr__cap_mim_m3_1  w=2.59   l=2.59
-
 * band bank
 * The unit is 63 fF a side for a step of about 60 MHz at 4 GHz. An open switch
 * holds its nodes at vdd through 10 kOhm and a closed one at vss, so no drain
