@@ -357,7 +357,7 @@ def with_band(state, band, vdd):
     """
     result = dict(state)
     for node in state:
-        match = re.fullmatch(r"xvco\.(?:bandb|sbp|sbn)(\d)|xvco\.xrb(\d)[pn]\.rb", node)
+        match = re.fullmatch(r"xvco\.(?:\w+\.)?(?:bandb|sbp|sbn)(\d)|xvco\.xrb(\d)[pn]\.rb", node)
         if match:
             bit = int(match[1] or match[2])
             result[node] = 0.0 if (band >> bit) & 1 else vdd

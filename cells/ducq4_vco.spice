@@ -38,6 +38,8 @@ xrhib   vvar_hi vss     vss             sky130_fd_pr__res_high_po   w=0.69   l=1
 * The filters would take about 40 us to settle, so hold shorts each resistor:
 * the lines then settle with their sources in the start-up wait, and the
 * filters take over as the loop closes with no step, since no dc current flows.
+* Each resistor is drawn as 50 segments in series, which LVS merges; their
+* contact heads make it about 2.4% more than written here.
 xrtg    vbp_vco vbp_f   vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
 xrfm    vvar    vvar_f  vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
 xrflo   vvar_lo vlo_f   vss             sky130_fd_pr__res_high_po   w=0.35   l=2006
@@ -95,8 +97,9 @@ xmvnm   vctrl   gn_mid  vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=80     l=0
 xmvnh   vctrl   gn_hi   vctrl   vctrl   sky130_fd_pr__pfet_01v8     w=90     l=0.5   nf=18  ad=26.1    as=26.1    pd=190.44   ps=190.44
 
 * fixed tank capacitance
-* Centres code 1000 at 4.0 GHz at vmid with the divider as load.
-xcfix   lp      ln                      sky130_fd_pr__cap_mim_m3_1  w=11.9   l=11.9
+* Centres code 1000 near 4.0 GHz at vmid with the divider as load, on the
+* extraction. The drawn tank's wiring took 11.9 um plates down to 9.4 um.
+xcfix   lp      ln                      sky130_fd_pr__cap_mim_m3_1  w=9.4    l=9.4
 
 * band bank
 * The unit is 63 fF a side for a step of about 60 MHz at 4 GHz. An open switch

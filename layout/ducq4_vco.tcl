@@ -129,7 +129,7 @@ foreach group {lo mid hi} side {20.58 22 23.33} {
     set coupling_side($group) $side
     set coupling_cell($group) [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
 }
-set fixed_side 11.9
+set fixed_side 9.4
 set fixed_cell [device sky130_fd_pr__cap_mim_m3_1 w $fixed_side l $fixed_side]
 # The kit has no generator for a 1 um res_high_po, so the 0.69 um one is
 # widened. Magic extracts it as the generic device the schematic uses.

@@ -275,6 +275,16 @@ foreach k {0 1 2 3} length $lengths half $halves {
     hline m2 $ybandb [at 1 [expr {$dfar+0.15}]] [at -1 [expr {$dfar+0.15}]]
     vline m3 $column(bandb,$k) $yjog $ybandb
     via2 $column(bandb,$k) $ybandb
+
+    # Named switch nodes let bench bandhold set each band's switches in its
+    # operating point guess.
+    foreach s {1 -1} name [list sbp$k sbn$k] {
+        set x [at $s [expr {$outer+0.9}]]
+        box values ${x}um ${ysw}um ${x}um ${ysw}um
+        label $name c m3
+    }
+    box values $column(bandb,$k)um ${ybandb}um $column(bandb,$k)um ${ybandb}um
+    label bandb$k c m2
 }
 
 # ------------------------------------------------------------------------------

@@ -336,11 +336,123 @@ GROUPS = (
 STEERED = ("tail",)
 
 
-def group_of(device):
+# The drawn oscillator's extraction numbers its devices, so each is put in its
+# group by its model and the nets it touches, with the filtered lines and the
+# ports the only named nets.
+FILTERED = ("vbp_f", "vvar_f", "vlo_f", "vhi_f")
+
+
+def subcircuit_lines(text, cell):
+    """Instance lines of a subcircuit in a netlist, continuations joined."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if line.lower().startswith(".ends"):
+            return lines
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and line[0] not in "*.":
+            lines.append(line)
+    raise ValueError(f"{cell} is not a whole subcircuit of the netlist")
+
+
+def oscillator_devices(text):
+    """Source group of each device of ducq4_vco in a netlist, by its lower-case
+    instance name."""
+    devices = {}
+    for line in subcircuit_lines(text, "ducq4_vco"):
+        words = line.lower().split()
+        if words[0].startswith("c"):
+            continue
+        model = next((word for word in words[1:] if word.startswith("sky130_")), None)
+        if model is None:
+            raise ValueError(f"ducq4_vco: {words[0]} names no kit device")
+        devices[words[0]] = (model, words[1:words.index(model)])
+
+    # filter resistors in series chains, grouped by the line each chain ends on
+    chains = {}
+    def root(net):
+        while chains.get(net, net) != net:
+            net = chains[net]
+        return net
+    segments = [name for name, (model, _) in devices.items() if model.endswith("res_high_po_0p35")]
+    for name in segments:
+        first, second = (root(net) for net in devices[name][1][:2])
+        chains[first] = second
+    ends = {}
+    for name in segments:
+        for net in devices[name][1][:2]:
+            if net in ("vbp_vco", "vvar", "vvar_lo", "vvar_hi") or net.endswith(FILTERED):
+                ends.setdefault(root(net), set()).add(net)
+
+    groups = {}
+    for name, (model, nets) in devices.items():
+        if "cap_mim" in model:
+            continue
+        if model.endswith("res_high_po_0p35"):
+            line = ends.get(root(nets[0]), set())
+            if not line:
+                raise ValueError(f"ducq4_vco: filter resistor {name} ends on no bias line")
+            tail = any(net == "vbp_vco" or net.endswith("vbp_f") for net in line)
+            groups[name] = "bias" if tail else "varbias"
+        elif "res_high_po" in model:
+            if any(net == "vbp_vco" or net.endswith("vbp_f") for net in nets[:2]):
+                groups[name] = "bias"
+            elif any(net.endswith(FILTERED) or "vvar" in net for net in nets[:2]):
+                groups[name] = "varbias"
+            else:
+                groups[name] = "tank"
+        elif "fet" in model:
+            drain, gate, source, bulk = nets[:4]
+            if "lvt" in model:
+                tail = any(net == "vbp_vco" or net.endswith("vbp_f") for net in (drain, source))
+                groups[name] = "bias" if tail else "varbias"
+            elif drain == source == bulk == "vctrl":
+                groups[name] = "varactors"
+            elif gate in ("lp", "ln") and {drain, source} & {"lp", "ln"}:
+                groups[name] = "pair"
+            elif gate.endswith("vbp_f"):
+                groups[name] = "tail"
+            elif gate == "vbp_vco" or gate == "hold":
+                groups[name] = "varbias"
+            elif gate.startswith("band"):
+                groups[name] = "tank"
+            else:
+                raise ValueError(f"ducq4_vco: transistor {name} fits no source group")
+        else:
+            raise ValueError(f"ducq4_vco: {name} is a {model}, which no source group takes")
+    return groups
+
+
+def group_of(device, drawn=None):
+    """Source group of a noisy device: by its schematic name, or for the
+    drawn oscillator by the groups that oscillator_devices gives."""
     for group, prefixes in GROUPS:
         if device.startswith(prefixes):
             return group
+    parts = device.split(".")
+    if drawn and parts[0] == "xvco" and len(parts) > 1 and parts[1] in drawn:
+        return drawn[parts[1]]
     raise ValueError(f"{device}: a noisy device in no source group")
+
+
+def filtered_nodes(text):
+    """Probe names of the oscillator's four filtered lines, whether the
+    oscillator is a schematic or an extraction that prefixes them."""
+    nets = {net for line in subcircuit_lines(text, "ducq4_vco") for net in line.lower().split()[1:]}
+    nodes = {}
+    for key, name in zip(("vbp", "vvar", "lo", "hi"), FILTERED):
+        found = sorted(net for net in nets if net == name or net.endswith("." + name))
+        if len(found) != 1:
+            raise ValueError(f"ducq4_vco: {len(found)} nets named {name}")
+        nodes[key] = f"xvco.{found[0]}"
+    return nodes
 
 
 def oscillator_parts(corner, band, vctrl, vbp_offset=0.0, vvar_offset=0.0):
@@ -381,13 +493,14 @@ def pushing(corner, band, vctrl):
     """Frequency change per volt on the tail bias line (vbp_vco) and on the
     varactor bias line (vvar), from a transient at each offset, with the
     filtered taps held at their unpushed voltages."""
+    nodes = filtered_nodes(Path(corner.netlist).read_text())
     body = oscillator_parts(corner, band, vctrl) + LOADS + f"""
 .control
 set num_threads=1
 op
-""" + "\n".join(f'let tap = v({NODES[tap]})\necho "tap_{tap} = $&tap"' for tap in TAPS) + "\n.endc"
+""" + "\n".join(f'let tap = v({nodes[tap]})\necho "tap_{tap} = $&tap"' for tap in TAPS) + "\n.endc"
     taps = printed(ngspice(corner, "noise_push_taps", body), [f"tap_{tap}" for tap in TAPS])
-    held = " ".join(f"v({NODES[tap]})={taps[f'tap_{tap}']:.6f}" for tap in TAPS)
+    held = " ".join(f"v({nodes[tap]})={taps[f'tap_{tap}']:.6f}" for tap in TAPS)
 
     runs = {"vbp_up": (PUSH, 0.0), "vbp_down": (-PUSH, 0.0),
             "vvar_up": (0.0, PUSH), "vvar_down": (0.0, -PUSH)}
@@ -510,8 +623,7 @@ def isf_from_runs(plus, minus, kicks, charges):
     }
 
 
-NODES = {"vbp": "xvco.vbp_f", "vvar": "xvco.vvar_f", "lo": "xvco.vlo_f", "hi": "xvco.vhi_f"}
-TAPS  = ("lo", "hi")
+TAPS = ("lo", "hi")
 
 
 def held_noise(corner, band, vctrl, lp, ln, frequency):
@@ -519,6 +631,7 @@ def held_noise(corner, band, vctrl, lp, ln, frequency):
     at the carrier, at the offsets, and the sign of the path through the tail;
     then the noise voltage on the varactor bias nodes, device by device."""
     count = len(lp)
+    probes = filtered_nodes(Path(corner.netlist).read_text())
     lines = []
     # A swept noise analysis leaves two plots and a single-point one leaves one.
     for k in range(count):
@@ -534,8 +647,8 @@ def held_noise(corner, band, vctrl, lp, ln, frequency):
                   f"ac lin 1 {BAND[0]:.6e} {BAND[0]:.6e}",
                   "let steer = real(v(out))",
                   f'echo "steer_{k} = $&steer"']
-    for k, node in enumerate(NODES):
-        lines += [f"noise v({NODES[node]}) vprobe {OFFSETS} 1",
+    for k, node in enumerate(probes):
+        lines += [f"noise v({probes[node]}) vprobe {OFFSETS} 1",
                   f"setplot noise{3 * count + 2 * k + 1}",
                   f"write node_{node}.raw all"]
     body = oscillator_parts(corner, band, vctrl) + f"""
@@ -564,7 +677,7 @@ set filetype=ascii
         white.append({d: float(v[0]) for d, v in device_noise(read_raw(folder / f"white_{k}.raw",
                                                                           points=1)).items()})
     nodes = {node: device_noise(read_raw(folder / f"node_{node}.raw", points=OFFSET_POINTS))
-             for node in NODES}
+             for node in probes}
     return offsets, low, white, np.array([steer[f"steer_{k}"] for k in range(count)]), nodes
 
 
@@ -583,9 +696,10 @@ def oscillator_noise(corner, band, vctrl, kvco):
     # injection into the tank, weighted by the ISF
     gamma = isf["isf"](isf["instants"])
     devices = sorted(set().union(*low))
+    drawn = oscillator_devices(Path(corner.netlist).read_text())
     spectra = {group: np.zeros(offsets.size) for group, _ in GROUPS}
     for device in devices:
-        group = group_of(device)
+        group = group_of(device, drawn)
         signs = np.sign(steer) if group in STEERED else np.ones(steer.size)
         slow = [low[k].get(device, np.zeros(offsets.size)) for k in range(steer.size)]
 

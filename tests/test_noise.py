@@ -444,3 +444,67 @@ def test_stage_crossings_reject_missing_or_flat_probe():
     data["count.q3"] = np.full(data["time"].size, 0.9)
     with pytest.raises(ValueError):
         noise.stage_crossings(data)
+
+
+# ------------------------------------------------------------------------------
+# Drawn oscillator's devices
+# ------------------------------------------------------------------------------
+
+DRAWN = """* extraction
+.subckt ducq4_vco vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco hold
+X0 a_1# a_2# vss sky130_fd_pr__res_high_po_0p35 l=40.12
+X1 vbp_vco a_1# vss sky130_fd_pr__res_high_po_0p35 l=40.12
+X2 a_2# xbias.vbp_f vss sky130_fd_pr__res_high_po_0p35 l=40.12
+X3 vvar a_3# vss sky130_fd_pr__res_high_po_0p35 l=40.12
+X4 a_3# xbias.vvar_f vss sky130_fd_pr__res_high_po_0p35 l=40.12
+X5 lp ln a_9# vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=48
+X6 a_9# xbias.vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=72
+X7 vctrl a_4# vctrl vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16
+X8 vbp_vco hold xbias.vbp_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X9 vvar hold xbias.vvar_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X10 a_5# band0 a_6# vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
+X11 a_7# xbias.vlo_f vss sky130_fd_pr__res_high_po w=1 l=18
+X12 a_5# a_8# vss sky130_fd_pr__res_high_po w=1 l=30
+X13 lp a_7# sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+C0 lp vss 12f
+X14 a_10# xbias.vlo_f vss sky130_fd_pr__res_high_po_0p35 l=40.12
+X15 a_10# xbias.vhi_f vss sky130_fd_pr__res_high_po_0p35 l=40.12
+.ends
+"""
+
+
+def test_drawn_oscillator_groups():
+    groups = noise.oscillator_devices(DRAWN)
+    assert [groups[f"x{k}"] for k in (0, 1, 2)] == ["bias"] * 3
+    assert groups["x3"] == groups["x4"] == "varbias"
+    assert (groups["x5"], groups["x6"], groups["x7"]) == ("pair", "tail", "varactors")
+    assert (groups["x8"], groups["x9"]) == ("bias", "varbias")
+    assert (groups["x10"], groups["x11"], groups["x12"]) == ("tank", "varbias", "tank")
+    assert "x13" not in groups and "c0" not in groups
+    assert noise.group_of("xvco.x6", groups) == "tail"
+    assert noise.group_of("xvco.x0.rbody", groups) == "bias"
+    assert noise.group_of("xvco.xmtail", groups) == "tail"
+    with pytest.raises(ValueError, match="no source group"):
+        noise.group_of("xvco.x99", groups)
+
+
+def test_drawn_oscillator_unknowns_fail():
+    odd = DRAWN.replace("X10 a_5# band0", "X10 a_5# a_11#")
+    with pytest.raises(ValueError, match="fits no source group"):
+        noise.oscillator_devices(odd)
+    with pytest.raises(ValueError, match="whole subcircuit"):
+        noise.oscillator_devices(DRAWN.replace(".ends", ""))
+    with pytest.raises(ValueError, match="whole subcircuit"):
+        noise.oscillator_devices("")
+
+
+def test_filtered_nodes_plain_and_prefixed():
+    nodes = noise.filtered_nodes(DRAWN)
+    assert nodes == {"vbp": "xvco.xbias.vbp_f", "vvar": "xvco.xbias.vvar_f",
+                     "lo": "xvco.xbias.vlo_f", "hi": "xvco.xbias.vhi_f"}
+    plain = DRAWN.replace("xbias.", "")
+    assert noise.filtered_nodes(plain)["lo"] == "xvco.vlo_f"
+    with pytest.raises(ValueError, match="2 nets named vlo_f"):
+        noise.filtered_nodes(DRAWN.replace("X15 a_10# xbias.vhi_f", "X15 vlo_f xbias.vhi_f"))
+    with pytest.raises(ValueError, match="0 nets named vhi_f"):
+        noise.filtered_nodes(DRAWN.replace("xbias.vhi_f", "a_12#"))
