@@ -86,8 +86,7 @@ set lines [spice_lines ${cell}_flat.spice]
 
 # A transistor line that ext2spice wrapped would lose its m or leave a
 # dropped dummy's tail behind, so it stops the script.
-set sink [open ${cell}_sim.spice w]
-puts $sink "* $cell, extracted from build/layout by layout/ducq4_extract.tcl"
+set out {}
 set transistor 0
 foreach line $lines {
     if {$transistor && [string match +* $line]} {
@@ -120,6 +119,97 @@ foreach line $lines {
             set field
         }]]
         if {[regexp {\sM=(\d+)} $line -> count]} {append line " mult=$count"}
+    }
+    lappend out $line
+}
+
+# series resistor segments
+# A long resistor is drawn as equal segments in series, and their inner nodes
+# slowed the oscillator's runs about twice over. A chain of ten or more
+# res_high_po segments whose inner nets reach no other device is written as
+# one resistor of the summed length, which drops the inner contact heads (2.4%
+# of a 50-segment filter resistor), and the capacitance on its inner nets
+# moves to the chain's first end. Shorter chains, such as the phase buffers'
+# split loads, stay as drawn, since a head is a larger share of them.
+proc device_nets {fields} {
+    set model [lsearch -glob $fields sky130_*]
+    if {![string match X* [lindex $fields 0]] || $model < 2} {return {}}
+    return [lrange $fields 1 [expr {$model - 1}]]
+}
+
+proc is_segment {fields} {
+    expr {[string match X* [lindex $fields 0]] && [llength $fields] >= 6
+          && [string match sky130_fd_pr__res_high_po* [lindex $fields 4]]}
+}
+
+foreach line $out {
+    set fields [regexp -all -inline {\S+} $line]
+    foreach net [device_nets $fields] {incr uses($net)}
+    if {[is_segment $fields]} {
+        foreach net [lrange $fields 1 2] {lappend ends_at($net) [lindex $fields 0]}
+        set segment([lindex $fields 0]) $fields
+    }
+}
+
+proc chain_root {name} {
+    global parent
+    while {$parent($name) ne $name} {set name $parent($name)}
+    return $name
+}
+foreach name [array names segment] {set parent($name) $name}
+foreach net [array names ends_at] {
+    if {![string match a_* $net] || $uses($net) != 2 || [llength $ends_at($net)] != 2} continue
+    lassign $ends_at($net) first second
+    if {[lrange $segment($first) 3 4] ne [lrange $segment($second) 3 4]} continue
+    set inner($net) 1
+    set parent([chain_root $first]) [chain_root $second]
+}
+
+foreach name [lsort -dictionary [array names segment]] {
+    set root [chain_root $name]
+    lappend members($root) $name
+    foreach net [lrange $segment($name) 1 2] {
+        if {![info exists inner($net)]} {lappend chain_ends($root) $net}
+    }
+}
+foreach root [array names members] {
+    if {[llength $members($root)] < 10} continue
+    if {[llength $chain_ends($root)] != 2} {
+        error "ducq4_extract: resistor chain of $root has ends $chain_ends($root)"
+    }
+    set length 0
+    foreach name $members($root) {
+        set values [parameters [linsert $segment($name) 5 -]]
+        if {[dict exists $values w]} {error "ducq4_extract: segment $name has a width of its own"}
+        set length [expr {$length + [dict get $values l]}]
+    }
+    set first [lindex $members($root) 0]
+    lassign $segment($first) - - - sub model
+    lassign $chain_ends($root) end other
+    set chain_line($first) "$first $end $other $sub $model l=[format %.6g $length]"
+    foreach name $members($root) {
+        set chain_of($name) $first
+        foreach net [lrange $segment($name) 1 2] {
+            if {[info exists inner($net)]} {set moved($net) $end}
+        }
+    }
+}
+
+set sink [open ${cell}_sim.spice w]
+puts $sink "* $cell, extracted from build/layout by layout/ducq4_extract.tcl"
+foreach line $out {
+    set fields [regexp -all -inline {\S+} $line]
+    set name [lindex $fields 0]
+    if {[info exists chain_of($name)]} {
+        if {[info exists chain_line($name)]} {puts $sink $chain_line($name)}
+        continue
+    }
+    if {[string match C* $name] && [llength $fields] >= 4} {
+        lassign $fields - a b
+        if {[info exists moved($a)]} {set a $moved($a)}
+        if {[info exists moved($b)]} {set b $moved($b)}
+        if {$a eq $b} continue
+        set line [join [lreplace $fields 1 2 $a $b]]
     }
     puts $sink $line
 }
