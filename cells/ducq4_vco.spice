@@ -5,8 +5,11 @@
 .subckt ducq4_vco vdd vss vctrl vvar band0 band1 band2 band3 lp ln vbp_vco hold
 
 * tail
-* 90 times the 50 uA bias diode, about 4.4 mA and 8 mW at tt.
-xmtail  tail    vbp_f   vdd     vdd     sky130_fd_pr__pfet_01v8     w=720    l=0.5   nf=72  ad=208.8   as=208.8   pd=1481.76  ps=1481.76
+* 67.5 times the 50 uA bias diode, about 3.3 mA and 6 mW at tt. The drawn
+* tank swung about 35% more than the schematic with 90 times, 1.04 V at slow,
+* which moved the divider group off the swing it was sized at and flattened
+* the tuning, so its fingers were shortened from 10 to 7.5 um.
+xmtail  tail    vbp_f   vdd     vdd     sky130_fd_pr__pfet_01v8     w=540    l=0.5   nf=72  ad=156.6   as=156.6   pd=1122.76  ps=1122.76
 
 * cross-coupled pair
 * Wide for a low overdrive, which gives a start-up loop gain above 2 at slow.

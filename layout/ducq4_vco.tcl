@@ -120,7 +120,8 @@ set pitch_long  0.79
 set mos         {guard 1 topc 1 botc 1 full_metal 1}
 
 set pair_cell [device sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 24 {*}$mos]
-set tail_cell [device sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 12 {*}$mos]
+set tail_w    7.5
+set tail_cell [device sky130_fd_pr__pfet_01v8 w $tail_w l 0.5 nf 12 {*}$mos]
 foreach group {lo mid hi} fingers {14 16 18} {
     set varactor_fingers($group) $fingers
     set varactor_cell($group) [device sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf $fingers {*}$mos]
@@ -210,7 +211,7 @@ foreach s {-1 1} {
         contact via2 m2 m3 [expr {$c - 0.85}] [expr {$y - 3.3}] [expr {$c + 0.85}] [expr {$y - 1.7}]
 
         # gate bar, its via at the outer end
-        set bar [expr {$y + 5.32}]
+        set bar [expr {$y + $tail_w / 2 + 0.32}]
         rect m1 [expr {$c - $s * ($tail_half - 0.3)}] [expr {$bar - 0.115}] \
                 [expr {$c + $s * ($tail_half + 0.76)}] [expr {$bar + 0.115}]
         via13 [expr {$c + $s * ($tail_half + 0.56)}] $bar
@@ -456,7 +457,7 @@ foreach group {lo mid hi} name {vlo_f vvar_f vhi_f} {
 # vbp_f to the tail gates and vdd to the tail sources
 foreach s {-1 1} {
     set x $tail_gate_x($s)
-    column_line $x $upper(vbp_f) [expr {$tail_y(2) + 5.32}]
+    column_line $x $upper(vbp_f) [expr {$tail_y(2) + $tail_w / 2 + 0.32}]
     via23 $x $upper(vbp_f)
     set x $tail_vdd_x($s)
     column_line $x [expr {[lindex $rail_vdd 0] + 0.3}] [expr {$tail_y(2) - 1.8}] 0.9
