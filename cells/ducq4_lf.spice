@@ -5,13 +5,14 @@
 .subckt ducq4_lf cpout vctrl vss
 
 * zero
-* 6.5 kOhm and 51 pF put the zero near 0.48 MHz, a sixth of the 3.0 to 3.6 MHz
+* 5.9 kOhm and 51 pF put the zero near 0.53 MHz, a sixth of the 3.0 to 3.6 MHz
 * crossover, for 60 degrees at fast once the R3 pole is counted. R1 rose from
 * 5.4 kOhm when the drawn oscillator's gain came out 15% under its schematic's.
+* 6.5 kOhm took slow's phase margin to 52.9 degrees.
 * The loop's slowest pole sits just above the zero, so the locked offset
 * settles over about 28 reference cycles, which the settling run outlasts. C1
 * is 28 plates of 30 x 30 um.
-xr1   cpout  zero   vss   sky130_fd_pr__res_high_po    w=1.41  l=26.97
+xr1   cpout  zero   vss   sky130_fd_pr__res_high_po    w=1.41  l=24.37
 xc1   zero   vss          sky130_fd_pr__cap_mim_m3_1   w=30    l=30    m=28
 
 * ripple cap
