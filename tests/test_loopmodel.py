@@ -246,7 +246,7 @@ def test_static_offset_sign_and_size():
 
 def test_step_run_settles_to_the_pump_offset(fit, tmp_path):
     """A short step at band 7: the offset is net charge over Icp, divided clock ahead."""
-    case = {"reference": REFERENCE, "mode": "step", "theta0": 300e-12 / PERIOD, "stop": 1.5e-6,
+    case = {"reference": REFERENCE, "mode": "step", "theta0": 300e-12 / PERIOD, "stop": 2.0e-6,
             "band": 7, "vctrl0": loopmodel.control_voltage(fit, 7, 4.0e9), "en_at": 20e-9}
     result = loopmodel.run(fit, case, tmp_path)
     assert set(result) == set(loopmodel.RESULTS)
@@ -260,7 +260,7 @@ def test_step_run_settles_to_the_pump_offset(fit, tmp_path):
 
 def test_cold_start_holds_at_vmid_with_band_eight(fit, tmp_path):
     """The first microseconds from reset: the logic holds cpout at vmid at band 1000."""
-    case = {"reference": REFERENCE, "mode": "cold", "theta0": 0.5, "stop": 2.5e-6}
+    case = {"reference": REFERENCE, "mode": "cold", "theta0": 0.5, "stop": 3.0e-6}
     result = loopmodel.run(fit, case, tmp_path)
     after = result["time"] > 0.2e-6
     assert np.all(result["hold"][after] > 0.99)
