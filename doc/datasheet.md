@@ -4,7 +4,7 @@
 
 ducq4 is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. A 125 MHz reference is buffered and compared with the oscillator divided by 32 in a tristate NAND phase-frequency detector. A current-steering charge pump drives a third-order passive filter, whose output vctrl tunes a PMOS cross-coupled LC oscillator through varactors. A CML divide-by-2 makes the four 2.0 GHz phases, each buffered to CMOS into 100 fF, and a feed buffer on the I latch clocks a TSPC divide-by-16 that closes the loop. A second feed buffer on the Q latch, with its own divider, loads the Q latch as the I latch is loaded. The control logic holds the loop open at power-up, chooses one of 16 oscillator bands by counting, closes the loop and flags lock.
 
-The figures in this datasheet come from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, on this machine's 8 cores, with ngspice and the kit's models, unless a table names another run. Each table names its bench and says whether its figures come from the schematic, from the extracted layout of the divider group, or from the behavioural model, which bench model fits to the block simulations at each corner in the same run. The divider group is drawn and every bench simulates its extraction, and the other analog blocks are simulated from their schematics with estimated wire loads. Noise and jitter figures are estimates (section 6).
+The figures in this datasheet come from the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME, on this machine's 8 cores, with ngspice and the kit's models, unless a table names another run. Each table names its bench and says whether its figures come from the schematic, from an extracted layout, or from the behavioural model, which bench model fits to the block simulations at each corner in the same run. Two blocks are drawn, the divider group and the oscillator, and every bench of the sign-off simulates their extractions. The other analog blocks are simulated from their schematics with estimated wire loads. Noise and jitter figures are estimates (section 6).
 
 ## 2 Core ports
 
@@ -22,7 +22,7 @@ The analog core (benches/ducq4_core.spice) has the following ports. The logic of
 
 ## 3 Oscillator
 
-The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 GHz and its centre tap at vss, so the tank swings about ground. A 240 um PMOS pair with a 720 um PMOS tail (90 times the 50 uA bias diode) takes 4.28 mA at tt in bench osc. Each side carries three accumulation-mode pfet_01v8 varactors (70, 80 and 90 um at l = 0.5) coupled from the tank through cap_mim_m3_1 and biased near 0.90, 1.17 and 1.53 V at 1.8 V and 27 C. Their wells sit on vctrl, and the three bias points spread the C-V step over the control window, so every band tunes one way. Each gate bias is a res_high_po divider of vdd with 10 uA of the constant-gm current fed into its tap, so it rises with temperature (about 1.2, 1.4 and 0.3 mV/K) and follows the varactors' C-V step, which moves up in vctrl as the die cools. The bank is four binary pairs of 63 fF units with differential NMOS switches whose nodes are pulled to the inverted bit, so that no junction is forward biased on the negative swing.
+The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 GHz and its centre tap at vss, so the tank swings about ground. A 240 um PMOS pair with a 720 um PMOS tail (90 times the 50 uA bias diode) takes 3.34 mA at tt in bench osc. Each side carries three accumulation-mode pfet_01v8 varactors (70, 80 and 90 um at l = 0.5) coupled from the tank through cap_mim_m3_1 and biased near 0.90, 1.17 and 1.53 V at 1.8 V and 27 C. Their wells sit on vctrl, and the three bias points spread the C-V step over the control window, so every band tunes one way. Each gate bias is a res_high_po divider of vdd with a share of the constant-gm current fed into its tap, 40 uA for vvar and the low tap and 10 uA for the high tap, so it rises with temperature (about 1.2, 1.4 and 0.3 mV/K) and follows the varactors' C-V step, which moves up in vctrl as the die cools. The tail's gate and the three varactor biases each reach the oscillator through a filter of 2 MOhm and 3 pF (section 3.2). The bank is four binary pairs of 63 fF units with differential NMOS switches whose nodes are pulled to the inverted bit, so that no junction is forward biased on the negative swing. The oscillator is drawn (section 11), and the figures of this section come from its extraction.
 
 The gain is positive: vctrl up raises the frequency, so the pump's up output raises vctrl. Band code 0000 is the highest band.
 
@@ -30,37 +30,37 @@ The band table below was measured by bench osc at each corner in the whole `.ci/
 
 | Band | tt low | tt vmid | tt high | slow low | slow vmid | slow high | fast low | fast vmid | fast high |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 4.210 | 4.430 | 4.647 | 4.093 | 4.313 | 4.493 | 4.348 | 4.575 | 4.789 |
-| 0001 | 4.151 | 4.362 | 4.573 | 4.030 | 4.241 | 4.420 | 4.294 | 4.512 | 4.718 |
-| 0010 | 4.092 | 4.294 | 4.502 | 3.968 | 4.170 | 4.350 | 4.237 | 4.447 | 4.646 |
-| 0011 | 4.038 | 4.232 | 4.433 | 3.909 | 4.104 | 4.281 | 4.186 | 4.388 | 4.581 |
-| 0100 | 3.981 | 4.167 | 4.365 | 3.852 | 4.038 | 4.216 | 4.130 | 4.324 | 4.511 |
-| 0101 | 3.931 | 4.110 | 4.302 | 3.798 | 3.977 | 4.151 | 4.082 | 4.270 | 4.451 |
-| 0110 | 3.880 | 4.052 | 4.239 | 3.746 | 3.917 | 4.089 | 4.033 | 4.214 | 4.389 |
-| 0111 | 3.834 | 4.000 | 4.180 | 3.698 | 3.861 | 4.028 | 3.989 | 4.163 | 4.333 |
-| 1000 | 3.783 | 3.942 | 4.118 | 3.649 | 3.805 | 3.969 | 3.937 | 4.104 | 4.268 |
-| 1001 | 3.740 | 3.893 | 4.063 | 3.603 | 3.753 | 3.912 | 3.896 | 4.058 | 4.216 |
-| 1010 | 3.697 | 3.844 | 4.009 | 3.559 | 3.704 | 3.858 | 3.853 | 4.009 | 4.162 |
-| 1011 | 3.657 | 3.799 | 3.958 | 3.516 | 3.656 | 3.805 | 3.814 | 3.966 | 4.114 |
-| 1100 | 3.614 | 3.752 | 3.905 | 3.474 | 3.609 | 3.754 | 3.771 | 3.917 | 4.060 |
-| 1101 | 3.576 | 3.710 | 3.858 | 3.435 | 3.565 | 3.705 | 3.735 | 3.877 | 4.015 |
-| 1110 | 3.538 | 3.667 | 3.811 | 3.396 | 3.522 | 3.658 | 3.698 | 3.834 | 3.968 |
-| 1111 | 3.503 | 3.627 | 3.767 | 3.360 | 3.481 | 3.613 | 3.663 | 3.796 | 3.926 |
+| 0000 | 4.226 | 4.426 | 4.633 | 4.135 | 4.343 | 4.540 | 4.329 | 4.530 | 4.717 |
+| 0001 | 4.171 | 4.365 | 4.568 | 4.076 | 4.277 | 4.472 | 4.279 | 4.475 | 4.658 |
+| 0010 | 4.111 | 4.299 | 4.498 | 4.012 | 4.207 | 4.400 | 4.223 | 4.414 | 4.593 |
+| 0011 | 4.060 | 4.243 | 4.438 | 3.956 | 4.145 | 4.335 | 4.177 | 4.362 | 4.537 |
+| 0100 | 3.998 | 4.174 | 4.364 | 3.891 | 4.073 | 4.260 | 4.117 | 4.296 | 4.467 |
+| 0101 | 3.950 | 4.120 | 4.306 | 3.840 | 4.014 | 4.197 | 4.074 | 4.248 | 4.414 |
+| 0110 | 3.899 | 4.063 | 4.244 | 3.785 | 3.953 | 4.131 | 4.025 | 4.194 | 4.355 |
+| 0111 | 3.855 | 4.014 | 4.190 | 3.739 | 3.899 | 4.073 | 3.985 | 4.149 | 4.306 |
+| 1000 | 3.799 | 3.951 | 4.122 | 3.683 | 3.836 | 4.004 | 3.930 | 4.087 | 4.239 |
+| 1001 | 3.758 | 3.906 | 4.071 | 3.639 | 3.786 | 3.950 | 3.892 | 4.044 | 4.192 |
+| 1010 | 3.714 | 3.855 | 4.015 | 3.592 | 3.735 | 3.892 | 3.849 | 3.996 | 4.139 |
+| 1011 | 3.677 | 3.813 | 3.968 | 3.552 | 3.690 | 3.842 | 3.813 | 3.957 | 4.096 |
+| 1100 | 3.631 | 3.762 | 3.912 | 3.506 | 3.638 | 3.785 | 3.768 | 3.907 | 4.041 |
+| 1101 | 3.595 | 3.724 | 3.868 | 3.468 | 3.596 | 3.740 | 3.736 | 3.869 | 4.000 |
+| 1110 | 3.556 | 3.681 | 3.820 | 3.428 | 3.552 | 3.691 | 3.698 | 3.827 | 3.954 |
+| 1111 | 3.523 | 3.644 | 3.779 | 3.393 | 3.513 | 3.648 | 3.667 | 3.793 | 3.915 |
 
 The figures below come from the same runs. The gain is the slope between 0.85 and 1.075 V at the band that the search would choose there.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest band frequency, f_low_ghz (GHz) | 3.503 | 3.360 | 3.663 |
-| Highest band frequency, f_high_ghz (GHz) | 4.647 | 4.493 | 4.789 |
-| Reach from vmid, least of any band (MHz) | 124.9 | 121.1 | 130.1 |
-| Overlap of adjacent bands, least (%) | 84.8 | 83.7 | 84.3 |
+| Lowest band frequency, f_low_ghz (GHz) | 3.523 | 3.393 | 3.667 |
+| Highest band frequency, f_high_ghz (GHz) | 4.633 | 4.540 | 4.717 |
+| Reach from vmid, least of any band (MHz) | 121.4 | 120.1 | 122.7 |
+| Overlap of adjacent bands, least (%) | 82.6 | 82.5 | 82.0 |
 | Band nearest 4.0 GHz at vmid | 0111 | 0101 | 1010 |
-| Gain near vmid at that band (MHz/V) | 469 | 495 | 429 |
-| Capacitance on vctrl, large signal (pF) | 1.176 | 1.035 | 1.183 |
-| Swing, peak differential (V) | 0.731 | 0.691 | 0.770 |
-| Lowest tank node (V) | -0.361 | -0.345 | -0.382 |
-| Power (mW) | 7.70 | 7.63 | 7.99 |
+| Gain near vmid at that band (MHz/V) | 448 | 497 | 398 |
+| Capacitance on vctrl, large signal (pF) | 1.151 | 1.190 | 1.253 |
+| Swing, peak differential (V) | 0.744 | 0.651 | 0.823 |
+| Lowest tank node (V) | -0.373 | -0.328 | -0.414 |
+| Power (mW) | 6.01 | 5.89 | 6.31 |
 
 The tuning curves of the same runs are plotted in doc/plots/tuning.png. In the whole core each band runs about 26 MHz below this table, because vctrl reaches the varactors through R3 and C3 of the filter. The tank's second harmonic then rides on vctrl at about 145 mV peak to peak, and the varactors average it to a higher capacitance. In the same run bench loop, whose oscillator runs reach vctrl through the filter, found band 0111 at 3.974 GHz at vmid at tt, against 4.000 GHz in the table above. Probe runs of bench osc's deck on earlier cells gave 4.040 GHz for band 0111 at 0.9 V and tt with the bench's stiff control source and 4.013 GHz with R3 and C3 in place (doc/notes/osc_control_ripple.md). Bench osc keeps its stiff source, because the filter's lag at start-up would make its band sweep about four times longer. The coverage rows hold with that offset by a wide margin, and bench loop and the model's comparison with it take their band curves from the core.
 
@@ -74,47 +74,64 @@ The table below is from bench bandhold in the whole `.ci/run` on a clean clone o
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band_hold_mhz, least margin (MHz) | 66.8 | 59.7 | 9.4 |
-| Search residual (MHz) | 44.7 | 48.6 | 40.2 |
-| Least margin's band | 1010 | 0111 | 1001 |
-| Chosen at (C, V) | 125, 1.71 | 125, 1.71 | -40, 1.89 |
-| Running at (C, V) | 125, 1.80 | -40, 1.89 | 125, 1.89 |
-| Usable control there (V) | 0.546 to 1.214 | 0.605 to 1.300 | 0.632 to 1.177 |
-| Lowest held control (V) | 0.680 | 0.647 | 0.698 |
-| Gain, bandwidth and margin there | 430 MHz/V, 3.08 MHz, 64.9 deg | 435 MHz/V, 3.50 MHz, 64.1 deg | 374 MHz/V, 2.48 MHz, 62.1 deg |
-| Highest held control (V) | 1.119 | 1.140 | 1.144 |
-| Gain, bandwidth and margin there | 385 MHz/V, 3.06 MHz, 64.2 deg | 390 MHz/V, 3.48 MHz, 63.6 deg | 289 MHz/V, 2.15 MHz, 61.9 deg |
-| Oscillator points, CPU of the bench (s) | 130, 427 | 98, 357 | 126, 453 |
+| band_hold_mhz, least margin (MHz) | 62.2 | 55.1 | 30.2 |
+| Search residual (MHz) | 47.0 | 51.6 | 46.2 |
+| Least margin's band | 1010 | 0111 | 1010 |
+| Chosen at (C, V) | 125, 1.71 | 125, 1.89 | 125, 1.89 |
+| Running at (C, V) | -40, 1.89 | -40, 1.89 | 27, 1.71 |
+| Usable control there (V) | 0.627 to 1.300 | 0.585 to 1.300 | 0.568 to 1.300 |
+| Lowest held control (V) | 0.681 | 0.634 | 0.636 |
+| Gain, bandwidth and margin there | 418 MHz/V, 3.21 MHz, 63.2 deg | 392 MHz/V, 3.40 MHz, 62.2 deg | 352 MHz/V, 2.52 MHz, 62.2 deg |
+| Highest held control (V) | 1.126 | 1.149 | 1.140 |
+| Gain, bandwidth and margin there | 367 MHz/V, 3.13 MHz, 62.8 deg | 380 MHz/V, 3.63 MHz, 60.8 deg | 348 MHz/V, 2.73 MHz, 62.8 deg |
+| Oscillator points, CPU of the bench (s) | 102, 396 | 94, 365 | 163, 626 |
 
 The least margin is at fast, 9.4 MHz, where the bandwidth at the lowest held gain is 2.15 MHz, near the row's 2 MHz floor. It fell from 19.2 MHz when the loop was re-centred on the pump gain, whose lower current brought that bandwidth down. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
 
 Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
 
+### 3.2 Bias filters
+
+The bias core's flicker once reached the tank through the tail's gate, through vvar and through the two varactor taps, and set almost all of the oscillator's share of the jitter (doc/notes/noise_vvar_flicker.md). Each of these four lines now passes a res_high_po of 2 MOhm (w 0.35 um, drawn as 50 segments in series) into 3 pF of cap_mim_m3_1, to vdd for the tail's gate and to vss for the varactor lines, a pole near 27 kHz, far under the loop's 2 to 5 MHz. The tap sources take vbp_vco ahead of the tail's filter, so every path from the bias core passes one filter.
+
+A filter alone would take about 40 us to settle at power-up. hold therefore shorts each filter resistor through a transmission gate of nfet_01v8_lvt (1/0.15 um) and pfet_01v8_lvt (2/0.35 um), so the lines settle with their sources in the sequencer's settle wait, and the filters take over as the loop closes. No dc current flows through a filter, so the lines keep their voltages when hold falls, apart from the gates' charge. A restart asserts hold again. With standard pfets in the gates vvar's line took 2.7 us to settle at ss, -40 C and 1.71 V, where the thresholds with body effect leave a standard gate nearly off at 1.05 V. vvar's divider and the low tap's were cut to a quarter of their resistance, with four times the current, so that behind 3 pF they settle within the wait with margin (doc/notes/varbias_settle_source.md).
+
+The table below is from block bench varbias (benches/varbias.sp, `make blocks`) at each corner, runs varbias_tt, varbias_slow and varbias_fast on the cells of commit de04fbe, schematic. The settling time runs from the start of a 50 ns supply ramp with hold asserted and the tank held quiet, to the last time the line is 5 mV from its final value. The release step is each filtered line's mean offset from its source 80 to 100 ns after hold falls, less its offset before, with the tank running, at 1 ps steps. The sequencer waits 3.43 us at the fastest reference, and the bound is that wait divided by 1.3, 2,642 ns. doc/crossings.md gives the same settling times at the four crossings of the ranges, 992 ns at most (the high tap at ss, -40 C and 1.71 V).
+
+| Line | Settling to 5 mV, tt / slow / fast (ns) | Release step, tt / slow / fast (mV) |
+|---|---|---|
+| Tail's gate | 218 / 262 / 188 | -0.42 / -0.35 / -0.44 |
+| vvar | 543 / 712 / 393 | -1.68 / -1.16 / -2.06 |
+| Low tap | 434 / 605 / 333 | -0.77 / -0.32 / -1.16 |
+| High tap | 761 / 894 / 613 | +0.07 / -0.25 / +0.20 |
+
+The largest step, 2.06 mV on vvar at fast, moves the oscillator by about 0.4 MHz, which the closed loop takes up in a few hundred nanoseconds and which is under a fortieth of a count. The model and the logic bench carry no bias lines, so their start-up assumes the lines settled within the wait, which the table holds with its slowest line at 894 ns against the 2,642 ns bound. In transient runs with hold low the trap rule's charge error rectified from the tank feeds each filtered line a few tens of nA at the benches' 5 ps step, a drift of about 10 mV/us that no circuit carries. It moves a line by about 1 mV over bench loop's short transistor runs and is stated for the whole transistor loop (doc/notes/varbias_trap_charge_drift.md).
+
 ## 4 Loop
 
-The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The pump gain is the net charge a reference cycle for each second of phase error, with the detector pulsing into the filter, from runs with fb 20 ps late and 20 ps early. It is 1.25 to 1.6 times the DC current, because each pulse delivers more than the DC current times its width. The loop gain is the pump gain times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the oscillator's own 1.1 to 1.3 pF on vctrl, which takes about 3 degrees at the crossover. The loop is centred so that the model's bandwidth lies within 2.4 to 4.2 MHz with at least 60 degrees of margin at every corner and reference frequency, inside the rows' 2 to 5 MHz and 55 degrees, except at the top of the reference range at slow, which crosses over at 4.34 MHz. A lower pump current would bring it inside, but would take band_hold at fast, 9.4 MHz, towards the bandwidth row's 2 MHz floor. C1 of 51 pF sets the zero near 0.58 MHz, and R3 of 0.9 kOhm puts the third pole near 120 MHz at fast (doc/notes/model_fast_margin_third_pole.md).
+The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_high_po as R1, so Icp R1 follows vdd alone. The pump gain is the net charge a reference cycle for each second of phase error, with the detector pulsing into the filter, from runs with fb 20 ps late and 20 ps early. It is 1.25 to 1.6 times the DC current, because each pulse delivers more than the DC current times its width. The loop gain is the pump gain times the transimpedance from cpout to vctrl, the node that the oscillator sees, times the oscillator gain over 32 s, with the detector's sampling counted as a delay of half a reference period. The transimpedance holds the low-pass of R3 against C3 and the drawn oscillator's own 1.33 to 1.45 pF on vctrl, which takes about 3 degrees at the crossover. The drawn oscillator's gain came out about 15% under its schematic's, which took band_hold at fast to -42 MHz, so its tail was shortened and R1 rose from 5.4 to 5.9 kOhm (doc/notes/vco_extracted_gain_band_hold.md). The model's bandwidth now lies within 2.95 to 4.42 MHz at every corner and reference frequency, inside the rows' 2 to 5 MHz. The top of the reference range at slow crosses over at 4.42 MHz with 55.9 degrees, the narrowest margin of any row of the loop, where 6.5 kOhm gave 52.9 degrees. C1 of 51 pF sets the zero near 0.53 MHz, and R3 of 0.9 kOhm puts the third pole near 108 MHz at fast with the drawn oscillator's load (doc/notes/model_fast_margin_third_pole.md).
 
 | Part | Value at tt | Note |
 |---|---|---|
 | Pump gain | 301 uA up, 281 uA down | bench model, fb 20 ps late and early (DC current 208 uA at vmid) |
-| R1 | 5.4 kOhm | res_high_po, w 1.41 um |
+| R1 | 5.9 kOhm | res_high_po, w 1.41 um |
 | C1 | 51 pF | 28 cap_mim_m3_1 plates of 30 x 30 um |
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
-| R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 126 MHz at tt and 121 MHz at fast with the oscillator's 1.1 to 1.3 pF on vctrl |
+| R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 110 MHz at tt and 108 MHz at fast with the drawn oscillator's 1.33 to 1.45 pF on vctrl |
 
 The bandwidth and phase margin below come from the model, in bench model of the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. They are taken at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load. The lock time runs from reset and includes the 220-cycle settle wait.
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 121.875 | 1001 | 0.919 | 424 | 3.25 | 63.7 | 16.98 |
-| tt | 125.000 | 0111 | 0.904 | 456 | 3.48 | 63.3 | 16.56 |
-| tt | 128.125 | 0101 | 0.884 | 489 | 3.71 | 62.7 | 16.15 |
-| slow | 121.875 | 0110 | 0.821 | 493 | 3.90 | 61.8 | 16.98 |
-| slow | 125.000 | 0101 | 0.900 | 526 | 4.17 | 61.7 | 16.56 |
-| slow | 128.125 | 0011 | 0.849 | 552 | 4.34 | 60.7 | 16.15 |
-| fast | 121.875 | 1100 | 0.903 | 414 | 2.92 | 61.7 | 16.98 |
-| fast | 125.000 | 1010 | 0.923 | 437 | 3.07 | 62.0 | 16.56 |
-| fast | 128.125 | 1000 | 0.937 | 464 | 3.25 | 62.2 | 16.15 |
+| tt | 121.875 | 1001 | 0.890 | 403 | 3.35 | 61.4 | 16.98 |
+| tt | 125.000 | 0111 | 0.871 | 428 | 3.53 | 60.8 | 16.56 |
+| tt | 128.125 | 0101 | 0.860 | 453 | 3.72 | 60.2 | 16.15 |
+| slow | 121.875 | 0111 | 0.858 | 473 | 4.04 | 58.5 | 16.98 |
+| slow | 125.000 | 0101 | 0.827 | 501 | 4.23 | 57.3 | 16.56 |
+| slow | 128.125 | 0011 | 0.772 | 529 | 4.42 | 55.9 | 16.15 |
+| fast | 121.875 | 1100 | 0.929 | 383 | 2.95 | 61.1 | 16.98 |
+| fast | 125.000 | 1010 | 0.955 | 400 | 3.07 | 61.3 | 16.56 |
+| fast | 128.125 | 1000 | 0.979 | 419 | 3.21 | 61.5 | 16.15 |
 
 The pump gains are 301 / 281 uA up / down at tt, 266 / 262 at slow and 324 / 331 at fast, from DC currents of 208, 167 and 260 uA. Before the model took its gain from the charge slope, it used the DC currents, and the loop, centred on them with a 1.43 times shorter Rref, would have crossed over at up to 5.8 MHz at slow with 54.9 degrees (doc/notes/loop_model_pump_charge.md).
 
@@ -130,22 +147,22 @@ The table below gives the figures of bench loop in the whole `.ci/run` on a clea
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
-| Band chosen at vmid | oscillator runs | 0111 | 0100 | 1010 |
-| Band at vmid (GHz) | oscillator runs | 3.9741 | 4.0239 | 3.9811 |
-| Control for 4.0 GHz (V) | oscillator runs | 0.957 | 0.815 | 0.990 |
-| Delay from the tank to fb (ps) | oscillator runs | 832 | 1135 | 634 |
+| Band chosen at vmid | oscillator runs | 0111 | 0101 | 1010 |
+| Band at vmid (GHz) | oscillator runs | 4.0023 | 4.0093 | 3.9809 |
+| Control for 4.0 GHz (V) | oscillator runs | 0.900 | 0.842 | 0.996 |
+| Delay from the tank to fb (ps) | oscillator runs | 829 | 1121 | 631 |
 | Locked (row lock) | settling run | 1 | 1 | 1 |
-| Phase error about the mean (ps, row lock_error) | settling run | 0.18 | 0.28 | 0.002 |
-| Drift of the mean over the last 40 cycles (ps) | settling run | 0.15 | 0.24 | 0.001 |
-| Static offset, divided minus reference (ps) | settling run | -8.30 | 3.42 | -7.53 |
+| Phase error about the mean (ps, row lock_error) | settling run | 0.276 | 0.311 | 0.0183 |
+| Drift of the mean over the last 40 cycles (ps) | settling run | 0.227 | 0.276 | 0.0133 |
+| Static offset, divided minus reference (ps) | settling run | -5.79 | 2.45 | -7.83 |
 | Tank cycles between divided edges, least and largest (row transistor_ratio) | short runs | 32, 32 | 32, 32 | 32, 32 |
-| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 94.3, -65.9 | 85.0, -58.8 | 97.5, -81.1 |
-| vctrl moved by cycle 5, fb late and early (mV) | short runs | 15.2, -11.2 | 16.0, -11.8 | 13.7, -12.4 |
+| Net pump charge of cycles 2 to 5, fb late and early (fC) | short runs | 91.0, -70.0 | 84.7, -60.9 | 97.4, -82.5 |
+| vctrl moved by cycle 5, fb late and early (mV) | short runs | 15.7, -12.9 | 16.9, -13.1 | 14.9, -13.5 |
 | Correction of the right sign (row transistor_correction) | short runs | 1 | 1 | 1 |
-| Oscillator's open-loop drift over the same length (ps) | open run | 42.7 | 53.4 | 25.5 |
-| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 7.6, 8.1 | 5.5, 6.7 | 6.0, 8.8 |
-| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 33.81 | 28.74 | 41.73 |
-| CPU of the whole bench (s) | | 1,558 | 1,504 | 1,678 |
+| Oscillator's open-loop drift over the same length (ps) | open run | 31.0 | 41.7 | 17.4 |
+| Model against transistors, fb late and early (% of 100 ps, row agreement) | short runs and model | 8.0, 6.1 | 1.9, 5.6 | 4.1, 7.7 |
+| Power, whole loop, last five cycles with fb late (mW, row power) | short run, fb late | 32.22 | 27.09 | 40.15 |
+| CPU of the whole bench (s) |  | 1,567 | 1,502 | 1,670 |
 
 The agreement at slow was 26.4% while the model took its pump gain from DC currents (doc/notes/loop_model_pump_charge.md). The settling run's static offset comes from its behavioural fb edges against the detector's inputs, and the short runs start 1.4 to 3.0 MHz below lock because the oscillator runs and the core differ by that much at the same control voltage, which the model's curve is moved to match (model_shift_mhz).
 
@@ -161,15 +178,15 @@ The figures of bench pfdcp below are from the whole `.ci/run` on a clean clone o
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band chosen, its frequency at vmid (GHz) | 0111, 3.997 | 0101, 3.976 | 1010, 4.009 |
-| Oscillator gain there (MHz/V) | 454.3 | 532.5 | 443.8 |
-| Oscillator capacitance on vctrl (pF) | 1.215 | 1.134 | 1.265 |
-| Ripple on vctrl at the reference (uV) | 157.6 | 170.2 | 155.1 |
-| Reference spur, spur_dbc (dBc) | -70.9 | -68.8 | -71.2 |
-| Ripple on vctrl at half the reference (uV) | 0.02 | 2.43 | 0.02 |
-| Half-reference spur, half_spur_dbc (dBc) | -142.8 | -99.7 | -142.9 |
-| Static phase error, static_phase_ps (ps) | 2.67 | 4.30 | 1.11 |
-| CPU (s) | 165 | 160 | 198 |
+| Band chosen, its frequency at vmid (GHz) | 0111, 4.011 | 0101, 4.013 | 1010, 3.995 |
+| Oscillator gain there (MHz/V) | 434.5 | 517.5 | 411.3 |
+| Oscillator capacitance on vctrl (pF) | 1.415 | 1.334 | 1.450 |
+| Ripple on vctrl at the reference (uV) | 142.1 | 152.7 | 141.2 |
+| Reference spur, spur_dbc (dBc) | -72.1 | -70.0 | -72.7 |
+| Ripple on vctrl at half the reference (uV) | 0.07 | 2.35 | 0.13 |
+| Half-reference spur, half_spur_dbc (dBc) | -131.9 | -100.2 | -127.3 |
+| Static phase error, static_phase_ps (ps) | 2.68 | 4.31 | 1.11 |
+| CPU (s) | 164 | 153 | 198 |
 
 The spur row (at most -40 dBc) is judged at every corner, with slow the corner that the specification names, and the project's own row holds the half-reference spur to the same -40 dBc. Before the repairs of this release the same bench gave a static offset of -23.98 ps and a half-reference spur of -69.1 dBc at tt (run before6_all_tt, schematic). The planted circuit fault (tests/faults/circuit_dump_tail.patch) puts the dump follower's tail on cpout, and the loop then holds the filter only with fb about 0.5 ns late, which gave spurs of -32.7 to -30.1 dBc over the three corners in the same run.
 
@@ -186,35 +203,39 @@ Bench cp drives the pump alone with the filter as built and 1.2 pF for the oscil
 
 The integrated random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench noise computes it at tt (benches/noise.py with model/noise.py) with the loop locked at 125 MHz. It finds its own lock point, the band that the power-up search chooses at vmid and the control voltage for 4.0 GHz there, and takes the measured pump gain (section 4) and the transimpedance from cpout to vctrl with the oscillator attached. Each source's phase noise at the output is integrated over both sidebands from 100 kHz to 62.5 MHz at 4.0 GHz.
 
-The oscillator's impulse sensitivity function is measured on the oscillator with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The bias block's low-frequency noise reaches the oscillator through vbp_vco and vvar and is taken through the frequency pushing of those lines, measured with offsets of 5 mV either way. The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are counted at the 0.1 ps of the plan and are not simulated.
+The oscillator's impulse sensitivity function is measured on the oscillator's extraction with its bias block, coil and divider group, loaded as in bench osc, at 200 steps a cycle. Two transients take the same 20 kicks with opposite signs (16 of 5 fC and 4 of 10 fC, four cycles apart), and half the difference of their zero-crossing trains gives each phase step. q_max is the tank's differential capacitance, 1/(w0^2 x 1.5 nH), times the differential peak swing. Device noise is taken by .noise at 12 instants of the cycle with the tank held at that instant's voltages. Its part near the carrier goes through the rms of the effective ISF and its low-frequency part through the mean. The extraction numbers its devices, so each is put in its source group by its model and the nets that it touches. The noise on the four filtered bias lines is taken by .noise on each line and turned into frequency through the pushing of vbp_vco and vvar, measured with offsets of 5 mV either way, with the filtered taps held at their voltages so that the vbp_vco figure is the tail's alone. Each tap's noise is bounded by the oscillator gain less vvar's pushing.
 
-The budget below is from bench noise at tt in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (schematic with the extracted divider group, estimate), in band 0111 at 0.904 V with 456 MHz/V.
+The pump's noise is from .noise with both currents on, flowing for the width of the up and down pulses in each 8 ns cycle. R1 and R3 are taken by .noise of the filter with the pump's off-state resistance on cpout and the oscillator's capacitance on vctrl. The dividers and buffers are taken stage by stage at their threshold crossings. One transient of the oscillator and the extracted group gives each edge's slope and the voltages at its crossing. Each stage is then held at its crossing in a copy of its schematic cell, with its outputs forced there by the current that charges them, and a .noise of its output divided by the slope squared gives the edge's time noise. Its part above half the edge rate folds into the band. The divide-by-2's latches enter like the oscillator's own noise, the phase buffers straight to the output, and the feed buffer and the divide-by-16's ten stages on the path of a rising fb edge like the reference. The held point integrates noise over the node's own time constant rather than over the edge, so it reads high. On one phase buffer driven by a 2 GHz sine it read 16 to 17% above the edge-time sigma of a transient with seeded noise currents over 200 edges (a scratch run), and on the divide-by-16's dynamic nodes it is likely several times high.
+
+The budget below is from bench noise at tt in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME (both drawn blocks extracted, estimate), in band 0111 at 0.871 V with 427 MHz/V.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Oscillator, total | 0.99 |
-| Varactor bias (vvar and taps) | 0.99 |
-| Bias block through vbp_vco | 0.02 |
-| Pair, tail, tank and varactors | 0.04, 0.04, 0.03, 0.02 |
-| Pump | 0.64 |
-| Filter (R1 and R3) | 0.13 |
-| Reference floor of -150 dBc/Hz | 0.15 |
-| Dividers and buffers (planned, not simulated) | 0.10 |
-| Total, root sum of squares | 1.20 |
+| Oscillator, total | 0.100 |
+| Varactor bias lines (vvar and taps, filtered) | 0.062 |
+| Bias block through the tail's filtered gate | 0.0466 |
+| Pair, tail, tank and varactors | 0.041, 0.035, 0.034, 0.005 |
+| Pump | 0.639 |
+| Filter (R1 and R3) | 0.127 |
+| Reference floor of -150 dBc/Hz | 0.153 |
+| Dividers and buffers, total | 0.246 |
+| Divide-by-2 latches, phase buffer, feed buffer and divide-by-16 | 0.020, 0.049, 0.241 |
+| Total, root sum of squares | 0.72 |
 
-The total meets the specification's 1.5 ps and misses its 1.0 ps stretch. The oscillator's share comes from the bias core's flicker on vvar (257 nV/rtHz at 1 MHz in doc/notes/noise_vvar_flicker.md, against 239 MHz/V of pushing in this run), and the pump's mostly from flicker of its current sources. The figures behind the budget, from the same run, are below.
+The total meets the specification's 1.5 ps and its 1.0 ps stretch. The previous release's budget gave 1.20 ps, with 0.99 ps from the bias core's flicker on vvar and the dividers counted at a planned 0.1 ps (commit 975c9ad). The pump now sets most of the total, mostly through the flicker of its current sources, and the feed path sets most of the dividers' share, an upper bound. The figures behind the budget, from the same run, are below. The oscillator's figure of merit is its phase noise at 1 MHz less 20 log10(4 GHz / 1 MHz) plus 10 log10 of its power in mW, with the power from bench osc at tt in the same run.
 
 | Figure | Value |
 |---|---|
-| ISF rms, mean | 0.801, 0.0007 |
-| Doubled kicks against the fitted ISF (% of peak) | 0.41 |
-| Free-running oscillator at 1 MHz (dBc/Hz) | -87.1 |
-| Pushing from vbp_vco, vvar (MHz/V) | -5.5, -239 |
-| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 66.6 |
-| Output phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -96.6, -97.0, -117.8 |
-| CPU of the budget, of bench noise (s) | 213, 261 |
+| ISF rms, mean | 0.828, 0.0009 |
+| Doubled kicks against the fitted ISF (% of peak) | 0.37 |
+| Free-running oscillator at 1 MHz (dBc/Hz) | -111.6 |
+| Figure of merit at 1 MHz (dBc/Hz) | -175.9 at 6.01 mW |
+| Pushing from the tail's gate with the taps held, from vvar (MHz/V) | -505.7, -220 |
+| Pump output noise at 1 MHz, both currents on (pA/rtHz) | 66.4 |
+| Worst single edge of the dividers and buffers (fs rms) | 237 |
+| CPU of the dividers' part, of bench noise (s) | 134, 490 |
 
-The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run. The vvar share rose from 0.89 to 0.99 ps with the re-centred filter, whose larger C1 lowers the loop gain below the zero and so suppresses less of the oscillator's low-frequency noise. The pump's share fell from 0.76 to 0.64 ps with the 0.7 times smaller pump current.
+Before the filters the free-running oscillator read -87.1 dBc/Hz at 1 MHz, a figure of merit of -150.2 dBc/Hz at 7.83 mW (bench noise and bench osc at tt in the whole `.ci/run` on commit 975c9ad). The output phase noise of each source is plotted in doc/plots/phase_noise.png, drawn by doc/plots/noise.py from the same run as the table above.
 
 ## 7 Logic
 
@@ -242,7 +263,7 @@ The register map holds four bytes.
 
 ### 7.1 Start-up sequence
 
-After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 220 clk_logic cycles for the bias, the oscillator and cpout to settle. With the 51 pF C1 of the filter as built, bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted at slow and 2.61 us at ss, -40 C and 1.71 V (runs hold_A at slow and slow_cold, schematic). The wait is 3.43 us at the fastest reference, 1.32 times the longer of the two, and must be recomputed whenever the filter changes. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
+After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 220 clk_logic cycles for the bias, the oscillator and cpout to settle. With the 51 pF C1 of the filter as built, bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted at slow and 2.61 us at ss, -40 C and 1.71 V (runs hold_A at slow and slow_cold, schematic). The wait is 3.43 us at the fastest reference, 1.32 times the longer of the two, and must be recomputed whenever the filter changes. The oscillator's four filtered bias lines, shorted through their gates while hold is high, come within 5 mV of their values in 894 ns at slow and in at most 992 ns at the crossings (section 3.2), and the loop closes on them with hold's fall. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
 
 cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same.
 
@@ -318,7 +339,8 @@ Each block has its own bench in benches/ (`make blocks`). The figures below are 
 | refbuf | 35 ps rise, 213 ps delay, 50.3% duty | refbuf |
 | pfd | reset delay 193 ps (226 ps at slow, 277 ps at ss, -40 C and 1.71 V), runs cp_tt2, cp_slow, cp_slow_cold | cp |
 | cp | 207.7 uA up and down at 0.85 V with icp from ducq4_bias, 0.04% mismatch, 0.0016 fC net charge a cycle at zero phase error into the filter as built (run blk_cp) | cp |
-| bias | 49.4 uA and 50.1 uA references, icp 20.7 uA (run blk_bias), vmid 0.900 V, vvar 1.173 V, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
+| bias | 49.4 uA and 50.1 uA references, icp 20.7 uA (run blk_bias), vmid 0.900 V, vvar 1.173 V from a quarter of the first divider with four times its share since this release, settled 255 ns after a 100 ns ramp at tt and 302 ns at ss, -40 C and 1.71 V with the amplifier's start-up branch (doc/crossings.md) | bias |
+| varbias | the oscillator's filtered bias lines within 5 mV of their values at most 761 ns after a supply ramp at tt and 894 ns at slow, with hold asserted, and steps of at most 2.06 mV when hold falls (runs varbias_CORNER on the cells of commit de04fbe, section 3.2) | varbias |
 | hold | cpout within 10 mV of vmid in 869 ns from 0 V and 888 ns from vdd with the first filter; within 4 mV at slow in 1.87 us and at ss, -40 C, 1.71 V in 2.61 us with the 51 pF C1 and 0.9 kOhm R3 (run hold_A), 1.24 us at slow with the earlier 33 pF C1 (run c18_hold_slow) | hold |
 | div2 | 236 mV peak differential least input at 4.0 GHz on the bare schematic after the re-centring on the extraction (38 mV before); the extracted group divides the tank at every corner (section 10) | div2 |
 | phbuf | resized against mismatch, see section 10 | divider, quad |
@@ -364,24 +386,24 @@ A servo that holds a triode replica's drop was tried first (doc/notes/bias_repli
 
 ### 10.2 Phase spacing and duty cycle
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted layout, in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted group and oscillator, in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME. With the oscillator drawn, the mismatch draws reach the group's devices in a new order, so these 30 samples are new draws against the previous release's.
 
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| Quadrature error, worst (deg) | at most 3 | 2.26 | 2.99 | 1.79 | 4.32, 5 samples over |
-| Lowest duty cycle (%) | at least 48 | 49.00 | 49.32 | 49.22 | 49.75 |
-| Highest duty cycle (%) | at most 52 | 49.98 | 50.59 | 50.07 | 51.52 |
+| Quadrature error, worst (deg) | at most 3 | 3.42, 1 over | 4.48, 1 over | 2.43 | 3.41, 5 over |
+| Lowest duty cycle (%) | at least 48 | 48.86 | 49.09 | 49.00 | 49.71 |
+| Highest duty cycle (%) | at most 52 | 49.95 | 50.85 | 50.00 | 52.05, missed |
 | Feed and dummy misses, worst sample (of 10) | 0 | 0 | 0 | 0 | 0 |
-| Oscillator (GHz) | 3.9 to 4.1 | 3.978 to 4.027 | 3.971 to 4.029 | 3.980 to 4.019 | 3.964 to 4.024 |
+| Oscillator (GHz) | 3.9 to 4.1 | 3.967 to 4.021 | 3.970 to 4.025 | 3.979 to 4.027 | 3.960 to 4.019 |
 
 Every spacing and duty cycle of every sample is also printed, and the table below gives their spread (doc/plots/plots.py --divider, from the same run). The spacing error is each adjacent spacing, averaged over the five measured periods, less 90 degrees, so its worst is a little under the row's, which takes the worst period. doc/plots/quad_spread.png shows the histograms.
 
 | Corner | Samples | Spacing error sigma (deg) | Worst (deg) | Duty mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 30 of 30 | 0.76 | 2.25 | 49.38 | 0.20 | 49.00 | 49.97 |
-| slow | 30 of 30 | 0.98 | 2.99 | 49.93 | 0.27 | 49.33 | 50.57 |
-| fast | 30 of 30 | 0.66 | 1.79 | 49.53 | 0.17 | 49.22 | 50.06 |
-| slow_cold | 30 of 30 | 1.51 | 4.27 | 50.65 | 0.40 | 49.76 | 51.50 |
+| tt | 30 of 30 | 0.93 | 3.41 | 49.42 | 0.23 | 48.87 | 49.95 |
+| slow | 30 of 30 | 1.14 | 4.47 | 50.00 | 0.31 | 49.10 | 50.84 |
+| fast | 30 of 30 | 0.82 | 2.43 | 49.54 | 0.20 | 49.00 | 49.99 |
+| slow_cold | 30 of 30 | 1.47 | 3.38 | 50.73 | 0.44 | 49.73 | 52.04 |
 
 A larger draw was run once outside CI with 100 samples at tt and slow_cold (`signoff sim signoff/ducq4.toml divider --samples 100`, runs div100_tt and div100_slow_cold on commit cdf266f, whose cells and layout are those of the run above). It gives a spacing sigma of 0.94 and 1.60 degrees, a worst quadrature error of 3.27 and 5.10 degrees with 3 and 19 samples of 100 over 3 degrees, and duty cycles of 48.72 to 50.00% and 49.60 to 51.84%. The 30 samples of CI drew a sigma at tt below the budget's, so the row's margin at tt and slow is smaller than their worst figures suggest.
 
@@ -397,9 +419,52 @@ The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md, se
 
 The slicers now run on nfet_01v8_lvt and pfet_01v8_lvt, which keep their overdrive at slow_cold, and the divider's clock pairs have four times their first area with 144 fF of coupling. The spacing sigma at slow_cold fell from 3.17 to 1.51 degrees and duty_high is met at every corner, with every duty mean within 49.38 to 50.65% and no correction stage. Row quadrature is met at tt, slow and fast and missed at slow_cold in 5 of 30 samples, where each buffer's share is still 2.4 times its target, set by the lvt slicers, the second stage and the input pair, and the divider's share of 0.94 degree by its four triode loads. Three attempts on the chosen design by netlist edit moved no share at slow_cold by more than 10% (doc/notes/quad_mismatch_budget.md, section 8.4), and signoff/pending lists the row with this analysis.
 
-## 11 Power
+## 11 Drawn oscillator
 
-Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells and layout of commit cdf266f, those of the release (runs power4_tt, power4_slow, power4_fast and power4_slow_cold), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it.
+The oscillator, ducq4_vco, is drawn in Magic from the kit's device generators by three scripts: layout/ducq4_vco_bias.tcl for the bias section (the tap sources and dividers, the four filters and their bypass gates), layout/ducq4_vco_bank.tcl for the band bank, and layout/ducq4_vco.tcl for the core and the whole cell. The tail is six blocks of 12 fingers and the pair a cross-quad of four 24-finger blocks, so both halves share one centroid on the cell's axis. lp and ln are 3 um metal4 buses either side of the axis, from the north edge, where the coil connects, down to the bank. The varactors with their coupling caps and gate resistors, the fixed cap and the bank are mirror images about that axis. The bank's bits run in rows from the south, each with its switch split in two mirrored halves and its caps and bias resistors on each side. The bias section lies along the south edge, with each filter resistor under its 3 pF cap. The coil is a pi model outside the cell and is never drawn. doc/plots/vco_layout.png shows the cell.
+
+The table below gives the areas from Magic's bounding boxes, and the oscillator's from the sign-off's figure.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| ducq4_vco | 221.1 | 208.3 | 46091 |
+| ducq4_vco_bias, inside it | 184.0 | 68.0 | 12512 |
+| ducq4_vco_bank, inside it | 201.0 | 47.6 | 9568 |
+
+The oscillator passes Magic's full DRC and the kit's KLayout deck, and matches cells/ducq4_vco.spice in LVS (signoff/ducq4_vco.toml, kind analog). The benches simulate its own extraction (layout/ducq4_extract.tcl), with parallel fingers merged as for the divider group and each chain of ten or more resistor segments written as one resistor, which halved the oscillator's run time and drops the inner contact heads, 2.4% of a filter resistor. The drawn tank's wiring added about 10% to the tank's capacitance and took band 1000 at vmid from 3.96 to 3.77 GHz at tt in the oscillator's own bench, so the fixed cap was cut from 11.9 to 9.4 um plates, and the estimated wire loads of 15 fF a side left the schematic.
+
+The oscillator's own row, tank_swing_drawn, is the tank's peak differential swing at vmid in band 1000 from a clean bias (an ideal 50 uA into the tail's diode, vvar from a source, hold high), with its coil and the extracted divider group as load (benches/vco_alone.sp). Its limit of 0.5 V is the project's own, in signoff/ducq4_vco.limits.toml: the schematic gave 0.649 V at slow before the layout, and the limit keeps 2.5 times the 0.2 V at which the divider group stops following the tank. The figures below are from `signoff run signoff/ducq4_vco.toml` in the same run.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| tank_swing_drawn (V) | 0.717 | 0.616 | 0.787 |
+
+The extraction swings more than the schematic did, partly because its merged fingers are written as w with m, where the schematic's nf form gives the kit's models a different current (signoff/pending, nf_finger_model). The layout fault tests/faults/layout_vco_taps_swapped.patch moves the feet of the low and middle gate resistors onto each other's filtered line, and LVS catches it.
+
+The shift of every band at vmid from the schematic before the layout (xcfix of 11.9 um and the estimated wire loads, bench osc on the cells of commit 890085d with the extracted divider group, runs osc_tt, osc_slow and osc_fast) to the extraction in the same run as section 3's table is below (doc/plots/plots.py --shift).
+
+| Band | tt schematic (GHz) | tt extracted (GHz) | tt shift (MHz) | slow schematic (GHz) | slow extracted (GHz) | slow shift (MHz) | fast schematic (GHz) | fast extracted (GHz) | fast shift (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0000 | 4.431 | 4.426 | -5 | 4.312 | 4.343 | +31 | 4.578 | 4.530 | -47 |
+| 0001 | 4.363 | 4.365 | +3 | 4.240 | 4.277 | +38 | 4.514 | 4.475 | -39 |
+| 0010 | 4.295 | 4.299 | +4 | 4.169 | 4.207 | +38 | 4.449 | 4.414 | -35 |
+| 0011 | 4.232 | 4.243 | +10 | 4.103 | 4.145 | +42 | 4.390 | 4.362 | -28 |
+| 0100 | 4.167 | 4.174 | +6 | 4.037 | 4.073 | +36 | 4.326 | 4.296 | -29 |
+| 0101 | 4.110 | 4.120 | +10 | 3.976 | 4.014 | +38 | 4.272 | 4.248 | -24 |
+| 0110 | 4.053 | 4.063 | +10 | 3.916 | 3.953 | +37 | 4.216 | 4.194 | -22 |
+| 0111 | 4.000 | 4.014 | +14 | 3.861 | 3.899 | +39 | 4.165 | 4.149 | -17 |
+| 1000 | 3.942 | 3.951 | +9 | 3.804 | 3.836 | +32 | 4.106 | 4.087 | -20 |
+| 1001 | 3.894 | 3.906 | +12 | 3.752 | 3.786 | +34 | 4.060 | 4.044 | -15 |
+| 1010 | 3.844 | 3.855 | +11 | 3.703 | 3.735 | +32 | 4.011 | 3.996 | -15 |
+| 1011 | 3.799 | 3.813 | +14 | 3.656 | 3.690 | +34 | 3.968 | 3.957 | -11 |
+| 1100 | 3.752 | 3.762 | +10 | 3.608 | 3.638 | +30 | 3.919 | 3.907 | -13 |
+| 1101 | 3.710 | 3.724 | +14 | 3.564 | 3.596 | +32 | 3.878 | 3.869 | -9 |
+| 1110 | 3.667 | 3.681 | +13 | 3.521 | 3.552 | +31 | 3.836 | 3.827 | -8 |
+| 1111 | 3.628 | 3.644 | +16 | 3.480 | 3.513 | +33 | 3.798 | 3.793 | -5 |
+
+## 12 Power
+
+Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on its own supply source, holds the loop at vmid with the detector in reset, runs the band nearest 4.0 GHz at tt (0111), and averages each supply current over four reference cycles. The table below is from `signoff sim signoff/ducq4.toml power` at each corner on the cells and layout of commit cdf266f, those of the previous release (runs power4_tt, power4_slow, power4_fast and power4_slow_cold), schematic blocks with the extracted divider group. Bench power has no row, so the whole run does not run it, and it was not rerun on this release, which adds about 0.2 mW in vvar's and the low tap's larger shares and draws the oscillator.
 
 | Block | tt (mW) | slow (mW) | fast (mW) | slow_cold (mW) |
 |---|---|---|---|---|
@@ -413,18 +478,19 @@ Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on
 | Hold switch | 0.00 | 0.00 | 0.00 | 0.00 |
 | Total | 33.60 | 28.25 | 41.95 | 23.89 |
 
-The divider group takes 71% of the power at tt. Inside it, bench budget at tt gives 6.32 mW for the divide-by-2 and 4.19 mW for each phase buffer, of which 1.32 mW is its two low-threshold slicers and 1.12 mW its second stage (run budget4_tt, section 10.2). The rebuild raised the group from 22.20 to 23.97 mW at tt, about 1.5 mW of it in the low-threshold slicers, which draw more current at their trip point than the standard ones, and 0.2 mW in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.16 against 3.05 mW a latch). The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 31.6 mW there and the whole core 42.0 mW. The oscillator's tail follows the constant-gm bias and falls at slow_cold. The specification's power row is judged by bench loop on the closed loop in lock at tt, 33.81 mW in the whole `.ci/run` on commit 975c9ad (section 4.1), against 36 mW and within the 34 mW that the plan allows the loop.
+The divider group takes 71% of the power at tt. Inside it, bench budget at tt gives 6.32 mW for the divide-by-2 and 4.19 mW for each phase buffer, of which 1.32 mW is its two low-threshold slicers and 1.12 mW its second stage (run budget4_tt, section 10.2). The rebuild raised the group from 22.20 to 23.97 mW at tt, about 1.5 mW of it in the low-threshold slicers, which draw more current at their trip point than the standard ones, and 0.2 mW in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.16 against 3.05 mW a latch). The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 31.6 mW there and the whole core 42.0 mW. The oscillator's tail follows the constant-gm bias and falls at slow_cold. The specification's power row is judged by bench loop on the closed loop in lock at tt, 32.22 mW in the whole `.ci/run` on commit 6793111 (section 4.1), against 36 mW, where the plan allows the loop 34 mW.
 
-## 12 Open items
+## 13 Open items
 
-One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error at ss, -40 C and 1.71 V is 4.32 degrees against 3, with 5 of 30 samples over, while tt, slow and fast give 2.26, 2.99 and 1.79 degrees in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. Both duty rows and feed_misses are met at all four corners. Closing the row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt, and the divider's share at slow_cold is set by its triode loads (doc/notes/quad_mismatch_budget.md, sections 8.3 to 8.5). The stretch row jitter_stretch is missed at 1.20 ps against 1.0 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
+One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error at ss, -40 C and 1.71 V is 3.41 degrees against 3, with 5 of 30 samples over, while tt, slow and fast give 3.42, 4.48 and 2.43 degrees in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME. Row duty_low and feed_misses are met at all four corners. Row duty_high is met at tt, slow and fast and missed at slow_cold, where one of 30 samples reaches 52.055% against 52%, after the tail was shortened to bring the drawn tank's swing back to the schematic's (section 11). That row was met in the previous release and in the first whole run with the drawn oscillator (51.94%, commit 9f73f7f), so it is a regression, not a pending row, and CI fails on it. Closing the quadrature row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt, and the divider's share at slow_cold is set by its triode loads (doc/notes/quad_mismatch_budget.md, sections 8.3 to 8.5). The stretch row jitter_stretch is met at 0.72 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 The following items remain open:
 
-- The top of the reference range at slow crosses over at 4.34 MHz, above the plan's 4.2 MHz, and band_hold at fast holds 9.4 MHz of margin (section 4).
-- The jitter budget counts the dividers and buffers at the plan's 0.1 ps without simulating them, bounds each varactor tap's own noise by the oscillator gain less vvar's share, and adds the bias paths through vbp_vco and vvar as powers although they share devices.
-- The bias core's flicker on vvar sets most of the oscillator's share. Ten 30 x 30 um plates on vvar gave about 0.9 ps in all in a copy of the bias cell (run vvarfix, noise only, estimate), but they slow vvar's settling to about 1 us, which has not been checked against the start-up wait and bench hold.
-- The kit's models give a transistor written as its total width with nf a different current and threshold mismatch than the same fingers written as w=finger with m, the form of the group's extraction. The blocks still simulated from their schematics use nf, so their figures may move when they are drawn (doc/notes/phbuf_halves_not_closed.md, section 1).
+- The top of the reference range at slow crosses over at 4.42 MHz, above the plan's 4.2 MHz, and band_hold at fast holds 30.2 MHz of margin (section 4).
+- The jitter budget takes the dividers and buffers at their held crossings, an upper bound that read 16 to 17% high on one phase buffer and is likely several times high on the divide-by-16's dynamic nodes. It bounds each varactor tap's noise by the oscillator gain less vvar's pushing, and adds paths that share bias devices as powers, which ignores their correlation (section 6).
+- The kit's models give a transistor written as its total width with nf a different current and threshold mismatch than the same fingers written as w=finger with m, the form of both drawn blocks' extractions. The blocks still simulated from their schematics use nf, so their figures may move when they are drawn (doc/notes/phbuf_halves_not_closed.md, section 1).
+- The block benches, the crossings in doc/crossings.md and the whole transistor loop (`make blocks`, `make crossings`, `make loop-whole`) still simulate the oscillator from its schematic, whose fixed cap is now centred for the extraction, so its bands there sit about 5% above the drawn oscillator's.
+- With hold low, the trap rule's charge error drifts each filtered varactor line by about 10 mV/us at the benches' 5 ps step, which no circuit carries (doc/notes/varbias_trap_charge_drift.md).
 - Bench osc, the model's band table and bench bandhold drive vctrl from an ideal source, so their bands sit about 26 MHz above the core's at tt.
 - The search's chosen band reaches the core on the same clk_logic edge that closes the loop, not one edge earlier.
 - At the crossing of ff, 1.71 V and 125 C the group's duty cycle without mismatch is 48.7%, 0.7% above the floor of row duty_low, and no mismatch run is made there (doc/crossings.md).
