@@ -60,7 +60,7 @@ The table below gives the figures of the whole `.ci/run` on a clean clone of com
 | Worst setup slack with 5% derate (ns) | setup_slack_slow and setup_slack_fast, at least 0 | | 0.899 | 2.366 | | flow, routed logic, flow's extraction |
 | Worst hold slack with 5% derate (ns) | hold_slack_slow and hold_slack_fast, at least 0 | | 0.399 | 0.144 | | flow, routed logic, flow's extraction |
 
-Rows judged at one corner by the specification (jitter, lock_typical, the logic's and the flow's) show their figure in that column. Row power is judged at tt, and bench loop's figures at slow and fast are shown beside it. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.25 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked on the release's cells and layout with 1.82 ps of phase error and 33.81 mW, and its agreement with the model over a 300 ps step is 25.3% (run loop_whole_tt on commit cdf266f, datasheet section 4.1). The group's own row comes from signoff/ducq4_quad.toml in the same run. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
+Rows judged at one corner by the specification (jitter, lock_typical, the logic's and the flow's) show their figure in that column. Row power is judged at tt, and bench loop's figures at slow and fast are shown beside it. The flow times the logic at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty corners, in one run that the tt column of sign-off carries. Bench loop makes the specification's two runs in place of the whole transistor loop: a settling run of 200 reference cycles with the oscillator and dividers behavioural, fitted at the corner to the band's curve and the divider chain's delay, and two runs of ten reference cycles on transistors alone, started from the settling run's control voltage with fb 100 ps late and 100 ps early. The model prints its bandwidth and margin from the transimpedance to vctrl and takes its pump gain from the net charge of the pulsing detector and pump with fb 20 ps late and early, 1.25 to 1.6 times the DC current (doc/datasheet.md, section 4). The whole transistor loop at tt, outside CI, locked on the previous release's cells and layout with 1.82 ps of phase error and 33.81 mW, and its agreement with the model over a 300 ps step is 25.3% (run loop_whole_tt on commit cdf266f, datasheet section 4.1). The group's own row comes from signoff/ducq4_quad.toml in the same run. The datasheet in doc/datasheet.md gives the band tables, the band hold, the loop's runs, the detector and pump, the jitter budget, the logic's start-up sequence, registers and implementation, the model, the block figures, the drawn group and the power by block.
 
 ## 3 Use
 
@@ -87,7 +87,7 @@ The project needs the `signoff` tool on the PATH, with ngspice, OpenVAF, Verilat
 
 ## 5 Run time
 
-The times below are from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, with every core busy. Command benches print their own CPU seconds at the end of their command.log (cpu_total_s or cpu_s), and bench loop's wall time is the sum of the wall seconds on its stage lines there. The flow prints its CPU and wall seconds. Bench osc and bench divider print none, and their figures are wall times read from each run folder, from the writing of run.log.cmd, which holds the ngspice command, to the last write of run.log. The logic bench's wall time was read the same way from its command.log. The budget is the plan's, per corner with every core busy.
+The times below are from the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME, with every core busy. Command benches print their own CPU seconds at the end of their command.log (cpu_total_s or cpu_s), and bench loop's wall time is the sum of the wall seconds on its stage lines there. The flow prints its CPU and wall seconds. Bench osc and bench divider print none, and their figures are wall times read from each run folder, from the writing of run.log.cmd, which holds the ngspice command, to the last write of run.log. The logic bench's wall time was read the same way from its command.log. The budget is the plan's, per corner with every core busy.
 
 | Bench | Budget (CPU min) | tt (s) | slow (s) | fast (s) | slow_cold (s) |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The times below are from the whole `.ci/run` on a clean clone of commit 975c9ad 
 | flow, once | 8 | 550 (519 s of wall time) | | | |
 | logic, once | 1 | about 10 of wall time | | | |
 
-Bench loop's CPU runs 25 to 39% over its 20 minutes, bench bandhold up to 30% over its 8 and bench noise 2% over its 8, and the flow's 15% over its 8. The drawn oscillator's extraction slows every oscillator run by about a fifth against its schematic, after its long resistor chains are merged (doc/datasheet.md, section 11), and bench noise now simulates the dividers' stages as well (134 CPU s). Every other bench keeps within its budget. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,096 CPU seconds at tt on the previous release (run loop_whole_tt on commit cdf266f) and was not rerun. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
+Bench loop's CPU runs 25 to 39% over its 20 minutes, bench bandhold up to 30% over its 8 and bench noise 2% over its 8, and the flow's 15% over its 8. Bench osc took 382 to 440 s of wall time against 332 to 376 s on the previous release's schematic oscillator, after the extraction's long resistor chains were merged (doc/datasheet.md, section 11), and bench noise now simulates the dividers' stages as well (134 CPU s). Every other bench keeps within its budget. Bench loop runs the open run beside the settling run and the two short runs beside the model's fit, in up to three worker processes each with one single-threaded ngspice. The oscillator runs of bench model, bench bandhold, bench pfdcp, bench noise and bench divider stand in for the two divide-by-16 loads with their 5.7 fF clock input (benches/spice.py, DIVIDER_INPUT), which no figure of theirs reads. Bench osc runs its band sweep with those loads unpowered and its operating points by source stepping (doc/notes/osc_run_time.md). The whole transistor loop, which bench loop replaces in CI, took 3,096 CPU seconds at tt on the previous release (run loop_whole_tt on commit cdf266f) and was not rerun. Bench power, which no row reads, is not run by `signoff run`, and bench budget (`make budget`) runs outside CI.
 
 ## 6 Continuous integration
 
