@@ -71,7 +71,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-`make loop` draws the divider group and the oscillator and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model. Each stage is shown on the terminal as it starts and with its CPU and wall seconds when it ends, and every figure follows at the end under the run that made it. `signoff sim` keeps a command bench's output in the run's command.log (build/signoff/ducq4.sim.loop/spec/loop/CORNER/command.log) until the bench ends, so the make target follows that log while the bench runs, as `make model`, `make bandhold`, `make noise`, `make budget` and `make loop-whole` do. A bare `signoff sim` leaves the stages in that log. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,504 to 1,678 CPU seconds and 1,034 to 1,126 s of wall time a corner in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,096 CPU seconds at tt in its last run (loop_whole_tt on commit cdf266f) and stays outside CI.
+`make loop` draws the divider group and the oscillator and runs bench loop at one corner (CORNER=tt, slow or fast). It measures the oscillator in the band that the power-up search chooses, runs the settling run with the open run beside it, then the two short transistor runs and the model. Each stage is shown on the terminal as it starts and with its CPU and wall seconds when it ends, and every figure follows at the end under the run that made it. `signoff sim` keeps a command bench's output in the run's command.log (build/signoff/ducq4.sim.loop/spec/loop/CORNER/command.log) until the bench ends, so the make target follows that log while the bench runs, as `make model`, `make bandhold`, `make noise`, `make budget` and `make loop-whole` do. A bare `signoff sim` leaves the stages in that log. Runs that do not depend on one another (the curve points, the settling run and the open run, the two short runs with the model's fit, and the model's two runs) go side by side in up to three worker processes, each with one single-threaded ngspice, and each prints its own CPU seconds as it ends. Bench model runs its five cold starts the same way. It took 1,502 to 1,670 CPU seconds and 1,383 to 1,556 s of summed stage wall time a corner in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME, with every core busy. `make loop-whole` runs the whole transistor loop instead, every block on transistors for 110 to 118 reference cycles, which took 3,096 CPU seconds at tt in its last run (loop_whole_tt on commit cdf266f) and stays outside CI.
 
 Pass the tests, which run the measurement tests, draw the divider group and the oscillator (`make layout`, Magic, under build/layout) and then `signoff run` on each configuration in signoff/:
 

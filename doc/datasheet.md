@@ -26,7 +26,7 @@ The tank is a 1.5 nH off-kit coil, modelled as a pi network with a Q of 10 at 4 
 
 The gain is positive: vctrl up raises the frequency, so the pump's up output raises vctrl. Band code 0000 is the highest band.
 
-The band table below was measured by bench osc at each corner in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (schematic oscillator with the extracted divider group), biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
+The band table below was measured by bench osc at each corner in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME (both drawn blocks extracted), biased from ducq4_bias and loaded as in the core: the divider, the four phase buffers into 100 fF, and both feed buffers each driving a ducq4_div16. Each cell gives the frequency in GHz at vctrl 0.4 V, at vmid (vdd/2, interpolated) and at 1.3 V.
 
 | Band | tt low | tt vmid | tt high | slow low | slow vmid | slow high | fast low | fast vmid | fast high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ A band chosen once at power-up must keep the loop in its rows while the die move
 
 The bench finds each band's usable edges with about 100 to 130 oscillator points a corner rather than about 330. Each run starts from its condition's operating point with the band's switch nodes set, the 1.80 V conditions are taken from 1.71 and 1.89 V with an anchor band's bend, and the two bands likeliest to set the least margin are swept at every condition while any other band is swept only where its margin, predicted from the bands swept there, comes within 10 MHz of the least swept one. On the cells of commit cae8fcf the unchanged bench gave 65.34, 63.00 and 19.15 MHz at tt, slow and fast, and the reduced bench came within 0.13 MHz of them (doc/notes/bandhold_run_time.md).
 
-The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME (schematic with the extracted divider group), with the loop figures taken from the transimpedance to vctrl and the pump gain. The pump gain is measured at the corner's own condition and scaled to the others by the reference current icp.
+The table below is from bench bandhold in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME (both drawn blocks extracted), with the loop figures taken from the transimpedance to vctrl and the pump gain. The pump gain is measured at the corner's own condition and scaled to the others by the reference current icp.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The table below is from bench bandhold in the whole `.ci/run` on a clean clone o
 | Gain, bandwidth and margin there | 367 MHz/V, 3.13 MHz, 62.8 deg | 380 MHz/V, 3.63 MHz, 60.8 deg | 348 MHz/V, 2.73 MHz, 62.8 deg |
 | Oscillator points, CPU of the bench (s) | 102, 396 | 94, 365 | 163, 626 |
 
-The least margin is at fast, 9.4 MHz, where the bandwidth at the lowest held gain is 2.15 MHz, near the row's 2 MHz floor. It fell from 19.2 MHz when the loop was re-centred on the pump gain, whose lower current brought that bandwidth down. Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
+The least margin is at fast, 30.2 MHz, after R1 rose to 5.9 kOhm for the drawn oscillator's lower gain (doc/notes/vco_extracted_gain_band_hold.md). Bench bandhold drives vctrl from an ideal source, so its bands sit about 26 MHz above the core's at the same control voltage at tt (doc/notes/loop_osc_ideal_control.md), which this bench does not yet count.
 
 Bench drift at tt, with vctrl held at 0.9 V, gives a largest frozen-band shift of 45.6 MHz over the nine conditions (84.8 MHz with the first landing's vdd-share biases, schematic, `make blocks`).
 
@@ -119,7 +119,7 @@ The pump's DC current is ten times icp = vmid / Rref, with Rref of the same res_
 | C2 | 0.15 pF | the hold switch and pump add about 0.1 pF on cpout |
 | R3, C3 | 0.9 kOhm, 0.2 pF | third pole near 110 MHz at tt and 108 MHz at fast with the drawn oscillator's 1.33 to 1.45 pF on vctrl |
 
-The bandwidth and phase margin below come from the model, in bench model of the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME. They are taken at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load. The lock time runs from reset and includes the 220-cycle settle wait.
+The bandwidth and phase margin below come from the model, in bench model of the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME. They are taken at the control voltage where each cold start locked, with the transimpedance to vctrl measured by an .ac run with the pump, hold switch and oscillator attached on the schematic, and the oscillator's gain from the model's own band table with the drawn group as its load. The lock time runs from reset and includes the 220-cycle settle wait.
 
 | Corner | Reference (MHz) | Band | vctrl (V) | Gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock (us) |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ The settling run has the detector, pump, filter, hold switch, reference buffer, 
 
 The two short runs have every block on transistors with the drawn group's extraction and four phases into 100 fF. Each starts from the settling run's final band and control voltage, with the filter preset to it and fb 100 ps late or 100 ps early, and runs ten reference cycles after the loop closes. The pump current is read through a 0 V ammeter between the pump and cpout in the bench's own copy of the core. An open run of the same length times the closing and gives the oscillator's own drift. It starts from the control voltage for 4.0 GHz and runs beside the settling run, which ends within 0.1 mV of that voltage, and it runs again from the settling run's end if that lies further away. The model is started in the same band, control voltage and phase error, with its curve moved to the open run's frequency, and the agreement is the larger difference of the phase records over cycles 1 to 10, as a share of the 100 ps step.
 
-The table below gives the figures of bench loop in the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME, each with the run inside the bench that made it. The short runs simulate the drawn group's extraction and the other blocks from their schematics.
+The table below gives the figures of bench loop in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME, each with the run inside the bench that made it. The short runs simulate both drawn blocks' extractions and the other blocks from their schematics.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
@@ -174,7 +174,7 @@ The detector is a tristate NAND phase-frequency detector whose reset pulse lasts
 
 Bench pfdcp (benches/pfdcp.py) runs the detector and pump on transistors into ducq4_lf, with the oscillator's measured capacitance on vctrl. ref comes through ducq4_refbuf from a 50 Ohm source with 200 ps edges, fb from ducq4_div16 clocked at 2 GHz, and both logic dividers are attached. The bench finds the offset at which the net charge a cycle is zero, which is where the loop settles, and takes the ripple on vctrl there over 12 reference cycles. Each spur is the estimate 20 log10(Kvco A / 2f) of narrow-band FM for a ripple of amplitude A at the offset f, with Kvco measured at vmid plus and minus 25 mV in the band that the search chooses. The figures below are from the schematic with the extracted divider group.
 
-The figures of bench pfdcp below are from the whole `.ci/run` on a clean clone of commit 975c9ad with an empty HOME.
+The figures of bench pfdcp below are from the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
