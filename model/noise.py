@@ -342,24 +342,33 @@ STEERED = ("tail",)
 FILTERED = ("vbp_f", "vvar_f", "vlo_f", "vhi_f")
 
 
-def subcircuit_lines(text, cell):
-    """Instance lines of a subcircuit in a netlist, continuations joined."""
-    lines, inside = [], False
+def subcircuit(text, cell):
+    """Ports and instance lines of a subcircuit in a netlist, continuations
+    joined."""
+    ports, lines, inside = [], [], False
     for raw in text.splitlines():
         line = raw.strip()
         words = line.split()
         if words[:2] == [".subckt", cell]:
-            inside = True
+            ports, inside = words[2:], True
             continue
         if not inside:
             continue
-        if line.lower().startswith(".ends"):
-            return lines
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+            else:
+                ports += line[1:].split()
+        elif line.lower().startswith(".ends"):
+            return ports, lines
         elif line and line[0] not in "*.":
             lines.append(line)
     raise ValueError(f"{cell} is not a whole subcircuit of the netlist")
+
+
+def subcircuit_lines(text, cell):
+    """Instance lines of a subcircuit in a netlist, continuations joined."""
+    return subcircuit(text, cell)[1]
 
 
 def oscillator_devices(text):
@@ -489,11 +498,11 @@ cdivdm outdm  0      {DIVIDER_INPUT}
 """
 
 
-def pushing(corner, band, vctrl):
+def pushing(corner, band, vctrl, text):
     """Frequency change per volt on the tail bias line (vbp_vco) and on the
     varactor bias line (vvar), from a transient at each offset, with the
     filtered taps held at their unpushed voltages."""
-    nodes = filtered_nodes(Path(corner.netlist).read_text())
+    nodes = filtered_nodes(text)
     body = oscillator_parts(corner, band, vctrl) + LOADS + f"""
 .control
 set num_threads=1
@@ -626,12 +635,12 @@ def isf_from_runs(plus, minus, kicks, charges):
 TAPS = ("lo", "hi")
 
 
-def held_noise(corner, band, vctrl, lp, ln, frequency):
+def held_noise(corner, band, vctrl, lp, ln, frequency, text):
     """Noise current into the tank at each held instant, device by device:
     at the carrier, at the offsets, and the sign of the path through the tail;
     then the noise voltage on the varactor bias nodes, device by device."""
     count = len(lp)
-    probes = filtered_nodes(Path(corner.netlist).read_text())
+    probes = filtered_nodes(text)
     lines = []
     # A swept noise analysis leaves two plots and a single-point one leaves one.
     for k in range(count):
@@ -683,20 +692,21 @@ set filetype=ascii
 
 def oscillator_noise(corner, band, vctrl, kvco):
     """Free-running single-sideband phase noise of each source group."""
+    text = Path(corner.netlist).read_text()
     with stage(corner.bench, "kicked runs"):
         isf = isf_from_runs(*isf_runs(corner, band, vctrl))
     with stage(corner.bench, "held instants"):
         offsets, low, white, steer, nodes = held_noise(corner, band, vctrl, isf["lp"], isf["ln"],
-                                                       1 / isf["period"])
+                                                       1 / isf["period"], text)
     if not np.any(steer):
         raise ValueError("the tail's path into the tank reads zero at every instant")
     with stage(corner.bench, "pushing"):
-        push = pushing(corner, band, vctrl)
+        push = pushing(corner, band, vctrl, text)
 
     # injection into the tank, weighted by the ISF
     gamma = isf["isf"](isf["instants"])
     devices = sorted(set().union(*low))
-    drawn = oscillator_devices(Path(corner.netlist).read_text())
+    drawn = oscillator_devices(text)
     spectra = {group: np.zeros(offsets.size) for group, _ in GROUPS}
     for device in devices:
         group = group_of(device, drawn)
@@ -912,23 +922,7 @@ PATH_RATES = {"latch": CARRIER / 2, "slave": CARRIER / 2, "phase": CARRIER / 2,
 def open_cell(netlist_text, cell, nodes, name=None):
     """Copy of a subcircuit from a netlist with inner nodes added to its ports,
     so that a bench can hold them."""
-    lines = netlist_text.splitlines()
-    start = next((k for k, line in enumerate(lines)
-                  if line.split()[:2] == [".subckt", cell]), None)
-    if start is None:
-        raise ValueError(f"{cell} is not in the netlist")
-    header = [lines[start]]
-    k = start + 1
-    while k < len(lines) and lines[k].startswith("+"):
-        header.append(lines[k][1:])
-        k += 1
-    body = []
-    while k < len(lines) and not lines[k].lower().startswith(".ends"):
-        body.append(lines[k])
-        k += 1
-    if k == len(lines):
-        raise ValueError(f"{cell} has no .ends")
-    ports = " ".join(header).split()[2:]
+    ports, body = subcircuit(netlist_text, cell)
     used = {field for line in body if line[:1].lower() in "xmrc" for field in line.split()[1:]}
     for node in nodes:
         if node in ports:
