@@ -67,11 +67,11 @@ xpkb   za      zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=0
 * within about 0.8% over the four corners, and at 11 um it is centred on 50%.
 * Finger counts were chosen among those that pass the kit's parameter check at
 * every corner. A 6 um nfet at l=0.15 in 2 or 3 fingers does not.
-xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=11      l=0.15    nf=4      ad=1.815  as=2.6125 pd=12.2   ps=18.3
+xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=4      ad=1.98   as=2.85   pd=13.2   ps=19.8
 xp3    out     za      vdd     vdd     sky130_fd_pr__pfet_01v8     w=18      l=0.15    nf=4      ad=2.97   as=4.275  pd=19.32  ps=28.9
 
 * dummy gate load on zb, matching the output driver
-xn3d   vss     zb      vss     vss     sky130_fd_pr__nfet_01v8     w=11      l=0.15    nf=4      ad=1.815  as=2.6125 pd=12.2   ps=18.3
+xn3d   vss     zb      vss     vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=4      ad=1.98   as=2.85   pd=13.2   ps=19.8
 xp3d   vdd     zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=18      l=0.15    nf=4      ad=2.97   as=4.275  pd=19.32  ps=28.9
 
 .ends

@@ -31,7 +31,7 @@ set vdd_bot   16.2
 # The generator centres each finger on its origin, so a finger width of an odd
 # number of 5 nm steps is drawn 5 nm wider. The 2.75 um fingers of the 11 um
 # driver are drawn as asked.
-set driver_wn 2.75
+set driver_wn 3.0
 
 # second stage nfet finger width, in two fingers
 set stage_wn  4.0
