@@ -64,7 +64,7 @@ xpkb   za      zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=0
 * output driver
 * Sized for 20 to 80% edges under 60 ps into 100 fF at tt. The nfet width sets
 * the duty cycle, about 0.4% a micron. The low-threshold slicers hold the duty
-* within about 0.8% over the four corners, and at 11 um it is centred on 50%.
+* within about 0.8% over the four corners. At 12 um the samples span 48.4 to 51.5%.
 * Finger counts were chosen among those that pass the kit's parameter check at
 * every corner. A 6 um nfet at l=0.15 in 2 or 3 fingers does not.
 xn3    out     za      vss     vss     sky130_fd_pr__nfet_01v8     w=12      l=0.15    nf=4      ad=1.98   as=2.85   pd=13.2   ps=19.8
