@@ -29,7 +29,7 @@ set vdd_bot   16.2
 
 # output driver nfet finger width, also drawn in the dummy gate load
 # The generator centres each finger on its origin, so a finger width of an odd
-# number of 5 nm steps is drawn 5 nm wider. The 2.75 um fingers of the 11 um
+# number of 5 nm steps is drawn 5 nm wider. The 3 um fingers of the 12 um
 # driver are drawn as asked.
 set driver_wn 3.0
 
