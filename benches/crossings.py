@@ -26,6 +26,8 @@ CRITERIA = {
     "div16":  [("ratio_1g7", 15.9, 16.1), ("ratio_2g0", 15.9, 16.1), ("ratio_2g3", 15.9, 16.1)],
     "group":  [("quad_err_deg", None, 3), ("duty_min_pct", 48, None), ("duty_max_pct", None, 52),
                ("f_osc_ghz", 3.9, 4.1)],
+    "group_samples": [("quad_err_deg", None, 3), ("duty_min_pct", 48, None), ("duty_max_pct", None, 52),
+                      ("f_osc_ghz", 3.9, 4.1)],
     "cp":     [("cp_mismatch_pct", None, 2), ("pfd_reset_ps", 100, 300)],
     "bias":   [("vmid_share", 0.49, 0.51), ("settle_ns", None, 500)],
     "hold":   [("settle_4mv_lo_ns", None, SETTLE_BOUND_NS), ("settle_4mv_hi_ns", None, SETTLE_BOUND_NS)],
@@ -35,9 +37,14 @@ CRITERIA = {
                ("reach_mhz", 70, None), ("monotonic", 1, None)],
 }
 
+# bench -> mismatch samples, each judged at its worst
+SAMPLES = {"group_samples": 30}
+SAMPLE_CORES = 4
+
 NETLIST = {
-    "group": "extracted group, schematic oscillator and bias",
-    "osc":   "schematic oscillator and bias, extracted group",
+    "group": "extracted group and oscillator, schematic bias",
+    "group_samples": "extracted group and oscillator, schematic bias, 30 mismatch samples",
+    "osc":   "extracted oscillator and group, schematic bias",
 }
 
 # design notes on cases that stay open, by title
@@ -85,6 +92,24 @@ def judge(bench, values, code=0):
     return rows
 
 
+def worst_of_samples(bench, samples):
+    """The worst value of each criterion over the samples' figures, and the
+    names that some sample did not print."""
+    worst, missing = {}, []
+    for name, least, most in CRITERIA[bench]:
+        values = [figures.get(name) for figures in samples]
+        if not samples or any(value is None for value in values):
+            missing.append(name)
+            continue
+
+        def outside(value):
+            return max(least - value if least is not None else -float("inf"),
+                       value - most if most is not None else -float("inf"))
+
+        worst[name] = max(values, key=outside)
+    return worst, missing
+
+
 def bounds(least, most):
     if least is not None and most is not None:
         return f"{least:g}" if least == most else f"{least:g} to {most:g}"
@@ -107,27 +132,41 @@ def tree_state():
 
 
 def stale_extraction():
-    """Why the group's extraction can't be used, or None."""
-    netlist = ROOT / "build" / "layout" / "ducq4_quad_sim.spice"
-    if not netlist.is_file():
-        return f"{netlist.relative_to(ROOT)} is missing; run make layout"
-    newer = [script.name for script in sorted((ROOT / "layout").glob("*.tcl"))
-             if script.stat().st_mtime > netlist.stat().st_mtime]
-    if newer:
-        return f"{netlist.relative_to(ROOT)} is older than {', '.join(newer)}; run make layout"
+    """Why the drawn blocks' extractions can't be used, or None."""
+    for cell in ("ducq4_quad", "ducq4_vco"):
+        netlist = ROOT / "build" / "layout" / f"{cell}_sim.spice"
+        if not netlist.is_file():
+            return f"{netlist.relative_to(ROOT)} is missing; run make layout"
+        newer = [script.name for script in sorted((ROOT / "layout").glob("*.tcl"))
+                 if script.stat().st_mtime > netlist.stat().st_mtime]
+        if newer:
+            return f"{netlist.relative_to(ROOT)} is older than {', '.join(newer)}; run make layout"
     return None
+
+
+def logged_figures(folder):
+    return figures("".join(path.read_text(errors="replace") for path in sorted(folder.glob("*.log"))))
 
 
 def run(bench, corner, state):
     """One bench at one crossing, in its own folder under build/crossings/runs."""
     out = RECORD / "runs" / f"{bench}.{corner}"
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
-                             "--out", str(out.relative_to(ROOT))],
-                            cwd=ROOT, capture_output=True, text=True)
-    folder = out / "spec" / bench / corner
-    logs = "".join(path.read_text(errors="replace") for path in sorted(folder.glob("*.log")))
-    record = {"code": result.returncode, "figures": figures(logs), "tree": state,
-              "run": str(out.relative_to(ROOT))}
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out.relative_to(ROOT))]
+    count = SAMPLES.get(bench)
+    command += ["-j", str(SAMPLE_CORES), "--samples", str(count)] if count else ["-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    code = result.returncode
+    if count:
+        # The configuration's rows for these samples carry the specification's
+        # limits, so signoff sim exits 1 when one is missed. That exit stands
+        # only while every sample printed every figure.
+        folders = sorted((out / "spec" / bench).glob(f"{corner}_sample_*"))
+        values, missing = worst_of_samples(bench, [logged_figures(folder) for folder in folders])
+        if code == 1 and len(folders) == count and not missing:
+            code = 0
+    else:
+        values = logged_figures(out / "spec" / bench / corner)
+    record = {"code": code, "figures": values, "tree": state, "run": str(out.relative_to(ROOT))}
     (RECORD / f"{bench}.{corner}.json").write_text(json.dumps(record))
     return record
 
@@ -193,15 +232,17 @@ def write_report(sources, figures_table, cases, misses):
              "corners are ss at 1.71 V and -40 C with res and cap high (slow_cold), ff at 1.71 V and "
              "125 C with res and cap low (fast_hot_low), ff at 1.89 V and -40 C with res and cap high "
              "(fast_passives_high), and ss at 1.71 V and 125 C with res and cap low (slow_passives_low). "
-             "The divider group runs from the extraction of its drawn layout, as in sign-off, and every "
-             "other block from its schematic with estimated wire loads. The table below gives the "
+             "The divider group and the oscillator run from the extractions of their drawn layouts, as in "
+             "sign-off, and every other block from its schematic with estimated wire loads. The table below gives the "
              "netlist and the source tree of each bench's runs.", "",
              *sources, "",
              "## 2 Figures", "",
              "The table below gives each figure against the bound that shows the block working. The "
              f"hold bound is the sequencer's wait of {SETTLE_WAIT_NS} ns divided by 1.3. The group "
              "bench is bench divider with nominal devices, driven by the oscillator in the band "
-             "nearest 4.0 GHz, and is held to the specification's quadrature and duty limits.", "",
+             "nearest 4.0 GHz, and is held to the specification's quadrature and duty limits. The "
+             "group_samples bench is the same with 30 fixed-seed mismatch samples, and each of its "
+             "figures is the worst sample's.", "",
              *figures_table, "",
              f"Figures outside their bound, missing or not run: {misses}.", "",
              "## 3 Open cases", ""]
@@ -226,7 +267,7 @@ def main(arguments):
         return 2
 
     if "--report" not in arguments:
-        problem = stale_extraction() if {"group", "osc"} & set(benches or CRITERIA) else None
+        problem = stale_extraction() if {"group", "group_samples", "osc"} & set(benches or CRITERIA) else None
         if problem:
             print(f"crossings: {problem}")
             return 2

@@ -123,6 +123,7 @@ def test_stale_extraction_is_refused(tmp_path, monkeypatch):
     assert "missing" in crossings.stale_extraction()
 
     netlist = tmp_path / "build" / "layout" / "ducq4_quad_sim.spice"
+    oscillator = tmp_path / "build" / "layout" / "ducq4_vco_sim.spice"
     script = tmp_path / "layout" / "ducq4_quad.tcl"
     netlist.write_text("X1\n")
     script.write_text("box\n")
@@ -131,4 +132,76 @@ def test_stale_extraction_is_refused(tmp_path, monkeypatch):
     assert "older than ducq4_quad.tcl" in crossings.stale_extraction()
 
     os.utime(netlist, (3000, 3000))
+    assert "ducq4_vco_sim.spice is missing" in crossings.stale_extraction()
+
+    oscillator.write_text("X1\n")
+    os.utime(oscillator, (1500, 1500))
+    assert "ducq4_vco_sim.spice is older than ducq4_quad.tcl" in crossings.stale_extraction()
+
+    os.utime(oscillator, (3000, 3000))
     assert crossings.stale_extraction() is None
+
+
+# ------------------------------------------------------------------------------
+# Sampled bench
+# ------------------------------------------------------------------------------
+
+SAMPLE_A = {"quad_err_deg": 1.0, "duty_min_pct": 49.0, "duty_max_pct": 51.0, "f_osc_ghz": 4.0}
+SAMPLE_B = {"quad_err_deg": 2.5, "duty_min_pct": 48.5, "duty_max_pct": 50.5, "f_osc_ghz": 4.05}
+
+
+def test_worst_of_samples_known_answer_in_both_orders():
+    expected = {"quad_err_deg": 2.5, "duty_min_pct": 48.5, "duty_max_pct": 51.0, "f_osc_ghz": 4.05}
+    for samples in ([SAMPLE_A, SAMPLE_B], [SAMPLE_B, SAMPLE_A]):
+        assert crossings.worst_of_samples("group_samples", samples) == (expected, [])
+
+
+def test_worst_of_samples_two_sided_takes_the_nearer_bound():
+    low  = dict(SAMPLE_A, f_osc_ghz=3.95)
+    high = dict(SAMPLE_A, f_osc_ghz=4.08)
+    for samples in ([low, high], [high, low]):
+        worst, _ = crossings.worst_of_samples("group_samples", samples)
+        assert worst["f_osc_ghz"] == 4.08
+
+
+def test_worst_of_samples_missing_figure_is_reported():
+    partial = {name: value for name, value in SAMPLE_B.items() if name != "duty_min_pct"}
+    worst, missing = crossings.worst_of_samples("group_samples", [SAMPLE_A, partial])
+    assert missing == ["duty_min_pct"] and "duty_min_pct" not in worst
+    names = [name for name, _, _ in crossings.CRITERIA["group_samples"]]
+    assert crossings.worst_of_samples("group_samples", []) == ({}, names)
+
+
+def _fake_sim(tmp_path, monkeypatch, texts, code):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "build" / "crossings")
+    monkeypatch.setitem(crossings.SAMPLES, "group_samples", len(texts))
+    crossings.RECORD.mkdir(parents=True)
+
+    def fake(command, **_):
+        out = tmp_path / command[command.index("--out") + 1]
+        for k, text in enumerate(texts, 1):
+            folder = out / "spec" / "group_samples" / f"fast_hot_low_sample_{k}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(text)
+        return type("Result", (), {"returncode": code})()
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    return crossings.run("group_samples", "fast_hot_low", "commit abc1234")
+
+
+def test_sampled_run_takes_the_worst_and_passes_a_row_miss(tmp_path, monkeypatch):
+    texts = ["".join(f"{name} = {value}\n" for name, value in sample.items())
+             for sample in (SAMPLE_A, SAMPLE_B)]
+    record = _fake_sim(tmp_path, monkeypatch, texts, code=1)
+    assert record["code"] == 0
+    assert record["figures"]["duty_min_pct"] == 48.5 and record["figures"]["duty_max_pct"] == 51.0
+
+
+def test_sampled_run_with_a_garbled_sample_fails(tmp_path, monkeypatch):
+    texts = ["".join(f"{name} = {value}\n" for name, value in SAMPLE_A.items()),
+             "quad_err_deg = 2.5\nduty_min_pct = fifty\n"]
+    record = _fake_sim(tmp_path, monkeypatch, texts, code=1)
+    assert record["code"] == 1
+    verdicts = crossings.judge("group_samples", record["figures"], record["code"])
+    assert all(verdict == "run failed" for _, _, verdict in verdicts)
