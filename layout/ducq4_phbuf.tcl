@@ -29,9 +29,9 @@ set vdd_bot   16.2
 
 # output driver nfet finger width, also drawn in the dummy gate load
 # The generator centres each finger on its origin, so a finger width of an odd
-# number of 5 nm steps is drawn 5 nm wider. The 3 um fingers of the 12 um
+# number of 5 nm steps is drawn 5 nm wider. The 2.55 um fingers of the 10.2 um
 # driver are drawn as asked.
-set driver_wn 3.0
+set driver_wn 2.55
 
 # second stage nfet finger width, in two fingers
 set stage_wn  4.0
@@ -65,7 +65,7 @@ set d_res      5.6
 set d_cap      5.2
 set d_inv1     10.3
 set d_inv2     13.1
-set d_cross    15.1
+set d_cross    15.4
 set d_driver   17.7
 set d_end      19.8
 
@@ -443,8 +443,8 @@ foreach s {1 -1} side {a b} {
     via1 [xpos $s $z] [mid $own]
 
     # cross-coupled inverter, driving the other half
-    set dgk [expr {$d_cross - 0.65}]
-    lassign [inverter xnk$side xpk$side $s $d_cross 1.6 4 1 $dgk] zother
+    set dgk [expr {$d_cross - 0.85}]
+    lassign [inverter xnk$side xpk$side $s $d_cross 1.6 4 2 $dgk] zother
     via1 [xpos $s $dgk] [mid $own]
     via1 [xpos $s $zother] [mid $other]
 
