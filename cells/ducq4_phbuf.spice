@@ -55,9 +55,10 @@ xp2b   zb      yb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=16      l=0
 * They pull za and zb toward complementary levels, so each edge of za moves
 * about 0.3 of the way toward the other half's edge. The single-ended slicers
 * of the two halves err in opposite directions over corners, and the pull
-* cancels much of it. At two fifths of the second stage the duty mean spans
-* 0.8% over seven corners, against 2.1% at a fifth, for 1.3 mW more in the
-* group at tt. Half the second stage spans 0.6% for another 0.8 mW.
+* cancels much of it: at two fifths of the second stage the duty mean spans
+* 1.1% over seven corners on the extracted group, against 2.1% at a fifth.
+* That costs about 1.3 mW in the group at tt, and half the second stage
+* would cost another 0.8 mW for little more.
 xnka   zb      za      vss     vss     sky130_fd_pr__nfet_01v8     w=3.2     l=0.15    nf=2      ad=0.464  as=0.928  pd=3.78   ps=7.56
 xpka   zb      za      vdd     vdd     sky130_fd_pr__pfet_01v8     w=8       l=0.15    nf=2      ad=1.16   as=2.32   pd=8.58   ps=17.16
 xnkb   za      zb      vss     vss     sky130_fd_pr__nfet_01v8     w=3.2     l=0.15    nf=2      ad=0.464  as=0.928  pd=3.78   ps=7.56
@@ -65,7 +66,7 @@ xpkb   za      zb      vdd     vdd     sky130_fd_pr__pfet_01v8     w=8       l=0
 
 * output driver
 * Sized for 20 to 80% edges under 60 ps into 100 fF at tt. The nfet width sets
-* the duty mean, about 0.6% a micron, and 10.8 um centres the 30 samples
+* the duty mean, about 0.6% a micron, and 10.2 um centres the 30 samples
 * between the lowest corner (fast_hot_low) and the highest (slow_cold).
 * Finger counts were chosen among those that pass the kit's parameter check at
 * every corner. A 6 um nfet at l=0.15 in 2 or 3 fingers does not.
