@@ -41,6 +41,10 @@ CRITERIA = {
 SAMPLES = {"group_samples": 30}
 SAMPLE_CORES = 4
 
+# Bench varbias probes the filter nodes of the oscillator's schematic, which
+# the extraction does not name, so it runs on the schematics.
+SCHEMATIC = {"varbias"}
+
 NETLIST = {
     "group": "extracted group and oscillator, schematic bias",
     "group_samples": "extracted group and oscillator, schematic bias, 30 mismatch samples",
@@ -50,6 +54,9 @@ NETLIST = {
 # design notes on cases that stay open, by title
 NOTES = {
     ("group", "slow_cold"): "Phase buffers do not toggle at slow_cold on the bias's 34 uA",
+    ("hold", "slow_cold"): "Hold settling at slow_cold over the wait's margin with R1 at 5.9 kOhm",
+    **{("group_samples", corner): "Quadrature path mismatch budget"
+       for corner in ("slow_cold", "fast_hot_low", "fast_passives_high", "slow_passives_low")},
 }
 
 # Records written before the group was drawn carry no source tree. The last
@@ -154,6 +161,8 @@ def run(bench, corner, state):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out.relative_to(ROOT))]
     count = SAMPLES.get(bench)
     command += ["-j", str(SAMPLE_CORES), "--samples", str(count)] if count else ["-j", "1"]
+    if bench in SCHEMATIC:
+        command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     code = result.returncode
     if count:

@@ -205,3 +205,22 @@ def test_sampled_run_with_a_garbled_sample_fails(tmp_path, monkeypatch):
     assert record["code"] == 1
     verdicts = crossings.judge("group_samples", record["figures"], record["code"])
     assert all(verdict == "run failed" for _, _, verdict in verdicts)
+
+
+def test_varbias_runs_on_the_schematics(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "build" / "crossings")
+    crossings.RECORD.mkdir(parents=True)
+    commands = []
+
+    def fake(command, **_):
+        commands.append(command)
+        folder = tmp_path / command[command.index("--out") + 1] / "spec" / command[3] / "slow_cold"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("settle_5mv_tail_gate_ns = 300\n")
+        return type("Result", (), {"returncode": 0})()
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    crossings.run("varbias", "slow_cold", "commit abc1234")
+    crossings.run("hold", "slow_cold", "commit abc1234")
+    assert "--schematic" in commands[0] and "--schematic" not in commands[1]
