@@ -572,3 +572,22 @@ Review of the oscillator's bias filters
      - minor
      - Measured by bench loop in CI against the specification's 36 mW.
      - bench loop, row power
+
+Duty cycle at the fast_hot_low crossing
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 54
+     - At fast_hot_low the worst of 30 samples read 47.55% duty, as the buffers' duty mean
+       followed the corner from 48.1 to 50.2%.
+     - serious
+     - Cross-coupled pair at two fifths of the second stage, driver nfet 10.2 um.
+     - bench divider at five corners

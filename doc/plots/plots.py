@@ -28,7 +28,7 @@ import divider_post
 import loopmodel
 import measure
 
-CORNERS = ("tt", "slow", "fast", "slow_cold")
+CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot_low")
 
 
 def read_table(folder):

@@ -356,7 +356,7 @@ The divide-by-2, its four phase buffers and its two feed buffers are drawn as on
 
 The divider's latches free-run near 2 GHz on the extraction, where they need the least input at 4 GHz: 36 times the 50 uA reference in each tail and 8.8 um triode loads (doc/notes/div2_extracted_rate.md). Its four clock pairs are 48 um in 8 um fingers, four times their first area, because their offsets set most of the divider's share of a spacing, and the tank reaches them through 144 fF, which passes 0.51 of the tank's swing to their gates at tt and 0.53 at slow_cold (0.48 with 72 fF on pairs of half the width). The 8.5 um clock caps stand turned a quarter at the leaf's edges, and the decoupling cap of the clock bias sits over the tail row.
 
-Each phase buffer has a CML input stage with res_high_po loads, two self-biased slicers on low-threshold devices (nfet_01v8_lvt and pfet_01v8_lvt at 6/12 um, the pfet at its least length of 0.35 um), two second-stage inverters with a weak cross-coupled pair between them, and an output driver of 11/18 um with a like dummy gate load on the other half. The standard thresholds sum to about 1.72 V at ss and -40 C, above the 1.71 V supply, so standard slicers ran in weak inversion there, while the low-threshold pair keeps about 0.45 V of overdrive (doc/notes/phbuf_slicer_headroom_cold.md). The second stages and drivers, driven from rail to rail, stay on standard devices.
+Each phase buffer has a CML input stage with res_high_po loads, two self-biased slicers on low-threshold devices (nfet_01v8_lvt and pfet_01v8_lvt at 6/12 um, the pfet at its least length of 0.35 um), two second-stage inverters with a cross-coupled pair of two fifths their size between them, and an output driver of 10.2/18 um with a like dummy gate load on the other half. The two halves' single-ended slicers err in duty the same way at each corner, which moves the a half's edge and the b half's edge in opposite directions, and the cross-coupled pair pulls each edge about 0.3 of the way toward the other's. With nominal devices the duty then spans 1.1% over the five corners of the lock and the two other crossings, against 2.1% with a pair of a fifth (doc/notes/phbuf_duty_fast_hot_low.md). The standard thresholds sum to about 1.72 V at ss and -40 C, above the 1.71 V supply, so standard slicers ran in weak inversion there, while the low-threshold pair keeps about 0.45 V of overdrive (doc/notes/phbuf_slicer_headroom_cold.md). The second stages and drivers, driven from rail to rail, stay on standard devices.
 
 The matched devices are drawn in interdigitated or common-centroid rows with dummies at the row ends. Both latches share one common-centroid tail row, and the phase buffer's two halves are mirror images about its centre. Metal1 and metal3 shields and a reordered channel keep the couplings of a latch's two outputs equal (doc/notes/quad_group_output_balance.md).
 
