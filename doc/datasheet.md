@@ -263,7 +263,7 @@ The register map holds four bytes.
 
 ### 7.1 Start-up sequence
 
-After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 220 clk_logic cycles for the bias, the oscillator and cpout to settle. With the 51 pF C1 of the filter as built, bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted at slow and 2.61 us at ss, -40 C and 1.71 V (runs hold_A at slow and slow_cold, schematic). The wait is 3.43 us at the fastest reference, 1.32 times the longer of the two, and must be recomputed whenever the filter changes. The oscillator's four filtered bias lines, shorted through their gates while hold is high, come within 5 mV of their values in 894 ns at slow and in at most 992 ns at the crossings (section 3.2), and the loop closes on them with hold's fall. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
+After rst_n rises, hold is high, en is low and the band is 1000. The sequencer waits 220 clk_logic cycles for the bias, the oscillator and cpout to settle. With the 51 pF C1 of the filter as built, bench hold puts cpout within 4 mV of vmid (a tenth of a count) 1.87 us after hold is asserted at slow and 2.61 us at ss, -40 C and 1.71 V with R1 at 5.4 kOhm (runs hold_A at slow and slow_cold, schematic), and 2.68 us at ss, -40 C and 1.71 V with R1 at 5.9 kOhm as built (doc/crossings.md). The wait is 3.43 us at the fastest reference, 1.28 times the latter against the 1.3 that the plan asks, and must be recomputed whenever the filter changes (section 13). The oscillator's four filtered bias lines, shorted through their gates while hold is high, come within 5 mV of their values in 894 ns at slow and in at most 992 ns at the crossings (section 3.2), and the loop closes on them with hold's fall. The search then tries each bit of the band word from the MSB down. For each trial it waits 10 cycles (7 for the oscillator and 3 for the count pipeline) and counts both edges of clk_fbh over a window of 128 cycles, so a count of 256 means 32 times the reference and one count is 15.6 MHz at the oscillator. A count above 256 means the oscillator is fast, so the bit, which adds capacitance, is kept. The final code and the last rejected code have both been counted by then, and the one whose count lies nearer 256 is chosen (the final code on a tie). When every bit was rejected, band 0000 is counted in a fifth window first. The loop is then closed by dropping hold and raising en together.
 
 cal_fail is set when the chosen band is 0000 or 1111 and its count lies more than 3 counts (half the largest band step plus one count) outside 256 on the outward side. The nearest band is kept and the loop closed all the same.
 
@@ -369,7 +369,7 @@ The table below gives the areas from Magic's bounding boxes.
 | ducq4_phbuf, each | 41.0 | 17.4 | 713 |
 | ducq4_fbbuf, each | 26.8 | 11.8 | 316 |
 
-The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device, carries their count into the kit's mismatch formula, and gives each merged device the junction areas and perimeters of its fingers from an unmerged netlist. Magic's merge keeps one finger's areas times the count, which put unequal junctions on mirror nets such as the two latches' tails and moved quadrature_drawn from 0.11 to 0.39 degree at tt (doc/notes/quad_extract_merged_junction_areas.md). The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.11, 0.39, 0.31 and 0.44 degree of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` in the whole `.ci/run` on commit 975c9ad). The feed buffer's slicer takes an, so fbclk follows inn.
+The group passes Magic's full DRC and the kit's KLayout deck, and matches its schematic in LVS (signoff/ducq4_quad.toml). The benches simulate the group's own extraction (layout/ducq4_extract.tcl), which merges parallel fingers into one device, carries their count into the kit's mismatch formula, and gives each merged device the junction areas and perimeters of its fingers from an unmerged netlist. Magic's merge keeps one finger's areas times the count, which put unequal junctions on mirror nets such as the two latches' tails and moved quadrature_drawn from 0.11 to 0.39 degree at tt (doc/notes/quad_extract_merged_junction_areas.md). The group's own bench (benches/quad.sp, a clean 4.0 GHz clock and no mismatch) gives 0.11, 0.36, 0.32 and 0.44 degree of quadrature error at tt, slow, fast and slow_cold on the extraction, against its own limit of 1.0 degree (`signoff run signoff/ducq4_quad.toml` in the whole `.ci/run` on a clean clone of commit 9e4cc00 with an empty HOME). The feed buffer's slicer takes an, so fbclk follows inn.
 
 ### 10.1 Bias and the cold corner
 
@@ -386,30 +386,33 @@ A servo that holds a triode replica's drop was tried first (doc/notes/bias_repli
 
 ### 10.2 Phase spacing and duty cycle
 
-Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The table below gives its figures over 30 mismatch samples at each corner from the extracted group and oscillator, in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME. With the oscillator drawn, the mismatch draws reach the group's devices in a new order, so these 30 samples are new draws against the previous release's.
+Bench divider drives the extracted group from the oscillator and coil near 4.0 GHz, loads each phase with 100 fF and each feed buffer with 5.7 fF, the clock input of a divide-by-16 (doc/notes/noise_run_time.md), and measures the four phases over five output cycles. It also counts, over ten tank periods in every sample, the pairs of tank periods in which fbclk or dummyclk does not make exactly one rising edge from under 20% to over 80% of the supply (feed_misses, 0 to 10). A sample whose phases do not toggle prints 360 degrees and duty cycles of 0 and 100%, so that it fails every row. The divider rows are judged at the three corners of the other rows and at two crossings of the ranges, slow_cold (ss, 1.71 V, -40 C, passives high), where the slicers' headroom is least, and fast_hot_low (ff, 1.71 V, 125 C, passives low), where the duty cycle was lowest. The table below gives the figures over 30 mismatch samples at each corner from the extracted group and oscillator, in the whole `.ci/run` on a clean clone of commit 9e4cc00 with an empty HOME.
 
-| Figure | Limit | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| Quadrature error, worst (deg) | at most 3 | 3.42, 1 over | 4.48, 1 over | 2.43 | 3.41, 5 over |
-| Lowest duty cycle (%) | at least 48 | 48.86 | 49.09 | 49.00 | 49.71 |
-| Highest duty cycle (%) | at most 52 | 49.95 | 50.85 | 50.00 | 52.05, missed |
-| Feed and dummy misses, worst sample (of 10) | 0 | 0 | 0 | 0 | 0 |
-| Oscillator (GHz) | 3.9 to 4.1 | 3.967 to 4.021 | 3.970 to 4.025 | 3.979 to 4.027 | 3.960 to 4.019 |
+| Figure | Limit | tt | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|---|
+| Quadrature error, worst (deg) | at most 3 | 2.54 | 3.80, 2 over | 2.26 | 3.30, 2 over | 3.25, 1 over |
+| Lowest duty cycle (%) | at least 48 | 49.18 | 49.19 | 49.44 | 49.70 | 48.71 |
+| Highest duty cycle (%) | at most 52 | 50.27 | 50.92 | 50.35 | 51.40 | 50.13 |
+| Feed and dummy misses, worst sample (of 10) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Oscillator (GHz) | 3.9 to 4.1 | 3.967 to 4.021 | 3.970 to 4.025 | 3.979 to 4.027 | 3.960 to 4.019 | 3.983 to 4.023 |
 
 Every spacing and duty cycle of every sample is also printed, and the table below gives their spread (doc/plots/plots.py --divider, from the same run). The spacing error is each adjacent spacing, averaged over the five measured periods, less 90 degrees, so its worst is a little under the row's, which takes the worst period. doc/plots/quad_spread.png shows the histograms.
 
 | Corner | Samples | Spacing error sigma (deg) | Worst (deg) | Duty mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 30 of 30 | 0.93 | 3.41 | 49.42 | 0.23 | 48.87 | 49.95 |
-| slow | 30 of 30 | 1.14 | 4.47 | 50.00 | 0.31 | 49.10 | 50.84 |
-| fast | 30 of 30 | 0.82 | 2.43 | 49.54 | 0.20 | 49.00 | 49.99 |
-| slow_cold | 30 of 30 | 1.47 | 3.38 | 50.73 | 0.44 | 49.73 | 52.04 |
+| tt | 30 of 30 | 0.90 | 2.53 | 49.80 | 0.23 | 49.19 | 50.27 |
+| slow | 30 of 30 | 1.17 | 3.78 | 50.26 | 0.32 | 49.20 | 50.91 |
+| fast | 30 of 30 | 0.83 | 2.22 | 49.94 | 0.18 | 49.45 | 50.34 |
+| slow_cold | 30 of 30 | 1.31 | 3.27 | 50.51 | 0.38 | 49.71 | 51.39 |
+| fast_hot_low | 30 of 30 | 0.92 | 3.23 | 49.54 | 0.26 | 48.72 | 50.13 |
 
-A larger draw was run once outside CI with 100 samples at tt and slow_cold (`signoff sim signoff/ducq4.toml divider --samples 100`, runs div100_tt and div100_slow_cold on commit cdf266f, whose cells and layout are those of the run above). It gives a spacing sigma of 0.94 and 1.60 degrees, a worst quadrature error of 3.27 and 5.10 degrees with 3 and 19 samples of 100 over 3 degrees, and duty cycles of 48.72 to 50.00% and 49.60 to 51.84%. The 30 samples of CI drew a sigma at tt below the budget's, so the row's margin at tt and slow is smaller than their worst figures suggest.
+The duty means lie within 49.54 to 50.51%, and the two other crossings of the ranges, run outside CI with the same 30 samples, give 49.52 to 50.55% at fast_passives_high and 49.43 to 51.09% at slow_passives_low (doc/crossings.md). Before the phase buffers' cross-coupled pair was strengthened, the worst sample at fast_hot_low read 47.55% and the nominal duty spanned 48.14 to 50.21% over the same seven corners (doc/notes/phbuf_duty_fast_hot_low.md).
 
-The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md, section 8). Bench budget (`make budget`, benches/budget.py) moves each transistor of the extraction in turn by one sigma of the kit's threshold mismatch, with each model's own mismatch term, and sums the shifts of the adjacent spacings by root sum of squares stage by stage with each stage's power. The table below sets its sums on the drawn group (runs budget4_tt and budget4_slow_cold on commit cdf266f, the core's bias) against the targets and the sigmas of the run above, with the third release's for comparison (runs budget3_tt and budget3_slow_cold on commit 1a12424).
+A larger draw was run once outside CI with 100 samples at tt and slow_cold on the previous release's phase buffers (`signoff sim signoff/ducq4.toml divider --samples 100`, runs div100_tt and div100_slow_cold on commit cdf266f). It gives a spacing sigma of 0.94 and 1.60 degrees, a worst quadrature error of 3.27 and 5.10 degrees with 3 and 19 samples of 100 over 3 degrees, and duty cycles of 48.72 to 50.00% and 49.60 to 51.84%. It was not rerun on this release.
 
-| Figure | Target | Third release, tt | Now, tt | Measured now, tt | Third release, slow_cold | Now, slow_cold | Measured now, slow_cold |
+The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md, section 8). Bench budget (`make budget`, benches/budget.py) moves each transistor of the extraction in turn by one sigma of the kit's threshold mismatch, with each model's own mismatch term, and sums the shifts of the adjacent spacings by root sum of squares stage by stage with each stage's power. The table below sets its sums on the drawn group (runs budget4_tt and budget4_slow_cold on commit cdf266f, the core's bias) against the targets and the sigmas of the previous release's 30 samples (the whole `.ci/run` on commit 6793111), with the third release's for comparison (runs budget3_tt and budget3_slow_cold on commit 1a12424). Bench budget was not rerun on this release's phase buffers.
+
+| Figure | Target | Third release, tt | Now, tt | Measured, 6793111, tt | Third release, slow_cold | Now, slow_cold | Measured, 6793111, slow_cold |
 |---|---|---|---|---|---|---|---|
 | Divider's share of a spacing (deg) | 0.55 | 0.84 | 0.55 | | 0.99 | 0.94 | |
 | One buffer's share of a spacing (deg) | 0.35 | 0.60 | 0.48 | | 2.09 | 0.85 | |
@@ -417,7 +420,7 @@ The path was rebuilt to a mismatch budget (doc/notes/quad_mismatch_budget.md, se
 | Duty sigma (%) | under 0.4 | 0.19 | 0.21 | 0.20 | 0.57 | 0.32 | 0.40 |
 | Group power (mW) | | 22.7 | 24.6 | | 16.4 | 18.1 | |
 
-The slicers now run on nfet_01v8_lvt and pfet_01v8_lvt, which keep their overdrive at slow_cold, and the divider's clock pairs have four times their first area with 144 fF of coupling. The spacing sigma at slow_cold fell from 3.17 to 1.51 degrees and duty_high is met at every corner, with every duty mean within 49.38 to 50.65% and no correction stage. Row quadrature is met at tt, slow and fast and missed at slow_cold in 5 of 30 samples, where each buffer's share is still 2.4 times its target, set by the lvt slicers, the second stage and the input pair, and the divider's share of 0.94 degree by its four triode loads. Three attempts on the chosen design by netlist edit moved no share at slow_cold by more than 10% (doc/notes/quad_mismatch_budget.md, section 8.4), and signoff/pending lists the row with this analysis.
+The slicers now run on nfet_01v8_lvt and pfet_01v8_lvt, which keep their overdrive at slow_cold, and the divider's clock pairs have four times their first area with 144 fF of coupling. The spacing sigma at slow_cold fell from 3.17 to 1.31 degrees, and duty_low and duty_high are met at all five corners with no correction stage. Row quadrature is missed at slow, slow_cold and fast_hot_low (2, 2 and 1 of 30 samples over 3 degrees) and met at tt and fast. At slow_cold each buffer's share is still 2.4 times its target, set by the lvt slicers, the second stage and the input pair, and the divider's share of 0.94 degree by its four triode loads (run budget4_slow_cold on commit cdf266f). Three attempts on the chosen design by netlist edit moved no share at slow_cold by more than 10% (doc/notes/quad_mismatch_budget.md, section 8.4), and signoff/pending lists the row with this analysis.
 
 ## 11 Drawn oscillator
 
@@ -478,19 +481,19 @@ Bench power (benches/power.sp) wires the core's blocks as in ducq4_core, each on
 | Hold switch | 0.00 | 0.00 | 0.00 | 0.00 |
 | Total | 33.60 | 28.25 | 41.95 | 23.89 |
 
-The divider group takes 71% of the power at tt. Inside it, bench budget at tt gives 6.32 mW for the divide-by-2 and 4.19 mW for each phase buffer, of which 1.32 mW is its two low-threshold slicers and 1.12 mW its second stage (run budget4_tt, section 10.2). The rebuild raised the group from 22.20 to 23.97 mW at tt, about 1.5 mW of it in the low-threshold slicers, which draw more current at their trip point than the standard ones, and 0.2 mW in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.16 against 3.05 mW a latch). The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 31.6 mW there and the whole core 42.0 mW. The oscillator's tail follows the constant-gm bias and falls at slow_cold. The specification's power row is judged by bench loop on the closed loop in lock at tt, 32.22 mW in the whole `.ci/run` on commit 6793111 (section 4.1), against 36 mW, where the plan allows the loop 34 mW.
+The divider group takes 71% of the power at tt. Inside it, bench budget at tt gives 6.32 mW for the divide-by-2 and 4.19 mW for each phase buffer, of which 1.32 mW is its two low-threshold slicers and 1.12 mW its second stage (run budget4_tt, section 10.2). The rebuild raised the group from 22.20 to 23.97 mW at tt, about 1.5 mW of it in the low-threshold slicers, which draw more current at their trip point than the standard ones, and 0.2 mW in the divide-by-2, whose larger clock pairs leave its tails more headroom (3.16 against 3.05 mW a latch). The tails follow the pump reference, which is 25% higher at fast than at tt, so the group draws 31.6 mW there and the whole core 42.0 mW. The oscillator's tail follows the constant-gm bias and falls at slow_cold. The specification's power row is judged by bench loop on the closed loop in lock at tt, 33.62 mW in the whole `.ci/run` on commit 9e4cc00 against 32.22 mW on commit 6793111, against 36 mW, where the plan allows the loop 34 mW. Most of the 1.4 mW between the two runs is drawn by the phase buffers' stronger cross-coupled pairs and their drivers (section 10).
 
 ## 13 Open items
 
-One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error at ss, -40 C and 1.71 V is 3.41 degrees against 3, with 5 of 30 samples over, while tt, slow and fast give 3.42, 4.48 and 2.43 degrees in the whole `.ci/run` on a clean clone of commit 6793111 with an empty HOME. Row duty_low and feed_misses are met at all four corners. Row duty_high is met at tt, slow and fast and missed at slow_cold, where one of 30 samples reaches 52.055% against 52%, after the tail was shortened to bring the drawn tank's swing back to the schematic's (section 11). That row was met in the previous release and in the first whole run with the drawn oscillator (51.94%, commit 9f73f7f), so it is a regression, not a pending row, and CI fails on it. Closing the quadrature row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt, and the divider's share at slow_cold is set by its triode loads (doc/notes/quad_mismatch_budget.md, sections 8.3 to 8.5). The stretch row jitter_stretch is met at 0.72 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
+One binding row of the specification is not met, and signoff/pending lists it with its best figure. Under mismatch the drawn divider group's worst quadrature error is 3.80, 3.30 and 3.25 degrees against 3 at slow, slow_cold and fast_hot_low, with 2, 2 and 1 of 30 samples over, while tt and fast give 2.54 and 2.26 degrees, in the whole `.ci/run` on a clean clone of commit 9e4cc00 with an empty HOME. Rows duty_low, duty_high and feed_misses are met at all five corners. Closing the quadrature row would take about six times the area of each phase buffer's five edge-setting devices, which their load on the edges does not allow, or about 2.5 times the current of the slicers and second stages, some 15 mW more at tt, and the divider's share at slow_cold is set by its triode loads (doc/notes/quad_mismatch_budget.md, sections 8.3 to 8.5). The stretch row jitter_stretch is met at 0.72 ps in the same run, an estimate (section 6). The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 The following items remain open:
 
 - The top of the reference range at slow crosses over at 4.42 MHz, above the plan's 4.2 MHz, and band_hold at fast holds 30.2 MHz of margin (section 4).
 - The jitter budget takes the dividers and buffers at their held crossings, an upper bound that read 16 to 17% high on one phase buffer and is likely several times high on the divide-by-16's dynamic nodes. It bounds each varactor tap's noise by the oscillator gain less vvar's pushing, and adds paths that share bias devices as powers, which ignores their correlation (section 6).
 - The kit's models give a transistor written as its total width with nf a different current and threshold mismatch than the same fingers written as w=finger with m, the form of both drawn blocks' extractions. The blocks still simulated from their schematics use nf, so their figures may move when they are drawn (doc/notes/phbuf_halves_not_closed.md, section 1).
-- The block benches, the crossings in doc/crossings.md and the whole transistor loop (`make blocks`, `make crossings`, `make loop-whole`) still simulate the oscillator from its schematic, whose fixed cap is now centred for the extraction, so its bands there sit about 5% above the drawn oscillator's.
+- The block benches, bench varbias of the crossings and the whole transistor loop (`make blocks`, `make crossings`, `make loop-whole`) still simulate the oscillator from its schematic, whose fixed cap is now centred for the extraction, so its bands there sit about 5% above the drawn oscillator's.
 - With hold low, the trap rule's charge error drifts each filtered varactor line by about 10 mV/us at the benches' 5 ps step, which no circuit carries (doc/notes/varbias_trap_charge_drift.md).
 - Bench osc, the model's band table and bench bandhold drive vctrl from an ideal source, so their bands sit about 26 MHz above the core's at tt.
 - The search's chosen band reaches the core on the same clk_logic edge that closes the loop, not one edge earlier.
-- At the crossing of ff, 1.71 V and 125 C the group's duty cycle without mismatch is 48.7%, 0.7% above the floor of row duty_low, and no mismatch run is made there (doc/crossings.md).
+- Bench hold at slow_cold brings cpout within 4 mV of vmid in 2677 ns, so the sequencer's 3434 ns wait covers it 1.28 times against the plan's 1.3, since R1 rose to 5.9 kOhm (doc/notes/crossing_hold_slow_cold_r1.md).
