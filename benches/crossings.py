@@ -20,14 +20,16 @@ WORKERS = 2
 SETTLE_WAIT_NS  = 3434
 SETTLE_BOUND_NS = round(SETTLE_WAIT_NS / 1.3)
 
+# bench divider's figures, with nominal devices and with mismatch samples
+GROUP_FIGURES = [("quad_err_deg", None, 3), ("duty_min_pct", 48, None), ("duty_max_pct", None, 52),
+                 ("f_osc_ghz", 3.9, 4.1)]
+
 # bench -> [(figure, least, most)]; None leaves that side open
 CRITERIA = {
     "refbuf": [("duty_pct", 45, 55), ("f_logic_mhz", 61.9, 63.1)],
     "div16":  [("ratio_1g7", 15.9, 16.1), ("ratio_2g0", 15.9, 16.1), ("ratio_2g3", 15.9, 16.1)],
-    "group":  [("quad_err_deg", None, 3), ("duty_min_pct", 48, None), ("duty_max_pct", None, 52),
-               ("f_osc_ghz", 3.9, 4.1)],
-    "group_samples": [("quad_err_deg", None, 3), ("duty_min_pct", 48, None), ("duty_max_pct", None, 52),
-                      ("f_osc_ghz", 3.9, 4.1)],
+    "group":  GROUP_FIGURES,
+    "group_samples": GROUP_FIGURES,
     "cp":     [("cp_mismatch_pct", None, 2), ("pfd_reset_ps", 100, 300)],
     "bias":   [("vmid_share", 0.49, 0.51), ("settle_ns", None, 500)],
     "hold":   [("settle_4mv_lo_ns", None, SETTLE_BOUND_NS), ("settle_4mv_hi_ns", None, SETTLE_BOUND_NS)],
